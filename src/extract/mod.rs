@@ -1,0 +1,281 @@
+// Extract stage
+
+pub mod ramp;
+pub mod tables;
+
+use crate::figures::{iv_error_pct, IV_LIMIT_PCT};
+use crate::ibis::{self, IbisFile, IvTable, Model, Pin, Ramp};
+use crate::pad::{Corner, Pad, Role};
+use crate::simulate::{self, BIASES, SWEEP_STEP};
+use crate::spice::output;
+use anyhow::{anyhow, bail, Context, Result};
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+use tables::{Split, Sweep};
+
+/// What one column's run gave.
+pub struct ColumnRun {
+    pub corner: Corner,
+    pub off: Sweep,
+    pub low: Sweep,
+    pub high: Sweep,
+    pub ccomp: [f64; 3],
+    pub rise: Ramp,
+    pub fall: Ramp,
+}
+
+fn read_sweep(folder: &Path, name: &str, start: f64, stop: f64) -> Result<Sweep> {
+    let path = folder.join(name);
+    let data = output::read_data(&path, 2)?;
+    let volts = data.column(0);
+    output::check_sweep(&volts, start, stop, SWEEP_STEP, &path.display().to_string())?;
+    Ok(Sweep { volts, amps: data.column(1) })
+}
+
+pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun> {
+    let folder = simulate::run_folder(build, pad, &corner.column);
+    if !folder.is_dir() {
+        bail!("no run folder {}; run simulate first", folder.display());
+    }
+    let log = std::fs::read_to_string(folder.join("ngspice.log")).with_context(|| format!("no ngspice.log in {}", folder.display()))?;
+    let errors = output::log_errors(&log);
+    if !errors.is_empty() {
+        bail!("ngspice failed in {}: {}", folder.display(), errors.join(" | "));
+    }
+    let (start, stop) = simulate::sweep_range(pad);
+    let off = read_sweep(&folder, "off.txt", start, stop)?;
+    let low = read_sweep(&folder, "low.txt", start, stop)?;
+    let high = read_sweep(&folder, "high.txt", start, stop)?;
+
+    let names: Vec<String> = BIASES.iter().map(|bias| format!("ccomp_{bias}")).collect();
+    let wanted: Vec<&str> = names.iter().map(String::as_str).collect();
+    let found = output::measures(&log, &wanted, &folder.join("ngspice.log").display().to_string())?;
+    let ccomp = [found[&names[0]], found[&names[1]], found[&names[2]]];
+    if ccomp.iter().any(|value| *value <= 0.0) {
+        bail!("{}: C_comp is not positive at every bias: {ccomp:?}", folder.display());
+    }
+
+    let path = folder.join("ramp.txt");
+    let data = output::read_data(&path, 3)?;
+    let shown = path.display().to_string();
+    let times = data.column(0);
+    let rise = ramp::ramp(&times, &data.column(1), simulate::EDGE_AT, &format!("{shown} rising"))?;
+    let fall = ramp::ramp(&times, &data.column(2), simulate::EDGE_AT, &format!("{shown} falling"))?;
+    Ok(ColumnRun { corner: corner.clone(), off, low, high, ccomp, rise, fall })
+}
+
+/// C_comp over the swing: the three biases weighted as Simpson's rule over 0 to VDD.
+pub fn ccomp_mean(values: &[f64; 3]) -> f64 {
+    (values[0] + 4.0 * values[1] + values[2]) / 6.0
+}
+
+/// Per-column curves on candidate voltages, with the table built from the placed points.
+fn fit(name: &str, candidates: &[f64], curves: [Vec<f64>; 3], required: &[usize], report: &mut String) -> Result<IvTable> {
+    let (chosen, worst) = tables::place_points(candidates, &curves, required, tables::PLACE_TARGET_PCT, tables::MOST_POINTS);
+    let _ = writeln!(report, "| [{name}] | {} | {worst:.3} |", chosen.len());
+    if worst > IV_LIMIT_PCT {
+        bail!("[{name}]: {} points miss the swept curve by {worst:.2} %, over the {IV_LIMIT_PCT} % limit", chosen.len());
+    }
+    let volts = chosen.iter().map(|&i| candidates[i]).collect();
+    let pick = |curve: &Vec<f64>| chosen.iter().map(|&i| curve[i]).collect::<Vec<f64>>();
+    Ok(IvTable { volts, amps: [pick(&curves[0]), pick(&curves[1]), pick(&curves[2])] })
+}
+
+fn index_of(candidates: &[f64], volts: f64) -> Result<usize> {
+    candidates.iter().position(|x| (x - volts).abs() < 1e-7).ok_or_else(|| anyhow!("{volts} V is not on the table axis"))
+}
+
+fn curves<F>(candidates: &[f64], runs: &[ColumnRun], value: F) -> Result<[Vec<f64>; 3]>
+where
+    F: Fn(&ColumnRun, f64) -> Result<f64>,
+{
+    let mut out: [Vec<f64>; 3] = Default::default();
+    for (column, run) in runs.iter().enumerate() {
+        out[column] = candidates.iter().map(|&x| value(run, x)).collect::<Result<_>>()?;
+    }
+    Ok(out)
+}
+
+/// The pad's model from its three column runs, and a short report.
+pub fn build_model(pad: &Pad, runs: &[ColumnRun]) -> Result<(IbisFile, String)> {
+    let (_, most) = pad.supply_span();
+    let mut report = String::new();
+    let _ = writeln!(report, "| Table | Points | Worst placement error (%) |");
+    let _ = writeln!(report, "| --- | --- | --- |");
+
+    // pulldown and pullup, driven minus off
+    let axis = tables::axis(most, SWEEP_STEP, &[]);
+    let pulldown = fit("Pulldown", &axis, curves(&axis, runs, |run, x| Ok(run.low.at(x)? - run.off.at(x)?))?, &[], &mut report)?;
+    let pullup = fit(
+        "Pullup",
+        &axis,
+        curves(&axis, runs, |run, vt| {
+            let vpad = run.corner.pad_supply - vt;
+            Ok(run.high.at(vpad)? - run.off.at(vpad)?)
+        })?,
+        &[],
+        &mut report,
+    )?;
+
+    // clamp split
+    let splits: Vec<Split> = runs.iter().map(|run| tables::split(&run.off, run.corner.pad_supply, &run.corner.column)).collect::<Result<_>>()?;
+    let ground_extra: Vec<f64> = splits.iter().flat_map(|split| [split.last_ground, split.first_power]).collect();
+    let ground_axis = tables::axis(most, SWEEP_STEP, &ground_extra);
+    let ground_required: Vec<usize> = ground_extra.iter().map(|&v| index_of(&ground_axis, tables::round_uv(v))).collect::<Result<_>>()?;
+    let gnd_clamp = fit(
+        "GND Clamp",
+        &ground_axis,
+        curves(&ground_axis, runs, |run, x| {
+            let split = &splits[runs.iter().position(|other| std::ptr::eq(other, run)).unwrap()];
+            tables::ground_share(&run.off, split, x)
+        })?,
+        &ground_required,
+        &mut report,
+    )?;
+    let power_extra: Vec<f64> = runs.iter().zip(&splits).flat_map(|(run, split)| [run.corner.pad_supply - split.first_power, run.corner.pad_supply - split.last_ground]).collect();
+    let power_axis = tables::axis(most, SWEEP_STEP, &power_extra);
+    let power_required: Vec<usize> = power_extra.iter().map(|&v| index_of(&power_axis, tables::round_uv(v))).collect::<Result<_>>()?;
+    let power_clamp = fit(
+        "POWER Clamp",
+        &power_axis,
+        curves(&power_axis, runs, |run, vt| {
+            let split = &splits[runs.iter().position(|other| std::ptr::eq(other, run)).unwrap()];
+            tables::power_share(&run.off, split, run.corner.pad_supply - vt)
+        })?,
+        &power_required,
+        &mut report,
+    )?;
+
+    let _ = writeln!(report);
+    let _ = writeln!(report, "| Column | Clamp split (V) | C_comp 0 V (pF) | C_comp VDD/2 (pF) | C_comp VDD (pF) | C_comp (pF) | Spread over bias (%) |");
+    let _ = writeln!(report, "| --- | --- | --- | --- | --- | --- | --- |");
+    let mut c_comp = [0.0; 3];
+    for (column, (run, split)) in runs.iter().zip(&splits).enumerate() {
+        c_comp[column] = ccomp_mean(&run.ccomp);
+        let least = run.ccomp.iter().cloned().fold(f64::INFINITY, f64::min);
+        let greatest = run.ccomp.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+        let _ = writeln!(
+            report,
+            "| {} | {:.3} | {:.4} | {:.4} | {:.4} | {:.4} | {:.1} |",
+            run.corner.column,
+            split.volts,
+            run.ccomp[0] * 1e12,
+            run.ccomp[1] * 1e12,
+            run.ccomp[2] * 1e12,
+            c_comp[column] * 1e12,
+            100.0 * (greatest - least) / c_comp[column]
+        );
+    }
+
+    let model = &pad.models[0];
+    let column = |f: &dyn Fn(&ColumnRun) -> f64| [f(&runs[0]), f(&runs[1]), f(&runs[2])];
+    let ibis_model = Model {
+        name: model.name.clone(),
+        model_type: model.model_type.clone(),
+        polarity: "Non-Inverting".into(),
+        enable: if model.enable_high { "Active-High" } else { "Active-Low" }.into(),
+        c_comp,
+        temperature_range: column(&|run| run.corner.temp),
+        voltage_range: column(&|run| run.corner.pad_supply),
+        pulldown,
+        pullup,
+        gnd_clamp,
+        power_clamp,
+        ramp_rise: [runs[0].rise, runs[1].rise, runs[2].rise],
+        ramp_fall: [runs[0].fall, runs[1].fall, runs[2].fall],
+        r_load: simulate::R_FIXTURE,
+    };
+
+    let mut pins = vec![Pin { name: "1".into(), signal: pad.port(Role::Pad).name.clone(), model: model.name.clone() }];
+    for port in &pad.ports {
+        let kind = match port.role {
+            Role::PadPower | Role::CorePower => "POWER",
+            Role::PadGround | Role::CoreGround => "GND",
+            _ => continue,
+        };
+        pins.push(Pin { name: (pins.len() + 1).to_string(), signal: port.name.clone(), model: kind.into() });
+    }
+
+    let file = IbisFile {
+        file_name: format!("{}.ibs", pad.name.to_lowercase()),
+        file_rev: env!("CARGO_PKG_VERSION").into(),
+        source: vec![
+            format!("wedge-ibis {} from ngspice runs of {} ({} netlist", env!("CARGO_PKG_VERSION"), pad.cell, pad.kit.name()),
+            format!("{}).", pad.netlist.file_name().and_then(|name| name.to_str()).unwrap_or("")),
+        ],
+        notes: notes(pad),
+        component: pad.cell.clone(),
+        manufacturer: pad.kit.manufacturer().into(),
+        package: [0.0; 3],
+        pins,
+        models: vec![ibis_model],
+    };
+    Ok((file, report))
+}
+
+fn notes(pad: &Pad) -> Vec<String> {
+    let mut lines = vec![
+        "The model is of the bare die pad, so [Package] is zero.".to_string(),
+        "Columns: typ, min and max are the kit corners below.".to_string(),
+    ];
+    for corner in &pad.corners {
+        lines.push(format!(
+            "  {:<4} process {} res {}, pad supply {} V, core supply {} V, {} C",
+            corner.column, corner.process, corner.res, corner.pad_supply, corner.core_supply, corner.temp
+        ));
+    }
+    lines.push("C_comp is the mean AC capacitance over the swing, driver off.".into());
+    lines.push("Receiver thresholds (Vinl, Vinh) are not characterised yet.".into());
+    lines.extend(pad.kit.model_notes().iter().map(|line| line.to_string()));
+    lines
+}
+
+/// In-memory rules and the clamp sum against each column's driver-off sweep.
+pub fn check_model(file: &IbisFile, runs: &[ColumnRun]) -> Result<()> {
+    ibis::rules::check(file)?;
+    let model = &file.models[0];
+    for (column, run) in runs.iter().enumerate() {
+        let supply = run.corner.pad_supply;
+        for (&volts, &amps) in run.off.volts.iter().zip(&run.off.amps) {
+            let vtable = supply - volts;
+            let inside = |table: &IvTable, x: f64| x >= table.volts[0] - 1e-9 && x <= table.volts[table.volts.len() - 1] + 1e-9;
+            if !inside(&model.gnd_clamp, volts) || !inside(&model.power_clamp, vtable) {
+                continue;
+            }
+            let sum = model.gnd_clamp.at(column, volts) + model.power_clamp.at(column, vtable);
+            let error = iv_error_pct(amps, sum);
+            if error > IV_LIMIT_PCT {
+                bail!("column {}: the clamps add up to {sum:.4e} A at {volts} V where the sweep gives {amps:.4e} A ({error:.2} %)", run.corner.column);
+            }
+        }
+    }
+    Ok(())
+}
+
+pub fn ibis_path(build: &Path, pad: &Pad) -> PathBuf {
+    build.join("ibis").join(format!("{}.ibs", pad.name.to_lowercase()))
+}
+
+/// Reads the run folders and writes the .ibs, or leaves none.
+pub fn extract(pad: &Pad, build: &Path) -> Result<PathBuf> {
+    let target = ibis_path(build, pad);
+    if target.exists() {
+        std::fs::remove_file(&target).with_context(|| format!("cannot remove the old {}", target.display()))?;
+    }
+    let runs: Vec<ColumnRun> = pad.corners.iter().map(|corner| read_column(pad, build, corner)).collect::<Result<_>>()?;
+    let (file, report) = build_model(pad, &runs)?;
+    check_model(&file, &runs)?;
+    let text = ibis::writer::write(&file);
+
+    let folder = target.parent().unwrap();
+    std::fs::create_dir_all(folder)?;
+    let temporary = folder.join(format!(".{}.partial", pad.name));
+    std::fs::write(&temporary, &text)?;
+    std::fs::rename(&temporary, &target)?;
+
+    let reports = build.join("reports");
+    std::fs::create_dir_all(&reports)?;
+    std::fs::write(reports.join(format!("{}.extract.md", pad.name)), format!("# {} extraction\n\n{report}", pad.cell))?;
+    eprint!("{report}");
+    Ok(target)
+}

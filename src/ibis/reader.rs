@@ -1,0 +1,273 @@
+// IBIS reader
+
+use super::{IbisFile, IvTable, Model, Pin, Ramp};
+use anyhow::{anyhow, bail, Result};
+
+/// A number with an optional IBIS scaling suffix.
+pub fn parse_number(word: &str) -> Result<f64> {
+    let trimmed = word.trim();
+    if let Ok(value) = trimmed.parse::<f64>() {
+        return Ok(value);
+    }
+    let split = trimmed.find(|c: char| c.is_ascii_alphabetic() && c != 'e' && c != 'E').unwrap_or(trimmed.len());
+    let (digits, suffix) = trimmed.split_at(split);
+    let value: f64 = digits.parse().map_err(|_| anyhow!("not a number: {word:?}"))?;
+    let scale = match suffix.chars().next() {
+        Some('T') => 1e12,
+        Some('G') => 1e9,
+        Some('M') => 1e6,
+        Some('k') => 1e3,
+        Some('m') => 1e-3,
+        Some('u') => 1e-6,
+        Some('n') => 1e-9,
+        Some('p') => 1e-12,
+        Some('f') => 1e-15,
+        _ => bail!("not a number: {word:?}"),
+    };
+    Ok(value * scale)
+}
+
+fn three(words: &[&str], line: usize) -> Result<[f64; 3]> {
+    if words.len() != 3 {
+        bail!("line {line}: expected typ, min and max, found {} values", words.len());
+    }
+    let mut values = [0.0; 3];
+    for (slot, word) in values.iter_mut().zip(words) {
+        *slot = parse_number(word).map_err(|error| anyhow!("line {line}: {error}"))?;
+    }
+    Ok(values)
+}
+
+fn ramp_cell(word: &str, line: usize) -> Result<Ramp> {
+    let (dv, dt) = word.split_once('/').ok_or_else(|| anyhow!("line {line}: ramp entry {word:?} is not dV/dt"))?;
+    Ok(Ramp { dv: parse_number(dv).map_err(|e| anyhow!("line {line}: {e}"))?, dt: parse_number(dt).map_err(|e| anyhow!("line {line}: {e}"))? })
+}
+
+#[derive(Default)]
+struct Draft {
+    name: String,
+    model_type: Option<String>,
+    polarity: Option<String>,
+    enable: Option<String>,
+    c_comp: Option<[f64; 3]>,
+    temperature_range: Option<[f64; 3]>,
+    voltage_range: Option<[f64; 3]>,
+    tables: [Option<IvTable>; 4],
+    ramp_rise: Option<[Ramp; 3]>,
+    ramp_fall: Option<[Ramp; 3]>,
+    r_load: Option<f64>,
+}
+
+impl Draft {
+    fn finish(self) -> Result<Model> {
+        let name = self.name.clone();
+        let need = |what: &str| anyhow!("model {name} has no {what}");
+        let [pulldown, pullup, gnd_clamp, power_clamp] = self.tables;
+        Ok(Model {
+            model_type: self.model_type.ok_or_else(|| need("Model_type"))?,
+            polarity: self.polarity.ok_or_else(|| need("Polarity"))?,
+            enable: self.enable.ok_or_else(|| need("Enable"))?,
+            c_comp: self.c_comp.ok_or_else(|| need("C_comp"))?,
+            temperature_range: self.temperature_range.ok_or_else(|| need("[Temperature Range]"))?,
+            voltage_range: self.voltage_range.ok_or_else(|| need("[Voltage Range]"))?,
+            pulldown: pulldown.ok_or_else(|| need("[Pulldown]"))?,
+            pullup: pullup.ok_or_else(|| need("[Pullup]"))?,
+            gnd_clamp: gnd_clamp.ok_or_else(|| need("[GND Clamp]"))?,
+            power_clamp: power_clamp.ok_or_else(|| need("[POWER Clamp]"))?,
+            ramp_rise: self.ramp_rise.ok_or_else(|| need("dV/dt_r"))?,
+            ramp_fall: self.ramp_fall.ok_or_else(|| need("dV/dt_f"))?,
+            r_load: self.r_load.unwrap_or(50.0),
+            name: self.name,
+        })
+    }
+}
+
+#[derive(PartialEq)]
+enum Section {
+    Header,
+    Text,
+    Package,
+    Pin,
+    Model,
+    Table(usize),
+    Ramp,
+    Done,
+}
+
+pub fn parse(text: &str) -> Result<IbisFile> {
+    let mut file = IbisFile {
+        file_name: String::new(),
+        file_rev: String::new(),
+        source: Vec::new(),
+        notes: Vec::new(),
+        component: String::new(),
+        manufacturer: String::new(),
+        package: [0.0; 3],
+        pins: Vec::new(),
+        models: Vec::new(),
+    };
+    let mut version = None;
+    let mut section = Section::Header;
+    let mut text_target: Option<bool> = None;
+    let mut draft: Option<Draft> = None;
+    for (index, raw) in text.lines().enumerate() {
+        let line = index + 1;
+        if section == Section::Done {
+            if raw.trim().is_empty() {
+                continue;
+            }
+            bail!("line {line}: text after [End]");
+        }
+        if raw.len() > 120 {
+            bail!("line {line}: longer than 120 characters");
+        }
+        if raw.starts_with('|') {
+            continue;
+        }
+        if let Some(rest) = raw.strip_prefix('[') {
+            let close = rest.find(']').ok_or_else(|| anyhow!("line {line}: keyword without ]"))?;
+            let keyword = rest[..close].trim().to_string();
+            let argument = rest[close + 1..].trim().to_string();
+            let in_model = draft.is_some();
+            match keyword.as_str() {
+                "IBIS Ver" => version = Some(argument),
+                "File Name" => file.file_name = argument,
+                "File Rev" => file.file_rev = argument,
+                "Source" | "Notes" => {
+                    section = Section::Text;
+                    text_target = Some(keyword == "Source");
+                    if !argument.is_empty() {
+                        if keyword == "Source" { file.source.push(argument) } else { file.notes.push(argument) }
+                    }
+                    continue;
+                }
+                "Component" => file.component = argument,
+                "Manufacturer" => file.manufacturer = argument,
+                "Package" => {
+                    section = Section::Package;
+                    continue;
+                }
+                "Pin" => {
+                    section = Section::Pin;
+                    continue;
+                }
+                "Model" => {
+                    if let Some(done) = draft.take() {
+                        file.models.push(done.finish()?);
+                    }
+                    draft = Some(Draft { name: argument, ..Draft::default() });
+                    section = Section::Model;
+                    continue;
+                }
+                "Temperature Range" | "Voltage Range" if in_model => {
+                    let words: Vec<&str> = argument.split_whitespace().collect();
+                    let values = three(&words, line)?;
+                    let model = draft.as_mut().unwrap();
+                    if keyword == "Voltage Range" { model.voltage_range = Some(values) } else { model.temperature_range = Some(values) }
+                    section = Section::Model;
+                    continue;
+                }
+                "Pulldown" | "Pullup" | "GND Clamp" | "POWER Clamp" if in_model => {
+                    let slot = super::TABLE_NAMES.iter().position(|name| *name == keyword).unwrap();
+                    let model = draft.as_mut().unwrap();
+                    if model.tables[slot].is_some() {
+                        bail!("line {line}: second [{keyword}] in model {}", model.name);
+                    }
+                    model.tables[slot] = Some(IvTable { volts: Vec::new(), amps: [Vec::new(), Vec::new(), Vec::new()] });
+                    section = Section::Table(slot);
+                    continue;
+                }
+                "Ramp" if in_model => {
+                    section = Section::Ramp;
+                    continue;
+                }
+                "End" => {
+                    if let Some(done) = draft.take() {
+                        file.models.push(done.finish()?);
+                    }
+                    section = Section::Done;
+                    continue;
+                }
+                other => bail!("line {line}: keyword [{other}] is not read here"),
+            }
+            section = Section::Header;
+            continue;
+        }
+        let words: Vec<&str> = raw.split_whitespace().collect();
+        if words.is_empty() {
+            continue;
+        }
+        match &section {
+            Section::Text => {
+                if text_target == Some(true) { file.source.push(raw.to_string()) } else { file.notes.push(raw.to_string()) }
+            }
+            Section::Package => {
+                let value = parse_number(words.get(1).ok_or_else(|| anyhow!("line {line}: {} has no typ value", words[0]))?)
+                    .map_err(|e| anyhow!("line {line}: {e}"))?;
+                match words[0] {
+                    "R_pkg" => file.package[0] = value,
+                    "L_pkg" => file.package[1] = value,
+                    "C_pkg" => file.package[2] = value,
+                    other => bail!("line {line}: unknown package entry {other}"),
+                }
+            }
+            Section::Pin => {
+                if words.len() < 3 {
+                    bail!("line {line}: a pin needs name, signal and model");
+                }
+                file.pins.push(Pin { name: words[0].into(), signal: words[1].into(), model: words[2].into() });
+            }
+            Section::Model => {
+                let model = draft.as_mut().unwrap();
+                match words[0] {
+                    "Model_type" => model.model_type = Some(words[1..].join(" ")),
+                    "Polarity" => model.polarity = Some(words[1..].join(" ")),
+                    "Enable" => model.enable = Some(words[1..].join(" ")),
+                    "C_comp" => model.c_comp = Some(three(&words[1..], line)?),
+                    other => bail!("line {line}: subparameter {other} is not read here"),
+                }
+            }
+            Section::Table(slot) => {
+                let model = draft.as_mut().unwrap();
+                let table = model.tables[*slot].as_mut().unwrap();
+                if words.len() != 4 {
+                    bail!("line {line}: an I-V row needs a voltage and three currents, found {} values", words.len());
+                }
+                table.volts.push(parse_number(words[0]).map_err(|e| anyhow!("line {line}: {e}"))?);
+                let values = three(&words[1..], line)?;
+                for (column, value) in values.iter().enumerate() {
+                    table.amps[column].push(*value);
+                }
+            }
+            Section::Ramp => {
+                let model = draft.as_mut().unwrap();
+                let joined = raw.replace(' ', "");
+                if let Some(value) = joined.strip_prefix("R_load=") {
+                    model.r_load = Some(parse_number(value).map_err(|e| anyhow!("line {line}: {e}"))?);
+                } else if words[0] == "dV/dt_r" || words[0] == "dV/dt_f" {
+                    if words.len() != 4 {
+                        bail!("line {line}: {} needs typ, min and max", words[0]);
+                    }
+                    let cells = [ramp_cell(words[1], line)?, ramp_cell(words[2], line)?, ramp_cell(words[3], line)?];
+                    if words[0] == "dV/dt_r" { model.ramp_rise = Some(cells) } else { model.ramp_fall = Some(cells) }
+                } else {
+                    bail!("line {line}: cannot read {:?} under [Ramp]", raw.trim());
+                }
+            }
+            Section::Header => bail!("line {line}: cannot read {:?}", raw.trim()),
+            Section::Done => unreachable!(),
+        }
+    }
+    if section != Section::Done {
+        bail!("the file has no [End]");
+    }
+    match version.as_deref() {
+        Some("4.0") => {}
+        Some(other) => bail!("[IBIS Ver] is {other}, not 4.0"),
+        None => bail!("the file has no [IBIS Ver]"),
+    }
+    if file.models.is_empty() {
+        bail!("the file has no [Model]");
+    }
+    Ok(file)
+}

@@ -1,0 +1,65 @@
+// IBIS rule checks
+
+use super::{IbisFile, IvTable};
+use crate::extract::tables::MOST_POINTS;
+use anyhow::{bail, Result};
+
+fn check_table(model: &str, name: &str, table: &IvTable) -> Result<()> {
+    let count = table.volts.len();
+    if count < 2 || count > MOST_POINTS {
+        bail!("model {model} [{name}]: {count} points, where a table holds 2 to {MOST_POINTS}");
+    }
+    if table.amps.iter().any(|column| column.len() != count) {
+        bail!("model {model} [{name}]: columns of unequal length");
+    }
+    for pair in table.volts.windows(2) {
+        if pair[1] <= pair[0] {
+            bail!("model {model} [{name}]: voltage does not increase at {} V", pair[1]);
+        }
+    }
+    if table.amps.iter().flatten().any(|value| !value.is_finite()) {
+        bail!("model {model} [{name}]: a current is not finite");
+    }
+    Ok(())
+}
+
+/// Each clamp table must end in two rows of exactly zero current, so that extrapolation adds nothing.
+fn check_zero_end(model: &str, name: &str, table: &IvTable) -> Result<()> {
+    let count = table.volts.len();
+    for row in [count - 2, count - 1] {
+        if table.amps.iter().any(|column| column[row] != 0.0) {
+            bail!("model {model} [{name}]: the last two rows must be zero current, and {} V is not", table.volts[row]);
+        }
+    }
+    Ok(())
+}
+
+pub fn check(file: &IbisFile) -> Result<()> {
+    if file.file_name != file.file_name.to_lowercase() || file.file_name.len() > 24 || !file.file_name.ends_with(".ibs") {
+        bail!("[File Name] {} must be lower case, end in .ibs and have at most 24 characters", file.file_name);
+    }
+    for model in &file.models {
+        if model.name.len() > 20 {
+            bail!("model name {} is longer than 20 characters", model.name);
+        }
+        for (name, table) in model.tables() {
+            check_table(&model.name, name, table)?;
+        }
+        check_zero_end(&model.name, "GND Clamp", &model.gnd_clamp)?;
+        check_zero_end(&model.name, "POWER Clamp", &model.power_clamp)?;
+        if model.c_comp.iter().any(|value| !(*value > 0.0)) {
+            bail!("model {}: C_comp must be positive", model.name);
+        }
+        for ramp in model.ramp_rise.iter().chain(&model.ramp_fall) {
+            if !(ramp.dv > 0.0 && ramp.dt > 0.0) {
+                bail!("model {}: [Ramp] entries must be positive", model.name);
+            }
+        }
+    }
+    for pin in &file.pins {
+        if pin.model != "POWER" && pin.model != "GND" && !file.models.iter().any(|model| model.name == pin.model) {
+            bail!("pin {} names model {}, which the file does not hold", pin.name, pin.model);
+        }
+    }
+    Ok(())
+}

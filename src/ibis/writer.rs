@@ -1,0 +1,91 @@
+// IBIS writer
+
+use super::{IbisFile, IvTable, Model, Ramp};
+use std::fmt::Write;
+
+fn number(value: f64) -> String {
+    if value == 0.0 {
+        return "0.0".to_string();
+    }
+    format!("{value:.5e}")
+}
+
+fn comment_block(text: &mut String, keyword: &str, lines: &[String]) {
+    let _ = writeln!(text, "[{keyword}]");
+    for line in lines {
+        let _ = writeln!(text, "{line}");
+    }
+}
+
+fn table(text: &mut String, keyword: &str, axis: &str, table: &IvTable) {
+    let _ = writeln!(text, "[{keyword}]");
+    let _ = writeln!(text, "| {axis:<10} {:>13} {:>13} {:>13}", "I(typ)", "I(min)", "I(max)");
+    for (index, volts) in table.volts.iter().enumerate() {
+        let _ = writeln!(
+            text,
+            "{:<12.4} {:>13} {:>13} {:>13}",
+            volts,
+            number(table.amps[0][index]),
+            number(table.amps[1][index]),
+            number(table.amps[2][index])
+        );
+    }
+}
+
+fn ramp(ramps: &[Ramp; 3]) -> String {
+    ramps.iter().map(|ramp| format!("{:.4}/{:.4}n", ramp.dv, ramp.dt * 1e9)).map(|cell| format!("{cell:>17}")).collect::<Vec<_>>().join(" ")
+}
+
+fn three(values: &[f64; 3], width: usize) -> String {
+    values.iter().map(|value| format!("{:>width$}", number(*value))).collect::<Vec<_>>().join(" ")
+}
+
+fn three_plain(values: &[f64; 3], width: usize) -> String {
+    values.iter().map(|value| format!("{value:>width$}")).collect::<Vec<_>>().join(" ")
+}
+
+fn model(text: &mut String, model: &Model) {
+    let _ = writeln!(text, "[Model]          {}", model.name);
+    let _ = writeln!(text, "Model_type       {}", model.model_type);
+    let _ = writeln!(text, "Polarity         {}", model.polarity);
+    let _ = writeln!(text, "Enable           {}", model.enable);
+    let _ = writeln!(text, "| {:<15} {:>13} {:>13} {:>13}", "", "typ", "min", "max");
+    let _ = writeln!(text, "C_comp            {}", three(&model.c_comp, 13));
+    let _ = writeln!(text, "[Temperature Range] {}", three_plain(&model.temperature_range, 11));
+    let _ = writeln!(text, "[Voltage Range]     {}", three_plain(&model.voltage_range, 11));
+    table(text, "Pulldown", "voltage", &model.pulldown);
+    table(text, "Pullup", "VDD - Vpad", &model.pullup);
+    table(text, "GND Clamp", "voltage", &model.gnd_clamp);
+    table(text, "POWER Clamp", "VDD - Vpad", &model.power_clamp);
+    let _ = writeln!(text, "[Ramp]");
+    let _ = writeln!(text, "| {:<8} {:>17} {:>17} {:>17}", "", "typ", "min", "max");
+    let _ = writeln!(text, "dV/dt_r   {}", ramp(&model.ramp_rise));
+    let _ = writeln!(text, "dV/dt_f   {}", ramp(&model.ramp_fall));
+    let _ = writeln!(text, "R_load = {}", model.r_load);
+}
+
+/// The whole file as text; the same model always gives the same bytes.
+pub fn write(file: &IbisFile) -> String {
+    let mut text = String::new();
+    let _ = writeln!(text, "[IBIS Ver]       4.0");
+    let _ = writeln!(text, "[File Name]      {}", file.file_name);
+    let _ = writeln!(text, "[File Rev]       {}", file.file_rev);
+    comment_block(&mut text, "Source", &file.source);
+    comment_block(&mut text, "Notes", &file.notes);
+    let _ = writeln!(text, "[Component]      {}", file.component);
+    let _ = writeln!(text, "[Manufacturer]   {}", file.manufacturer);
+    let _ = writeln!(text, "[Package]");
+    let _ = writeln!(text, "| variable  {:>11} {:>11} {:>11}", "typ", "min", "max");
+    for (name, value) in ["R_pkg", "L_pkg", "C_pkg"].iter().zip(file.package) {
+        let _ = writeln!(text, "{name:<11} {:>11} {:>11} {:>11}", number(value), "NA", "NA");
+    }
+    let _ = writeln!(text, "[Pin]  signal_name          model_name");
+    for pin in &file.pins {
+        let _ = writeln!(text, "{:<6} {:<20} {}", pin.name, pin.signal, pin.model);
+    }
+    for entry in &file.models {
+        model(&mut text, entry);
+    }
+    let _ = writeln!(text, "[End]");
+    text
+}

@@ -1,0 +1,11 @@
+// wedge-ibis library
+
+pub mod extract;
+pub mod figures;
+pub mod ibis;
+pub mod kit;
+pub mod pad;
+pub mod playback;
+pub mod simulate;
+pub mod spice;
+pub mod verify;

@@ -1,0 +1,144 @@
+// wedge-ibis command line
+
+use anyhow::{bail, Context, Result};
+use std::path::{Path, PathBuf};
+use wedge_ibis::pad::{Pad, COLUMNS};
+use wedge_ibis::spice::{runner, Source};
+use wedge_ibis::{extract, playback, simulate, verify};
+
+const USAGE: &str = "usage:
+  wedge-ibis build PAD.toml [--jobs N] [--build DIR]
+  wedge-ibis simulate PAD.toml [--jobs N] [--build DIR]
+  wedge-ibis extract PAD.toml [--build DIR]
+  wedge-ibis play PAD.ibs [--build DIR]
+  wedge-ibis verify PAD.toml --bench quick [--column typ|min|max] [--signoff] [--jobs N] [--build DIR]";
+
+struct Options {
+    command: String,
+    input: PathBuf,
+    jobs: usize,
+    build: PathBuf,
+    bench: Option<String>,
+    column: Option<String>,
+    signoff: bool,
+}
+
+fn options(arguments: &[String]) -> Result<Options> {
+    let mut words = arguments.iter();
+    let command = words.next().cloned().unwrap_or_default();
+    let mut input = None;
+    let mut found = Options { command, input: PathBuf::new(), jobs: runner::default_workers(), build: PathBuf::from("build"), bench: None, column: None, signoff: false };
+    while let Some(word) = words.next() {
+        let mut value = |flag: &str| words.next().cloned().with_context(|| format!("{flag} needs a value"));
+        match word.as_str() {
+            "--jobs" => found.jobs = value("--jobs")?.parse().context("--jobs needs a count")?,
+            "--build" => found.build = PathBuf::from(value("--build")?),
+            "--bench" => found.bench = Some(value("--bench")?),
+            "--column" => found.column = Some(value("--column")?),
+            "--signoff" => found.signoff = true,
+            flag if flag.starts_with("--") => bail!("unknown option {flag}\n{USAGE}"),
+            path if input.is_none() => input = Some(PathBuf::from(path)),
+            extra => bail!("unexpected argument {extra}\n{USAGE}"),
+        }
+    }
+    found.input = input.with_context(|| format!("no input file\n{USAGE}"))?;
+    if found.jobs == 0 {
+        bail!("--jobs must be at least 1");
+    }
+    Ok(found)
+}
+
+fn run_verify(pad: &Pad, options: &Options) -> Result<()> {
+    match options.bench.as_deref() {
+        Some("quick") => {}
+        Some(other) => bail!("bench {other} is not built; the benches are: quick"),
+        None => bail!("verify needs --bench quick"),
+    }
+    let ibs = extract::ibis_path(&options.build, pad);
+    if options.signoff {
+        let run = verify::signoff_run(pad)?;
+        let (header, netlist, folder) = (run.header.clone(), run.netlist.clone(), run.folder.clone());
+        let outcomes = verify::quick(
+            pad,
+            &ibs,
+            &|_| folder.clone(),
+            &[run.column.clone()],
+            &|_| Source::Signoff { header: header.clone(), netlist: netlist.clone() },
+            vec![],
+            options.jobs,
+        )?;
+        for figure in &outcomes[0].figures {
+            eprintln!("verify: {} worst {}", figure.name, figure.at);
+            println!("{} = {:.6}", figure.name, figure.value);
+        }
+        return Ok(());
+    }
+    let columns: Vec<String> = match &options.column {
+        Some(column) => {
+            pad.corner(column)?;
+            vec![column.clone()]
+        }
+        None => COLUMNS.iter().map(|column| column.to_string()).collect(),
+    };
+    let build = options.build.clone();
+    let name = pad.name.clone();
+    let outcomes = verify::quick(
+        pad,
+        &ibs,
+        &|column| build.join("runs").join(&name).join(column).join("quick"),
+        &columns,
+        &|_| Source::Own,
+        pad.kit.environment()?,
+        options.jobs,
+    )?;
+    let command = format!("wedge-ibis verify {} --bench quick", pad.file.display());
+    let text = verify::report(pad, &outcomes, &command);
+    let reports = options.build.join("reports");
+    std::fs::create_dir_all(&reports)?;
+    std::fs::write(reports.join(format!("{}.md", pad.name)), &text)?;
+    if outcomes.len() == 1 {
+        for figure in &outcomes[0].figures {
+            eprintln!("verify: {} worst {}", figure.name, figure.at);
+            println!("{} = {:.6}", figure.name, figure.value);
+        }
+    } else {
+        print!("{text}");
+    }
+    Ok(())
+}
+
+fn run(arguments: &[String]) -> Result<()> {
+    let options = options(arguments)?;
+    let load = |path: &Path| Pad::load(path);
+    match options.command.as_str() {
+        "simulate" => simulate::simulate(&load(&options.input)?, &options.build, options.jobs),
+        "extract" => extract::extract(&load(&options.input)?, &options.build).map(|path| eprintln!("extract: wrote {}", path.display())),
+        "build" => {
+            let pad = load(&options.input)?;
+            let target = extract::ibis_path(&options.build, &pad);
+            if target.exists() {
+                std::fs::remove_file(&target)?;
+            }
+            simulate::simulate(&pad, &options.build, options.jobs)?;
+            let path = extract::extract(&pad, &options.build)?;
+            eprintln!("build: wrote {}", path.display());
+            Ok(())
+        }
+        "play" => {
+            for path in playback::play(&options.input, &options.build)? {
+                eprintln!("play: wrote {}", path.display());
+            }
+            Ok(())
+        }
+        "verify" => run_verify(&load(&options.input)?, &options),
+        other => bail!("unknown command {other:?}\n{USAGE}"),
+    }
+}
+
+fn main() {
+    let arguments: Vec<String> = std::env::args().skip(1).collect();
+    if let Err(error) = run(&arguments) {
+        eprintln!("error: {error:#}");
+        std::process::exit(1);
+    }
+}

@@ -1,0 +1,321 @@
+// Pad description
+
+use crate::kit::Kit;
+use anyhow::{anyhow, bail, Context, Result};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use toml::Spanned;
+
+pub const COLUMNS: [&str; 3] = ["typ", "min", "max"];
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Role {
+    Pad,
+    Data,
+    Enable,
+    Receiver,
+    PadPower,
+    PadGround,
+    CorePower,
+    CoreGround,
+    Static,
+    Open,
+}
+
+impl Role {
+    fn parse(text: &str) -> Option<Role> {
+        Some(match text {
+            "pad" => Role::Pad,
+            "data" => Role::Data,
+            "enable" => Role::Enable,
+            "receiver" => Role::Receiver,
+            "pad_power" => Role::PadPower,
+            "pad_ground" => Role::PadGround,
+            "core_power" => Role::CorePower,
+            "core_ground" => Role::CoreGround,
+            "static" => Role::Static,
+            "open" => Role::Open,
+            _ => return None,
+        })
+    }
+}
+
+#[derive(Debug, Clone)]
+pub struct Port {
+    pub name: String,
+    pub role: Role,
+}
+
+#[derive(Debug, Clone)]
+pub struct Global {
+    pub net: String,
+    pub tie: String,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Level {
+    Core,
+    PadSupply,
+    Ground,
+}
+
+#[derive(Debug, Clone)]
+pub struct Model {
+    pub name: String,
+    pub model_type: String,
+    pub enable_high: bool,
+    pub levels: BTreeMap<String, Level>,
+}
+
+#[derive(Debug, Clone)]
+pub struct Corner {
+    pub column: String,
+    pub process: String,
+    pub res: String,
+    pub pad_supply: f64,
+    pub core_supply: f64,
+    pub temp: f64,
+}
+
+#[derive(Debug, Clone)]
+pub struct Pad {
+    pub file: PathBuf,
+    pub name: String,
+    pub kit: Kit,
+    pub cell: String,
+    pub netlist: PathBuf,
+    pub globals: Vec<Global>,
+    pub ports: Vec<Port>,
+    pub models: Vec<Model>,
+    pub corners: Vec<Corner>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawPad {
+    kit: Spanned<String>,
+    cell: Spanned<String>,
+    netlist: Spanned<String>,
+    globals: Vec<RawGlobal>,
+    ports: BTreeMap<String, Spanned<String>>,
+    model: Vec<Spanned<RawModel>>,
+    corner: BTreeMap<String, Spanned<RawCorner>>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawGlobal {
+    net: String,
+    tie: String,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawModel {
+    name: String,
+    model_type: String,
+    enable: String,
+    #[serde(default)]
+    levels: BTreeMap<String, Spanned<String>>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawCorner {
+    process: String,
+    res: String,
+    pad_supply: f64,
+    core_supply: f64,
+    temp: f64,
+}
+
+fn line_of(text: &str, offset: usize) -> usize {
+    text[..offset.min(text.len())].matches('\n').count() + 1
+}
+
+/// Expands $NAME and ${NAME} from the environment.
+pub fn expand(path: &str) -> Result<String> {
+    let mut out = String::new();
+    let mut rest = path;
+    while let Some(at) = rest.find('$') {
+        out.push_str(&rest[..at]);
+        let after = &rest[at + 1..];
+        let (name, tail) = if let Some(stripped) = after.strip_prefix('{') {
+            let end = stripped.find('}').ok_or_else(|| anyhow!("unclosed ${{ in {path}"))?;
+            (&stripped[..end], &stripped[end + 1..])
+        } else {
+            let end = after.find(|c: char| !(c.is_ascii_alphanumeric() || c == '_')).unwrap_or(after.len());
+            (&after[..end], &after[end..])
+        };
+        let value = std::env::var(name).map_err(|_| anyhow!("{path} names ${name}, which is not set"))?;
+        out.push_str(&value);
+        rest = tail;
+    }
+    out.push_str(rest);
+    Ok(out)
+}
+
+/// The ports of a subcircuit, in order, from a SPICE file.
+pub fn subckt_ports(netlist: &Path, cell: &str) -> Result<Vec<String>> {
+    let text = std::fs::read_to_string(netlist).with_context(|| format!("cannot read netlist {}", netlist.display()))?;
+    let mut lines: Vec<String> = Vec::new();
+    for raw in text.lines() {
+        if let Some(more) = raw.strip_prefix('+') {
+            if let Some(last) = lines.last_mut() {
+                last.push(' ');
+                last.push_str(more);
+                continue;
+            }
+        }
+        lines.push(raw.to_string());
+    }
+    for line in lines {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1].eq_ignore_ascii_case(cell) {
+            return Ok(words[2..].iter().take_while(|word| !word.contains('=') && !word.eq_ignore_ascii_case("params:")).map(|word| word.to_string()).collect());
+        }
+    }
+    bail!("{} has no subcircuit {cell}", netlist.display())
+}
+
+impl Pad {
+    pub fn load(file: &Path) -> Result<Pad> {
+        let text = std::fs::read_to_string(file).with_context(|| format!("cannot read pad description {}", file.display()))?;
+        Pad::parse(file, &text)
+    }
+
+    pub fn parse(file: &Path, text: &str) -> Result<Pad> {
+        let shown = file.display();
+        let raw: RawPad = toml::from_str(text).map_err(|error| {
+            let line = error.span().map(|span| format!(" line {}", line_of(text, span.start))).unwrap_or_default();
+            anyhow!("{shown}{line}: {}", error.message())
+        })?;
+        let at = |offset: usize| format!("{shown} line {}", line_of(text, offset));
+
+        let kit = Kit::from_name(raw.kit.get_ref()).map_err(|error| anyhow!("{}: {error}", at(raw.kit.span().start)))?;
+        let cell = raw.cell.get_ref().clone();
+        let netlist = PathBuf::from(expand(raw.netlist.get_ref()).map_err(|error| anyhow!("{}: {error}", at(raw.netlist.span().start)))?);
+        let subckt = subckt_ports(&netlist, &cell).map_err(|error| anyhow!("{}: {error}", at(raw.cell.span().start)))?;
+
+        // ports and roles
+        let mut ports = Vec::new();
+        for (name, role) in &raw.ports {
+            let parsed = Role::parse(role.get_ref()).ok_or_else(|| anyhow!("{}: port {name} has unknown role {}", at(role.span().start), role.get_ref()))?;
+            if !subckt.iter().any(|port| port.eq_ignore_ascii_case(name)) {
+                bail!("{}: port {name} is not a port of subcircuit {cell} in {}", at(role.span().start), netlist.display());
+            }
+            ports.push(Port { name: name.clone(), role: parsed });
+        }
+        for port in &subckt {
+            if !raw.ports.keys().any(|name| name.eq_ignore_ascii_case(port)) {
+                bail!("{shown}: port {port} of subcircuit {cell} has no role under [ports]");
+            }
+        }
+        ports.sort_by_key(|port| subckt.iter().position(|name| name.eq_ignore_ascii_case(&port.name)));
+        for (role, word) in [(Role::Pad, "pad"), (Role::Data, "data"), (Role::Enable, "enable")] {
+            let count = ports.iter().filter(|port| port.role == role).count();
+            if count != 1 {
+                bail!("{shown}: exactly one port must have role {word}, found {count}");
+            }
+        }
+        for (role, word) in [(Role::PadPower, "pad_power"), (Role::PadGround, "pad_ground")] {
+            if !ports.iter().any(|port| port.role == role) {
+                bail!("{shown}: no port has role {word}");
+            }
+        }
+
+        // globals
+        let mut globals = Vec::new();
+        for global in raw.globals {
+            if !ports.iter().any(|port| port.name == global.tie) {
+                bail!("{shown}: global {} is tied to {}, which is not a port", global.net, global.tie);
+            }
+            globals.push(Global { net: global.net, tie: global.tie });
+        }
+
+        // models
+        let mut models = Vec::new();
+        for spanned in raw.model {
+            let start = spanned.span().start;
+            let model = spanned.into_inner();
+            if model.name.is_empty() || model.name.len() > 20 {
+                bail!("{}: model name {:?} must have 1 to 20 characters", at(start), model.name);
+            }
+            if model.model_type != "I/O" {
+                bail!("{}: model {} has Model_type {}, and only I/O is built", at(start), model.name, model.model_type);
+            }
+            let enable_high = match model.enable.as_str() {
+                "active_high" => true,
+                "active_low" => false,
+                other => bail!("{}: model {} has enable {other}, not active_high or active_low", at(start), model.name),
+            };
+            let mut levels = BTreeMap::new();
+            for (port, level) in &model.levels {
+                let parsed = match level.get_ref().as_str() {
+                    "core" => Level::Core,
+                    "pad_supply" => Level::PadSupply,
+                    "ground" => Level::Ground,
+                    other => bail!("{}: port {port} has level {other}, not core, pad_supply or ground", at(level.span().start)),
+                };
+                match ports.iter().find(|known| &known.name == port) {
+                    Some(known) if known.role == Role::Static => {}
+                    Some(_) => bail!("{}: port {port} is given a level but its role is not static", at(level.span().start)),
+                    None => bail!("{}: port {port} is not a port of {cell}", at(level.span().start)),
+                }
+                levels.insert(port.clone(), parsed);
+            }
+            for port in ports.iter().filter(|port| port.role == Role::Static) {
+                if !levels.contains_key(&port.name) {
+                    bail!("{}: model {} gives no level for static port {}", at(start), model.name, port.name);
+                }
+            }
+            models.push(Model { name: model.name, model_type: model.model_type, enable_high, levels });
+        }
+        if models.len() != 1 {
+            bail!("{shown}: exactly one [[model]] is built, found {}", models.len());
+        }
+
+        // corners
+        let table = raw.corner;
+        for name in table.keys() {
+            if !COLUMNS.contains(&name.as_str()) {
+                bail!("{}: corner {name} is not one of typ, min, max", at(table[name].span().start));
+            }
+        }
+        let mut corners = Vec::new();
+        for column in COLUMNS {
+            let spanned = table.get(column).ok_or_else(|| anyhow!("{shown}: corner {column} is missing"))?;
+            let raw = spanned.get_ref();
+            kit.check_corner(&raw.process, &raw.res).map_err(|error| anyhow!("{}: corner {column}: {error}", at(spanned.span().start)))?;
+            if !(raw.pad_supply > 0.0 && raw.core_supply > 0.0) {
+                bail!("{}: corner {column}: supplies must be positive", at(spanned.span().start));
+            }
+            corners.push(Corner {
+                column: column.to_string(),
+                process: raw.process.clone(),
+                res: raw.res.clone(),
+                pad_supply: raw.pad_supply,
+                core_supply: raw.core_supply,
+                temp: raw.temp,
+            });
+        }
+
+        let name = file.file_stem().and_then(|stem| stem.to_str()).unwrap_or("pad").to_string();
+        Ok(Pad { file: file.to_path_buf(), name, kit, cell, netlist, globals, ports, models, corners })
+    }
+
+    pub fn port(&self, role: Role) -> &Port {
+        self.ports.iter().find(|port| port.role == role).expect("role checked at load")
+    }
+
+    pub fn corner(&self, column: &str) -> Result<&Corner> {
+        self.corners.iter().find(|corner| corner.column == column).ok_or_else(|| anyhow!("no corner {column} in {}", self.file.display()))
+    }
+
+    /// Least and greatest pad supply over the columns.
+    pub fn supply_span(&self) -> (f64, f64) {
+        let supplies = self.corners.iter().map(|corner| corner.pad_supply);
+        (supplies.clone().fold(f64::INFINITY, f64::min), supplies.fold(f64::NEG_INFINITY, f64::max))
+    }
+}

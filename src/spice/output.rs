@@ -1,0 +1,119 @@
+// ngspice output reader
+
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+/// Log lines that make a run worthless.
+pub fn log_errors(text: &str) -> Vec<String> {
+    const MARKS: [&str; 12] = [
+        "error",
+        "fatal",
+        "timestep too small",
+        "simulation(s) aborted",
+        "no such vector",
+        "no such command",
+        "unable to open",
+        "failed",
+        "singular matrix",
+        "could not find",
+        "is not a valid",
+        "undefined parameter",
+    ];
+    text.lines()
+        .filter(|line| {
+            let lower = line.to_ascii_lowercase();
+            MARKS.iter().any(|mark| lower.contains(mark))
+        })
+        .map(|line| line.trim().chars().take(200).collect())
+        .collect()
+}
+
+/// A wrdata table with one scale column and named vectors, every line parsed.
+pub struct Data {
+    pub names: Vec<String>,
+    pub rows: Vec<Vec<f64>>,
+}
+
+impl Data {
+    pub fn column(&self, index: usize) -> Vec<f64> {
+        self.rows.iter().map(|row| row[index]).collect()
+    }
+}
+
+pub fn parse_data(text: &str, shown: &str, columns: usize) -> Result<Data> {
+    let mut lines = text.lines().enumerate();
+    let (_, header) = lines.next().ok_or_else(|| anyhow!("{shown} is empty"))?;
+    let names: Vec<String> = header.split_whitespace().map(str::to_string).collect();
+    if names.len() != columns {
+        bail!("{shown} line 1: expected {columns} named columns, found {}", names.len());
+    }
+    let mut rows = Vec::new();
+    for (index, line) in lines {
+        if line.trim().is_empty() {
+            continue;
+        }
+        let values: Vec<f64> = line
+            .split_whitespace()
+            .map(|word| word.parse::<f64>())
+            .collect::<Result<_, _>>()
+            .map_err(|_| anyhow!("{shown} line {}: cannot read {:?}", index + 1, line.trim()))?;
+        if values.len() != columns {
+            bail!("{shown} line {}: expected {columns} values, found {}", index + 1, values.len());
+        }
+        if values.iter().any(|value| !value.is_finite()) {
+            bail!("{shown} line {}: a value is not finite", index + 1);
+        }
+        rows.push(values);
+    }
+    Ok(Data { names, rows })
+}
+
+pub fn read_data(path: &Path, columns: usize) -> Result<Data> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("missing table {}", path.display()))?;
+    parse_data(&text, &path.display().to_string(), columns)
+}
+
+/// A sweep's scale must run from `start` to `stop` with no step over `step`.
+pub fn check_sweep(scale: &[f64], start: f64, stop: f64, step: f64, shown: &str) -> Result<()> {
+    let expected = ((stop - start) / step).round() as usize + 1;
+    if scale.len() < expected {
+        bail!("{shown}: {} points where the sweep needs {expected}", scale.len());
+    }
+    let slack = 1e-6;
+    if (scale[0] - start).abs() > slack || (scale[scale.len() - 1] - stop).abs() > slack {
+        bail!("{shown}: sweep runs {} to {}, not {start} to {stop}", scale[0], scale[scale.len() - 1]);
+    }
+    for pair in scale.windows(2) {
+        if pair[1] <= pair[0] {
+            bail!("{shown}: sweep does not increase at {}", pair[1]);
+        }
+        if pair[1] - pair[0] > step + slack {
+            bail!("{shown}: gap from {} to {} in the sweep", pair[0], pair[1]);
+        }
+    }
+    Ok(())
+}
+
+/// `name = value` lines of a log, for the names asked; a missing or garbled one is an error.
+pub fn measures(text: &str, names: &[&str], shown: &str) -> Result<BTreeMap<String, f64>> {
+    let mut found = BTreeMap::new();
+    for line in text.lines() {
+        let Some((left, right)) = line.split_once('=') else { continue };
+        let name = left.trim();
+        if !names.contains(&name) {
+            continue;
+        }
+        let value: f64 = right.trim().parse().map_err(|_| anyhow!("{shown}: cannot read {name} from {:?}", line.trim()))?;
+        if !value.is_finite() {
+            bail!("{shown}: {name} is not finite");
+        }
+        found.insert(name.to_string(), value);
+    }
+    for name in names {
+        if !found.contains_key(*name) {
+            bail!("{shown}: no value for {name}");
+        }
+    }
+    Ok(found)
+}
