@@ -324,6 +324,6 @@ mod tests {
     fn swing_mean_is_trapezoid() {
         println!("mean over the swing by the trapezoid rule");
         assert!((swing_mean(&[1.0, 2.0, 3.0]) - 2.0).abs() < 1e-12);
-        assert!((swing_mean(&[3.0, 1.0, 1.0, 3.0]) - (1.5 + 1.0 + 2.0) / 3.0).abs() < 1e-12);
+        assert!((swing_mean(&[3.0, 1.0, 1.0, 3.0]) - 5.0 / 3.0).abs() < 1e-12);
     }
 }
