@@ -5,21 +5,12 @@
 * supplies and static levels
 {{ supplies }}
 
-* pad sweeps and C_comp
-vpad pad 0 dc 0 ac 1
-vdata data 0 dc 0
+* pad fixture: a short for the sweeps and C_comp, 50 ohm to ground or pad supply for the ramps
+vfixture fixture 0 dc 0 ac 1
+rfixture fixture pad {{ r_short }}
+vdata data 0 dc 0 pulse(0 {{ core }} {{ edge_at }} {{ edge }} {{ edge }} 1 2)
 venable enable 0 dc {{ enable_off }}
 {{ dut }}
-
-* ramp fixtures: 50 ohm to ground for the rising edge, to the pad supply for the falling one
-vrise_data rise_data 0 pulse(0 {{ core }} {{ edge_at }} {{ edge }} {{ edge }} 1 2)
-vfall_data fall_data 0 pulse({{ core }} 0 {{ edge_at }} {{ edge }} {{ edge }} 1 2)
-vramp_enable ramp_enable 0 dc {{ enable_on }}
-{{ rise_dut }}
-{{ fall_dut }}
-rrise pad_rise 0 {{ r_fixture }}
-rfall pad_fall fixture_top {{ r_fixture }}
-vfixture fixture_top 0 dc {{ pad_supply }}
 
 .control
 set num_threads=1
@@ -28,33 +19,41 @@ set wr_vecnames
 set numdgt=10
 
 * driver off
-dc vpad {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
-wrdata off.txt -i(vpad)
+dc vfixture {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
+wrdata off.txt -i(vfixture)
 
 * driver low
 alter venable dc={{ enable_on }}
 alter vdata dc=0
-dc vpad {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
-wrdata low.txt -i(vpad)
+dc vfixture {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
+wrdata low.txt -i(vfixture)
 
 * driver high
 alter vdata dc={{ core }}
-dc vpad {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
-wrdata high.txt -i(vpad)
+dc vfixture {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
+wrdata high.txt -i(vfixture)
 
 * C_comp with the driver off
 alter venable dc={{ enable_off }}
 {% for bias in biases -%}
-alter vpad dc={{ bias.volts }}
+alter vfixture dc={{ bias.volts }}
 ac lin 1 {{ frequency }} {{ frequency }}
-let ccomp_{{ bias.name }} = -imag(i(vpad))/(2*pi*{{ frequency }})
+let ccomp_{{ bias.name }} = -imag(i(vfixture))/(2*pi*{{ frequency }})
 print ccomp_{{ bias.name }}
 {% endfor %}
-* ramp into the fixtures
+* ramps into the fixture
 * The kit's dantenna and dpantenna models stall ngspice's transient at zero bias
 * unless gmin is raised; DC and AC above keep the default.
 option gmin={{ tran_gmin }}
+alter venable dc={{ enable_on }}
+alter rfixture = {{ r_fixture }}
+alter vfixture dc=0
+alter @vdata[pulse] = [ 0 {{ core }} {{ edge_at }} {{ edge }} {{ edge }} 1 2 ]
 tran {{ tran_step }} {{ tran_stop }}
-wrdata ramp.txt v(pad_rise) v(pad_fall)
+wrdata rise.txt v(pad)
+alter vfixture dc={{ pad_supply }}
+alter @vdata[pulse] = [ {{ core }} 0 {{ edge_at }} {{ edge }} {{ edge }} 1 2 ]
+tran {{ tran_step }} {{ tran_stop }}
+wrdata fall.txt v(pad)
 .endc
 .end

@@ -10,6 +10,8 @@ pub const DECK: &str = include_str!("../decks/characterise.sp");
 pub const SWEEP_STEP: f64 = 0.01;
 pub const FREQUENCY: f64 = 10e6;
 pub const R_FIXTURE: f64 = 50.0;
+/// Fixture resistor during the sweeps: 30 mA drops 3 uV.
+pub const R_SHORT: f64 = 1e-4;
 pub const EDGE_AT: f64 = 1e-9;
 pub const EDGE: f64 = 50e-12;
 pub const TRAN_STEP: f64 = 5e-12;
@@ -53,9 +55,8 @@ pub fn deck(pad: &Pad, corner: &Corner, source: &Source) -> Result<String> {
             core => corner.core_supply,
             pad_supply => corner.pad_supply,
             dut => spice::instance(pad, "dut", "pad", "data", "enable"),
-            rise_dut => spice::instance(pad, "rise", "pad_rise", "rise_data", "ramp_enable"),
-            fall_dut => spice::instance(pad, "fall", "pad_fall", "fall_data", "ramp_enable"),
             r_fixture => R_FIXTURE,
+            r_short => R_SHORT,
             edge_at => EDGE_AT,
             edge => EDGE,
             sweep_start => start,

@@ -55,12 +55,13 @@ pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun
         bail!("{}: C_comp is not positive at every bias: {ccomp:?}", folder.display());
     }
 
-    let path = folder.join("ramp.txt");
-    let data = output::read_data(&path, 3)?;
-    let shown = path.display().to_string();
-    let times = data.column(0);
-    let rise = ramp::ramp(&times, &data.column(1), simulate::EDGE_AT, &format!("{shown} rising"))?;
-    let fall = ramp::ramp(&times, &data.column(2), simulate::EDGE_AT, &format!("{shown} falling"))?;
+    let edge = |name: &str| -> Result<Ramp> {
+        let path = folder.join(name);
+        let data = output::read_data(&path, 2)?;
+        ramp::ramp(&data.column(0), &data.column(1), simulate::EDGE_AT, &path.display().to_string())
+    };
+    let rise = edge("rise.txt")?;
+    let fall = edge("fall.txt")?;
     Ok(ColumnRun { corner: corner.clone(), off, low, high, ccomp, rise, fall })
 }
 

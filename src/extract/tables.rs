@@ -49,18 +49,18 @@ pub struct Split {
     pub first_power: f64,
 }
 
+/// Currents under this are read as no sign at all when the split is sought. ngspice resolves
+/// branch currents to about its abstol (1 pA), and this is still 10^4 under the 10 uA floor.
+pub const SIGN_FLOOR_AMPS: f64 = 1e-9;
+
 pub fn split(off: &Sweep, supply: f64, column: &str) -> Result<Split> {
     let inside: Vec<usize> = (0..off.volts.len()).filter(|&i| off.volts[i] >= -1e-9 && off.volts[i] <= supply + 1e-9).collect();
     if inside.len() < 2 {
         bail!("column {column}: the driver-off sweep has under two points between 0 V and {supply} V");
     }
-    let mut crossings = Vec::new();
-    for pair in inside.windows(2) {
-        let (a, b) = (off.amps[pair[0]], off.amps[pair[1]]);
-        if (a < 0.0 && b >= 0.0) || (a > 0.0 && b <= 0.0) {
-            crossings.push(pair[0]);
-        }
-    }
+    let signed: Vec<usize> = inside.iter().copied().filter(|&i| off.amps[i].abs() > SIGN_FLOOR_AMPS).collect();
+    let crossings: Vec<(usize, usize)> =
+        signed.windows(2).filter(|pair| (off.amps[pair[0]] < 0.0) != (off.amps[pair[1]] < 0.0)).map(|pair| (pair[0], pair[1])).collect();
     match crossings.len() {
         0 => {
             let least = *inside.iter().min_by(|&&a, &&b| off.amps[a].abs().total_cmp(&off.amps[b].abs())).unwrap();
@@ -68,10 +68,11 @@ pub fn split(off: &Sweep, supply: f64, column: &str) -> Result<Split> {
             Ok(Split { volts: off.volts[least], last_ground: off.volts[index], first_power: off.volts[index + 1] })
         }
         1 => {
-            let index = crossings[0];
-            let (v0, v1, i0, i1) = (off.volts[index], off.volts[index + 1], off.amps[index], off.amps[index + 1]);
-            let volts = if i1 == i0 { v0 } else { v0 - i0 * (v1 - v0) / (i1 - i0) };
-            Ok(Split { volts, last_ground: v0, first_power: v1 })
+            let (before, after) = crossings[0];
+            let (v0, v1, i0, i1) = (off.volts[before], off.volts[after], off.amps[before], off.amps[after]);
+            let volts = v0 - i0 * (v1 - v0) / (i1 - i0);
+            let index = (before..after).rev().find(|&i| off.volts[i] <= volts).unwrap_or(before);
+            Ok(Split { volts, last_ground: off.volts[index], first_power: off.volts[index + 1] })
         }
         count => bail!(
             "column {column}: the driver-off current changes sign {count} times between 0 V and {supply} V; the clamp split needs at most one"
@@ -210,9 +211,20 @@ mod tests {
     fn split_with_two_sign_changes_fails() {
         println!("two sign changes name the column");
         let volts: Vec<f64> = (0..=10).map(|i| i as f64 * 0.1).collect();
-        let off = line(&volts, |v| (v - 0.25) * (v - 0.75));
+        let off = line(&volts, |v| (v - 0.25) * (v - 0.75) * 1e-3);
         let error = split(&off, 1.0, "max").unwrap_err().to_string();
         assert!(error.contains("column max"), "{error}");
+    }
+
+    #[test]
+    fn sign_noise_under_the_floor_is_ignored() {
+        println!("sign flips under 1 nA do not count as crossings");
+        let volts: Vec<f64> = (0..=10).map(|i| i as f64 * 0.1).collect();
+        let off = line(&volts, |v| (v - 0.45) * 1e-6 + if (v * 10.0).round() as i64 % 2 == 0 { 5e-10 } else { -5e-10 });
+        let found = split(&off, 1.0, "typ").unwrap();
+        assert!((found.volts - 0.45).abs() < 0.01, "{found:?}");
+        let off = line(&volts, |v| (v - 0.45) * 1e-9 + if (v * 10.0).round() as i64 % 2 == 0 { 2e-9 } else { -2e-9 });
+        assert!(split(&off, 1.0, "typ").is_err());
     }
 
     #[test]
