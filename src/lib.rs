@@ -5,6 +5,7 @@ pub mod figures;
 pub mod ibis;
 pub mod kit;
 pub mod pad;
+pub mod pending;
 pub mod playback;
 pub mod simulate;
 pub mod spice;

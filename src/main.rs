@@ -10,7 +10,7 @@ const USAGE: &str = "usage:
   wedge-ibis build PAD.toml [--jobs N] [--build DIR]
   wedge-ibis simulate PAD.toml [--jobs N] [--build DIR]
   wedge-ibis extract PAD.toml [--build DIR]
-  wedge-ibis play PAD.ibs [--build DIR]
+  wedge-ibis play PAD.ibs|PAD.toml [--build DIR]
   wedge-ibis verify PAD.toml --bench quick [--column typ|min|max] [--signoff] [--jobs N] [--build DIR]";
 
 struct Options {
@@ -125,7 +125,12 @@ fn run(arguments: &[String]) -> Result<()> {
             Ok(())
         }
         "play" => {
-            for path in playback::play(&options.input, &options.build)? {
+            let ibs = if options.input.extension().is_some_and(|extension| extension == "toml") {
+                extract::ibis_path(&options.build, &load(&options.input)?)
+            } else {
+                options.input.clone()
+            };
+            for path in playback::play(&ibs, &options.build)? {
                 eprintln!("play: wrote {}", path.display());
             }
             Ok(())

@@ -203,6 +203,7 @@ pub fn build_model(pad: &Pad, runs: &[ColumnRun]) -> Result<(IbisFile, String)> 
         source: vec![
             format!("wedge-ibis {} from ngspice runs of {} ({} netlist", env!("CARGO_PKG_VERSION"), pad.cell, pad.kit.name()),
             format!("{}).", pad.netlist.file_name().and_then(|name| name.to_str()).unwrap_or("")),
+            format!("Written by: wedge-ibis build {}", pad.file.display()),
         ],
         notes: notes(pad),
         component: pad.cell.clone(),

@@ -16,8 +16,8 @@ spullup_enable pullup_mid pullup_high c2p_en vss rdpad_switch
 spullup_data pullup_high iovdd c2p vss rdpad_switch
 
 * clamps without temperature scaling of IS, so only kT/q moves with the corner
-.model rdpad_gnd_diode d is=1e-6 n=10 xti=0 eg=0
-.model rdpad_power_diode d is=3e-6 n=8 xti=0 eg=0
+.model rdpad_gnd_diode d is=1e-5 n=20 xti=0 eg=0
+.model rdpad_power_diode d is=2e-5 n=18 xti=0 eg=0
 dgnd_clamp iovss pad rdpad_gnd_diode
 dpower_clamp pad iovdd rdpad_power_diode
 rleak pad iovss 1meg
