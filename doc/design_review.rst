@@ -1,0 +1,85 @@
+Design review findings
+======================
+
+The first plan was reviewed before any design work. This table gives each finding in the project's words, the fix that is built, and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - signoff finds no subcircuit for the IO pad in its standard-cell netlists, and a copy without ``.global sub!`` does not converge at ss and 125 °C.
+     - ``signoff/ihp_sg13g2.toml`` gives the cell a ``[[cell]]`` entry with the kit's ``sg13g2_io.spi``. Every deck, the signoff bench's included, writes the pad's globals and the tie of ``sub!`` to ``iovss`` ahead of the netlist (``spice::preamble``).
+     - ``signoff run signoff/ihp_sg13g2.toml`` in ``.ci/run``: the quick bench runs on signoff's netlist at typ, min (ss, 125 °C) and max.
+   * - 2
+     - serious
+     - sky130 accuracy rows were parked on the pending list, where an accuracy gate may never stand.
+     - No accuracy row stands in ``signoff/pending``, and ``tests/pending_list.rs`` fails CI when one does. The sky130 netlist route is not built yet.
+     - ``tests/pending_list.rs``; the sky130 part waits for ``wedge-ibis:sky130_fd_io__top_gpiov2``.
+   * - 3
+     - serious
+     - A fault's build reran ``extract`` with the unpatched binary, so no fault was caught.
+     - Each ``[[fault]]`` builds with ``cargo build --release --offline`` before ``extract``, and the bench calls ``target/release/wedge-ibis`` by its relative path.
+     - ``signoff run signoff/ihp_sg13g2.toml`` in ``.ci/run``: both planted clamp faults are caught by clamp_err_pct.
+   * - 4
+     - serious
+     - A planted fault made a measure fail, verify exited non-zero, and the fault counted as a crash.
+     - The playback runs in its own ngspice process. A playback that cannot be read or simulated prints every figure as a miss of 1,000,000 % and verify exits 0. Only a transistor-side failure exits non-zero. The crossing and level parts wait for the waveforms.
+     - The quick bench part: ``verify::quick``. The transient part waits for ``wedge-ibis:tran_bench`` and ``wedge-ibis:fault_swapped_waveforms``.
+   * - 5
+     - serious
+     - Sweeping each column over its own −VDD to 2·VDD left the min column empty below −3.0 V, where [Pullup] min needs Vpad down to −4.2 V.
+     - Every column is swept from VDDmin − 2·VDDmax to 2·VDDmax (−4.2 V to 7.2 V), and the rail-referenced tables are resampled with each column's own supply. A short or gapped sweep stops the build.
+     - ``output::check_sweep`` on every sweep read by ``extract``; the gapped-sweep and Vtable resampling tests under ``tests/``.
+   * - 6
+     - serious
+     - The CI budget was stated for 8 cores and passed 60 minutes on 2.
+     - Verification is split into benches, the quick bench serves the faults, and ``.ci/run`` prints the time of every step. The sky130 steps are not built yet.
+     - ``.ci/run`` step times with ``JOBS=2`` on two cores; the sky130 budget waits for ``wedge-ibis:sky130_fd_io__top_gpiov2``.
+   * - 7
+     - serious
+     - Receiver thresholds taken over all columns counted the core supply's effect twice.
+     - Not built yet. Offsets are to be taken against each column's own Vth, with supply tracking left to Threshold_sensitivity.
+     - ``wedge-ibis:receiver_thresholds``
+   * - 8
+     - serious
+     - The sky130 kit comparison drove the playback with a Liberty index that already holds the pin capacitance.
+     - Not built yet. The playback is to be driven with the index less the pin capacitance.
+     - ``wedge-ibis:kit_comparison``
+   * - 9
+     - minor
+     - Tslew_ac searched for the longest input transition within 5 % and returned the end of the range.
+     - Not built yet. Tslew_ac is to be the input transition at which the output transition has doubled.
+     - ``wedge-ibis:receiver_thresholds``
+   * - 10
+     - minor
+     - The sky130 analog mux and ESD taps touch the pad without a role, so the C_comp split could not add up to 1 %.
+     - Ports may be declared ``open`` in the pad description. The split by sense sources is not built yet.
+     - ``wedge-ibis:ccomp_split`` and ``wedge-ibis:sky130_fd_io__top_gpiov2``
+   * - 11
+     - minor
+     - The IHP ESD diodes' forward current lies outside their kit model's scope.
+     - The ``.ibs`` [Notes] and ``doc/user_guide.md`` say that clamp currents above a few milliamperes are an estimate of the kit model only.
+     - ``tests/model_sample.rs`` reads the note in ``models/sg13g2_iopadinout4ma.ibs``.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - #
+     - Case
+     - Finding here
+     - Where it stands
+   * - 1
+     - A receiver without hysteresis trips at the same voltage up and down, so Vinh and Vinl would sit at Vth with zero offsets and Tslew_ac would have no meaning.
+     - The case holds. ``tests/cases/receiver_trip.sp`` sweeps the IHP pad up and down at typ, and ``p2c`` crosses 0.6 V at 0.5886 V both ways.
+     - Not built yet. The rule that Vinh and Vinl are taken where the receiver output reaches valid logic levels, worst over columns, with Tslew_ac between them, stands in ``wedge-ibis:receiver_valid_levels``.

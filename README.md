@@ -1,0 +1,54 @@
+# wedge-ibis
+
+wedge-ibis turns a transistor-level I/O pad of an open PDK into an IBIS 4.0 model. It renders ngspice decks from the templates in `decks/`, runs ngspice in batch mode, extracts the IBIS tables from the results and writes the `.ibs` file. It then plays the model back in ngspice against the transistor pad at voltages that the tables never held, and reports the error of each figure.
+
+The first pad is `sg13g2_IOPadInOut4mA` of ihp-sg13g2. The sky130 GPIO and the parts of the model that are not built yet stand in `signoff/pending`.
+
+## Requirements
+
+| Tool | Use |
+| --- | --- |
+| Rust (cargo) | builds the `wedge-ibis` command |
+| ngspice 45 | every simulation, one process for each column |
+| ihp-sg13g2 kit under `$PDK_ROOT` | device models and the pad netlist `sg13g2_io.spi` |
+| `signoff` | the project's sign-off; its last line decides, and only `SIGNOFF PASS` is signed off |
+
+## Commands
+
+Build the model of the default pad (it is written to `build/ibis/sg13g2_iopadinout4ma.ibs`):
+
+    cargo build --release && target/release/wedge-ibis build pads/sg13g2_iopadinout4ma.toml
+
+Run the tests (`.ci/run` calls this command):
+
+    cargo test --release
+
+The stages can also be run one at a time. Each stage reads only what the stage before it wrote.
+
+| Command | Reads | Writes |
+| --- | --- | --- |
+| `wedge-ibis simulate PAD.toml [--jobs N]` | pad description, deck templates, kit | `build/runs/PAD/COLUMN/characterise/` |
+| `wedge-ibis extract PAD.toml` | run folders | `build/ibis/PAD.ibs`, `build/reports/PAD.extract.md` |
+| `wedge-ibis build PAD.toml [--jobs N]` | as simulate, then extract | as both |
+| `wedge-ibis play PAD.ibs` | `.ibs` | `build/play/PAD/MODEL_COLUMN.sp` |
+| `wedge-ibis verify PAD.toml --bench quick [--column C]` | `.ibs`, pad description, kit | figures on stdout, `build/reports/PAD.md` |
+
+`--jobs` defaults to the number of cores, and each run prints a progress line on stderr. A failed ngspice run, an error line in its log, a short or gapped sweep or an unreadable line stops the build, names the run folder and leaves no `.ibs`.
+
+Sign the model off with:
+
+    signoff run signoff/ihp_sg13g2.toml
+
+## Figures
+
+The quick bench compares the playback with the transistor pad at 1,140 voltages halfway between the sweep points of the tables, and the pad capacitance at 11 biases over the swing. The limits are those of the architecture's figure table.
+
+| Figure | Limit | typ | min | max |
+| --- | --- | --- | --- | --- |
+| iv_err_pct | 5 % or 10 µA | 0.907 | 0.924 | 0.999 |
+| clamp_err_pct | 5 % or 10 µA | 0.941 | 0.960 | 0.881 |
+| ccomp_err_pct | 5 % | 0.405 | 0.776 | 0.031 |
+
+These figures were made by `signoff run signoff/ihp_sg13g2.toml` in `.ci/run`, which gave the same values as `wedge-ibis verify pads/sg13g2_iopadinout4ma.toml --bench quick`. Both planted faults of the configuration (a ground-referenced [POWER Clamp] and overlapping clamp tables) fail clamp_err_pct by over 1,800 %.
+
+The method, the kit notes and the open items are described in `doc/user_guide.md`. The design review findings and the run that covers each are listed in `doc/design_review.rst`.
