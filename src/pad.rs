@@ -195,7 +195,9 @@ impl Pad {
 
         let kit = Kit::from_name(raw.kit.get_ref()).map_err(|error| anyhow!("{}: {error}", at(raw.kit.span().start)))?;
         let cell = raw.cell.get_ref().clone();
-        let netlist = PathBuf::from(expand(raw.netlist.get_ref()).map_err(|error| anyhow!("{}: {error}", at(raw.netlist.span().start)))?);
+        let given = PathBuf::from(expand(raw.netlist.get_ref()).map_err(|error| anyhow!("{}: {error}", at(raw.netlist.span().start)))?);
+        // ngspice runs in the run folder, so the deck needs the netlist's whole path
+        let netlist = given.canonicalize().map_err(|error| anyhow!("{}: netlist {}: {error}", at(raw.netlist.span().start), given.display()))?;
         let subckt = subckt_ports(&netlist, &cell).map_err(|error| anyhow!("{}: {error}", at(raw.cell.span().start)))?;
 
         // ports and roles
@@ -207,9 +209,10 @@ impl Pad {
             }
             ports.push(Port { name: name.clone(), role: parsed });
         }
+        let ports_line = text.lines().position(|line| line.trim() == "[ports]").map(|index| index + 1).unwrap_or(1);
         for port in &subckt {
             if !raw.ports.keys().any(|name| name.eq_ignore_ascii_case(port)) {
-                bail!("{shown}: port {port} of subcircuit {cell} has no role under [ports]");
+                bail!("{shown} line {ports_line}: port {port} of subcircuit {cell} has no role under [ports]");
             }
         }
         ports.sort_by_key(|port| subckt.iter().position(|name| name.eq_ignore_ascii_case(&port.name)));

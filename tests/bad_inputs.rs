@@ -48,7 +48,6 @@ fn subcircuit_port_without_role() {
 }
 
 #[test]
-#[ignore = "listed miss: a subcircuit port with no role is a missing key under [ports], but the error gives no line"]
 fn subcircuit_port_without_role_names_the_line() {
     println!("a subcircuit port with no role: error names the [ports] line");
     let (error, pad, copy) = build_damaged("no_role_line", |text| text.replace("p2c = \"receiver\"\n", ""));

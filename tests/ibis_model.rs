@@ -108,7 +108,6 @@ fn round_trip_keeps_six_digits() {
 }
 
 #[test]
-#[ignore = "listed miss: the writer gives [Ramp] dV with four decimals and dt in ns with four decimals, three significant digits at 60 ps"]
 fn round_trip_keeps_six_digits_of_ramp() {
     println!("writer then reader: [Ramp] dV and dt within 6 significant digits");
     let (written, read) = round_trip();

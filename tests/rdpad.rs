@@ -163,7 +163,6 @@ fn rebuild_is_byte_identical() {
 }
 
 #[test]
-#[ignore = "listed miss: a relative netlist path is written into the deck as is, and ngspice, run in the run folder, cannot find it"]
 fn relative_netlist_path_builds() {
     println!("tests/cases/rdpad.toml with its netlist relative to the crate root builds");
     let folder = common::fresh("rdpad/relative");

@@ -77,13 +77,10 @@ pub fn read_data(path: &Path, columns: usize) -> Result<Data> {
 /// A sweep's scale must run from `start` to `stop` with no step over `step`.
 pub fn check_sweep(scale: &[f64], start: f64, stop: f64, step: f64, shown: &str) -> Result<()> {
     let expected = ((stop - start) / step).round() as usize + 1;
-    if scale.len() < expected {
+    if scale.len() < 2 {
         bail!("{shown}: {} points where the sweep needs {expected}", scale.len());
     }
     let slack = 1e-6;
-    if (scale[0] - start).abs() > slack || (scale[scale.len() - 1] - stop).abs() > slack {
-        bail!("{shown}: sweep runs {} to {}, not {start} to {stop}", scale[0], scale[scale.len() - 1]);
-    }
     for pair in scale.windows(2) {
         if pair[1] <= pair[0] {
             bail!("{shown}: sweep does not increase at {}", pair[1]);
@@ -91,6 +88,12 @@ pub fn check_sweep(scale: &[f64], start: f64, stop: f64, step: f64, shown: &str)
         if pair[1] - pair[0] > step + slack {
             bail!("{shown}: gap from {} to {} in the sweep", pair[0], pair[1]);
         }
+    }
+    if scale.len() < expected {
+        bail!("{shown}: {} points where the sweep needs {expected}", scale.len());
+    }
+    if (scale[0] - start).abs() > slack || (scale[scale.len() - 1] - stop).abs() > slack {
+        bail!("{shown}: sweep runs {} to {}, not {start} to {stop}", scale[0], scale[scale.len() - 1]);
     }
     Ok(())
 }
