@@ -183,8 +183,8 @@ C_comp              1.28351e-13   1.35102e-13   1.22906e-13
 3.2300                 0.0           0.0           0.0
 7.2000                 0.0           0.0           0.0
 [Ramp]
-|                              typ                     min                     max
-dV/dt_r    1.17847e-1/1.57076e-10  6.94856e-2/2.41474e-10  1.84737e-1/1.17217e-10
-dV/dt_f    1.17618e-1/1.28610e-10  6.90308e-2/2.06452e-10  1.78708e-1/9.32882e-11
+|                             typ                    min                    max
+dV/dt_r   1.17847e-1/1.57076e-10 6.94856e-2/2.41474e-10 1.84737e-1/1.17217e-10
+dV/dt_f   1.17618e-1/1.28610e-10 6.90308e-2/2.06452e-10 1.78708e-1/9.32882e-11
 R_load = 50
 [End]

@@ -33,7 +33,7 @@ fn table(text: &mut String, keyword: &str, axis: &str, table: &IvTable) {
 }
 
 fn ramp(ramps: &[Ramp; 3]) -> String {
-    ramps.iter().map(|ramp| format!("{}/{}", number(ramp.dv), number(ramp.dt))).map(|cell| format!("{cell:>23}")).collect::<Vec<_>>().join(" ")
+    ramps.iter().map(|ramp| format!("{}/{}", number(ramp.dv), number(ramp.dt))).map(|cell| format!("{cell:>22}")).collect::<Vec<_>>().join(" ")
 }
 
 fn three(values: &[f64; 3], width: usize) -> String {
@@ -58,7 +58,7 @@ fn model(text: &mut String, model: &Model) {
     table(text, "GND Clamp", "voltage", &model.gnd_clamp);
     table(text, "POWER Clamp", "VDD - Vpad", &model.power_clamp);
     let _ = writeln!(text, "[Ramp]");
-    let _ = writeln!(text, "| {:<8} {:>23} {:>23} {:>23}", "", "typ", "min", "max");
+    let _ = writeln!(text, "| {:<8} {:>22} {:>22} {:>22}", "", "typ", "min", "max");
     let _ = writeln!(text, "dV/dt_r   {}", ramp(&model.ramp_rise));
     let _ = writeln!(text, "dV/dt_f   {}", ramp(&model.ramp_fall));
     let _ = writeln!(text, "R_load = {}", model.r_load);
