@@ -41,19 +41,22 @@ ac lin 1 {{ frequency }} {{ frequency }}
 let ccomp_{{ bias.name }} = -imag(i(vfixture))/(2*pi*{{ frequency }})
 print ccomp_{{ bias.name }}
 {% endfor %}
-* ramps into the fixture
-* The kit's dantenna and dpantenna models stall ngspice's transient at zero bias
-* unless gmin is raised; DC and AC above keep the default.
-option gmin={{ tran_gmin }}
+* waveforms into the fixture, 50 ohm to ground and to the pad supply
+{{ transient_setup }}
 alter venable dc={{ enable_on }}
 alter rfixture = {{ r_fixture }}
-alter vfixture dc=0
 alter @vdata[pulse] = [ 0 {{ core }} {{ edge_at }} {{ edge }} {{ edge }} 1 2 ]
+alter vfixture dc=0
 tran {{ tran_step }} {{ tran_stop }}
-wrdata rise.txt v(pad)
+wrdata rise_low.txt v(pad)
 alter vfixture dc={{ pad_supply }}
+tran {{ tran_step }} {{ tran_stop }}
+wrdata rise_high.txt v(pad)
 alter @vdata[pulse] = [ {{ core }} 0 {{ edge_at }} {{ edge }} {{ edge }} 1 2 ]
 tran {{ tran_step }} {{ tran_stop }}
-wrdata fall.txt v(pad)
+wrdata fall_high.txt v(pad)
+alter vfixture dc=0
+tran {{ tran_step }} {{ tran_stop }}
+wrdata fall_low.txt v(pad)
 .endc
 .end

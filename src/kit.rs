@@ -42,6 +42,16 @@ impl Kit {
         }
     }
 
+    /// .control lines ahead of every transient. In this kit release ngspice puts the breakdown
+    /// knee of the dantenna models' area and perimeter diodes above zero bias, so their
+    /// current and diffusion charge jump at -3 n Vt and the time step collapses. Their
+    /// transit time is set to zero for transients only; DC and AC keep the kit's models.
+    pub fn transient_setup(&self) -> String {
+        match self {
+            Kit::IhpSg13g2 => "altermod darea tt = 0\naltermod dperim tt = 0".to_string(),
+        }
+    }
+
     pub fn check_corner(&self, process: &str, res: &str) -> Result<()> {
         if !["tt", "ss", "ff", "sf", "fs"].contains(&process) {
             bail!("process {process} is not one of tt, ss, ff, sf, fs");

@@ -16,7 +16,6 @@ pub const EDGE_AT: f64 = 1e-9;
 pub const EDGE: f64 = 50e-12;
 pub const TRAN_STEP: f64 = 5e-12;
 pub const TRAN_STOP: f64 = 20e-9;
-pub const TRAN_GMIN: f64 = 3e-6;
 pub const BIASES: [&str; 3] = ["zero", "mid", "top"];
 
 /// The pad sweep covers the shared axis of every column: VDDmin - 2 VDDmax to 2 VDDmax.
@@ -66,7 +65,7 @@ pub fn deck(pad: &Pad, corner: &Corner, source: &Source) -> Result<String> {
             frequency => FREQUENCY,
             tran_step => TRAN_STEP,
             tran_stop => TRAN_STOP,
-            tran_gmin => TRAN_GMIN,
+            transient_setup => pad.kit.transient_setup(),
         },
     )
 }

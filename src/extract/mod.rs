@@ -4,7 +4,7 @@ pub mod ramp;
 pub mod tables;
 
 use crate::figures::{iv_error_pct, IV_LIMIT_PCT};
-use crate::ibis::{self, IbisFile, IvTable, Model, Pin, Ramp};
+use crate::ibis::{self, IbisFile, IvTable, Model, Pin, Ramp, Waveform};
 use crate::pad::{Corner, Pad, Role};
 use crate::simulate::{self, BIASES, SWEEP_STEP};
 use crate::spice::output;
@@ -22,7 +22,25 @@ pub struct ColumnRun {
     pub ccomp: [f64; 3],
     pub rise: Ramp,
     pub fall: Ramp,
+    /// Pad voltage into the fixtures: rising to ground, rising to the pad supply,
+    /// falling to ground, falling to the pad supply.
+    pub waves: [Trace; 4],
 }
+
+#[derive(Debug, Clone)]
+pub struct Trace {
+    pub times: Vec<f64>,
+    pub volts: Vec<f64>,
+}
+
+/// Fixture of each waveform: (rising, fixture at the pad supply), as in ColumnRun::waves.
+pub const WAVES: [(bool, bool, &str); 4] = [(true, false, "rise_low.txt"), (true, true, "rise_high.txt"), (false, false, "fall_low.txt"), (false, true, "fall_high.txt")];
+/// Waveform points are placed until every 2 ps sample is within 0.1 % of the swing.
+pub const WAVE_GRID: f64 = 2e-12;
+pub const WAVE_TARGET_PCT: f64 = 0.1;
+pub const WAVE_MOST_POINTS: usize = 1000;
+/// First and last waveform values against the DC level of the I-V tables, as a share of the swing.
+pub const WAVE_LEVEL_LIMIT_PCT: f64 = 2.0;
 
 fn read_sweep(folder: &Path, name: &str, start: f64, stop: f64) -> Result<Sweep> {
     let path = folder.join(name);
@@ -55,14 +73,20 @@ pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun
         bail!("{}: C_comp is not positive at every bias: {ccomp:?}", folder.display());
     }
 
-    let edge = |name: &str| -> Result<Ramp> {
+    let trace = |name: &str| -> Result<Trace> {
         let path = folder.join(name);
         let data = output::read_data(&path, 2)?;
-        ramp::ramp(&data.column(0), &data.column(1), simulate::EDGE_AT, &path.display().to_string())
+        let times = data.column(0);
+        if times.len() < 10 || (times[times.len() - 1] - simulate::TRAN_STOP).abs() > 1e-12 || times.windows(2).any(|pair| pair[1] < pair[0]) {
+            bail!("{}: the transient does not run from 0 to {} s", path.display(), simulate::TRAN_STOP);
+        }
+        Ok(Trace { times, volts: data.column(1) })
     };
-    let rise = edge("rise.txt")?;
-    let fall = edge("fall.txt")?;
-    Ok(ColumnRun { corner: corner.clone(), off, low, high, ccomp, rise, fall })
+    let waves = [trace(WAVES[0].2)?, trace(WAVES[1].2)?, trace(WAVES[2].2)?, trace(WAVES[3].2)?];
+    let shown = folder.display();
+    let rise = ramp::ramp(&waves[0].times, &waves[0].volts, simulate::EDGE_AT, &format!("{shown}/{}", WAVES[0].2))?;
+    let fall = ramp::ramp(&waves[3].times, &waves[3].volts, simulate::EDGE_AT, &format!("{shown}/{}", WAVES[3].2))?;
+    Ok(ColumnRun { corner: corner.clone(), off, low, high, ccomp, rise, fall, waves })
 }
 
 /// C_comp over the swing: the three biases weighted as Simpson's rule over 0 to VDD.
@@ -185,6 +209,7 @@ pub fn build_model(pad: &Pad, runs: &[ColumnRun]) -> Result<(IbisFile, String)> 
         ramp_rise: [runs[0].rise, runs[1].rise, runs[2].rise],
         ramp_fall: [runs[0].fall, runs[1].fall, runs[2].fall],
         r_load: simulate::R_FIXTURE,
+        waveforms: waveforms(runs, &mut report)?,
     };
 
     let mut pins = vec![Pin { name: "1".into(), signal: pad.port(Role::Pad).name.clone(), model: model.name.clone() }];
@@ -215,6 +240,50 @@ pub fn build_model(pad: &Pad, runs: &[ColumnRun]) -> Result<(IbisFile, String)> 
     Ok((file, report))
 }
 
+/// The four V-T tables on one time axis for the three columns, densest on the edges.
+fn waveforms(runs: &[ColumnRun], report: &mut String) -> Result<Vec<Waveform>> {
+    let count = (simulate::TRAN_STOP / WAVE_GRID).round() as usize;
+    let grid: Vec<f64> = (0..=count).map(|i| i as f64 * WAVE_GRID).collect();
+    let _ = writeln!(report, "\n| Waveform | Fixture | Points | Worst placement error (% of swing) |\n| --- | --- | --- | --- |");
+    let mut found = Vec::new();
+    for (index, (rising, high, _)) in WAVES.iter().enumerate() {
+        let curves: Vec<Vec<f64>> = runs
+            .iter()
+            .map(|run| {
+                let trace = &run.waves[index];
+                grid.iter().map(|&t| tables::interpolate(&trace.times, &trace.volts, t)).collect()
+            })
+            .collect();
+        let swings: Vec<f64> = curves.iter().map(|curve| (curve[curve.len() - 1] - curve[0]).abs().max(1e-3)).collect();
+        let (chosen, worst) =
+            tables::place_points_by(&grid, &curves, &[], WAVE_TARGET_PCT, WAVE_MOST_POINTS, &|column, reference, value| 100.0 * (value - reference).abs() / swings[column]);
+        let name = if *rising { "Rising" } else { "Falling" };
+        let fixture = if *high { "pad supply" } else { "ground" };
+        let _ = writeln!(report, "| {name} | {fixture} | {} | {worst:.3} |", chosen.len());
+        let pick = |curve: &Vec<f64>| chosen.iter().map(|&i| curve[i]).collect::<Vec<f64>>();
+        found.push(Waveform {
+            rising: *rising,
+            r_fixture: simulate::R_FIXTURE,
+            v_fixture: [0, 1, 2].map(|column| if *high { runs[column].corner.pad_supply } else { 0.0 }),
+            times: chosen.iter().map(|&i| grid[i]).collect(),
+            volts: [pick(&curves[0]), pick(&curves[1]), pick(&curves[2])],
+        });
+    }
+    Ok(found)
+}
+
+/// Where a waveform starts and ends against the DC levels of the I-V tables into its fixture,
+/// as a share of the swing, worst over the ends.
+pub fn waveform_level_error_pct(model: &Model, wave: &Waveform, column: usize) -> f64 {
+    let (start, end) = if wave.rising { ((0.0, 1.0), (1.0, 0.0)) } else { ((1.0, 0.0), (0.0, 1.0)) };
+    let first = model.dc_level(column, start.0, start.1, wave.r_fixture, wave.v_fixture[column]);
+    let last = model.dc_level(column, end.0, end.1, wave.r_fixture, wave.v_fixture[column]);
+    let swing = (last - first).abs().max(1e-3);
+    let volts = &wave.volts[column];
+    let miss = (volts[0] - first).abs().max((volts[volts.len() - 1] - last).abs());
+    100.0 * miss / swing
+}
+
 fn notes(pad: &Pad) -> Vec<String> {
     let mut lines = vec![
         "The model is of the bare die pad, so [Package] is zero.".to_string(),
@@ -236,6 +305,20 @@ fn notes(pad: &Pad) -> Vec<String> {
 pub fn check_model(file: &IbisFile, runs: &[ColumnRun]) -> Result<()> {
     ibis::rules::check(file)?;
     let model = &file.models[0];
+    for wave in &model.waveforms {
+        for (column, run) in runs.iter().enumerate() {
+            let error = waveform_level_error_pct(model, wave, column);
+            eprintln!("extract: [{}] into {} V, column {}: ends {error:.3} % of the swing from the I-V tables' DC levels", wave.keyword(), wave.v_fixture[column], run.corner.column);
+            if error > WAVE_LEVEL_LIMIT_PCT {
+                bail!(
+                    "column {}: [{}] into {} V starts or ends {error:.2} % of its swing away from the DC level of the I-V tables",
+                    run.corner.column,
+                    wave.keyword(),
+                    wave.v_fixture[column]
+                );
+            }
+        }
+    }
     for (column, run) in runs.iter().enumerate() {
         let supply = run.corner.pad_supply;
         for (&volts, &amps) in run.off.volts.iter().zip(&run.off.amps) {

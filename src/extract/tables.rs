@@ -102,24 +102,40 @@ pub fn power_share(off: &Sweep, split: &Split, volts: f64) -> Result<f64> {
 /// `target_pct` on every curve, with `required` always kept and at most `most` points.
 /// Returns the chosen indices and the worst remaining error.
 pub fn place_points(candidates: &[f64], curves: &[Vec<f64>], required: &[usize], target_pct: f64, most: usize) -> (Vec<usize>, f64) {
+    place_points_by(candidates, curves, required, target_pct, most, &|_, reference, value| iv_error_pct(reference, value))
+}
+
+/// As place_points, with the error of each curve given by `error(curve, reference, value)`.
+pub fn place_points_by(
+    candidates: &[f64],
+    curves: &[Vec<f64>],
+    required: &[usize],
+    target_pct: f64,
+    most: usize,
+    error: &dyn Fn(usize, f64, f64) -> f64,
+) -> (Vec<usize>, f64) {
     let mut chosen: Vec<usize> = required.to_vec();
     chosen.push(0);
     chosen.push(candidates.len() - 1);
     chosen.sort_unstable();
     chosen.dedup();
     loop {
-        let xs: Vec<f64> = chosen.iter().map(|&i| candidates[i]).collect();
+        // one pass over each interval between chosen points
         let mut worst = (0usize, 0.0f64);
-        for curve in curves {
-            let ys: Vec<f64> = chosen.iter().map(|&i| curve[i]).collect();
-            for (index, &x) in candidates.iter().enumerate() {
-                let error = iv_error_pct(curve[index], interpolate(&xs, &ys, x));
-                if error > worst.1 {
-                    worst = (index, error);
+        for (number, curve) in curves.iter().enumerate() {
+            for pair in chosen.windows(2) {
+                let (left, right) = (pair[0], pair[1]);
+                let (x0, x1, y0, y1) = (candidates[left], candidates[right], curve[left], curve[right]);
+                for index in left + 1..right {
+                    let value = y0 + (y1 - y0) * (candidates[index] - x0) / (x1 - x0);
+                    let miss = error(number, curve[index], value);
+                    if miss > worst.1 {
+                        worst = (index, miss);
+                    }
                 }
             }
         }
-        if worst.1 <= target_pct || chosen.len() >= most || chosen.contains(&worst.0) {
+        if worst.1 <= target_pct || chosen.len() >= most {
             return (chosen, worst.1);
         }
         let at = chosen.partition_point(|&i| i < worst.0);

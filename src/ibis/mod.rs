@@ -26,6 +26,33 @@ pub struct Ramp {
     pub dt: f64,
 }
 
+/// A V-T table into a fixture, with typ, min and max columns on one time axis.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Waveform {
+    pub rising: bool,
+    pub r_fixture: f64,
+    pub v_fixture: [f64; 3],
+    pub times: Vec<f64>,
+    pub volts: [Vec<f64>; 3],
+}
+
+impl Waveform {
+    pub fn at(&self, column: usize, time: f64) -> f64 {
+        let last = self.times.len() - 1;
+        if time <= self.times[0] {
+            return self.volts[column][0];
+        }
+        if time >= self.times[last] {
+            return self.volts[column][last];
+        }
+        interpolate(&self.times, &self.volts[column], time)
+    }
+
+    pub fn keyword(&self) -> &'static str {
+        if self.rising { "Rising Waveform" } else { "Falling Waveform" }
+    }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Model {
     pub name: String,
@@ -42,6 +69,7 @@ pub struct Model {
     pub ramp_rise: [Ramp; 3],
     pub ramp_fall: [Ramp; 3],
     pub r_load: f64,
+    pub waveforms: Vec<Waveform>,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -69,5 +97,29 @@ pub const TABLE_NAMES: [&str; 4] = ["Pulldown", "Pullup", "GND Clamp", "POWER Cl
 impl Model {
     pub fn tables(&self) -> [(&'static str, &IvTable); 4] {
         [("Pulldown", &self.pulldown), ("Pullup", &self.pullup), ("GND Clamp", &self.gnd_clamp), ("POWER Clamp", &self.power_clamp)]
+    }
+}
+
+impl Model {
+    /// Current into the pin at a pad voltage, with the pullup and pulldown scaled by ku and kd.
+    pub fn pin_current(&self, column: usize, volts: f64, ku: f64, kd: f64) -> f64 {
+        let vtable = self.voltage_range[column] - volts;
+        ku * self.pullup.at(column, vtable) + kd * self.pulldown.at(column, volts) + self.gnd_clamp.at(column, volts) + self.power_clamp.at(column, vtable)
+    }
+
+    /// The DC pad voltage into a resistor to `v_fixture`, from the I-V tables, by bisection.
+    pub fn dc_level(&self, column: usize, ku: f64, kd: f64, r_fixture: f64, v_fixture: f64) -> f64 {
+        let supply = self.voltage_range[column];
+        let balance = |v: f64| self.pin_current(column, v, ku, kd) - (v_fixture - v) / r_fixture;
+        let (mut low, mut high) = (-supply, 2.0 * supply);
+        for _ in 0..200 {
+            let middle = 0.5 * (low + high);
+            if balance(middle) > 0.0 {
+                high = middle;
+            } else {
+                low = middle;
+            }
+        }
+        0.5 * (low + high)
     }
 }

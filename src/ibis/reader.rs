@@ -1,6 +1,6 @@
 // IBIS reader
 
-use super::{IbisFile, IvTable, Model, Pin, Ramp};
+use super::{IbisFile, IvTable, Model, Pin, Ramp, Waveform};
 use anyhow::{anyhow, bail, Result};
 
 /// A number with an optional IBIS scaling suffix.
@@ -56,6 +56,34 @@ struct Draft {
     ramp_rise: Option<[Ramp; 3]>,
     ramp_fall: Option<[Ramp; 3]>,
     r_load: Option<f64>,
+    waveforms: Vec<WaveDraft>,
+}
+
+struct WaveDraft {
+    rising: bool,
+    line: usize,
+    r_fixture: Option<f64>,
+    v_fixture: [Option<f64>; 3],
+    times: Vec<f64>,
+    volts: [Vec<f64>; 3],
+}
+
+impl WaveDraft {
+    fn finish(self, model: &str) -> Result<Waveform> {
+        let at = format!("model {model}, waveform at line {}", self.line);
+        let r_fixture = self.r_fixture.ok_or_else(|| anyhow!("{at} has no R_fixture"))?;
+        let typ = self.v_fixture[0].ok_or_else(|| anyhow!("{at} has no V_fixture"))?;
+        if self.times.len() < 2 {
+            bail!("{at} has under two points");
+        }
+        Ok(Waveform {
+            rising: self.rising,
+            r_fixture,
+            v_fixture: [typ, self.v_fixture[1].unwrap_or(typ), self.v_fixture[2].unwrap_or(typ)],
+            times: self.times,
+            volts: self.volts,
+        })
+    }
 }
 
 impl Draft {
@@ -77,6 +105,7 @@ impl Draft {
             ramp_rise: self.ramp_rise.ok_or_else(|| need("dV/dt_r"))?,
             ramp_fall: self.ramp_fall.ok_or_else(|| need("dV/dt_f"))?,
             r_load: self.r_load.unwrap_or(50.0),
+            waveforms: self.waveforms.into_iter().map(|wave| wave.finish(&name)).collect::<Result<_>>()?,
             name: self.name,
         })
     }
@@ -91,6 +120,7 @@ enum Section {
     Model,
     Table(usize),
     Ramp,
+    Wave,
     Done,
 }
 
@@ -181,6 +211,19 @@ pub fn parse(text: &str) -> Result<IbisFile> {
                     section = Section::Ramp;
                     continue;
                 }
+                "Rising Waveform" | "Falling Waveform" if in_model => {
+                    let model = draft.as_mut().unwrap();
+                    model.waveforms.push(WaveDraft {
+                        rising: keyword == "Rising Waveform",
+                        line,
+                        r_fixture: None,
+                        v_fixture: [None; 3],
+                        times: Vec::new(),
+                        volts: [Vec::new(), Vec::new(), Vec::new()],
+                    });
+                    section = Section::Wave;
+                    continue;
+                }
                 "End" => {
                     if let Some(done) = draft.take() {
                         file.models.push(done.finish()?);
@@ -252,6 +295,32 @@ pub fn parse(text: &str) -> Result<IbisFile> {
                     if words[0] == "dV/dt_r" { model.ramp_rise = Some(cells) } else { model.ramp_fall = Some(cells) }
                 } else {
                     bail!("line {line}: cannot read {:?} under [Ramp]", raw.trim());
+                }
+            }
+            Section::Wave => {
+                let model = draft.as_mut().unwrap();
+                let wave = model.waveforms.last_mut().unwrap();
+                let joined = raw.replace(' ', "");
+                let number = |text: &str| parse_number(text).map_err(|e| anyhow!("line {line}: {e}"));
+                if let Some(value) = joined.strip_prefix("R_fixture=") {
+                    wave.r_fixture = Some(number(value)?);
+                } else if let Some(value) = joined.strip_prefix("V_fixture_min=") {
+                    wave.v_fixture[1] = Some(number(value)?);
+                } else if let Some(value) = joined.strip_prefix("V_fixture_max=") {
+                    wave.v_fixture[2] = Some(number(value)?);
+                } else if let Some(value) = joined.strip_prefix("V_fixture=") {
+                    wave.v_fixture[0] = Some(number(value)?);
+                } else if words[0].contains('=') || words.get(1).is_some_and(|word| *word == "=") {
+                    bail!("line {line}: waveform subparameter {} is not read here", words[0]);
+                } else {
+                    if words.len() != 4 {
+                        bail!("line {line}: a V-T row needs a time and three voltages, found {} values", words.len());
+                    }
+                    wave.times.push(number(words[0])?);
+                    let values = three(&words[1..], line)?;
+                    for (column, value) in values.iter().enumerate() {
+                        wave.volts[column].push(*value);
+                    }
                 }
             }
             Section::Header => bail!("line {line}: cannot read {:?}", raw.trim()),

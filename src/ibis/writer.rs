@@ -62,6 +62,24 @@ fn model(text: &mut String, model: &Model) {
     let _ = writeln!(text, "dV/dt_r   {}", ramp(&model.ramp_rise));
     let _ = writeln!(text, "dV/dt_f   {}", ramp(&model.ramp_fall));
     let _ = writeln!(text, "R_load = {}", model.r_load);
+    for waveform in &model.waveforms {
+        let _ = writeln!(text, "[{}]", waveform.keyword());
+        let _ = writeln!(text, "R_fixture = {}", number(waveform.r_fixture));
+        let _ = writeln!(text, "V_fixture = {}", number(waveform.v_fixture[0]));
+        let _ = writeln!(text, "V_fixture_min = {}", number(waveform.v_fixture[1]));
+        let _ = writeln!(text, "V_fixture_max = {}", number(waveform.v_fixture[2]));
+        let _ = writeln!(text, "| {:<12} {:>13} {:>13} {:>13}", "time", "V(typ)", "V(min)", "V(max)");
+        for (index, time) in waveform.times.iter().enumerate() {
+            let _ = writeln!(
+                text,
+                "{:<14} {:>13} {:>13} {:>13}",
+                number(*time),
+                number(waveform.volts[0][index]),
+                number(waveform.volts[1][index]),
+                number(waveform.volts[2][index])
+            );
+        }
+    }
 }
 
 /// The whole file as text; the same model always gives the same bytes.
