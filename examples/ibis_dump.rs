@@ -46,8 +46,24 @@ fn model(model: &Model) -> String {
             )
         })
         .collect();
+    let waveforms: Vec<String> = model
+        .waveforms
+        .iter()
+        .map(|wave| {
+            format!(
+                "      {{\"rising\": {}, \"r_fixture\": {}, \"v_fixture\": {}, \"times\": {}, \"typ\": {}, \"min\": {}, \"max\": {}}}",
+                wave.rising,
+                number(wave.r_fixture),
+                numbers(&wave.v_fixture),
+                numbers(&wave.times),
+                numbers(&wave.volts[0]),
+                numbers(&wave.volts[1]),
+                numbers(&wave.volts[2])
+            )
+        })
+        .collect();
     format!(
-        "    {{\"name\": {}, \"model_type\": {}, \"polarity\": {}, \"enable\": {},\n     \"c_comp\": {}, \"temperature_range\": {}, \"voltage_range\": {},\n     \"ramp\": {{\"rise\": {}, \"fall\": {}, \"r_load\": {}}},\n     \"tables\": {{\n{}\n     }}}}",
+        "    {{\"name\": {}, \"model_type\": {}, \"polarity\": {}, \"enable\": {},\n     \"c_comp\": {}, \"temperature_range\": {}, \"voltage_range\": {},\n     \"ramp\": {{\"rise\": {}, \"fall\": {}, \"r_load\": {}}},\n     \"tables\": {{\n{}\n     }},\n     \"waveforms\": [\n{}\n     ]}}",
         text(&model.name),
         text(&model.model_type),
         text(&model.polarity),
@@ -58,7 +74,8 @@ fn model(model: &Model) -> String {
         ramps(&model.ramp_rise),
         ramps(&model.ramp_fall),
         number(model.r_load),
-        tables.join(",\n")
+        tables.join(",\n"),
+        waveforms.join(",\n")
     )
 }
 
