@@ -43,6 +43,8 @@ print ccomp_{{ bias.name }}
 {% endfor %}
 * waveforms into the fixture, 50 ohm to ground and to the pad supply
 {{ transient_setup }}
+* Gear integration: trapezoidal rings on the pad's stiff nodes and takes 15 times the iterations
+option method=gear
 alter venable dc={{ enable_on }}
 alter rfixture = {{ r_fixture }}
 alter @vdata[pulse] = [ 0 {{ core }} {{ edge_at }} {{ edge }} {{ edge }} 1 2 ]

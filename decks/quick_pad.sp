@@ -5,8 +5,12 @@
 * supplies and static levels
 {{ supplies }}
 
-vpad pad 0 dc 0 ac 1
-vdata data 0 dc 0
+* sweep fixture, and the verification load behind an open switch until the edges
+vfixture fixture 0 dc 0 ac 1
+rfixture fixture pad {{ r_short }}
+rswitch pad load_in {{ r_open }}
+{{ load }}
+vdata data 0 dc 0 pulse(0 {{ core }} {{ first_edge }} {{ edge }} {{ edge }} {{ width }} {{ period }})
 venable enable 0 dc {{ enable_off }}
 {{ dut }}
 
@@ -17,27 +21,38 @@ set wr_vecnames
 set numdgt=10
 
 * driver off
-dc vpad {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
-wrdata off.txt -i(vpad)
+dc vfixture {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
+wrdata off.txt -i(vfixture)
 
 * driver low
 alter venable dc={{ enable_on }}
 alter vdata dc=0
-dc vpad {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
-wrdata low.txt -i(vpad)
+dc vfixture {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
+wrdata low.txt -i(vfixture)
 
 * driver high
 alter vdata dc={{ core }}
-dc vpad {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
-wrdata high.txt -i(vpad)
+dc vfixture {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
+wrdata high.txt -i(vfixture)
 
 * capacitance over the swing, driver off
 alter venable dc={{ enable_off }}
 {% for bias in biases -%}
-alter vpad dc={{ bias.volts }}
+alter vfixture dc={{ bias.volts }}
 ac lin 1 {{ frequency }} {{ frequency }}
-let cpad_{{ bias.index }} = -imag(i(vpad))/(2*pi*{{ frequency }})
+let cpad_{{ bias.index }} = -imag(i(vfixture))/(2*pi*{{ frequency }})
 print cpad_{{ bias.index }}
-{% endfor -%}
+{% endfor %}
+{% if edges -%}
+* a rising and a falling edge into the verification load
+{{ transient_setup }}
+* Gear integration: trapezoidal rings on the pad's stiff nodes and takes 15 times the iterations
+option method=gear
+alter venable dc={{ enable_on }}
+alter rfixture = {{ r_open }}
+alter rswitch = {{ r_short }}
+tran {{ step }} {{ stop }} 0 {{ most_step }}
+wrdata edges.txt v(pad)
+{% endif -%}
 .endc
 .end

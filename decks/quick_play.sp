@@ -2,9 +2,12 @@
 .include "{{ playback }}"
 
 vsupply_vdd vdd 0 dc {{ pad_supply }}
-vku ku 0 dc 0
-vkd kd 0 dc 0
-vpad pad 0 dc 0 ac 1
+vku ku 0 dc 0 {{ ku }}
+vkd kd 0 dc 0 {{ kd }}
+vfixture fixture 0 dc 0 ac 1
+rfixture fixture pad {{ r_short }}
+rswitch pad load_in {{ r_open }}
+{{ load }}
 xplay pad vdd 0 ku kd {{ subckt }}
 
 .control
@@ -14,27 +17,35 @@ set wr_vecnames
 set numdgt=10
 
 * driver off
-dc vpad {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
-wrdata off.txt -i(vpad)
+dc vfixture {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
+wrdata off.txt -i(vfixture)
 
 * driver low
 alter vkd dc=1
-dc vpad {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
-wrdata low.txt -i(vpad)
+dc vfixture {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
+wrdata low.txt -i(vfixture)
 
 * driver high
 alter vkd dc=0
 alter vku dc=1
-dc vpad {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
-wrdata high.txt -i(vpad)
+dc vfixture {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
+wrdata high.txt -i(vfixture)
 
 * capacitance over the swing, driver off
 alter vku dc=0
 {% for bias in biases -%}
-alter vpad dc={{ bias.volts }}
+alter vfixture dc={{ bias.volts }}
 ac lin 1 {{ frequency }} {{ frequency }}
-let cpad_{{ bias.index }} = -imag(i(vpad))/(2*pi*{{ frequency }})
+let cpad_{{ bias.index }} = -imag(i(vfixture))/(2*pi*{{ frequency }})
 print cpad_{{ bias.index }}
-{% endfor -%}
+{% endfor %}
+{% if edges -%}
+* the same edges into the verification load, Ku and Kd from the waveforms
+alter rfixture = {{ r_open }}
+alter rswitch = {{ r_short }}
+option method=gear
+tran {{ step }} {{ stop }} 0 {{ most_step }}
+wrdata edges.txt v(pad)
+{% endif -%}
 .endc
 .end

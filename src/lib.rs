@@ -9,4 +9,5 @@ pub mod pending;
 pub mod playback;
 pub mod simulate;
 pub mod spice;
+pub mod timing;
 pub mod verify;

@@ -11,7 +11,7 @@ const USAGE: &str = "usage:
   wedge-ibis simulate PAD.toml [--jobs N] [--build DIR]
   wedge-ibis extract PAD.toml [--build DIR]
   wedge-ibis play PAD.ibs|PAD.toml [--build DIR]
-  wedge-ibis verify PAD.toml --bench quick [--column typ|min|max] [--signoff] [--jobs N] [--build DIR]";
+  wedge-ibis verify PAD.toml --bench quick|tran [--ibs FILE] [--column typ|min|max] [--signoff] [--jobs N] [--build DIR]";
 
 struct Options {
     command: String,
@@ -21,13 +21,14 @@ struct Options {
     bench: Option<String>,
     column: Option<String>,
     signoff: bool,
+    ibs: Option<PathBuf>,
 }
 
 fn options(arguments: &[String]) -> Result<Options> {
     let mut words = arguments.iter();
     let command = words.next().cloned().unwrap_or_default();
     let mut input = None;
-    let mut found = Options { command, input: PathBuf::new(), jobs: runner::default_workers(), build: PathBuf::from("build"), bench: None, column: None, signoff: false };
+    let mut found = Options { command, input: PathBuf::new(), jobs: runner::default_workers(), build: PathBuf::from("build"), bench: None, column: None, signoff: false, ibs: None };
     while let Some(word) = words.next() {
         let mut value = |flag: &str| words.next().cloned().with_context(|| format!("{flag} needs a value"));
         match word.as_str() {
@@ -36,6 +37,7 @@ fn options(arguments: &[String]) -> Result<Options> {
             "--bench" => found.bench = Some(value("--bench")?),
             "--column" => found.column = Some(value("--column")?),
             "--signoff" => found.signoff = true,
+            "--ibs" => found.ibs = Some(PathBuf::from(value("--ibs")?)),
             flag if flag.starts_with("--") => bail!("unknown option {flag}\n{USAGE}"),
             path if input.is_none() => input = Some(PathBuf::from(path)),
             extra => bail!("unexpected argument {extra}\n{USAGE}"),
@@ -49,16 +51,14 @@ fn options(arguments: &[String]) -> Result<Options> {
 }
 
 fn run_verify(pad: &Pad, options: &Options) -> Result<()> {
-    match options.bench.as_deref() {
-        Some("quick") => {}
-        Some(other) => bail!("bench {other} is not built; the benches are: quick"),
-        None => bail!("verify needs --bench quick"),
-    }
-    let ibs = extract::ibis_path(&options.build, pad);
+    let bench = verify::Bench::parse(options.bench.as_deref().context("verify needs --bench quick or --bench tran")?)?;
+    let ibs = options.ibs.clone().unwrap_or_else(|| extract::ibis_path(&options.build, pad));
     if options.signoff {
         let run = verify::signoff_run(pad)?;
-        let (header, netlist, folder) = (run.header.clone(), run.netlist.clone(), run.folder.clone());
-        let outcomes = verify::quick(
+        let (header, netlist) = (run.header.clone(), run.netlist.clone());
+        let folder = run.folder.join(bench.name());
+        let outcomes = verify::run(
+            bench,
             pad,
             &ibs,
             &|_| folder.clone(),
@@ -82,20 +82,22 @@ fn run_verify(pad: &Pad, options: &Options) -> Result<()> {
     };
     let build = options.build.clone();
     let name = pad.name.clone();
-    let outcomes = verify::quick(
+    let outcomes = verify::run(
+        bench,
         pad,
         &ibs,
-        &|column| build.join("runs").join(&name).join(column).join("quick"),
+        &|column| build.join("runs").join(&name).join(column).join(bench.name()),
         &columns,
         &|_| Source::Own,
         pad.kit.environment()?,
         options.jobs,
     )?;
-    let command = format!("wedge-ibis verify {} --bench quick", pad.file.display());
-    let text = verify::report(pad, &outcomes, &command);
+    let command = format!("wedge-ibis verify {} --bench {} --ibs {}", pad.file.display(), bench.name(), ibs.display());
+    let text = verify::report(pad, bench, &outcomes, &command);
     let reports = options.build.join("reports");
     std::fs::create_dir_all(&reports)?;
-    std::fs::write(reports.join(format!("{}.md", pad.name)), &text)?;
+    let kind = if options.ibs.is_some() { "given" } else { "written" };
+    std::fs::write(reports.join(format!("{}.{}.{kind}.md", pad.name, bench.name())), &text)?;
     if outcomes.len() == 1 {
         for figure in &outcomes[0].figures {
             eprintln!("verify: {} worst {}", figure.name, figure.at);

@@ -66,6 +66,8 @@ pub struct Model {
     pub model_type: String,
     pub enable_high: bool,
     pub levels: BTreeMap<String, Level>,
+    /// Parts kept out of the written .ibs until they meet their limits ("waveforms").
+    pub left_out: Vec<String>,
 }
 
 #[derive(Debug, Clone)]
@@ -76,6 +78,19 @@ pub struct Corner {
     pub pad_supply: f64,
     pub core_supply: f64,
     pub temp: f64,
+}
+
+/// A verification load: an optional series resistor, an optional lossless line, and at its far
+/// end a capacitor to ground and a resistor to a share of the pad supply.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Load {
+    pub name: String,
+    pub r_series: f64,
+    pub line: Option<(f64, f64)>,
+    pub c: f64,
+    pub r: Option<f64>,
+    pub v_share: f64,
+    pub quick: bool,
 }
 
 #[derive(Debug, Clone)]
@@ -89,6 +104,7 @@ pub struct Pad {
     pub ports: Vec<Port>,
     pub models: Vec<Model>,
     pub corners: Vec<Corner>,
+    pub verify_loads: Vec<Load>,
 }
 
 #[derive(Deserialize)]
@@ -101,6 +117,25 @@ struct RawPad {
     ports: BTreeMap<String, Spanned<String>>,
     model: Vec<Spanned<RawModel>>,
     corner: BTreeMap<String, Spanned<RawCorner>>,
+    #[serde(default)]
+    verify_load: Vec<Spanned<RawLoad>>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawLoad {
+    name: String,
+    #[serde(default)]
+    r_series: f64,
+    z0: Option<f64>,
+    delay: Option<f64>,
+    #[serde(default)]
+    c: f64,
+    r: Option<f64>,
+    #[serde(default)]
+    v_share: f64,
+    #[serde(default)]
+    quick: bool,
 }
 
 #[derive(Deserialize)]
@@ -118,6 +153,8 @@ struct RawModel {
     enable: String,
     #[serde(default)]
     levels: BTreeMap<String, Spanned<String>>,
+    #[serde(default)]
+    left_out: Vec<String>,
 }
 
 #[derive(Deserialize)]
@@ -273,7 +310,12 @@ impl Pad {
                     bail!("{}: model {} gives no level for static port {}", at(start), model.name, port.name);
                 }
             }
-            models.push(Model { name: model.name, model_type: model.model_type, enable_high, levels });
+            for part in &model.left_out {
+                if part != "waveforms" {
+                    bail!("{}: model {} leaves out {part}, and only waveforms can be left out", at(start), model.name);
+                }
+            }
+            models.push(Model { name: model.name, model_type: model.model_type, enable_high, levels, left_out: model.left_out });
         }
         if models.len() != 1 {
             bail!("{shown}: exactly one [[model]] is built, found {}", models.len());
@@ -304,8 +346,37 @@ impl Pad {
             });
         }
 
+        // verification loads
+        let mut verify_loads = Vec::new();
+        for spanned in raw.verify_load {
+            let where_ = at(spanned.span().start);
+            let load = spanned.into_inner();
+            if load.name.is_empty() || !load.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') || verify_loads.iter().any(|known: &Load| known.name == load.name) {
+                bail!("{where_}: verify_load name {:?} must be unique, of letters, digits and _", load.name);
+            }
+            let line = match (load.z0, load.delay) {
+                (Some(z0), Some(delay)) if z0 > 0.0 && delay > 0.0 => Some((z0, delay)),
+                (None, None) => None,
+                _ => bail!("{where_}: verify_load {} needs both z0 and delay, both positive, for its line", load.name),
+            };
+            if load.r_series < 0.0 || load.c < 0.0 || load.r.is_some_and(|r| r <= 0.0) || !(0.0..=1.0).contains(&load.v_share) {
+                bail!("{where_}: verify_load {} has a negative value or v_share outside 0 to 1", load.name);
+            }
+            if load.c == 0.0 && load.r.is_none() && line.is_none() {
+                bail!("{where_}: verify_load {} has no capacitor, resistor or line", load.name);
+            }
+            let fixture = load.r_series == 0.0 && line.is_none() && load.c == 0.0 && load.r == Some(50.0) && (load.v_share == 0.0 || load.v_share == 1.0);
+            if fixture {
+                bail!("{where_}: verify_load {} equals a waveform fixture, which the tables have seen", load.name);
+            }
+            verify_loads.push(Load { name: load.name, r_series: load.r_series, line, c: load.c, r: load.r, v_share: load.v_share, quick: load.quick });
+        }
+        if verify_loads.iter().filter(|load| load.quick).count() > 1 {
+            bail!("{shown}: at most one verify_load may have quick = true");
+        }
+
         let name = file.file_stem().and_then(|stem| stem.to_str()).unwrap_or("pad").to_string();
-        Ok(Pad { file: file.to_path_buf(), name, kit, cell, netlist, globals, ports, models, corners })
+        Ok(Pad { file: file.to_path_buf(), name, kit, cell, netlist, globals, ports, models, corners, verify_loads })
     }
 
     pub fn port(&self, role: Role) -> &Port {

@@ -3,7 +3,10 @@
 use crate::extract::tables::Sweep;
 use crate::figures::{iv_error_pct, relative_error_pct, worst};
 use crate::ibis::{self, IbisFile};
-use crate::pad::{Corner, Pad, COLUMNS};
+use crate::ibis::Model;
+use crate::pad::{Corner, Load, Pad, COLUMNS};
+use crate::playback;
+use crate::timing::{compare_edge, Edge, EdgeFigures, Trace};
 use crate::simulate::{self, FREQUENCY, SWEEP_STEP};
 use crate::spice::{self, output, runner::Job, Source};
 use anyhow::{anyhow, bail, Context, Result};
@@ -13,6 +16,10 @@ use std::path::{Path, PathBuf};
 
 pub const PAD_DECK: &str = include_str!("../decks/quick_pad.sp");
 pub const PLAY_DECK: &str = include_str!("../decks/quick_play.sp");
+pub const TRAN_PAD_DECK: &str = include_str!("../decks/tran_pad.sp");
+pub const TRAN_PLAY_DECK: &str = include_str!("../decks/tran_play.sp");
+/// Resistance of an open switch in the benches: 7 V across it passes 7 pA.
+pub const R_OPEN: f64 = 1e12;
 /// AC biases from 0 V to VDD for the capacitance over the swing.
 pub const AC_POINTS: usize = 11;
 /// A figure printed where the playback gave nothing to compare: it fails every limit.
@@ -26,36 +33,6 @@ pub fn quick_range(pad: &Pad) -> (f64, f64) {
 
 fn biases(corner: &Corner) -> Vec<minijinja::Value> {
     (0..AC_POINTS).map(|index| context! { index => index, volts => corner.pad_supply * index as f64 / (AC_POINTS - 1) as f64 }).collect()
-}
-
-pub fn pad_deck(pad: &Pad, corner: &Corner, source: &Source) -> Result<String> {
-    let model = &pad.models[0];
-    let (enable_on, enable_off) = spice::enable_levels(model, corner);
-    let (start, stop) = quick_range(pad);
-    spice::render(
-        PAD_DECK,
-        context! {
-            cell => pad.cell, column => corner.column,
-            preamble => spice::preamble(pad, corner, source)?, limits => spice::LIMITS,
-            supplies => spice::supplies(pad, model, corner),
-            enable_on => enable_on, enable_off => enable_off, core => corner.core_supply,
-            dut => spice::instance(pad, "dut", "pad", "data", "enable"),
-            sweep_start => start, sweep_stop => stop, sweep_step => SWEEP_STEP,
-            biases => biases(corner), frequency => FREQUENCY,
-        },
-    )
-}
-
-pub fn play_deck(pad: &Pad, corner: &Corner, playback: &Path, subckt: &str) -> Result<String> {
-    let (start, stop) = quick_range(pad);
-    spice::render(
-        PLAY_DECK,
-        context! {
-            subckt => subckt, playback => playback.display().to_string(), pad_supply => corner.pad_supply,
-            sweep_start => start, sweep_stop => stop, sweep_step => SWEEP_STEP,
-            biases => biases(corner), frequency => FREQUENCY,
-        },
-    )
 }
 
 /// What one quick-bench run gave.
@@ -181,7 +158,7 @@ pub fn signoff_run(pad: &Pad) -> Result<SignoffRun> {
         column,
         header: PathBuf::from(variable("SIGNOFF_HEADER")?),
         netlist: PathBuf::from(variable("SIGNOFF_NETLIST")?),
-        folder: PathBuf::from(variable("SIGNOFF_DIR")?).join("quick"),
+        folder: PathBuf::from(variable("SIGNOFF_DIR")?),
     })
 }
 
@@ -196,52 +173,329 @@ fn read_model(path: &Path) -> Result<IbisFile> {
     Ok(file)
 }
 
-pub struct Outcome {
-    pub column: String,
-    pub figures: Vec<Figure>,
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Bench {
+    Quick,
+    Tran,
 }
 
-/// Runs the quick bench on the given columns. Only a transistor-side failure is an error.
-pub fn quick(pad: &Pad, ibs: &Path, folder_of: &dyn Fn(&str) -> PathBuf, columns: &[String], source_of: &dyn Fn(&str) -> Source, environment: Vec<(String, String)>, workers: usize) -> Result<Vec<Outcome>> {
-    let (_, most) = pad.supply_span();
-    let (start, stop) = quick_range(pad);
-    let model = read_model(ibs);
-
-    let mut transistor_jobs = Vec::new();
-    for column in columns {
-        let corner = pad.corner(column)?;
-        transistor_jobs.push(Job {
-            label: format!("{} {column} transistor", pad.name),
-            folder: folder_of(column).join("pad"),
-            deck: pad_deck(pad, corner, &source_of(column))?,
-            environment: environment.clone(),
-        });
-    }
-
-    let mut play_jobs = Vec::new();
-    let mut play_problems: Vec<Option<String>> = Vec::new();
-    for column in columns {
-        let corner = pad.corner(column)?;
-        let index = COLUMNS.iter().position(|name| name == column).unwrap();
-        let folder = folder_of(column).join("play");
-        match &model {
-            Ok(file) => {
-                let entry = &file.models[0];
-                let name = crate::playback::subckt_name(entry, index);
-                std::fs::create_dir_all(folder_of(column))?;
-                let playback = folder_of(column).join(format!("{name}.sp"));
-                std::fs::write(&playback, crate::playback::subckt(file, entry, index))?;
-                let playback = playback.canonicalize()?;
-                play_jobs.push(Job { label: format!("{} {column} playback", pad.name), folder, deck: play_deck(pad, corner, &playback, &name)?, environment: vec![] });
-                play_problems.push(None);
-            }
-            Err(error) => play_problems.push(Some(format!("{error:#}"))),
+impl Bench {
+    pub fn parse(name: &str) -> Result<Bench> {
+        match name {
+            "quick" => Ok(Bench::Quick),
+            "tran" => Ok(Bench::Tran),
+            other => bail!("bench {other} is not built; the benches are quick and tran"),
         }
     }
 
-    let mut jobs = transistor_jobs;
-    let transistor_count = jobs.len();
-    jobs.extend(play_jobs);
+    pub fn name(&self) -> &'static str {
+        match self {
+            Bench::Quick => "quick",
+            Bench::Tran => "tran",
+        }
+    }
+}
+
+/// Stimulus and step of one column's transient: a rising and a falling data edge.
+#[derive(Debug, Clone)]
+pub struct Schedule {
+    pub step: f64,
+    /// Largest time step; ngspice's truncation error control takes finer steps on the edges.
+    pub most_step: f64,
+    pub stop: f64,
+    pub first_edge: f64,
+    pub half: f64,
+    pub edges: Vec<Edge>,
+    /// False where the model has no waveforms: the quick bench then runs no transient.
+    pub edges_wanted: bool,
+}
+
+/// Settling time of the pad on a load, from the drive current: charge of the load over the current,
+/// two line delays and 3 ns for the driver itself.
+fn settle(load: &Load, supply: f64, drive: f64) -> f64 {
+    let line_c = load.line.map_or(0.0, |(z0, delay)| delay / z0);
+    let c = load.c + line_c;
+    let delays = load.line.map_or(0.0, |(_, delay)| 2.0 * delay);
+    c * supply / drive + delays + 3e-9
+}
+
+/// The step is a fiftieth of the column's fastest 20 % to 80 % time in the model's [Ramp].
+pub fn schedule(model: Option<&Model>, column: usize, supply: f64, loads: &[&Load]) -> Schedule {
+    let fastest = model.map_or(100e-12, |model| model.ramp_rise[column].dt.min(model.ramp_fall[column].dt));
+    let drive = model.map_or(1e-3, |model| model.pulldown.at(column, supply).abs().max(1e-4));
+    let slowest = loads.iter().map(|load| settle(load, supply, drive)).fold(0.0, f64::max);
+    let half = (1.5 * slowest).max(10e-9);
+    let (first_edge, edge) = (simulate::EDGE_AT, simulate::EDGE);
+    let stop = first_edge + 2.0 * half;
+    Schedule {
+        step: fastest / 50.0,
+        most_step: fastest / 50.0,
+        stop,
+        first_edge,
+        half,
+        edges_wanted: model.is_none_or(|model| !model.waveforms.is_empty()),
+        edges: vec![
+            Edge { input_at: first_edge + edge / 2.0, window_end: first_edge + half, rising: true },
+            Edge { input_at: first_edge + half + edge / 2.0, window_end: stop, rising: false },
+        ],
+    }
+}
+
+/// SPICE lines of a load hanging from `node`, its elements named after `tag`.
+pub fn load_lines(load: &Load, node: &str, tag: &str, supply: f64) -> String {
+    let mut lines = Vec::new();
+    let mut at = node.to_string();
+    if load.r_series > 0.0 {
+        lines.push(format!("rseries_{tag} {at} {tag}_series {}", load.r_series));
+        at = format!("{tag}_series");
+    }
+    if let Some((z0, delay)) = load.line {
+        lines.push(format!("tline_{tag} {at} 0 {tag}_far 0 z0={z0} td={delay}"));
+        at = format!("{tag}_far");
+    }
+    if load.c > 0.0 {
+        lines.push(format!("cload_{tag} {at} 0 {}", load.c));
+    }
+    if let Some(r) = load.r {
+        lines.push(format!("rload_{tag} {at} {tag}_end {r}"));
+        lines.push(format!("vload_{tag} {tag}_end 0 dc {}", load.v_share * supply));
+    }
+    lines.join("\n")
+}
+
+fn column_index(column: &str) -> usize {
+    COLUMNS.iter().position(|name| *name == column).unwrap()
+}
+
+fn quick_load(pad: &Pad) -> Result<&Load> {
+    pad.verify_loads.iter().find(|load| load.quick).ok_or_else(|| anyhow!("{} has no verify_load with quick = true", pad.file.display()))
+}
+
+fn bench_loads(pad: &Pad, bench: Bench) -> Result<Vec<&Load>> {
+    match bench {
+        Bench::Quick => Ok(vec![quick_load(pad)?]),
+        Bench::Tran => {
+            if pad.verify_loads.is_empty() {
+                bail!("{} has no verify_load", pad.file.display());
+            }
+            Ok(pad.verify_loads.iter().collect())
+        }
+    }
+}
+
+pub fn pad_deck(pad: &Pad, bench: Bench, corner: &Corner, source: &Source, plan: &Schedule) -> Result<String> {
+    let model = &pad.models[0];
+    let (enable_on, enable_off) = spice::enable_levels(model, corner);
+    let (start, stop) = quick_range(pad);
+    let loads = bench_loads(pad, bench)?;
+    let common = context! {
+        cell => pad.cell, column => corner.column,
+        preamble => spice::preamble(pad, corner, source)?, limits => spice::LIMITS,
+        supplies => spice::supplies(pad, model, corner),
+        enable_on => enable_on, enable_off => enable_off, core => corner.core_supply,
+        transient_setup => pad.kit.transient_setup(),
+        first_edge => plan.first_edge, edge => simulate::EDGE, width => plan.half - simulate::EDGE, period => 2.0 * plan.half,
+        step => plan.step, stop => plan.stop, most_step => plan.most_step, edges => plan.edges_wanted,
+    };
+    match bench {
+        Bench::Quick => spice::render(
+            PAD_DECK,
+            context! {
+                ..common,
+                ..context! {
+                    dut => spice::instance(pad, "dut", "pad", "data", "enable"),
+                    load => load_lines(loads[0], "load_in", "verify", corner.pad_supply),
+                    r_short => simulate::R_SHORT, r_open => R_OPEN,
+                    sweep_start => start, sweep_stop => stop, sweep_step => SWEEP_STEP,
+                    biases => biases(corner), frequency => FREQUENCY,
+                }
+            },
+        ),
+        Bench::Tran => {
+            let rows: Vec<_> = loads
+                .iter()
+                .map(|load| {
+                    let node = format!("pad_{}", load.name);
+                    context! {
+                        node => node.clone(),
+                        dut => spice::instance(pad, &format!("dut_{}", load.name), &node, "data", "enable"),
+                        lines => load_lines(load, &node, &load.name, corner.pad_supply),
+                    }
+                })
+                .collect();
+            spice::render(TRAN_PAD_DECK, context! { ..common, ..context! { loads => rows } })
+        }
+    }
+}
+
+pub fn play_deck(pad: &Pad, bench: Bench, corner: &Corner, playback: &Path, subckt: &str, ku: &str, kd: &str, plan: &Schedule) -> Result<String> {
+    let (start, stop) = quick_range(pad);
+    let loads = bench_loads(pad, bench)?;
+    let common = context! {
+        subckt => subckt, playback => playback.display().to_string(), pad_supply => corner.pad_supply,
+        ku => ku, kd => kd, step => plan.step, stop => plan.stop, most_step => plan.most_step, edges => plan.edges_wanted,
+    };
+    match bench {
+        Bench::Quick => spice::render(
+            PLAY_DECK,
+            context! {
+                ..common,
+                ..context! {
+                    load => load_lines(loads[0], "load_in", "verify", corner.pad_supply),
+                    r_short => simulate::R_SHORT, r_open => R_OPEN,
+                    sweep_start => start, sweep_stop => stop, sweep_step => SWEEP_STEP,
+                    biases => biases(corner), frequency => FREQUENCY,
+                }
+            },
+        ),
+        Bench::Tran => {
+            let rows: Vec<_> = loads
+                .iter()
+                .map(|load| {
+                    let node = format!("pad_{}", load.name);
+                    context! { name => load.name.clone(), node => node.clone(), lines => load_lines(load, &node, &load.name, corner.pad_supply) }
+                })
+                .collect();
+            spice::render(TRAN_PLAY_DECK, context! { ..common, ..context! { loads => rows } })
+        }
+    }
+}
+
+/// Transient traces of a run folder: one column after the time for each load.
+pub fn read_traces(path: &Path, count: usize, stop: f64) -> Result<Vec<Trace>> {
+    let data = output::read_data(path, count + 1)?;
+    let times = data.column(0);
+    if times.len() < 10 || (times[times.len() - 1] - stop).abs() > 1e-12 || times.windows(2).any(|pair| pair[1] < pair[0]) {
+        bail!("{}: the transient does not run from 0 to {stop} s", path.display());
+    }
+    Ok((1..=count).map(|column| Trace { times: times.clone(), volts: data.column(column) }).collect())
+}
+
+/// Level, delay and edge figures of one load's traces.
+#[derive(Debug, Clone)]
+pub struct LoadFigures {
+    pub load: String,
+    pub level_pct: f64,
+    pub edges: Vec<Option<EdgeFigures>>,
+    pub duty_transistor: f64,
+    pub duty_playback: f64,
+}
+
+pub fn load_figures(load: &str, transistor: &Trace, playback: &Trace, plan: &Schedule) -> LoadFigures {
+    let settle_before = 0.1e-9;
+    let rise = &plan.edges[0];
+    let fall = &plan.edges[1];
+    let low = transistor.at(rise.input_at - settle_before);
+    let high = transistor.at(rise.window_end);
+    let swing = (high - low).abs().max(1e-6);
+    let points = [rise.input_at - settle_before, rise.window_end, fall.window_end];
+    let level_pct = points.iter().map(|&t| 100.0 * (playback.at(t) - transistor.at(t)).abs() / swing).fold(0.0, f64::max);
+    let edges: Vec<Option<EdgeFigures>> = plan.edges.iter().map(|edge| compare_edge(transistor, playback, edge, settle_before)).collect();
+    let width = |figures: &[Option<EdgeFigures>], pick: fn(&EdgeFigures) -> f64| match (&figures[0], &figures[1]) {
+        (Some(up), Some(down)) => (plan.half + pick(down) - pick(up)) / (2.0 * plan.half),
+        _ => f64::NAN,
+    };
+    LoadFigures {
+        load: load.to_string(),
+        level_pct,
+        duty_transistor: width(&edges, |f| f.transistor_delay),
+        duty_playback: width(&edges, |f| f.playback_delay),
+        edges,
+    }
+}
+
+pub struct Outcome {
+    pub column: String,
+    pub figures: Vec<Figure>,
+    pub loads: Vec<LoadFigures>,
+}
+
+fn edge_worst(name: &'static str, loads: &[LoadFigures], pick: fn(&EdgeFigures) -> f64, what: &str) -> Result<Figure> {
+    let mut found = Figure { name, value: 0.0, at: String::new() };
+    for figures in loads {
+        for (index, edge) in figures.edges.iter().enumerate() {
+            let edge = edge.as_ref().ok_or_else(|| anyhow!("the transistor pad does not switch on load {}", figures.load))?;
+            let value = pick(edge);
+            if value > found.value || found.at.is_empty() || value.is_nan() {
+                let direction = if index == 0 { "rising" } else { "falling" };
+                found = Figure { name, value, at: format!("{what}, load {}, {direction}{}", figures.load, if edge.missed { ", playback missed" } else { "" }) };
+            }
+        }
+    }
+    Ok(found)
+}
+
+/// Runs a bench on the given columns. Only a transistor-side failure is an error.
+#[allow(clippy::too_many_arguments)]
+pub fn run(
+    bench: Bench,
+    pad: &Pad,
+    ibs: &Path,
+    folder_of: &dyn Fn(&str) -> PathBuf,
+    columns: &[String],
+    source_of: &dyn Fn(&str) -> Source,
+    environment: Vec<(String, String)>,
+    workers: usize,
+) -> Result<Vec<Outcome>> {
+    let (_, most) = pad.supply_span();
+    let (start, stop) = quick_range(pad);
+    let model = read_model(ibs);
+    let loads = bench_loads(pad, bench)?;
+    let entry = model.as_ref().ok().map(|file| &file.models[0]);
+    if bench == Bench::Tran && entry.is_some_and(|model| model.waveforms.is_empty()) {
+        bail!("{} has no waveforms for the tran bench; verify the candidate model with --ibs", ibs.display());
+    }
+
+    let mut plans = Vec::new();
+    let mut jobs = Vec::new();
+    for column in columns {
+        let corner = pad.corner(column)?;
+        let plan = schedule(entry, column_index(column), corner.pad_supply, &loads);
+        jobs.push(Job {
+            label: format!("{} {column} {} transistor", pad.name, bench.name()),
+            folder: folder_of(column).join("pad"),
+            deck: pad_deck(pad, bench, corner, &source_of(column), &plan)?,
+            environment: environment.clone(),
+        });
+        plans.push(plan);
+    }
+
+    let mut problems: Vec<Option<String>> = Vec::new();
+    for (column, plan) in columns.iter().zip(&plans) {
+        let corner = pad.corner(column)?;
+        let index = column_index(column);
+        let prepared = model.as_ref().map_err(|error| format!("{error:#}")).and_then(|file| {
+            let entry = &file.models[0];
+            if !plan.edges_wanted {
+                return Ok((file, entry, String::new(), String::new()));
+            }
+            let rise = playback::switching(entry, index, true).map_err(|error| format!("{error:#}"))?;
+            let fall = playback::switching(entry, index, false).map_err(|error| format!("{error:#}"))?;
+            let pattern: Vec<(f64, bool)> = vec![(plan.first_edge, true), (plan.first_edge + plan.half, false)];
+            let ku = playback::pattern_pwl(&rise, &fall, true, &pattern, plan.stop);
+            let kd = playback::pattern_pwl(&rise, &fall, false, &pattern, plan.stop);
+            Ok((file, entry, ku, kd))
+        });
+        match prepared {
+            Ok((file, entry, ku, kd)) => {
+                let name = playback::subckt_name(entry, index);
+                std::fs::create_dir_all(folder_of(column))?;
+                let path = folder_of(column).join(format!("{name}.sp"));
+                std::fs::write(&path, playback::subckt(file, entry, index))?;
+                let path = path.canonicalize()?;
+                jobs.push(Job {
+                    label: format!("{} {column} {} playback", pad.name, bench.name()),
+                    folder: folder_of(column).join("play"),
+                    deck: play_deck(pad, bench, corner, &path, &name, &ku, &kd, plan)?,
+                    environment: vec![],
+                });
+                problems.push(None);
+            }
+            Err(problem) => problems.push(Some(problem)),
+        }
+    }
+
+    let transistor_count = columns.len();
     let results = spice::runner::run_each(jobs, workers, "verify");
     for result in &results[..transistor_count] {
         if let Err(error) = result {
@@ -251,37 +505,87 @@ pub fn quick(pad: &Pad, ibs: &Path, folder_of: &dyn Fn(&str) -> PathBuf, columns
     let mut play_results = results[transistor_count..].iter();
 
     let mut outcomes = Vec::new();
-    for (column, problem) in columns.iter().zip(play_problems) {
+    for ((column, problem), plan) in columns.iter().zip(problems).zip(&plans) {
         let corner = pad.corner(column)?;
-        let transistor = read_quick(&folder_of(column).join("pad"), start, stop)?;
-        let problem = match problem {
-            Some(problem) => Some(problem),
-            None => match play_results.next().unwrap() {
-                Err(error) => Some(format!("{error:#}")),
-                Ok(()) => None,
-            },
-        };
+        let pad_folder = folder_of(column).join("pad");
+        let play_folder = folder_of(column).join("play");
+        let trace_file = if bench == Bench::Quick { "edges.txt" } else { "loads.txt" };
+        let transistor_traces = if plan.edges_wanted { read_traces(&pad_folder.join(trace_file), loads.len(), plan.stop)? } else { Vec::new() };
+        let transistor_quick = if bench == Bench::Quick { Some(read_quick(&pad_folder, start, stop)?) } else { None };
+        let problem = problem.or_else(|| play_results.next().unwrap().as_ref().err().map(|error| format!("{error:#}")));
         let playback = match problem {
-            None => read_quick(&folder_of(column).join("play"), start, stop).map_err(|error| format!("{error:#}")),
+            None => (|| -> Result<_> {
+                let traces = if plan.edges_wanted { read_traces(&play_folder.join(trace_file), loads.len(), plan.stop)? } else { Vec::new() };
+                let quick = if bench == Bench::Quick { Some(read_quick(&play_folder, start, stop)?) } else { None };
+                Ok((traces, quick))
+            })()
+            .map_err(|error| format!("{error:#}")),
             Some(problem) => Err(problem),
         };
-        let figures = match playback {
-            Ok(playback) => quick_figures(corner, most, &transistor, &playback),
+        let names: &[&'static str] = match (bench, plan.edges_wanted) {
+            (Bench::Quick, true) => &["iv_err_pct", "clamp_err_pct", "ccomp_err_pct", "level_err_pct", "delay_err_pct"],
+            (Bench::Quick, false) => &["iv_err_pct", "clamp_err_pct", "ccomp_err_pct"],
+            (Bench::Tran, _) => &["delay_err_pct", "edge_err_pct"],
+        };
+        let (figures, per_load) = match playback {
+            Ok((traces, quick)) => {
+                let per_load: Vec<LoadFigures> =
+                    loads.iter().zip(transistor_traces.iter().zip(&traces)).map(|(load, (t, p))| load_figures(&load.name, t, p, plan)).collect();
+                let mut figures = Vec::new();
+                if let (Some(t), Some(p)) = (&transistor_quick, &quick) {
+                    figures.extend(quick_figures(corner, most, t, p));
+                }
+                if bench == Bench::Quick && plan.edges_wanted {
+                    let level = per_load.iter().map(|f| f.level_pct).fold(0.0, f64::max);
+                    figures.push(Figure { name: "level_err_pct", value: level, at: format!("load {}, before and after each edge", loads[0].name) });
+                    figures.push(edge_worst("delay_err_pct", &per_load, |e| e.delay_pct, "input to pad mid level")?);
+                } else if bench == Bench::Tran {
+                    figures.push(edge_worst("delay_err_pct", &per_load, |e| e.delay_pct, "input to pad mid level")?);
+                    figures.push(edge_worst("edge_err_pct", &per_load, |e| e.transition_pct, "20 % to 80 % at the pad")?);
+                }
+                (figures, per_load)
+            }
             Err(problem) => {
                 eprintln!("verify: column {column}: the playback gave nothing to compare ({problem}); every figure is a miss");
-                ["iv_err_pct", "clamp_err_pct", "ccomp_err_pct"].iter().map(|name| Figure { name, value: MISS, at: "no playback".into() }).collect()
+                (names.iter().map(|name| Figure { name, value: MISS, at: "no playback".into() }).collect(), Vec::new())
             }
         };
-        outcomes.push(Outcome { column: column.clone(), figures });
+        outcomes.push(Outcome { column: column.clone(), figures, loads: per_load });
     }
     Ok(outcomes)
 }
 
-pub fn report(pad: &Pad, outcomes: &[Outcome], command: &str) -> String {
-    let mut text = format!("# {} quick bench\n\nMade by `{command}`.\n\n| Column | Figure | Value | Worst at |\n| --- | --- | --- | --- |\n", pad.cell);
+pub fn report(pad: &Pad, bench: Bench, outcomes: &[Outcome], command: &str) -> String {
+    let mut text = format!("# {} {} bench\n\nMade by `{command}`.\n\n| Column | Figure | Value | Worst at |\n| --- | --- | --- | --- |\n", pad.cell, bench.name());
     for outcome in outcomes {
         for figure in &outcome.figures {
             let _ = writeln!(text, "| {} | {} | {:.3} | {} |", outcome.column, figure.name, figure.value, figure.at);
+        }
+    }
+    let _ = writeln!(text, "\n| Column | Load | Edge | Delay transistor (ps) | Delay playback (ps) | 20-80 % transistor (ps) | 20-80 % playback (ps) |\n| --- | --- | --- | --- | --- | --- | --- |");
+    for outcome in outcomes {
+        for load in &outcome.loads {
+            for (index, edge) in load.edges.iter().enumerate() {
+                if let Some(edge) = edge {
+                    let _ = writeln!(
+                        text,
+                        "| {} | {} | {} | {:.1} | {:.1} | {:.1} | {:.1} |",
+                        outcome.column,
+                        load.load,
+                        if index == 0 { "rising" } else { "falling" },
+                        edge.transistor_delay * 1e12,
+                        edge.playback_delay * 1e12,
+                        edge.transistor_transition * 1e12,
+                        edge.playback_transition * 1e12
+                    );
+                }
+            }
+        }
+    }
+    let _ = writeln!(text, "\n| Column | Load | Duty cycle transistor (%) | Duty cycle playback (%) |\n| --- | --- | --- | --- |");
+    for outcome in outcomes {
+        for load in &outcome.loads {
+            let _ = writeln!(text, "| {} | {} | {:.3} | {:.3} |", outcome.column, load.load, 100.0 * load.duty_transistor, 100.0 * load.duty_playback);
         }
     }
     text

@@ -230,7 +230,7 @@ pub fn build_model(pad: &Pad, runs: &[ColumnRun]) -> Result<(IbisFile, String)> 
             format!("{}).", pad.netlist.file_name().and_then(|name| name.to_str()).unwrap_or("")),
             format!("Written by: wedge-ibis build {}", pad.file.display()),
         ],
-        notes: notes(pad),
+        notes: notes(pad, true),
         component: pad.cell.clone(),
         manufacturer: pad.kit.manufacturer().into(),
         package: [0.0; 3],
@@ -241,8 +241,9 @@ pub fn build_model(pad: &Pad, runs: &[ColumnRun]) -> Result<(IbisFile, String)> 
 }
 
 /// The four V-T tables on one time axis for the three columns, densest on the edges.
+/// Time zero is the start of the data edge, so the tables keep the input-to-pad delay.
 fn waveforms(runs: &[ColumnRun], report: &mut String) -> Result<Vec<Waveform>> {
-    let count = (simulate::TRAN_STOP / WAVE_GRID).round() as usize;
+    let count = ((simulate::TRAN_STOP - simulate::EDGE_AT) / WAVE_GRID).round() as usize;
     let grid: Vec<f64> = (0..=count).map(|i| i as f64 * WAVE_GRID).collect();
     let _ = writeln!(report, "\n| Waveform | Fixture | Points | Worst placement error (% of swing) |\n| --- | --- | --- | --- |");
     let mut found = Vec::new();
@@ -251,7 +252,7 @@ fn waveforms(runs: &[ColumnRun], report: &mut String) -> Result<Vec<Waveform>> {
             .iter()
             .map(|run| {
                 let trace = &run.waves[index];
-                grid.iter().map(|&t| tables::interpolate(&trace.times, &trace.volts, t)).collect()
+                grid.iter().map(|&t| tables::interpolate(&trace.times, &trace.volts, t + simulate::EDGE_AT)).collect()
             })
             .collect();
         let swings: Vec<f64> = curves.iter().map(|curve| (curve[curve.len() - 1] - curve[0]).abs().max(1e-3)).collect();
@@ -284,7 +285,7 @@ pub fn waveform_level_error_pct(model: &Model, wave: &Waveform, column: usize) -
     100.0 * miss / swing
 }
 
-fn notes(pad: &Pad) -> Vec<String> {
+fn notes(pad: &Pad, waveforms: bool) -> Vec<String> {
     let mut lines = vec![
         "The model is of the bare die pad, so [Package] is zero.".to_string(),
         "Columns: typ, min and max are the kit corners below.".to_string(),
@@ -296,6 +297,12 @@ fn notes(pad: &Pad) -> Vec<String> {
         ));
     }
     lines.push("C_comp is the mean AC capacitance over the swing, driver off.".into());
+    if waveforms {
+        lines.push("Waveform time zero is the start of a 50 ps edge at the core data".into());
+        lines.push("input, so the waveforms hold the input-to-pad delay.".into());
+    } else {
+        lines.push("The waveform tables are left out until they meet their limits.".into());
+    }
     lines.push("Receiver thresholds (Vinl, Vinh) are not characterised yet.".into());
     lines.extend(pad.kit.model_notes().iter().map(|line| line.to_string()));
     lines
@@ -341,22 +348,38 @@ pub fn ibis_path(build: &Path, pad: &Pad) -> PathBuf {
     build.join("ibis").join(format!("{}.ibs", pad.name.to_lowercase()))
 }
 
+/// The whole model with every part, for verification of parts that the written .ibs leaves out.
+pub fn candidate_path(build: &Path, pad: &Pad) -> PathBuf {
+    build.join("candidates").join(format!("{}.ibs", pad.name.to_lowercase()))
+}
+
+fn write_whole(path: &Path, text: &str) -> Result<()> {
+    let folder = path.parent().unwrap();
+    std::fs::create_dir_all(folder)?;
+    let temporary = folder.join(format!(".{}.partial", path.file_name().unwrap().to_string_lossy()));
+    std::fs::write(&temporary, text)?;
+    std::fs::rename(&temporary, path)?;
+    Ok(())
+}
+
 /// Reads the run folders and writes the .ibs, or leaves none.
 pub fn extract(pad: &Pad, build: &Path) -> Result<PathBuf> {
     let target = ibis_path(build, pad);
-    if target.exists() {
-        std::fs::remove_file(&target).with_context(|| format!("cannot remove the old {}", target.display()))?;
+    let candidate = candidate_path(build, pad);
+    for old in [&target, &candidate] {
+        if old.exists() {
+            std::fs::remove_file(old).with_context(|| format!("cannot remove the old {}", old.display()))?;
+        }
     }
     let runs: Vec<ColumnRun> = pad.corners.iter().map(|corner| read_column(pad, build, corner)).collect::<Result<_>>()?;
-    let (file, report) = build_model(pad, &runs)?;
+    let (mut file, report) = build_model(pad, &runs)?;
     check_model(&file, &runs)?;
-    let text = ibis::writer::write(&file);
-
-    let folder = target.parent().unwrap();
-    std::fs::create_dir_all(folder)?;
-    let temporary = folder.join(format!(".{}.partial", pad.name));
-    std::fs::write(&temporary, &text)?;
-    std::fs::rename(&temporary, &target)?;
+    write_whole(&candidate, &ibis::writer::write(&file))?;
+    if pad.models[0].left_out.iter().any(|part| part == "waveforms") {
+        file.models[0].waveforms.clear();
+        file.notes = notes(pad, false);
+    }
+    write_whole(&target, &ibis::writer::write(&file))?;
 
     let reports = build.join("reports");
     std::fs::create_dir_all(&reports)?;

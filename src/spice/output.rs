@@ -20,10 +20,12 @@ pub fn log_errors(text: &str) -> Vec<String> {
         "is not a valid",
         "undefined parameter",
     ];
+    // ngspice falls back from gmin stepping to source stepping on its own; only the
+    // fallback's own failure, which also prints an error, stops a run.
     text.lines()
         .filter(|line| {
             let lower = line.to_ascii_lowercase();
-            MARKS.iter().any(|mark| lower.contains(mark))
+            MARKS.iter().any(|mark| lower.contains(mark)) && !lower.trim_start().starts_with("warning: spice3 gmin stepping failed")
         })
         .map(|line| line.trim().chars().take(200).collect())
         .collect()
