@@ -309,13 +309,15 @@ fn notes(pad: &Pad, waveforms: bool) -> Vec<String> {
 }
 
 /// In-memory rules and the clamp sum against each column's driver-off sweep.
-pub fn check_model(file: &IbisFile, runs: &[ColumnRun]) -> Result<()> {
+/// Returns a report table of the waveform ends against the DC levels.
+pub fn check_model(file: &IbisFile, runs: &[ColumnRun]) -> Result<String> {
     ibis::rules::check(file)?;
     let model = &file.models[0];
+    let mut report = String::from("\n| Waveform | Column | V_fixture (V) | Ends from the DC levels (% of swing) |\n| --- | --- | --- | --- |\n");
     for wave in &model.waveforms {
         for (column, run) in runs.iter().enumerate() {
             let error = waveform_level_error_pct(model, wave, column);
-            eprintln!("extract: [{}] into {} V, column {}: ends {error:.3} % of the swing from the I-V tables' DC levels", wave.keyword(), wave.v_fixture[column], run.corner.column);
+            let _ = writeln!(report, "| [{}] | {} | {} | {error:.3} |", wave.keyword(), run.corner.column, wave.v_fixture[column]);
             if error > WAVE_LEVEL_LIMIT_PCT {
                 bail!(
                     "column {}: [{}] into {} V starts or ends {error:.2} % of its swing away from the DC level of the I-V tables",
@@ -341,7 +343,7 @@ pub fn check_model(file: &IbisFile, runs: &[ColumnRun]) -> Result<()> {
             }
         }
     }
-    Ok(())
+    Ok(report)
 }
 
 pub fn ibis_path(build: &Path, pad: &Pad) -> PathBuf {
@@ -372,8 +374,8 @@ pub fn extract(pad: &Pad, build: &Path) -> Result<PathBuf> {
         }
     }
     let runs: Vec<ColumnRun> = pad.corners.iter().map(|corner| read_column(pad, build, corner)).collect::<Result<_>>()?;
-    let (mut file, report) = build_model(pad, &runs)?;
-    check_model(&file, &runs)?;
+    let (mut file, mut report) = build_model(pad, &runs)?;
+    report.push_str(&check_model(&file, &runs)?);
     write_whole(&candidate, &ibis::writer::write(&file))?;
     if pad.models[0].left_out.iter().any(|part| part == "waveforms") {
         file.models[0].waveforms.clear();

@@ -38,7 +38,7 @@ TARGET = Path(os.environ.get("CARGO_TARGET_DIR", ROOT / "target"))
 DUMP = TARGET / "release" / "examples" / "ibis_dump"
 TABLE_KEYS = {"Pulldown": "pulldown", "Pullup": "pullup", "GND Clamp": "gnd_clamp", "POWER Clamp": "power_clamp"}
 RAIL_MODELS = {"POWER", "GND", "NC", "CIRCUITCALL"}
-IBS_FILES = sorted(path for folder in ("build/ibis", "models") for path in (ROOT / folder).rglob("*.ibs"))
+IBS_FILES = sorted(path for folder in ("build/ibis", "build/candidates", "models") for path in (ROOT / folder).rglob("*.ibs"))
 
 
 def close(a, b, floor=0.0):
@@ -90,7 +90,7 @@ def own_reader_built():
 @pytest.fixture(params=IBS_FILES or [None], ids=lambda path: str(path.relative_to(ROOT)) if path else "no-ibs")
 def ibs(request):
     if request.param is None:
-        pytest.fail("no .ibs under build/ibis/ or models/: run `wedge-ibis build pads/sg13g2_iopadinout4ma.toml` first")
+        pytest.fail("no .ibs under build/ibis/, build/candidates/ or models/: run `wedge-ibis build pads/sg13g2_iopadinout4ma.toml` first")
     print(f"\n{request.param.relative_to(ROOT)}")
     return request.param
 

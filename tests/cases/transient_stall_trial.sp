@@ -1,6 +1,6 @@
-* sg13g2_IOPadInOut4mA rising edge into 50 ohm to ground, typ column, transient gmin trial
-* Run with PDK=ihp-sg13g2 and SPICE_USERINIT_DIR at the kit's libs.tech/ngspice, and set
-* gmin below to 1e-6 or 3e-6. With the default gmin the run stalls near 2.1 ns.
+* sg13g2_IOPadInOut4mA rising edge into 50 ohm to ground, typ column, transient stall trial
+* Run with PDK=ihp-sg13g2 and SPICE_USERINIT_DIR at the kit's libs.tech/ngspice. As written the
+* run stalls near 2.1 ns; with the two altermod lines below uncommented it finishes.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -17,16 +17,11 @@ vdata data 0 pulse(0 1.2 1n 50p 50p 1 2)
 venable enable 0 dc 1.2
 xdut vss vdd iovss iovdd p2c data enable pad sg13g2_IOPadInOut4mA
 rfixture pad 0 50
-.option gmin=3e-6
 .control
 set num_threads=1
+* altermod darea tt = 0
+* altermod dperim tt = 0
 tran 5p 20n
-meas tran level_start find v(pad) at=0.9n
 meas tran level_end find v(pad) at=20n
-let swing = level_end - level_start
-meas tran t20 when v(pad)=0.2*swing+level_start rise=1
-meas tran t80 when v(pad)=0.8*swing+level_start rise=1
-let slope = 0.6*swing/(t80 - t20)
-print slope
 .endc
 .end

@@ -11,6 +11,7 @@ The first pad is `sg13g2_IOPadInOut4mA` of ihp-sg13g2. The sky130 GPIO and the p
 | Rust (cargo) | builds the `wedge-ibis` command |
 | ngspice 45 | every simulation, one process for each column |
 | ihp-sg13g2 kit under `$PDK_ROOT` | device models and the pad netlist `sg13g2_io.spi` |
+| Python 3 with venv | the peer parsers of `tests/peer/run.sh`, installed from PyPI into `build/peer-venv` |
 | `signoff` | the project's sign-off; its last line decides, and only `SIGNOFF PASS` is signed off |
 
 ## Commands
@@ -28,10 +29,10 @@ The stages can also be run one at a time. Each stage reads only what the stage b
 | Command | Reads | Writes |
 | --- | --- | --- |
 | `wedge-ibis simulate PAD.toml [--jobs N]` | pad description, deck templates, kit | `build/runs/PAD/COLUMN/characterise/` |
-| `wedge-ibis extract PAD.toml` | run folders | `build/ibis/PAD.ibs`, `build/reports/PAD.extract.md` |
+| `wedge-ibis extract PAD.toml` | run folders | `build/ibis/PAD.ibs`, `build/candidates/PAD.ibs`, `build/reports/PAD.extract.md` |
 | `wedge-ibis build PAD.toml [--jobs N]` | as simulate, then extract | as both |
 | `wedge-ibis play PAD.ibs` | `.ibs` | `build/play/PAD/MODEL_COLUMN.sp` |
-| `wedge-ibis verify PAD.toml --bench quick [--column C]` | `.ibs`, pad description, kit | figures on stdout, `build/reports/PAD.md` |
+| `wedge-ibis verify PAD.toml --bench quick\|tran [--ibs FILE] [--column C]` | `.ibs`, pad description, kit | figures on stdout, `build/reports/PAD.BENCH.*.md` |
 
 `--jobs` defaults to the number of cores, and each run prints a progress line on stderr. A failed ngspice run, an error line in its log, a short or gapped sweep or an unreadable line stops the build, names the run folder and leaves no `.ibs`.
 
@@ -49,6 +50,12 @@ The quick bench compares the playback with the transistor pad at 1,140 voltages 
 | clamp_err_pct | 5 % or 10 µA | 0.941 | 0.960 | 0.881 |
 | ccomp_err_pct | 5 % | 0.405 | 0.776 | 0.031 |
 
-These figures were made by `signoff run signoff/ihp_sg13g2.toml` in `.ci/run`, which gave the same values as `wedge-ibis verify pads/sg13g2_iopadinout4ma.toml --bench quick`. Both planted faults of the configuration (a ground-referenced [POWER Clamp] and overlapping clamp tables) fail clamp_err_pct by over 1,800 %.
+These figures were made by `signoff run signoff/ihp_sg13g2.toml` in `.ci/run`, which gave the same values as `wedge-ibis verify pads/sg13g2_iopadinout4ma.toml --bench quick`. The three planted faults of the configuration (a ground-referenced [POWER Clamp], overlapping clamp tables and C_comp scaled by 1000) each fail their row.
+
+The waveform tables are extracted and verified, but their 20 % to 80 % time misses the 5 % limit on the 75 Ω load to VDD/2, so they are left out of the written model. `.ci/run` verifies them on `build/candidates/sg13g2_iopadinout4ma.ibs`, and `doc/user_guide.md` gives the figures.
+
+## Peer parsers
+
+The own IBIS reader is checked against two independent parsers by `tests/peer/run.sh`, which `.ci/run` calls after the build. pybis is not served by the package index that the project's machines reach, so pyibis-ami (its module `pyibisami.ibis.parser`, version 10.1.0) stands in for it. It is a maintained IBIS parser with its own grammar and shares no code with wedge-ibis. ecdtools 0.7.0 runs beside it, because it keeps the [Ramp] dV and dt apart and reads the waveform tables, which pyibis-ami skips. The check compares every `.ibs` under `build/ibis/`, `build/candidates/` and `models/` with the own reader, number by number, and fails if there is none. Note that the PyPI package named pyibis is an unrelated library and must not be installed in its place.
 
 The method, the kit notes and the open items are described in `doc/user_guide.md`. The design review findings and the run that covers each are listed in `doc/design_review.rst`.

@@ -12,6 +12,8 @@ wedge-ibis characterises one I/O pad at three kit corners, one for each IBIS col
 | `[ports]` | the role of every subcircuit port |
 | `[[model]]` | IBIS model name, `model_type`, `enable` polarity, and the levels of static ports |
 | `[corner.typ]`, `[corner.min]`, `[corner.max]` | process, `res` corner, pad supply, core supply and temperature of each column |
+| `[[verify_load]]` | a load used only for verification: `r_series`, a line (`z0`, `delay`), and at its far end `c` to ground and `r` to `v_share` of the pad supply; one load has `quick = true` |
+| `left_out` (in `[[model]]`) | parts kept out of the written `.ibs` until they meet their limits (`waveforms`) |
 
 | Role | Port |
 | --- | --- |
@@ -41,11 +43,13 @@ Each column runs in one ngspice process with `set num_threads=1` and count limit
 | --- | --- | --- |
 | DC sweep of the pad, −4.2 V to 7.2 V in 10 mV steps | driver off, low, high | `off.txt`, `low.txt`, `high.txt` |
 | AC at 10 MHz at Vpad 0, VDD/2 and VDD | driver off | C_comp at three biases |
-| transient, data edge at 1 ns | rising into 50 Ω to ground, falling into 50 Ω to the pad supply | `rise.txt`, `fall.txt` |
+| transient, data edge at 1 ns, 5 ps step to 20 ns | rising and falling, each into 50 Ω to ground and to the pad supply | `rise_low.txt`, `rise_high.txt`, `fall_low.txt`, `fall_high.txt` |
 
 The sweep runs from VDDmin − 2·VDDmax to 2·VDDmax, so that every column covers the shared voltage axis of the tables after it is resampled with its own supply.
 
-The kit's dantenna and dpantenna diode models stop ngspice 45's transient near zero bias: the time step falls to its minimum, or the run stalls at one time point. The transient therefore runs with gmin = 3 µS, while the DC and AC analyses keep the default. With `tests/cases/tran_gmin_trial.sp` at typ, the 20 % to 80 % slope into 50 Ω to ground moved by 0.6 % between gmin = 1 µS and 3 µS, and the same deck at ss and 125 °C did not finish at 1 µS.
+Every transient uses Gear integration, because trapezoidal integration rings on the pad's stiff nodes.
+
+In this release of the kit's diode library, ngspice computes a negative breakdown voltage for the dantenna area and perimeter diodes (`darea`, `dperim`), because their breakdown emission coefficient is large. Their current and diffusion charge then jump at −3·n·Vt, and a transient stalls or stops once a dantenna reaches zero bias, as the gate diodes of the output stage do on every edge. Every transient therefore runs with the transit time of those two models set to zero (`altermod darea tt = 0`). DC and AC keep the kit's models. With `tests/cases/dantenna_tt_trial.sp` at min, the change leaves the driver-off DC sweep exactly as it was and moves the AC pad current at 1 V by 0.64 %. `tests/cases/transient_stall_trial.sp` shows the stall and the cure.
 
 ## Extraction
 
@@ -62,7 +66,11 @@ Table points are placed one at a time where linear interpolation misses the swep
 
 C_comp is the mean AC capacitance over the swing, taken from the three biases by Simpson's rule. In the extraction report of `wedge-ibis build pads/sg13g2_iopadinout4ma.toml`, the IHP pad's capacitance at VDD/2 is 12 % to 15 % under the mean of its values at 0 V and VDD, so a plain mean of the three biases would overstate it.
 
-[Ramp] gives 0.6 of the swing over the 20 % to 80 % time of each edge into 50 Ω.
+[Ramp] gives 0.6 of the swing over the 20 % to 80 % time of the rising edge into 50 Ω to ground and the falling edge into 50 Ω to the pad supply.
+
+The four waveform tables share one time axis for the three columns. Time zero is the start of the 50 ps data edge at the core input, so the tables hold the input-to-pad delay. Points are placed where linear interpolation misses the 2 ps resampled waveform most, until every sample is within 0.1 % of the swing or the table holds 1,000 points. The build checks that each waveform starts and ends within 2 % of its swing of the DC level that the I-V tables give into the same fixture. That limit is twice the 1 % placement target of the I-V tables, and the IHP waveforms end 0.17 % to 0.88 % away, as the extraction report `build/reports/sg13g2_iopadinout4ma.extract.md` of `wedge-ibis build` lists.
+
+A part of a model that misses its limits is left out of `build/ibis/PAD.ibs` when the pad description names it in `left_out`. `build/candidates/PAD.ibs` always holds every part, so that you can verify the part with `--ibs`. The IHP waveforms are left out this way, as `signoff/pending` records.
 
 ## Kit notes
 
@@ -72,15 +80,39 @@ The IHP pad's ESD diodes (dantenna, dpantenna) use a kit model made for reverse 
 
 `wedge-ibis play` writes one subcircuit for each model and column, with ports `pad vdd vss ku kd`. The pullup and pulldown are B sources scaled by the voltages on `ku` and `kd`, the clamps are B sources of their tables, and C_comp is a capacitor from the pad to `vss`. ngspice's `pwl()` extrapolates linearly past the ends of a table, and the clamp tables' zero rows keep that extrapolation at zero.
 
-`wedge-ibis verify --bench quick` runs the transistor pad and the playback in two ngspice processes for each column. A transistor-side failure is an error. A playback that cannot be read or simulated prints every figure as 1,000,000 %, so that a broken model fails its rows and never looks like a crash. The figures are compared at 1,140 voltages halfway between the sweep points.
+Ku(t) and Kd(t) are solved at every time point of the two waveforms of an edge, as a 2 × 2 system of the fixture currents less the C_comp current and the clamp currents. A bench drives `ku` and `kd` with pwl sources that start each edge's table at the start of its data edge and hold its last value until the next edge.
 
-| Figure | Compared | Limit |
-| --- | --- | --- |
-| iv_err_pct | pulldown and pullup currents (driven minus off), worst over the axis | 5 %, or 10 µA where the current is smaller |
-| clamp_err_pct | driver-off pad current where both clamp tables are defined | 5 %, or 10 µA |
-| ccomp_err_pct | mean capacitance over 11 biases from 0 V to VDD | 5 % |
+`wedge-ibis verify` runs the transistor pad and the playback in two ngspice processes for each column. A transistor-side failure is an error. A playback that cannot be read or simulated prints every figure as 1,000,000 %, so that a broken model fails its rows and never looks like a crash. A playback crossing missing from its window is taken at the window's end, which fails its figure. Crossings are measured in the transistor's direction, at 50 % of the transistor's own swing on that load.
 
-A current error is reported as 100·|ΔI| / max(|I|, 200 µA), so that 5 % stands for 5 % of the current or 10 µA, whichever is larger.
+| Bench | What it runs, each column |
+| --- | --- |
+| quick | DC sweeps at 1,140 voltages halfway between the sweep points, AC at 11 biases over the swing, and where the model has waveforms a rising and a falling edge into the `quick` load |
+| tran | a rising and a falling edge into every verification load, one deck, with a step of a fiftieth of the column's fastest [Ramp] time |
+
+| Figure | Bench | Compared | Limit |
+| --- | --- | --- | --- |
+| iv_err_pct | quick | pulldown and pullup currents (driven minus off), worst over the axis | 5 %, or 10 µA where the current is smaller |
+| clamp_err_pct | quick | driver-off pad current where both clamp tables are defined | 5 %, or 10 µA |
+| ccomp_err_pct | quick | mean capacitance over 11 biases from 0 V to VDD | 5 % |
+| level_err_pct | quick | pad level before and after each edge, as a share of the swing | 5 % |
+| delay_err_pct | quick, tran | start of the data edge plus 25 ps (its 50 % point) to the pad's 50 % crossing, worst | 5 %, or 2 ps |
+| edge_err_pct | tran | 20 % to 80 % time at the pad, worst | 5 % |
+
+The tran bench also reports the duty cycle of each load, from the pad's 50 % crossings of a 50 % input clock.
+
+A current error is reported as 100·|ΔI| / max(|I|, 200 µA), so that 5 % stands for 5 % of the current or 10 µA, whichever is larger. A delay error is reported the same way, as 100·|Δt| / max(t, 40 ps).
+
+## Accuracy of the waveforms
+
+The two-waveform playback meets every limit on the capacitive and line loads. On `r75_half` (75 Ω to VDD/2) its 20 % to 80 % time is too slow. The 50 Ω fixtures hold this weak driver near a rail, where one device is in saturation and the other is not, and a mid-rail load sees another mix of the two. Scaling one static I-V curve by K(t) cannot follow both. The figures below are from the tran bench on `build/candidates/sg13g2_iopadinout4ma.ibs` in `.ci/run`, and the quick-bench level figures from the same run.
+
+| Column | delay_err_pct | edge_err_pct | Worst edge (load r75_half) | level_err_pct |
+| --- | --- | --- | --- | --- |
+| typ | 3.235 | 16.305 | falling, 128.8 ps against 149.8 ps | 0.216 |
+| min | 2.773 | 13.241 | falling, 226.0 ps against 256.0 ps | 0.307 |
+| max | 3.302 | 19.500 | falling, 83.1 ps against 99.3 ps | 0.186 |
+
+The waveforms therefore stay out of the written model. On the capacitive and line loads the edges agree within 1 %, as the tran bench report `build/reports/sg13g2_iopadinout4ma.tran.given.md` of the same run lists.
 
 ## Sign-off
 
