@@ -79,6 +79,15 @@ fn missing_top_key() {
 }
 
 #[test]
+fn unknown_left_out_part() {
+    println!("left_out = [\"ramp\"]: error names the file, the [[model]] line and the part, no .ibs");
+    let (error, pad, copy) = build_damaged("left_out_ramp", |text| text.replace("enable = \"active_high\"\n", "enable = \"active_high\"\nleft_out = [\"ramp\"]\n"));
+    let line = line_of(&copy, "[[model]]");
+    assert!(copy.contains("left_out = [\"ramp\"]"));
+    assert!(error.contains(&format!("{} line {line}", pad.display())) && error.contains("ramp"), "{error}");
+}
+
+#[test]
 fn failed_ngspice_run() {
     println!("a netlist with a missing subcircuit: ngspice fails, the error names each run folder, the old .ibs is gone");
     let folder = common::fresh("bad/nosub");

@@ -2,10 +2,10 @@
 
 use std::path::Path;
 use wedge_ibis::extract::tables::{round_uv, Sweep};
-use wedge_ibis::extract::{build_model, check_model, ColumnRun};
-use wedge_ibis::ibis::{reader, rules, writer, IbisFile, IvTable, Model, Pin, Ramp};
+use wedge_ibis::extract::{build_model, check_model, waveform_level_error_pct, ColumnRun, Trace, WAVES, WAVE_LEVEL_LIMIT_PCT};
+use wedge_ibis::ibis::{reader, rules, writer, IbisFile, IvTable, Model, Pin, Ramp, Waveform};
 use wedge_ibis::pad::{Pad, COLUMNS};
-use wedge_ibis::simulate::{sweep_range, SWEEP_STEP};
+use wedge_ibis::simulate::{sweep_range, EDGE_AT, SWEEP_STEP, TRAN_STOP};
 
 fn table(volts: &[f64], amps: [&[f64]; 3]) -> IvTable {
     IvTable { volts: volts.to_vec(), amps: amps.map(|column| column.to_vec()) }
@@ -44,6 +44,30 @@ fn sample() -> IbisFile {
         ramp_rise: [Ramp { dv: 0.32996, dt: 57.7634e-12 }, Ramp { dv: 0.29997, dt: 57.6123e-12 }, Ramp { dv: 0.35996, dt: 57.8987e-12 }],
         ramp_fall: [Ramp { dv: 0.17998, dt: 62.9876e-12 }, Ramp { dv: 0.16362, dt: 62.8123e-12 }, Ramp { dv: 0.19636, dt: 63.0456e-12 }],
         r_load: 50.0,
+        waveforms: vec![
+            Waveform {
+                rising: true,
+                r_fixture: 50.0,
+                v_fixture: [0.0; 3],
+                times: vec![0.0, 2.3456789e-11, 6.4123456e-11, 1.8765432e-10, 1.9e-8],
+                volts: [
+                    vec![9.0503706e-4, 1.3845212e-2, 3.4776543e-1, 5.4321098e-1, 5.5049412e-1],
+                    vec![8.9792512e-4, 8.9791987e-4, 2.9536123e-1, 4.8806612e-1, 5.0054634e-1],
+                    vec![9.0695234e-4, 4.7022812e-2, 3.9823987e-1, 5.9285912e-1, 6.0044321e-1],
+                ],
+            },
+            Waveform {
+                rising: false,
+                r_fixture: 50.0,
+                v_fixture: [3.3, 3.0, 3.6],
+                times: vec![0.0, 3.1234567e-11, 1.2345678e-10, 1.9e-8],
+                volts: [
+                    vec![3.2999912, 3.2876543, 3.0312345, 2.9998632],
+                    vec![2.9999934, 2.9912345, 2.7398765, 2.7270432],
+                    vec![3.5999876, 3.5812345, 3.3198765, 3.2726821],
+                ],
+            },
+        ],
     };
     IbisFile {
         file_name: "sample.ibs".into(),
@@ -121,6 +145,30 @@ fn round_trip_keeps_six_digits_of_ramp() {
     }
 }
 
+#[test]
+fn round_trip_keeps_six_digits_of_waveforms() {
+    println!("writer then reader: each waveform's edge, fixture, times and voltages within 6 significant digits");
+    let (written, read) = round_trip();
+    let (ours, theirs) = (&written.models[0], &read.models[0]);
+    assert_eq!(theirs.waveforms.len(), ours.waveforms.len());
+    for (mine, back) in ours.waveforms.iter().zip(&theirs.waveforms) {
+        let name = mine.keyword();
+        assert_eq!(back.rising, mine.rising, "[{name}] edge");
+        six_digits("R_fixture", mine.r_fixture, back.r_fixture);
+        assert_eq!(back.times.len(), mine.times.len(), "[{name}] rows");
+        for column in 0..3 {
+            six_digits("V_fixture", mine.v_fixture[column], back.v_fixture[column]);
+        }
+        for (row, time) in mine.times.iter().enumerate() {
+            six_digits(name, *time, back.times[row]);
+            for column in 0..3 {
+                six_digits(name, mine.volts[column][row], back.volts[column][row]);
+            }
+        }
+        println!("  [{name}] into {:?} V: {} rows", back.v_fixture, back.times.len());
+    }
+}
+
 fn with(change: impl Fn(&mut Model)) -> IbisFile {
     let mut file = sample();
     change(&mut file.models[0]);
@@ -140,6 +188,32 @@ fn rules_table_size() {
     rules::check(&with(|model| model.pulldown = line(100))).unwrap();
     let error = rules::check(&with(|model| model.pulldown = line(101))).unwrap_err();
     println!("  {error}");
+}
+
+/// The sample's rising waveform stretched to `count` points on an even time step.
+fn long_waveform(count: usize) -> IbisFile {
+    with(|model| {
+        let wave = &mut model.waveforms[0];
+        wave.times = (0..count).map(|i| i as f64 * 1e-11).collect();
+        wave.volts = [0, 1, 2].map(|column| (0..count).map(|i| 0.5 * (column + 1) as f64 * (1.0 - (-(i as f64) / 10.0).exp())).collect());
+    })
+}
+
+#[test]
+#[ignore = "listed miss: rules::check does not check waveform tables"]
+fn rules_waveform_table() {
+    println!("rules: a waveform table of 1000 points passes; 1001 points, a repeated or falling time, or a zero R_fixture fails");
+    rules::check(&long_waveform(1000)).unwrap();
+    for (what, file) in [
+        ("1001 points", long_waveform(1001)),
+        ("a repeated time", with(|model| model.waveforms[1].times[2] = model.waveforms[1].times[1])),
+        ("a falling time", with(|model| model.waveforms[1].times.swap(1, 2))),
+        ("a zero R_fixture", with(|model| model.waveforms[0].r_fixture = 0.0)),
+    ] {
+        let outcome = rules::check(&file);
+        println!("  {what}: {outcome:?}");
+        assert!(outcome.is_err(), "{what} passes the rules");
+    }
 }
 
 #[test]
@@ -200,14 +274,88 @@ fn interpolation_of_each_column() {
     }
 }
 
+#[test]
+fn waveform_interpolation_of_each_column() {
+    println!("Waveform::at off the time grid, in the last interval and on the points, each column its own, held past both ends");
+    let wave = Waveform {
+        rising: true,
+        r_fixture: 50.0,
+        v_fixture: [0.0; 3],
+        times: vec![0.0, 1e-10, 3e-10, 7e-10],
+        volts: [vec![0.0, 0.5, 2.0, 3.0], vec![3.3, 2.0, 1.0, 0.1], vec![-0.1, 0.25, 0.4, 1.8]],
+    };
+    let cases: [(f64, [f64; 3]); 7] = [
+        (0.5e-10, [0.25, 2.65, 0.075]),
+        (2e-10, [1.25, 1.5, 0.325]),
+        (6e-10, [2.75, 0.325, 1.45]),
+        (3e-10, [2.0, 1.0, 0.4]),
+        (7e-10, [3.0, 0.1, 1.8]),
+        (-1e-10, [0.0, 3.3, -0.1]),
+        (5e-9, [3.0, 0.1, 1.8]),
+    ];
+    for (time, expected) in cases {
+        for column in 0..3 {
+            let found = wave.at(column, time);
+            assert!((found - expected[column]).abs() < 1e-12, "{} at {time:e} s: {found}, expected {}", COLUMNS[column], expected[column]);
+        }
+    }
+}
+
 // per-column supplies of rdpad.toml with their own driver strengths
 const R_PULLDOWN: [f64; 3] = [500.0, 400.0, 600.0];
 const R_PULLUP: [f64; 3] = [250.0, 300.0, 200.0];
 const R_OFF: f64 = 20e3;
+const R_FIXTURE: f64 = 50.0;
+/// Time constant of the synthetic fixture waveforms.
+const TAU: f64 = 100e-12;
+
+/// Pad voltage into 50 ohm to `v_fixture` where the current into the pin is slope * V + offset.
+fn level(slope: f64, offset: f64, v_fixture: f64) -> f64 {
+    (v_fixture / R_FIXTURE - offset) / (slope + 1.0 / R_FIXTURE)
+}
+
+/// The four fixture waveforms of one column, each an exponential from the DC level of the
+/// old driver state to that of the new one.
+fn waves(column: usize, supply: f64, miss_pct: f64) -> [Trace; 4] {
+    let off_offset = -0.45 * supply / R_OFF;
+    let low = |v_fixture: f64| level(1.0 / R_OFF + 1.0 / R_PULLDOWN[column], off_offset, v_fixture);
+    let high = |v_fixture: f64| level(1.0 / R_OFF + 1.0 / R_PULLUP[column], off_offset - supply / R_PULLUP[column], v_fixture);
+    let count = (TRAN_STOP / 5e-12).round() as usize;
+    let times: Vec<f64> = (0..=count).map(|i| i as f64 * 5e-12).collect();
+    WAVES.map(|(rising, to_supply, _)| {
+        let v_fixture = if to_supply { supply } else { 0.0 };
+        let (start, end) = if rising { (low(v_fixture), high(v_fixture)) } else { (high(v_fixture), low(v_fixture)) };
+        let end = end + miss_pct / 100.0 * (end - start);
+        let volts = times.iter().map(|&t| if t <= EDGE_AT { start } else { end + (start - end) * (-(t - EDGE_AT) / TAU).exp() }).collect();
+        Trace { times: times.clone(), volts }
+    })
+}
 
 #[test]
 fn pullup_follows_each_column_supply() {
     println!("build_model: [Pullup] against Vtable = VDD - Vpad with each column's own VDD (3.3, 3.0, 3.6 V)");
+    let (pad, runs) = synthetic_runs(0.0);
+    let (file, _) = build_model(&pad, &runs).unwrap();
+    check_model(&file, &runs).unwrap();
+    let model = &file.models[0];
+    assert_eq!(model.voltage_range, [3.3, 3.0, 3.6]);
+
+    for (column, corner) in pad.corners.iter().enumerate() {
+        let supply = corner.pad_supply;
+        for x in [-3.0, -0.5, 1.0, 2.5, 7.0] {
+            let pullup = model.pullup.at(column, x);
+            assert!((pullup + x / R_PULLUP[column]).abs() < 1e-9, "{} [Pullup] at {x} V: {pullup:e}", corner.column);
+            let pulldown = model.pulldown.at(column, x);
+            assert!((pulldown - x / R_PULLDOWN[column]).abs() < 1e-9, "{} [Pulldown] at {x} V: {pulldown:e}", corner.column);
+            let clamps = model.gnd_clamp.at(column, x) + model.power_clamp.at(column, supply - x);
+            assert!((clamps - (x - 0.45 * supply) / R_OFF).abs() < 1e-12, "{} clamps at {x} V: {clamps:e}", corner.column);
+        }
+        println!("  {}: [Pullup] at Vtable 1.0 V is {:.5e} A for {R} ohm", corner.column, model.pullup.at(column, 1.0), R = R_PULLUP[column]);
+    }
+}
+
+/// Column runs of rdpad.toml from resistors, with each waveform's end moved by `miss_pct` of its swing.
+fn synthetic_runs(miss_pct: f64) -> (Pad, Vec<ColumnRun>) {
     let pad = Pad::load(Path::new("tests/cases/rdpad.toml")).unwrap();
     let (start, stop) = sweep_range(&pad);
     let count = ((stop - start) / SWEEP_STEP).round() as usize;
@@ -230,24 +378,44 @@ fn pullup_follows_each_column_supply() {
                 ccomp: [1e-12; 3],
                 rise: Ramp { dv: 0.3, dt: 60e-12 },
                 fall: Ramp { dv: 0.2, dt: 65e-12 },
+                waves: waves(column, supply, miss_pct),
             }
         })
         .collect();
+    (pad, runs)
+}
+
+#[test]
+fn waveforms_start_and_end_on_the_dc_levels() {
+    println!("build_model: four waveforms of at most 1000 points, each starting and ending on the DC level of the I-V tables into its fixture");
+    let (pad, runs) = synthetic_runs(0.0);
+    let (file, _) = build_model(&pad, &runs).unwrap();
+    let model = &file.models[0];
+    assert_eq!(model.waveforms.len(), 4);
+    for (wave, (rising, to_supply, _)) in model.waveforms.iter().zip(WAVES) {
+        assert_eq!(wave.rising, rising);
+        assert!(wave.times.len() <= 1000 && wave.times[0] == 0.0, "[{}] {} points from {:e} s", wave.keyword(), wave.times.len(), wave.times[0]);
+        let mut worst = 0.0f64;
+        for column in 0..3 {
+            let supply = model.voltage_range[column];
+            assert_eq!(wave.v_fixture[column], if to_supply { supply } else { 0.0 });
+            let error = waveform_level_error_pct(model, wave, column);
+            assert!(error < 0.01, "[{}] {} column: {error:.4} %", wave.keyword(), COLUMNS[column]);
+            worst = worst.max(error);
+        }
+        println!("  [{}] into {:?} V: {} points, ends within {worst:.5} % of the swing", wave.keyword(), wave.v_fixture, wave.times.len());
+    }
+}
+
+#[test]
+fn waveform_off_its_level_fails_check() {
+    println!("check_model: waveforms that end 1.5 % of the swing off their DC level pass, 2.5 % off fail with {WAVE_LEVEL_LIMIT_PCT} %");
+    let (pad, runs) = synthetic_runs(1.5);
     let (file, _) = build_model(&pad, &runs).unwrap();
     check_model(&file, &runs).unwrap();
-    let model = &file.models[0];
-    assert_eq!(model.voltage_range, [3.3, 3.0, 3.6]);
-
-    for (column, corner) in pad.corners.iter().enumerate() {
-        let supply = corner.pad_supply;
-        for x in [-3.0, -0.5, 1.0, 2.5, 7.0] {
-            let pullup = model.pullup.at(column, x);
-            assert!((pullup + x / R_PULLUP[column]).abs() < 1e-9, "{} [Pullup] at {x} V: {pullup:e}", corner.column);
-            let pulldown = model.pulldown.at(column, x);
-            assert!((pulldown - x / R_PULLDOWN[column]).abs() < 1e-9, "{} [Pulldown] at {x} V: {pulldown:e}", corner.column);
-            let clamps = model.gnd_clamp.at(column, x) + model.power_clamp.at(column, supply - x);
-            assert!((clamps - (x - 0.45 * supply) / R_OFF).abs() < 1e-12, "{} clamps at {x} V: {clamps:e}", corner.column);
-        }
-        println!("  {}: [Pullup] at Vtable 1.0 V is {:.5e} A for {R} ohm", corner.column, model.pullup.at(column, 1.0), R = R_PULLUP[column]);
-    }
+    let (_, runs) = synthetic_runs(2.5);
+    let (file, _) = build_model(&pad, &runs).unwrap();
+    let error = check_model(&file, &runs).unwrap_err().to_string();
+    println!("  {error}");
+    assert!(error.contains("Waveform") && error.contains("DC level"), "{error}");
 }

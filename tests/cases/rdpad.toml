@@ -39,3 +39,10 @@ res = "bcs"
 pad_supply = 3.6
 core_supply = 1.32
 temp = -40
+
+# quick-bench load, 100 ohm to half the pad supply
+[[verify_load]]
+name = "r100_half"
+r = 100
+v_share = 0.5
+quick = true

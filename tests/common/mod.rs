@@ -2,6 +2,8 @@
 
 #![allow(dead_code)]
 
+pub mod rc;
+
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use wedge_ibis::ibis::IbisFile;
