@@ -18,33 +18,45 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 
-* driver off
-dc vfixture {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
-wrdata off.txt -i(vfixture)
-
-* driver low
-alter venable dc={{ enable_on }}
-alter vdata dc=0
-dc vfixture {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
-wrdata low.txt -i(vfixture)
-
-* driver high
-alter vdata dc={{ core }}
-dc vfixture {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
-wrdata high.txt -i(vfixture)
-
 * C_comp with the driver off
-alter venable dc={{ enable_off }}
 {% for bias in biases -%}
 alter vfixture dc={{ bias.volts }}
 ac lin 1 {{ frequency }} {{ frequency }}
 let ccomp_{{ bias.name }} = -imag(i(vfixture))/(2*pi*{{ frequency }})
 print ccomp_{{ bias.name }}
+{% for sense in senses -%}
+let cs_{{ bias.name }}_{{ sense.index }} = imag(i({{ sense.vector }}))/(2*pi*{{ frequency }})
+print cs_{{ bias.name }}_{{ sense.index }}
+{% endfor -%}
 {% endfor %}
-* waveforms into the fixture, 50 ohm to ground and to the pad supply
+* The kit's dantenna diodes jump at -3 n Vt (see the kit layer). Zero transit time changes
+* no DC value, and lets ngspice's transient operating-point fallback through; AC runs first.
 {{ transient_setup }}
-* Gear integration: trapezoidal rings on the pad's stiff nodes and takes 15 times the iterations
+* Gear integration: trapezoidal rings on the pad's stiff nodes
 option method=gear
+
+* driver off
+dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
+wrdata off_down.txt -i(vfixture)
+dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
+wrdata off_up.txt -i(vfixture)
+
+* driver low
+alter venable dc={{ enable_on }}
+alter vdata dc=0
+dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
+wrdata low_down.txt -i(vfixture)
+dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
+wrdata low_up.txt -i(vfixture)
+
+* driver high
+alter vdata dc={{ core }}
+dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
+wrdata high_down.txt -i(vfixture)
+dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
+wrdata high_up.txt -i(vfixture)
+
+* waveforms into the fixture, 50 ohm to ground and to the pad supply
 alter venable dc={{ enable_on }}
 alter rfixture = {{ r_fixture }}
 alter @vdata[pulse] = [ 0 {{ core }} {{ edge_at }} {{ edge }} {{ edge }} 1 2 ]

@@ -20,34 +20,42 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 
-* driver off
-dc vfixture {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
-wrdata off.txt -i(vfixture)
-
-* driver low
-alter venable dc={{ enable_on }}
-alter vdata dc=0
-dc vfixture {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
-wrdata low.txt -i(vfixture)
-
-* driver high
-alter vdata dc={{ core }}
-dc vfixture {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
-wrdata high.txt -i(vfixture)
-
 * capacitance over the swing, driver off
-alter venable dc={{ enable_off }}
 {% for bias in biases -%}
 alter vfixture dc={{ bias.volts }}
 ac lin 1 {{ frequency }} {{ frequency }}
 let cpad_{{ bias.index }} = -imag(i(vfixture))/(2*pi*{{ frequency }})
 print cpad_{{ bias.index }}
 {% endfor %}
+* The kit's dantenna diodes jump at -3 n Vt (see the kit layer). Zero transit time changes
+* no DC value, and lets ngspice's transient operating-point fallback through; AC runs first.
+{{ transient_setup }}
+* Gear integration: trapezoidal rings on the pad's stiff nodes
+option method=gear
+
+* driver off
+dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
+wrdata off_down.txt -i(vfixture)
+dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
+wrdata off_up.txt -i(vfixture)
+
+* driver low
+alter venable dc={{ enable_on }}
+alter vdata dc=0
+dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
+wrdata low_down.txt -i(vfixture)
+dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
+wrdata low_up.txt -i(vfixture)
+
+* driver high
+alter vdata dc={{ core }}
+dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
+wrdata high_down.txt -i(vfixture)
+dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
+wrdata high_up.txt -i(vfixture)
+
 {% if edges -%}
 * a rising and a falling edge into the verification load
-{{ transient_setup }}
-* Gear integration: trapezoidal rings on the pad's stiff nodes and takes 15 times the iterations
-option method=gear
 alter venable dc={{ enable_on }}
 alter rfixture = {{ r_open }}
 alter rswitch = {{ r_short }}

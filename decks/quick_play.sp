@@ -17,19 +17,25 @@ set wr_vecnames
 set numdgt=10
 
 * driver off
-dc vfixture {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
-wrdata off.txt -i(vfixture)
+dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
+wrdata off_down.txt -i(vfixture)
+dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
+wrdata off_up.txt -i(vfixture)
 
 * driver low
 alter vkd dc=1
-dc vfixture {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
-wrdata low.txt -i(vfixture)
+dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
+wrdata low_down.txt -i(vfixture)
+dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
+wrdata low_up.txt -i(vfixture)
 
 * driver high
 alter vkd dc=0
 alter vku dc=1
-dc vfixture {{ sweep_start }} {{ sweep_stop }} {{ sweep_step }}
-wrdata high.txt -i(vfixture)
+dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
+wrdata high_down.txt -i(vfixture)
+dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
+wrdata high_up.txt -i(vfixture)
 
 * capacitance over the swing, driver off
 alter vku dc=0

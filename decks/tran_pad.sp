@@ -19,7 +19,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 {{ transient_setup }}
-* Gear integration: trapezoidal rings on the pad's stiff nodes and takes 15 times the iterations
+* Gear integration: trapezoidal rings on the pad's stiff nodes
 option method=gear
 tran {{ step }} {{ stop }} 0 {{ most_step }}
 wrdata loads.txt{% for load in loads %} v({{ load.node }}){% endfor %}

@@ -42,13 +42,17 @@ impl Kit {
         }
     }
 
-    /// .control lines ahead of every transient. In this kit release ngspice puts the breakdown
-    /// knee of the dantenna models' area and perimeter diodes above zero bias, so their
-    /// current and diffusion charge jump at -3 n Vt and the time step collapses. Their
-    /// transit time is set to zero for transients only; DC and AC keep the kit's models.
-    pub fn transient_setup(&self) -> String {
+    /// .control lines ahead of the DC sweeps and transients, after any AC. In this kit release
+    /// ngspice puts the breakdown knee of the dantenna models' area and perimeter diodes above
+    /// zero bias, so their current and diffusion charge jump at -3 n Vt, and a transient, or the
+    /// transient fallback of an operating point, stalls there. Zero transit time leaves every DC
+    /// value as it was; AC keeps the kit's models.
+    /// `netlist` is the pad's SPICE text; ngspice loads the models only where a netlist uses them,
+    /// and altermod of a model it has not loaded is an error.
+    pub fn transient_setup(&self, netlist: &str) -> String {
         match self {
-            Kit::IhpSg13g2 => "altermod darea tt = 0\naltermod dperim tt = 0".to_string(),
+            Kit::IhpSg13g2 if uses(netlist, "dantenna") => "altermod darea tt = 0\naltermod dperim tt = 0".to_string(),
+            Kit::IhpSg13g2 => String::new(),
         }
     }
 
@@ -98,4 +102,9 @@ impl Kit {
             }
         }
     }
+}
+
+/// Whether an element line of a netlist names `model`; comments do not count.
+fn uses(netlist: &str, model: &str) -> bool {
+    netlist.lines().filter(|line| !line.trim_start().starts_with('*')).any(|line| line.split_whitespace().any(|word| word.eq_ignore_ascii_case(model)))
 }

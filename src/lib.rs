@@ -4,6 +4,7 @@ pub mod extract;
 pub mod figures;
 pub mod ibis;
 pub mod kit;
+pub mod netlist;
 pub mod pad;
 pub mod pending;
 pub mod playback;

@@ -105,7 +105,13 @@ pub struct Pad {
     pub models: Vec<Model>,
     pub corners: Vec<Corner>,
     pub verify_loads: Vec<Load>,
+    /// Instance paths of the pullup, pulldown, power clamp and gnd clamp, in that order.
+    pub structures: Option<[String; 4]>,
+    /// The kit's setup lines ahead of DC sweeps and transients, for this netlist.
+    pub transient_setup: String,
 }
+
+pub const PARTS: [&str; 4] = ["pullup", "pulldown", "power_clamp", "gnd_clamp"];
 
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -119,6 +125,16 @@ struct RawPad {
     corner: BTreeMap<String, Spanned<RawCorner>>,
     #[serde(default)]
     verify_load: Vec<Spanned<RawLoad>>,
+    structures: Option<Spanned<RawStructures>>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawStructures {
+    pullup: String,
+    pulldown: String,
+    power_clamp: String,
+    gnd_clamp: String,
 }
 
 #[derive(Deserialize)]
@@ -375,8 +391,25 @@ impl Pad {
             bail!("{shown}: at most one verify_load may have quick = true");
         }
 
+        // structures for the C_comp split
+        let structures = match raw.structures {
+            None => None,
+            Some(spanned) => {
+                let where_ = at(spanned.span().start);
+                let paths = spanned.into_inner();
+                let paths = [paths.pullup, paths.pulldown, paths.power_clamp, paths.gnd_clamp];
+                for (part, path) in PARTS.iter().zip(&paths) {
+                    if path.is_empty() || path.split('.').any(|step| step.is_empty() || step.contains(char::is_whitespace)) {
+                        bail!("{where_}: structure {part} has no instance path");
+                    }
+                }
+                Some(paths)
+            }
+        };
+
         let name = file.file_stem().and_then(|stem| stem.to_str()).unwrap_or("pad").to_string();
-        Ok(Pad { file: file.to_path_buf(), name, kit, cell, netlist, globals, ports, models, corners, verify_loads })
+        let transient_setup = kit.transient_setup(&std::fs::read_to_string(&netlist).unwrap_or_default());
+        Ok(Pad { file: file.to_path_buf(), name, kit, cell, netlist, globals, ports, models, corners, verify_loads, structures, transient_setup })
     }
 
     pub fn port(&self, role: Role) -> &Port {

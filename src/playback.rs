@@ -35,7 +35,17 @@ pub fn subckt(file: &IbisFile, model: &Model, column: usize) -> String {
     let _ = writeln!(text, "bpullup pad vdd i = v(ku) * {}", pwl(&model.pullup, column, "v(vdd, pad)"));
     let _ = writeln!(text, "bgnd_clamp pad vss i = {}", pwl(&model.gnd_clamp, column, "v(pad, vss)"));
     let _ = writeln!(text, "bpower_clamp pad vdd i = {}", pwl(&model.power_clamp, column, "v(vdd, pad)"));
-    let _ = writeln!(text, "ccomp pad vss {:.6e}", model.c_comp[column]);
+    match &model.c_comp_parts {
+        Some(parts) => {
+            // each part to its own reference rail
+            for ((name, rail), part) in ["pullup", "pulldown", "power_clamp", "gnd_clamp"].iter().zip(["vdd", "vss", "vdd", "vss"]).zip(parts) {
+                let _ = writeln!(text, "ccomp_{name} pad {rail} {:.6e}", part[column]);
+            }
+        }
+        None => {
+            let _ = writeln!(text, "ccomp pad vss {:.6e}", model.c_comp[column]);
+        }
+    }
     let _ = writeln!(text, ".ends {name}");
     text
 }

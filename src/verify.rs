@@ -45,17 +45,14 @@ pub struct QuickRun {
 
 pub fn read_quick(folder: &Path, start: f64, stop: f64) -> Result<QuickRun> {
     let log = std::fs::read_to_string(folder.join("ngspice.log")).with_context(|| format!("no ngspice.log in {}", folder.display()))?;
-    let sweep = |name: &str| -> Result<Sweep> {
-        let path = folder.join(name);
-        let data = output::read_data(&path, 2)?;
-        let volts = data.column(0);
-        output::check_sweep(&volts, start, stop, SWEEP_STEP, &path.display().to_string())?;
-        Ok(Sweep { volts, amps: data.column(1) })
+    let sweep = |stem: &str| -> Result<Sweep> {
+        let (volts, amps) = output::read_split_sweep(folder, stem, start, stop, SWEEP_STEP)?;
+        Ok(Sweep { volts, amps })
     };
     let names: Vec<String> = (0..AC_POINTS).map(|index| format!("cpad_{index}")).collect();
     let wanted: Vec<&str> = names.iter().map(String::as_str).collect();
     let found = output::measures(&log, &wanted, &folder.join("ngspice.log").display().to_string())?;
-    Ok(QuickRun { off: sweep("off.txt")?, low: sweep("low.txt")?, high: sweep("high.txt")?, cpad: names.iter().map(|name| found[name]).collect() })
+    Ok(QuickRun { off: sweep("off")?, low: sweep("low")?, high: sweep("high")?, cpad: names.iter().map(|name| found[name]).collect() })
 }
 
 #[derive(Debug, Clone)]
@@ -293,7 +290,7 @@ pub fn pad_deck(pad: &Pad, bench: Bench, corner: &Corner, source: &Source, plan:
         preamble => spice::preamble(pad, corner, source)?, limits => spice::LIMITS,
         supplies => spice::supplies(pad, model, corner),
         enable_on => enable_on, enable_off => enable_off, core => corner.core_supply,
-        transient_setup => pad.kit.transient_setup(),
+        transient_setup => pad.transient_setup.clone(),
         first_edge => plan.first_edge, edge => simulate::EDGE, width => plan.half - simulate::EDGE, period => 2.0 * plan.half,
         step => plan.step, stop => plan.stop, most_step => plan.most_step, edges => plan.edges_wanted,
     };
@@ -307,6 +304,7 @@ pub fn pad_deck(pad: &Pad, bench: Bench, corner: &Corner, source: &Source, plan:
                     load => load_lines(loads[0], "load_in", "verify", corner.pad_supply),
                     r_short => simulate::R_SHORT, r_open => R_OPEN,
                     sweep_start => start, sweep_stop => stop, sweep_step => SWEEP_STEP,
+                    sweep_turn => output::split_points(start, SWEEP_STEP).0, sweep_next => output::split_points(start, SWEEP_STEP).1,
                     biases => biases(corner), frequency => FREQUENCY,
                 }
             },
@@ -344,6 +342,7 @@ pub fn play_deck(pad: &Pad, bench: Bench, corner: &Corner, playback: &Path, subc
                     load => load_lines(loads[0], "load_in", "verify", corner.pad_supply),
                     r_short => simulate::R_SHORT, r_open => R_OPEN,
                     sweep_start => start, sweep_stop => stop, sweep_step => SWEEP_STEP,
+                    sweep_turn => output::split_points(start, SWEEP_STEP).0, sweep_next => output::split_points(start, SWEEP_STEP).1,
                     biases => biases(corner), frequency => FREQUENCY,
                 }
             },
@@ -456,6 +455,7 @@ pub fn run(
             folder: folder_of(column).join("pad"),
             deck: pad_deck(pad, bench, corner, &source_of(column), &plan)?,
             environment: environment.clone(),
+            files: vec![],
         });
         plans.push(plan);
     }
@@ -488,6 +488,7 @@ pub fn run(
                     folder: folder_of(column).join("play"),
                     deck: play_deck(pad, bench, corner, &path, &name, &ku, &kd, plan)?,
                     environment: vec![],
+                    files: vec![],
                 });
                 problems.push(None);
             }

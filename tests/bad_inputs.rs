@@ -126,7 +126,8 @@ fn plant_stale(build: &Path, pad: &Pad) -> PathBuf {
     stale
 }
 
-/// Copies the simulated build, damages typ's off.txt, plants an old .ibs and runs extract.
+/// Copies the simulated build, damages typ's off_up.txt (the upper half of the driver-off
+/// sweep), plants an old .ibs and runs extract.
 /// Returns the error text and the damaged file.
 fn extract_damaged(case: &str, damage: impl Fn(&str) -> String) -> (String, PathBuf) {
     let (pad_file, source) = simulated();
@@ -134,7 +135,7 @@ fn extract_damaged(case: &str, damage: impl Fn(&str) -> String) -> (String, Path
     let build = folder.join("build");
     common::copy_tree(source, &build);
     let pad = Pad::load(pad_file).unwrap();
-    let off = wedge_ibis::simulate::run_folder(&build, &pad, "typ").join("off.txt");
+    let off = wedge_ibis::simulate::run_folder(&build, &pad, "typ").join("off_up.txt");
     let original = std::fs::read_to_string(&off).unwrap();
     std::fs::write(&off, damage(&original)).unwrap();
     let stale = plant_stale(&build, &pad);
@@ -153,7 +154,7 @@ fn at_one_volt(line: &str) -> bool {
 
 #[test]
 fn garbled_ngspice_output() {
-    println!("off.txt with a line \"1.0 abc\": extract names the file and line, the old .ibs is gone");
+    println!("off_up.txt with a line \"1.0 abc\": extract names the file and line, the old .ibs is gone");
     let (error, off) = extract_damaged("garbled", |text| {
         text.lines().map(|line| if at_one_volt(line) { "1.0 abc" } else { line }).collect::<Vec<_>>().join("\n")
     });
@@ -163,6 +164,6 @@ fn garbled_ngspice_output() {
 
 #[test]
 fn sweep_with_a_gap() {
-    println!("off.txt with the 1.00 V point missing, a 20 mV step: extract names the file, the old .ibs is gone");
+    println!("off_up.txt with the 1.00 V point missing, a 20 mV step: extract names the file, the old .ibs is gone");
     extract_damaged("gap", |text| text.lines().filter(|line| !at_one_volt(line)).collect::<Vec<_>>().join("\n"));
 }

@@ -19,6 +19,7 @@ fn sample() -> IbisFile {
         polarity: "Non-Inverting".into(),
         enable: "Active-High".into(),
         c_comp: [1.2345678e-12, 0.98765432e-12, 1.5e-12],
+        c_comp_parts: None,
         temperature_range: [25.0, 125.0, -40.0],
         voltage_range: [3.3, 3.0, 3.6],
         pulldown: table(
@@ -200,7 +201,6 @@ fn long_waveform(count: usize) -> IbisFile {
 }
 
 #[test]
-#[ignore = "listed miss: rules::check does not check waveform tables"]
 fn rules_waveform_table() {
     println!("rules: a waveform table of 1000 points passes; 1001 points, a repeated or falling time, or a zero R_fixture fails");
     rules::check(&long_waveform(1000)).unwrap();
@@ -376,6 +376,7 @@ fn synthetic_runs(miss_pct: f64) -> (Pad, Vec<ColumnRun>) {
                 low: sweep(&|v| off(v) + v / R_PULLDOWN[column]),
                 high: sweep(&|v| off(v) + (v - supply) / R_PULLUP[column]),
                 ccomp: [1e-12; 3],
+                parts: None,
                 rise: Ramp { dv: 0.3, dt: 60e-12 },
                 fall: Ramp { dv: 0.2, dt: 65e-12 },
                 waves: waves(column, supply, miss_pct),

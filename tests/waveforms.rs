@@ -230,9 +230,8 @@ fn every_part_written_without_left_out() {
 }
 
 #[test]
-#[ignore = "listed miss: Kit::transient_setup alters the dantenna models, so ngspice stops on a pad that loads no kit diode"]
 fn transient_without_kit_diodes() {
-    println!("rdpad without its idle kit diode builds: the transient setup must not need the kit's diode models");
+    println!("rdpad without any kit diode builds: the transient setup must not need the kit's diode models");
     let folder = common::fresh("waveforms/no_kit_diode");
     let netlist = std::fs::read_to_string("tests/cases/rdpad.spi").unwrap();
     let bare: Vec<&str> = netlist.lines().filter(|line| !line.starts_with("xidle_diode")).collect();

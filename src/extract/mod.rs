@@ -22,6 +22,8 @@ pub struct ColumnRun {
     pub ccomp: [f64; 3],
     pub rise: Ramp,
     pub fall: Ramp,
+    /// C_comp parts per bias (pullup, pulldown, power clamp, gnd clamp), where the pad names its structures.
+    pub parts: Option<[[f64; 3]; 4]>,
     /// Pad voltage into the fixtures: rising to ground, rising to the pad supply,
     /// falling to ground, falling to the pad supply.
     pub waves: [Trace; 4],
@@ -42,12 +44,9 @@ pub const WAVE_MOST_POINTS: usize = 1000;
 /// First and last waveform values against the DC level of the I-V tables, as a share of the swing.
 pub const WAVE_LEVEL_LIMIT_PCT: f64 = 2.0;
 
-fn read_sweep(folder: &Path, name: &str, start: f64, stop: f64) -> Result<Sweep> {
-    let path = folder.join(name);
-    let data = output::read_data(&path, 2)?;
-    let volts = data.column(0);
-    output::check_sweep(&volts, start, stop, SWEEP_STEP, &path.display().to_string())?;
-    Ok(Sweep { volts, amps: data.column(1) })
+fn read_sweep(folder: &Path, stem: &str, start: f64, stop: f64) -> Result<Sweep> {
+    let (volts, amps) = output::read_split_sweep(folder, stem, start, stop, SWEEP_STEP)?;
+    Ok(Sweep { volts, amps })
 }
 
 pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun> {
@@ -61,9 +60,9 @@ pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun
         bail!("ngspice failed in {}: {}", folder.display(), errors.join(" | "));
     }
     let (start, stop) = simulate::sweep_range(pad);
-    let off = read_sweep(&folder, "off.txt", start, stop)?;
-    let low = read_sweep(&folder, "low.txt", start, stop)?;
-    let high = read_sweep(&folder, "high.txt", start, stop)?;
+    let off = read_sweep(&folder, "off", start, stop)?;
+    let low = read_sweep(&folder, "low", start, stop)?;
+    let high = read_sweep(&folder, "high", start, stop)?;
 
     let names: Vec<String> = BIASES.iter().map(|bias| format!("ccomp_{bias}")).collect();
     let wanted: Vec<&str> = names.iter().map(String::as_str).collect();
@@ -86,7 +85,75 @@ pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun
     let shown = folder.display();
     let rise = ramp::ramp(&waves[0].times, &waves[0].volts, simulate::EDGE_AT, &format!("{shown}/{}", WAVES[0].2))?;
     let fall = ramp::ramp(&waves[3].times, &waves[3].volts, simulate::EDGE_AT, &format!("{shown}/{}", WAVES[3].2))?;
-    Ok(ColumnRun { corner: corner.clone(), off, low, high, ccomp, rise, fall, waves })
+    let parts = read_parts(pad, &folder, &log, &ccomp, &corner.column)?;
+    Ok(ColumnRun { corner: corner.clone(), off, low, high, ccomp, rise, fall, waves, parts })
+}
+
+/// The parts must add up to the whole pad's capacitance within this share.
+pub const PARTS_LIMIT_PCT: f64 = 1.0;
+
+/// The four C_comp parts at each bias from the sense sources of the run, by structure and, for
+/// other instances, by the rail their current returns to. The share that returns through a
+/// global net (the IHP substrate, tied to iovss) goes to the part of the rail it is tied to.
+pub fn read_parts(pad: &Pad, folder: &Path, log: &str, totals: &[f64; 3], column: &str) -> Result<Option<[[f64; 3]; 4]>> {
+    if pad.structures.is_none() {
+        return Ok(None);
+    }
+    let list_path = folder.join("senses.txt");
+    let list = std::fs::read_to_string(&list_path).with_context(|| format!("missing {}", list_path.display()))?;
+    let mut senses = Vec::new();
+    for (number, line) in list.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let parsed = match words.as_slice() {
+            [index, part, sign, _] => index.parse::<usize>().ok().zip(sign.parse::<f64>().ok()).map(|(index, sign)| (index, part.to_string(), sign)),
+            _ => None,
+        };
+        senses.push(parsed.ok_or_else(|| anyhow!("{} line {}: cannot read {line:?}", list_path.display(), number + 1))?);
+    }
+    let global_role = {
+        let roles: Vec<&str> = pad
+            .globals
+            .iter()
+            .map(|global| match pad.ports.iter().find(|port| port.name == global.tie).map(|port| port.role) {
+                Some(Role::PadPower | Role::CorePower) => "power",
+                _ => "ground",
+            })
+            .collect();
+        if roles.iter().all(|role| *role == "power") && !roles.is_empty() { "power" } else { "ground" }
+    };
+    let names: Vec<String> = BIASES.iter().flat_map(|bias| senses.iter().map(move |(index, _, _)| format!("cs_{bias}_{index}"))).collect();
+    let wanted: Vec<&str> = names.iter().map(String::as_str).collect();
+    let found = output::measures(log, &wanted, &folder.join("ngspice.log").display().to_string())?;
+    let mut parts = [[0.0; 3]; 4];
+    for (slot, bias) in BIASES.iter().enumerate() {
+        let (mut other, mut power, mut ground) = (0.0, 0.0, 0.0);
+        for (index, part, sign) in &senses {
+            let value = sign * found[&format!("cs_{bias}_{index}")];
+            match part.as_str() {
+                "other" => other += value,
+                "power" => power += value,
+                "ground" => ground += value,
+                name => {
+                    let at = crate::pad::PARTS.iter().position(|known| *known == name).ok_or_else(|| anyhow!("{}: unknown part {name}", list_path.display()))?;
+                    parts[at][slot] += value;
+                }
+            }
+        }
+        let remainder = other - power - ground;
+        parts[2][slot] += power + if global_role == "power" { remainder } else { 0.0 };
+        parts[3][slot] += ground + if global_role == "ground" { remainder } else { 0.0 };
+        let sum: f64 = parts.iter().map(|part| part[slot]).sum();
+        let unassigned = totals[slot] - sum;
+        if unassigned.abs() > PARTS_LIMIT_PCT / 100.0 * totals[slot].abs() {
+            bail!(
+                "column {column}, bias {bias}: the C_comp parts add up to {:.4} pF where the pad has {:.4} pF; {:.4} pF is not assigned to a structure",
+                sum * 1e12,
+                totals[slot] * 1e12,
+                unassigned * 1e12
+            );
+        }
+    }
+    Ok(Some(parts))
 }
 
 /// C_comp over the swing: the three biases weighted as Simpson's rule over 0 to VDD.
@@ -192,6 +259,36 @@ pub fn build_model(pad: &Pad, runs: &[ColumnRun]) -> Result<(IbisFile, String)> 
         );
     }
 
+    let c_comp_parts = if runs.iter().all(|run| run.parts.is_some()) {
+        let _ = writeln!(report, "\n| Column | C_comp_pullup (pF) | C_comp_pulldown (pF) | C_comp_power_clamp (pF) | C_comp_gnd_clamp (pF) | Sum (pF) | C_comp (pF) | Largest spread over bias (%) |\n| --- | --- | --- | --- | --- | --- | --- | --- |");
+        let mut parts = [[0.0; 3]; 4];
+        for (column, run) in runs.iter().enumerate() {
+            let biased = run.parts.as_ref().unwrap();
+            let mut spread: f64 = 0.0;
+            for (part, values) in biased.iter().enumerate() {
+                parts[part][column] = ccomp_mean(values);
+                let least = values.iter().cloned().fold(f64::INFINITY, f64::min);
+                let greatest = values.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+                spread = spread.max(100.0 * (greatest - least) / parts[part][column].abs().max(1e-18));
+            }
+            let sum: f64 = (0..4).map(|part| parts[part][column]).sum();
+            let _ = writeln!(
+                report,
+                "| {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {spread:.1} |",
+                run.corner.column,
+                parts[0][column] * 1e12,
+                parts[1][column] * 1e12,
+                parts[2][column] * 1e12,
+                parts[3][column] * 1e12,
+                sum * 1e12,
+                c_comp[column] * 1e12
+            );
+        }
+        Some(parts)
+    } else {
+        None
+    };
+
     let model = &pad.models[0];
     let column = |f: &dyn Fn(&ColumnRun) -> f64| [f(&runs[0]), f(&runs[1]), f(&runs[2])];
     let ibis_model = Model {
@@ -200,6 +297,7 @@ pub fn build_model(pad: &Pad, runs: &[ColumnRun]) -> Result<(IbisFile, String)> 
         polarity: "Non-Inverting".into(),
         enable: if model.enable_high { "Active-High" } else { "Active-Low" }.into(),
         c_comp,
+        c_comp_parts,
         temperature_range: column(&|run| run.corner.temp),
         voltage_range: column(&|run| run.corner.pad_supply),
         pulldown,

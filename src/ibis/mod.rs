@@ -60,6 +60,8 @@ pub struct Model {
     pub polarity: String,
     pub enable: String,
     pub c_comp: [f64; 3],
+    /// C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp, each typ, min, max.
+    pub c_comp_parts: Option<[[f64; 3]; 4]>,
     pub temperature_range: [f64; 3],
     pub voltage_range: [f64; 3],
     pub pulldown: IvTable,
@@ -93,6 +95,7 @@ pub struct IbisFile {
 }
 
 pub const TABLE_NAMES: [&str; 4] = ["Pulldown", "Pullup", "GND Clamp", "POWER Clamp"];
+pub const C_COMP_PARTS: [&str; 4] = ["C_comp_pullup", "C_comp_pulldown", "C_comp_power_clamp", "C_comp_gnd_clamp"];
 
 impl Model {
     pub fn tables(&self) -> [(&'static str, &IvTable); 4] {

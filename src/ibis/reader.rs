@@ -50,6 +50,7 @@ struct Draft {
     polarity: Option<String>,
     enable: Option<String>,
     c_comp: Option<[f64; 3]>,
+    c_comp_parts: [Option<[f64; 3]>; 4],
     temperature_range: Option<[f64; 3]>,
     voltage_range: Option<[f64; 3]>,
     tables: [Option<IvTable>; 4],
@@ -96,6 +97,11 @@ impl Draft {
             polarity: self.polarity.ok_or_else(|| need("Polarity"))?,
             enable: self.enable.ok_or_else(|| need("Enable"))?,
             c_comp: self.c_comp.ok_or_else(|| need("C_comp"))?,
+            c_comp_parts: match self.c_comp_parts {
+                [None, None, None, None] => None,
+                [Some(a), Some(b), Some(c), Some(d)] => Some([a, b, c, d]),
+                _ => bail!("model {name} gives some of C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp but not all"),
+            },
             temperature_range: self.temperature_range.ok_or_else(|| need("[Temperature Range]"))?,
             voltage_range: self.voltage_range.ok_or_else(|| need("[Voltage Range]"))?,
             pulldown: pulldown.ok_or_else(|| need("[Pulldown]"))?,
@@ -267,6 +273,10 @@ pub fn parse(text: &str) -> Result<IbisFile> {
                     "Polarity" => model.polarity = Some(words[1..].join(" ")),
                     "Enable" => model.enable = Some(words[1..].join(" ")),
                     "C_comp" => model.c_comp = Some(three(&words[1..], line)?),
+                    part if super::C_COMP_PARTS.contains(&part) => {
+                        let slot = super::C_COMP_PARTS.iter().position(|name| *name == part).unwrap();
+                        model.c_comp_parts[slot] = Some(three(&words[1..], line)?);
+                    }
                     other => bail!("line {line}: subparameter {other} is not read here"),
                 }
             }

@@ -34,6 +34,29 @@ fn check_zero_end(model: &str, name: &str, table: &IvTable) -> Result<()> {
     Ok(())
 }
 
+/// A V-T table holds at most this many points.
+pub const MOST_WAVE_POINTS: usize = 1000;
+
+fn check_waveform(model: &str, wave: &super::Waveform) -> Result<()> {
+    let name = wave.keyword();
+    let count = wave.times.len();
+    if count < 2 || count > MOST_WAVE_POINTS {
+        bail!("model {model} [{name}]: {count} points, where a waveform holds 2 to {MOST_WAVE_POINTS}");
+    }
+    if wave.volts.iter().any(|column| column.len() != count) {
+        bail!("model {model} [{name}]: columns of unequal length");
+    }
+    for pair in wave.times.windows(2) {
+        if pair[1] <= pair[0] {
+            bail!("model {model} [{name}]: time does not increase at {} s", pair[1]);
+        }
+    }
+    if !(wave.r_fixture > 0.0) || wave.volts.iter().flatten().chain(&wave.times).chain(&wave.v_fixture).any(|value| !value.is_finite()) {
+        bail!("model {model} [{name}]: R_fixture must be positive and every value finite");
+    }
+    Ok(())
+}
+
 pub fn check(file: &IbisFile) -> Result<()> {
     if file.file_name != file.file_name.to_lowercase() || file.file_name.len() > 24 || !file.file_name.ends_with(".ibs") {
         bail!("[File Name] {} must be lower case, end in .ibs and have at most 24 characters", file.file_name);
@@ -46,9 +69,20 @@ pub fn check(file: &IbisFile) -> Result<()> {
             check_table(&model.name, name, table)?;
         }
         check_zero_end(&model.name, "GND Clamp", &model.gnd_clamp)?;
+        for wave in &model.waveforms {
+            check_waveform(&model.name, wave)?;
+        }
         check_zero_end(&model.name, "POWER Clamp", &model.power_clamp)?;
         if model.c_comp.iter().any(|value| !(*value > 0.0)) {
             bail!("model {}: C_comp must be positive", model.name);
+        }
+        if let Some(parts) = &model.c_comp_parts {
+            for column in 0..3 {
+                let sum: f64 = parts.iter().map(|part| part[column]).sum();
+                if parts.iter().any(|part| !(part[column] >= 0.0)) || (sum - model.c_comp[column]).abs() > 0.01 * model.c_comp[column] {
+                    bail!("model {}: the C_comp parts of column {column} add up to {sum:e} F, not C_comp {:e} F within 1 %", model.name, model.c_comp[column]);
+                }
+            }
         }
         for ramp in model.ramp_rise.iter().chain(&model.ramp_fall) {
             if !(ramp.dv > 0.0 && ramp.dt > 0.0) {

@@ -51,6 +51,11 @@ fn model(text: &mut String, model: &Model) {
     let _ = writeln!(text, "Enable           {}", model.enable);
     let _ = writeln!(text, "| {:<15} {:>13} {:>13} {:>13}", "", "typ", "min", "max");
     let _ = writeln!(text, "C_comp            {}", three(&model.c_comp, 13));
+    if let Some(parts) = &model.c_comp_parts {
+        for (name, values) in super::C_COMP_PARTS.iter().zip(parts) {
+            let _ = writeln!(text, "{name:<18}{}", three(values, 13));
+        }
+    }
     let _ = writeln!(text, "[Temperature Range] {}", three_plain(&model.temperature_range, 11));
     let _ = writeln!(text, "[Voltage Range]     {}", three_plain(&model.voltage_range, 11));
     table(text, "Pulldown", "voltage", &model.pulldown);

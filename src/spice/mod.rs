@@ -74,6 +74,11 @@ pub fn supplies(pad: &Pad, model: &Model, corner: &Corner) -> String {
 
 /// A pad instance with its pad, data and enable on the given nodes.
 pub fn instance(pad: &Pad, name: &str, pad_node: &str, data_node: &str, enable_node: &str) -> String {
+    instance_of(pad, &pad.cell, name, pad_node, data_node, enable_node)
+}
+
+/// As instance, of another subcircuit with the same ports (a sensed copy of the cell).
+pub fn instance_of(pad: &Pad, cell: &str, name: &str, pad_node: &str, data_node: &str, enable_node: &str) -> String {
     let nodes: Vec<String> = pad
         .ports
         .iter()
@@ -85,7 +90,7 @@ pub fn instance(pad: &Pad, name: &str, pad_node: &str, data_node: &str, enable_n
             _ => port.name.clone(),
         })
         .collect();
-    format!("x{name} {} {}", nodes.join(" "), pad.cell)
+    format!("x{name} {} {cell}", nodes.join(" "))
 }
 
 /// Enable levels (on, off) of a model at one column.

@@ -100,6 +100,29 @@ pub fn check_sweep(scale: &[f64], start: f64, stop: f64, step: f64, shown: &str)
     Ok(())
 }
 
+/// A sweep run as two halves from near 0 V outwards, because an operating point far outside
+/// the rails can fail where the same point is reached step by step: `STEM_down.txt` descends
+/// to the start and `STEM_up.txt` rises to the stop. Returns the voltages and currents in
+/// increasing order, checked as one sweep.
+pub fn read_split_sweep(folder: &Path, stem: &str, start: f64, stop: f64, step: f64) -> Result<(Vec<f64>, Vec<f64>)> {
+    let (down_path, up_path) = (folder.join(format!("{stem}_down.txt")), folder.join(format!("{stem}_up.txt")));
+    let down = read_data(&down_path, 2)?;
+    let up = read_data(&up_path, 2)?;
+    let mut volts: Vec<f64> = down.column(0).into_iter().rev().collect();
+    let mut amps: Vec<f64> = down.column(1).into_iter().rev().collect();
+    volts.extend(up.column(0));
+    amps.extend(up.column(1));
+    check_sweep(&volts, start, stop, step, &format!("{} and {}", down_path.display(), up_path.display()))?;
+    Ok((volts, amps))
+}
+
+/// The grid point nearest 0 V where a split sweep turns, and the first point of its upper half.
+pub fn split_points(start: f64, step: f64) -> (f64, f64) {
+    let turn = start + (-start / step).round() * step;
+    let round = |v: f64| (v * 1e6).round() / 1e6;
+    (round(turn), round(turn + step))
+}
+
 /// `name = value` lines of a log, for the names asked; a missing or garbled one is an error.
 pub fn measures(text: &str, names: &[&str], shown: &str) -> Result<BTreeMap<String, f64>> {
     let mut found = BTreeMap::new();

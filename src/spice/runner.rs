@@ -13,6 +13,8 @@ pub struct Job {
     pub folder: PathBuf,
     pub deck: String,
     pub environment: Vec<(String, String)>,
+    /// Files written beside the deck: name and text.
+    pub files: Vec<(String, String)>,
 }
 
 pub fn default_workers() -> usize {
@@ -26,6 +28,9 @@ pub fn run_one(job: &Job) -> Result<()> {
     }
     std::fs::create_dir_all(&job.folder).with_context(|| format!("cannot make {}", job.folder.display()))?;
     std::fs::write(job.folder.join("deck.sp"), &job.deck)?;
+    for (name, text) in &job.files {
+        std::fs::write(job.folder.join(name), text)?;
+    }
     let log = std::fs::File::create(job.folder.join("ngspice.log"))?;
     let status = Command::new("ngspice")
         .arg("-b")

@@ -19,10 +19,6 @@ rterm_ground pad iovss 4241
 
 cpad pad iovss 2p
 
-* Idle kit diode with both ends on iovss, so it carries no current. The kit's transient setup
-* alters the dantenna models, and ngspice stops where no instance has loaded them.
-xidle_diode iovss iovss dantenna
-
 ereceiver p2c vss pad iovss 1
 
 .ends odt

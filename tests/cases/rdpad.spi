@@ -25,10 +25,6 @@ rleak pad iovss 1meg
 * pad capacitance
 cpad pad iovss 1p
 
-* Idle kit diode with both ends on iovss, so it carries no current. The kit's transient setup
-* alters the dantenna models, and ngspice stops where no instance has loaded them.
-xidle_diode iovss iovss dantenna
-
 * receiver, an ideal buffer of the pad
 ereceiver p2c vss pad iovss 1
 
