@@ -60,8 +60,8 @@ The first plan was reviewed before any design work. This table gives each findin
    * - 10
      - minor
      - The sky130 analog mux and ESD taps touch the pad without a role, so the C_comp split could not add up to 1 %.
-     - Ports may be declared ``open`` in the pad description. The split by sense sources is not built yet.
-     - ``wedge-ibis:ccomp_split`` and ``wedge-ibis:sky130_fd_io__top_gpiov2``
+     - Every element on the pad gets a sense source in a copied netlist, one that is not a named structure also on its rail ports, and its share goes to the part of the rail its current returns to. Ports may be declared ``open``. The parts must add up to the total within 1 % at every bias, or the build stops. The sky130 part is not built yet.
+     - The IHP build in ``.ci/run`` (the receiver ``xleveldown`` shared by rail, parts within 1 %) and the C_comp split tests under ``tests/``; the sky130 part waits for ``wedge-ibis:sky130_fd_io__top_gpiov2``.
    * - 11
      - minor
      - The IHP ESD diodes' forward current lies outside their kit model's scope.

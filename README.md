@@ -52,6 +52,8 @@ The quick bench compares the playback with the transistor pad at 1,140 voltages 
 
 These figures were made by `signoff run signoff/ihp_sg13g2.toml` in `.ci/run`, which gave the same values as `wedge-ibis verify pads/sg13g2_iopadinout4ma.toml --bench quick`. The three planted faults of the configuration (a ground-referenced [POWER Clamp], overlapping clamp tables and C_comp scaled by 1000) each fail their row.
 
+C_comp is written with its four parts (C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp), and the playback places each part on its own rail.
+
 The waveform tables are extracted and verified, but their 20 % to 80 % time misses the 5 % limit on the 75 Ω load to VDD/2, so they are left out of the written model. `.ci/run` verifies them on `build/candidates/sg13g2_iopadinout4ma.ibs`, and `doc/user_guide.md` gives the figures.
 
 ## Peer parsers

@@ -14,6 +14,7 @@ wedge-ibis characterises one I/O pad at three kit corners, one for each IBIS col
 | `[corner.typ]`, `[corner.min]`, `[corner.max]` | process, `res` corner, pad supply, core supply and temperature of each column |
 | `[[verify_load]]` | a load used only for verification: `r_series`, a line (`z0`, `delay`), and at its far end `c` to ground and `r` to `v_share` of the pad supply; one load has `quick = true` |
 | `left_out` (in `[[model]]`) | parts kept out of the written `.ibs` until they meet their limits (`waveforms`) |
+| `[structures]` | instance paths of the pullup, pulldown, power clamp and gnd clamp, for the C_comp split (`xa` or `xa.xb`) |
 
 | Role | Port |
 | --- | --- |
@@ -64,7 +65,17 @@ The shared axis runs from −VDDmax to 2·VDDmax. The clamp split is the zero-cu
 
 Table points are placed one at a time where linear interpolation misses the swept curve most, until every swept voltage is within 1 % (or 2 µA) or the table holds 100 points. A table that still misses the 5 % (or 10 µA) limit stops the build.
 
-C_comp is the mean AC capacitance over the swing, taken from the three biases by Simpson's rule. In the extraction report of `wedge-ibis build pads/sg13g2_iopadinout4ma.toml`, the IHP pad's capacitance at VDD/2 is 12 % to 15 % under the mean of its values at 0 V and VDD, so a plain mean of the three biases would overstate it.
+C_comp is the mean AC capacitance over the swing, taken from the three biases by Simpson's rule.
+
+Where the pad description names its structures, C_comp is also split into C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp. The simulate stage writes `build/netlists/PAD_sensed.spice`, a copy of the cell with a 0 V sense source between the pad net and the pad terminal of every element on the pad. A subcircuit on a deeper instance path is copied under a new name, so other users of it keep the original. Every other element on the pad also gets sense sources on its ports tied to supply rails, and its share goes to the power clamp or gnd clamp part by the rail its current returns to. On the IHP pad that element is the receiver (`xleveldown`), with about 0.017 pF at typ. Most of it returns through the receiver's supplies, the core supply vdd above all, and about 0.45 fF returns through the substrate terminal of its rppd resistor, the global `sub!`, which goes to the gnd clamp part because `sub!` is tied to iovss. Each part is averaged over the three biases like C_comp, and the parts must add up to the directly measured total within 1 % at every bias, or the build stops and names the unassigned share.
+
+| Column | C_comp_pullup (pF) | C_comp_pulldown (pF) | C_comp_power_clamp (pF) | C_comp_gnd_clamp (pF) | C_comp (pF) | Kit Liberty pad capacitance (pF) |
+| --- | --- | --- | --- | --- | --- | --- |
+| typ | 0.0114 | 0.0053 | 0.0532 | 0.0585 | 0.1284 | 0.1886 |
+| min | 0.0122 | 0.0056 | 0.0555 | 0.0618 | 0.1351 | 0.1904 |
+| max | 0.0108 | 0.0051 | 0.0509 | 0.0562 | 0.1229 | 0.1872 |
+
+The parts come from the extraction report of `wedge-ibis build pads/sg13g2_iopadinout4ma.toml`. The Liberty values are the `capacitance` of pin `pad` in the kit's typ, slow and fast IO Liberty files, read and not compared, because the Liberty does not say how it was measured. In the extraction report of `wedge-ibis build pads/sg13g2_iopadinout4ma.toml`, the IHP pad's capacitance at VDD/2 is 12 % to 15 % under the mean of its values at 0 V and VDD, so a plain mean of the three biases would overstate it.
 
 [Ramp] gives 0.6 of the swing over the 20 % to 80 % time of the rising edge into 50 Ω to ground and the falling edge into 50 Ω to the pad supply.
 
@@ -78,7 +89,7 @@ The IHP pad's ESD diodes (dantenna, dpantenna) use a kit model made for reverse 
 
 ## Playback and verification
 
-`wedge-ibis play` writes one subcircuit for each model and column, with ports `pad vdd vss ku kd`. The pullup and pulldown are B sources scaled by the voltages on `ku` and `kd`, the clamps are B sources of their tables, and C_comp is a capacitor from the pad to `vss`. ngspice's `pwl()` extrapolates linearly past the ends of a table, and the clamp tables' zero rows keep that extrapolation at zero.
+`wedge-ibis play` writes one subcircuit for each model and column, with ports `pad vdd vss ku kd`. The pullup and pulldown are B sources scaled by the voltages on `ku` and `kd`, the clamps are B sources of their tables, and C_comp is a capacitor from the pad to `vss`. Where the model has the C_comp parts, each is a capacitor from the pad to its own rail: the pullup and power clamp parts to `vdd`, the pulldown and gnd clamp parts to `vss`. ngspice's `pwl()` extrapolates linearly past the ends of a table, and the clamp tables' zero rows keep that extrapolation at zero.
 
 Ku(t) and Kd(t) are solved at every time point of the two waveforms of an edge, as a 2 × 2 system of the fixture currents less the C_comp current and the clamp currents. A bench drives `ku` and `kd` with pwl sources that start each edge's table at the start of its data edge and hold its last value until the next edge.
 
