@@ -1,0 +1,267 @@
+// C_comp parts of fourcap and fourdeep against hand values
+
+mod common;
+
+use common::{error_pct, text};
+use std::f64::consts::PI;
+use std::path::{Path, PathBuf};
+use std::sync::OnceLock;
+use wedge_ibis::ibis::{IbisFile, C_COMP_PARTS};
+use wedge_ibis::pad::{Pad, COLUMNS};
+use wedge_ibis::simulate::FREQUENCY;
+
+// element values of tests/cases/fourcap.spi
+const C_PULLUP: f64 = 0.1e-12;
+const C_PULLDOWN: f64 = 0.2e-12;
+const C_POWER_CLAMP: f64 = 0.3e-12;
+const C_GND_CLAMP: f64 = 0.4e-12;
+const R_INPUT: f64 = 1e3;
+const C_SUPPLY: f64 = 0.5e-12;
+const C_GROUND: f64 = 0.6e-12;
+
+/// Capacitance that one receiver capacitor shows at the pad through the input resistor at the
+/// AC frequency: Im(Y)/w of R in series with both capacitors, in the capacitor's share.
+/// At 10 MHz w R C is 0.069, so the branch reads 0.48 % under its plain sum.
+fn receiver_share(capacitor: f64) -> f64 {
+    let omega_rc = 2.0 * PI * FREQUENCY * R_INPUT * (C_SUPPLY + C_GROUND);
+    capacitor / (1.0 + omega_rc * omega_rc)
+}
+
+/// Hand parts of fourcap: pullup, pulldown, power clamp, gnd clamp.
+fn fourcap_hand() -> [f64; 4] {
+    [C_PULLUP, C_PULLDOWN, C_POWER_CLAMP + receiver_share(C_SUPPLY), C_GND_CLAMP + receiver_share(C_GROUND)]
+}
+
+/// Builds a copy of a case with `edit` applied, and returns the pad copy and build folder.
+fn built_model(case: &str, label: &str, edit: impl Fn(&str) -> String) -> (PathBuf, PathBuf) {
+    let folder = common::fresh(&format!("ccomp_parts/{label}"));
+    let pad = common::pad_copy(case, &folder, case, edit);
+    let build = folder.join("build");
+    let outcome = common::wedge(&["build", text(&pad), "--build", text(&build)]);
+    assert!(outcome.success, "build of {label} failed:\n{}", outcome.stderr);
+    (pad, build)
+}
+
+static FOURCAP: OnceLock<(PathBuf, PathBuf)> = OnceLock::new();
+static SWAPPED: OnceLock<(PathBuf, PathBuf)> = OnceLock::new();
+static FOURDEEP: OnceLock<(PathBuf, PathBuf)> = OnceLock::new();
+
+fn fourcap() -> &'static (PathBuf, PathBuf) {
+    FOURCAP.get_or_init(|| built_model("fourcap", "fourcap", str::to_string))
+}
+
+/// fourcap with the pullup and gnd clamp structures swapped in the description.
+fn swapped() -> &'static (PathBuf, PathBuf) {
+    SWAPPED.get_or_init(|| {
+        built_model("fourcap", "swapped", |text| {
+            text.replace("pullup = \"xpullup\"", "pullup = \"xgnd_clamp\"").replace("gnd_clamp = \"xgnd_clamp\"", "gnd_clamp = \"xpullup\"")
+        })
+    })
+}
+
+fn fourdeep() -> &'static (PathBuf, PathBuf) {
+    FOURDEEP.get_or_init(|| built_model("fourdeep", "fourdeep", str::to_string))
+}
+
+fn ibs(build: &Path, stem: &str) -> IbisFile {
+    let file = common::read_ibs(&build.join(format!("ibis/{stem}.ibs")));
+    wedge_ibis::ibis::rules::check(&file).unwrap();
+    file
+}
+
+/// Prints every part of every column against its hand value and checks each within 1 %.
+fn compare_parts(file: &IbisFile, hand: [f64; 4]) {
+    let model = &file.models[0];
+    let parts = model.c_comp_parts.expect("the model has no C_comp parts");
+    for column in 0..3 {
+        for (part, name) in C_COMP_PARTS.iter().enumerate() {
+            let (value, expected) = (parts[part][column], hand[part]);
+            let error = error_pct(expected, value);
+            println!("  {:<3} {name:<18} hand {:.5} pF, model {:.5} pF, error {error:.4} %", COLUMNS[column], expected * 1e12, value * 1e12);
+            assert!(error <= 1.0, "{} {name}: {value:e} F against {expected:e} F", COLUMNS[column]);
+        }
+    }
+}
+
+/// Checks that the parts of each column add up to C_comp, to the writer's six digits.
+fn compare_sum(file: &IbisFile) {
+    let model = &file.models[0];
+    let parts = model.c_comp_parts.unwrap();
+    for column in 0..3 {
+        let sum: f64 = parts.iter().map(|part| part[column]).sum();
+        let error = error_pct(model.c_comp[column], sum);
+        println!("  {:<3} sum {:.5} pF, C_comp {:.5} pF, error {error:.4} %", COLUMNS[column], sum * 1e12, model.c_comp[column] * 1e12);
+        assert!(error <= 0.01, "{} column: parts add up to {sum:e} F, C_comp is {:e} F", COLUMNS[column], model.c_comp[column]);
+    }
+}
+
+#[test]
+fn fourcap_parts_match_the_hand_values() {
+    println!("fourcap: each C_comp part within 1 % of its capacitors, the receiver branch split by its rails");
+    let (_, build) = fourcap();
+    compare_parts(&ibs(build, "fourcap"), fourcap_hand());
+}
+
+#[test]
+fn fourcap_parts_add_up_to_c_comp() {
+    println!("fourcap: the four parts add up to C_comp, and C_comp is within 1 % of every capacitor");
+    let (_, build) = fourcap();
+    let file = ibs(build, "fourcap");
+    compare_sum(&file);
+    let hand: f64 = fourcap_hand().iter().sum();
+    for column in 0..3 {
+        let error = error_pct(hand, file.models[0].c_comp[column]);
+        assert!(error <= 1.0, "{} C_comp {:e} F against {hand:e} F", COLUMNS[column], file.models[0].c_comp[column]);
+    }
+}
+
+#[test]
+fn fourcap_run_folders_list_their_senses() {
+    println!("fourcap: every run folder has senses.txt naming the four structures and the receiver's rails");
+    let (pad, build) = fourcap();
+    let pad = Pad::load(pad).unwrap();
+    for corner in &pad.corners {
+        let list = std::fs::read_to_string(wedge_ibis::simulate::run_folder(build, &pad, &corner.column).join("senses.txt")).unwrap();
+        for wanted in ["pullup 1 vsense_xpullup", "pulldown 1 vsense_xpulldown", "power_clamp 1 vsense_xpower_clamp", "gnd_clamp 1 vsense_xgnd_clamp", "other 1 vsense_xreceiver", "power -1 vsense_xreceiver_1", "ground -1 vsense_xreceiver_2"] {
+            assert!(list.lines().any(|line| line.ends_with(wanted)), "{} senses.txt has no {wanted:?}:\n{list}", corner.column);
+        }
+    }
+}
+
+#[test]
+fn fourcap_playback_puts_each_part_on_its_rail() {
+    println!("fourcap playback: pullup and power clamp parts to vdd, pulldown and gnd clamp parts to vss, no lumped ccomp");
+    let (_, build) = fourcap();
+    let file = ibs(build, "fourcap");
+    let model = &file.models[0];
+    let parts = model.c_comp_parts.unwrap();
+    for column in 0..3 {
+        let deck = wedge_ibis::playback::subckt(&file, model, column);
+        assert!(!deck.lines().any(|line| line.starts_with("ccomp ")), "{deck}");
+        for (part, (name, rail)) in ["pullup", "pulldown", "power_clamp", "gnd_clamp"].iter().zip(["vdd", "vss", "vdd", "vss"]).enumerate() {
+            let line = deck.lines().find(|line| line.starts_with(&format!("ccomp_{name} "))).unwrap_or_else(|| panic!("no ccomp_{name} in:\n{deck}"));
+            let words: Vec<&str> = line.split_whitespace().collect();
+            assert_eq!(&words[1..3], ["pad", rail], "{line}");
+            let value: f64 = words[3].parse().unwrap();
+            assert!(error_pct(parts[part][column], value) < 1e-4, "{line}");
+        }
+    }
+}
+
+#[test]
+fn swapped_structures_move_their_parts() {
+    println!("fourcap with pullup and gnd_clamp swapped: the pullup part takes 0.4 pF, the gnd clamp part takes 0.1 pF and the receiver's ground share");
+    let (_, build) = swapped();
+    let file = ibs(build, "fourcap");
+    let hand = fourcap_hand();
+    let moved = [C_GND_CLAMP, hand[1], hand[2], C_PULLUP + receiver_share(C_GROUND)];
+    compare_parts(&file, moved);
+    compare_sum(&file);
+
+    // compare with the unswapped build
+    let first = ibs(&fourcap().1, "fourcap").models[0].c_comp_parts.unwrap();
+    let second = file.models[0].c_comp_parts.unwrap();
+    for column in 0..3 {
+        let pullup_gain = second[0][column] - first[0][column];
+        let gnd_loss = first[3][column] - second[3][column];
+        println!("  {:<3} pullup gains {:.5} pF, gnd clamp loses {:.5} pF", COLUMNS[column], pullup_gain * 1e12, gnd_loss * 1e12);
+        assert!(error_pct(C_GND_CLAMP - C_PULLUP, pullup_gain) < 1.0 && error_pct(C_GND_CLAMP - C_PULLUP, gnd_loss) < 1.0);
+        assert!(error_pct(first[1][column], second[1][column]) < 1e-3 && error_pct(first[2][column], second[2][column]) < 1e-3);
+    }
+}
+
+/// Element lines of subcircuit `name` in a SPICE text.
+fn body<'a>(spice: &'a str, name: &str) -> Vec<&'a str> {
+    let mut lines = spice.lines().skip_while(|line| !line.to_ascii_lowercase().starts_with(&format!(".subckt {name} ")));
+    lines.next().unwrap_or_else(|| panic!("no subcircuit {name} in:\n{spice}"));
+    lines.take_while(|line| !line.to_ascii_lowercase().starts_with(".ends")).collect()
+}
+
+/// Subcircuit name of an X instance line without parameters.
+fn model_of(line: &str) -> &str {
+    line.split_whitespace().last().unwrap()
+}
+
+#[test]
+fn depth_two_path_uses_a_renamed_copy_only_on_the_path() {
+    println!("fourdeep, pulldown = xdriver.xcap: xdriver uses a renamed copy of fourcap_leg with the sense, xtwin and xspare keep the original");
+    let (_, build) = fourdeep();
+    let sensed = std::fs::read_to_string(build.join("netlists/fourdeep_sensed.spice")).unwrap();
+    let top = body(&sensed, "fourdeep_sensed");
+    let instance = |name: &str| *top.iter().find(|line| line.starts_with(&format!("{name} "))).unwrap_or_else(|| panic!("no {name} in:\n{sensed}"));
+
+    // check the renamed copy on the path and its sense on xcap
+    let copy = model_of(instance("xdriver"));
+    println!("  xdriver uses {copy}");
+    assert!(!copy.eq_ignore_ascii_case("fourcap_leg"), "xdriver keeps the original:\n{sensed}");
+    let inner = body(&sensed, &copy.to_ascii_lowercase());
+    assert!(inner.iter().any(|line| line.starts_with("vsense_xcap pad ")), "{copy} has no sense on xcap:\n{sensed}");
+    assert_eq!(top.iter().filter(|line| line.split_whitespace().any(|word| word == copy)).count(), 1, "{copy} is used off the path:\n{sensed}");
+
+    // check that the other users keep the original, which the copy does not redefine
+    assert_eq!(model_of(instance("xtwin")), "fourcap_leg");
+    assert_eq!(model_of(instance("xspare")), "fourcap_leg");
+    assert!(!sensed.to_ascii_lowercase().contains(".subckt fourcap_leg "), "the copy redefines the original:\n{sensed}");
+    assert!(instance("xspare").starts_with("xspare spare iovss "), "xspare is off the pad and must not change");
+}
+
+#[test]
+fn depth_two_path_parts_match_the_hand_values() {
+    println!("fourdeep: the pulldown part is the 0.2 pF one level down, xtwin's 0.2 pF to iovdd goes to the power clamp part");
+    let (_, build) = fourdeep();
+    let file = ibs(build, "fourdeep");
+    compare_parts(&file, [C_PULLUP, C_PULLDOWN, C_POWER_CLAMP + C_PULLDOWN, C_GND_CLAMP]);
+    compare_sum(&file);
+}
+
+/// Builds a fourcap or fourdeep copy with `edit` and a stale .ibs in its place, and returns the
+/// error text and the pad copy, after checking the build failed and left no .ibs.
+fn failed_build(case: &str, label: &str, edit: impl Fn(&str) -> String) -> (String, PathBuf) {
+    let folder = common::fresh(&format!("ccomp_parts/{label}"));
+    let pad = common::pad_copy(case, &folder, label, edit);
+    let build = folder.join("build");
+    let stale = build.join(format!("ibis/{label}.ibs"));
+    std::fs::create_dir_all(stale.parent().unwrap()).unwrap();
+    std::fs::write(&stale, "stale model of an earlier build\n").unwrap();
+    let outcome = common::wedge(&["build", text(&pad), "--build", text(&build)]);
+    println!("  {}", outcome.stderr.trim());
+    assert!(!outcome.success, "the build of {label} passed");
+    assert!(common::ibs_files(&folder).is_empty(), "{label} left {:?}", common::ibs_files(&folder));
+    (outcome.stderr, pad)
+}
+
+#[test]
+fn missing_instance_path_is_an_error() {
+    println!("pulldown = \"xnosuch\": error names xnosuch and the pad description, the stale .ibs is gone");
+    let (error, pad) = failed_build("fourcap", "nosuch", |text| text.replace("pulldown = \"xpulldown\"", "pulldown = \"xnosuch\""));
+    assert!(error.contains("xnosuch") && error.contains(&pad.display().to_string()) && error.contains("pulldown"), "{error}");
+}
+
+#[test]
+fn missing_inner_instance_is_an_error() {
+    println!("pulldown = \"xdriver.xnosuch\": error names xnosuch and the pad description");
+    let (error, pad) = failed_build("fourdeep", "inner_nosuch", |text| text.replace("pulldown = \"xdriver.xcap\"", "pulldown = \"xdriver.xnosuch\""));
+    assert!(error.contains("xnosuch") && error.contains(&pad.display().to_string()), "{error}");
+}
+
+#[test]
+fn instance_off_the_pad_is_an_error() {
+    println!("gnd_clamp = \"xspare\", an instance off the pad: error names xspare and the pad description");
+    let (error, pad) = failed_build("fourdeep", "off_pad", |text| text.replace("gnd_clamp = \"xgnd_clamp\"", "gnd_clamp = \"xspare\""));
+    assert!(error.contains("xspare") && error.contains("does not touch") && error.contains(&pad.display().to_string()), "{error}");
+}
+
+#[test]
+#[ignore = "listed miss: build removes only build/ibis/PAD.ibs before simulate, so a failed simulate leaves an old build/candidates/PAD.ibs"]
+fn failed_build_leaves_no_candidate() {
+    println!("pulldown = \"xnosuch\" with an old candidate model: the failed build leaves no .ibs in build/candidates");
+    let folder = common::fresh("ccomp_parts/stale_candidate");
+    let pad = common::pad_copy("fourcap", &folder, "fourcap", |text| text.replace("pulldown = \"xpulldown\"", "pulldown = \"xnosuch\""));
+    let build = folder.join("build");
+    let candidate = build.join("candidates/fourcap.ibs");
+    std::fs::create_dir_all(candidate.parent().unwrap()).unwrap();
+    std::fs::write(&candidate, "stale candidate of an earlier build\n").unwrap();
+    let outcome = common::wedge(&["build", text(&pad), "--build", text(&build)]);
+    assert!(!outcome.success, "the build passed");
+    assert!(common::ibs_files(&folder).is_empty(), "left {:?}", common::ibs_files(&folder));
+}

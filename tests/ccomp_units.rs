@@ -1,0 +1,485 @@
+// C_comp split: sensed copy, parts reader and IBIS parts
+
+mod common;
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use wedge_ibis::extract::{read_parts, PARTS_LIMIT_PCT};
+use wedge_ibis::ibis::{reader, rules, writer, IbisFile};
+use wedge_ibis::netlist::{sensed_copy, Sense, SensedCopy};
+use wedge_ibis::pad::Pad;
+
+// sensed copy
+
+/// Rail roles of the fourcap ports, keyed in lower case as the simulate stage keys them.
+fn rails() -> BTreeMap<String, String> {
+    [("vss", "ground"), ("vdd", "power"), ("iovss", "ground"), ("iovdd", "power")].iter().map(|(net, role)| (net.to_string(), role.to_string())).collect()
+}
+
+fn structures(paths: [&str; 4]) -> Vec<(String, String)> {
+    ["pullup", "pulldown", "power_clamp", "gnd_clamp"].iter().zip(paths).map(|(part, path)| (part.to_string(), path.to_string())).collect()
+}
+
+/// Leaf subcircuits and the top header shared by the netlist texts below.
+const LEAVES: &str = "\
+.subckt pucell a b
+cpart a b 0.1p
+.ends pucell
+.subckt pdcell a b
+cpart a b 0.2p
+.ends pdcell
+.subckt pccell a b
+cpart a b 0.3p
+.ends pccell
+.subckt gccell a b
+cpart a b 0.4p
+.ends gccell
+.subckt rxcell in supply ground
+rin in inner 1k
+csupply inner supply 0.5p
+cground inner ground 0.6p
+.ends rxcell
+";
+
+fn netlist(top: &str) -> String {
+    format!("* test netlist\n{LEAVES}{top}")
+}
+
+fn copy(top: &str, paths: [&str; 4]) -> SensedCopy {
+    sensed_copy(&netlist(top), "top", "pad", &structures(paths), &rails()).unwrap_or_else(|error| panic!("{error:#}\n{top}"))
+}
+
+/// Element lines of subcircuit `name` in the copy, compared in lower case.
+fn body(copy: &SensedCopy, name: &str) -> Vec<String> {
+    let text = copy.text.to_ascii_lowercase();
+    let mut lines = text.lines().skip_while(|line| !line.starts_with(&format!(".subckt {name} ")));
+    assert!(lines.next().is_some(), "no subcircuit {name} in:\n{}", copy.text);
+    lines.take_while(|line| !line.starts_with(".ends")).map(str::to_string).collect()
+}
+
+fn words(line: &str) -> Vec<&str> {
+    line.split_whitespace().collect()
+}
+
+/// Element lines of a body, other than sense sources, with `net` among their words.
+fn unsensed_on(lines: &[String], net: &str) -> Vec<String> {
+    lines.iter().filter(|line| !line.starts_with("vsense_") && words(line)[1..].contains(&net)).cloned().collect()
+}
+
+fn has_sense(copy: &SensedCopy, source: &str, part: &str, sign: f64) -> bool {
+    copy.senses.contains(&Sense { source: source.to_string(), part: part.to_string(), sign })
+}
+
+const FOUR: &str = "\
+xpu pad iovdd pucell
+xpd pad iovss pdcell
+xpc pad iovdd pccell
+xgc pad iovss gccell
+";
+
+#[test]
+fn continuation_lines_are_joined() {
+    println!("sensed_copy: a header, a structure and a receiver split over + lines are joined, rewritten and sensed");
+    let top = "\
+.subckt top vss vdd iovss iovdd
++ pad
+xpu pad
++ iovdd pucell
+xpd pad iovss pdcell
+xpc pad iovdd pccell
+xgc pad iovss gccell
+xrx pad
++ iovdd
++ iovss rxcell
+.ends top
+";
+    let copy = copy(top, ["xpu", "xpd", "xpc", "xgc"]);
+    assert!(copy.text.contains(".subckt top_sensed vss vdd iovss iovdd pad\n"), "{}", copy.text);
+    let lines = body(&copy, "top_sensed");
+    assert!(lines.contains(&"xpu pad_xpu iovdd pucell".to_string()), "{lines:?}");
+    assert!(lines.contains(&"xrx pad_xrx iovdd_xrx_1 iovss_xrx_2 rxcell".to_string()), "{lines:?}");
+    assert!(has_sense(&copy, "vsense_xpu", "pullup", 1.0));
+    assert!(has_sense(&copy, "vsense_xrx", "other", 1.0) && has_sense(&copy, "vsense_xrx_1", "power", -1.0) && has_sense(&copy, "vsense_xrx_2", "ground", -1.0));
+    assert!(unsensed_on(&lines, "pad").is_empty(), "{lines:?}");
+}
+
+#[test]
+#[ignore = "listed miss: netlist::parse appends a + line to a comment line between it and its element, which ngspice skips"]
+fn continuation_after_a_comment_line() {
+    println!("sensed_copy: a receiver whose + line follows a comment line, as ngspice reads it, is joined and sensed");
+    let top = format!(".subckt top vss vdd iovss iovdd pad\n{FOUR}xrx pad\n* rails of the receiver\n+ iovdd iovss rxcell\n.ends top\n");
+    let copy = copy(&top, ["xpu", "xpd", "xpc", "xgc"]);
+    let lines = body(&copy, "top_sensed");
+    assert!(lines.contains(&"xrx pad_xrx iovdd_xrx_1 iovss_xrx_2 rxcell".to_string()), "{lines:?}");
+}
+
+#[test]
+#[ignore = "listed miss: netlist::parse takes only a + in the first column as a continuation, where ngspice also takes one after blanks"]
+fn continuation_after_blanks() {
+    println!("sensed_copy: a receiver whose + line starts with blanks, as ngspice reads it, is joined and sensed");
+    let top = format!(".subckt top vss vdd iovss iovdd pad\n{FOUR}xrx pad\n    + iovdd iovss rxcell\n.ends top\n");
+    let copy = copy(&top, ["xpu", "xpd", "xpc", "xgc"]);
+    let lines = body(&copy, "top_sensed");
+    assert!(lines.contains(&"xrx pad_xrx iovdd_xrx_1 iovss_xrx_2 rxcell".to_string()), "{lines:?}");
+}
+
+#[test]
+fn bare_elements_on_the_pad() {
+    println!("sensed_copy: a bare capacitor on the pad is sensed with its rail, and a bare diode can be a structure");
+    let top = "\
+.subckt top vss vdd iovss iovdd pad
+xpu pad iovdd pucell
+xpd pad iovss pdcell
+xpc pad iovdd pccell
+dgc iovss pad gcdiode
+cpad pad iovss 1p
+lbond pad iovdd 1n
+.ends top
+";
+    let copy = copy(top, ["xpu", "xpd", "xpc", "dgc"]);
+    let lines = body(&copy, "top_sensed");
+    assert!(lines.contains(&"cpad pad_cpad iovss_cpad_1 1p".to_string()), "{lines:?}");
+    assert!(has_sense(&copy, "vsense_cpad", "other", 1.0) && has_sense(&copy, "vsense_cpad_1", "ground", -1.0));
+    assert!(has_sense(&copy, "vsense_lbond", "other", 1.0) && has_sense(&copy, "vsense_lbond_1", "power", -1.0));
+    assert!(lines.contains(&"dgc iovss pad_dgc gcdiode".to_string()), "{lines:?}");
+    assert!(has_sense(&copy, "vsense_dgc", "gnd_clamp", 1.0));
+    assert!(!copy.senses.iter().any(|sense| sense.source.starts_with("vsense_dgc_")), "a structure gets no rail senses: {:?}", copy.senses);
+    assert!(unsensed_on(&lines, "pad").is_empty(), "{lines:?}");
+}
+
+#[test]
+fn instance_names_in_another_case() {
+    println!("sensed_copy: instance, net and subcircuit names in upper case match the lower-case description");
+    let top = "\
+.SUBCKT TOP VSS VDD IOVSS IOVDD PAD
+XPU PAD IOVDD PUCELL
+XDRV PAD IOVSS DRVCELL
+XPC PAD IOVDD PCCELL
+XGC PAD IOVSS GCCELL
+CPAD PAD IOVSS 1P
+.ENDS TOP
+.SUBCKT DrvCell A B
+XN A B PDCELL
+.ENDS DrvCell
+";
+    let copy = copy(top, ["xpu", "xdrv.xn", "xpc", "xgc"]);
+    let lines = body(&copy, "top_sensed");
+    println!("  senses {:?}", copy.senses.iter().map(|sense| sense.source.as_str()).collect::<Vec<_>>());
+    let find = |source: &str| copy.senses.iter().find(|sense| sense.source.eq_ignore_ascii_case(source)).unwrap_or_else(|| panic!("no {source} in {:?}", copy.senses)).clone();
+    assert_eq!(find("vsense_xpu").part, "pullup");
+    assert_eq!(find("xdrv.vsense_xn").part, "pulldown");
+    assert_eq!(find("vsense_cpad_1").part, "ground");
+    assert!(lines.contains(&"xpu pad_xpu iovdd pucell".to_string()), "{lines:?}");
+    let driver = lines.iter().find(|line| line.starts_with("xdrv ")).unwrap();
+    let renamed = *words(driver).last().unwrap();
+    assert_ne!(renamed, "drvcell");
+    assert!(body(&copy, renamed).iter().any(|line| line.starts_with("vsense_xn a ")), "{}", copy.text);
+    assert!(unsensed_on(&lines, "pad").iter().all(|line| line.starts_with("xdrv ")), "{lines:?}");
+}
+
+#[test]
+fn element_on_the_pad_at_two_ports() {
+    println!("sensed_copy: an instance and a structure with two ports on the pad each get one pad sense carrying both");
+    let top = format!(".subckt top vss vdd iovss iovdd pad\nxpu pad iovdd pucell\nxpd pad iovss pdcell\nxpc pad pad iovdd twocell\nxgc pad iovss gccell\nxesd pad pad iovss twocell\n.ends top\n.subckt twocell a b rail\ncpart a rail 0.1p\ncpart2 b rail 0.1p\n.ends twocell\n");
+    let copy = copy(&top, ["xpu", "xpd", "xpc", "xgc"]);
+    let lines = body(&copy, "top_sensed");
+    assert!(lines.contains(&"xesd pad_xesd pad_xesd iovss_xesd_2 twocell".to_string()), "{lines:?}");
+    assert!(lines.contains(&"xpc pad_xpc pad_xpc iovdd twocell".to_string()), "{lines:?}");
+    for name in ["xesd", "xpc"] {
+        let senses = lines.iter().filter(|line| line.starts_with(&format!("vsense_{name} pad "))).count();
+        assert_eq!(senses, 1, "{name}: {lines:?}");
+    }
+    assert!(has_sense(&copy, "vsense_xpc", "power_clamp", 1.0) && has_sense(&copy, "vsense_xesd_2", "ground", -1.0));
+    assert!(unsensed_on(&lines, "pad").is_empty(), "{lines:?}");
+}
+
+#[test]
+#[ignore = "listed miss: netlist::copy_path follows only the first inner port on the pad, so a path instance on the second one is said not to touch the pad"]
+fn depth_two_path_through_the_second_pad_port() {
+    println!("sensed_copy: pulldown = xdrv.xn, where xdrv has two ports on the pad and xn sits on the second");
+    let top = format!(".subckt top vss vdd iovss iovdd pad\n{}xdrv pad pad iovss drvcell\n.ends top\n.subckt drvcell a b rail\nxn b rail pdcell\n.ends drvcell\n", FOUR.replace("xpd pad iovss pdcell\n", ""));
+    let result = sensed_copy(&netlist(&top), "top", "pad", &structures(["xpu", "xdrv.xn", "xpc", "xgc"]), &rails());
+    let copy = result.unwrap_or_else(|error| panic!("{error:#}"));
+    assert!(has_sense(&copy, "xdrv.vsense_xn", "pulldown", 1.0), "{:?}", copy.senses);
+}
+
+#[test]
+#[ignore = "listed miss: netlist::sensed_copy looks the second path through xdrv up in the original netlist, where the first path's copy drvcell_sensed0 is not, and fails"]
+fn two_structures_inside_one_instance() {
+    println!("sensed_copy: pullup = xdrv.xp and pulldown = xdrv.xn share one copy of drvcell with both senses");
+    let top = "\
+.subckt top vss vdd iovss iovdd pad
+xdrv pad iovdd iovss drvcell
+xpc pad iovdd pccell
+xgc pad iovss gccell
+.ends top
+.subckt drvcell out supply ground
+xp out supply pucell
+xn out ground pdcell
+.ends drvcell
+";
+    let copy = copy(top, ["xdrv.xp", "xdrv.xn", "xpc", "xgc"]);
+    assert!(has_sense(&copy, "xdrv.vsense_xp", "pullup", 1.0) && has_sense(&copy, "xdrv.vsense_xn", "pulldown", 1.0), "{:?}", copy.senses);
+    let lines = body(&copy, "top_sensed");
+    let renamed = *words(lines.iter().find(|line| line.starts_with("xdrv ")).unwrap()).last().unwrap();
+    let inner = body(&copy, renamed);
+    assert!(unsensed_on(&inner, "out").is_empty(), "{inner:?}");
+}
+
+#[test]
+#[ignore = "listed miss: netlist::copy_path senses only the path instance in a copied subcircuit, so another element there on the pad passes no sense source"]
+fn other_element_inside_a_copied_subcircuit() {
+    println!("sensed_copy: pulldown = xdrv.xn, where drvcell also holds a capacitor on the pad; that capacitor passes a sense source");
+    let top = "\
+.subckt top vss vdd iovss iovdd pad
+xpu pad iovdd pucell
+xdrv pad iovss drvcell
+xpc pad iovdd pccell
+xgc pad iovss gccell
+.ends top
+.subckt drvcell out ground
+xn out ground pdcell
+cwire out ground 0.05p
+.ends drvcell
+";
+    let copy = copy(top, ["xpu", "xdrv.xn", "xpc", "xgc"]);
+    let lines = body(&copy, "top_sensed");
+    let renamed = *words(lines.iter().find(|line| line.starts_with("xdrv ")).unwrap()).last().unwrap();
+    let inner = body(&copy, renamed);
+    assert!(unsensed_on(&inner, "out").is_empty(), "unsensed in {renamed}: {:?}", unsensed_on(&inner, "out"));
+}
+
+#[test]
+fn inner_instance_off_the_pad_is_an_error() {
+    println!("sensed_copy: pulldown = xdrv.xoff, where xoff does not touch drvcell's pad port, is an error naming xoff");
+    let top = "\
+.subckt top vss vdd iovss iovdd pad
+xpu pad iovdd pucell
+xdrv pad iovss drvcell
+xpc pad iovdd pccell
+xgc pad iovss gccell
+.ends top
+.subckt drvcell out ground
+rseries out inner 10
+xoff inner ground pdcell
+.ends drvcell
+";
+    let error = sensed_copy(&netlist(top), "top", "pad", &structures(["xpu", "xdrv.xoff", "xpc", "xgc"]), &rails()).err().expect("xoff off the pad was accepted");
+    println!("  {error}");
+    assert!(error.to_string().contains("xoff") && error.to_string().contains("does not touch"), "{error}");
+}
+
+// parts reader
+
+/// A hand-made run folder: pullup 0.1 pF, pulldown 0.2 pF, power clamp 0.3 pF, gnd clamp 0.4 pF,
+/// and a receiver of 1.0 pF at the pad with 0.45 pF back through iovdd and 0.5 pF through iovss,
+/// so 0.05 pF returns through no rail.
+const SENSES: &str = "\
+0 pullup 1 vsense_xpullup
+1 pulldown 1 vsense_xpulldown
+2 power_clamp 1 vsense_xpower_clamp
+3 gnd_clamp 1 vsense_xgnd_clamp
+4 other 1 vsense_xreceiver
+5 power -1 vsense_xreceiver_1
+6 ground -1 vsense_xreceiver_2
+";
+const SENSE_VALUES: [f64; 7] = [0.1e-12, 0.2e-12, 0.3e-12, 0.4e-12, 1.0e-12, -0.45e-12, -0.5e-12];
+const BIASES: [&str; 3] = ["zero", "mid", "top"];
+
+fn run_folder(label: &str, senses: &str) -> PathBuf {
+    let folder = common::fresh(&format!("ccomp_units/{label}"));
+    std::fs::write(folder.join("senses.txt"), senses).unwrap();
+    folder
+}
+
+/// ngspice log text with every cs_ value at every bias, less the names in `drop`.
+fn log(drop: &[&str]) -> String {
+    let mut text = String::from("Circuit: fourcap characterisation\n");
+    for bias in BIASES {
+        text.push_str(&format!("ccomp_{bias} = 2.0000000000e-12\n"));
+        for (index, value) in SENSE_VALUES.iter().enumerate() {
+            let name = format!("cs_{bias}_{index}");
+            if !drop.contains(&name.as_str()) {
+                text.push_str(&format!("{name} = {value:.10e}\n"));
+            }
+        }
+    }
+    text
+}
+
+fn fourcap_pad() -> Pad {
+    Pad::load(Path::new("tests/cases/fourcap.toml")).unwrap()
+}
+
+/// Sum of the hand-made parts, 2.0 pF at every bias.
+const PART_SUM: f64 = 2.0e-12;
+
+#[test]
+fn read_parts_assigns_the_receiver_by_rail() {
+    println!("read_parts: structures by their senses, the receiver by its rails, the share on no rail to the gnd clamp part");
+    let folder = run_folder("by_rail", SENSES);
+    let parts = read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM; 3], "typ").unwrap().unwrap();
+    let hand = [0.1e-12, 0.2e-12, 0.3e-12 + 0.45e-12, 0.4e-12 + 0.5e-12 + 0.05e-12];
+    for (part, expected) in hand.iter().enumerate() {
+        for bias in 0..3 {
+            assert!((parts[part][bias] - expected).abs() < 1e-20, "part {part} bias {bias}: {:e} against {expected:e}", parts[part][bias]);
+        }
+    }
+}
+
+#[test]
+fn read_parts_gives_the_global_share_to_its_rail() {
+    println!("read_parts: with the global sub! tied to iovdd, the share on no rail goes to the power clamp part");
+    let text = std::fs::read_to_string("tests/cases/fourcap.toml").unwrap().replace("globals = []", "globals = [{ net = \"sub!\", tie = \"iovdd\" }]");
+    let pad = Pad::parse(Path::new("tests/cases/fourcap.toml"), &text).unwrap();
+    let folder = run_folder("global_power", SENSES);
+    let parts = read_parts(&pad, &folder, &log(&[]), &[PART_SUM; 3], "typ").unwrap().unwrap();
+    assert!((parts[2][0] - 0.8e-12).abs() < 1e-20 && (parts[3][0] - 0.9e-12).abs() < 1e-20, "{parts:?}");
+}
+
+/// read_parts with the mid-bias total set so that the parts miss it by `miss_pct`
+/// (positive: the parts add up to more than the total).
+fn with_miss(label: &str, miss_pct: f64) -> anyhow::Result<Option<[[f64; 3]; 4]>> {
+    let folder = run_folder(label, SENSES);
+    let total = PART_SUM / (1.0 + miss_pct / 100.0);
+    println!("  parts {:.4} pF against a total of {:.6} pF at mid bias", PART_SUM * 1e12, total * 1e12);
+    read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM, total, PART_SUM], "min")
+}
+
+#[test]
+fn sum_just_inside_the_limit_passes() {
+    println!("read_parts: parts 0.99 % over and 0.99 % under the total both pass");
+    assert_eq!(PARTS_LIMIT_PCT, 1.0);
+    with_miss("inside_over", 0.99).unwrap();
+    with_miss("inside_under", -0.99).unwrap();
+}
+
+#[test]
+fn sum_just_past_the_limit_fails() {
+    println!("read_parts: parts 1.02 % over and 1.02 % under the total both fail, naming the column, bias and unassigned share");
+    for (label, miss) in [("past_over", 1.02), ("past_under", -1.02)] {
+        let error = with_miss(label, miss).err().unwrap_or_else(|| panic!("{label} passed")).to_string();
+        println!("  {error}");
+        let unassigned = PART_SUM / (1.0 + miss / 100.0) - PART_SUM;
+        assert!(error.contains("column min") && error.contains("bias mid"), "{error}");
+        assert!(error.contains(&format!("{:.4} pF is not assigned", unassigned * 1e12)), "{error}");
+    }
+}
+
+#[test]
+fn garbled_sense_line_fails() {
+    println!("read_parts: a senses.txt line with a word for its sign fails, naming the file and line");
+    let folder = run_folder("garbled", &SENSES.replace("5 power -1 vsense_xreceiver_1", "5 power minus vsense_xreceiver_1"));
+    let error = read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM; 3], "typ").err().expect("a garbled line was read").to_string();
+    println!("  {error}");
+    assert!(error.contains("senses.txt line 6"), "{error}");
+}
+
+#[test]
+fn short_sense_line_fails() {
+    println!("read_parts: a senses.txt line without its source fails");
+    let folder = run_folder("short", &SENSES.replace("3 gnd_clamp 1 vsense_xgnd_clamp", "3 gnd_clamp 1"));
+    let error = read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM; 3], "typ").err().expect("a short line was read").to_string();
+    println!("  {error}");
+    assert!(error.contains("senses.txt line 4"), "{error}");
+}
+
+#[test]
+fn unknown_part_fails() {
+    println!("read_parts: a senses.txt line with an unknown part fails, naming it");
+    let folder = run_folder("unknown_part", &SENSES.replace("0 pullup 1", "0 pullupp 1"));
+    let error = read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM; 3], "typ").err().expect("an unknown part was read").to_string();
+    assert!(error.contains("pullupp"), "{error}");
+}
+
+#[test]
+fn missing_sense_value_fails() {
+    println!("read_parts: a log without cs_top_6 fails, naming it");
+    let folder = run_folder("missing_value", SENSES);
+    let error = read_parts(&fourcap_pad(), &folder, &log(&["cs_top_6"]), &[PART_SUM; 3], "typ").err().expect("a missing value was read").to_string();
+    println!("  {error}");
+    assert!(error.contains("cs_top_6"), "{error}");
+}
+
+#[test]
+fn missing_sense_list_fails() {
+    println!("read_parts: a run folder without senses.txt fails, naming it");
+    let folder = common::fresh("ccomp_units/no_list");
+    let error = read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM; 3], "typ").err().expect("no senses.txt was accepted");
+    assert!(format!("{error:#}").contains("senses.txt"), "{error:#}");
+}
+
+// parts in the IBIS file
+
+/// The committed sample with its parts set to `parts` and C_comp to `c_comp`.
+fn sample(parts: [[f64; 3]; 4], c_comp: [f64; 3]) -> IbisFile {
+    let text = std::fs::read_to_string("models/sg13g2_iopadinout4ma.ibs").unwrap();
+    let mut file = reader::parse(&text).unwrap();
+    file.models[0].c_comp_parts = Some(parts);
+    file.models[0].c_comp = c_comp;
+    file
+}
+
+const PARTS: [[f64; 3]; 4] = [
+    [1.1234567e-13, 1.2345678e-13, 1.0987654e-13],
+    [2.2345678e-13, 2.3456789e-13, 2.1098765e-13],
+    [3.3456789e-13, 3.4567891e-13, 3.2109876e-13],
+    [4.4567891e-13, 4.5678912e-13, 4.3210987e-13],
+];
+
+fn part_sum() -> [f64; 3] {
+    std::array::from_fn(|column| PARTS.iter().map(|part| part[column]).sum())
+}
+
+#[test]
+fn parts_round_trip() {
+    println!("writer and reader: the four C_comp parts come back to the writer's six digits, and a rewrite gives the same bytes");
+    let file = sample(PARTS, part_sum());
+    let text = writer::write(&file);
+    let back = reader::parse(&text).unwrap();
+    let parts = back.models[0].c_comp_parts.expect("the parts were not read back");
+    for (written, read) in PARTS.iter().flatten().zip(parts.iter().flatten()) {
+        assert!(common::error_pct(*written, *read) < 1e-3, "{written:e} came back as {read:e}");
+    }
+    rules::check(&back).unwrap();
+    assert_eq!(writer::write(&back), text);
+}
+
+#[test]
+fn three_of_four_parts_fail_to_read() {
+    println!("reader: a model with C_comp_gnd_clamp missing from the four parts fails");
+    let text = writer::write(&sample(PARTS, part_sum()));
+    let cut: String = text.lines().filter(|line| !line.starts_with("C_comp_gnd_clamp")).map(|line| format!("{line}\n")).collect();
+    let error = reader::parse(&cut).err().expect("three parts were read");
+    assert!(error.to_string().contains("C_comp_gnd_clamp"), "{error}");
+}
+
+/// rules::check with C_comp of one column moved so the parts miss it by `miss_pct`.
+fn check_with_miss(column: usize, miss_pct: f64) -> anyhow::Result<()> {
+    let mut c_comp = part_sum();
+    c_comp[column] /= 1.0 + miss_pct / 100.0;
+    rules::check(&sample(PARTS, c_comp))
+}
+
+#[test]
+fn rules_hold_the_parts_to_c_comp() {
+    println!("rules::check: parts 0.99 % over or under C_comp pass, 1.02 % over or under fail, in every column");
+    for column in 0..3 {
+        for miss in [0.99, -0.99] {
+            check_with_miss(column, miss).unwrap_or_else(|error| panic!("column {column}, {miss} %: {error}"));
+        }
+        for miss in [1.02, -1.02] {
+            let error = check_with_miss(column, miss).err().unwrap_or_else(|| panic!("column {column}, {miss} % passed"));
+            assert!(error.to_string().contains("C_comp parts"), "{error}");
+        }
+    }
+}
+
+#[test]
+fn rules_refuse_a_negative_part() {
+    println!("rules::check: a negative part fails even where the sum matches C_comp");
+    let mut parts = PARTS;
+    parts[1][0] = -parts[1][0];
+    let sum = std::array::from_fn(|column| parts.iter().map(|part| part[column]).sum());
+    assert!(rules::check(&sample(parts, sum)).is_err());
+}
