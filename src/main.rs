@@ -117,9 +117,10 @@ fn run(arguments: &[String]) -> Result<()> {
         "extract" => extract::extract(&load(&options.input)?, &options.build).map(|path| eprintln!("extract: wrote {}", path.display())),
         "build" => {
             let pad = load(&options.input)?;
-            let target = extract::ibis_path(&options.build, &pad);
-            if target.exists() {
-                std::fs::remove_file(&target)?;
+            for old in [extract::ibis_path(&options.build, &pad), extract::candidate_path(&options.build, &pad)] {
+                if old.exists() {
+                    std::fs::remove_file(&old)?;
+                }
             }
             simulate::simulate(&pad, &options.build, options.jobs)?;
             let path = extract::extract(&pad, &options.build)?;

@@ -12,10 +12,11 @@ pub struct Subckt {
 }
 
 pub fn parse(text: &str) -> Vec<Subckt> {
+    // a + line continues the last line that is not a comment, as in ngspice
     let mut logical: Vec<String> = Vec::new();
     for raw in text.lines() {
-        if let Some(more) = raw.strip_prefix('+') {
-            if let Some(last) = logical.last_mut() {
+        if let Some(more) = raw.trim_start().strip_prefix('+') {
+            if let Some(last) = logical.iter_mut().rev().find(|line| !line.trim_start().starts_with('*')) {
                 last.push(' ');
                 last.push_str(more);
                 continue;
@@ -52,9 +53,9 @@ fn node_count(line: &str) -> usize {
     let kind = words[0].chars().next().unwrap_or(' ').to_ascii_lowercase();
     match kind {
         'x' => words[1..].iter().take_while(|word| !word.contains('=')).count().saturating_sub(1),
-        'm' => 4,
+        'm' | 't' | 'e' | 'g' | 's' => 4,
         'q' => 3,
-        'r' | 'c' | 'l' | 'd' | 'v' | 'i' | 'b' => 2,
+        'r' | 'c' | 'l' | 'd' | 'v' | 'i' | 'b' | 'f' | 'h' | 'w' => 2,
         _ => 0,
     }
 }
@@ -198,22 +199,33 @@ fn copy_path(subckts: &[Subckt], copies: &mut Vec<Subckt>, instance: &str, steps
     let words: Vec<&str> = instance.split_whitespace().collect();
     let count = node_count(instance);
     let model = words[count + 1];
-    let original = find(subckts, model)?;
-    let positions = pad_positions(instance, net);
-    let inner: Vec<String> = positions.iter().map(|&p| original.ports[p].clone()).collect();
-    let inner_net = inner.first().ok_or_else(|| anyhow!("structure {part}: {} does not touch the pad", words[0]))?.clone();
-    let mut copy = original.clone();
-    copy.name = format!("{}_sensed{}", original.name, copies.len());
+    // a second path through the same instance works on the copy the first one made
+    let existing = copies.iter().position(|copy| copy.name.eq_ignore_ascii_case(model));
+    let mut copy = match existing {
+        Some(index) => copies[index].clone(),
+        None => {
+            let original = find(subckts, model)?;
+            let mut copy = original.clone();
+            copy.name = format!("{}_sensed{}", original.name, copies.len());
+            copy
+        }
+    };
+    let inner: Vec<String> = pad_positions(instance, net).iter().map(|&p| copy.ports[p].clone()).collect();
+    if inner.is_empty() {
+        bail!("structure {part}: {} does not touch the pad", words[0]);
+    }
     let step = steps[0];
     let index = copy
         .lines
         .iter()
         .position(|line| instance_name(line).eq_ignore_ascii_case(step))
-        .ok_or_else(|| anyhow!("structure {part}: no instance {step} in {}", original.name))?;
+        .ok_or_else(|| anyhow!("structure {part}: no instance {step} in {}", model))?;
+    let inner_net = inner
+        .iter()
+        .find(|net| !pad_positions(&copy.lines[index], net).is_empty())
+        .ok_or_else(|| anyhow!("structure {part}: instance {step} of {model} does not touch the pad"))?
+        .clone();
     let inner_positions = pad_positions(&copy.lines[index], &inner_net);
-    if inner_positions.is_empty() {
-        bail!("structure {part}: instance {step} of {} does not touch the pad", original.name);
-    }
     let name = instance_name(&copy.lines[index]);
     let sense = if steps.len() == 1 {
         let new_net = format!("{inner_net}_{name}");
@@ -227,6 +239,9 @@ fn copy_path(subckts: &[Subckt], copies: &mut Vec<Subckt>, instance: &str, steps
     };
     let mut new_words: Vec<String> = words.iter().map(|word| word.to_string()).collect();
     new_words[count + 1] = copy.name.clone();
-    copies.push(copy);
+    match copies.iter().position(|known| known.name == copy.name) {
+        Some(at) => copies[at] = copy,
+        None => copies.push(copy),
+    }
     Ok((sense, new_words.join(" ")))
 }

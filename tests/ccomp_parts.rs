@@ -252,7 +252,6 @@ fn instance_off_the_pad_is_an_error() {
 }
 
 #[test]
-#[ignore = "listed miss: build removes only build/ibis/PAD.ibs before simulate, so a failed simulate leaves an old build/candidates/PAD.ibs"]
 fn failed_build_leaves_no_candidate() {
     println!("pulldown = \"xnosuch\" with an old candidate model: the failed build leaves no .ibs in build/candidates");
     let folder = common::fresh("ccomp_parts/stale_candidate");

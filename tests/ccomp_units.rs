@@ -104,7 +104,6 @@ xrx pad
 }
 
 #[test]
-#[ignore = "listed miss: netlist::parse appends a + line to a comment line between it and its element, which ngspice skips"]
 fn continuation_after_a_comment_line() {
     println!("sensed_copy: a receiver whose + line follows a comment line, as ngspice reads it, is joined and sensed");
     let top = format!(".subckt top vss vdd iovss iovdd pad\n{FOUR}xrx pad\n* rails of the receiver\n+ iovdd iovss rxcell\n.ends top\n");
@@ -114,7 +113,6 @@ fn continuation_after_a_comment_line() {
 }
 
 #[test]
-#[ignore = "listed miss: netlist::parse takes only a + in the first column as a continuation, where ngspice also takes one after blanks"]
 fn continuation_after_blanks() {
     println!("sensed_copy: a receiver whose + line starts with blanks, as ngspice reads it, is joined and sensed");
     let top = format!(".subckt top vss vdd iovss iovdd pad\n{FOUR}xrx pad\n    + iovdd iovss rxcell\n.ends top\n");
@@ -194,7 +192,6 @@ fn element_on_the_pad_at_two_ports() {
 }
 
 #[test]
-#[ignore = "listed miss: netlist::copy_path follows only the first inner port on the pad, so a path instance on the second one is said not to touch the pad"]
 fn depth_two_path_through_the_second_pad_port() {
     println!("sensed_copy: pulldown = xdrv.xn, where xdrv has two ports on the pad and xn sits on the second");
     let top = format!(".subckt top vss vdd iovss iovdd pad\n{}xdrv pad pad iovss drvcell\n.ends top\n.subckt drvcell a b rail\nxn b rail pdcell\n.ends drvcell\n", FOUR.replace("xpd pad iovss pdcell\n", ""));
@@ -204,7 +201,6 @@ fn depth_two_path_through_the_second_pad_port() {
 }
 
 #[test]
-#[ignore = "listed miss: netlist::sensed_copy looks the second path through xdrv up in the original netlist, where the first path's copy drvcell_sensed0 is not, and fails"]
 fn two_structures_inside_one_instance() {
     println!("sensed_copy: pullup = xdrv.xp and pulldown = xdrv.xn share one copy of drvcell with both senses");
     let top = "\
