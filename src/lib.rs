@@ -9,6 +9,7 @@ pub mod pad;
 pub mod pending;
 pub mod playback;
 pub mod simulate;
+pub mod sky130;
 pub mod spice;
 pub mod timing;
 pub mod verify;

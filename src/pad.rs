@@ -109,6 +109,9 @@ pub struct Pad {
     pub structures: Option<[String; 4]>,
     /// The kit's setup lines ahead of DC sweeps and transients, for this netlist.
     pub transient_setup: String,
+    /// Time step and stop time of the characterisation transients.
+    pub tran_step: f64,
+    pub tran_stop: f64,
 }
 
 pub const PARTS: [&str; 4] = ["pullup", "pulldown", "power_clamp", "gnd_clamp"];
@@ -126,6 +129,14 @@ struct RawPad {
     #[serde(default)]
     verify_load: Vec<Spanned<RawLoad>>,
     structures: Option<Spanned<RawStructures>>,
+    transient: Option<Spanned<RawTransient>>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawTransient {
+    step: f64,
+    stop: f64,
 }
 
 #[derive(Deserialize)]
@@ -409,7 +420,20 @@ impl Pad {
 
         let name = file.file_stem().and_then(|stem| stem.to_str()).unwrap_or("pad").to_string();
         let transient_setup = kit.transient_setup(&std::fs::read_to_string(&netlist).unwrap_or_default());
-        Ok(Pad { file: file.to_path_buf(), name, kit, cell, netlist, globals, ports, models, corners, verify_loads, structures, transient_setup })
+
+        // characterisation transient
+        let (tran_step, tran_stop) = match raw.transient {
+            None => (5e-12, 20e-9),
+            Some(spanned) => {
+                let where_ = at(spanned.span().start);
+                let times = spanned.into_inner();
+                if !(times.step > 0.0 && times.stop > 100.0 * times.step && times.stop > 2e-9) {
+                    bail!("{where_}: [transient] needs a positive step and a stop over 2 ns and 100 steps");
+                }
+                (times.step, times.stop)
+            }
+        };
+        Ok(Pad { file: file.to_path_buf(), name, kit, cell, netlist, globals, ports, models, corners, verify_loads, structures, transient_setup, tran_step, tran_stop })
     }
 
     pub fn port(&self, role: Role) -> &Port {

@@ -17,8 +17,6 @@ pub const R_FIXTURE: f64 = 50.0;
 pub const R_SHORT: f64 = 1e-4;
 pub const EDGE_AT: f64 = 1e-9;
 pub const EDGE: f64 = 50e-12;
-pub const TRAN_STEP: f64 = 5e-12;
-pub const TRAN_STOP: f64 = 20e-9;
 pub const BIASES: [&str; 3] = ["zero", "mid", "top"];
 
 /// The pad sweep covers the shared axis of every column: VDDmin - 2 VDDmax to 2 VDDmax.
@@ -97,8 +95,8 @@ pub fn deck_with(pad: &Pad, corner: &Corner, source: &Source, sensed: Option<(&P
             sweep_next => crate::spice::output::split_points(start, SWEEP_STEP).1,
             biases => biases,
             frequency => FREQUENCY,
-            tran_step => TRAN_STEP,
-            tran_stop => TRAN_STOP,
+            tran_step => pad.tran_step,
+            tran_stop => pad.tran_stop,
             transient_setup => pad.transient_setup.clone(),
         },
     )

@@ -76,8 +76,8 @@ pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun
         let path = folder.join(name);
         let data = output::read_data(&path, 2)?;
         let times = data.column(0);
-        if times.len() < 10 || (times[times.len() - 1] - simulate::TRAN_STOP).abs() > 1e-12 || times.windows(2).any(|pair| pair[1] < pair[0]) {
-            bail!("{}: the transient does not run from 0 to {} s", path.display(), simulate::TRAN_STOP);
+        if times.len() < 10 || (times[times.len() - 1] - pad.tran_stop).abs() > 1e-12 || times.windows(2).any(|pair| pair[1] < pair[0]) {
+            bail!("{}: the transient does not run from 0 to {} s", path.display(), pad.tran_stop);
         }
         Ok(Trace { times, volts: data.column(1) })
     };
@@ -341,7 +341,8 @@ pub fn build_model(pad: &Pad, runs: &[ColumnRun]) -> Result<(IbisFile, String)> 
 /// The four V-T tables on one time axis for the three columns, densest on the edges.
 /// Time zero is the start of the data edge, so the tables keep the input-to-pad delay.
 fn waveforms(runs: &[ColumnRun], report: &mut String) -> Result<Vec<Waveform>> {
-    let count = ((simulate::TRAN_STOP - simulate::EDGE_AT) / WAVE_GRID).round() as usize;
+    let stop = runs[0].waves[0].times.last().copied().unwrap_or(0.0);
+    let count = ((stop - simulate::EDGE_AT) / WAVE_GRID).round() as usize;
     let grid: Vec<f64> = (0..=count).map(|i| i as f64 * WAVE_GRID).collect();
     let _ = writeln!(report, "\n| Waveform | Fixture | Points | Worst placement error (% of swing) |\n| --- | --- | --- | --- |");
     let mut found = Vec::new();

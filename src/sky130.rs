@@ -1,0 +1,303 @@
+// sky130 netlist for the combined models
+
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+pub const DEVICE: &str = "sky130_fd_pr__esd_nfet_g5v0d10v5";
+
+/// The kit files that the generated netlist is made from.
+pub struct Sources {
+    pub netlist: PathBuf,
+    pub combined_bins: PathBuf,
+    pub kit_bins: PathBuf,
+    pub corner: PathBuf,
+    pub invariant: PathBuf,
+}
+
+impl Sources {
+    pub fn new(root: &Path, netlist: &Path, process: &str) -> Sources {
+        let kit = root.join("sky130A");
+        Sources {
+            netlist: netlist.to_path_buf(),
+            combined_bins: kit.join("libs.tech/combined/continuous/models_fet.spice"),
+            kit_bins: kit.join(format!("libs.ref/sky130_fd_pr/spice/{DEVICE}.pm3.spice")),
+            corner: kit.join(format!("libs.ref/sky130_fd_pr/spice/{DEVICE}__{process}.corner.spice")),
+            invariant: kit.join("libs.tech/ngspice/parameters/invariant.spice"),
+        }
+    }
+}
+
+fn read(path: &Path) -> Result<String> {
+    std::fs::read_to_string(path).with_context(|| format!("missing kit file {}", path.display()))
+}
+
+/// A SPICE number with an optional scale suffix.
+pub fn number(text: &str) -> Result<f64> {
+    let lower = text.trim().to_ascii_lowercase();
+    let split = lower.find(|c: char| c.is_ascii_alphabetic() && c != 'e').unwrap_or(lower.len());
+    let (digits, suffix) = lower.split_at(split);
+    let value: f64 = digits.parse().map_err(|_| anyhow!("not a number: {text}"))?;
+    let scale = if suffix.starts_with("meg") {
+        1e6
+    } else {
+        match suffix.chars().next() {
+            None => 1.0,
+            Some('t') => 1e12,
+            Some('g') => 1e9,
+            Some('k') => 1e3,
+            Some('m') => 1e-3,
+            Some('u') => 1e-6,
+            Some('n') => 1e-9,
+            Some('p') => 1e-12,
+            Some('f') => 1e-15,
+            Some(_) => 1.0,
+        }
+    };
+    Ok(value * scale)
+}
+
+/// Logical lines with the index of their first physical line.
+fn logical(text: &str) -> Vec<(usize, String)> {
+    let mut found: Vec<(usize, String)> = Vec::new();
+    for (index, raw) in text.lines().enumerate() {
+        if let Some(more) = raw.strip_prefix('+') {
+            if let Some(last) = found.last_mut() {
+                last.1.push(' ');
+                last.1.push_str(more.trim());
+                continue;
+            }
+        }
+        found.push((index, raw.trim().to_string()));
+    }
+    found
+}
+
+struct Instance {
+    cell: String,
+    name: String,
+    model: String,
+    params: BTreeMap<String, String>,
+    line: usize,
+}
+
+fn instances(text: &str) -> BTreeMap<String, Vec<Instance>> {
+    let mut cells: BTreeMap<String, Vec<Instance>> = BTreeMap::new();
+    let mut current: Option<String> = None;
+    for (line, statement) in logical(text) {
+        let words: Vec<&str> = statement.split_whitespace().collect();
+        let Some(first) = words.first() else { continue };
+        if first.starts_with('*') {
+            continue;
+        }
+        match first.to_ascii_lowercase().as_str() {
+            ".subckt" if words.len() > 1 => {
+                current = Some(words[1].to_string());
+                cells.entry(words[1].to_string()).or_default();
+            }
+            ".ends" => current = None,
+            _ if first.starts_with(['x', 'X']) => {
+                if let Some(cell) = &current {
+                    let nodes: Vec<&str> = words[1..].iter().copied().filter(|word| !word.contains('=')).collect();
+                    let params = words[1..]
+                        .iter()
+                        .filter_map(|word| word.split_once('='))
+                        .map(|(key, value)| (key.to_ascii_lowercase(), value.to_string()))
+                        .collect();
+                    let model = nodes.last().copied().unwrap_or("").to_string();
+                    cells.get_mut(cell).unwrap().push(Instance { cell: cell.clone(), name: first.to_string(), model, params, line });
+                }
+            }
+            _ => {}
+        }
+    }
+    cells
+}
+
+/// Cells used below `top`, each once.
+fn used_cells(cells: &BTreeMap<String, Vec<Instance>>, top: &str) -> Vec<String> {
+    let mut seen: Vec<String> = Vec::new();
+    let mut stack = vec![top.to_string()];
+    while let Some(cell) = stack.pop() {
+        if seen.contains(&cell) {
+            continue;
+        }
+        if let Some(list) = cells.get(&cell) {
+            stack.extend(list.iter().filter(|instance| cells.contains_key(&instance.model)).map(|instance| instance.model.clone()));
+        }
+        seen.push(cell);
+    }
+    seen
+}
+
+/// Bins of a binned model: name, limits and the lines of its .model card.
+struct Bin {
+    name: String,
+    l: (f64, f64),
+    w: (f64, f64),
+    first: usize,
+    lines: Vec<String>,
+}
+
+fn bins(text: &str, base: &str) -> Result<Vec<Bin>> {
+    let lines: Vec<&str> = text.lines().collect();
+    let mut found = Vec::new();
+    let prefix = format!(".model {}.", base).to_ascii_lowercase();
+    for (index, line) in lines.iter().enumerate() {
+        if !line.to_ascii_lowercase().starts_with(&prefix) {
+            continue;
+        }
+        let mut end = index + 1;
+        while end < lines.len() && (lines[end].starts_with('+') || lines[end].starts_with('*') || lines[end].trim().is_empty()) {
+            end += 1;
+        }
+        let body: String = lines[index + 1..end].iter().filter(|l| l.starts_with('+')).map(|l| &l[1..]).collect::<Vec<_>>().join(" ");
+        let mut limits = BTreeMap::new();
+        let words: Vec<&str> = body.split(|c: char| c.is_whitespace() || c == '=').filter(|w| !w.is_empty()).collect();
+        for pair in words.windows(2) {
+            let key = pair[0].to_ascii_lowercase();
+            if ["lmin", "lmax", "wmin", "wmax"].contains(&key.as_str()) {
+                limits.insert(key, number(pair[1])?);
+            }
+        }
+        let get = |key: &str| limits.get(key).copied().ok_or_else(|| anyhow!("bin at line {} has no {key}", index + 1));
+        let name = line.split_whitespace().nth(1).unwrap_or("").to_string();
+        found.push(Bin { name, l: (get("lmin")?, get("lmax")?), w: (get("wmin")?, get("wmax")?), first: index, lines: lines[index..end].iter().map(|l| l.to_string()).collect() });
+    }
+    Ok(found)
+}
+
+fn covering(bins: &[Bin], width: f64, length: f64) -> Option<&Bin> {
+    bins.iter().find(|bin| bin.l.0 <= length && length <= bin.l.1 && bin.w.0 <= width && width <= bin.w.1)
+}
+
+/// `name = value` lines of a parameter file (`+ name = value`), with their line numbers.
+fn parameters(text: &str) -> BTreeMap<String, (String, usize)> {
+    let mut table = BTreeMap::new();
+    for (index, line) in text.lines().enumerate() {
+        let Some(rest) = line.strip_prefix('+') else { continue };
+        if let Some((name, value)) = rest.split_once('=') {
+            let name = name.trim();
+            let value = value.split_whitespace().next().unwrap_or("");
+            if !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') && !value.is_empty() {
+                table.insert(name.to_string(), (value.to_string(), index + 1));
+            }
+        }
+    }
+    table
+}
+
+fn file_name(path: &Path) -> String {
+    path.file_name().map(|name| name.to_string_lossy().to_string()).unwrap_or_default()
+}
+
+/// The kit netlist with the one instance of DEVICE that the combined models cannot bin pointed
+/// at a subcircuit built from the kit's own bin with the corner's parameters.
+pub fn generate(sources: &Sources, cell: &str, process: &str) -> Result<String> {
+    let netlist = read(&sources.netlist)?;
+    let combined = bins(&read(&sources.combined_bins)?, &format!("{DEVICE}_model"))?;
+    let kit_text = read(&sources.kit_bins)?;
+    let kit = bins(&kit_text, &format!("{DEVICE}__model"))?;
+    let corner = parameters(&read(&sources.corner)?);
+    let invariant = parameters(&read(&sources.invariant)?);
+
+    // the instance lines outside every combined bin
+    let cells = instances(&netlist);
+    if !cells.contains_key(cell) {
+        bail!("{} has no subcircuit {cell}", sources.netlist.display());
+    }
+    let mut outside: Vec<&Instance> = Vec::new();
+    for used in used_cells(&cells, cell) {
+        for instance in cells.get(&used).into_iter().flatten() {
+            if !instance.model.eq_ignore_ascii_case(DEVICE) {
+                continue;
+            }
+            let width = number(instance.params.get("w").map_or("0", String::as_str))? * 1e-6;
+            let length = number(instance.params.get("l").map_or("1", String::as_str))? * 1e-6;
+            if covering(&combined, width, length).is_none() {
+                outside.push(instance);
+            }
+        }
+    }
+    if outside.len() != 1 {
+        bail!("expected one {DEVICE} instance outside the combined bins under {cell}, found {}", outside.len());
+    }
+    let target = outside[0];
+    let width = number(&target.params["w"])? * 1e-6;
+    let length = number(&target.params["l"])? * 1e-6;
+    let bin = covering(&kit, width, length).ok_or_else(|| anyhow!("no bin in {} for w = {width:e} m, l = {length:e} m", sources.kit_bins.display()))?;
+
+    // every parameter the bin names, from the corner file or invariant.spice
+    let text = bin.lines.join("\n");
+    let mut needed: Vec<String> = Vec::new();
+    let prefix = format!("{DEVICE}__");
+    for expression in text.split('{').skip(1).filter_map(|part| part.split('}').next()) {
+        for word in expression.split(|c: char| !(c.is_ascii_alphanumeric() || c == '_')) {
+            if word.starts_with(&prefix) && !needed.iter().any(|known| known == word) {
+                needed.push(word.to_string());
+            }
+        }
+    }
+    needed.sort();
+    let mut resolved: Vec<(String, String, String)> = Vec::new();
+    let mut pending = needed.clone();
+    while let Some(name) = pending.pop() {
+        if resolved.iter().any(|(known, _, _)| *known == name) {
+            continue;
+        }
+        let (value, source) = if let Some((value, line)) = corner.get(&name) {
+            (value.clone(), format!("{}:{line}", file_name(&sources.corner)))
+        } else if let Some((value, line)) = invariant.get(&name) {
+            (value.clone(), format!("{}:{line}", file_name(&sources.invariant)))
+        } else {
+            bail!("bin parameter {name} of {} resolves in neither {} nor {}", bin.name, sources.corner.display(), sources.invariant.display());
+        };
+        if value.chars().next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_') && value.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            pending.push(value.clone());
+        }
+        resolved.push((name, value, source));
+    }
+    // by name, and a name another value refers to first
+    let referred: Vec<String> = resolved.iter().map(|(_, value, _)| value.clone()).collect();
+    resolved.sort_by(|a, b| a.0.cmp(&b.0));
+    resolved.sort_by_key(|(name, _, _)| if referred.contains(name) { 0 } else { 1 });
+
+    // replacement subcircuit
+    let local = format!("wedge_esd_nfet_g5v0d10v5_w{}_l{}", target.params["w"].replace('.', "p"), target.params["l"].replace('.', "p"));
+    let kit_lines: Vec<&str> = kit_text.lines().collect();
+    let header = kit_lines.iter().position(|line| line.to_ascii_lowercase().starts_with(".subckt")).ok_or_else(|| anyhow!("{} has no .subckt", sources.kit_bins.display()))?;
+    let param_line = kit_lines[header..].iter().find(|line| line.to_ascii_lowercase().starts_with(".param")).ok_or_else(|| anyhow!("{} has no .param", sources.kit_bins.display()))?;
+    let device_line = kit_lines[header..].iter().find(|line| line.to_ascii_lowercase().starts_with('m')).ok_or_else(|| anyhow!("{} has no device line", sources.kit_bins.display()))?;
+    let suffix = bin.name.rsplit('.').next().unwrap_or("");
+    let mut block = vec![
+        String::new(),
+        format!("* {DEVICE} bin {} with its {process} corner parameters, for {} {}", bin.name, target.cell, target.name),
+        format!(".subckt {local} d g s b"),
+        param_line.to_string(),
+        ".param".to_string(),
+    ];
+    block.extend(resolved.iter().map(|(name, value, _)| format!("+ {name} = {value}")));
+    block.push(device_line.replace(&format!("{DEVICE}__model"), &format!("{local}__model")));
+    block.push(bin.lines[0].replace(&bin.name, &format!("{local}__model.{suffix}")));
+    block.extend(bin.lines[1..].iter().filter(|line| !line.trim().is_empty()).cloned());
+    block.push(format!(".ends {local}"));
+
+    // the kit netlist with the one instance line changed
+    let mut lines: Vec<String> = netlist.lines().map(str::to_string).collect();
+    let first = target.line;
+    let padded = format!(" {DEVICE} ");
+    if !lines[first].contains(&padded) {
+        bail!("line {} of {} does not name {DEVICE}", first + 1, sources.netlist.display());
+    }
+    lines[first] = lines[first].replace(&padded, &format!(" {local} "));
+    let mut out = vec![
+        format!("* {cell} for libs.tech/combined at process {process}, written by wedge-ibis from kit files; do not edit"),
+        format!("* netlist {} with line {} ({} {}) pointed at {local}", sources.netlist.display(), first + 1, target.cell, target.name),
+        format!("* bin {} line {} ({})", sources.kit_bins.display(), bin.first + 1, bin.name),
+        format!("* parameters {} and {}", sources.corner.display(), sources.invariant.display()),
+    ];
+    out.extend(resolved.iter().map(|(name, value, source)| format!("*   {name} = {value}  ({source})")));
+    out.extend(lines);
+    out.extend(block);
+    Ok(out.join("\n") + "\n")
+}
