@@ -423,7 +423,7 @@ impl Pad {
 
         // characterisation transient
         let (tran_step, tran_stop) = match raw.transient {
-            None => (5e-12, 20e-9),
+            None => (crate::simulate::TRAN_STEP, crate::simulate::TRAN_STOP),
             Some(spanned) => {
                 let where_ = at(spanned.span().start);
                 let times = spanned.into_inner();

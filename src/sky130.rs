@@ -301,3 +301,72 @@ pub fn generate(sources: &Sources, cell: &str, process: &str) -> Result<String> 
     out.extend(block);
     Ok(out.join("\n") + "\n")
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const CELL: &str = "sky130_fd_io__top_gpiov2";
+
+    fn sources(process: &str) -> Sources {
+        let root = PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()));
+        let netlist = root.join("sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice");
+        Sources::new(&root, &netlist, process)
+    }
+
+    #[test]
+    fn one_instance_is_the_only_change() {
+        println!("sky130: the generated netlist differs from the kit's in one instance line, at tt, ss and ff");
+        for process in ["tt", "ss", "ff"] {
+            let source = sources(process);
+            let kit = std::fs::read_to_string(&source.netlist).unwrap();
+            let made = generate(&source, CELL, process).unwrap();
+            let kit_lines: Vec<&str> = kit.lines().collect();
+            let made_lines: Vec<&str> = made.lines().collect();
+            let offset = (0..made_lines.len()).find(|&at| made_lines[at..].starts_with(&kit_lines[..5])).expect("the kit netlist is not in the generated one");
+            let body = &made_lines[offset..offset + kit_lines.len()];
+            let changed: Vec<usize> = (0..kit_lines.len()).filter(|&i| kit_lines[i] != body[i]).collect();
+            assert_eq!(changed.len(), 1, "{process}: {changed:?}");
+            let line = changed[0];
+            assert_eq!(kit_lines[line].replace(DEVICE, "X"), body[line].replace("wedge_esd_nfet_g5v0d10v5_w5p4_l0p6", "X"));
+            let tail = made_lines[offset + kit_lines.len()..].join("\n");
+            assert!(tail.contains(".subckt wedge_esd_nfet_g5v0d10v5_w5p4_l0p6 d g s b") && tail.contains(".ends wedge_esd_nfet_g5v0d10v5_w5p4_l0p6"));
+            assert!(made.starts_with(&format!("* {CELL} for libs.tech/combined at process {process}")));
+        }
+    }
+
+    #[test]
+    fn missing_kit_file_is_an_error() {
+        println!("sky130: a missing kit file is an error naming it");
+        let mut source = sources("tt");
+        source.corner = PathBuf::from("/nonexistent/nokit.corner.spice");
+        let error = generate(&source, CELL, "tt").unwrap_err().to_string();
+        assert!(error.contains("/nonexistent/nokit.corner.spice"), "{error}");
+    }
+
+    #[test]
+    fn unresolved_bin_parameter_is_an_error() {
+        println!("sky130: a bin parameter that neither the corner file nor invariant.spice defines is an error naming it");
+        let source = sources("tt");
+        let folder = std::env::temp_dir().join(format!("wedge-ibis-sky130-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let corner = std::fs::read_to_string(&source.corner).unwrap();
+        let name = format!("{DEVICE}__k2_diff_10");
+        let cut: String = corner.lines().filter(|line| !line.contains(&name)).map(|line| format!("{line}\n")).collect();
+        let path = folder.join("cut.corner.spice");
+        std::fs::write(&path, cut).unwrap();
+        let broken = Sources { corner: path, ..sources("tt") };
+        let error = generate(&broken, CELL, "tt").unwrap_err().to_string();
+        std::fs::remove_dir_all(&folder).unwrap();
+        assert!(error.contains(&name), "{error}");
+    }
+
+    #[test]
+    fn spice_numbers() {
+        println!("sky130: SPICE numbers with scale suffixes");
+        assert_eq!(number("5.4").unwrap(), 5.4);
+        assert!((number("0.6u").unwrap() - 0.6e-6).abs() < 1e-18);
+        assert!((number("2meg").unwrap() - 2e6).abs() < 1e-6);
+        assert!(number("abc").is_err());
+    }
+}
