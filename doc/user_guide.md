@@ -14,6 +14,7 @@ wedge-ibis characterises one I/O pad at three kit corners, one for each IBIS col
 | `[corner.typ]`, `[corner.min]`, `[corner.max]` | process, `res` corner, pad supply, core supply and temperature of each column |
 | `[[verify_load]]` | a load used only for verification: `r_series`, a line (`z0`, `delay`), and at its far end `c` to ground and `r` to `v_share` of the pad supply; one load has `quick = true` |
 | `left_out` (in `[[model]]`) | parts kept out of the written `.ibs` until they meet their limits (`waveforms`) |
+| `[transient]` | `step` and `stop` of the characterisation transients (default 5 ps and 20 ns) |
 | `[structures]` | instance paths of the pullup, pulldown, power clamp and gnd clamp, for the C_comp split (`xa` or `xa.xb`) |
 
 | Role | Port |
