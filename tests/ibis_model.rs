@@ -73,7 +73,7 @@ fn sample() -> IbisFile {
     IbisFile {
         file_name: "sample.ibs".into(),
         file_rev: "0.1.0".into(),
-        source: vec!["wedge-ibis test sample, written by hand.".into()],
+        source: vec!["wedge-ibis test sample, written by this test.".into()],
         notes: vec!["Columns: typ, min and max.".into(), "  typ  process tt, pad supply 3.3 V".into()],
         component: "sample_pad".into(),
         manufacturer: "nobody".into(),

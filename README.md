@@ -54,7 +54,7 @@ These figures were made by `signoff run signoff/ihp_sg13g2.toml` in `.ci/run`, w
 
 C_comp is written with its four parts (C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp), and the playback places each part on its own rail.
 
-The waveform tables are extracted and verified, but their 20 % to 80 % time misses the 5 % limit on the 75 Ω load to VDD/2, so they are left out of the written model. `.ci/run` verifies them on `build/candidates/sg13g2_iopadinout4ma.ibs`, and `doc/user_guide.md` gives the figures.
+The waveform tables are extracted and played back on the verification loads, but their 20 % to 80 % time misses the 5 % limit on the 75 Ω load to VDD/2, so they are left out of the written model. `.ci/run` runs the quick and tran benches on `build/candidates/sg13g2_iopadinout4ma.ibs`, and `doc/user_guide.md` gives the figures.
 
 ## Peer parsers
 

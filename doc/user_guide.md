@@ -43,15 +43,15 @@ Each column runs in one ngspice process with `set num_threads=1` and count limit
 
 | Analysis | State | Result |
 | --- | --- | --- |
-| DC sweep of the pad, −4.2 V to 7.2 V in 10 mV steps | driver off, low, high | `off.txt`, `low.txt`, `high.txt` |
+| DC sweep of the pad, −4.2 V to 7.2 V in 10 mV steps, run as two halves from 0 V outwards | driver off, low, high | `off_down.txt` and `off_up.txt`, and so on for `low` and `high` |
 | AC at 10 MHz at Vpad 0, VDD/2 and VDD | driver off | C_comp at three biases |
 | transient, data edge at 1 ns, 5 ps step to 20 ns | rising and falling, each into 50 Ω to ground and to the pad supply | `rise_low.txt`, `rise_high.txt`, `fall_low.txt`, `fall_high.txt` |
 
-The sweep runs from VDDmin − 2·VDDmax to 2·VDDmax, so that every column covers the shared voltage axis of the tables after it is resampled with its own supply.
+The sweep runs from VDDmin − 2·VDDmax to 2·VDDmax, so that every column covers the shared voltage axis of the tables after it is resampled with its own supply. It starts near 0 V and steps outwards in both directions, because ngspice could not find the operating point at −4.2 V from scratch on the IHP max column, where it reaches the same point step by step. The reader joins the halves and checks them as one sweep.
 
 Every transient uses Gear integration, because trapezoidal integration rings on the pad's stiff nodes.
 
-In this release of the kit's diode library, ngspice computes a negative breakdown voltage for the dantenna area and perimeter diodes (`darea`, `dperim`), because their breakdown emission coefficient is large. Their current and diffusion charge then jump at −3·n·Vt, and a transient stalls or stops once a dantenna reaches zero bias, as the gate diodes of the output stage do on every edge. Every transient therefore runs with the transit time of those two models set to zero (`altermod darea tt = 0`). DC and AC keep the kit's models. With `tests/cases/dantenna_tt_trial.sp` at min, the change leaves the driver-off DC sweep exactly as it was and moves the AC pad current at 1 V by 0.64 %. `tests/cases/transient_stall_trial.sp` shows the stall and the cure.
+In this release of the kit's diode library, ngspice computes a negative breakdown voltage for the dantenna area and perimeter diodes (`darea`, `dperim`), because their breakdown emission coefficient is large. Their current and diffusion charge then jump at −3·n·Vt, and a transient stalls or stops once a dantenna reaches zero bias, as the gate diodes of the output stage do on every edge. The AC analyses therefore run first with the kit's models, and the DC sweeps and transients after them with the transit time of those two models set to zero (`altermod darea tt = 0`). Transit time only enters charges, so no DC value changes, but the transient fallback of an operating point then gets through as well. With `tests/cases/dantenna_tt_trial.sp` at min, the change leaves the driver-off DC sweep exactly as it was and moves the AC pad current at 1 V by 0.64 %. `tests/cases/transient_stall_trial.sp` shows the stall and the cure.
 
 ## Extraction
 
