@@ -46,11 +46,11 @@ The quick bench compares the playback with the transistor pad at 1,140 voltages 
 
 | Figure | Limit | typ | min | max |
 | --- | --- | --- | --- | --- |
-| iv_err_pct | 5 % or 10 µA | 0.907 | 0.924 | 0.999 |
-| clamp_err_pct | 5 % or 10 µA | 0.941 | 0.960 | 0.881 |
+| iv_err_pct | 5 % or 10 µA | 0.822 | 0.908 | 0.970 |
+| clamp_err_pct | 5 % or 10 µA | 0.941 | 0.960 | 0.985 |
 | ccomp_err_pct | 5 % | 0.405 | 0.776 | 0.031 |
 
-These figures were made by `signoff run signoff/ihp_sg13g2.toml` in `.ci/run`, which gave the same values as `wedge-ibis verify pads/sg13g2_iopadinout4ma.toml --bench quick`. The three planted faults of the configuration (a ground-referenced [POWER Clamp], overlapping clamp tables and C_comp scaled by 1000) each fail their row.
+These figures were made by `signoff run signoff/ihp_sg13g2.toml -v` in `.ci/run`, which prints each row's value at every corner. The three planted faults of the configuration (a ground-referenced [POWER Clamp], overlapping clamp tables and C_comp scaled by 1000) each fail their row.
 
 C_comp is written with its four parts (C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp), and the playback places each part on its own rail.
 

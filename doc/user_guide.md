@@ -80,7 +80,7 @@ The parts come from the extraction report of `wedge-ibis build pads/sg13g2_iopad
 
 [Ramp] gives 0.6 of the swing over the 20 % to 80 % time of the rising edge into 50 Ω to ground and the falling edge into 50 Ω to the pad supply.
 
-The four waveform tables share one time axis for the three columns. Time zero is the start of the 50 ps data edge at the core input, so the tables hold the input-to-pad delay. Points are placed where linear interpolation misses the 2 ps resampled waveform most, until every sample is within 0.1 % of the swing or the table holds 1,000 points. The build checks that each waveform starts and ends within 2 % of its swing of the DC level that the I-V tables give into the same fixture. That limit is twice the 1 % placement target of the I-V tables, and the IHP waveforms end 0.17 % to 0.88 % away, as the extraction report `build/reports/sg13g2_iopadinout4ma.extract.md` of `wedge-ibis build` lists.
+The four waveform tables share one time axis for the three columns. Time zero is the start of the 50 ps data edge at the core input, so the tables hold the input-to-pad delay. Points are placed where linear interpolation misses the 2 ps resampled waveform most, until every sample is within 0.1 % of the swing or the table holds 1,000 points. The build checks that each waveform starts and ends within 2 % of its swing of the DC level that the I-V tables give into the same fixture. That limit is twice the 1 % placement target of the I-V tables, and the IHP waveforms end 0.14 % to 0.83 % away, as the extraction report `build/reports/sg13g2_iopadinout4ma.extract.md` of `wedge-ibis build` lists.
 
 A part of a model that misses its limits is left out of `build/ibis/PAD.ibs` when the pad description names it in `left_out`. `build/candidates/PAD.ibs` always holds every part, so that you can verify the part with `--ibs`. The IHP waveforms are left out this way, as `signoff/pending` records.
 
@@ -120,9 +120,9 @@ The two-waveform playback meets every limit on the capacitive and line loads. On
 
 | Column | delay_err_pct | edge_err_pct | Worst edge (load r75_half) | level_err_pct |
 | --- | --- | --- | --- | --- |
-| typ | 3.235 | 16.305 | falling, 128.8 ps against 149.8 ps | 0.216 |
-| min | 2.773 | 13.241 | falling, 226.0 ps against 256.0 ps | 0.307 |
-| max | 3.302 | 19.500 | falling, 83.1 ps against 99.3 ps | 0.186 |
+| typ | 3.234 | 16.374 | falling, 128.8 ps against 149.8 ps | 0.216 |
+| min | 2.775 | 13.268 | falling, 226.0 ps against 256.0 ps | 0.307 |
+| max | 3.302 | 19.565 | falling, 83.1 ps against 99.4 ps | 0.187 |
 
 The waveforms therefore stay out of the written model. On the capacitive and line loads the edges agree within 1 %, as the tran bench report `build/reports/sg13g2_iopadinout4ma.tran.given.md` of the same run lists.
 
