@@ -7,6 +7,7 @@ use wedge_ibis::spice::{runner, Source};
 use wedge_ibis::{extract, playback, simulate, verify};
 
 const USAGE: &str = "usage:
+  wedge-ibis plan PAD.toml [--build DIR]
   wedge-ibis build PAD.toml [--jobs N] [--build DIR]
   wedge-ibis simulate PAD.toml [--jobs N] [--build DIR]
   wedge-ibis extract PAD.toml [--build DIR]
@@ -113,6 +114,13 @@ fn run(arguments: &[String]) -> Result<()> {
     let options = options(arguments)?;
     let load = |path: &Path| Pad::load(path);
     match options.command.as_str() {
+        "plan" => {
+            let pad = load(&options.input)?;
+            for corner in &pad.corners {
+                println!("{} characterise {}", corner.column, simulate::run_folder(&options.build, &pad, &corner.column).display());
+            }
+            Ok(())
+        }
         "simulate" => simulate::simulate(&load(&options.input)?, &options.build, options.jobs),
         "extract" => extract::extract(&load(&options.input)?, &options.build).map(|path| eprintln!("extract: wrote {}", path.display())),
         "build" => {

@@ -28,6 +28,7 @@ The stages can also be run one at a time. Each stage reads only what the stage b
 
 | Command | Reads | Writes |
 | --- | --- | --- |
+| `wedge-ibis plan PAD.toml` | pad description | the list of jobs on stdout |
 | `wedge-ibis simulate PAD.toml [--jobs N]` | pad description, deck templates, kit | `build/runs/PAD/COLUMN/characterise/` |
 | `wedge-ibis extract PAD.toml` | run folders | `build/ibis/PAD.ibs`, `build/candidates/PAD.ibs`, `build/reports/PAD.extract.md` |
 | `wedge-ibis build PAD.toml [--jobs N]` | as simulate, then extract | as both |
@@ -50,7 +51,7 @@ The quick bench compares the playback with the transistor pad at 1,140 voltages 
 | clamp_err_pct | 5 % or 10 µA | 0.941 | 0.960 | 0.985 |
 | ccomp_err_pct | 5 % | 0.405 | 0.776 | 0.031 |
 
-These figures were made by `signoff run signoff/ihp_sg13g2.toml -v` in `.ci/run`, which prints each row's value at every corner. The three planted faults of the configuration (a ground-referenced [POWER Clamp], overlapping clamp tables and C_comp scaled by 1000) each fail their row.
+These figures are from the quick bench in `.ci/run` (its run on `build/candidates/sg13g2_iopadinout4ma.ibs`, which shares the written model's tables and C_comp). `signoff run signoff/ihp_sg13g2.toml -v` in the same run judges the written model and prints the same worst values: 0.970 % iv_err_pct and 0.985 % clamp_err_pct at max, 0.776 % ccomp_err_pct at min. The three planted faults of the configuration (a ground-referenced [POWER Clamp], overlapping clamp tables and C_comp scaled by 1000) each fail their row.
 
 C_comp is written with its four parts (C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp), and the playback places each part on its own rail.
 
