@@ -56,6 +56,23 @@ impl Kit {
         }
     }
 
+    /// The kit's drive strength study, a second simulation of the pads' sink and source currents,
+    /// and the study corner that each process corner matches.
+    pub fn drive_study(&self) -> Result<Option<(PathBuf, fn(&str) -> Option<&'static str>)>> {
+        match self {
+            Kit::IhpSg13g2 => {
+                let path = Kit::root()?.join("ihp-sg13g2/libs.ref/sg13g2_io/doc/DriveStrengthSim.html");
+                let corner: fn(&str) -> Option<&'static str> = |process| match process {
+                    "tt" => Some("NOM"),
+                    "ss" => Some("SLOW"),
+                    "ff" => Some("FAST"),
+                    _ => None,
+                };
+                Ok(Some((path, corner)))
+            }
+        }
+    }
+
     pub fn check_corner(&self, process: &str, res: &str) -> Result<()> {
         if !["tt", "ss", "ff", "sf", "fs"].contains(&process) {
             bail!("process {process} is not one of tt, ss, ff, sf, fs");

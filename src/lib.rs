@@ -8,6 +8,7 @@ pub mod netlist;
 pub mod pad;
 pub mod pending;
 pub mod playback;
+pub mod reference;
 pub mod simulate;
 pub mod sky130;
 pub mod spice;

@@ -445,6 +445,40 @@ pub fn check_model(file: &IbisFile, runs: &[ColumnRun]) -> Result<String> {
     Ok(report)
 }
 
+/// [Pulldown] at the pad supply and [Pullup] at 0 V against the kit's drive strength study, where
+/// the kit has one and it lists the cell. Reported, not judged: the study gives 0.1 mA.
+pub fn study_report(pad: &Pad, model: &Model) -> Result<String> {
+    let Some((path, corner_of)) = pad.kit.drive_study()? else { return Ok(String::new()) };
+    let html = std::fs::read_to_string(&path).with_context(|| format!("cannot read the kit's drive strength study {}", path.display()))?;
+    let study = match crate::reference::study_currents(&html, &pad.cell) {
+        Ok(study) => study,
+        Err(error) if error.to_string().contains(&format!("no row {}", pad.cell)) => {
+            return Ok(format!("\nThe kit's drive strength study does not list {}.\n", pad.cell));
+        }
+        Err(error) => return Err(error.context(format!("{}", path.display()))),
+    };
+    let mut text = String::from("\n| Column | Study corner | [Pulldown] at VDD (mA) | Study sink (mA) | Difference (%) | [Pullup] at 0 V (mA) | Study source (mA) | Difference (%) |\n| --- | --- | --- | --- | --- | --- | --- | --- |\n");
+    for (column, corner) in pad.corners.iter().enumerate() {
+        let Some(name) = corner_of(&corner.process) else { continue };
+        let (sink, source) = study.at(name)?;
+        let supply = model.voltage_range[column];
+        let pulldown = model.pulldown.at(column, supply);
+        let pullup = -model.pullup.at(column, supply);
+        let _ = writeln!(
+            text,
+            "| {} | {name} | {:.3} | {:.1} | {:.1} | {:.3} | {:.1} | {:.1} |",
+            corner.column,
+            pulldown * 1e3,
+            sink * 1e3,
+            100.0 * (pulldown - sink) / sink,
+            pullup * 1e3,
+            source * 1e3,
+            100.0 * (pullup - source) / source
+        );
+    }
+    Ok(text)
+}
+
 pub fn ibis_path(build: &Path, pad: &Pad) -> PathBuf {
     build.join("ibis").join(format!("{}.ibs", pad.name.to_lowercase()))
 }
@@ -475,6 +509,7 @@ pub fn extract(pad: &Pad, build: &Path) -> Result<PathBuf> {
     let runs: Vec<ColumnRun> = pad.corners.iter().map(|corner| read_column(pad, build, corner)).collect::<Result<_>>()?;
     let (mut file, mut report) = build_model(pad, &runs)?;
     report.push_str(&check_model(&file, &runs)?);
+    report.push_str(&study_report(pad, &file.models[0])?);
     write_whole(&candidate, &ibis::writer::write(&file))?;
     if pad.models[0].left_out.iter().any(|part| part == "waveforms") {
         file.models[0].waveforms.clear();

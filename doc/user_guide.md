@@ -84,6 +84,16 @@ The four waveform tables share one time axis for the three columns. Time zero is
 
 A part of a model that misses its limits is left out of `build/ibis/PAD.ibs` when the pad description names it in `left_out`. `build/candidates/PAD.ibs` always holds every part, so that you can verify the part with `--ibs`. The IHP waveforms are left out this way, as `signoff/pending` records.
 
+## Kit reference
+
+The IHP kit publishes sink and source currents of its pads in its drive strength study, a simulation of its own at the corners NOM, FAST and SLOW. The extraction report compares [Pulldown] at the pad supply and [Pullup] at 0 V with them, for typ against NOM, max against FAST and min against SLOW. The study's HTML does not give the supplies and temperatures of its corners, and it rounds to 0.1 mA, so the comparison is reported and not judged. From the extraction report of `wedge-ibis build pads/sg13g2_iopadinout4ma.toml`:
+
+| Column | Study corner | [Pulldown] at VDD (mA) | Study sink (mA) | Difference (%) | [Pullup] at 0 V (mA) | Study source (mA) | Difference (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| typ | NOM | 3.982 | 4.0 | −0.4 | 3.971 | 4.0 | −0.7 |
+| min | SLOW | 2.352 | 2.3 | 2.3 | 2.354 | 2.3 | 2.4 |
+| max | FAST | 6.042 | 6.1 | −0.9 | 6.210 | 6.4 | −3.0 |
+
 ## Kit notes
 
 The IHP pad's ESD diodes (dantenna, dpantenna) use a kit model made for reverse bias. The kit's notes say that its forward bipolar effect is not modelled. The clamp tables match that model, so read the clamp currents above a few milliamperes as an estimate of the kit model only. The `.ibs` notes say the same.
