@@ -7,26 +7,29 @@ use std::path::PathBuf;
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Kit {
     IhpSg13g2,
+    Sky130A,
 }
 
 impl Kit {
     pub fn from_name(name: &str) -> Result<Kit> {
         match name {
             "ihp-sg13g2" => Ok(Kit::IhpSg13g2),
-            "sky130A" => bail!("kit sky130A is not built yet (see signoff/pending)"),
-            other => bail!("unknown kit {other}; the kits are ihp-sg13g2"),
+            "sky130A" => Ok(Kit::Sky130A),
+            other => bail!("unknown kit {other}; the kits are ihp-sg13g2 and sky130A"),
         }
     }
 
     pub fn name(&self) -> &'static str {
         match self {
             Kit::IhpSg13g2 => "ihp-sg13g2",
+            Kit::Sky130A => "sky130A",
         }
     }
 
     pub fn manufacturer(&self) -> &'static str {
         match self {
             Kit::IhpSg13g2 => "IHP (ihp-sg13g2 open PDK)",
+            Kit::Sky130A => "SkyWater (sky130A open PDK)",
         }
     }
 
@@ -38,6 +41,11 @@ impl Kit {
                 "bias, whose notes say that the forward bipolar effect is not modelled.",
                 "Clamp currents above a few milliamperes are therefore an estimate of",
                 "the kit model only.",
+            ],
+            Kit::Sky130A => &[
+                "Device models: libs.tech/combined, with the one esd_nfet_g5v0d10v5",
+                "of w = 5.4 um, l = 0.6 um built from the kit's libs.ref bin, which",
+                "the combined models do not cover.",
             ],
         }
     }
@@ -53,6 +61,7 @@ impl Kit {
         match self {
             Kit::IhpSg13g2 if uses(netlist, "dantenna") => "altermod darea tt = 0\naltermod dperim tt = 0".to_string(),
             Kit::IhpSg13g2 => String::new(),
+            Kit::Sky130A => String::new(),
         }
     }
 
@@ -70,6 +79,7 @@ impl Kit {
                 };
                 Ok(Some((path, corner)))
             }
+            Kit::Sky130A => Ok(None),
         }
     }
 
@@ -77,10 +87,30 @@ impl Kit {
         if !["tt", "ss", "ff", "sf", "fs"].contains(&process) {
             bail!("process {process} is not one of tt, ss, ff, sf, fs");
         }
-        if !["typ", "bcs", "wcs"].contains(&res) {
-            bail!("res {res} is not one of typ, bcs, wcs");
+        let known: &[&str] = match self {
+            Kit::IhpSg13g2 => &["typ", "bcs", "wcs"],
+            Kit::Sky130A => &["typ"],
+        };
+        if !known.contains(&res) {
+            bail!("res {res} is not one of {}", known.join(", "));
         }
         Ok(())
+    }
+
+    /// The netlist that one column's decks include: the kit's file, or for sky130A the file built
+    /// for the combined models at that column's process, under build/netlists/COLUMN/.
+    pub fn column_netlist(&self, netlist: &std::path::Path, cell: &str, corner: &Corner, build: &std::path::Path) -> Result<PathBuf> {
+        match self {
+            Kit::IhpSg13g2 => Ok(netlist.to_path_buf()),
+            Kit::Sky130A => {
+                let sources = crate::sky130::Sources::new(&Kit::root()?, netlist, &corner.process);
+                let text = crate::sky130::generate(&sources, cell, &corner.process)?;
+                let path = build.join("netlists").join(&corner.column).join(format!("{cell}.spice"));
+                std::fs::create_dir_all(path.parent().unwrap())?;
+                std::fs::write(&path, text)?;
+                Ok(path.canonicalize()?)
+            }
+        }
     }
 
     pub fn root() -> Result<PathBuf> {
@@ -99,6 +129,10 @@ impl Kit {
                     format!(".lib cornerDIO.lib dio_{diode}"),
                 ]
             }
+            Kit::Sky130A => {
+                let root = Kit::root().map(|root| root.display().to_string()).unwrap_or_default();
+                vec![format!(".lib \"{root}/sky130A/libs.tech/combined/sky130.lib.spice\" {}", corner.process)]
+            }
         }
     }
 
@@ -114,6 +148,18 @@ impl Kit {
                 Ok(vec![
                     ("PDK_ROOT".into(), root.display().to_string()),
                     ("PDK".into(), "ihp-sg13g2".into()),
+                    ("SPICE_USERINIT_DIR".into(), init.display().to_string()),
+                ])
+            }
+            Kit::Sky130A => {
+                // The kit's hsa mode solves every DC sweep point from scratch, about 25 times the
+                // time of spe, which reads the same models to the same values.
+                let init = std::env::temp_dir().join("wedge-ibis-sky130A");
+                std::fs::create_dir_all(&init)?;
+                std::fs::write(init.join(".spiceinit"), "set ngbehavior=spe\nset ng_nomodcheck\nset num_threads=1\n")?;
+                Ok(vec![
+                    ("PDK_ROOT".into(), root.display().to_string()),
+                    ("PDK".into(), "sky130A".into()),
                     ("SPICE_USERINIT_DIR".into(), init.display().to_string()),
                 ])
             }

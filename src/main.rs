@@ -83,13 +83,17 @@ fn run_verify(pad: &Pad, options: &Options) -> Result<()> {
     };
     let build = options.build.clone();
     let name = pad.name.clone();
+    let mut netlists = std::collections::BTreeMap::new();
+    for column in &columns {
+        netlists.insert(column.clone(), pad.kit.column_netlist(&pad.netlist, &pad.cell, pad.corner(column)?, &options.build)?);
+    }
     let outcomes = verify::run(
         bench,
         pad,
         &ibs,
         &|column| build.join("runs").join(&name).join(column).join(bench.name()),
         &columns,
-        &|_| Source::Own,
+        &|column| Source::Own { netlist: netlists[column].clone() },
         pad.kit.environment()?,
         options.jobs,
     )?;

@@ -109,6 +109,8 @@ pub struct Pad {
     pub structures: Option<[String; 4]>,
     /// The kit's setup lines ahead of DC sweeps and transients, for this netlist.
     pub transient_setup: String,
+    /// The .ibs file's name without .ibs: lower case, at most 20 characters.
+    pub ibis_stem: String,
     /// Time step and stop time of the characterisation transients.
     pub tran_step: f64,
     pub tran_stop: f64,
@@ -130,6 +132,7 @@ struct RawPad {
     verify_load: Vec<Spanned<RawLoad>>,
     structures: Option<Spanned<RawStructures>>,
     transient: Option<Spanned<RawTransient>>,
+    ibis_file: Option<Spanned<String>>,
 }
 
 #[derive(Deserialize)]
@@ -419,6 +422,17 @@ impl Pad {
         };
 
         let name = file.file_stem().and_then(|stem| stem.to_str()).unwrap_or("pad").to_string();
+        let ibis_stem = match raw.ibis_file {
+            Some(spanned) => {
+                let stem = spanned.get_ref().strip_suffix(".ibs").unwrap_or(spanned.get_ref()).to_string();
+                if stem.is_empty() || stem.len() > 20 || stem != stem.to_lowercase() || !stem.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+                    bail!("{}: ibis_file {:?} must be lower case letters, digits and _, at most 20 before .ibs", at(spanned.span().start), spanned.get_ref());
+                }
+                stem
+            }
+            None if name.len() <= 20 => name.to_lowercase(),
+            None => bail!("{shown}: the pad's name {name} is over 20 characters; give ibis_file"),
+        };
         let transient_setup = kit.transient_setup(&std::fs::read_to_string(&netlist).unwrap_or_default());
 
         // characterisation transient
@@ -433,7 +447,7 @@ impl Pad {
                 (times.step, times.stop)
             }
         };
-        Ok(Pad { file: file.to_path_buf(), name, kit, cell, netlist, globals, ports, models, corners, verify_loads, structures, transient_setup, tran_step, tran_stop })
+        Ok(Pad { file: file.to_path_buf(), name, kit, cell, netlist, globals, ports, models, corners, verify_loads, structures, transient_setup, ibis_stem, tran_step, tran_stop })
     }
 
     pub fn port(&self, role: Role) -> &Port {

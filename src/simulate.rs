@@ -123,7 +123,12 @@ pub fn simulate(pad: &Pad, build: &Path, workers: usize) -> Result<()> {
         jobs.push(Job {
             label: format!("{} {}", pad.name, corner.column),
             folder: run_folder(build, pad, &corner.column),
-            deck: deck_with(pad, corner, &Source::Own, copy.as_ref().map(|copy| (path.as_path(), copy)))?,
+            deck: deck_with(
+                pad,
+                corner,
+                &Source::Own { netlist: pad.kit.column_netlist(&pad.netlist, &pad.cell, corner, build)? },
+                copy.as_ref().map(|copy| (path.as_path(), copy)),
+            )?,
             environment: environment.clone(),
             files: copy.as_ref().map(|copy| vec![("senses.txt".to_string(), sense_list(copy))]).unwrap_or_default(),
         });

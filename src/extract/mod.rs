@@ -321,7 +321,7 @@ pub fn build_model(pad: &Pad, runs: &[ColumnRun]) -> Result<(IbisFile, String)> 
     }
 
     let file = IbisFile {
-        file_name: format!("{}.ibs", pad.name.to_lowercase()),
+        file_name: format!("{}.ibs", pad.ibis_stem),
         file_rev: env!("CARGO_PKG_VERSION").into(),
         source: vec![
             format!("wedge-ibis {} from ngspice runs of {} ({} netlist", env!("CARGO_PKG_VERSION"), pad.cell, pad.kit.name()),
@@ -480,12 +480,12 @@ pub fn study_report(pad: &Pad, model: &Model) -> Result<String> {
 }
 
 pub fn ibis_path(build: &Path, pad: &Pad) -> PathBuf {
-    build.join("ibis").join(format!("{}.ibs", pad.name.to_lowercase()))
+    build.join("ibis").join(format!("{}.ibs", pad.ibis_stem))
 }
 
 /// The whole model with every part, for verification of parts that the written .ibs leaves out.
 pub fn candidate_path(build: &Path, pad: &Pad) -> PathBuf {
-    build.join("candidates").join(format!("{}.ibs", pad.name.to_lowercase()))
+    build.join("candidates").join(format!("{}.ibs", pad.ibis_stem))
 }
 
 fn write_whole(path: &Path, text: &str) -> Result<()> {

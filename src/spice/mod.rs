@@ -13,8 +13,8 @@ pub const LIMITS: &str = ".option itl1=500 itl2=500 itl4=50 gminsteps=50 srcstep
 
 /// Where the device models and the cell come from.
 pub enum Source {
-    /// The kit layer's own .lib sections and the pad's netlist.
-    Own,
+    /// The kit layer's own .lib sections and the column's netlist.
+    Own { netlist: PathBuf },
     /// signoff's header and netlist files, which set models, temperature and cells.
     Signoff { header: PathBuf, netlist: PathBuf },
 }
@@ -23,7 +23,7 @@ pub enum Source {
 pub fn preamble(pad: &Pad, corner: &Corner, source: &Source) -> Result<String> {
     let mut text = String::new();
     match source {
-        Source::Own => {
+        Source::Own { .. } => {
             for line in pad.kit.model_lines(corner) {
                 writeln!(text, "{line}")?;
             }
@@ -35,8 +35,8 @@ pub fn preamble(pad: &Pad, corner: &Corner, source: &Source) -> Result<String> {
         writeln!(text, "vglobal_{} {} {} 0", sanitize(&global.net), global.net, global.tie)?;
     }
     match source {
-        Source::Own => {
-            writeln!(text, ".include \"{}\"", pad.netlist.display())?;
+        Source::Own { netlist } => {
+            writeln!(text, ".include \"{}\"", netlist.display())?;
             writeln!(text, ".temp {}", corner.temp)?;
         }
         Source::Signoff { netlist, .. } => writeln!(text, ".include \"{}\"", netlist.display())?,
