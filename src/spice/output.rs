@@ -20,12 +20,14 @@ pub fn log_errors(text: &str) -> Vec<String> {
         "is not a valid",
         "undefined parameter",
     ];
-    // ngspice falls back from gmin stepping to source stepping on its own; only the
-    // fallback's own failure, which also prints an error, stops a run.
+    // ngspice falls back from gmin stepping to source stepping and then to a transient
+    // operating point on its own; only the last one's failure, which prints an error line,
+    // stops a run.
+    const FALLBACKS: [&str; 2] = ["warning: spice3 gmin stepping failed", "warning: source stepping failed"];
     text.lines()
         .filter(|line| {
             let lower = line.to_ascii_lowercase();
-            MARKS.iter().any(|mark| lower.contains(mark)) && !lower.trim_start().starts_with("warning: spice3 gmin stepping failed")
+            MARKS.iter().any(|mark| lower.contains(mark)) && !FALLBACKS.iter().any(|fallback| lower.trim_start().starts_with(fallback))
         })
         .map(|line| line.trim().chars().take(200).collect())
         .collect()
@@ -144,4 +146,19 @@ pub fn measures(text: &str, names: &[&str], shown: &str) -> Result<BTreeMap<Stri
         }
     }
     Ok(found)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn operating_point_fallbacks() {
+        println!("log: gmin and source stepping fallbacks pass, their final failure does not");
+        let recovered = "Note: Starting spice3 gmin stepping\nWarning: spice3 gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n";
+        assert!(log_errors(recovered).is_empty());
+        let failed = format!("{recovered}Error: Transient op failed, timestep too small\nError: The operating point could not be simulated successfully.\n");
+        assert_eq!(log_errors(&failed).len(), 2);
+        assert_eq!(log_errors("doAnalyses: TRAN:  Timestep too small; time = 2e-9\ntran simulation(s) aborted\n").len(), 2);
+    }
 }
