@@ -98,6 +98,10 @@ The IHP kit publishes sink and source currents of its pads in its drive strength
 
 The IHP pad's ESD diodes (dantenna, dpantenna) use a kit model made for reverse bias. The kit's notes say that its forward bipolar effect is not modelled. The clamp tables match that model, so read the clamp currents above a few milliamperes as an estimate of the kit model only. The `.ibs` notes say the same.
 
+## sky130
+
+The sky130 kit layer loads `libs.tech/combined` at each column's process and runs ngspice with `set ngbehavior=spe`. The kit's own hsa mode solves every point of a DC sweep from scratch and takes about 25 times as long for the same values. The combined models have no bin for the one esd_nfet_g5v0d10v5 of w = 5.4 µm and l = 0.6 µm in the GPIO's input path, so the simulate stage writes `build/netlists/COLUMN/sky130_fd_io__top_gpiov2.spice`: the kit netlist with that instance pointed at a subcircuit built from the kit's libs.ref bin and the column's corner parameters. The file names the kit files it came from and is never committed. `pads/sky130_fd_io__top_gpiov2.toml` describes the strong push-pull mode. The sky130 pad does not run in CI yet, as `signoff/pending` records.
+
 ## Playback and verification
 
 `wedge-ibis play` writes one subcircuit for each model and column, with ports `pad vdd vss ku kd`. The pullup and pulldown are B sources scaled by the voltages on `ku` and `kd`, the clamps are B sources of their tables, and C_comp is a capacitor from the pad to `vss`. Where the model has the C_comp parts, each is a capacitor from the pad to its own rail: the pullup and power clamp parts to `vdd`, the pulldown and gnd clamp parts to `vss`. ngspice's `pwl()` extrapolates linearly past the ends of a table, and the clamp tables' zero rows keep that extrapolation at zero.
