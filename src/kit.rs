@@ -152,7 +152,7 @@ impl Kit {
                 ])
             }
             Kit::Sky130A => {
-                // The kit's hsa mode solves every DC sweep point from scratch, about 25 times the
+                // The kit's hsa mode solves every DC sweep point from scratch, many times the
                 // time of spe, which reads the same models to the same values.
                 let init = std::env::temp_dir().join("wedge-ibis-sky130A");
                 std::fs::create_dir_all(&init)?;

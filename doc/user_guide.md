@@ -100,7 +100,7 @@ The IHP pad's ESD diodes (dantenna, dpantenna) use a kit model made for reverse 
 
 ## sky130
 
-The sky130 kit layer loads `libs.tech/combined` at each column's process and runs ngspice with `set ngbehavior=spe`. The kit's own hsa mode solves every point of a DC sweep from scratch and takes about 25 times as long for the same values. The combined models have no bin for the one esd_nfet_g5v0d10v5 of w = 5.4 µm and l = 0.6 µm in the GPIO's input path, so the simulate stage writes `build/netlists/COLUMN/sky130_fd_io__top_gpiov2.spice`: the kit netlist with that instance pointed at a subcircuit built from the kit's libs.ref bin and the column's corner parameters. The file names the kit files it came from and is never committed. `pads/sky130_fd_io__top_gpiov2.toml` describes the strong push-pull mode. The sky130 pad does not run in CI yet, as `signoff/pending` records.
+The sky130 kit layer loads `libs.tech/combined` at each column's process and runs ngspice with `set ngbehavior=spe`. The kit's own hsa mode solves every point of a DC sweep from scratch, which makes a 10 mV sweep of the GPIO take many times as long for the same values. The combined models have no bin for the one esd_nfet_g5v0d10v5 of w = 5.4 µm and l = 0.6 µm in the GPIO's input path, so the simulate stage writes `build/netlists/COLUMN/sky130_fd_io__top_gpiov2.spice`: the kit netlist with that instance pointed at a subcircuit built from the kit's libs.ref bin and the column's corner parameters. The file names the kit files it came from and is never committed. `pads/sky130_fd_io__top_gpiov2.toml` describes the strong push-pull mode. The sky130 pad does not run in CI yet, as `signoff/pending` records.
 
 ## Playback and verification
 
