@@ -59,7 +59,7 @@ wrdata high_up.txt -i(vfixture)
 alter venable dc={{ enable_on }}
 alter rfixture = {{ r_open }}
 alter rswitch = {{ r_short }}
-tran {{ step }} {{ stop }} 0 {{ most_step }}
+tran {{ step }} {{ stop }} 0 {{ step }}
 wrdata edges.txt v(pad)
 {% endif -%}
 .endc

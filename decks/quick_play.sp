@@ -50,7 +50,7 @@ print cpad_{{ bias.index }}
 alter rfixture = {{ r_open }}
 alter rswitch = {{ r_short }}
 option method=gear
-tran {{ step }} {{ stop }} 0 {{ most_step }}
+tran {{ step }} {{ stop }} 0 {{ step }}
 wrdata edges.txt v(pad)
 {% endif -%}
 .endc

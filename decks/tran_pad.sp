@@ -21,7 +21,7 @@ set numdgt=10
 {{ transient_setup }}
 * Gear integration: trapezoidal rings on the pad's stiff nodes
 option method=gear
-tran {{ step }} {{ stop }} 0 {{ most_step }}
+tran {{ step }} {{ stop }} 0 {{ step }}
 wrdata loads.txt{% for load in loads %} v({{ load.node }}){% endfor %}
 .endc
 .end

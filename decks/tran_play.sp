@@ -16,7 +16,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 option method=gear
-tran {{ step }} {{ stop }} 0 {{ most_step }}
+tran {{ step }} {{ stop }} 0 {{ step }}
 wrdata loads.txt{% for load in loads %} v({{ load.node }}){% endfor %}
 .endc
 .end

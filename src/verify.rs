@@ -35,6 +35,19 @@ fn biases(corner: &Corner) -> Vec<minijinja::Value> {
     (0..AC_POINTS).map(|index| context! { index => index, volts => corner.pad_supply * index as f64 / (AC_POINTS - 1) as f64 }).collect()
 }
 
+/// What the transistor and playback quick decks share: the load behind its switch, the split
+/// sweeps and the AC biases.
+fn quick_context(pad: &Pad, load: &Load, corner: &Corner) -> minijinja::Value {
+    let (start, stop) = quick_range(pad);
+    let (turn, next) = output::split_points(start, SWEEP_STEP);
+    context! {
+        load => load_lines(load, "load_in", "verify", corner.pad_supply),
+        r_short => simulate::R_SHORT, r_open => R_OPEN,
+        sweep_start => start, sweep_stop => stop, sweep_step => SWEEP_STEP, sweep_turn => turn, sweep_next => next,
+        biases => biases(corner), frequency => FREQUENCY,
+    }
+}
+
 /// What one quick-bench run gave.
 pub struct QuickRun {
     pub off: Sweep,
@@ -197,8 +210,6 @@ impl Bench {
 #[derive(Debug, Clone)]
 pub struct Schedule {
     pub step: f64,
-    /// Largest time step; ngspice's truncation error control takes finer steps on the edges.
-    pub most_step: f64,
     pub stop: f64,
     pub first_edge: f64,
     pub half: f64,
@@ -226,7 +237,6 @@ pub fn schedule(model: Option<&Model>, column: usize, supply: f64, loads: &[&Loa
     let stop = first_edge + 2.0 * half;
     Schedule {
         step: fastest / 50.0,
-        most_step: fastest / 50.0,
         stop,
         first_edge,
         half,
@@ -283,7 +293,6 @@ fn bench_loads(pad: &Pad, bench: Bench) -> Result<Vec<&Load>> {
 pub fn pad_deck(pad: &Pad, bench: Bench, corner: &Corner, source: &Source, plan: &Schedule) -> Result<String> {
     let model = &pad.models[0];
     let (enable_on, enable_off) = spice::enable_levels(model, corner);
-    let (start, stop) = quick_range(pad);
     let loads = bench_loads(pad, bench)?;
     let common = context! {
         cell => pad.cell, column => corner.column,
@@ -292,21 +301,15 @@ pub fn pad_deck(pad: &Pad, bench: Bench, corner: &Corner, source: &Source, plan:
         enable_on => enable_on, enable_off => enable_off, core => corner.core_supply,
         transient_setup => pad.transient_setup.clone(),
         first_edge => plan.first_edge, edge => simulate::EDGE, width => plan.half - simulate::EDGE, period => 2.0 * plan.half,
-        step => plan.step, stop => plan.stop, most_step => plan.most_step, edges => plan.edges_wanted,
+        step => plan.step, stop => plan.stop, edges => plan.edges_wanted,
     };
     match bench {
         Bench::Quick => spice::render(
             PAD_DECK,
             context! {
                 ..common,
-                ..context! {
-                    dut => spice::instance(pad, "dut", "pad", "data", "enable"),
-                    load => load_lines(loads[0], "load_in", "verify", corner.pad_supply),
-                    r_short => simulate::R_SHORT, r_open => R_OPEN,
-                    sweep_start => start, sweep_stop => stop, sweep_step => SWEEP_STEP,
-                    sweep_turn => output::split_points(start, SWEEP_STEP).0, sweep_next => output::split_points(start, SWEEP_STEP).1,
-                    biases => biases(corner), frequency => FREQUENCY,
-                }
+                ..context! { dut => spice::instance(pad, "dut", "pad", "data", "enable") },
+                ..quick_context(pad, loads[0], corner)
             },
         ),
         Bench::Tran => {
@@ -327,24 +330,17 @@ pub fn pad_deck(pad: &Pad, bench: Bench, corner: &Corner, source: &Source, plan:
 }
 
 pub fn play_deck(pad: &Pad, bench: Bench, corner: &Corner, playback: &Path, subckt: &str, ku: &str, kd: &str, plan: &Schedule) -> Result<String> {
-    let (start, stop) = quick_range(pad);
     let loads = bench_loads(pad, bench)?;
     let common = context! {
         subckt => subckt, playback => playback.display().to_string(), pad_supply => corner.pad_supply,
-        ku => ku, kd => kd, step => plan.step, stop => plan.stop, most_step => plan.most_step, edges => plan.edges_wanted,
+        ku => ku, kd => kd, step => plan.step, stop => plan.stop, edges => plan.edges_wanted,
     };
     match bench {
         Bench::Quick => spice::render(
             PLAY_DECK,
             context! {
                 ..common,
-                ..context! {
-                    load => load_lines(loads[0], "load_in", "verify", corner.pad_supply),
-                    r_short => simulate::R_SHORT, r_open => R_OPEN,
-                    sweep_start => start, sweep_stop => stop, sweep_step => SWEEP_STEP,
-                    sweep_turn => output::split_points(start, SWEEP_STEP).0, sweep_next => output::split_points(start, SWEEP_STEP).1,
-                    biases => biases(corner), frequency => FREQUENCY,
-                }
+                ..quick_context(pad, loads[0], corner)
             },
         ),
         Bench::Tran => {

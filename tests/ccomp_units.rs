@@ -333,6 +333,17 @@ fn read_parts_gives_the_global_share_to_its_rail() {
     assert!((parts[2][0] - 0.8e-12).abs() < 1e-20 && (parts[3][0] - 0.9e-12).abs() < 1e-20, "{parts:?}");
 }
 
+#[test]
+fn read_parts_refuses_globals_on_both_kinds_of_rail() {
+    println!("read_parts: globals tied to a power and to a ground rail leave the share on no rail without a part, and fail");
+    let globals = "globals = [{ net = \"sub!\", tie = \"iovdd\" }, { net = \"well!\", tie = \"iovss\" }]";
+    let text = std::fs::read_to_string("tests/cases/fourcap.toml").unwrap().replace("globals = []", globals);
+    let pad = Pad::parse(Path::new("tests/cases/fourcap.toml"), &text).unwrap();
+    let folder = run_folder("global_both", SENSES);
+    let error = read_parts(&pad, &folder, &log(&[]), &[PART_SUM; 3], "typ").unwrap_err().to_string();
+    assert!(error.contains("power and to ground"), "{error}");
+}
+
 /// read_parts with the mid-bias total set so that the parts miss it by `miss_pct`
 /// (positive: the parts add up to more than the total).
 fn with_miss(label: &str, miss_pct: f64) -> anyhow::Result<Option<[[f64; 3]; 4]>> {

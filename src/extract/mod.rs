@@ -119,7 +119,10 @@ pub fn read_parts(pad: &Pad, folder: &Path, log: &str, totals: &[f64; 3], column
                 _ => "ground",
             })
             .collect();
-        if roles.iter().all(|role| *role == "power") && !roles.is_empty() { "power" } else { "ground" }
+        if roles.contains(&"power") && roles.contains(&"ground") {
+            bail!("{}: globals are tied to power and to ground rails, so the share that returns through them has no one part", pad.file.display());
+        }
+        if roles.first() == Some(&"power") { "power" } else { "ground" }
     };
     let names: Vec<String> = BIASES.iter().flat_map(|bias| senses.iter().map(move |(index, _, _)| format!("cs_{bias}_{index}"))).collect();
     let wanted: Vec<&str> = names.iter().map(String::as_str).collect();
