@@ -11,7 +11,8 @@ fn table(volts: &[f64], amps: [&[f64]; 3]) -> IvTable {
     IvTable { volts: volts.to_vec(), amps: amps.map(|column| column.to_vec()) }
 }
 
-/// A model whose numbers carry more digits than the writer keeps.
+/// A model whose currents, times and other numbers carry more digits than the writer keeps.
+/// Table voltages sit on the microvolt grid of extraction (1.23456 V in [Pulldown]).
 fn sample() -> IbisFile {
     let model = Model {
         name: "sample_io".into(),
@@ -23,11 +24,11 @@ fn sample() -> IbisFile {
         temperature_range: [25.0, 125.0, -40.0],
         voltage_range: [3.3, 3.0, 3.6],
         pulldown: table(
-            &[-3.6, -1.2345, 0.0, 0.75, 3.3, 7.2],
+            &[-3.6, -1.2345, 0.0, 0.75, 1.23456, 3.3, 7.2],
             [
-                &[-7.1234567e-3, -2.4691357e-3, 0.0, 1.4999999e-3, 6.6000001e-3, 1.4400049e-2],
-                &[-6.5e-3, -2.2e-3, 1.0e-15, 1.3e-3, 5.9e-3, 1.3e-2],
-                &[-7.8e-3, -2.7e-3, -1.0e-15, 1.6e-3, 7.1e-3, 1.5e-2],
+                &[-7.1234567e-3, -2.4691357e-3, 0.0, 1.4999999e-3, 2.4691234e-3, 6.6000001e-3, 1.4400049e-2],
+                &[-6.5e-3, -2.2e-3, 1.0e-15, 1.3e-3, 2.2e-3, 5.9e-3, 1.3e-2],
+                &[-7.8e-3, -2.7e-3, -1.0e-15, 1.6e-3, 2.7e-3, 7.1e-3, 1.5e-2],
             ],
         ),
         pullup: table(
@@ -100,7 +101,7 @@ fn round_trip() -> (IbisFile, IbisFile) {
 
 #[test]
 fn round_trip_keeps_six_digits() {
-    println!("writer then reader: text fields equal, every number of the header, tables and C_comp within 6 significant digits");
+    println!("writer then reader: text fields equal, table voltages exact to the microvolt, every other number of the header, tables and C_comp within 6 significant digits");
     let (written, read) = round_trip();
     assert_eq!(
         (&read.file_name, &read.file_rev, &read.component, &read.manufacturer, &read.pins, &read.source, &read.notes),
@@ -122,7 +123,7 @@ fn round_trip_keeps_six_digits() {
     for ((name, mine), (_, back)) in ours.tables().iter().zip(theirs.tables()) {
         assert_eq!(mine.volts.len(), back.volts.len(), "[{name}] rows");
         for (row, volts) in mine.volts.iter().enumerate() {
-            six_digits(name, *volts, back.volts[row]);
+            assert_eq!(back.volts[row], round_uv(*volts), "[{name}] row {row}: wrote {volts} V");
             for column in 0..3 {
                 six_digits(name, mine.amps[column][row], back.amps[column][row]);
                 count += 1;
@@ -130,6 +131,11 @@ fn round_trip_keeps_six_digits() {
         }
     }
     println!("  {count} table currents compared");
+
+    // check the row that four decimals would round to 1.2346 V
+    let row = ours.pulldown.volts.iter().position(|&volts| volts == 1.23456).expect("the sample has no 1.23456 V row");
+    println!("  [Pulldown] row {row}: wrote 1.23456 V, read {} V", theirs.pulldown.volts[row]);
+    assert_eq!(theirs.pulldown.volts[row], 1.23456);
 }
 
 #[test]

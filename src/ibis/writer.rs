@@ -20,10 +20,11 @@ fn comment_block(text: &mut String, keyword: &str, lines: &[String]) {
 fn table(text: &mut String, keyword: &str, axis: &str, table: &IvTable) {
     let _ = writeln!(text, "[{keyword}]");
     let _ = writeln!(text, "| {axis:<10} {:>13} {:>13} {:>13}", "I(typ)", "I(min)", "I(max)");
+    // voltages to the microvolt, the grid extraction places its points on
     for (index, volts) in table.volts.iter().enumerate() {
         let _ = writeln!(
             text,
-            "{:<12.4} {:>13} {:>13} {:>13}",
+            "{:<12.6} {:>13} {:>13} {:>13}",
             volts,
             number(table.amps[0][index]),
             number(table.amps[1][index]),
