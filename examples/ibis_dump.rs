@@ -1,7 +1,7 @@
 // IBIS file as JSON
 
 use std::process::ExitCode;
-use wedge_ibis::ibis::{reader, Model, Ramp};
+use wedge_ibis::ibis::{reader, Model, Ramp, C_COMP_PARTS};
 
 fn number(value: f64) -> String {
     if value.is_finite() { format!("{value:?}") } else { "null".into() }
@@ -29,6 +29,12 @@ fn text(value: &str) -> String {
 fn ramps(cells: &[Ramp; 3]) -> String {
     let items: Vec<String> = cells.iter().map(|cell| format!("{{\"dv\": {}, \"dt\": {}}}", number(cell.dv), number(cell.dt))).collect();
     format!("[{}]", items.join(", "))
+}
+
+fn c_comp_parts(parts: &Option<[[f64; 3]; 4]>) -> String {
+    let Some(parts) = parts else { return "null".into() };
+    let items: Vec<String> = C_COMP_PARTS.iter().zip(parts).map(|(name, values)| format!("{}: {}", text(name), numbers(values))).collect();
+    format!("{{{}}}", items.join(", "))
 }
 
 fn model(model: &Model) -> String {
@@ -63,12 +69,13 @@ fn model(model: &Model) -> String {
         })
         .collect();
     format!(
-        "    {{\"name\": {}, \"model_type\": {}, \"polarity\": {}, \"enable\": {},\n     \"c_comp\": {}, \"temperature_range\": {}, \"voltage_range\": {},\n     \"ramp\": {{\"rise\": {}, \"fall\": {}, \"r_load\": {}}},\n     \"tables\": {{\n{}\n     }},\n     \"waveforms\": [\n{}\n     ]}}",
+        "    {{\"name\": {}, \"model_type\": {}, \"polarity\": {}, \"enable\": {},\n     \"c_comp\": {},\n     \"c_comp_parts\": {},\n     \"temperature_range\": {}, \"voltage_range\": {},\n     \"ramp\": {{\"rise\": {}, \"fall\": {}, \"r_load\": {}}},\n     \"tables\": {{\n{}\n     }},\n     \"waveforms\": [\n{}\n     ]}}",
         text(&model.name),
         text(&model.model_type),
         text(&model.polarity),
         text(&model.enable),
         numbers(&model.c_comp),
+        c_comp_parts(&model.c_comp_parts),
         numbers(&model.temperature_range),
         numbers(&model.voltage_range),
         ramps(&model.ramp_rise),

@@ -17,9 +17,9 @@
 #   pyibis-ami zout, zin    Figures that pyibis-ami derives, with no counterpart in the own reader.
 #
 # pyibis-ami keeps the raw keyword values of a model in Model._subDict (tables, [Ramp],
-# Polarity, Enable) and the package values in Component._pkg. Neither has a public
-# accessor, so these private attributes are read. ecdtools stores [Temperature Range] with
-# its min and max swapped, so its minimum is held to the own third column.
+# Polarity, Enable, the C_comp parts) and the package values in Component._pkg. Neither has
+# a public accessor, so these private attributes are read. ecdtools stores [Temperature Range]
+# with its min and max swapped, so its minimum is held to the own third column.
 
 import functools
 import json
@@ -38,7 +38,9 @@ TARGET = Path(os.environ.get("CARGO_TARGET_DIR", ROOT / "target"))
 DUMP = TARGET / "release" / "examples" / "ibis_dump"
 TABLE_KEYS = {"Pulldown": "pulldown", "Pullup": "pullup", "GND Clamp": "gnd_clamp", "POWER Clamp": "power_clamp"}
 RAIL_MODELS = {"POWER", "GND", "NC", "CIRCUITCALL"}
-IBS_FILES = sorted(path for folder in ("build/ibis", "build/candidates", "models") for path in (ROOT / folder).rglob("*.ibs"))
+C_COMP_PARTS = ("C_comp_pullup", "C_comp_pulldown", "C_comp_power_clamp", "C_comp_gnd_clamp")
+BUILD_FOLDERS = ("build/ibis", "build/candidates")
+IBS_FILES = sorted(path for folder in (*BUILD_FOLDERS, "models") for path in (ROOT / folder).rglob("*.ibs"))
 
 
 def close(a, b, floor=0.0):
@@ -84,6 +86,17 @@ def own_reader_built():
     )
     assert result.returncode == 0, f"cargo build of the example failed:\n{result.stderr}"
     assert DUMP.is_file(), f"{DUMP} is missing after the build"
+
+
+# Both build folders must hold a model, because the committed sample under models/ must not
+# stand in for a build.
+def test_build_folders_hold_ibs():
+    counts = {folder: len(list((ROOT / folder).rglob("*.ibs"))) for folder in BUILD_FOLDERS}
+    for folder, count in counts.items():
+        print(f"  {folder}/: {count} .ibs")
+    print(f"  models/: {len(list((ROOT / 'models').rglob('*.ibs')))} .ibs, compared when present")
+    empty = [f"{folder}/" for folder, count in counts.items() if count == 0]
+    assert not empty, f"no .ibs under {' or '.join(empty)}: run `wedge-ibis build pads/sg13g2_iopadinout4ma.toml` first"
 
 
 # A check that finds no model fails instead of skipping.
@@ -134,6 +147,24 @@ def test_pyibisami_models(ibs):
             assert len(values) == 3, f"{name} {label}: pyibis-ami read {values}"
             for column, (mine, other) in enumerate(zip(model[key], values)):
                 assert_close(f"{name} {label} column {column}", mine, other)
+
+
+def test_pyibisami_c_comp_parts(ibs):
+    own = own_view(ibs)
+    peer = pyibisami_view(ibs)["models"]
+    for model in own["models"]:
+        name = model["name"]
+        parts = model["c_comp_parts"]
+        print(f"  [Model] {name}: {', '.join(C_COMP_PARTS) if parts else 'no C_comp parts'}")
+        keys = peer[name]._subDict
+        for part in C_COMP_PARTS:
+            values = keys.get(part.lower())
+            if parts is None:
+                assert values is None, f"{name} {part}: pyibis-ami read {values}, own reader has none"
+                continue
+            assert values is not None and len(values) == 3, f"{name} {part}: pyibis-ami read {values}"
+            for column, (mine, other) in enumerate(zip(parts[part], values)):
+                assert_close(f"{name} {part} column {column}", mine, other)
 
 
 def test_pyibisami_iv_tables(ibs):
@@ -203,6 +234,24 @@ def test_ecdtools_models(ibs):
         ):
             for column, (mine, other) in enumerate(zip(model[key], values)):
                 assert_close(f"{name} {label} column {column}", mine, number(other))
+
+
+def test_ecdtools_c_comp_parts(ibs):
+    own = own_view(ibs)
+    peer = ecdtools_view(ibs)
+    for model in own["models"]:
+        name = model["name"]
+        parts = model["c_comp_parts"]
+        print(f"  [Model] {name}: {', '.join(C_COMP_PARTS) if parts else 'no C_comp parts'}")
+        theirs = peer.get_model_by_name(name)
+        for part in C_COMP_PARTS:
+            found = getattr(theirs, part.lower())
+            values = [number(found.typical), number(found.minimum), number(found.maximum)]
+            if parts is None:
+                assert values == [None, None, None], f"{name} {part}: ecdtools read {values}, own reader has none"
+                continue
+            for column, (mine, other) in enumerate(zip(parts[part], values)):
+                assert_close(f"{name} {part} column {column}", mine, other)
 
 
 def test_ecdtools_iv_tables(ibs):
