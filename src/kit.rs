@@ -65,21 +65,21 @@ impl Kit {
         }
     }
 
-    /// The kit's drive strength study, a second simulation of the pads' sink and source currents,
-    /// and the study corner that each process corner matches.
-    pub fn drive_study(&self) -> Result<Option<(PathBuf, fn(&str) -> Option<&'static str>)>> {
+    /// The kit's drive strength study, a second simulation of the pads' sink and source currents.
+    pub fn drive_study(&self) -> Result<Option<PathBuf>> {
         match self {
-            Kit::IhpSg13g2 => {
-                let path = Kit::root()?.join("ihp-sg13g2/libs.ref/sg13g2_io/doc/DriveStrengthSim.html");
-                let corner: fn(&str) -> Option<&'static str> = |process| match process {
-                    "tt" => Some("NOM"),
-                    "ss" => Some("SLOW"),
-                    "ff" => Some("FAST"),
-                    _ => None,
-                };
-                Ok(Some((path, corner)))
-            }
+            Kit::IhpSg13g2 => Ok(Some(Kit::root()?.join("ihp-sg13g2/libs.ref/sg13g2_io/doc/DriveStrengthSim.html"))),
             Kit::Sky130A => Ok(None),
+        }
+    }
+
+    /// The drive strength study's corner that a process corner matches.
+    pub fn study_corner(&self, process: &str) -> Option<&'static str> {
+        match (self, process) {
+            (Kit::IhpSg13g2, "tt") => Some("NOM"),
+            (Kit::IhpSg13g2, "ss") => Some("SLOW"),
+            (Kit::IhpSg13g2, "ff") => Some("FAST"),
+            _ => None,
         }
     }
 
@@ -170,4 +170,22 @@ impl Kit {
 /// Whether an element line of a netlist names `model`; comments do not count.
 fn uses(netlist: &str, model: &str) -> bool {
     netlist.lines().filter(|line| !line.trim_start().starts_with('*')).any(|line| line.split_whitespace().any(|word| word.eq_ignore_ascii_case(model)))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn kit_diode_setup_only_where_an_instance_uses_it() {
+        println!("transient setup: a dantenna instance gives the altermod lines, a commented-out one or none gives none, sky130A gives none");
+        let instance = ".subckt p a b\nxd1 a b dantenna l=1u w=1u\n.ends p\n";
+        let setup = Kit::IhpSg13g2.transient_setup(instance);
+        assert_eq!(setup, "altermod darea tt = 0\naltermod dperim tt = 0");
+        assert_eq!(Kit::IhpSg13g2.transient_setup(&instance.replace("xd1", "*xd1")), "");
+        assert_eq!(Kit::IhpSg13g2.transient_setup(&instance.replace("xd1", "  * xd1")), "");
+        assert_eq!(Kit::IhpSg13g2.transient_setup(&instance.replace("dantenna", "dpantenna")), "");
+        assert_eq!(Kit::IhpSg13g2.transient_setup(&instance.replace("dantenna", "DANTENNA")), setup);
+        assert_eq!(Kit::Sky130A.transient_setup(instance), "");
+    }
 }

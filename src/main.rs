@@ -114,6 +114,18 @@ fn run_verify(pad: &Pad, options: &Options) -> Result<()> {
     Ok(())
 }
 
+/// Runs a stage that writes the pad's models; where it fails, no model of the pad stays behind,
+/// even one of an earlier build whose description no longer loads.
+fn without_old_models(options: &Options, stage: impl FnOnce() -> Result<()>) -> Result<()> {
+    let outcome = stage();
+    if outcome.is_err() {
+        if let Err(error) = extract::remove_models_of(&options.build, &options.input) {
+            eprintln!("error: {error:#}");
+        }
+    }
+    outcome
+}
+
 fn run(arguments: &[String]) -> Result<()> {
     let options = options(arguments)?;
     let load = |path: &Path| Pad::load(path);
@@ -126,19 +138,15 @@ fn run(arguments: &[String]) -> Result<()> {
             Ok(())
         }
         "simulate" => simulate::simulate(&load(&options.input)?, &options.build, options.jobs),
-        "extract" => extract::extract(&load(&options.input)?, &options.build).map(|path| eprintln!("extract: wrote {}", path.display())),
-        "build" => {
+        "extract" => without_old_models(&options, || extract::extract(&load(&options.input)?, &options.build).map(|path| eprintln!("extract: wrote {}", path.display()))),
+        "build" => without_old_models(&options, || {
             let pad = load(&options.input)?;
-            for old in [extract::ibis_path(&options.build, &pad), extract::candidate_path(&options.build, &pad)] {
-                if old.exists() {
-                    std::fs::remove_file(&old)?;
-                }
-            }
+            extract::remove_models_of(&options.build, &options.input)?;
             simulate::simulate(&pad, &options.build, options.jobs)?;
             let path = extract::extract(&pad, &options.build)?;
             eprintln!("build: wrote {}", path.display());
             Ok(())
-        }
+        }),
         "play" => {
             let ibs = if options.input.extension().is_some_and(|extension| extension == "toml") {
                 extract::ibis_path(&options.build, &load(&options.input)?)

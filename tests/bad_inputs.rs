@@ -12,16 +12,49 @@ fn line_of(text: &str, start: &str) -> usize {
     text.lines().position(|line| line.starts_with(start)).unwrap_or_else(|| panic!("no line starts with {start:?}")) + 1
 }
 
-/// Builds a damaged copy of rdpad.toml and returns the error text, the copy's path and its text.
+/// Plants models of an earlier build of the pad description named `stem` under build/ibis and
+/// build/candidates.
+fn plant_stale_models(build: &Path, stem: &str) -> Vec<PathBuf> {
+    let stale = vec![build.join("ibis").join(format!("{stem}.ibs")), build.join("candidates").join(format!("{stem}.ibs"))];
+    for path in &stale {
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        std::fs::write(path, "stale model of an earlier build\n").unwrap();
+    }
+    stale
+}
+
+/// Builds a damaged copy of rdpad.toml over the stale models of an earlier build and returns the
+/// error text, the copy's path and its text.
 fn build_damaged(case: &str, edit: impl Fn(&str) -> String) -> (String, PathBuf, String) {
     let folder = common::fresh(&format!("bad/{case}"));
     let pad = common::pad_copy("rdpad", &folder, case, edit);
-    let outcome = common::wedge(&["build", text(&pad), "--build", text(&folder.join("build"))]);
+    let build = folder.join("build");
+    let stale = plant_stale_models(&build, case);
+    assert_eq!(common::ibs_files(&folder).len(), 2);
+    let outcome = common::wedge(&["build", text(&pad), "--build", text(&build)]);
     println!("  {}", outcome.stderr.trim());
     assert!(!outcome.success, "the build of {case} passed");
-    assert!(common::ibs_files(&folder).is_empty(), "{case} left {:?}", common::ibs_files(&folder));
+    assert!(stale.iter().all(|path| !path.exists()) && common::ibs_files(&folder).is_empty(), "{case} left {:?}", common::ibs_files(&folder));
     let copy = std::fs::read_to_string(&pad).unwrap();
     (outcome.stderr, pad, copy)
+}
+
+#[test]
+fn garbled_description_with_its_own_file_name() {
+    println!("a description that is not TOML, whose earlier build wrote odd_name.ibs and named it in [Source]: the failed build removes it");
+    let folder = common::fresh("bad/not_toml");
+    let pad = common::pad_copy("rdpad", &folder, "not_toml", |text| format!("{text}\n[[[broken\n"));
+    let build = folder.join("build");
+    let stale = build.join("ibis/odd_name.ibs");
+    std::fs::create_dir_all(stale.parent().unwrap()).unwrap();
+    std::fs::write(&stale, format!("[Source]\nWritten by: wedge-ibis build {}\n", pad.display())).unwrap();
+    let other = build.join("ibis/other_pad.ibs");
+    std::fs::write(&other, "[Source]\nWritten by: wedge-ibis build pads/other_pad.toml\n").unwrap();
+    let outcome = common::wedge(&["build", text(&pad), "--build", text(&build)]);
+    println!("  {}", outcome.stderr.trim());
+    assert!(!outcome.success);
+    assert!(!stale.exists(), "the failed build left {}", stale.display());
+    assert!(other.exists(), "the failed build removed another pad's model");
 }
 
 #[test]

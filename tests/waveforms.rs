@@ -229,18 +229,38 @@ fn every_part_written_without_left_out() {
     assert!(std::fs::read(&written).unwrap() == std::fs::read(&candidate).unwrap(), "the two files differ");
 }
 
-#[test]
-fn transient_without_kit_diodes() {
-    println!("rdpad without any kit diode builds: the transient setup must not need the kit's diode models");
-    let folder = common::fresh("waveforms/no_kit_diode");
-    let netlist = std::fs::read_to_string("tests/cases/rdpad.spi").unwrap();
-    let bare: Vec<&str> = netlist.lines().filter(|line| !line.starts_with("xidle_diode")).collect();
-    let bare_path = std::path::absolute(folder.join("rdpad_bare.spi")).unwrap();
-    std::fs::write(&bare_path, bare.join("\n")).unwrap();
+/// Builds rdpad from `netlist` (its text, written beside the pad copy) and returns the outcome and
+/// the typ characterisation deck.
+fn build_netlist(case: &str, netlist: &str) -> (common::Outcome, String) {
+    let folder = common::fresh(&format!("waveforms/{case}"));
+    let path = std::path::absolute(folder.join("rdpad.spi")).unwrap();
+    std::fs::write(&path, netlist).unwrap();
     let pad = common::pad_copy("rdpad", &folder, "rdpad", |text| {
-        text.lines().map(|line| if line.starts_with("netlist =") { format!("netlist = \"{}\"", bare_path.display()) } else { line.to_string() }).collect::<Vec<_>>().join("\n")
+        text.lines().map(|line| if line.starts_with("netlist =") { format!("netlist = \"{}\"", path.display()) } else { line.to_string() }).collect::<Vec<_>>().join("\n")
     });
-    let outcome = common::wedge(&["build", text(&pad), "--build", text(&folder.join("build"))]);
-    println!("  {}", outcome.stderr.lines().last().unwrap_or(""));
+    let build = folder.join("build");
+    let outcome = common::wedge(&["build", text(&pad), "--build", text(&build)]);
+    let deck = std::fs::read_to_string(build.join("runs/rdpad/typ/characterise/deck.sp")).unwrap_or_default();
+    (outcome, deck)
+}
+
+#[test]
+fn transient_with_and_without_kit_diodes() {
+    println!("rdpad with an idle kit diode builds with the kit's altermod lines; with that line filtered out it builds without them");
+    let plain = std::fs::read_to_string("tests/cases/rdpad.spi").unwrap();
+    let with_diode = plain.replace(".ends rdpad", "* idle kit diode, both ends on iovss\nxidle_diode iovss iovss dantenna\n\n.ends rdpad");
+    assert_ne!(with_diode, plain, "rdpad.spi has no .ends rdpad line");
+
+    let (outcome, deck) = build_netlist("kit_diode", &with_diode);
+    println!("  with the diode: {}", outcome.stderr.lines().last().unwrap_or(""));
     assert!(outcome.success, "build failed:\n{}", outcome.stderr);
+    assert!(deck.contains("altermod darea tt = 0") && deck.contains("altermod dperim tt = 0"), "no altermod lines in the deck");
+
+    let bare: Vec<&str> = with_diode.lines().filter(|line| !line.starts_with("xidle_diode")).collect();
+    println!("  the filter removed {} line", with_diode.lines().count() - bare.len());
+    assert_eq!(with_diode.lines().count() - bare.len(), 1, "the filter removed no line");
+    let (outcome, deck) = build_netlist("no_kit_diode", &bare.join("\n"));
+    println!("  without it: {}", outcome.stderr.lines().last().unwrap_or(""));
+    assert!(outcome.success, "build failed:\n{}", outcome.stderr);
+    assert!(!deck.is_empty() && !deck.contains("altermod"), "altermod lines in a deck without kit diodes");
 }

@@ -415,43 +415,57 @@ fn notes(pad: &Pad, waveforms: bool) -> Vec<String> {
 pub fn check_model(file: &IbisFile, runs: &[ColumnRun]) -> Result<String> {
     ibis::rules::check(file)?;
     let model = &file.models[0];
+    let report = waveform_levels(model)?;
+    for (column, run) in runs.iter().enumerate() {
+        clamp_sum(model, column, &run.off, &run.corner.column)?;
+    }
+    Ok(report)
+}
+
+/// Each waveform's first and last values against the DC levels of the I-V tables into its
+/// fixture, held to WAVE_LEVEL_LIMIT_PCT; returns the report table.
+pub fn waveform_levels(model: &Model) -> Result<String> {
     let mut report = String::from("\n| Waveform | Column | V_fixture (V) | Ends from the DC levels (% of swing) |\n| --- | --- | --- | --- |\n");
     for wave in &model.waveforms {
-        for (column, run) in runs.iter().enumerate() {
+        for (column, name) in crate::pad::COLUMNS.iter().enumerate() {
             let error = waveform_level_error_pct(model, wave, column);
-            let _ = writeln!(report, "| [{}] | {} | {} | {error:.3} |", wave.keyword(), run.corner.column, wave.v_fixture[column]);
-            if error > WAVE_LEVEL_LIMIT_PCT {
-                bail!(
-                    "column {}: [{}] into {} V starts or ends {error:.2} % of its swing away from the DC level of the I-V tables",
-                    run.corner.column,
-                    wave.keyword(),
-                    wave.v_fixture[column]
-                );
-            }
-        }
-    }
-    for (column, run) in runs.iter().enumerate() {
-        let supply = run.corner.pad_supply;
-        for (&volts, &amps) in run.off.volts.iter().zip(&run.off.amps) {
-            let vtable = supply - volts;
-            let inside = |table: &IvTable, x: f64| x >= table.volts[0] - 1e-9 && x <= table.volts[table.volts.len() - 1] + 1e-9;
-            if !inside(&model.gnd_clamp, volts) || !inside(&model.power_clamp, vtable) {
-                continue;
-            }
-            let sum = model.gnd_clamp.at(column, volts) + model.power_clamp.at(column, vtable);
-            let error = iv_error_pct(amps, sum);
-            if error > IV_LIMIT_PCT {
-                bail!("column {}: the clamps add up to {sum:.4e} A at {volts} V where the sweep gives {amps:.4e} A ({error:.2} %)", run.corner.column);
+            let _ = writeln!(report, "| [{}] | {name} | {} | {error:.3} |", wave.keyword(), wave.v_fixture[column]);
+            if !(error <= WAVE_LEVEL_LIMIT_PCT) {
+                bail!("column {name}: [{}] into {} V starts or ends {error:.2} % of its swing away from the DC level of the I-V tables", wave.keyword(), wave.v_fixture[column]);
             }
         }
     }
     Ok(report)
 }
 
+/// The two clamp tables together against a column's driver-off sweep, at every swept voltage
+/// that both tables cover; returns how many were compared, and fails where none was.
+pub fn clamp_sum(model: &Model, column: usize, off: &Sweep, name: &str) -> Result<usize> {
+    let supply = model.voltage_range[column];
+    let inside = |table: &IvTable, x: f64| x >= table.volts[0] - 1e-9 && x <= table.volts[table.volts.len() - 1] + 1e-9;
+    let mut compared = 0;
+    for (&volts, &amps) in off.volts.iter().zip(&off.amps) {
+        let vtable = supply - volts;
+        if !inside(&model.gnd_clamp, volts) || !inside(&model.power_clamp, vtable) {
+            continue;
+        }
+        let sum = model.gnd_clamp.at(column, volts) + model.power_clamp.at(column, vtable);
+        let error = iv_error_pct(amps, sum);
+        if !(error <= IV_LIMIT_PCT) {
+            bail!("column {name}: the clamps add up to {sum:.4e} A at {volts} V where the sweep gives {amps:.4e} A ({error:.2} %)");
+        }
+        compared += 1;
+    }
+    if compared == 0 {
+        bail!("column {name}: no swept voltage lies inside both clamp tables, so their sum was not compared with the sweep");
+    }
+    Ok(compared)
+}
+
 /// [Pulldown] at the pad supply and [Pullup] at 0 V against the kit's drive strength study, where
 /// the kit has one and it lists the cell. Reported, not judged: the study gives 0.1 mA.
 pub fn study_report(pad: &Pad, model: &Model) -> Result<String> {
-    let Some((path, corner_of)) = pad.kit.drive_study()? else { return Ok(String::new()) };
+    let Some(path) = pad.kit.drive_study()? else { return Ok(String::new()) };
     let html = std::fs::read_to_string(&path).with_context(|| format!("cannot read the kit's drive strength study {}", path.display()))?;
     let study = match crate::reference::study_currents(&html, &pad.cell) {
         Ok(study) => study,
@@ -460,9 +474,15 @@ pub fn study_report(pad: &Pad, model: &Model) -> Result<String> {
         }
         Err(error) => return Err(error.context(format!("{}", path.display()))),
     };
+    study_table(pad, model, &study)
+}
+
+/// The study table: each column at the study corner of its process, the [Pullup] current at
+/// Vpad = 0 turned into a source current.
+pub fn study_table(pad: &Pad, model: &Model, study: &crate::reference::StudyCurrents) -> Result<String> {
     let mut text = String::from("\n| Column | Study corner | [Pulldown] at VDD (mA) | Study sink (mA) | Difference (%) | [Pullup] at 0 V (mA) | Study source (mA) | Difference (%) |\n| --- | --- | --- | --- | --- | --- | --- | --- |\n");
     for (column, corner) in pad.corners.iter().enumerate() {
-        let Some(name) = corner_of(&corner.process) else { continue };
+        let Some(name) = pad.kit.study_corner(&corner.process) else { continue };
         let (sink, source) = study.at(name)?;
         let supply = model.voltage_range[column];
         let pulldown = model.pulldown.at(column, supply);
@@ -489,6 +509,35 @@ pub fn ibis_path(build: &Path, pad: &Pad) -> PathBuf {
 /// The whole model with every part, for verification of parts that the written .ibs leaves out.
 pub fn candidate_path(build: &Path, pad: &Pad) -> PathBuf {
     build.join("candidates").join(format!("{}.ibs", pad.ibis_stem))
+}
+
+/// Removes every model that a build of the pad description `file` may have written: the .ibs
+/// under build/ibis and build/candidates named by its ibis_file or its file name, or whose
+/// [Source] names it. A build that fails calls this even where the description does not load.
+pub fn remove_models_of(build: &Path, file: &Path) -> Result<()> {
+    let mut stems = Vec::new();
+    if let Some(stem) = file.file_stem().and_then(|stem| stem.to_str()) {
+        stems.push(stem.to_lowercase());
+    }
+    let named = std::fs::read_to_string(file).ok().and_then(|text| text.parse::<toml::Table>().ok()).and_then(|table| table.get("ibis_file").and_then(|value| value.as_str().map(str::to_string)));
+    if let Some(name) = named {
+        stems.push(name.strip_suffix(".ibs").unwrap_or(&name).to_string());
+    }
+    let written_by = format!("Written by: wedge-ibis build {}", file.display());
+    for folder in [build.join("ibis"), build.join("candidates")] {
+        let Ok(entries) = std::fs::read_dir(&folder) else { continue };
+        for path in entries.flatten().map(|entry| entry.path()) {
+            if path.extension().is_none_or(|extension| extension != "ibs") {
+                continue;
+            }
+            let stem = path.file_stem().and_then(|stem| stem.to_str()).unwrap_or_default().to_string();
+            let names_it = std::fs::read_to_string(&path).is_ok_and(|text| text.lines().any(|line| line.trim() == written_by));
+            if stems.contains(&stem) || names_it {
+                std::fs::remove_file(&path).with_context(|| format!("cannot remove the old {}", path.display()))?;
+            }
+        }
+    }
+    Ok(())
 }
 
 fn write_whole(path: &Path, text: &str) -> Result<()> {
@@ -525,4 +574,81 @@ pub fn extract(pad: &Pad, build: &Path) -> Result<PathBuf> {
     std::fs::write(reports.join(format!("{}.extract.md", pad.name)), format!("# {} extraction\n\n{report}", pad.cell))?;
     eprint!("{report}");
     Ok(target)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::ibis::reader::parse;
+    use crate::kit::Kit;
+    use crate::reference::StudyCurrents;
+
+    fn clamp_model() -> Model {
+        let mut model = parse(&std::fs::read_to_string("models/sg13g2_iopadinout4ma.ibs").unwrap()).unwrap().models.remove(0);
+        // 1 mA below 0 V in [GND Clamp], 2 mA above VDD in [POWER Clamp], each against its own axis
+        let volts = vec![-2.0, -1.0, 0.0, 1.0, 2.0];
+        model.gnd_clamp = IvTable { volts: volts.clone(), amps: [0, 1, 2].map(|_| vec![-1e-3, -1e-3, 0.0, 0.0, 0.0]) };
+        model.power_clamp = IvTable { volts, amps: [0, 1, 2].map(|_| vec![2e-3, 2e-3, 0.0, 0.0, 0.0]) };
+        model.voltage_range = [1.0; 3];
+        model
+    }
+
+    /// A driver-off sweep against which the clamp tables' sum is off by `factor`.
+    fn sweep(model: &Model, volts: &[f64], factor: f64) -> Sweep {
+        let amps = volts.iter().map(|&v| (model.gnd_clamp.at(0, v) + model.power_clamp.at(0, 1.0 - v)) / factor).collect();
+        Sweep { volts: volts.to_vec(), amps }
+    }
+
+    #[test]
+    fn clamp_sum_limits() {
+        println!("clamp sum: tables 4.9 % off the sweep pass, 5.1 % off fail, either sign, and a sweep that the tables do not both cover fails");
+        let model = clamp_model();
+        let volts = [-1.0, -0.5, 0.5, 1.5, 2.0];
+        for factor in [1.049, 0.951] {
+            let compared = clamp_sum(&model, 0, &sweep(&model, &volts, factor), "typ").unwrap();
+            println!("  sum {:+.1} % off: {compared} voltages compared, passes", 100.0 * (factor - 1.0));
+            assert_eq!(compared, volts.len());
+        }
+        for factor in [1.051, 0.949] {
+            let error = clamp_sum(&model, 0, &sweep(&model, &volts, factor), "typ").unwrap_err();
+            println!("  sum {:+.1} % off: {error}", 100.0 * (factor - 1.0));
+        }
+        let error = clamp_sum(&model, 0, &sweep(&model, &[-1.5, 2.5], 1.0), "typ").unwrap_err();
+        println!("  no voltage inside both tables: {error}");
+        assert!(error.to_string().contains("not compared"));
+    }
+
+    #[test]
+    fn ccomp_mean_is_simpson() {
+        println!("C_comp over the swing: 1, 2 and 4 pF give 13/6 pF by Simpson's rule, in either order");
+        for values in [[1e-12, 2e-12, 4e-12], [4e-12, 2e-12, 1e-12]] {
+            let found = ccomp_mean(&values);
+            println!("  {values:?}: {:.6} pF", found * 1e12);
+            assert!((found - 13.0 / 6.0 * 1e-12).abs() < 1e-24);
+        }
+    }
+
+    #[test]
+    fn study_table_by_hand() {
+        println!("drive study: [Pulldown] 4.2 mA at VDD against 4.0 mA is +5.0 %, [Pullup] -3.8 mA at 0 V against a 4.0 mA source is -5.0 %, columns on their own study corners");
+        let pad = Pad::load(Path::new("tests/cases/rdpad.toml")).unwrap();
+        let text = std::fs::read_to_string("models/sg13g2_iopadinout4ma.ibs").unwrap();
+        let mut model = parse(&text).unwrap().models.remove(0);
+        // straight tables: pulldown 4.2 mA and pullup -3.8 mA (typ), 2.1 and -1.9 mA (min), 8.4 and -7.6 mA (max) at VDD
+        for column in 0..3 {
+            let (supply, scale) = (pad.corners[column].pad_supply, [1.0, 0.5, 2.0][column]);
+            model.voltage_range[column] = supply;
+            model.pulldown.amps[column] = model.pulldown.volts.iter().map(|v| scale * 4.2e-3 * v / supply).collect();
+            model.pullup.amps[column] = model.pullup.volts.iter().map(|v| -scale * 3.8e-3 * v / supply).collect();
+        }
+        let study = StudyCurrents { corners: vec!["NOM".into(), "FAST".into(), "SLOW".into()], sink: vec![4.0e-3, 8.0e-3, 2.0e-3], source: vec![4.0e-3, 8.0e-3, 2.0e-3] };
+        let table = study_table(&pad, &model, &study).unwrap();
+        print!("{table}");
+        for row in ["| typ | NOM | 4.200 | 4.0 | 5.0 | 3.800 | 4.0 | -5.0 |", "| min | SLOW | 2.100 | 2.0 | 5.0 | 1.900 | 2.0 | -5.0 |", "| max | FAST | 8.400 | 8.0 | 5.0 | 7.600 | 8.0 | -5.0 |"] {
+            assert!(table.contains(row), "no row {row}");
+        }
+        assert_eq!(Kit::IhpSg13g2.study_corner("sf"), None);
+        let short = StudyCurrents { corners: vec!["NOM".into()], sink: vec![4.0e-3], source: vec![4.0e-3] };
+        assert!(study_table(&pad, &model, &short).is_err());
+    }
 }

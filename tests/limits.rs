@@ -1,0 +1,123 @@
+// Limits of the rules, the reader and the pad description, just inside and just past
+
+use std::path::Path;
+use wedge_ibis::extract::{waveform_levels, WAVE_LEVEL_LIMIT_PCT};
+use wedge_ibis::ibis::{reader, rules, IbisFile, Waveform};
+use wedge_ibis::pad::Pad;
+
+fn shown(outcome: &anyhow::Result<()>) -> String {
+    outcome.as_ref().map(|_| "passes".to_string()).unwrap_or_else(|error| error.to_string())
+}
+
+fn sample() -> IbisFile {
+    reader::parse(&std::fs::read_to_string("models/sg13g2_iopadinout4ma.ibs").unwrap()).unwrap()
+}
+
+/// A rising waveform into 50 ohm to ground whose first (or last) value lies `miss_pct` of the
+/// swing off the DC level of the I-V tables, in every column.
+fn waveform_off(file: &IbisFile, miss_pct: f64, at_start: bool) -> Waveform {
+    let model = &file.models[0];
+    let levels: Vec<(f64, f64)> = (0..3).map(|column| (model.dc_level(column, 0.0, 1.0, 50.0, 0.0), model.dc_level(column, 1.0, 0.0, 50.0, 0.0))).collect();
+    let volts = [0, 1, 2].map(|column| {
+        let (first, last) = levels[column];
+        let miss = miss_pct / 100.0 * (last - first);
+        let (first, last) = if at_start { (first + miss, last) } else { (first, last + miss) };
+        vec![first, 0.5 * (first + last), last]
+    });
+    Waveform { rising: true, r_fixture: 50.0, v_fixture: [0.0; 3], times: vec![0.0, 1e-9, 2e-9], volts }
+}
+
+#[test]
+fn waveform_level_at_start_and_end() {
+    println!("waveform levels: a first or last value 1.95 % of the swing off its DC level passes, 2.05 % fails");
+    assert_eq!(WAVE_LEVEL_LIMIT_PCT, 2.0);
+    for at_start in [true, false] {
+        let side = if at_start { "first" } else { "last" };
+        for (miss, passes) in [(1.95, true), (2.05, false), (-1.95, true), (-2.05, false)] {
+            let mut file = sample();
+            file.models[0].waveforms = vec![waveform_off(&file, miss, at_start)];
+            let outcome = waveform_levels(&file.models[0]);
+            println!("  {side} value {miss:+} %: {}", outcome.as_ref().map(|_| "passes".to_string()).unwrap_or_else(|error| error.to_string()));
+            assert_eq!(outcome.is_ok(), passes, "{side} value {miss} %");
+        }
+    }
+}
+
+#[test]
+fn file_name_length_and_case() {
+    println!("rules: [File Name] of 24 characters passes; 25, an upper-case letter or no .ibs fails");
+    for (name, passes) in [(format!("{}.ibs", "a".repeat(20)), true), (format!("{}.ibs", "a".repeat(21)), false), ("Sample.ibs".into(), false), ("sample.txt".into(), false)] {
+        let mut file = sample();
+        file.file_name = name.clone();
+        let outcome = rules::check(&file);
+        println!("  {name:?} ({} characters): {}", name.len(), shown(&outcome));
+        assert_eq!(outcome.is_ok(), passes, "{name}");
+    }
+}
+
+#[test]
+fn model_name_length() {
+    println!("rules: a model name of 20 characters passes, 21 fails");
+    for (length, passes) in [(20, true), (21, false)] {
+        let mut file = sample();
+        let name = "m".repeat(length);
+        file.models[0].name = name.clone();
+        file.pins[0].model = name;
+        let outcome = rules::check(&file);
+        println!("  {length} characters: {}", shown(&outcome));
+        assert_eq!(outcome.is_ok(), passes);
+    }
+}
+
+#[test]
+fn ramp_dt_positive() {
+    println!("rules: a [Ramp] dt of the least positive value passes, zero or negative fails, in each edge and column");
+    for rising in [true, false] {
+        for column in 0..3 {
+            for (dt, passes) in [(f64::MIN_POSITIVE, true), (0.0, false), (-f64::MIN_POSITIVE, false)] {
+                let mut file = sample();
+                let model = &mut file.models[0];
+                let ramps = if rising { &mut model.ramp_rise } else { &mut model.ramp_fall };
+                ramps[column].dt = dt;
+                assert_eq!(rules::check(&file).is_ok(), passes, "rising {rising}, column {column}, dt {dt:e}");
+            }
+        }
+    }
+}
+
+#[test]
+fn reader_line_length() {
+    println!("reader: a line of 120 characters reads, 121 fails and names the line");
+    let text = std::fs::read_to_string("models/sg13g2_iopadinout4ma.ibs").unwrap();
+    let first_note = text.lines().position(|line| line.starts_with("[Notes]")).unwrap() + 1;
+    for (length, passes) in [(120, true), (121, false)] {
+        let long = format!("Note {}", "x".repeat(length - 5));
+        let changed: Vec<String> = text.lines().enumerate().map(|(index, line)| if index == first_note { long.clone() } else { line.to_string() }).collect();
+        let outcome = reader::parse(&(changed.join("\n") + "\n"));
+        println!("  {length} characters: {}", outcome.as_ref().map(|_| "reads".to_string()).unwrap_or_else(|error| error.to_string()));
+        assert_eq!(outcome.is_ok(), passes);
+        if let Err(error) = outcome {
+            assert!(error.to_string().contains(&format!("line {}", first_note + 1)), "{error}");
+        }
+    }
+}
+
+fn pad_with(edit: impl Fn(&str) -> String) -> anyhow::Result<Pad> {
+    let path = Path::new("tests/cases/rdpad.toml");
+    Pad::parse(path, &edit(&std::fs::read_to_string(path).unwrap()))
+}
+
+#[test]
+fn pad_file_and_model_names() {
+    println!("pad description: ibis_file of 20 characters before .ibs passes, 21 or an upper-case letter fails; a model name of 20 passes, 21 fails");
+    for (name, passes) in [(format!("{}.ibs", "p".repeat(20)), true), (format!("{}.ibs", "p".repeat(21)), false), ("Rdpad.ibs".into(), false)] {
+        let outcome = pad_with(|text| text.replace("globals = []", &format!("globals = []\nibis_file = \"{name}\"")));
+        println!("  ibis_file {name:?}: {}", outcome.as_ref().map(|pad| pad.ibis_stem.clone()).unwrap_or_else(|error| error.to_string()));
+        assert_eq!(outcome.is_ok(), passes, "{name}");
+    }
+    for (length, passes) in [(20, true), (21, false)] {
+        let outcome = pad_with(|text| text.replace("name = \"rdpad_io\"", &format!("name = \"{}\"", "m".repeat(length))));
+        println!("  model name of {length}: {}", outcome.as_ref().map(|_| "loads".to_string()).unwrap_or_else(|error| error.to_string()));
+        assert_eq!(outcome.is_ok(), passes);
+    }
+}
