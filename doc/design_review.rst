@@ -30,8 +30,8 @@ The first plan was reviewed before any design work. This table gives each findin
    * - 4
      - serious
      - A planted fault made a measure fail, verify exited non-zero, and the fault counted as a crash.
-     - The playback runs in its own ngspice process. A playback that cannot be read or simulated prints every figure as a miss of 1,000,000 % and verify exits 0, and only a transistor-side failure exits non-zero. A playback crossing missing from its window is taken at the window's end. Crossings are measured in the transistor's direction. The quick bench gives level_err_pct and ccomp_err_pct, and the C_comp fault scales C_comp by 1000.
-     - ``timing::tests::never_crossing_playback_is_a_miss`` and ``crossing_in_the_transistor_direction_only``; the ``ccomp_scaled`` fault caught by ccomp_err_pct in ``signoff run signoff/ihp_sg13g2.toml``. The swapped-waveform fault waits for written waveforms (``wedge-ibis:fault_swapped_waveforms``).
+     - The playback runs in its own ngspice process. A model that cannot be read or breaks a rule of the reader, and a playback that cannot be simulated, print every figure as a miss of 1,000,000 % and verify exits 0, and only a transistor-side failure exits non-zero. A playback crossing missing from its window is taken at the window's end. Crossings are measured in the transistor's direction. The quick bench gives level_err_pct and ccomp_err_pct, and the C_comp fault scales C_comp by 1000.
+     - ``timing::tests::never_crossing_playback_is_a_miss`` and ``crossing_in_the_transistor_direction_only``; ``rule_breaking_model_is_a_miss`` and ``unreadable_playback_is_a_miss`` in ``tests/verify_benches.rs``; the ``ccomp_scaled`` fault caught by ccomp_err_pct in ``signoff run signoff/ihp_sg13g2.toml``. The swapped-waveform fault waits for written waveforms (``wedge-ibis:fault_swapped_waveforms``).
    * - 5
      - serious
      - Sweeping each column over its own −VDD to 2·VDD left the min column empty below −3.0 V, where [Pullup] min needs Vpad down to −4.2 V.
@@ -40,8 +40,8 @@ The first plan was reviewed before any design work. This table gives each findin
    * - 6
      - serious
      - The CI budget was stated for 8 cores and passed 60 minutes on 2.
-     - Verification is split into the quick and tran benches, each with one deck for each column and its own step and stop time, and the faults aim at quick-bench rows. ``.ci/run`` prints the time of every step. The sky130 steps are not built yet.
-     - ``.ci/run`` step times with ``JOBS=2`` on two cores; the sky130 budget waits for ``wedge-ibis:sky130_fd_io__top_gpiov2``.
+     - Verification is split into the quick and tran benches, and the faults aim at quick-bench rows. The quick bench runs one deck for each column, the tran bench one for each load and column, each with its own step and stop time, so that the runs spread over the workers. ``.ci/run`` prints the time of every step. The sky130 steps are not built yet.
+     - ``.ci/run`` step times with ``JOBS=2`` on two cores; ``tests/tran_loads.rs`` runs six capacitive loads at every column; the sky130 budget waits for ``wedge-ibis:sky130_fd_io__top_gpiov2``.
    * - 7
      - serious
      - Receiver thresholds taken over all columns counted the core supply's effect twice.

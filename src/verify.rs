@@ -4,7 +4,7 @@ use crate::extract::tables::Sweep;
 use crate::figures::{iv_error_pct, relative_error_pct, worst};
 use crate::ibis::{self, IbisFile};
 use crate::ibis::Model;
-use crate::pad::{Corner, Load, Pad, COLUMNS};
+use crate::pad::{Corner, Load, Pad, Role, COLUMNS};
 use crate::playback;
 use crate::timing::{compare_edge, Edge, EdgeFigures, Trace};
 use crate::simulate::{self, FREQUENCY, SWEEP_STEP};
@@ -62,10 +62,21 @@ pub fn read_quick(folder: &Path, start: f64, stop: f64) -> Result<QuickRun> {
         let (volts, amps) = output::read_split_sweep(folder, stem, start, stop, SWEEP_STEP)?;
         Ok(Sweep { volts, amps })
     };
+    let cpad = pad_capacitances(&log, &folder.join("ngspice.log").display().to_string())?;
+    Ok(QuickRun { off: sweep("off")?, low: sweep("low")?, high: sweep("high")?, cpad })
+}
+
+/// The AC pad capacitance at each bias. A value at or below zero means that the AC run measured
+/// nothing, and two such runs would agree, so it is an error.
+pub fn pad_capacitances(log: &str, shown: &str) -> Result<Vec<f64>> {
     let names: Vec<String> = (0..AC_POINTS).map(|index| format!("cpad_{index}")).collect();
     let wanted: Vec<&str> = names.iter().map(String::as_str).collect();
-    let found = output::measures(&log, &wanted, &folder.join("ngspice.log").display().to_string())?;
-    Ok(QuickRun { off: sweep("off")?, low: sweep("low")?, high: sweep("high")?, cpad: names.iter().map(|name| found[name]).collect() })
+    let found = output::measures(log, &wanted, shown)?;
+    let values: Vec<f64> = names.iter().map(|name| found[name]).collect();
+    if let Some(index) = values.iter().position(|value| *value <= 0.0) {
+        bail!("{shown}: pad capacitance cpad_{index} is {:e} F, not above zero", values[index]);
+    }
+    Ok(values)
 }
 
 #[derive(Debug, Clone)]
@@ -139,6 +150,10 @@ pub fn quick_figures(corner: &Corner, most: f64, transistor: &QuickRun, playback
     ]
 }
 
+/// Largest difference of a signoff corner's supply (V) or temperature (C) from the pad's column.
+pub const SIGNOFF_TOLERANCE: f64 = 1e-6;
+
+#[derive(Debug)]
 pub struct SignoffRun {
     pub column: String,
     pub header: PathBuf,
@@ -146,23 +161,37 @@ pub struct SignoffRun {
     pub folder: PathBuf,
 }
 
-fn variable(name: &str) -> Result<String> {
-    std::env::var(name).map_err(|_| anyhow!("--signoff needs {name}, which signoff sets"))
-}
-
 /// Reads signoff's corner and files, and holds its corner to the pad's column.
 pub fn signoff_run(pad: &Pad) -> Result<SignoffRun> {
+    signoff_run_from(pad, &|name| std::env::var(name).ok())
+}
+
+/// As signoff_run, with the variables from `lookup`. Every variable must be set: the corner, its
+/// process, res, core supply, temperature and the pad supply parameter (SIGNOFF_ and the pad
+/// power port's name), which must match the pad's column within SIGNOFF_TOLERANCE, and signoff's
+/// header, netlist and run folder.
+pub fn signoff_run_from(pad: &Pad, lookup: &dyn Fn(&str) -> Option<String>) -> Result<SignoffRun> {
+    let variable = |name: &str| lookup(name).ok_or_else(|| anyhow!("--signoff needs {name}, which signoff sets"));
+    let number = |name: &str| -> Result<f64> {
+        let text = variable(name)?;
+        text.trim().parse::<f64>().map_err(|_| anyhow!("{name} is {text:?}, not a number"))
+    };
     let column = variable("SIGNOFF_CORNER")?;
     let corner = pad.corner(&column)?;
-    let temp: f64 = variable("SIGNOFF_TEMP")?.parse().context("SIGNOFF_TEMP")?;
-    let vdd: f64 = variable("SIGNOFF_VDD")?.parse().context("SIGNOFF_VDD")?;
-    if (temp - corner.temp).abs() > 1e-6 || (vdd - corner.core_supply).abs() > 1e-6 {
-        bail!("signoff corner {column} is {temp} C and vdd {vdd} V, where the pad's column is {} C and {} V", corner.temp, corner.core_supply);
+    let supply_name = format!("SIGNOFF_{}", pad.port(Role::PadPower).name.to_ascii_uppercase());
+    let (process, res) = (variable("SIGNOFF_PROCESS")?, variable("SIGNOFF_RES")?);
+    let (temp, vdd, pad_supply) = (number("SIGNOFF_TEMP")?, number("SIGNOFF_VDD")?, number(&supply_name)?);
+    if process != corner.process || res != corner.res {
+        bail!("signoff corner {column} has process {process} and res {res}, where the pad's column has {} and {}", corner.process, corner.res);
     }
-    if let Ok(process) = std::env::var("SIGNOFF_PROCESS") {
-        if process != corner.process {
-            bail!("signoff corner {column} has process {process}, the pad's column {}", corner.process);
-        }
+    let off = |found: f64, wanted: f64| (found - wanted).abs() > SIGNOFF_TOLERANCE;
+    if off(temp, corner.temp) || off(vdd, corner.core_supply) || off(pad_supply, corner.pad_supply) {
+        bail!(
+            "signoff corner {column} is {temp} C, vdd {vdd} V and {supply_name} {pad_supply} V, where the pad's column is {} C, {} V and {} V",
+            corner.temp,
+            corner.core_supply,
+            corner.pad_supply
+        );
     }
     Ok(SignoffRun {
         column,
@@ -172,14 +201,12 @@ pub fn signoff_run(pad: &Pad) -> Result<SignoffRun> {
     })
 }
 
-/// The .ibs read for playback; a file that can't be read or breaks a rule is reported, and
-/// the figures then show it.
-fn read_model(path: &Path) -> Result<IbisFile> {
+/// The .ibs read for playback. A file that can't be read or breaks a rule gives no playback, so
+/// every figure of the bench is printed as a miss.
+pub fn read_model(path: &Path) -> Result<IbisFile> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
     let file = ibis::reader::parse(&text).with_context(|| format!("{}", path.display()))?;
-    if let Err(error) = ibis::rules::check(&file) {
-        eprintln!("verify: {} breaks a rule: {error}", path.display());
-    }
+    ibis::rules::check(&file).with_context(|| format!("{} breaks a rule", path.display()))?;
     Ok(file)
 }
 
@@ -218,21 +245,44 @@ pub struct Schedule {
     pub edges_wanted: bool,
 }
 
-/// Settling time of the pad on a load, from the drive current: charge of the load over the current,
-/// two line delays and 3 ns for the driver itself.
-fn settle(load: &Load, supply: f64, drive: f64) -> f64 {
-    let line_c = load.line.map_or(0.0, |(z0, delay)| delay / z0);
-    let c = load.c + line_c;
-    let delays = load.line.map_or(0.0, |(_, delay)| 2.0 * delay);
-    c * supply / drive + delays + 3e-9
+/// Time constants that each edge is given to settle: e^-9 leaves 0.012 % of the swing.
+pub const SETTLE_TAUS: f64 = 9.0;
+/// Largest move of the transistor pad over the last tenth of an edge's window, as a share of its
+/// swing. A pad that still moves more has not settled, and its delay and 20 % to 80 % time would
+/// depend on the window.
+pub const SETTLED_LIMIT_PCT: f64 = 0.05;
+/// Time that the driver itself takes, ahead of charging the load.
+const DRIVER_TIME: f64 = 3e-9;
+/// Voltage from the rail at which the driver's linear resistance is read from its tables.
+const LINEAR_VOLTS: f64 = 0.1;
+
+/// The driver's resistance near the rail, the larger of [Pulldown] and [Pullup] at LINEAR_VOLTS.
+pub fn linear_resistance(model: &Model, column: usize) -> f64 {
+    let pulldown = model.pulldown.at(column, LINEAR_VOLTS);
+    let pullup = -model.pullup.at(column, LINEAR_VOLTS);
+    LINEAR_VOLTS / pulldown.min(pullup).max(1e-9)
 }
 
-/// The step is a fiftieth of the column's fastest 20 % to 80 % time in the model's [Ramp].
-pub fn schedule(model: Option<&Model>, column: usize, supply: f64, loads: &[&Load]) -> Schedule {
-    let fastest = model.map_or(100e-12, |model| model.ramp_rise[column].dt.min(model.ramp_fall[column].dt));
-    let drive = model.map_or(1e-3, |model| model.pulldown.at(column, supply).abs().max(1e-4));
-    let slowest = loads.iter().map(|load| settle(load, supply, drive)).fold(0.0, f64::max);
-    let half = (1.5 * slowest).max(10e-9);
+/// Settling time of the pad on a load: the driver's own time, the charge of the load at the drive
+/// current, two line delays, and SETTLE_TAUS time constants of the load's capacitance (the
+/// line's own included) against the driver's linear resistance, the series resistor and the
+/// load's resistor.
+pub fn settle(load: &Load, supply: f64, drive: f64, r_linear: f64, c_comp: f64) -> f64 {
+    let line_c = load.line.map_or(0.0, |(z0, delay)| delay / z0);
+    let c = load.c + line_c + c_comp;
+    let delays = load.line.map_or(0.0, |(_, delay)| 2.0 * delay);
+    let conductance = 1.0 / (r_linear + load.r_series) + load.r.map_or(0.0, |r| 1.0 / r);
+    DRIVER_TIME + (load.c + line_c) * supply / drive + delays + SETTLE_TAUS * c / conductance
+}
+
+/// The step is a fiftieth of the column's fastest 20 % to 80 % time in the model's [Ramp]; each
+/// edge's window is the slowest load's settling time, at least 10 ns.
+pub fn schedule(model: &Model, column: usize, supply: f64, loads: &[&Load]) -> Schedule {
+    let fastest = model.ramp_rise[column].dt.min(model.ramp_fall[column].dt);
+    let drive = model.pulldown.at(column, supply).abs().max(1e-4);
+    let r_linear = linear_resistance(model, column);
+    let slowest = loads.iter().map(|load| settle(load, supply, drive, r_linear, model.c_comp[column])).fold(0.0, f64::max);
+    let half = slowest.max(10e-9);
     let (first_edge, edge) = (simulate::EDGE_AT, simulate::EDGE);
     let stop = first_edge + 2.0 * half;
     Schedule {
@@ -240,12 +290,36 @@ pub fn schedule(model: Option<&Model>, column: usize, supply: f64, loads: &[&Loa
         stop,
         first_edge,
         half,
-        edges_wanted: model.is_none_or(|model| !model.waveforms.is_empty()),
+        edges_wanted: !model.waveforms.is_empty(),
         edges: vec![
             Edge { input_at: first_edge + edge / 2.0, window_end: first_edge + half, rising: true },
             Edge { input_at: first_edge + half + edge / 2.0, window_end: stop, rising: false },
         ],
     }
+}
+
+/// How far the pad moves over the last tenth of an edge's window, as a share of the edge's swing.
+pub fn unsettled_pct(trace: &Trace, edge: &Edge, half: f64) -> f64 {
+    let start = trace.at(edge.input_at - 0.1e-9);
+    let end = trace.at(edge.window_end);
+    let swing = (end - start).abs().max(1e-6);
+    100.0 * (end - trace.at(edge.window_end - 0.1 * half)).abs() / swing
+}
+
+/// Fails when the transistor pad has not settled at the end of an edge's window, naming the
+/// load and edge that moved most.
+pub fn check_settled(load: &str, trace: &Trace, plan: &Schedule) -> Result<()> {
+    let moved: Vec<f64> = plan.edges.iter().map(|edge| unsettled_pct(trace, edge, plan.half)).collect();
+    if let Some((index, value)) = worst(&moved) {
+        if !(value <= SETTLED_LIMIT_PCT) {
+            let direction = if plan.edges[index].rising { "rising" } else { "falling" };
+            bail!(
+                "load {load}, {direction} edge: the pad still moves {value:.3} % of its swing over the last tenth of its {:.1} ns window (limit {SETTLED_LIMIT_PCT} %)",
+                plan.half * 1e9
+            );
+        }
+    }
+    Ok(())
 }
 
 /// SPICE lines of a load hanging from `node`, its elements named after `tag`.
@@ -257,7 +331,8 @@ pub fn load_lines(load: &Load, node: &str, tag: &str, supply: f64) -> String {
         at = format!("{tag}_series");
     }
     if let Some((z0, delay)) = load.line {
-        lines.push(format!("tline_{tag} {at} 0 {tag}_far 0 z0={z0} td={delay}"));
+        lines.push(format!("oline_{tag} {at} 0 {tag}_far 0 line_{tag}"));
+        lines.push(format!(".model line_{tag} ltra r=0 g=0 l={} c={} len=1", z0 * delay, delay / z0));
         at = format!("{tag}_far");
     }
     if load.c > 0.0 {
@@ -290,10 +365,9 @@ fn bench_loads(pad: &Pad, bench: Bench) -> Result<Vec<&Load>> {
     }
 }
 
-pub fn pad_deck(pad: &Pad, bench: Bench, corner: &Corner, source: &Source, plan: &Schedule) -> Result<String> {
+pub fn pad_deck(pad: &Pad, bench: Bench, corner: &Corner, source: &Source, plan: &Schedule, loads: &[&Load]) -> Result<String> {
     let model = &pad.models[0];
     let (enable_on, enable_off) = spice::enable_levels(model, corner);
-    let loads = bench_loads(pad, bench)?;
     let common = context! {
         cell => pad.cell, column => corner.column,
         preamble => spice::preamble(pad, corner, source)?, limits => spice::LIMITS,
@@ -329,8 +403,8 @@ pub fn pad_deck(pad: &Pad, bench: Bench, corner: &Corner, source: &Source, plan:
     }
 }
 
-pub fn play_deck(pad: &Pad, bench: Bench, corner: &Corner, playback: &Path, subckt: &str, ku: &str, kd: &str, plan: &Schedule) -> Result<String> {
-    let loads = bench_loads(pad, bench)?;
+#[allow(clippy::too_many_arguments)]
+pub fn play_deck(pad: &Pad, bench: Bench, corner: &Corner, playback: &Path, subckt: &str, ku: &str, kd: &str, plan: &Schedule, loads: &[&Load]) -> Result<String> {
     let common = context! {
         subckt => subckt, playback => playback.display().to_string(), pad_supply => corner.pad_supply,
         ku => ku, kd => kd, step => plan.step, stop => plan.stop, edges => plan.edges_wanted,
@@ -407,6 +481,9 @@ pub struct Outcome {
 
 fn edge_worst(name: &'static str, loads: &[LoadFigures], pick: fn(&EdgeFigures) -> f64, what: &str) -> Result<Figure> {
     let mut found = Figure { name, value: 0.0, at: String::new() };
+    if loads.iter().all(|figures| figures.edges.is_empty()) {
+        bail!("{name}: no edge to compare");
+    }
     for figures in loads {
         for (index, edge) in figures.edges.iter().enumerate() {
             let edge = edge.as_ref().ok_or_else(|| anyhow!("the transistor pad does not switch on load {}", figures.load))?;
@@ -415,6 +492,33 @@ fn edge_worst(name: &'static str, loads: &[LoadFigures], pick: fn(&EdgeFigures) 
                 let direction = if index == 0 { "rising" } else { "falling" };
                 found = Figure { name, value, at: format!("{what}, load {}, {direction}{}", figures.load, if edge.missed { ", playback missed" } else { "" }) };
             }
+        }
+    }
+    Ok(found)
+}
+
+/// One ngspice run on each side: a column with the loads of its deck (the quick bench's load, or
+/// one load of the tran bench), its own schedule and run folder.
+struct Unit<'a> {
+    column: String,
+    loads: Vec<&'a Load>,
+    plan: Schedule,
+    folder: PathBuf,
+}
+
+/// The tran bench runs each load as a job of its own, so that every operating point is one pad's
+/// and the loads spread over the workers; each load gets its own schedule.
+fn units<'a>(pad: &'a Pad, bench: Bench, entry: &Model, columns: &[String], folder_of: &dyn Fn(&str) -> PathBuf) -> Result<Vec<Unit<'a>>> {
+    let mut found = Vec::new();
+    for column in columns {
+        let corner = pad.corner(column)?;
+        let groups: Vec<(Vec<&Load>, PathBuf)> = match bench {
+            Bench::Quick => vec![(vec![quick_load(pad)?], folder_of(column))],
+            Bench::Tran => bench_loads(pad, bench)?.into_iter().map(|load| (vec![load], folder_of(column).join(&load.name))).collect(),
+        };
+        for (loads, folder) in groups {
+            let plan = schedule(entry, column_index(column), corner.pad_supply, &loads);
+            found.push(Unit { column: column.clone(), loads, plan, folder });
         }
     }
     Ok(found)
@@ -434,65 +538,88 @@ pub fn run(
 ) -> Result<Vec<Outcome>> {
     let (_, most) = pad.supply_span();
     let (start, stop) = quick_range(pad);
-    let model = read_model(ibs);
-    let loads = bench_loads(pad, bench)?;
-    let entry = model.as_ref().ok().map(|file| &file.models[0]);
-    if bench == Bench::Tran && entry.is_some_and(|model| model.waveforms.is_empty()) {
+    // a model that can't be read or breaks a rule gives no playback, so nothing is simulated
+    let file = match read_model(ibs) {
+        Ok(file) => file,
+        Err(error) => {
+            let names: &[&'static str] = match bench {
+                Bench::Quick => &["iv_err_pct", "clamp_err_pct", "ccomp_err_pct", "level_err_pct", "delay_err_pct"],
+                Bench::Tran => &["delay_err_pct", "edge_err_pct"],
+            };
+            eprintln!("verify: the playback gave nothing to compare ({error:#}); every figure is a miss");
+            return Ok(columns
+                .iter()
+                .map(|column| Outcome {
+                    column: column.clone(),
+                    figures: names.iter().map(|name| Figure { name, value: MISS, at: "no playback".into() }).collect(),
+                    loads: Vec::new(),
+                })
+                .collect());
+        }
+    };
+    let entry = &file.models[0];
+    if bench == Bench::Tran && entry.waveforms.is_empty() {
         bail!("{} has no waveforms for the tran bench; verify the candidate model with --ibs", ibs.display());
     }
+    let units = units(pad, bench, entry, columns, folder_of)?;
+    let label = |unit: &Unit, side: &str| match bench {
+        Bench::Quick => format!("{} {} quick {side}", pad.name, unit.column),
+        Bench::Tran => format!("{} {} tran {} {side}", pad.name, unit.column, unit.loads[0].name),
+    };
 
-    let mut plans = Vec::new();
+    // transistor side
     let mut jobs = Vec::new();
-    for column in columns {
-        let corner = pad.corner(column)?;
-        let plan = schedule(entry, column_index(column), corner.pad_supply, &loads);
+    for unit in &units {
+        let corner = pad.corner(&unit.column)?;
         jobs.push(Job {
-            label: format!("{} {column} {} transistor", pad.name, bench.name()),
-            folder: folder_of(column).join("pad"),
-            deck: pad_deck(pad, bench, corner, &source_of(column), &plan)?,
+            label: label(unit, "transistor"),
+            folder: unit.folder.join("pad"),
+            deck: pad_deck(pad, bench, corner, &source_of(&unit.column), &unit.plan, &unit.loads)?,
             environment: environment.clone(),
             files: vec![],
         });
-        plans.push(plan);
     }
 
+    // playback side, one subcircuit file for each column
+    let mut subckts = std::collections::BTreeMap::new();
     let mut problems: Vec<Option<String>> = Vec::new();
-    for (column, plan) in columns.iter().zip(&plans) {
-        let corner = pad.corner(column)?;
-        let index = column_index(column);
-        let prepared = model.as_ref().map_err(|error| format!("{error:#}")).and_then(|file| {
-            let entry = &file.models[0];
+    for unit in &units {
+        let corner = pad.corner(&unit.column)?;
+        let index = column_index(&unit.column);
+        let plan = &unit.plan;
+        let prepared = (|| -> Result<(String, String)> {
             if !plan.edges_wanted {
-                return Ok((file, entry, String::new(), String::new()));
+                return Ok((String::new(), String::new()));
             }
-            let rise = playback::switching(entry, index, true).map_err(|error| format!("{error:#}"))?;
-            let fall = playback::switching(entry, index, false).map_err(|error| format!("{error:#}"))?;
+            let rise = playback::switching(entry, index, true)?;
+            let fall = playback::switching(entry, index, false)?;
             let pattern: Vec<(f64, bool)> = vec![(plan.first_edge, true), (plan.first_edge + plan.half, false)];
-            let ku = playback::pattern_pwl(&rise, &fall, true, &pattern, plan.stop);
-            let kd = playback::pattern_pwl(&rise, &fall, false, &pattern, plan.stop);
-            Ok((file, entry, ku, kd))
-        });
+            Ok((playback::pattern_pwl(&rise, &fall, true, &pattern, plan.stop), playback::pattern_pwl(&rise, &fall, false, &pattern, plan.stop)))
+        })();
         match prepared {
-            Ok((file, entry, ku, kd)) => {
+            Ok((ku, kd)) => {
                 let name = playback::subckt_name(entry, index);
-                std::fs::create_dir_all(folder_of(column))?;
-                let path = folder_of(column).join(format!("{name}.sp"));
-                std::fs::write(&path, playback::subckt(file, entry, index))?;
-                let path = path.canonicalize()?;
+                if !subckts.contains_key(&unit.column) {
+                    let folder = folder_of(&unit.column);
+                    std::fs::create_dir_all(&folder)?;
+                    let path = folder.join(format!("{name}.sp"));
+                    std::fs::write(&path, playback::subckt(&file, entry, index))?;
+                    subckts.insert(unit.column.clone(), path.canonicalize()?);
+                }
                 jobs.push(Job {
-                    label: format!("{} {column} {} playback", pad.name, bench.name()),
-                    folder: folder_of(column).join("play"),
-                    deck: play_deck(pad, bench, corner, &path, &name, &ku, &kd, plan)?,
+                    label: label(unit, "playback"),
+                    folder: unit.folder.join("play"),
+                    deck: play_deck(pad, bench, corner, &subckts[&unit.column], &name, &ku, &kd, plan, &unit.loads)?,
                     environment: vec![],
                     files: vec![],
                 });
                 problems.push(None);
             }
-            Err(problem) => problems.push(Some(problem)),
+            Err(problem) => problems.push(Some(format!("{problem:#}"))),
         }
     }
 
-    let transistor_count = columns.len();
+    let transistor_count = units.len();
     let results = spice::runner::run_each(jobs, workers, "verify");
     for result in &results[..transistor_count] {
         if let Err(error) = result {
@@ -501,40 +628,63 @@ pub fn run(
     }
     let mut play_results = results[transistor_count..].iter();
 
-    let mut outcomes = Vec::new();
-    for ((column, problem), plan) in columns.iter().zip(problems).zip(&plans) {
-        let corner = pad.corner(column)?;
-        let pad_folder = folder_of(column).join("pad");
-        let play_folder = folder_of(column).join("play");
-        let trace_file = if bench == Bench::Quick { "edges.txt" } else { "loads.txt" };
-        let transistor_traces = if plan.edges_wanted { read_traces(&pad_folder.join(trace_file), loads.len(), plan.stop)? } else { Vec::new() };
+    // each unit's traces and sweeps, transistor and playback
+    let trace_file = if bench == Bench::Quick { "edges.txt" } else { "loads.txt" };
+    let mut read = Vec::new();
+    for (unit, problem) in units.iter().zip(problems) {
+        let pad_folder = unit.folder.join("pad");
+        let play_folder = unit.folder.join("play");
+        let count = unit.loads.len();
+        let transistor_traces = if unit.plan.edges_wanted { read_traces(&pad_folder.join(trace_file), count, unit.plan.stop)? } else { Vec::new() };
+        for (load, trace) in unit.loads.iter().zip(&transistor_traces) {
+            check_settled(&load.name, trace, &unit.plan).with_context(|| format!("transistor side, column {}, {}", unit.column, pad_folder.display()))?;
+        }
         let transistor_quick = if bench == Bench::Quick { Some(read_quick(&pad_folder, start, stop)?) } else { None };
         let problem = problem.or_else(|| play_results.next().unwrap().as_ref().err().map(|error| format!("{error:#}")));
         let playback = match problem {
             None => (|| -> Result<_> {
-                let traces = if plan.edges_wanted { read_traces(&play_folder.join(trace_file), loads.len(), plan.stop)? } else { Vec::new() };
+                let traces = if unit.plan.edges_wanted { read_traces(&play_folder.join(trace_file), count, unit.plan.stop)? } else { Vec::new() };
                 let quick = if bench == Bench::Quick { Some(read_quick(&play_folder, start, stop)?) } else { None };
                 Ok((traces, quick))
             })()
             .map_err(|error| format!("{error:#}")),
             Some(problem) => Err(problem),
         };
-        let names: &[&'static str] = match (bench, plan.edges_wanted) {
+        let compared = playback.map(|(traces, quick)| {
+            let per_load: Vec<LoadFigures> =
+                unit.loads.iter().zip(transistor_traces.iter().zip(&traces)).map(|(load, (t, p))| load_figures(&load.name, t, p, &unit.plan)).collect();
+            let quick = transistor_quick.zip(quick);
+            (per_load, quick)
+        });
+        read.push((unit, compared));
+    }
+
+    // figures of each column; a playback that failed on any of its runs makes every figure a miss
+    let mut outcomes = Vec::new();
+    for column in columns {
+        let corner = pad.corner(column)?;
+        let edges_wanted = units.iter().any(|unit| &unit.column == column && unit.plan.edges_wanted);
+        let names: &[&'static str] = match (bench, edges_wanted) {
             (Bench::Quick, true) => &["iv_err_pct", "clamp_err_pct", "ccomp_err_pct", "level_err_pct", "delay_err_pct"],
             (Bench::Quick, false) => &["iv_err_pct", "clamp_err_pct", "ccomp_err_pct"],
             (Bench::Tran, _) => &["delay_err_pct", "edge_err_pct"],
         };
-        let (figures, per_load) = match playback {
-            Ok((traces, quick)) => {
-                let per_load: Vec<LoadFigures> =
-                    loads.iter().zip(transistor_traces.iter().zip(&traces)).map(|(load, (t, p))| load_figures(&load.name, t, p, plan)).collect();
+        let mine: Vec<&(&Unit, std::result::Result<_, String>)> = read.iter().filter(|(unit, _)| &unit.column == column).collect();
+        let problem = mine.iter().find_map(|(_, compared)| compared.as_ref().err().cloned());
+        let (figures, per_load) = match problem {
+            None => {
+                let mut per_load: Vec<LoadFigures> = Vec::new();
                 let mut figures = Vec::new();
-                if let (Some(t), Some(p)) = (&transistor_quick, &quick) {
-                    figures.extend(quick_figures(corner, most, t, p));
+                for (_, compared) in &mine {
+                    let (loads, quick) = compared.as_ref().unwrap();
+                    per_load.extend(loads.iter().cloned());
+                    if let Some((transistor, playback)) = quick {
+                        figures.extend(quick_figures(corner, most, transistor, playback));
+                    }
                 }
-                if bench == Bench::Quick && plan.edges_wanted {
+                if bench == Bench::Quick && edges_wanted {
                     let level = per_load.iter().map(|f| f.level_pct).fold(0.0, f64::max);
-                    figures.push(Figure { name: "level_err_pct", value: level, at: format!("load {}, before and after each edge", loads[0].name) });
+                    figures.push(Figure { name: "level_err_pct", value: level, at: format!("load {}, before and after each edge", per_load[0].load) });
                     figures.push(edge_worst("delay_err_pct", &per_load, |e| e.delay_pct, "input to pad mid level")?);
                 } else if bench == Bench::Tran {
                     figures.push(edge_worst("delay_err_pct", &per_load, |e| e.delay_pct, "input to pad mid level")?);
@@ -542,7 +692,7 @@ pub fn run(
                 }
                 (figures, per_load)
             }
-            Err(problem) => {
+            Some(problem) => {
                 eprintln!("verify: column {column}: the playback gave nothing to compare ({problem}); every figure is a miss");
                 (names.iter().map(|name| Figure { name, value: MISS, at: "no playback".into() }).collect(), Vec::new())
             }
@@ -619,6 +769,215 @@ mod tests {
         assert!(figures[1].value > 90.0);
         let figures = quick_figures(&corner(), 1.0, &reference, &run(1e-3, 3e-3, -2e-3, 2e-12));
         assert!((figures[2].value - 100.0).abs() < 1e-9);
+    }
+
+    fn log_of(values: &[f64]) -> String {
+        values.iter().enumerate().map(|(index, value)| format!("cpad_{index} = {value:e}\n")).collect()
+    }
+
+    #[test]
+    fn pad_capacitance_above_zero() {
+        println!("quick bench: a pad capacitance at or below zero, or a missing one, fails; positive ones pass");
+        let good = vec![0.2e-12; AC_POINTS];
+        assert_eq!(pad_capacitances(&log_of(&good), "log").unwrap(), good);
+        for bad in [0.0, -0.1e-12] {
+            let mut values = good.clone();
+            values[4] = bad;
+            let error = pad_capacitances(&log_of(&values), "log").unwrap_err().to_string();
+            println!("  {bad:e} F: {error}");
+            assert!(error.contains("cpad_4"), "{error}");
+        }
+        assert!(pad_capacitances(&log_of(&good[..AC_POINTS - 1]), "log").is_err());
+    }
+
+    fn signoff_variables() -> Vec<(&'static str, &'static str)> {
+        vec![
+            ("SIGNOFF_CORNER", "min"),
+            ("SIGNOFF_PROCESS", "ss"),
+            ("SIGNOFF_RES", "wcs"),
+            ("SIGNOFF_TEMP", "125"),
+            ("SIGNOFF_VDD", "1.08"),
+            ("SIGNOFF_IOVDD", "3.0"),
+            ("SIGNOFF_HEADER", "/run/header.spice"),
+            ("SIGNOFF_NETLIST", "/run/cells.spice"),
+            ("SIGNOFF_DIR", "/run"),
+        ]
+    }
+
+    fn signoff_with(pad: &Pad, change: &[(&str, Option<&str>)]) -> Result<SignoffRun> {
+        let mut variables: Vec<(String, String)> = signoff_variables().iter().map(|(name, value)| (name.to_string(), value.to_string())).collect();
+        for (name, value) in change {
+            variables.retain(|(known, _)| known != name);
+            if let Some(value) = value {
+                variables.push((name.to_string(), value.to_string()));
+            }
+        }
+        signoff_run_from(pad, &|name| variables.iter().find(|(known, _)| known == name).map(|(_, value)| value.clone()))
+    }
+
+    #[test]
+    fn signoff_corner_held_to_the_column() {
+        println!("signoff: every variable missing fails, each value just past its tolerance fails, just inside passes");
+        let pad = Pad::load(Path::new("tests/cases/rdpad.toml")).unwrap();
+        let run = signoff_with(&pad, &[]).unwrap();
+        assert_eq!((run.column.as_str(), run.folder.as_path()), ("min", Path::new("/run")));
+        for (name, _) in signoff_variables() {
+            let error = signoff_with(&pad, &[(name, None)]).unwrap_err().to_string();
+            assert!(error.contains(name), "{name}: {error}");
+        }
+        let inside = SIGNOFF_TOLERANCE * 0.9;
+        let past = SIGNOFF_TOLERANCE * 1.1;
+        for (name, value) in [("SIGNOFF_TEMP", 125.0), ("SIGNOFF_VDD", 1.08), ("SIGNOFF_IOVDD", 3.0)] {
+            for sign in [1.0, -1.0] {
+                let near = format!("{}", value + sign * inside);
+                let far = format!("{}", value + sign * past);
+                assert!(signoff_with(&pad, &[(name, Some(&near))]).is_ok(), "{name} = {near}");
+                let error = signoff_with(&pad, &[(name, Some(&far))]).unwrap_err().to_string();
+                println!("  {name} = {far}: {error}");
+            }
+        }
+        for (name, value) in [("SIGNOFF_PROCESS", "tt"), ("SIGNOFF_RES", "typ"), ("SIGNOFF_CORNER", "nokit"), ("SIGNOFF_TEMP", "hot")] {
+            let error = signoff_with(&pad, &[(name, Some(value))]).unwrap_err().to_string();
+            println!("  {name} = {value}: {error}");
+        }
+    }
+
+    fn two_edges() -> Schedule {
+        Schedule {
+            step: 1e-12,
+            stop: 21e-9,
+            first_edge: 1e-9,
+            half: 10e-9,
+            edges_wanted: true,
+            edges: vec![Edge { input_at: 1.025e-9, window_end: 11e-9, rising: true }, Edge { input_at: 11.025e-9, window_end: 21e-9, rising: false }],
+        }
+    }
+
+    /// A 0 to 1 V pulse with 200 ps linear edges at 1.2 ns and 11.2 ns, plus `offset(t)`.
+    fn pulse(offset: &dyn Fn(f64) -> f64) -> Trace {
+        let times: Vec<f64> = (0..=21000).map(|i| i as f64 * 1e-12).collect();
+        let volts = times.iter().map(|&t| ((t - 1.2e-9) / 0.2e-9).clamp(0.0, 1.0) - ((t - 11.2e-9) / 0.2e-9).clamp(0.0, 1.0) + offset(t)).collect();
+        Trace { times, volts }
+    }
+
+    #[test]
+    fn level_error_against_an_offset() {
+        println!("level_err_pct: a playback 33 mV off a 1 V swing gives 3.3 %; the larger of two offsets wins in either order");
+        let transistor = pulse(&|_| 0.0);
+        let found = load_figures("offset", &transistor, &pulse(&|_| 0.033), &two_edges());
+        println!("  whole trace 33 mV high: {:.4} %", found.level_pct);
+        assert!((found.level_pct - 3.3).abs() < 1e-6);
+        for (before, after) in [(0.02, 0.03), (0.03, 0.02)] {
+            let found = load_figures("two", &transistor, &pulse(&|t| if t < 5e-9 { before } else { after }), &two_edges());
+            println!("  {before} V before the rise, {after} V after it: {:.4} %", found.level_pct);
+            assert!((found.level_pct - 3.0).abs() < 1e-6);
+        }
+    }
+
+    fn edge_figures(delay: f64, transition: f64) -> Option<EdgeFigures> {
+        Some(EdgeFigures { delay_pct: delay, transition_pct: transition, transistor_delay: 1e-9, playback_delay: 1e-9, transistor_transition: 1e-9, playback_transition: 1e-9, missed: false })
+    }
+
+    fn load(name: &str, rising: (f64, f64), falling: (f64, f64)) -> LoadFigures {
+        LoadFigures { load: name.into(), level_pct: 0.0, edges: vec![edge_figures(rising.0, rising.1), edge_figures(falling.0, falling.1)], duty_transistor: 0.5, duty_playback: 0.5 }
+    }
+
+    #[test]
+    fn worst_edge_first_or_last() {
+        println!("edge_worst: the worst delay and 20 % to 80 % error win whether they stand first or last, and name their load and edge");
+        let loads = [load("a", (4.0, 1.0), (1.0, 2.0)), load("b", (2.0, 3.0), (3.0, 6.0))];
+        let delay = edge_worst("delay_err_pct", &loads, |e| e.delay_pct, "delay").unwrap();
+        let edge = edge_worst("edge_err_pct", &loads, |e| e.transition_pct, "edge").unwrap();
+        println!("  worst first: {} at {}; worst last: {} at {}", delay.value, delay.at, edge.value, edge.at);
+        assert!(delay.value == 4.0 && delay.at.contains("load a, rising"));
+        assert!(edge.value == 6.0 && edge.at.contains("load b, falling"));
+        let reversed = [load("b", (3.0, 6.0), (2.0, 3.0)), load("a", (1.0, 2.0), (4.0, 1.0))];
+        let delay = edge_worst("delay_err_pct", &reversed, |e| e.delay_pct, "delay").unwrap();
+        let edge = edge_worst("edge_err_pct", &reversed, |e| e.transition_pct, "edge").unwrap();
+        assert!(delay.value == 4.0 && delay.at.contains("load a, falling"));
+        assert!(edge.value == 6.0 && edge.at.contains("load b, rising"));
+        assert!(edge_worst("delay_err_pct", &[], |e| e.delay_pct, "delay").is_err());
+    }
+
+    #[test]
+    fn settled_limit_both_sides() {
+        println!("check_settled: a pad that creeps 0.049 % of its swing over the last tenth of a window passes, 0.051 % fails, on either edge");
+        let plan = two_edges();
+        for (creep, passes) in [(0.00049, true), (0.00051, false)] {
+            let rising = pulse(&|t| creep * ((t - 10e-9) / 1e-9).clamp(0.0, 1.0));
+            let falling = pulse(&|t| -creep * ((t - 20e-9) / 1e-9).clamp(0.0, 1.0));
+            for (edge, trace) in [("rising", &rising), ("falling", &falling)] {
+                let outcome = check_settled("creep", trace, &plan);
+                println!("  {edge} edge, {:.3} % creep: {outcome:?}", 100.0 * creep);
+                assert_eq!(outcome.is_ok(), passes);
+                if let Err(error) = outcome {
+                    assert!(error.to_string().contains(&format!("{edge} edge")), "{error}");
+                }
+            }
+        }
+        assert!(check_settled("flat", &pulse(&|_| 0.0), &plan).is_ok());
+    }
+
+    fn driver(pulldown_ohms: f64, pullup_ohms: f64) -> Model {
+        let volts = vec![-1.0, 0.0, 1.0, 4.0];
+        let table = |ohms: f64, sign: f64| crate::ibis::IvTable { volts: volts.clone(), amps: [0, 1, 2].map(|_| volts.iter().map(|v| sign * v / ohms).collect()) };
+        let zero = crate::ibis::IvTable { volts: volts.clone(), amps: [0, 1, 2].map(|_| vec![0.0; 4]) };
+        let ramp = crate::ibis::Ramp { dv: 1.0, dt: 100e-12 };
+        Model {
+            name: "driver".into(),
+            model_type: "I/O".into(),
+            polarity: "Non-Inverting".into(),
+            enable: "Active-High".into(),
+            c_comp: [0.1e-12; 3],
+            c_comp_parts: None,
+            temperature_range: [25.0; 3],
+            voltage_range: [3.3; 3],
+            pulldown: table(pulldown_ohms, 1.0),
+            pullup: table(pullup_ohms, -1.0),
+            gnd_clamp: zero.clone(),
+            power_clamp: zero,
+            ramp_rise: [ramp; 3],
+            ramp_fall: [ramp; 3],
+            r_load: 50.0,
+            waveforms: Vec::new(),
+        }
+    }
+
+    fn verify_load(r_series: f64, line: Option<(f64, f64)>, c: f64, r: Option<f64>) -> Load {
+        Load { name: "load".into(), r_series, line, c, r, v_share: 0.5, quick: false }
+    }
+
+    #[test]
+    fn settling_time_by_hand() {
+        println!("schedule: the weaker driver branch's resistance in either order, and settling times of a capacitor, a line and a resistor by hand");
+        for (pulldown, pullup) in [(200.0, 150.0), (150.0, 200.0)] {
+            let found = linear_resistance(&driver(pulldown, pullup), 0);
+            println!("  pulldown {pulldown} ohm, pullup {pullup} ohm: {found:.3} ohm");
+            assert!((found - 200.0).abs() < 1e-9);
+        }
+
+        // 3 ns, charge at 4 mA, nine time constants of the load and C_comp against the driver
+        let cases = [
+            ("10 pF", verify_load(0.0, None, 10e-12, None), 3e-9 + 10e-12 * 3.3 / 4e-3 + 9.0 * 10.1e-12 * 200.0),
+            ("33 ohm, 50 ohm 1 ns line, 2 pF", verify_load(33.0, Some((50.0, 1e-9)), 2e-12, None), 3e-9 + 22e-12 * 3.3 / 4e-3 + 2e-9 + 9.0 * 22.1e-12 * 233.0),
+            ("75 ohm", verify_load(0.0, None, 0.0, Some(75.0)), 3e-9 + 9.0 * 0.1e-12 / (1.0 / 200.0 + 1.0 / 75.0)),
+        ];
+        for (what, load, hand) in cases {
+            let found = settle(&load, 3.3, 4e-3, 200.0, 0.1e-12);
+            println!("  {what}: {:.4} ns, hand {:.4} ns", found * 1e9, hand * 1e9);
+            assert!((found - hand).abs() < 1e-15);
+        }
+
+        // the window is the slowest load's, and at least 10 ns
+        let model = driver(825.0, 200.0);
+        let (slow, fast) = (verify_load(0.0, None, 10e-12, None), verify_load(0.0, None, 0.0, Some(75.0)));
+        let drive = 3.3 / 825.0;
+        let hand = 3e-9 + 10e-12 * 3.3 / drive + 9.0 * 10.1e-12 * 825.0;
+        for loads in [[&slow, &fast], [&fast, &slow]] {
+            assert!((schedule(&model, 0, 3.3, &loads).half - hand).abs() < 1e-15);
+        }
+        assert_eq!(schedule(&model, 0, 3.3, &[&fast]).half, 10e-9);
+        assert!((schedule(&model, 0, 3.3, &[&fast]).step - 2e-12).abs() < 1e-18);
     }
 
     #[test]

@@ -2,7 +2,7 @@
 
 mod common;
 
-use common::rc::{HandEdge, Load};
+use common::rc::{HandEdge, Load, C_PAD, R_ON, R_PULLDOWN};
 use common::text;
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
@@ -10,7 +10,7 @@ use wedge_ibis::figures::{CCOMP_LIMIT_PCT, IV_LIMIT_PCT};
 use wedge_ibis::pad::{Pad, COLUMNS};
 use wedge_ibis::simulate::EDGE;
 use wedge_ibis::timing::DELAY_LIMIT_PCT;
-use wedge_ibis::verify::{schedule, MISS};
+use wedge_ibis::verify::MISS;
 
 // columns of rdpad.toml
 const SUPPLY: [f64; 3] = [3.3, 3.0, 3.6];
@@ -102,43 +102,66 @@ fn number(cell: &str) -> f64 {
     cell.parse().unwrap_or_else(|_| panic!("cannot read {cell:?}"))
 }
 
+/// The tran bench's window for each edge by hand, from the schedule's rule and rdpad's element
+/// values: 3 ns for the driver, the load charged at the pulldown's current at the pad supply, and
+/// nine time constants of the load and pad capacitance against the pulldown's resistance (the
+/// weaker branch) in parallel with the load's resistor; at least 10 ns.
+fn hand_half(load: &Load) -> f64 {
+    let r_linear = R_PULLDOWN + 2.0 * R_ON;
+    let charge = load.c * r_linear;
+    let tau = (load.c + C_PAD) / (1.0 / r_linear + load.conductance);
+    (3e-9 + charge + 9.0 * tau).max(10e-9)
+}
+
 #[test]
 fn duty_cycle_of_every_load_and_column() {
-    println!("tran bench report: a duty-cycle row for each load and column, against 50 % plus the hand delay difference over the period");
+    println!("tran bench report: each load and column against hand RC edges: delays, 20 % to 80 % times, and the duty cycle's deviation from 50 % within a tenth of its hand value");
     let folder = common::fresh("benches/duty");
     let outcome = common::wedge(&["verify", text(&built().0), "--bench", "tran", "--ibs", text(&ibs()), "--build", text(&folder)]);
     assert!(outcome.success, "verify failed:\n{}", outcome.stderr);
     let report = std::fs::read_to_string(folder.join("reports/rdpad.tran.given.md")).unwrap();
     let pad = Pad::load(&built().0).unwrap();
-    let model = common::read_ibs(&ibs()).models[0].clone();
     let loads: Vec<_> = pad.verify_loads.iter().collect();
     let rows = table_rows(&report, "| Column | Load | Duty cycle");
-    let delays = table_rows(&report, "| Column | Load | Edge | Delay");
+    let edges = table_rows(&report, "| Column | Load | Edge | Delay");
     assert_eq!(rows.len(), COLUMNS.len() * loads.len(), "duty-cycle rows:\n{report}");
 
     for (column, name) in COLUMNS.iter().enumerate() {
-        let half = schedule(Some(&model), column, SUPPLY[column], &loads).half;
         for load in &loads {
             let hand_load = Load { conductance: load.r.map_or(0.0, |r| 1.0 / r), volts: load.v_share * SUPPLY[column], c: load.c };
-            let delay = |rising: bool| HandEdge::new(rising, SUPPLY[column], CORE[column], EDGE, &hand_load).crossing(0.5) - EDGE / 2.0;
+            let half = hand_half(&hand_load);
+            let hand = |rising: bool| HandEdge::new(rising, SUPPLY[column], CORE[column], EDGE, &hand_load);
+            let delay = |rising: bool| hand(rising).crossing(0.5) - EDGE / 2.0;
+            let transition = |rising: bool| hand(rising).crossing(0.8) - hand(rising).crossing(0.2);
             let (rise, fall) = (delay(true), delay(false));
-            let hand = 100.0 * (half + fall - rise) / (2.0 * half);
+            let deviation = 100.0 * (fall - rise) / (2.0 * half);
             let row = rows.iter().find(|row| row[0] == *name && row[1] == load.name).unwrap_or_else(|| panic!("no row for {name} {}", load.name));
-            let (transistor, playback) = (number(&row[2]), number(&row[3]));
+            let (transistor, playback) = (number(&row[2]) - 50.0, number(&row[3]) - 50.0);
             println!(
-                "  {name} {:<9} hand {hand:.3} % (rise {:.1} ps, fall {:.1} ps, half period {:.1} ns), transistor {transistor:.3} %, playback {playback:.3} %",
+                "  {name} {:<9} half period {:.2} ns, rise {:.1} ps, fall {:.1} ps: deviation from 50 % hand {deviation:.4} points, transistor {transistor:.4}, playback {playback:.4}",
                 load.name,
+                half * 1e9,
                 rise * 1e12,
-                fall * 1e12,
-                half * 1e9
+                fall * 1e12
             );
-            assert!((transistor - hand).abs() <= 0.1 && (playback - transistor).abs() <= 0.1, "{name} {}: duty cycle off the hand value", load.name);
+            for (side, found) in [("transistor", transistor), ("playback", playback)] {
+                assert!((found - deviation).abs() <= 0.1 * deviation.abs(), "{name} {} {side}: duty deviation {found:.4} points, hand {deviation:.4}", load.name);
+            }
 
-            // the delays under the duty cycle
-            for (edge, hand_delay) in [("rising", rise), ("falling", fall)] {
-                let row = delays.iter().find(|row| row[0] == *name && row[1] == load.name && row[2] == edge).expect("no delay row");
-                let found = number(&row[3]) * 1e-12;
-                assert!((found - hand_delay).abs() <= (0.02 * hand_delay).max(2e-12), "{name} {} {edge}: delay {found:e} s, hand {hand_delay:e} s", load.name);
+            // delays and 20 % to 80 % times under the duty cycle
+            for (edge, rising) in [("rising", true), ("falling", false)] {
+                let row = edges.iter().find(|row| row[0] == *name && row[1] == load.name && row[2] == edge).expect("no edge row");
+                let (found_delay, found_transition) = (number(&row[3]) * 1e-12, number(&row[5]) * 1e-12);
+                let (hand_delay, hand_transition) = (delay(rising), transition(rising));
+                println!(
+                    "    {edge}: delay {:.1} ps (hand {:.1}), 20-80 % {:.1} ps (hand {:.1})",
+                    found_delay * 1e12,
+                    hand_delay * 1e12,
+                    found_transition * 1e12,
+                    hand_transition * 1e12
+                );
+                assert!((found_delay - hand_delay).abs() <= (0.02 * hand_delay).max(2e-12), "{name} {} {edge}: delay {found_delay:e} s, hand {hand_delay:e} s", load.name);
+                assert!((found_transition - hand_transition).abs() <= (0.02 * hand_transition).max(2e-12), "{name} {} {edge}: 20-80 % {found_transition:e} s, hand {hand_transition:e} s", load.name);
             }
         }
     }
@@ -166,6 +189,36 @@ fn unreadable_playback_is_a_miss() {
         assert_eq!(found.iter().map(|(name, _)| name.as_str()).collect::<Vec<_>>(), names);
         assert!(found.iter().all(|(_, value)| *value == MISS), "{found:?}");
     }
+}
+
+/// A copy of the built model whose last [GND Clamp] row carries a current, which the rules refuse.
+fn rule_breaking_copy(folder: &Path) -> PathBuf {
+    let text = std::fs::read_to_string(ibs()).unwrap();
+    let mut lines: Vec<String> = text.lines().map(str::to_string).collect();
+    let start = lines.iter().position(|line| line.starts_with("[GND Clamp]")).unwrap();
+    let end = start + 1 + lines[start + 1..].iter().position(|line| line.starts_with('[')).unwrap();
+    let last = (start..end).rev().find(|&index| !lines[index].starts_with('|') && !lines[index].trim().is_empty()).unwrap();
+    let words: Vec<&str> = lines[last].split_whitespace().collect();
+    println!("  last [GND Clamp] row {:?} gets 1.0e-6 A at typ", lines[last]);
+    lines[last] = format!("{} 1.0e-6 {} {}", words[0], words[2], words[3]);
+    let path = folder.join("rule_breaking.ibs");
+    std::fs::write(&path, lines.join("\n") + "\n").unwrap();
+    path
+}
+
+#[test]
+fn rule_breaking_model_is_a_miss() {
+    println!("verify --ibs with a model whose last [GND Clamp] row is not zero: it reads, breaks a rule, and every quick figure is {MISS:e}, exit 0");
+    let folder = common::fresh("benches/rule_breaking");
+    let copy = rule_breaking_copy(&folder);
+    let file = common::read_ibs(&copy);
+    let error = wedge_ibis::ibis::rules::check(&file).unwrap_err();
+    println!("  rules: {error}");
+    let found = verify(&["verify", text(&built().0), "--bench", "quick", "--column", "typ", "--ibs", text(&copy), "--build", text(&folder)]);
+    let shown: Vec<String> = found.iter().map(|(name, value)| format!("{name} = {value:e}")).collect();
+    println!("  quick: {}", shown.join(", "));
+    assert_eq!(found.iter().map(|(name, _)| name.as_str()).collect::<Vec<_>>(), QUICK_FIGURES);
+    assert!(found.iter().all(|(_, value)| *value == MISS), "{found:?}");
 }
 
 #[test]

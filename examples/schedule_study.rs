@@ -1,0 +1,124 @@
+// Tran bench schedule study
+
+use anyhow::{bail, Context, Result};
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+use wedge_ibis::pad::{Pad, COLUMNS};
+use wedge_ibis::simulate::EDGE;
+use wedge_ibis::spice::runner::{run_each, Job};
+use wedge_ibis::spice::Source;
+use wedge_ibis::timing::{compare_edge, Edge};
+use wedge_ibis::verify::{pad_deck, read_model, read_traces, schedule, Bench, Schedule};
+
+const USAGE: &str = "usage: schedule_study PAD.toml MODEL.ibs [--jobs N] [--build DIR]";
+
+/// The bench's own schedule, half its step, and twice its time between edges.
+const VARIANTS: [(&str, f64, f64); 3] = [("bench", 1.0, 1.0), ("half step", 0.5, 1.0), ("twice the window", 1.0, 2.0)];
+
+fn variant(base: &Schedule, step: f64, stretch: f64) -> Schedule {
+    let half = base.half * stretch;
+    let stop = base.first_edge + 2.0 * half;
+    Schedule {
+        step: base.step * step,
+        stop,
+        first_edge: base.first_edge,
+        half,
+        edges_wanted: true,
+        edges: vec![
+            Edge { input_at: base.first_edge + EDGE / 2.0, window_end: base.first_edge + half, rising: true },
+            Edge { input_at: base.first_edge + half + EDGE / 2.0, window_end: stop, rising: false },
+        ],
+    }
+}
+
+fn main() -> Result<()> {
+    let arguments: Vec<String> = std::env::args().skip(1).collect();
+    let (mut jobs_wanted, mut build) = (wedge_ibis::spice::runner::default_workers(), PathBuf::from("build"));
+    let mut files = Vec::new();
+    let mut words = arguments.iter();
+    while let Some(word) = words.next() {
+        match word.as_str() {
+            "--jobs" => jobs_wanted = words.next().context(USAGE)?.parse().context("--jobs needs a count")?,
+            "--build" => build = PathBuf::from(words.next().context(USAGE)?),
+            other => files.push(other.to_string()),
+        }
+    }
+    let [pad_file, ibs] = files.as_slice() else { bail!(USAGE) };
+    let pad = Pad::load(Path::new(pad_file))?;
+    let file = read_model(Path::new(ibs))?;
+    let model = &file.models[0];
+    let folder = build.join("runs").join(&pad.name).join("schedule_study");
+
+    // transistor runs of every load and column under each schedule
+    let mut jobs = Vec::new();
+    let mut runs = Vec::new();
+    for (index, column) in COLUMNS.iter().enumerate() {
+        let corner = pad.corner(column)?;
+        let netlist = pad.kit.column_netlist(&pad.netlist, &pad.cell, corner, &build)?;
+        for load in &pad.verify_loads {
+            let base = schedule(model, index, corner.pad_supply, &[load]);
+            for (slot, (name, step, stretch)) in VARIANTS.iter().enumerate() {
+                let plan = variant(&base, *step, *stretch);
+                let run = folder.join(column).join(&load.name).join(slot.to_string());
+                jobs.push(Job {
+                    label: format!("{} {column} {} {name}", pad.name, load.name),
+                    folder: run.clone(),
+                    deck: pad_deck(&pad, Bench::Tran, corner, &Source::Own { netlist: netlist.clone() }, &plan, &[load])?,
+                    environment: pad.kit.environment()?,
+                    files: vec![],
+                });
+                runs.push((column, load.name.clone(), slot, plan, run));
+            }
+        }
+    }
+    for result in run_each(jobs, jobs_wanted, "study") {
+        result?;
+    }
+
+    // delay and 20 % to 80 % time of each edge, and their largest move from the bench's own
+    let mut text = format!(
+        "# {} tran bench schedule study\n\nMade by `cargo run --release --example schedule_study -- {pad_file} {ibs}`. Transistor pad only.\n\n| Column | Load | Edge | Window (ns) | Step (ps) | Delay (ps) | 20-80 % (ps) | Half step: delay, 20-80 % move (%) | Twice the window: delay, 20-80 % move (%) |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- |\n",
+        pad.cell
+    );
+    let mut worst: f64 = 0.0;
+    for chunk in runs.chunks(VARIANTS.len()) {
+        let figures: Vec<Vec<(f64, f64)>> = chunk
+            .iter()
+            .map(|(_, _, _, plan, run)| -> Result<Vec<(f64, f64)>> {
+                let trace = &read_traces(&run.join("loads.txt"), 1, plan.stop)?[0];
+                plan.edges
+                    .iter()
+                    .map(|edge| compare_edge(trace, trace, edge, 0.1e-9).map(|found| (found.transistor_delay, found.transistor_transition)).context("the pad does not switch"))
+                    .collect()
+            })
+            .collect::<Result<_>>()?;
+        let (column, load, _, plan, _) = &chunk[0];
+        for (edge, direction) in ["rising", "falling"].iter().enumerate() {
+            let (delay, transition) = figures[0][edge];
+            let moved = |variant: usize| {
+                let (other_delay, other_transition) = figures[variant][edge];
+                (100.0 * (other_delay - delay).abs() / delay, 100.0 * (other_transition - transition).abs() / transition)
+            };
+            let (step_move, window_move) = (moved(1), moved(2));
+            worst = worst.max(step_move.0).max(step_move.1).max(window_move.0).max(window_move.1);
+            let _ = writeln!(
+                text,
+                "| {column} | {load} | {direction} | {:.2} | {:.3} | {:.1} | {:.1} | {:.4}, {:.4} | {:.4}, {:.4} |",
+                plan.half * 1e9,
+                plan.step * 1e12,
+                delay * 1e12,
+                transition * 1e12,
+                step_move.0,
+                step_move.1,
+                window_move.0,
+                window_move.1
+            );
+        }
+    }
+    let _ = writeln!(text, "\nLargest move: {worst:.4} %.");
+    let reports = build.join("reports");
+    std::fs::create_dir_all(&reports)?;
+    std::fs::write(reports.join(format!("{}.schedule_study.md", pad.name)), &text)?;
+    print!("{text}");
+    Ok(())
+}

@@ -34,8 +34,9 @@ The stages can also be run one at a time. Each stage reads only what the stage b
 | `wedge-ibis build PAD.toml [--jobs N]` | as simulate, then extract | as both |
 | `wedge-ibis play PAD.ibs` | `.ibs` | `build/play/PAD/MODEL_COLUMN.sp` |
 | `wedge-ibis verify PAD.toml --bench quick\|tran [--ibs FILE] [--column C]` | `.ibs`, pad description, kit | figures on stdout, `build/reports/PAD.BENCH.*.md` |
+| `cargo run --release --example schedule_study -- PAD.toml FILE.ibs` | `.ibs`, pad description, kit | `build/reports/PAD.schedule_study.md`, the tran bench's transistor figures with half its step and twice its windows |
 
-`--jobs` defaults to the number of cores, and each run prints a progress line on stderr. A failed ngspice run, an error line in its log, a short or gapped sweep or an unreadable line stops the build, names the run folder and leaves no `.ibs`.
+`--jobs` defaults to the number of cores, and each run prints a progress line on stderr. A failed ngspice run, an error line in its log, a short or gapped sweep or an unreadable line stops the build, names the run folder and leaves no `.ibs`. A failed build also removes the models that an earlier build of the same pad description wrote, even where the description itself no longer loads.
 
 Sign the model off with:
 
@@ -59,6 +60,6 @@ The waveform tables are extracted and played back on the verification loads, but
 
 ## Peer parsers
 
-The own IBIS reader is checked against two independent parsers by `tests/peer/run.sh`, which `.ci/run` calls after the build. pybis is not served by the package index that the project's machines reach, so pyibis-ami (its module `pyibisami.ibis.parser`, version 10.1.0) stands in for it. It is a maintained IBIS parser with its own grammar and shares no code with wedge-ibis. ecdtools 0.7.0 runs beside it, because it keeps the [Ramp] dV and dt apart and reads the waveform tables, which pyibis-ami skips. The check compares every `.ibs` under `build/ibis/`, `build/candidates/` and `models/` with the own reader, number by number, and fails if there is none. Note that the PyPI package named pyibis is an unrelated library and must not be installed in its place.
+The own IBIS reader is checked against two independent parsers by `tests/peer/run.sh`, which `.ci/run` calls after the build. pybis is not served by the package index that the project's machines reach, so pyibis-ami (its module `pyibisami.ibis.parser`, version 10.1.0) stands in for it. It is a maintained IBIS parser with its own grammar and shares no code with wedge-ibis. ecdtools 0.7.0 runs beside it, because it keeps the [Ramp] dV and dt apart and reads the waveform tables, which pyibis-ami skips. The check compares every `.ibs` under `build/ibis/`, `build/candidates/` and `models/` with the own reader, number by number, the four C_comp parts included, and fails unless `build/ibis/` and `build/candidates/` each hold one. Note that the PyPI package named pyibis is an unrelated library and must not be installed in its place.
 
 The method, the kit notes and the open items are described in `doc/user_guide.md`. The design review findings and the run that covers each are listed in `doc/design_review.rst`.

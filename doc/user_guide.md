@@ -64,7 +64,7 @@ In this release of the kit's diode library, ngspice computes a negative breakdow
 
 The shared axis runs from −VDDmax to 2·VDDmax. The clamp split is the zero-current point of the driver-off sweep between 0 V and VDD. Where the current does not change sign there, the split is the point of least current, and where it changes sign more than once the build stops and names the column. The sign is only read where the current exceeds 1 nA, because ngspice resolves branch currents to about 1 pA. Each clamp table ends in two rows of exactly zero current, and the two clamp tables add up to the single sweep at every swept voltage. The build checks that sum against every column's sweep.
 
-Table points are placed one at a time where linear interpolation misses the swept curve most, until every swept voltage is within 1 % (or 2 µA) or the table holds 100 points. A table that still misses the 5 % (or 10 µA) limit stops the build.
+Table points are placed one at a time where linear interpolation misses the swept curve most, until every swept voltage is within 1 % (or 2 µA) or the table holds 100 points. A table that still misses the 5 % (or 10 µA) limit stops the build. Table voltages are written to the microvolt, the grid on which the clamp split points are placed. The check of the clamp sum against the sweep counts the voltages it compares, and a column where no swept voltage lies inside both clamp tables stops the build.
 
 C_comp is the mean AC capacitance over the swing, taken from the three biases by Simpson's rule.
 
@@ -108,12 +108,12 @@ The sky130 kit layer loads `libs.tech/combined` at each column's process and run
 
 Ku(t) and Kd(t) are solved at every time point of the two waveforms of an edge, as a 2 × 2 system of the fixture currents less the C_comp current and the clamp currents. A bench drives `ku` and `kd` with pwl sources that start each edge's table at the start of its data edge and hold its last value until the next edge.
 
-`wedge-ibis verify` runs the transistor pad and the playback in two ngspice processes for each column. A transistor-side failure is an error. A playback that cannot be read or simulated prints every figure as 1,000,000 %, so that a broken model fails its rows and never looks like a crash. A playback crossing missing from its window is taken at the window's end, which fails its figure. Crossings are measured in the transistor's direction, at 50 % of the transistor's own swing on that load.
+`wedge-ibis verify` runs the transistor pad and the playback in ngspice processes of their own: one of each for every column in the quick bench, and one of each for every load and column in the tran bench, so that every operating point is one pad's and the runs spread over `--jobs` workers. A transistor-side failure is an error. A model that cannot be read or breaks a rule of the reader is not played back at all, and a playback that fails to simulate gives nothing to compare either. Every figure is then printed as 1,000,000 %, so that a broken model fails its rows and never looks like a crash. A pad capacitance at or below zero in an AC run means that the run measured nothing: it is an error on the transistor side and a miss on the playback side. A playback crossing missing from its window is taken at the window's end, which fails its figure. Crossings are measured in the transistor's direction, at 50 % of the transistor's own swing on that load.
 
 | Bench | What it runs, each column |
 | --- | --- |
 | quick | DC sweeps at 1,140 voltages halfway between the sweep points, AC at 11 biases over the swing, and where the model has waveforms a rising and a falling edge into the `quick` load |
-| tran | a rising and a falling edge into every verification load, one deck, with a step of a fiftieth of the column's fastest [Ramp] time |
+| tran | a rising and a falling edge into each verification load, one run for each load and column, with a step of a fiftieth of the column's fastest [Ramp] time |
 
 | Figure | Bench | Compared | Limit |
 | --- | --- | --- | --- |
@@ -125,6 +125,21 @@ Ku(t) and Kd(t) are solved at every time point of the two waveforms of an edge, 
 | edge_err_pct | tran | 20 % to 80 % time at the pad, worst | 5 % |
 
 The tran bench also reports the duty cycle of each load, from the pad's 50 % crossings of a 50 % input clock.
+
+### Edge windows
+
+Each edge owns a window that ends where the next edge starts, and the transistor pad's level at the window's end is the settled level that its 50 % and 20 % to 80 % crossings are taken from. The window is therefore long enough for the pad to settle on its load:
+
+| Part | Time |
+| --- | --- |
+| the driver | 3 ns |
+| charging the load | C·VDD / I, with C the load's and the line's capacitance and I the [Pulldown] current at VDD |
+| a line | twice its delay |
+| the tail | 9 time constants of C plus C_comp against the driver's linear resistance (the larger of [Pulldown] and [Pullup] at 0.1 V from the rail) plus the series resistor, in parallel with the load's resistor |
+
+The window is at least 10 ns. Nine time constants leave 0.012 % of the swing. After the transistor run, the bench checks that the pad moves no more than 0.05 % of its swing over the last tenth of each window, and a pad that still moves more is a transistor-side error that names the load and edge. A lossless line is written as an ngspice `ltra` element with r = g = 0. The `tline` element gave the same waveform at the bench's step, but at half that step it stopped with "timestep too small" on `line33` at typ and min.
+
+In the four-load deck of an earlier release, every load shared the window of the slowest one, so the c10p delay at typ came out at 5271 ps there and at 5219 ps with c10p alone. That 1 % was the c10p pad not yet settled at the end of its shorter window (it still moved 0.97 % of its swing over the window's last tenth), not an interaction of the loads. With the windows above, halving the step or doubling the window moves no transistor delay or 20 % to 80 % time of the IHP pad by more than 0.061 % (r75_half at min, 20 % to 80 % with half the step), on any load or column. That figure is from `cargo run --release --example schedule_study -- pads/sg13g2_iopadinout4ma.toml build/candidates/sg13g2_iopadinout4ma.ibs`, which writes the table for every load, column and edge to `build/reports/sg13g2_iopadinout4ma.schedule_study.md`. CI does not run the study, because it costs three tran benches of the transistor pad. The settling check runs on every bench.
 
 A current error is reported as 100·|ΔI| / max(|I|, 200 µA), so that 5 % stands for 5 % of the current or 10 µA, whichever is larger. A delay error is reported the same way, as 100·|Δt| / max(t, 40 ps).
 
@@ -142,4 +157,4 @@ The waveforms therefore stay out of the written model. On the capacitive and lin
 
 ## Sign-off
 
-`signoff run signoff/ihp_sg13g2.toml` runs the quick bench at typ, min and max on the kit's own netlist and device models, through `target/release/wedge-ibis verify --signoff`, and plants the faults in `tests/faults/`. Its last line decides, and only `SIGNOFF PASS` is signed off. Open items stand in `signoff/pending`, and no accuracy row may stand there.
+`signoff run signoff/ihp_sg13g2.toml` runs the quick bench at typ, min and max on the kit's own netlist and device models, through `target/release/wedge-ibis verify --signoff`, and plants the faults in `tests/faults/`. With `--signoff`, verify reads signoff's corner from its variables and stops unless every one is set and the process, res, core supply, temperature and pad supply parameter (`SIGNOFF_IOVDD` for the IHP pad, after its `pad_power` port) match the pad's column. Its last line decides, and only `SIGNOFF PASS` is signed off. Open items stand in `signoff/pending`, and no accuracy row may stand there.
