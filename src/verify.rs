@@ -497,6 +497,16 @@ fn edge_worst(name: &'static str, loads: &[LoadFigures], pick: fn(&EdgeFigures) 
     Ok(found)
 }
 
+/// The figures that a bench prints for each column; the quick bench's edge figures only where
+/// the model has waveforms.
+fn figure_names(bench: Bench, edges_wanted: bool) -> &'static [&'static str] {
+    match (bench, edges_wanted) {
+        (Bench::Quick, true) => &["iv_err_pct", "clamp_err_pct", "ccomp_err_pct", "level_err_pct", "delay_err_pct"],
+        (Bench::Quick, false) => &["iv_err_pct", "clamp_err_pct", "ccomp_err_pct"],
+        (Bench::Tran, _) => &["delay_err_pct", "edge_err_pct"],
+    }
+}
+
 /// One ngspice run on each side: a column with the loads of its deck (the quick bench's load, or
 /// one load of the tran bench), its own schedule and run folder.
 struct Unit<'a> {
@@ -542,10 +552,8 @@ pub fn run(
     let file = match read_model(ibs) {
         Ok(file) => file,
         Err(error) => {
-            let names: &[&'static str] = match bench {
-                Bench::Quick => &["iv_err_pct", "clamp_err_pct", "ccomp_err_pct", "level_err_pct", "delay_err_pct"],
-                Bench::Tran => &["delay_err_pct", "edge_err_pct"],
-            };
+            // the model's waveforms are unknown, so the quick bench names their figures too
+            let names = figure_names(bench, true);
             eprintln!("verify: the playback gave nothing to compare ({error:#}); every figure is a miss");
             return Ok(columns
                 .iter()
@@ -664,11 +672,7 @@ pub fn run(
     for column in columns {
         let corner = pad.corner(column)?;
         let edges_wanted = units.iter().any(|unit| &unit.column == column && unit.plan.edges_wanted);
-        let names: &[&'static str] = match (bench, edges_wanted) {
-            (Bench::Quick, true) => &["iv_err_pct", "clamp_err_pct", "ccomp_err_pct", "level_err_pct", "delay_err_pct"],
-            (Bench::Quick, false) => &["iv_err_pct", "clamp_err_pct", "ccomp_err_pct"],
-            (Bench::Tran, _) => &["delay_err_pct", "edge_err_pct"],
-        };
+        let names = figure_names(bench, edges_wanted);
         let mine: Vec<&(&Unit, std::result::Result<_, String>)> = read.iter().filter(|(unit, _)| &unit.column == column).collect();
         let problem = mine.iter().find_map(|(_, compared)| compared.as_ref().err().cloned());
         let (figures, per_load) = match problem {
