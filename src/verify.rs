@@ -953,7 +953,7 @@ mod tests {
 
     #[test]
     fn settling_time_by_hand() {
-        println!("schedule: the weaker driver branch's resistance in either order, and settling times of a capacitor, a line and a resistor by hand");
+        println!("schedule: the weaker driver branch's resistance in either order, and settling times of a capacitor, a line and a resistor against the rule written out term by term");
         for (pulldown, pullup) in [(200.0, 150.0), (150.0, 200.0)] {
             let found = linear_resistance(&driver(pulldown, pullup), 0);
             println!("  pulldown {pulldown} ohm, pullup {pullup} ohm: {found:.3} ohm");

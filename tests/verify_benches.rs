@@ -102,7 +102,7 @@ fn number(cell: &str) -> f64 {
     cell.parse().unwrap_or_else(|_| panic!("cannot read {cell:?}"))
 }
 
-/// The tran bench's window for each edge by hand, from the schedule's rule and rdpad's element
+/// The tran bench's window for each edge, worked out from the schedule's rule and rdpad's element
 /// values: 3 ns for the driver, the load charged at the pulldown's current at the pad supply, and
 /// nine time constants of the load and pad capacitance against the pulldown's resistance (the
 /// weaker branch) in parallel with the load's resistor; at least 10 ns.
