@@ -56,7 +56,7 @@ fn main() -> Result<()> {
         let corner = pad.corner(column)?;
         let netlist = pad.kit.column_netlist(&pad.netlist, &pad.cell, corner, &build)?;
         for load in &pad.verify_loads {
-            let base = schedule(model, index, corner.pad_supply, &[load]);
+            let base = schedule(Some(model), index, corner.pad_supply, &[load]);
             for (slot, (name, step, stretch)) in VARIANTS.iter().enumerate() {
                 let plan = variant(&base, *step, *stretch);
                 let run = folder.join(column).join(&load.name).join(slot.to_string());

@@ -276,12 +276,14 @@ pub fn settle(load: &Load, supply: f64, drive: f64, r_linear: f64, c_comp: f64) 
 }
 
 /// The step is a fiftieth of the column's fastest 20 % to 80 % time in the model's [Ramp]; each
-/// edge's window is the slowest load's settling time, at least 10 ns.
-pub fn schedule(model: &Model, column: usize, supply: f64, loads: &[&Load]) -> Schedule {
-    let fastest = model.ramp_rise[column].dt.min(model.ramp_fall[column].dt);
-    let drive = model.pulldown.at(column, supply).abs().max(1e-4);
-    let r_linear = linear_resistance(model, column);
-    let slowest = loads.iter().map(|load| settle(load, supply, drive, r_linear, model.c_comp[column])).fold(0.0, f64::max);
+/// edge's window is the slowest load's settling time, at least 10 ns. Without a model that can
+/// be read, the transistor side still runs, with a 100 ps edge of a 1 mA, 1 kohm driver.
+pub fn schedule(model: Option<&Model>, column: usize, supply: f64, loads: &[&Load]) -> Schedule {
+    let fastest = model.map_or(100e-12, |model| model.ramp_rise[column].dt.min(model.ramp_fall[column].dt));
+    let drive = model.map_or(1e-3, |model| model.pulldown.at(column, supply).abs().max(1e-4));
+    let r_linear = model.map_or(1e3, |model| linear_resistance(model, column));
+    let c_comp = model.map_or(0.0, |model| model.c_comp[column]);
+    let slowest = loads.iter().map(|load| settle(load, supply, drive, r_linear, c_comp)).fold(0.0, f64::max);
     let half = slowest.max(10e-9);
     let (first_edge, edge) = (simulate::EDGE_AT, simulate::EDGE);
     let stop = first_edge + 2.0 * half;
@@ -290,7 +292,7 @@ pub fn schedule(model: &Model, column: usize, supply: f64, loads: &[&Load]) -> S
         stop,
         first_edge,
         half,
-        edges_wanted: !model.waveforms.is_empty(),
+        edges_wanted: model.is_none_or(|model| !model.waveforms.is_empty()),
         edges: vec![
             Edge { input_at: first_edge + edge / 2.0, window_end: first_edge + half, rising: true },
             Edge { input_at: first_edge + half + edge / 2.0, window_end: stop, rising: false },
@@ -518,7 +520,8 @@ struct Unit<'a> {
 
 /// The tran bench runs each load as a job of its own, so that every operating point is one pad's
 /// and the loads spread over the workers; each load gets its own schedule.
-fn units<'a>(pad: &'a Pad, bench: Bench, entry: &Model, columns: &[String], folder_of: &dyn Fn(&str) -> PathBuf) -> Result<Vec<Unit<'a>>> {
+/// The quick bench runs its edges only where the model has waveforms.
+fn units<'a>(pad: &'a Pad, bench: Bench, entry: Option<&Model>, columns: &[String], folder_of: &dyn Fn(&str) -> PathBuf) -> Result<Vec<Unit<'a>>> {
     let mut found = Vec::new();
     for column in columns {
         let corner = pad.corner(column)?;
@@ -527,7 +530,8 @@ fn units<'a>(pad: &'a Pad, bench: Bench, entry: &Model, columns: &[String], fold
             Bench::Tran => bench_loads(pad, bench)?.into_iter().map(|load| (vec![load], folder_of(column).join(&load.name))).collect(),
         };
         for (loads, folder) in groups {
-            let plan = schedule(entry, column_index(column), corner.pad_supply, &loads);
+            let mut plan = schedule(entry, column_index(column), corner.pad_supply, &loads);
+            plan.edges_wanted = bench == Bench::Tran || entry.is_some_and(|model| !model.waveforms.is_empty());
             found.push(Unit { column: column.clone(), loads, plan, folder });
         }
     }
@@ -548,25 +552,11 @@ pub fn run(
 ) -> Result<Vec<Outcome>> {
     let (_, most) = pad.supply_span();
     let (start, stop) = quick_range(pad);
-    // a model that can't be read or breaks a rule gives no playback, so nothing is simulated
-    let file = match read_model(ibs) {
-        Ok(file) => file,
-        Err(error) => {
-            // the model's waveforms are unknown, so the quick bench names their figures too
-            let names = figure_names(bench, true);
-            eprintln!("verify: the playback gave nothing to compare ({error:#}); every figure is a miss");
-            return Ok(columns
-                .iter()
-                .map(|column| Outcome {
-                    column: column.clone(),
-                    figures: names.iter().map(|name| Figure { name, value: MISS, at: "no playback".into() }).collect(),
-                    loads: Vec::new(),
-                })
-                .collect());
-        }
-    };
-    let entry = &file.models[0];
-    if bench == Bench::Tran && entry.waveforms.is_empty() {
+    // a model that can't be read or breaks a rule gives no playback; the transistor side still
+    // runs, and every figure is a miss
+    let model = read_model(ibs);
+    let entry = model.as_ref().ok().map(|file| &file.models[0]);
+    if bench == Bench::Tran && entry.is_some_and(|model| model.waveforms.is_empty()) {
         bail!("{} has no waveforms for the tran bench; verify the candidate model with --ibs", ibs.display());
     }
     let units = units(pad, bench, entry, columns, folder_of)?;
@@ -595,23 +585,25 @@ pub fn run(
         let corner = pad.corner(&unit.column)?;
         let index = column_index(&unit.column);
         let plan = &unit.plan;
-        let prepared = (|| -> Result<(String, String)> {
+        let prepared = (|| -> Result<(&IbisFile, &Model, String, String)> {
+            let file = model.as_ref().map_err(|error| anyhow!("{error:#}"))?;
+            let entry = &file.models[0];
             if !plan.edges_wanted {
-                return Ok((String::new(), String::new()));
+                return Ok((file, entry, String::new(), String::new()));
             }
             let rise = playback::switching(entry, index, true)?;
             let fall = playback::switching(entry, index, false)?;
             let pattern: Vec<(f64, bool)> = vec![(plan.first_edge, true), (plan.first_edge + plan.half, false)];
-            Ok((playback::pattern_pwl(&rise, &fall, true, &pattern, plan.stop), playback::pattern_pwl(&rise, &fall, false, &pattern, plan.stop)))
+            Ok((file, entry, playback::pattern_pwl(&rise, &fall, true, &pattern, plan.stop), playback::pattern_pwl(&rise, &fall, false, &pattern, plan.stop)))
         })();
         match prepared {
-            Ok((ku, kd)) => {
+            Ok((file, entry, ku, kd)) => {
                 let name = playback::subckt_name(entry, index);
                 if !subckts.contains_key(&unit.column) {
                     let folder = folder_of(&unit.column);
                     std::fs::create_dir_all(&folder)?;
                     let path = folder.join(format!("{name}.sp"));
-                    std::fs::write(&path, playback::subckt(&file, entry, index))?;
+                    std::fs::write(&path, playback::subckt(file, entry, index))?;
                     subckts.insert(unit.column.clone(), path.canonicalize()?);
                 }
                 jobs.push(Job {
@@ -672,7 +664,8 @@ pub fn run(
     for column in columns {
         let corner = pad.corner(column)?;
         let edges_wanted = units.iter().any(|unit| &unit.column == column && unit.plan.edges_wanted);
-        let names = figure_names(bench, edges_wanted);
+        // without a readable model its waveforms are unknown, so the quick bench names theirs too
+        let names = figure_names(bench, edges_wanted || entry.is_none());
         let mine: Vec<&(&Unit, std::result::Result<_, String>)> = read.iter().filter(|(unit, _)| &unit.column == column).collect();
         let problem = mine.iter().find_map(|(_, compared)| compared.as_ref().err().cloned());
         let (figures, per_load) = match problem {
@@ -978,10 +971,10 @@ mod tests {
         let drive = 3.3 / 825.0;
         let hand = 3e-9 + 10e-12 * 3.3 / drive + 9.0 * 10.1e-12 * 825.0;
         for loads in [[&slow, &fast], [&fast, &slow]] {
-            assert!((schedule(&model, 0, 3.3, &loads).half - hand).abs() < 1e-15);
+            assert!((schedule(Some(&model), 0, 3.3, &loads).half - hand).abs() < 1e-15);
         }
-        assert_eq!(schedule(&model, 0, 3.3, &[&fast]).half, 10e-9);
-        assert!((schedule(&model, 0, 3.3, &[&fast]).step - 2e-12).abs() < 1e-18);
+        assert_eq!(schedule(Some(&model), 0, 3.3, &[&fast]).half, 10e-9);
+        assert!((schedule(Some(&model), 0, 3.3, &[&fast]).step - 2e-12).abs() < 1e-18);
     }
 
     #[test]

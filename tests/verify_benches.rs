@@ -219,16 +219,22 @@ fn rule_breaking_model_is_a_miss() {
     println!("  quick: {}", shown.join(", "));
     assert_eq!(found.iter().map(|(name, _)| name.as_str()).collect::<Vec<_>>(), QUICK_FIGURES);
     assert!(found.iter().all(|(_, value)| *value == MISS), "{found:?}");
+
+    // the transistor side still ran, so a bench under signoff still reads its netlist
+    let log = folder.join("runs/rdpad/typ/quick/pad/ngspice.log");
+    assert!(log.is_file(), "no transistor run at {}", log.display());
+    assert!(!folder.join("runs/rdpad/typ/quick/play").exists(), "a playback ran for a model that breaks a rule");
 }
 
 #[test]
 fn transistor_failure_exits_non_zero() {
-    println!("verify of a pad whose netlist stops ngspice: quick and tran exit non-zero and name the transistor side");
+    println!("verify of a pad whose netlist stops ngspice: quick and tran exit non-zero and name the transistor side, with a good model and with a garbled one");
     let folder = common::fresh("benches/nosub");
     let pad = common::pad_copy("nosub", &folder, "nosub", |text| format!("{text}\n[[verify_load]]\nname = \"r100_half\"\nr = 100\nv_share = 0.5\nquick = true\n"));
-    for bench in ["quick", "tran"] {
-        let outcome = common::wedge(&["verify", text(&pad), "--bench", bench, "--column", "typ", "--ibs", text(&ibs()), "--build", text(&folder)]);
-        println!("  {bench}: {}", outcome.stderr.lines().last().unwrap_or(""));
+    let garbled = garbled_copy(&folder);
+    for (bench, model) in [("quick", ibs()), ("tran", ibs()), ("quick", garbled.clone()), ("tran", garbled)] {
+        let outcome = common::wedge(&["verify", text(&pad), "--bench", bench, "--column", "typ", "--ibs", text(&model), "--build", text(&folder)]);
+        println!("  {bench} with {}: {}", model.display(), outcome.stderr.lines().last().unwrap_or(""));
         assert!(!outcome.success, "{bench} passed:\n{}", outcome.stdout);
         assert!(outcome.stderr.contains("transistor side failed"), "{}", outcome.stderr);
     }

@@ -108,7 +108,7 @@ The sky130 kit layer loads `libs.tech/combined` at each column's process and run
 
 Ku(t) and Kd(t) are solved at every time point of the two waveforms of an edge, as a 2 × 2 system of the fixture currents less the C_comp current and the clamp currents. A bench drives `ku` and `kd` with pwl sources that start each edge's table at the start of its data edge and hold its last value until the next edge.
 
-`wedge-ibis verify` runs the transistor pad and the playback in ngspice processes of their own: one of each for every column in the quick bench, and one of each for every load and column in the tran bench, so that every operating point is one pad's and the runs spread over `--jobs` workers. A transistor-side failure is an error. A model that cannot be read or breaks a rule of the reader is not played back at all, and a playback that fails to simulate gives nothing to compare either. Every figure is then printed as 1,000,000 %, so that a broken model fails its rows and never looks like a crash. A pad capacitance at or below zero in an AC run means that the run measured nothing: it is an error on the transistor side and a miss on the playback side. A playback crossing missing from its window is taken at the window's end, which fails its figure. Crossings are measured in the transistor's direction, at 50 % of the transistor's own swing on that load.
+`wedge-ibis verify` runs the transistor pad and the playback in ngspice processes of their own: one of each for every column in the quick bench, and one of each for every load and column in the tran bench, so that every operating point is one pad's and the runs spread over `--jobs` workers. A transistor-side failure is an error. A model that cannot be read or breaks a rule of the reader is not played back, though the transistor side still runs, so that its own failures show. A playback that fails to simulate gives nothing to compare either. Every figure is then printed as 1,000,000 %, so that a broken model fails its rows and never looks like a crash. A pad capacitance at or below zero in an AC run means that the run measured nothing: it is an error on the transistor side and a miss on the playback side. A playback crossing missing from its window is taken at the window's end, which fails its figure. Crossings are measured in the transistor's direction, at 50 % of the transistor's own swing on that load.
 
 | Bench | What it runs, each column |
 | --- | --- |
