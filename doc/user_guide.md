@@ -149,11 +149,11 @@ The two-waveform playback meets every limit on the capacitive and line loads. On
 
 | Column | delay_err_pct | edge_err_pct | Worst edge (load r75_half) | level_err_pct |
 | --- | --- | --- | --- | --- |
-| typ | 3.234 | 16.374 | falling, 128.8 ps against 149.8 ps | 0.216 |
-| min | 2.775 | 13.268 | falling, 226.0 ps against 256.0 ps | 0.307 |
-| max | 3.302 | 19.565 | falling, 83.1 ps against 99.4 ps | 0.187 |
+| typ | 3.234 | 16.412 | falling, 128.7 ps against 149.8 ps | 0.216 |
+| min | 2.774 | 13.335 | falling, 225.9 ps against 256.0 ps | 0.307 |
+| max | 3.302 | 19.571 | falling, 83.1 ps against 99.4 ps | 0.187 |
 
-The waveforms therefore stay out of the written model. On the capacitive and line loads the edges agree within 1 %, as the tran bench report `build/reports/sg13g2_iopadinout4ma.tran.given.md` of the same run lists.
+The waveforms therefore stay out of the written model. On the capacitive and line loads the delays agree within 0.46 % and the 20 % to 80 % times within 0.77 %, as the tran bench report `build/reports/sg13g2_iopadinout4ma.tran.given.md` of the same run lists.
 
 ## Sign-off
 
