@@ -47,8 +47,10 @@ wrdata low_down.txt -i(vfixture)
 dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
 wrdata low_up.txt -i(vfixture)
 
-* driver high
+* driver high; ngspice's transient operating-point fallback takes a pulse at its initial value,
+* so the data pulse starts at its DC level
 alter vdata dc={{ core }}
+alter @vdata[pulse] = [ {{ core }} {{ core }} {{ first_edge }} {{ edge }} {{ edge }} {{ width }} {{ period }} ]
 dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
 wrdata high_down.txt -i(vfixture)
 dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
@@ -57,6 +59,8 @@ wrdata high_up.txt -i(vfixture)
 {% if edges -%}
 * a rising and a falling edge into the verification load
 alter venable dc={{ enable_on }}
+alter vdata dc=0
+alter @vdata[pulse] = [ 0 {{ core }} {{ first_edge }} {{ edge }} {{ edge }} {{ width }} {{ period }} ]
 alter rfixture = {{ r_open }}
 alter rswitch = {{ r_short }}
 tran {{ step }} {{ stop }} 0 {{ step }}

@@ -2,13 +2,14 @@
 .include "{{ playback }}"
 
 vsupply_vdd vdd 0 dc {{ pad_supply }}
-vku ku 0 dc 0 {{ ku }}
-vkd kd 0 dc 0 {{ kd }}
+{% for source in sources -%}
+v{{ source.node }} {{ source.node }} 0 dc 0 {{ source.pwl }}
+{% endfor -%}
 vfixture fixture 0 dc 0 ac 1
 rfixture fixture pad {{ r_short }}
 rswitch pad load_in {{ r_open }}
 {{ load }}
-xplay pad vdd 0 ku kd {{ subckt }}
+xplay pad vdd 0 {{ ports }} {{ subckt }}
 
 .control
 set num_threads=1

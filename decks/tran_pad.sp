@@ -22,6 +22,6 @@ set numdgt=10
 * Gear integration: trapezoidal rings on the pad's stiff nodes
 option method=gear
 tran {{ step }} {{ stop }} 0 {{ step }}
-wrdata loads.txt{% for load in loads %} v({{ load.node }}){% endfor %}
+wrdata loads.txt{% for load in loads %} {{ load.probes }}{% endfor %}
 .endc
 .end

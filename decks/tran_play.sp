@@ -2,12 +2,13 @@
 .include "{{ playback }}"
 
 vsupply_vdd vdd 0 dc {{ pad_supply }}
-vku ku 0 dc 0 {{ ku }}
-vkd kd 0 dc 0 {{ kd }}
+{% for source in sources -%}
+v{{ source.node }} {{ source.node }} 0 dc 0 {{ source.pwl }}
+{% endfor -%}
 
 * one playback on each verification load
 {% for load in loads -%}
-xplay_{{ load.name }} {{ load.node }} vdd 0 ku kd {{ subckt }}
+xplay_{{ load.name }} {{ load.node }} vdd 0 {{ ports }} {{ subckt }}
 {{ load.lines }}
 {% endfor %}
 .control
@@ -17,6 +18,6 @@ set wr_vecnames
 set numdgt=10
 option method=gear
 tran {{ step }} {{ stop }} 0 {{ step }}
-wrdata loads.txt{% for load in loads %} v({{ load.node }}){% endfor %}
+wrdata loads.txt{% for load in loads %} {{ load.probes }}{% endfor %}
 .endc
 .end

@@ -68,6 +68,8 @@ fn run_verify(pad: &Pad, options: &Options) -> Result<()> {
             vec![],
             options.jobs,
         )?;
+        let command = format!("wedge-ibis verify {} --bench {} --signoff, signoff corner {}", pad.file.display(), bench.name(), run.column);
+        std::fs::write(run.folder.join(format!("{}.{}.md", pad.name, bench.name())), verify::report(pad, bench, &outcomes, &command))?;
         for figure in &outcomes[0].figures {
             eprintln!("verify: {} worst {}", figure.name, figure.at);
             println!("{} = {:.6}", figure.name, figure.value);

@@ -93,6 +93,33 @@ pub struct Load {
     pub quick: bool,
 }
 
+/// A waveform fixture: a resistor to a share of the pad supply, and a capacitor at the pad.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Fixture {
+    pub r: f64,
+    pub v_share: f64,
+    pub c: f64,
+}
+
+/// The default fixture set: eleven of 50 ohm from 0 V to the pad supply and three of 220 ohm, the
+/// pair to 0 V and to the pad supply first, so that a reader of two waveforms gets the usual pair.
+pub const DEFAULT_FIXTURES: [(f64, f64); 14] = [
+    (50.0, 0.0),
+    (50.0, 1.0),
+    (50.0, 0.0625),
+    (50.0, 0.125),
+    (50.0, 0.25),
+    (50.0, 0.375),
+    (50.0, 0.5),
+    (50.0, 0.625),
+    (50.0, 0.75),
+    (50.0, 0.875),
+    (50.0, 0.9375),
+    (220.0, 0.25),
+    (220.0, 0.5),
+    (220.0, 0.75),
+];
+
 #[derive(Debug, Clone)]
 pub struct Pad {
     pub file: PathBuf,
@@ -114,6 +141,8 @@ pub struct Pad {
     /// Time step and stop time of the characterisation transients.
     pub tran_step: f64,
     pub tran_stop: f64,
+    /// The waveform fixtures, the pair to 0 V and to the pad supply first.
+    pub fixtures: Vec<Fixture>,
 }
 
 pub const PARTS: [&str; 4] = ["pullup", "pulldown", "power_clamp", "gnd_clamp"];
@@ -133,6 +162,17 @@ struct RawPad {
     structures: Option<Spanned<RawStructures>>,
     transient: Option<Spanned<RawTransient>>,
     ibis_file: Option<Spanned<String>>,
+    #[serde(default)]
+    fixture: Vec<Spanned<RawFixture>>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawFixture {
+    r: f64,
+    v_share: f64,
+    #[serde(default)]
+    c: f64,
 }
 
 #[derive(Deserialize)]
@@ -376,6 +416,28 @@ impl Pad {
             });
         }
 
+        // waveform fixtures
+        let mut fixtures = Vec::new();
+        let fixtures_line = raw.fixture.first().map(|spanned| at(spanned.span().start)).unwrap_or_else(|| shown.to_string());
+        for spanned in raw.fixture {
+            let where_ = at(spanned.span().start);
+            let fixture = spanned.into_inner();
+            if !(fixture.r > 0.0 && (0.0..=1.0).contains(&fixture.v_share) && fixture.c >= 0.0) {
+                bail!("{where_}: a fixture needs r above zero, v_share from 0 to 1 and c not below zero");
+            }
+            let fixture = Fixture { r: fixture.r, v_share: fixture.v_share, c: fixture.c };
+            if fixtures.contains(&fixture) {
+                bail!("{where_}: the fixture {} ohm to {} of the pad supply is given twice", fixture.r, fixture.v_share);
+            }
+            fixtures.push(fixture);
+        }
+        if fixtures.is_empty() {
+            fixtures = DEFAULT_FIXTURES.iter().map(|&(r, v_share)| Fixture { r, v_share, c: 0.0 }).collect();
+        }
+        if fixtures.len() < 2 || fixtures[0].v_share != 0.0 || fixtures[1].v_share != 1.0 || fixtures[0].r != fixtures[1].r || fixtures[0].c != 0.0 || fixtures[1].c != 0.0 {
+            bail!("{fixtures_line}: the first two fixtures must be one resistor to 0 V and the same resistor to the pad supply, without a capacitor, for [Ramp] and for readers of two waveforms");
+        }
+
         // verification loads
         let mut verify_loads = Vec::new();
         for spanned in raw.verify_load {
@@ -395,7 +457,7 @@ impl Pad {
             if load.c == 0.0 && load.r.is_none() && line.is_none() {
                 bail!("{where_}: verify_load {} has no capacitor, resistor or line", load.name);
             }
-            let fixture = load.r_series == 0.0 && line.is_none() && load.c == 0.0 && load.r == Some(50.0) && (load.v_share == 0.0 || load.v_share == 1.0);
+            let fixture = fixtures.iter().any(|fixture| load.r_series == 0.0 && line.is_none() && load.c == fixture.c && load.r == Some(fixture.r) && load.v_share == fixture.v_share);
             if fixture {
                 bail!("{where_}: verify_load {} equals a waveform fixture, which the tables have seen", load.name);
             }
@@ -447,7 +509,7 @@ impl Pad {
                 (times.step, times.stop)
             }
         };
-        Ok(Pad { file: file.to_path_buf(), name, kit, cell, netlist, globals, ports, models, corners, verify_loads, structures, transient_setup, ibis_stem, tran_step, tran_stop })
+        Ok(Pad { file: file.to_path_buf(), name, kit, cell, netlist, globals, ports, models, corners, verify_loads, structures, transient_setup, ibis_stem, tran_step, tran_stop, fixtures })
     }
 
     pub fn port(&self, role: Role) -> &Port {

@@ -6,9 +6,15 @@ use anyhow::{bail, Context, Result};
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-/// Subcircuit ports: pad, pullup and POWER clamp rail, pulldown and GND clamp rail,
-/// and the pullup and pulldown scale nodes (0 off, 1 on).
-pub const PORTS: &str = "pad vdd vss ku kd";
+/// Subcircuit ports: pad, pullup and POWER clamp rail, pulldown and GND clamp rail, the pullup
+/// and pulldown scale nodes (0 off, 1 on), and one node for each leftover-current node voltage.
+pub fn ports(nodes: usize) -> String {
+    let mut text = String::from("pad vdd vss ku kd");
+    for index in 0..nodes {
+        let _ = write!(text, " l{index}");
+    }
+    text
+}
 
 pub fn subckt_name(model: &Model, column: usize) -> String {
     format!("{}_{}", model.name, COLUMNS[column])
@@ -26,11 +32,29 @@ fn pwl(table: &IvTable, column: usize, argument: &str) -> String {
     text
 }
 
-pub fn subckt(file: &IbisFile, model: &Model, column: usize) -> String {
+/// A tent on the node voltages, 1 at node `index` and 0 at its neighbours, held flat past the end
+/// nodes. pwl() extrapolates its last segment, so each end gets a second point of the same value.
+pub fn tent_points(nodes: &[f64], index: usize) -> Vec<(f64, f64)> {
+    const FAR: f64 = 100.0;
+    let mut points = vec![(nodes[0] - FAR, if index == 0 { 1.0 } else { 0.0 })];
+    for (at, volts) in nodes.iter().enumerate() {
+        points.push((*volts, if at == index { 1.0 } else { 0.0 }));
+    }
+    points.push((nodes[nodes.len() - 1] + FAR, if index == nodes.len() - 1 { 1.0 } else { 0.0 }));
+    points
+}
+
+fn tent(nodes: &[f64], index: usize) -> String {
+    let pairs: Vec<String> = tent_points(nodes, index).iter().map(|(volts, value)| format!("{volts:.6e}, {value}")).collect();
+    format!("pwl(v(pad, vss), {})", pairs.join(", "))
+}
+
+/// The playback subcircuit `name` of one column, with a leftover current on `nodes` (none for the
+/// two-waveform playback).
+pub fn subckt(file: &IbisFile, model: &Model, column: usize, nodes: &[f64], name: &str) -> String {
     let mut text = String::new();
-    let name = subckt_name(model, column);
     let _ = writeln!(text, "* playback of {} column {} from {}", model.name, COLUMNS[column], file.file_name);
-    let _ = writeln!(text, ".subckt {name} {PORTS}");
+    let _ = writeln!(text, ".subckt {name} {}", ports(nodes.len()));
     let _ = writeln!(text, "bpulldown pad vss i = v(kd) * {}", pwl(&model.pulldown, column, "v(pad, vss)"));
     let _ = writeln!(text, "bpullup pad vdd i = v(ku) * {}", pwl(&model.pullup, column, "v(vdd, pad)"));
     let _ = writeln!(text, "bgnd_clamp pad vss i = {}", pwl(&model.gnd_clamp, column, "v(pad, vss)"));
@@ -45,6 +69,10 @@ pub fn subckt(file: &IbisFile, model: &Model, column: usize) -> String {
         None => {
             let _ = writeln!(text, "ccomp pad vss {:.6e}", model.c_comp[column]);
         }
+    }
+    if !nodes.is_empty() {
+        let terms: Vec<String> = (0..nodes.len()).map(|index| format!("v(l{index}) * {}", tent(nodes, index))).collect();
+        let _ = writeln!(text, "bleftover pad vss i = {}", terms.join("\n+ + "));
     }
     let _ = writeln!(text, ".ends {name}");
     text
@@ -65,19 +93,47 @@ pub fn play(ibs: &Path, build: &Path) -> Result<Vec<PathBuf>> {
         }
         for column in 0..3 {
             let path = folder.join(format!("{}.sp", subckt_name(model, column)));
-            std::fs::write(&path, subckt(&file, model, column))?;
+            std::fs::write(&path, subckt(&file, model, column, &leftover_nodes(model, column), &subckt_name(model, column)))?;
             written.push(path);
         }
     }
     Ok(written)
 }
 
-/// Pullup and pulldown scale factors after an input edge, time zero at the edge.
+/// Pullup and pulldown scale factors after an input edge, time zero at the edge, and the current
+/// that they leave unexplained at each node voltage.
 #[derive(Debug, Clone)]
 pub struct Switching {
     pub times: Vec<f64>,
     pub ku: Vec<f64>,
     pub kd: Vec<f64>,
+    /// Leftover current at each node voltage, one row for each node.
+    pub leftover: Vec<Vec<f64>>,
+}
+
+/// Steps of the leftover current's node grid from 0 V to the pad supply.
+pub const LEFTOVER_STEPS: usize = 16;
+
+/// Node voltages of the leftover current: every sixteenth of the column's pad supply, and the
+/// fixture voltage of every waveform. On the fixture voltages alone (eleven nodes on the IHP pad),
+/// the playback missed its own mid-rail fixtures by up to 6.1 % in 20 % to 80 % time, because
+/// the 50 and 220 ohm fixtures near one voltage leave different currents and widely spaced nodes
+/// blend them; the denser grid follows each fixture closely enough.
+pub fn leftover_nodes(model: &Model, column: usize) -> Vec<f64> {
+    if model.waveforms.is_empty() {
+        return Vec::new();
+    }
+    let supply = model.voltage_range[column];
+    let mut nodes: Vec<f64> = model.waveforms.iter().map(|wave| wave.v_fixture[column]).collect();
+    nodes.extend((0..=LEFTOVER_STEPS).map(|step| supply * step as f64 / LEFTOVER_STEPS as f64));
+    nodes.sort_by(f64::total_cmp);
+    nodes.dedup_by(|a, b| (*a - *b).abs() < 1e-6);
+    nodes
+}
+
+/// The waveforms of one edge that a reader of two waveforms takes: the first two in the file.
+pub fn first_two(model: &Model, rising: bool) -> Vec<&Waveform> {
+    model.waveforms.iter().filter(|wave| wave.rising == rising).take(2).collect()
 }
 
 fn slope(wave: &Waveform, column: usize, times: &[f64], index: usize) -> f64 {
@@ -89,56 +145,142 @@ fn slope(wave: &Waveform, column: usize, times: &[f64], index: usize) -> f64 {
     (wave.at(column, times[after]) - wave.at(column, times[before])) / (times[after] - times[before])
 }
 
-/// Ku(t) and Kd(t) of one edge and column from its two waveforms, with the C_comp current removed.
+/// Ku(t), Kd(t) and the leftover current of one edge and column from every waveform of the edge,
+/// leftover on the column's node voltages.
 pub fn switching(model: &Model, column: usize, rising: bool) -> Result<Switching> {
     let waves: Vec<&Waveform> = model.waveforms.iter().filter(|wave| wave.rising == rising).collect();
+    switching_of(model, &waves, column, &leftover_nodes(model, column))
+}
+
+/// The solve on the given waveforms of one edge. Each fixture's driven current is its fixture
+/// current less the C_comp, C_fixture and clamp currents. Its settled error against the static
+/// tables at the first and last point is removed, spread over the edge by the fixture's own
+/// progress, so that Ku and Kd settle at exactly 0 and 1. Ku and Kd are then the least-squares
+/// pair over the fixtures at each time; with two fixtures that is the 2 x 2 solve. What each
+/// fixture keeps unexplained sits at its own pad voltage and is interpolated onto `nodes`, held
+/// flat beyond the lowest and highest fixture voltage of that time.
+pub fn switching_of(model: &Model, waves: &[&Waveform], column: usize, nodes: &[f64]) -> Result<Switching> {
+    let rising = waves.first().is_none_or(|wave| wave.rising);
     let kind = if rising { "rising" } else { "falling" };
-    if waves.len() != 2 {
-        bail!("model {} has {} {kind} waveforms, and the playback needs two", model.name, waves.len());
+    if waves.len() < 2 {
+        bail!("model {} has {} {kind} waveform(s), and the playback needs two or more", model.name, waves.len());
     }
-    let (first, second) = (waves[0], waves[1]);
-    if (first.v_fixture[column] - second.v_fixture[column]).abs() < 1e-6 && (first.r_fixture - second.r_fixture).abs() < 1e-9 {
-        bail!("model {}: the two {kind} waveforms share one fixture", model.name);
+    if waves.iter().any(|wave| wave.rising != rising) {
+        bail!("model {}: the {kind} solve was given a waveform of the other edge", model.name);
     }
-    let mut times: Vec<f64> = first.times.iter().chain(&second.times).copied().collect();
+    let supply = model.voltage_range[column];
+    for (index, wave) in waves.iter().enumerate() {
+        let volts = wave.v_fixture[column];
+        if !(-1e-9..=supply + 1e-9).contains(&volts) {
+            bail!("model {} column {}: a {kind} waveform's V_fixture {volts} V lies outside 0 V to the pad supply {supply} V", model.name, COLUMNS[column]);
+        }
+        for other in &waves[..index] {
+            if (other.v_fixture[column] - volts).abs() < 1e-9 && (other.r_fixture - wave.r_fixture).abs() < 1e-9 && (other.c_fixture - wave.c_fixture).abs() < 1e-18 {
+                bail!("model {}: two {kind} waveforms share the fixture {} ohm to {volts} V", model.name, wave.r_fixture);
+            }
+        }
+    }
+    if waves.iter().all(|wave| (wave.v_fixture[column] - waves[0].v_fixture[column]).abs() < 1e-9) {
+        bail!("model {} column {}: every {kind} fixture is at {} V, and one voltage cannot tell the pullup from the pulldown", model.name, COLUMNS[column], waves[0].v_fixture[column]);
+    }
+
+    let mut times: Vec<f64> = waves.iter().flat_map(|wave| wave.times.iter().copied()).collect();
     times.sort_by(f64::total_cmp);
     times.dedup_by(|a, b| (*a - *b).abs() < 1e-18);
-
-    let supply = model.voltage_range[column];
     let c_comp = model.c_comp[column];
-    let mut found = Switching { times: Vec::new(), ku: Vec::new(), kd: Vec::new() };
+    let table = |ku: f64, kd: f64, v: f64| ku * model.pullup.at(column, supply - v) + kd * model.pulldown.at(column, v);
+    let (before, after) = if rising { ((0.0, 1.0), (1.0, 0.0)) } else { ((1.0, 0.0), (0.0, 1.0)) };
+
+    // each fixture's driven current, less its settled error
+    let mut volts = vec![Vec::with_capacity(times.len()); waves.len()];
+    let mut driven = vec![Vec::with_capacity(times.len()); waves.len()];
+    for (slot, wave) in waves.iter().enumerate() {
+        let raw: Vec<f64> = (0..times.len())
+            .map(|index| {
+                let v = wave.at(column, times[index]);
+                let dv = slope(wave, column, &times, index);
+                (wave.v_fixture[column] - v) / wave.r_fixture - (wave.c_fixture + c_comp) * dv - model.gnd_clamp.at(column, v) - model.power_clamp.at(column, supply - v)
+            })
+            .collect();
+        let (v0, v1) = (wave.at(column, times[0]), wave.at(column, times[times.len() - 1]));
+        let start_error = raw[0] - table(before.0, before.1, v0);
+        let end_error = raw[raw.len() - 1] - table(after.0, after.1, v1);
+        for (index, current) in raw.iter().enumerate() {
+            let v = wave.at(column, times[index]);
+            let progress = if (v1 - v0).abs() > 1e-12 { ((v - v0) / (v1 - v0)).clamp(0.0, 1.0) } else { 0.0 };
+            volts[slot].push(v);
+            driven[slot].push(current - start_error * (1.0 - progress) - end_error * progress);
+        }
+    }
+
+    // least-squares pair and leftover at each time
+    let mut found = Switching { times: times.clone(), ku: Vec::new(), kd: Vec::new(), leftover: vec![Vec::with_capacity(times.len()); nodes.len()] };
     for index in 0..times.len() {
-        let t = times[index];
-        let mut rows = [[0.0; 3]; 2];
-        for (row, wave) in [first, second].iter().enumerate() {
-            let v = wave.at(column, t);
-            let driven = (wave.v_fixture[column] - v) / wave.r_fixture
-                - c_comp * slope(wave, column, &times, index)
-                - model.gnd_clamp.at(column, v)
-                - model.power_clamp.at(column, supply - v);
-            rows[row] = [model.pullup.at(column, supply - v), model.pulldown.at(column, v), driven];
+        let (mut aa, mut ab, mut bb, mut ay, mut by) = (0.0, 0.0, 0.0, 0.0, 0.0);
+        for slot in 0..waves.len() {
+            let v = volts[slot][index];
+            let (a, b, y) = (model.pullup.at(column, supply - v), model.pulldown.at(column, v), driven[slot][index]);
+            aa += a * a;
+            ab += a * b;
+            bb += b * b;
+            ay += a * y;
+            by += b * y;
         }
-        let det = rows[0][0] * rows[1][1] - rows[0][1] * rows[1][0];
-        if det.abs() < 1e-15 {
-            bail!("model {} column {column}: the {kind} waveforms give no solution at {t:e} s", model.name);
+        let det = aa * bb - ab * ab;
+        if !(det.abs() > 1e-12 * aa * bb) {
+            bail!("model {} column {}: the {kind} waveforms give no solution at {:e} s", model.name, COLUMNS[column], times[index]);
         }
-        found.times.push(t);
-        found.ku.push((rows[0][2] * rows[1][1] - rows[0][1] * rows[1][2]) / det);
-        found.kd.push((rows[0][0] * rows[1][2] - rows[1][0] * rows[0][2]) / det);
+        let (ku, kd) = ((ay * bb - ab * by) / det, (aa * by - ab * ay) / det);
+        found.ku.push(ku);
+        found.kd.push(kd);
+        if nodes.is_empty() {
+            continue;
+        }
+        let mut points: Vec<(f64, f64)> = (0..waves.len()).map(|slot| (volts[slot][index], driven[slot][index] - table(ku, kd, volts[slot][index]))).collect();
+        points.sort_by(|a, b| a.0.total_cmp(&b.0));
+        let (xs, ys): (Vec<f64>, Vec<f64>) = merged(&points).into_iter().unzip();
+        for (node, row) in nodes.iter().zip(found.leftover.iter_mut()) {
+            row.push(held(&xs, &ys, *node));
+        }
     }
     Ok(found)
 }
 
-/// A pwl() source text for Ku or Kd over a pattern of input edges (time, rising), starting in the
-/// state after a falling edge. Each edge's table runs until the next edge, and the last value holds.
-pub fn pattern_pwl(rise: &Switching, fall: &Switching, pullup: bool, edges: &[(f64, bool)], stop: f64) -> String {
-    let pick = |table: &Switching| if pullup { table.ku.clone() } else { table.kd.clone() };
-    let (rise_values, fall_values) = (pick(rise), pick(fall));
-    let mut points: Vec<(f64, f64)> = vec![(0.0, *fall_values.last().unwrap())];
+/// Points of equal voltage (within a microvolt) merged into their mean.
+fn merged(points: &[(f64, f64)]) -> Vec<(f64, f64)> {
+    let mut out: Vec<(f64, f64, usize)> = Vec::new();
+    for &(x, y) in points {
+        match out.last_mut() {
+            Some(last) if (x - last.0).abs() < 1e-6 => {
+                last.1 += y;
+                last.2 += 1;
+            }
+            _ => out.push((x, y, 1)),
+        }
+    }
+    out.into_iter().map(|(x, y, count)| (x, y / count as f64)).collect()
+}
+
+/// Linear interpolation, held flat beyond the first and last point.
+pub fn held(xs: &[f64], ys: &[f64], x: f64) -> f64 {
+    if x <= xs[0] {
+        return ys[0];
+    }
+    if x >= xs[xs.len() - 1] {
+        return ys[ys.len() - 1];
+    }
+    crate::extract::tables::interpolate(xs, ys, x)
+}
+
+/// A pwl() source text for one series over a pattern of input edges (time, rising), starting in
+/// the state after a falling edge. Each edge's table runs until the next edge, and the last value
+/// holds. `rise` and `fall` are each edge's times and values.
+pub fn pattern_pwl(rise: (&[f64], &[f64]), fall: (&[f64], &[f64]), edges: &[(f64, bool)], stop: f64) -> String {
+    let mut points: Vec<(f64, f64)> = vec![(0.0, *fall.1.last().unwrap())];
     for (index, &(at, rising)) in edges.iter().enumerate() {
         let until = edges.get(index + 1).map_or(stop, |next| next.0);
-        let (table, values) = if rising { (rise, &rise_values) } else { (fall, &fall_values) };
-        for (time, value) in table.times.iter().zip(values) {
+        let (times, values) = if rising { rise } else { fall };
+        for (time, value) in times.iter().zip(values) {
             let t = at + time;
             if t >= until {
                 break;
@@ -167,4 +309,17 @@ pub fn pattern_pwl(rise: &Switching, fall: &Switching, pullup: bool, edges: &[(f
     }
     text.push(')');
     text
+}
+
+/// The bench sources of a playback over a pattern of edges: Ku, Kd and each leftover node, as
+/// (node, pwl text).
+pub fn pattern_sources(rise: &Switching, fall: &Switching, edges: &[(f64, bool)], stop: f64) -> Vec<(String, String)> {
+    let mut sources = vec![
+        ("ku".to_string(), pattern_pwl((&rise.times, &rise.ku), (&fall.times, &fall.ku), edges, stop)),
+        ("kd".to_string(), pattern_pwl((&rise.times, &rise.kd), (&fall.times, &fall.kd), edges, stop)),
+    ];
+    for (index, (up, down)) in rise.leftover.iter().zip(&fall.leftover).enumerate() {
+        sources.push((format!("l{index}"), pattern_pwl((&rise.times, up), (&fall.times, down), edges, stop)));
+    }
+    sources
 }

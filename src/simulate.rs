@@ -15,12 +15,20 @@ pub const FREQUENCY: f64 = 10e6;
 /// Characterisation transient where the pad description gives none.
 pub const TRAN_STEP: f64 = 5e-12;
 pub const TRAN_STOP: f64 = 20e-9;
-pub const R_FIXTURE: f64 = 50.0;
 /// Fixture resistor during the sweeps: 30 mA drops 3 uV.
 pub const R_SHORT: f64 = 1e-4;
 pub const EDGE_AT: f64 = 1e-9;
 pub const EDGE: f64 = 50e-12;
 pub const BIASES: [&str; 3] = ["zero", "mid", "top"];
+/// Driver states of the driven C_comp, reported beside the driver-off value.
+pub const DRIVEN: [&str; 2] = ["low", "high"];
+/// A fixture capacitor in the sweeps and AC runs, where no waveform wants one.
+const IDLE_C: f64 = 1e-24;
+
+/// Waveform file of one edge into one fixture.
+pub fn wave_file(rising: bool, fixture: usize) -> String {
+    format!("wave_{}_{fixture}.txt", if rising { "rise" } else { "fall" })
+}
 
 /// The pad sweep covers the shared axis of every column: VDDmin - 2 VDDmax to 2 VDDmax.
 pub fn sweep_range(pad: &Pad) -> (f64, f64) {
@@ -73,6 +81,17 @@ pub fn deck_with(pad: &Pad, corner: &Corner, source: &Source, sensed: Option<(&P
     let (enable_on, enable_off) = spice::enable_levels(model, corner);
     let (start, stop) = sweep_range(pad);
     let biases: Vec<_> = BIASES.iter().zip(bias_volts(corner)).map(|(name, volts)| context! { name => name, volts => volts }).collect();
+    let driven: Vec<_> = DRIVEN.iter().zip([0.0, corner.core_supply]).map(|(name, data)| context! { name => name, data => data }).collect();
+    let mut waves = Vec::new();
+    for rising in [true, false] {
+        let (from, to) = if rising { (0.0, corner.core_supply) } else { (corner.core_supply, 0.0) };
+        for (index, fixture) in pad.fixtures.iter().enumerate() {
+            waves.push(context! {
+                from => from, to => to, r => fixture.r, volts => fixture.v_share * corner.pad_supply,
+                c => fixture.c.max(IDLE_C), file => wave_file(rising, index),
+            });
+        }
+    }
     spice::render(
         DECK,
         context! {
@@ -87,7 +106,10 @@ pub fn deck_with(pad: &Pad, corner: &Corner, source: &Source, sensed: Option<(&P
             pad_supply => corner.pad_supply,
             dut => spice::instance_of(pad, sensed.map_or(pad.cell.as_str(), |(_, copy)| copy.cell.as_str()), "dut", "pad", "data", "enable"),
             senses => sensed.map(|(_, copy)| copy.senses.iter().enumerate().map(|(index, sense)| context! { index => index, vector => format!("v.xdut.{}", sense.source) }).collect::<Vec<_>>()).unwrap_or_default(),
-            r_fixture => R_FIXTURE,
+            fixture_c => pad.fixtures.iter().any(|fixture| fixture.c > 0.0),
+            fixture_c_idle => IDLE_C,
+            driven => driven,
+            waves => waves,
             r_short => R_SHORT,
             edge_at => EDGE_AT,
             edge => EDGE,

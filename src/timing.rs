@@ -64,6 +64,9 @@ pub struct EdgeFigures {
     pub playback_delay: f64,
     pub transistor_transition: f64,
     pub playback_transition: f64,
+    /// Largest difference of the playback from the transistor over the edge's window, as a share
+    /// of the transistor's swing.
+    pub voltage_pct: f64,
     pub missed: bool,
 }
 
@@ -86,6 +89,13 @@ pub fn compare_edge(reference: &Trace, playback: &Trace, edge: &Edge, settle_bef
     let [p20, p50, p80] = found.map(|time| time.unwrap_or(edge.window_end));
     let (transistor_delay, playback_delay) = (t50 - edge.input_at, p50 - edge.input_at);
     let (transistor_transition, playback_transition) = (t80 - t20, (p80 - p20).max(0.0));
+    let voltage_pct = reference
+        .times
+        .iter()
+        .zip(&reference.volts)
+        .filter(|(time, _)| **time >= from && **time <= edge.window_end)
+        .map(|(time, volts)| 100.0 * (playback.at(*time) - volts).abs() / swing.abs())
+        .fold(0.0, f64::max);
     Some(EdgeFigures {
         delay_pct: delay_error_pct(transistor_delay, playback_delay),
         transition_pct: if missed { 100.0 * (edge.window_end - t20) / transistor_transition } else { crate::figures::relative_error_pct(transistor_transition, playback_transition) },
@@ -93,6 +103,7 @@ pub fn compare_edge(reference: &Trace, playback: &Trace, edge: &Edge, settle_bef
         playback_delay,
         transistor_transition,
         playback_transition,
+        voltage_pct,
         missed,
     })
 }

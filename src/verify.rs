@@ -3,7 +3,7 @@
 use crate::extract::tables::Sweep;
 use crate::figures::{iv_error_pct, relative_error_pct, worst};
 use crate::ibis::{self, IbisFile};
-use crate::ibis::Model;
+use crate::ibis::{Model, Waveform};
 use crate::pad::{Corner, Load, Pad, Role, COLUMNS};
 use crate::playback;
 use crate::timing::{compare_edge, Edge, EdgeFigures, Trace};
@@ -367,6 +367,24 @@ fn bench_loads(pad: &Pad, bench: Bench) -> Result<Vec<&Load>> {
     }
 }
 
+/// The voltages that a tran deck writes for a load: its pad, and the far end of its line.
+fn probes(load: &Load, node: &str) -> Vec<String> {
+    let mut found = vec![format!("v({node})")];
+    if load.line.is_some() {
+        found.push(format!("v({}_far)", load.name));
+    }
+    found
+}
+
+/// Names of a load's probes in the report.
+fn probe_names(load: &Load) -> Vec<String> {
+    let mut found = vec![load.name.clone()];
+    if load.line.is_some() {
+        found.push(format!("{} far end", load.name));
+    }
+    found
+}
+
 pub fn pad_deck(pad: &Pad, bench: Bench, corner: &Corner, source: &Source, plan: &Schedule, loads: &[&Load]) -> Result<String> {
     let model = &pad.models[0];
     let (enable_on, enable_off) = spice::enable_levels(model, corner);
@@ -397,6 +415,7 @@ pub fn pad_deck(pad: &Pad, bench: Bench, corner: &Corner, source: &Source, plan:
                         node => node.clone(),
                         dut => spice::instance(pad, &format!("dut_{}", load.name), &node, "data", "enable"),
                         lines => load_lines(load, &node, &load.name, corner.pad_supply),
+                        probes => probes(load, &node).join(" "),
                     }
                 })
                 .collect();
@@ -405,11 +424,20 @@ pub fn pad_deck(pad: &Pad, bench: Bench, corner: &Corner, source: &Source, plan:
     }
 }
 
-#[allow(clippy::too_many_arguments)]
-pub fn play_deck(pad: &Pad, bench: Bench, corner: &Corner, playback: &Path, subckt: &str, ku: &str, kd: &str, plan: &Schedule, loads: &[&Load]) -> Result<String> {
+/// A playback subcircuit written for a bench: its file, name and leftover-current node count.
+pub struct Played {
+    pub path: PathBuf,
+    pub name: String,
+    pub nodes: usize,
+}
+
+pub fn play_deck(pad: &Pad, bench: Bench, corner: &Corner, played: &Played, sources: &[(String, String)], plan: &Schedule, loads: &[&Load]) -> Result<String> {
+    let sources: Vec<_> = sources.iter().map(|(node, pwl)| context! { node => node, pwl => pwl }).collect();
+    let ports = playback::ports(played.nodes);
+    let ports = ports.strip_prefix("pad vdd vss ").unwrap_or(&ports).to_string();
     let common = context! {
-        subckt => subckt, playback => playback.display().to_string(), pad_supply => corner.pad_supply,
-        ku => ku, kd => kd, step => plan.step, stop => plan.stop, edges => plan.edges_wanted,
+        subckt => played.name, playback => played.path.display().to_string(), pad_supply => corner.pad_supply,
+        sources => sources, ports => ports, step => plan.step, stop => plan.stop, edges => plan.edges_wanted,
     };
     match bench {
         Bench::Quick => spice::render(
@@ -424,7 +452,11 @@ pub fn play_deck(pad: &Pad, bench: Bench, corner: &Corner, playback: &Path, subc
                 .iter()
                 .map(|load| {
                     let node = format!("pad_{}", load.name);
-                    context! { name => load.name.clone(), node => node.clone(), lines => load_lines(load, &node, &load.name, corner.pad_supply) }
+                    context! {
+                        name => load.name.clone(), node => node.clone(),
+                        lines => load_lines(load, &node, &load.name, corner.pad_supply),
+                        probes => probes(load, &node).join(" "),
+                    }
                 })
                 .collect();
             spice::render(TRAN_PLAY_DECK, context! { ..common, ..context! { loads => rows } })
@@ -478,7 +510,12 @@ pub fn load_figures(load: &str, transistor: &Trace, playback: &Trace, plan: &Sch
 pub struct Outcome {
     pub column: String,
     pub figures: Vec<Figure>,
+    /// Each load's probes, transistor against playback.
     pub loads: Vec<LoadFigures>,
+    /// The tran bench's playback into each of the model's own fixtures, against its waveform tables.
+    pub fixtures: Vec<LoadFigures>,
+    /// The tran bench's playback of only the first two waveforms of each edge, on each load.
+    pub two_waveform: Vec<LoadFigures>,
 }
 
 fn edge_worst(name: &'static str, loads: &[LoadFigures], pick: fn(&EdgeFigures) -> f64, what: &str) -> Result<Figure> {
@@ -538,6 +575,66 @@ fn units<'a>(pad: &'a Pad, bench: Bench, entry: Option<&Model>, columns: &[Strin
     Ok(found)
 }
 
+/// The same pattern with another time between edges.
+fn with_half(plan: &Schedule, half: f64) -> Schedule {
+    let stop = plan.first_edge + 2.0 * half;
+    let edge = simulate::EDGE;
+    Schedule {
+        step: plan.step,
+        stop,
+        first_edge: plan.first_edge,
+        half,
+        edges_wanted: plan.edges_wanted,
+        edges: vec![
+            Edge { input_at: plan.first_edge + edge / 2.0, window_end: plan.first_edge + half, rising: true },
+            Edge { input_at: plan.first_edge + half + edge / 2.0, window_end: stop, rising: false },
+        ],
+    }
+}
+
+/// The model's own fixtures as loads of one column, each with its rising and falling waveform.
+fn fixture_loads<'a>(model: &'a Model, column: usize) -> Vec<(Load, &'a Waveform, &'a Waveform)> {
+    let supply = model.voltage_range[column];
+    let same = |a: &Waveform, b: &Waveform| (a.r_fixture - b.r_fixture).abs() < 1e-9 && (a.v_fixture[column] - b.v_fixture[column]).abs() < 1e-9 && (a.c_fixture - b.c_fixture).abs() < 1e-18;
+    let mut found = Vec::new();
+    for rise in model.waveforms.iter().filter(|wave| wave.rising) {
+        let Some(fall) = model.waveforms.iter().find(|wave| !wave.rising && same(wave, rise)) else { continue };
+        let load = Load {
+            name: format!("fixture{}", found.len()),
+            r_series: 0.0,
+            line: None,
+            c: rise.c_fixture,
+            r: Some(rise.r_fixture),
+            v_share: rise.v_fixture[column] / supply,
+            quick: false,
+        };
+        found.push((load, rise, fall));
+    }
+    found
+}
+
+/// The transistor pad's waveform into a fixture, from the model's tables, placed on a pattern
+/// of a rising and a falling edge.
+fn table_trace(rise: &Waveform, fall: &Waveform, column: usize, plan: &Schedule) -> Trace {
+    let mut points = vec![(0.0, rise.volts[column][0])];
+    for (offset, wave) in [(plan.first_edge, rise), (plan.first_edge + plan.half, fall)] {
+        for (time, volts) in wave.times.iter().zip(&wave.volts[column]) {
+            if offset + time > points.last().unwrap().0 {
+                points.push((offset + time, *volts));
+            }
+        }
+    }
+    points.push((plan.stop.max(points.last().unwrap().0 + 1e-12), *fall.volts[column].last().unwrap()));
+    Trace { times: points.iter().map(|point| point.0).collect(), volts: points.iter().map(|point| point.1).collect() }
+}
+
+/// What a playback job stands for.
+enum Side {
+    Whole(usize),
+    TwoWaveform(usize),
+    Fixtures(usize),
+}
+
 /// Runs a bench on the given columns. Only a transistor-side failure is an error.
 #[allow(clippy::too_many_arguments)]
 pub fn run(
@@ -578,44 +675,102 @@ pub fn run(
         });
     }
 
-    // playback side, one subcircuit file for each column
-    let mut subckts = std::collections::BTreeMap::new();
-    let mut problems: Vec<Option<String>> = Vec::new();
-    for unit in &units {
-        let corner = pad.corner(&unit.column)?;
-        let index = column_index(&unit.column);
-        let plan = &unit.plan;
-        let prepared = (|| -> Result<(&IbisFile, &Model, String, String)> {
-            let file = model.as_ref().map_err(|error| anyhow!("{error:#}"))?;
-            let entry = &file.models[0];
-            if !plan.edges_wanted {
-                return Ok((file, entry, String::new(), String::new()));
-            }
-            let rise = playback::switching(entry, index, true)?;
-            let fall = playback::switching(entry, index, false)?;
-            let pattern: Vec<(f64, bool)> = vec![(plan.first_edge, true), (plan.first_edge + plan.half, false)];
-            Ok((file, entry, playback::pattern_pwl(&rise, &fall, true, &pattern, plan.stop), playback::pattern_pwl(&rise, &fall, false, &pattern, plan.stop)))
-        })();
-        match prepared {
-            Ok((file, entry, ku, kd)) => {
-                let name = playback::subckt_name(entry, index);
-                if !subckts.contains_key(&unit.column) {
-                    let folder = folder_of(&unit.column);
-                    std::fs::create_dir_all(&folder)?;
-                    let path = folder.join(format!("{name}.sp"));
-                    std::fs::write(&path, playback::subckt(file, entry, index))?;
-                    subckts.insert(unit.column.clone(), path.canonicalize()?);
+    // playback side: each column's subcircuits, then a run for each unit, for the tran bench the
+    // two-waveform playback of each unit too and the playback into the model's own fixtures
+    let mut problems: std::collections::BTreeMap<String, String> = std::collections::BTreeMap::new();
+    let mut sides = Vec::new();
+    let mut fixture_plans = std::collections::BTreeMap::new();
+    if let Ok(file) = &model {
+        let entry = &file.models[0];
+        for column in columns {
+            let corner = pad.corner(column)?;
+            let index = column_index(column);
+            let folder = folder_of(column);
+            std::fs::create_dir_all(&folder)?;
+            let name = playback::subckt_name(entry, index);
+            let write = |stem: &str, nodes: &[f64]| -> Result<Played> {
+                let path = folder.join(format!("{stem}.sp"));
+                std::fs::write(&path, playback::subckt(file, entry, index, nodes, stem))?;
+                Ok(Played { path: path.canonicalize()?, name: stem.to_string(), nodes: nodes.len() })
+            };
+            let nodes = playback::leftover_nodes(entry, index);
+            let whole = write(&name, &nodes)?;
+            let two = write(&format!("{name}_two"), &[])?;
+
+            // each edge's solve, once for the column
+            let solved = (|| -> Result<_> {
+                if !entry.waveforms.is_empty() {
+                    let whole = (playback::switching(entry, index, true)?, playback::switching(entry, index, false)?);
+                    let pair = (
+                        playback::switching_of(entry, &playback::first_two(entry, true), index, &[])?,
+                        playback::switching_of(entry, &playback::first_two(entry, false), index, &[])?,
+                    );
+                    Ok(Some((whole, pair)))
+                } else {
+                    Ok(None)
                 }
+            })();
+            let solved = match solved {
+                Ok(solved) => solved,
+                Err(error) => {
+                    problems.insert(column.clone(), format!("{error:#}"));
+                    continue;
+                }
+            };
+            let sources = |plan: &Schedule, two_only: bool| -> Vec<(String, String)> {
+                let pattern: Vec<(f64, bool)> = vec![(plan.first_edge, true), (plan.first_edge + plan.half, false)];
+                match (&solved, plan.edges_wanted) {
+                    (Some((whole, pair)), true) => {
+                        let (rise, fall) = if two_only { pair } else { whole };
+                        playback::pattern_sources(rise, fall, &pattern, plan.stop)
+                    }
+                    _ => {
+                        let mut quiet = vec![("ku".to_string(), "pwl(0 0 1 0)".to_string()), ("kd".to_string(), "pwl(0 0 1 0)".to_string())];
+                        quiet.extend((0..if two_only { 0 } else { nodes.len() }).map(|node| (format!("l{node}"), "pwl(0 0 1 0)".to_string())));
+                        quiet
+                    }
+                }
+            };
+            for (number, unit) in units.iter().enumerate().filter(|(_, unit)| &unit.column == column) {
                 jobs.push(Job {
                     label: label(unit, "playback"),
                     folder: unit.folder.join("play"),
-                    deck: play_deck(pad, bench, corner, &subckts[&unit.column], &name, &ku, &kd, plan, &unit.loads)?,
+                    deck: play_deck(pad, bench, corner, &whole, &sources(&unit.plan, false), &unit.plan, &unit.loads)?,
                     environment: vec![],
                     files: vec![],
                 });
-                problems.push(None);
+                sides.push(Side::Whole(number));
+                if bench == Bench::Tran {
+                    jobs.push(Job {
+                        label: label(unit, "two-waveform playback"),
+                        folder: unit.folder.join("play_two"),
+                        deck: play_deck(pad, bench, corner, &two, &sources(&unit.plan, true), &unit.plan, &unit.loads)?,
+                        environment: vec![],
+                        files: vec![],
+                    });
+                    sides.push(Side::TwoWaveform(number));
+                }
             }
-            Err(problem) => problems.push(Some(format!("{problem:#}"))),
+            if bench == Bench::Tran {
+                let fixtures = fixture_loads(entry, index);
+                let loads: Vec<&Load> = fixtures.iter().map(|(load, _, _)| load).collect();
+                let span = entry.waveforms.iter().map(|wave| wave.times[wave.times.len() - 1]).fold(0.0, f64::max);
+                let base = schedule(Some(entry), index, corner.pad_supply, &loads);
+                let plan = with_half(&base, base.half.max(span + 1e-9));
+                jobs.push(Job {
+                    label: format!("{} {column} tran fixtures playback", pad.name),
+                    folder: folder.join("fixtures"),
+                    deck: play_deck(pad, bench, corner, &whole, &sources(&plan, false), &plan, &loads)?,
+                    environment: vec![],
+                    files: vec![],
+                });
+                sides.push(Side::Fixtures(index));
+                fixture_plans.insert(index, plan);
+            }
+        }
+    } else if let Err(error) = &model {
+        for column in columns {
+            problems.insert(column.clone(), format!("{error:#}"));
         }
     }
 
@@ -626,78 +781,164 @@ pub fn run(
             bail!("transistor side failed: {error:#}");
         }
     }
-    let mut play_results = results[transistor_count..].iter();
 
-    // each unit's traces and sweeps, transistor and playback
+    // transistor traces and sweeps of each unit
     let trace_file = if bench == Bench::Quick { "edges.txt" } else { "loads.txt" };
-    let mut read = Vec::new();
-    for (unit, problem) in units.iter().zip(problems) {
+    let probe_count = |unit: &Unit| if bench == Bench::Quick { 1 } else { unit.loads.iter().map(|load| probe_names(load).len()).sum() };
+    let names_of = |unit: &Unit| -> Vec<String> { if bench == Bench::Quick { vec![unit.loads[0].name.clone()] } else { unit.loads.iter().flat_map(|load| probe_names(load)).collect() } };
+    let mut transistor = Vec::new();
+    for unit in &units {
         let pad_folder = unit.folder.join("pad");
-        let play_folder = unit.folder.join("play");
-        let count = unit.loads.len();
-        let transistor_traces = if unit.plan.edges_wanted { read_traces(&pad_folder.join(trace_file), count, unit.plan.stop)? } else { Vec::new() };
-        for (load, trace) in unit.loads.iter().zip(&transistor_traces) {
-            check_settled(&load.name, trace, &unit.plan).with_context(|| format!("transistor side, column {}, {}", unit.column, pad_folder.display()))?;
+        let traces = if unit.plan.edges_wanted { read_traces(&pad_folder.join(trace_file), probe_count(unit), unit.plan.stop)? } else { Vec::new() };
+        for (name, trace) in names_of(unit).iter().zip(&traces) {
+            check_settled(name, trace, &unit.plan).with_context(|| format!("transistor side, column {}, {}", unit.column, pad_folder.display()))?;
         }
-        let transistor_quick = if bench == Bench::Quick { Some(read_quick(&pad_folder, start, stop)?) } else { None };
-        let problem = problem.or_else(|| play_results.next().unwrap().as_ref().err().map(|error| format!("{error:#}")));
-        let playback = match problem {
-            None => (|| -> Result<_> {
-                let traces = if unit.plan.edges_wanted { read_traces(&play_folder.join(trace_file), count, unit.plan.stop)? } else { Vec::new() };
-                let quick = if bench == Bench::Quick { Some(read_quick(&play_folder, start, stop)?) } else { None };
-                Ok((traces, quick))
-            })()
-            .map_err(|error| format!("{error:#}")),
-            Some(problem) => Err(problem),
-        };
-        let compared = playback.map(|(traces, quick)| {
-            let per_load: Vec<LoadFigures> =
-                unit.loads.iter().zip(transistor_traces.iter().zip(&traces)).map(|(load, (t, p))| load_figures(&load.name, t, p, &unit.plan)).collect();
-            let quick = transistor_quick.zip(quick);
-            (per_load, quick)
-        });
-        read.push((unit, compared));
+        let quick = if bench == Bench::Quick { Some(read_quick(&pad_folder, start, stop)?) } else { None };
+        transistor.push((traces, quick));
+    }
+
+    // playback results, compared
+    let mut whole: Vec<Option<std::result::Result<(Vec<LoadFigures>, Option<QuickRun>), String>>> = units.iter().map(|_| None).collect();
+    let mut two: Vec<Vec<LoadFigures>> = units.iter().map(|_| Vec::new()).collect();
+    let mut fixtures: std::collections::BTreeMap<usize, std::result::Result<Vec<LoadFigures>, String>> = std::collections::BTreeMap::new();
+    for (side, result) in sides.iter().zip(&results[transistor_count..]) {
+        match *side {
+            Side::Whole(number) | Side::TwoWaveform(number) => {
+                let unit = &units[number];
+                let folder = unit.folder.join(if matches!(side, Side::Whole(_)) { "play" } else { "play_two" });
+                let compared = result.as_ref().map_err(|error| format!("{error:#}")).and_then(|_| {
+                    (|| -> Result<_> {
+                        let traces = if unit.plan.edges_wanted { read_traces(&folder.join(trace_file), probe_count(unit), unit.plan.stop)? } else { Vec::new() };
+                        let figures: Vec<LoadFigures> =
+                            names_of(unit).iter().zip(transistor[number].0.iter().zip(&traces)).map(|(name, (t, p))| load_figures(name, t, p, &unit.plan)).collect();
+                        let quick = if bench == Bench::Quick && matches!(side, Side::Whole(_)) { Some(read_quick(&folder, start, stop)?) } else { None };
+                        Ok((figures, quick))
+                    })()
+                    .map_err(|error| format!("{error:#}"))
+                });
+                match side {
+                    Side::Whole(_) => whole[number] = Some(compared),
+                    _ => {
+                        if let Ok((figures, _)) = compared {
+                            two[number] = figures;
+                        }
+                    }
+                }
+            }
+            Side::Fixtures(index) => {
+                let plan = &fixture_plans[&index];
+                let file = model.as_ref().unwrap();
+                let found = fixture_loads(&file.models[0], index);
+                let folder = folder_of(COLUMNS[index]).join("fixtures");
+                let compared = result.as_ref().map_err(|error| format!("{error:#}")).and_then(|_| {
+                    read_traces(&folder.join("loads.txt"), found.len(), plan.stop)
+                        .map(|traces| {
+                            found
+                                .iter()
+                                .zip(&traces)
+                                .map(|((load, rise, fall), played)| {
+                                    let name = format!("{} ({} ohm to {:.4} V)", load.name, rise.r_fixture, rise.v_fixture[index]);
+                                    load_figures(&name, &table_trace(rise, fall, index, plan), played, plan)
+                                })
+                                .collect()
+                        })
+                        .map_err(|error| format!("{error:#}"))
+                });
+                fixtures.insert(index, compared);
+            }
+        }
     }
 
     // figures of each column; a playback that failed on any of its runs makes every figure a miss
     let mut outcomes = Vec::new();
     for column in columns {
         let corner = pad.corner(column)?;
+        let index = column_index(column);
         let edges_wanted = units.iter().any(|unit| &unit.column == column && unit.plan.edges_wanted);
         // without a readable model its waveforms are unknown, so the quick bench names theirs too
         let names = figure_names(bench, edges_wanted || entry.is_none());
-        let mine: Vec<&(&Unit, std::result::Result<_, String>)> = read.iter().filter(|(unit, _)| &unit.column == column).collect();
-        let problem = mine.iter().find_map(|(_, compared)| compared.as_ref().err().cloned());
-        let (figures, per_load) = match problem {
+        let mine: Vec<usize> = (0..units.len()).filter(|&number| &units[number].column == column).collect();
+        let mut problem = problems.get(column).cloned();
+        for &number in &mine {
+            match &whole[number] {
+                Some(Ok(_)) => {}
+                Some(Err(error)) => problem = problem.or(Some(error.clone())),
+                None => problem = problem.or(Some("no playback ran".into())),
+            }
+        }
+        if let Some(Err(error)) = fixtures.get(&index) {
+            problem = problem.or(Some(format!("fixtures: {error}")));
+        }
+        let outcome = match problem {
             None => {
                 let mut per_load: Vec<LoadFigures> = Vec::new();
                 let mut figures = Vec::new();
-                for (_, compared) in &mine {
-                    let (loads, quick) = compared.as_ref().unwrap();
+                for &number in &mine {
+                    let (loads, quick) = whole[number].as_ref().unwrap().as_ref().unwrap();
                     per_load.extend(loads.iter().cloned());
-                    if let Some((transistor, playback)) = quick {
+                    if let (Some(playback), Some(transistor)) = (quick, &transistor[number].1) {
                         figures.extend(quick_figures(corner, most, transistor, playback));
                     }
                 }
+                let own: Vec<LoadFigures> = fixtures.get(&index).and_then(|found| found.as_ref().ok()).cloned().unwrap_or_default();
                 if bench == Bench::Quick && edges_wanted {
-                    let level = per_load.iter().map(|f| f.level_pct).fold(0.0, f64::max);
-                    figures.push(Figure { name: "level_err_pct", value: level, at: format!("load {}, before and after each edge", per_load[0].load) });
+                    let model = entry.unwrap();
+                    let load_level = per_load.iter().map(|f| f.level_pct).fold(0.0, f64::max);
+                    let table_level = model.waveforms.iter().map(|wave| model.level_error_pct(wave, index)).fold(0.0, f64::max);
+                    let (value, at) = if load_level >= table_level {
+                        (load_level, format!("load {}, before and after each edge", per_load[0].load))
+                    } else {
+                        (table_level, "a waveform's end against the DC level of the I-V tables".to_string())
+                    };
+                    figures.push(Figure { name: "level_err_pct", value, at });
                     figures.push(edge_worst("delay_err_pct", &per_load, |e| e.delay_pct, "input to pad mid level")?);
                 } else if bench == Bench::Tran {
-                    figures.push(edge_worst("delay_err_pct", &per_load, |e| e.delay_pct, "input to pad mid level")?);
-                    figures.push(edge_worst("edge_err_pct", &per_load, |e| e.transition_pct, "20 % to 80 % at the pad")?);
+                    let every: Vec<LoadFigures> = per_load.iter().chain(&own).cloned().collect();
+                    figures.push(edge_worst("delay_err_pct", &every, |e| e.delay_pct, "input to pad mid level")?);
+                    figures.push(edge_worst("edge_err_pct", &every, |e| e.transition_pct, "20 % to 80 % at the pad")?);
                 }
-                (figures, per_load)
+                let two_waveform = mine.iter().flat_map(|&number| two[number].iter().cloned()).collect();
+                Outcome { column: column.clone(), figures, loads: per_load, fixtures: own, two_waveform }
             }
             Some(problem) => {
                 eprintln!("verify: column {column}: the playback gave nothing to compare ({problem}); every figure is a miss");
-                (names.iter().map(|name| Figure { name, value: MISS, at: "no playback".into() }).collect(), Vec::new())
+                Outcome {
+                    column: column.clone(),
+                    figures: names.iter().map(|name| Figure { name, value: MISS, at: "no playback".into() }).collect(),
+                    loads: Vec::new(),
+                    fixtures: Vec::new(),
+                    two_waveform: Vec::new(),
+                }
             }
         };
-        outcomes.push(Outcome { column: column.clone(), figures, loads: per_load });
+        outcomes.push(outcome);
     }
     Ok(outcomes)
 }
+
+fn edge_rows(text: &mut String, column: &str, loads: &[LoadFigures]) {
+    for load in loads {
+        for (index, edge) in load.edges.iter().enumerate() {
+            if let Some(edge) = edge {
+                let _ = writeln!(
+                    text,
+                    "| {column} | {} | {} | {:.1} | {:.1} | {:.1} | {:.1} | {:.3} | {:.3} | {:.3} |",
+                    load.load,
+                    if index == 0 { "rising" } else { "falling" },
+                    edge.transistor_delay * 1e12,
+                    edge.playback_delay * 1e12,
+                    edge.transistor_transition * 1e12,
+                    edge.playback_transition * 1e12,
+                    edge.delay_pct,
+                    edge.transition_pct,
+                    edge.voltage_pct
+                );
+            }
+        }
+    }
+}
+
+const EDGE_HEADER: &str = "| Column | Load | Edge | Delay transistor (ps) | Delay playback (ps) | 20-80 % transistor (ps) | 20-80 % playback (ps) | Delay error (%) | 20-80 % error (%) | Largest voltage error (% of swing) |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |";
 
 pub fn report(pad: &Pad, bench: Bench, outcomes: &[Outcome], command: &str) -> String {
     let mut text = format!("# {} {} bench\n\nMade by `{command}`.\n\n| Column | Figure | Value | Worst at |\n| --- | --- | --- | --- |\n", pad.cell, bench.name());
@@ -706,24 +947,25 @@ pub fn report(pad: &Pad, bench: Bench, outcomes: &[Outcome], command: &str) -> S
             let _ = writeln!(text, "| {} | {} | {:.3} | {} |", outcome.column, figure.name, figure.value, figure.at);
         }
     }
-    let _ = writeln!(text, "\n| Column | Load | Edge | Delay transistor (ps) | Delay playback (ps) | 20-80 % transistor (ps) | 20-80 % playback (ps) |\n| --- | --- | --- | --- | --- | --- | --- |");
+    let _ = writeln!(text, "\n{EDGE_HEADER}");
     for outcome in outcomes {
-        for load in &outcome.loads {
-            for (index, edge) in load.edges.iter().enumerate() {
-                if let Some(edge) = edge {
-                    let _ = writeln!(
-                        text,
-                        "| {} | {} | {} | {:.1} | {:.1} | {:.1} | {:.1} |",
-                        outcome.column,
-                        load.load,
-                        if index == 0 { "rising" } else { "falling" },
-                        edge.transistor_delay * 1e12,
-                        edge.playback_delay * 1e12,
-                        edge.transistor_transition * 1e12,
-                        edge.playback_transition * 1e12
-                    );
-                }
-            }
+        edge_rows(&mut text, &outcome.column, &outcome.loads);
+    }
+    if outcomes.iter().any(|outcome| !outcome.fixtures.is_empty()) {
+        let _ = writeln!(text, "\nPlayback into the model's own fixtures, against its waveform tables (in delay_err_pct and edge_err_pct):\n\n{EDGE_HEADER}");
+        for outcome in outcomes {
+            edge_rows(&mut text, &outcome.column, &outcome.fixtures);
+        }
+    }
+    if outcomes.iter().any(|outcome| !outcome.two_waveform.is_empty()) {
+        let _ = writeln!(text, "\nPlayback of only the first two waveforms of each edge, as a simulator that reads two gets it (reported, not judged):\n\n{EDGE_HEADER}");
+        for outcome in outcomes {
+            edge_rows(&mut text, &outcome.column, &outcome.two_waveform);
+        }
+        let _ = writeln!(text, "\n| Column | Two-waveform delay error, worst (%) | Two-waveform 20-80 % error, worst (%) |\n| --- | --- | --- |");
+        for outcome in outcomes.iter().filter(|outcome| !outcome.two_waveform.is_empty()) {
+            let worst = |pick: fn(&EdgeFigures) -> f64| outcome.two_waveform.iter().flat_map(|load| load.edges.iter().flatten().map(pick)).fold(0.0, f64::max);
+            let _ = writeln!(text, "| {} | {:.3} | {:.3} |", outcome.column, worst(|e| e.delay_pct), worst(|e| e.transition_pct));
         }
     }
     let _ = writeln!(text, "\n| Column | Load | Duty cycle transistor (%) | Duty cycle playback (%) |\n| --- | --- | --- | --- |");
@@ -872,7 +1114,7 @@ mod tests {
     }
 
     fn edge_figures(delay: f64, transition: f64) -> Option<EdgeFigures> {
-        Some(EdgeFigures { delay_pct: delay, transition_pct: transition, transistor_delay: 1e-9, playback_delay: 1e-9, transistor_transition: 1e-9, playback_transition: 1e-9, missed: false })
+        Some(EdgeFigures { delay_pct: delay, transition_pct: transition, transistor_delay: 1e-9, playback_delay: 1e-9, transistor_transition: 1e-9, playback_transition: 1e-9, voltage_pct: 0.0, missed: false })
     }
 
     fn load(name: &str, rising: (f64, f64), falling: (f64, f64)) -> LoadFigures {

@@ -2,7 +2,7 @@
 
 use std::path::Path;
 use wedge_ibis::extract::tables::{round_uv, Sweep};
-use wedge_ibis::extract::{build_model, check_model, waveform_level_error_pct, ColumnRun, Trace, WAVES, WAVE_LEVEL_LIMIT_PCT};
+use wedge_ibis::extract::{build_model, check_model, waveform_level_error_pct, ColumnRun, Trace, WAVE_LEVEL_LIMIT_PCT};
 use wedge_ibis::ibis::{reader, rules, writer, IbisFile, IvTable, Model, Pin, Ramp, Waveform};
 use wedge_ibis::pad::{Pad, COLUMNS};
 use wedge_ibis::simulate::{sweep_range, EDGE_AT, SWEEP_STEP, TRAN_STOP};
@@ -51,6 +51,7 @@ fn sample() -> IbisFile {
                 rising: true,
                 r_fixture: 50.0,
                 v_fixture: [0.0; 3],
+                c_fixture: 0.0,
                 times: vec![0.0, 2.3456789e-11, 6.4123456e-11, 1.8765432e-10, 1.9e-8],
                 volts: [
                     vec![9.0503706e-4, 1.3845212e-2, 3.4776543e-1, 5.4321098e-1, 5.5049412e-1],
@@ -62,6 +63,7 @@ fn sample() -> IbisFile {
                 rising: false,
                 r_fixture: 50.0,
                 v_fixture: [3.3, 3.0, 3.6],
+                c_fixture: 0.0,
                 times: vec![0.0, 3.1234567e-11, 1.2345678e-10, 1.9e-8],
                 volts: [
                     vec![3.2999912, 3.2876543, 3.0312345, 2.9998632],
@@ -176,8 +178,30 @@ fn round_trip_keeps_six_digits_of_waveforms() {
     }
 }
 
+/// Each waveform of each column moved linearly onto the DC levels of the model's I-V tables into
+/// its fixture, so that the waveform level rule holds.
+fn on_dc_levels(model: &mut Model) {
+    let waves = std::mem::take(&mut model.waveforms);
+    model.waveforms = waves
+        .into_iter()
+        .map(|mut wave| {
+            for column in 0..3 {
+                let (start, end) = if wave.rising { ((0.0, 1.0), (1.0, 0.0)) } else { ((1.0, 0.0), (0.0, 1.0)) };
+                let first = model.dc_level(column, start.0, start.1, wave.r_fixture, wave.v_fixture[column]);
+                let last = model.dc_level(column, end.0, end.1, wave.r_fixture, wave.v_fixture[column]);
+                let volts = &mut wave.volts[column];
+                let (v0, v1) = (volts[0], volts[volts.len() - 1]);
+                volts.iter_mut().for_each(|v| *v = first + (*v - v0) / (v1 - v0) * (last - first));
+            }
+            wave
+        })
+        .collect();
+}
+
+/// The sample with its waveforms on the DC levels, changed by `change`.
 fn with(change: impl Fn(&mut Model)) -> IbisFile {
     let mut file = sample();
+    on_dc_levels(&mut file.models[0]);
     change(&mut file.models[0]);
     file
 }
@@ -191,9 +215,15 @@ fn line(count: usize) -> IvTable {
 #[test]
 fn rules_table_size() {
     println!("rules: a table of 100 points passes, 101 points fails");
-    rules::check(&sample()).unwrap();
-    rules::check(&with(|model| model.pulldown = line(100))).unwrap();
-    let error = rules::check(&with(|model| model.pulldown = line(101))).unwrap_err();
+    rules::check(&with(|_| {})).unwrap();
+    let sized = |count: usize| {
+        with(|model| {
+            model.pulldown = line(count);
+            on_dc_levels(model);
+        })
+    };
+    rules::check(&sized(100)).unwrap();
+    let error = rules::check(&sized(101)).unwrap_err();
     println!("  {error}");
 }
 
@@ -203,6 +233,7 @@ fn long_waveform(count: usize) -> IbisFile {
         let wave = &mut model.waveforms[0];
         wave.times = (0..count).map(|i| i as f64 * 1e-11).collect();
         wave.volts = [0, 1, 2].map(|column| (0..count).map(|i| 0.5 * (column + 1) as f64 * (1.0 - (-(i as f64) / 10.0).exp())).collect());
+        on_dc_levels(model);
     })
 }
 
@@ -287,6 +318,7 @@ fn waveform_interpolation_of_each_column() {
         rising: true,
         r_fixture: 50.0,
         v_fixture: [0.0; 3],
+        c_fixture: 0.0,
         times: vec![0.0, 1e-10, 3e-10, 7e-10],
         volts: [vec![0.0, 0.5, 2.0, 3.0], vec![3.3, 2.0, 1.0, 0.1], vec![-0.1, 0.25, 0.4, 1.8]],
     };
@@ -311,30 +343,33 @@ fn waveform_interpolation_of_each_column() {
 const R_PULLDOWN: [f64; 3] = [500.0, 400.0, 600.0];
 const R_PULLUP: [f64; 3] = [250.0, 300.0, 200.0];
 const R_OFF: f64 = 20e3;
-const R_FIXTURE: f64 = 50.0;
 /// Time constant of the synthetic fixture waveforms.
 const TAU: f64 = 100e-12;
 
-/// Pad voltage into 50 ohm to `v_fixture` where the current into the pin is slope * V + offset.
-fn level(slope: f64, offset: f64, v_fixture: f64) -> f64 {
-    (v_fixture / R_FIXTURE - offset) / (slope + 1.0 / R_FIXTURE)
+/// Pad voltage into `r_fixture` to `v_fixture` where the current into the pin is slope * V + offset.
+fn level(slope: f64, offset: f64, r_fixture: f64, v_fixture: f64) -> f64 {
+    (v_fixture / r_fixture - offset) / (slope + 1.0 / r_fixture)
 }
 
-/// The four fixture waveforms of one column, each an exponential from the DC level of the
-/// old driver state to that of the new one.
-fn waves(column: usize, supply: f64, miss_pct: f64) -> [Trace; 4] {
+/// The waveforms of one column into every fixture of the pad, rising edges first, each an
+/// exponential from the DC level of the old driver state to that of the new one.
+fn waves(pad: &Pad, column: usize, supply: f64, miss_pct: f64) -> Vec<Trace> {
     let off_offset = -0.45 * supply / R_OFF;
-    let low = |v_fixture: f64| level(1.0 / R_OFF + 1.0 / R_PULLDOWN[column], off_offset, v_fixture);
-    let high = |v_fixture: f64| level(1.0 / R_OFF + 1.0 / R_PULLUP[column], off_offset - supply / R_PULLUP[column], v_fixture);
+    let low = |r: f64, v_fixture: f64| level(1.0 / R_OFF + 1.0 / R_PULLDOWN[column], off_offset, r, v_fixture);
+    let high = |r: f64, v_fixture: f64| level(1.0 / R_OFF + 1.0 / R_PULLUP[column], off_offset - supply / R_PULLUP[column], r, v_fixture);
     let count = (TRAN_STOP / 5e-12).round() as usize;
     let times: Vec<f64> = (0..=count).map(|i| i as f64 * 5e-12).collect();
-    WAVES.map(|(rising, to_supply, _)| {
-        let v_fixture = if to_supply { supply } else { 0.0 };
-        let (start, end) = if rising { (low(v_fixture), high(v_fixture)) } else { (high(v_fixture), low(v_fixture)) };
-        let end = end + miss_pct / 100.0 * (end - start);
-        let volts = times.iter().map(|&t| if t <= EDGE_AT { start } else { end + (start - end) * (-(t - EDGE_AT) / TAU).exp() }).collect();
-        Trace { times: times.clone(), volts }
-    })
+    let mut found = Vec::new();
+    for rising in [true, false] {
+        for fixture in &pad.fixtures {
+            let v_fixture = fixture.v_share * supply;
+            let (start, end) = if rising { (low(fixture.r, v_fixture), high(fixture.r, v_fixture)) } else { (high(fixture.r, v_fixture), low(fixture.r, v_fixture)) };
+            let end = end + miss_pct / 100.0 * (end - start);
+            let volts = times.iter().map(|&t| if t <= EDGE_AT { start } else { end + (start - end) * (-(t - EDGE_AT) / TAU).exp() }).collect();
+            found.push(Trace { times: times.clone(), volts });
+        }
+    }
+    found
 }
 
 #[test]
@@ -382,10 +417,11 @@ fn synthetic_runs(miss_pct: f64) -> (Pad, Vec<ColumnRun>) {
                 low: sweep(&|v| off(v) + v / R_PULLDOWN[column]),
                 high: sweep(&|v| off(v) + (v - supply) / R_PULLUP[column]),
                 ccomp: [1e-12; 3],
+                ccomp_driven: [[1.1e-12; 3]; 2],
                 parts: None,
                 rise: Ramp { dv: 0.3, dt: 60e-12 },
                 fall: Ramp { dv: 0.2, dt: 65e-12 },
-                waves: waves(column, supply, miss_pct),
+                waves: waves(&pad, column, supply, miss_pct),
             }
         })
         .collect();
@@ -394,18 +430,19 @@ fn synthetic_runs(miss_pct: f64) -> (Pad, Vec<ColumnRun>) {
 
 #[test]
 fn waveforms_start_and_end_on_the_dc_levels() {
-    println!("build_model: four waveforms of at most 1000 points, each starting and ending on the DC level of the I-V tables into its fixture");
+    println!("build_model: a rising and a falling waveform into each of the fourteen fixtures, rising first, at most 1000 points each, each starting and ending on the DC level of the I-V tables into its fixture");
     let (pad, runs) = synthetic_runs(0.0);
     let (file, _) = build_model(&pad, &runs).unwrap();
     let model = &file.models[0];
-    assert_eq!(model.waveforms.len(), 4);
-    for (wave, (rising, to_supply, _)) in model.waveforms.iter().zip(WAVES) {
-        assert_eq!(wave.rising, rising);
+    assert_eq!((pad.fixtures.len(), model.waveforms.len()), (14, 28));
+    let expected: Vec<(bool, f64, f64)> = [true, false].iter().flat_map(|&rising| pad.fixtures.iter().map(move |fixture| (rising, fixture.r, fixture.v_share))).collect();
+    for (wave, (rising, r, share)) in model.waveforms.iter().zip(expected) {
+        assert_eq!((wave.rising, wave.r_fixture), (rising, r));
         assert!(wave.times.len() <= 1000 && wave.times[0] == 0.0, "[{}] {} points from {:e} s", wave.keyword(), wave.times.len(), wave.times[0]);
         let mut worst = 0.0f64;
         for column in 0..3 {
             let supply = model.voltage_range[column];
-            assert_eq!(wave.v_fixture[column], if to_supply { supply } else { 0.0 });
+            assert_eq!(wave.v_fixture[column], round_uv(share * supply));
             let error = waveform_level_error_pct(model, wave, column);
             assert!(error < 0.01, "[{}] {} column: {error:.4} %", wave.keyword(), COLUMNS[column]);
             worst = worst.max(error);

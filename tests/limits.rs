@@ -1,7 +1,7 @@
 // Limits of the rules, the reader and the pad description, just inside and just past
 
 use std::path::Path;
-use wedge_ibis::extract::{waveform_levels, WAVE_LEVEL_LIMIT_PCT};
+use wedge_ibis::extract::WAVE_LEVEL_LIMIT_PCT;
 use wedge_ibis::ibis::{reader, rules, IbisFile, Waveform};
 use wedge_ibis::pad::Pad;
 
@@ -24,20 +24,20 @@ fn waveform_off(file: &IbisFile, miss_pct: f64, at_start: bool) -> Waveform {
         let (first, last) = if at_start { (first + miss, last) } else { (first, last + miss) };
         vec![first, 0.5 * (first + last), last]
     });
-    Waveform { rising: true, r_fixture: 50.0, v_fixture: [0.0; 3], times: vec![0.0, 1e-9, 2e-9], volts }
+    Waveform { rising: true, r_fixture: 50.0, v_fixture: [0.0; 3], c_fixture: 0.0, times: vec![0.0, 1e-9, 2e-9], volts }
 }
 
 #[test]
 fn waveform_level_at_start_and_end() {
-    println!("waveform levels: a first or last value 1.95 % of the swing off its DC level passes, 2.05 % fails");
+    println!("rules: a waveform whose first or last value lies 1.95 % of the swing off its DC level passes, 2.05 % fails");
     assert_eq!(WAVE_LEVEL_LIMIT_PCT, 2.0);
     for at_start in [true, false] {
         let side = if at_start { "first" } else { "last" };
         for (miss, passes) in [(1.95, true), (2.05, false), (-1.95, true), (-2.05, false)] {
             let mut file = sample();
             file.models[0].waveforms = vec![waveform_off(&file, miss, at_start)];
-            let outcome = waveform_levels(&file.models[0]);
-            println!("  {side} value {miss:+} %: {}", outcome.as_ref().map(|_| "passes".to_string()).unwrap_or_else(|error| error.to_string()));
+            let outcome = rules::check(&file);
+            println!("  {side} value {miss:+} %: {}", shown(&outcome));
             assert_eq!(outcome.is_ok(), passes, "{side} value {miss} %");
         }
     }
@@ -120,4 +120,19 @@ fn pad_file_and_model_names() {
         println!("  model name of {length}: {}", outcome.as_ref().map(|_| "loads".to_string()).unwrap_or_else(|error| error.to_string()));
         assert_eq!(outcome.is_ok(), passes);
     }
+}
+
+#[test]
+fn swapped_waveforms_are_refused() {
+    println!("rules: the committed model passes; with every rising table filed as falling and the reverse, it is refused by the waveform level rule");
+    let file = sample();
+    assert!(!file.models[0].waveforms.is_empty(), "the committed model has no waveforms");
+    rules::check(&file).unwrap();
+    let mut swapped = file.clone();
+    for wave in &mut swapped.models[0].waveforms {
+        wave.rising = !wave.rising;
+    }
+    let error = rules::check(&swapped).unwrap_err().to_string();
+    println!("  {error}");
+    assert!(error.contains("DC level"), "{error}");
 }

@@ -8,9 +8,12 @@ use common::text;
 const LOADS_PF: [f64; 6] = [1.0, 2.0, 3.0, 4.0, 7.0, 10.0];
 
 /// pads/sg13g2_iopadinout4ma.toml with its verification loads replaced by the six capacitors.
+/// Its model takes the two 50 ohm fixtures only, which the check of convergence does not need
+/// more than, and which build in a fraction of the time of fourteen.
 fn six_loads(text: &str) -> String {
     let kept = &text[..text.find("[[verify_load]]").expect("no verify_load in the pad description")];
     let mut out = kept.to_string();
+    out.push_str("[[fixture]]\nr = 50\nv_share = 0\n\n[[fixture]]\nr = 50\nv_share = 1\n\n");
     for (index, pf) in LOADS_PF.iter().enumerate() {
         out.push_str(&format!("[[verify_load]]\nname = \"c{pf}p\"\nc = {pf}e-12\n{}\n", if index == 0 { "quick = true\n" } else { "" }));
     }

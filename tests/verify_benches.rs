@@ -86,6 +86,14 @@ fn tran_bench_on_rdpad() {
     let (pad, build) = built();
     let found = verify(&["verify", text(pad), "--bench", "tran", "--column", "typ", "--build", text(build)]);
     expect(&found, &[(TRAN_FIGURES[0], DELAY_LIMIT_PCT), (TRAN_FIGURES[1], EDGE_LIMIT_PCT)]);
+
+    // the playback into each of its own fixtures and the two-waveform playback are in the report
+    let report = std::fs::read_to_string(build.join("reports/rdpad.tran.written.md")).unwrap();
+    let fixtures = report.lines().filter(|line| line.starts_with("| typ | fixture")).count();
+    let two_rows = report.lines().skip_while(|line| !line.starts_with("Playback of only")).skip(4).take_while(|line| line.starts_with('|')).count();
+    println!("  report: {fixtures} fixture edges, {two_rows} two-waveform edges");
+    assert_eq!(fixtures, 2 * Pad::load(pad).unwrap().fixtures.len());
+    assert_eq!(two_rows, 4);
 }
 
 /// Rows of the report table whose header begins with `header`.

@@ -180,13 +180,13 @@ fn waveform_count(path: &Path) -> usize {
 
 #[test]
 fn left_out_waveforms_stay_in_the_candidate() {
-    println!("left_out = [\"waveforms\"]: build/ibis/rdpad.ibs has no waveform tables, build/candidates/rdpad.ibs has all four");
+    println!("left_out = [\"waveforms\"]: build/ibis/rdpad.ibs has no waveform tables, build/candidates/rdpad.ibs has all 28 (two edges into fourteen fixtures)");
     let (outcome, build) = extract_copy("left_out", |text| text.replace("enable = \"active_high\"\n", "enable = \"active_high\"\nleft_out = [\"waveforms\"]\n"));
     assert!(outcome.success, "extract failed:\n{}", outcome.stderr);
     let (written, candidate) = (build.join("ibis/rdpad.ibs"), build.join("candidates/rdpad.ibs"));
     let (written_count, candidate_count) = (waveform_count(&written), waveform_count(&candidate));
     println!("  written {written_count} waveform tables, candidate {candidate_count}");
-    assert_eq!((written_count, candidate_count), (0, 4));
+    assert_eq!((written_count, candidate_count), (0, 28));
 
     // the rest of the model is the same
     let (mut left, whole) = (common::read_ibs(&written).models[0].clone(), common::read_ibs(&candidate).models[0].clone());
@@ -220,12 +220,12 @@ fn benches_on_a_model_without_waveforms() {
 
 #[test]
 fn every_part_written_without_left_out() {
-    println!("no left_out: build/ibis/rdpad.ibs and build/candidates/rdpad.ibs both hold the four waveform tables");
+    println!("no left_out: build/ibis/rdpad.ibs and build/candidates/rdpad.ibs both hold the 28 waveform tables");
     let (outcome, build) = extract_copy("whole", str::to_string);
     assert!(outcome.success, "extract failed:\n{}", outcome.stderr);
     let written = build.join("ibis/rdpad.ibs");
     let candidate = build.join("candidates/rdpad.ibs");
-    assert_eq!((waveform_count(&written), waveform_count(&candidate)), (4, 4));
+    assert_eq!((waveform_count(&written), waveform_count(&candidate)), (28, 28));
     assert!(std::fs::read(&written).unwrap() == std::fs::read(&candidate).unwrap(), "the two files differ");
 }
 

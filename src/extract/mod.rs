@@ -24,9 +24,18 @@ pub struct ColumnRun {
     pub fall: Ramp,
     /// C_comp parts per bias (pullup, pulldown, power clamp, gnd clamp), where the pad names its structures.
     pub parts: Option<[[f64; 3]; 4]>,
-    /// Pad voltage into the fixtures: rising to ground, rising to the pad supply,
-    /// falling to ground, falling to the pad supply.
-    pub waves: [Trace; 4],
+    /// C_comp with the driver low and high at the three biases, for the report.
+    pub ccomp_driven: [[f64; 3]; 2],
+    /// Pad voltage into each fixture of the pad description: the rising edges in fixture order,
+    /// then the falling edges.
+    pub waves: Vec<Trace>,
+}
+
+impl ColumnRun {
+    /// The pad voltage of one edge into one fixture.
+    pub fn wave(&self, rising: bool, fixture: usize) -> &Trace {
+        &self.waves[if rising { 0 } else { self.waves.len() / 2 } + fixture]
+    }
 }
 
 #[derive(Debug, Clone)]
@@ -35,14 +44,11 @@ pub struct Trace {
     pub volts: Vec<f64>,
 }
 
-/// Fixture of each waveform: (rising, fixture at the pad supply), as in ColumnRun::waves.
-pub const WAVES: [(bool, bool, &str); 4] = [(true, false, "rise_low.txt"), (true, true, "rise_high.txt"), (false, false, "fall_low.txt"), (false, true, "fall_high.txt")];
 /// Waveform points are placed until every 2 ps sample is within 0.1 % of the swing.
 pub const WAVE_GRID: f64 = 2e-12;
 pub const WAVE_TARGET_PCT: f64 = 0.1;
 pub const WAVE_MOST_POINTS: usize = 1000;
-/// First and last waveform values against the DC level of the I-V tables, as a share of the swing.
-pub const WAVE_LEVEL_LIMIT_PCT: f64 = 2.0;
+pub use crate::ibis::rules::WAVE_LEVEL_LIMIT_PCT;
 
 fn read_sweep(folder: &Path, stem: &str, start: f64, stop: f64) -> Result<Sweep> {
     let (volts, amps) = output::read_split_sweep(folder, stem, start, stop, SWEEP_STEP)?;
@@ -57,7 +63,7 @@ pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun
     let log = std::fs::read_to_string(folder.join("ngspice.log")).with_context(|| format!("no ngspice.log in {}", folder.display()))?;
     let errors = output::log_errors(&log);
     if !errors.is_empty() {
-        bail!("ngspice failed in {}: {}", folder.display(), errors.join(" | "));
+        bail!("ngspice failed in {}: {}", folder.display(), output::summary(&errors));
     }
     let (start, stop) = simulate::sweep_range(pad);
     let off = read_sweep(&folder, "off", start, stop)?;
@@ -81,12 +87,28 @@ pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun
         }
         Ok(Trace { times, volts: data.column(1) })
     };
-    let waves = [trace(WAVES[0].2)?, trace(WAVES[1].2)?, trace(WAVES[2].2)?, trace(WAVES[3].2)?];
+    let mut waves = Vec::new();
+    for rising in [true, false] {
+        for fixture in 0..pad.fixtures.len() {
+            waves.push(trace(&simulate::wave_file(rising, fixture))?);
+        }
+    }
     let shown = folder.display();
-    let rise = ramp::ramp(&waves[0].times, &waves[0].volts, simulate::EDGE_AT, &format!("{shown}/{}", WAVES[0].2))?;
-    let fall = ramp::ramp(&waves[3].times, &waves[3].volts, simulate::EDGE_AT, &format!("{shown}/{}", WAVES[3].2))?;
+
+    // [Ramp] from the rising edge into the fixture to 0 V and the falling one into the fixture to VDD
+    let count = pad.fixtures.len();
+    let rise = ramp::ramp(&waves[0].times, &waves[0].volts, simulate::EDGE_AT, &format!("{shown}/{}", simulate::wave_file(true, 0)))?;
+    let fall = ramp::ramp(&waves[count + 1].times, &waves[count + 1].volts, simulate::EDGE_AT, &format!("{shown}/{}", simulate::wave_file(false, 1)))?;
+
+    let names: Vec<String> = simulate::DRIVEN.iter().flat_map(|state| BIASES.iter().map(move |bias| format!("ccomp_{state}_{bias}"))).collect();
+    let wanted: Vec<&str> = names.iter().map(String::as_str).collect();
+    let found = output::measures(&log, &wanted, &folder.join("ngspice.log").display().to_string())?;
+    let ccomp_driven = [0, 1].map(|state| [0, 1, 2].map(|bias| found[&names[3 * state + bias]]));
+    if ccomp_driven.iter().flatten().any(|value| *value <= 0.0) {
+        bail!("{}: the driven C_comp is not positive at every bias: {ccomp_driven:?}", folder.display());
+    }
     let parts = read_parts(pad, &folder, &log, &ccomp, &corner.column)?;
-    Ok(ColumnRun { corner: corner.clone(), off, low, high, ccomp, rise, fall, waves, parts })
+    Ok(ColumnRun { corner: corner.clone(), off, low, high, ccomp, rise, fall, waves, parts, ccomp_driven })
 }
 
 /// The parts must add up to the whole pad's capacitance within this share.
@@ -242,23 +264,27 @@ pub fn build_model(pad: &Pad, runs: &[ColumnRun]) -> Result<(IbisFile, String)> 
     )?;
 
     let _ = writeln!(report);
-    let _ = writeln!(report, "| Column | Clamp split (V) | C_comp 0 V (pF) | C_comp VDD/2 (pF) | C_comp VDD (pF) | C_comp (pF) | Spread over bias (%) |");
-    let _ = writeln!(report, "| --- | --- | --- | --- | --- | --- | --- |");
+    let _ = writeln!(report, "| Column | Clamp split (V) | C_comp 0 V (pF) | C_comp VDD/2 (pF) | C_comp VDD (pF) | C_comp (pF) | Spread over bias (%) | Driver low (pF) | Driver high (pF) | Driven over C_comp (%) |");
+    let _ = writeln!(report, "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |");
     let mut c_comp = [0.0; 3];
     for (column, (run, split)) in runs.iter().zip(&splits).enumerate() {
         c_comp[column] = ccomp_mean(&run.ccomp);
         let least = run.ccomp.iter().cloned().fold(f64::INFINITY, f64::min);
         let greatest = run.ccomp.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+        let (low, high) = (ccomp_mean(&run.ccomp_driven[0]), ccomp_mean(&run.ccomp_driven[1]));
         let _ = writeln!(
             report,
-            "| {} | {:.3} | {:.4} | {:.4} | {:.4} | {:.4} | {:.1} |",
+            "| {} | {:.3} | {:.4} | {:.4} | {:.4} | {:.4} | {:.1} | {:.4} | {:.4} | {:+.1} |",
             run.corner.column,
             split.volts,
             run.ccomp[0] * 1e12,
             run.ccomp[1] * 1e12,
             run.ccomp[2] * 1e12,
             c_comp[column] * 1e12,
-            100.0 * (greatest - least) / c_comp[column]
+            100.0 * (greatest - least) / c_comp[column],
+            low * 1e12,
+            high * 1e12,
+            100.0 * (0.5 * (low + high) / c_comp[column] - 1.0)
         );
     }
 
@@ -309,8 +335,8 @@ pub fn build_model(pad: &Pad, runs: &[ColumnRun]) -> Result<(IbisFile, String)> 
         power_clamp,
         ramp_rise: [runs[0].rise, runs[1].rise, runs[2].rise],
         ramp_fall: [runs[0].fall, runs[1].fall, runs[2].fall],
-        r_load: simulate::R_FIXTURE,
-        waveforms: waveforms(runs, &mut report)?,
+        r_load: pad.fixtures[0].r,
+        waveforms: waveforms(pad, runs, &mut report)?,
     };
 
     let mut pins = vec![Pin { name: "1".into(), signal: pad.port(Role::Pad).name.clone(), model: model.name.clone() }];
@@ -341,36 +367,39 @@ pub fn build_model(pad: &Pad, runs: &[ColumnRun]) -> Result<(IbisFile, String)> 
     Ok((file, report))
 }
 
-/// The four V-T tables on one time axis for the three columns, densest on the edges.
-/// Time zero is the start of the data edge, so the tables keep the input-to-pad delay.
-fn waveforms(runs: &[ColumnRun], report: &mut String) -> Result<Vec<Waveform>> {
+/// The V-T tables of every fixture and edge on one time axis for the three columns, densest on
+/// the edges, the rising edges first. Time zero is the start of the data edge, so the tables
+/// keep the input-to-pad delay.
+fn waveforms(pad: &Pad, runs: &[ColumnRun], report: &mut String) -> Result<Vec<Waveform>> {
     let stop = runs[0].waves[0].times.last().copied().unwrap_or(0.0);
     let count = ((stop - simulate::EDGE_AT) / WAVE_GRID).round() as usize;
     let grid: Vec<f64> = (0..=count).map(|i| i as f64 * WAVE_GRID).collect();
-    let _ = writeln!(report, "\n| Waveform | Fixture | Points | Worst placement error (% of swing) |\n| --- | --- | --- | --- |");
+    let _ = writeln!(report, "\n| Waveform | R_fixture (ohm) | V_fixture (share of VDD) | Points | Worst placement error (% of swing) |\n| --- | --- | --- | --- | --- |");
     let mut found = Vec::new();
-    for (index, (rising, high, _)) in WAVES.iter().enumerate() {
-        let curves: Vec<Vec<f64>> = runs
-            .iter()
-            .map(|run| {
-                let trace = &run.waves[index];
-                grid.iter().map(|&t| tables::interpolate(&trace.times, &trace.volts, t + simulate::EDGE_AT)).collect()
-            })
-            .collect();
-        let swings: Vec<f64> = curves.iter().map(|curve| (curve[curve.len() - 1] - curve[0]).abs().max(1e-3)).collect();
-        let (chosen, worst) =
-            tables::place_points_by(&grid, &curves, &[], WAVE_TARGET_PCT, WAVE_MOST_POINTS, &|column, reference, value| 100.0 * (value - reference).abs() / swings[column]);
-        let name = if *rising { "Rising" } else { "Falling" };
-        let fixture = if *high { "pad supply" } else { "ground" };
-        let _ = writeln!(report, "| {name} | {fixture} | {} | {worst:.3} |", chosen.len());
-        let pick = |curve: &Vec<f64>| chosen.iter().map(|&i| curve[i]).collect::<Vec<f64>>();
-        found.push(Waveform {
-            rising: *rising,
-            r_fixture: simulate::R_FIXTURE,
-            v_fixture: [0, 1, 2].map(|column| if *high { runs[column].corner.pad_supply } else { 0.0 }),
-            times: chosen.iter().map(|&i| grid[i]).collect(),
-            volts: [pick(&curves[0]), pick(&curves[1]), pick(&curves[2])],
-        });
+    for rising in [true, false] {
+        for (index, fixture) in pad.fixtures.iter().enumerate() {
+            let curves: Vec<Vec<f64>> = runs
+                .iter()
+                .map(|run| {
+                    let trace = run.wave(rising, index);
+                    grid.iter().map(|&t| tables::interpolate(&trace.times, &trace.volts, t + simulate::EDGE_AT)).collect()
+                })
+                .collect();
+            let swings: Vec<f64> = curves.iter().map(|curve| (curve[curve.len() - 1] - curve[0]).abs().max(1e-3)).collect();
+            let (chosen, worst) =
+                tables::place_points_by(&grid, &curves, &[], WAVE_TARGET_PCT, WAVE_MOST_POINTS, &|column, reference, value| 100.0 * (value - reference).abs() / swings[column]);
+            let name = if rising { "Rising" } else { "Falling" };
+            let _ = writeln!(report, "| {name} | {} | {} | {} | {worst:.3} |", fixture.r, fixture.v_share, chosen.len());
+            let pick = |curve: &Vec<f64>| chosen.iter().map(|&i| curve[i]).collect::<Vec<f64>>();
+            found.push(Waveform {
+                rising,
+                r_fixture: fixture.r,
+                v_fixture: [0, 1, 2].map(|column| tables::round_uv(fixture.v_share * runs[column].corner.pad_supply)),
+                c_fixture: fixture.c,
+                times: chosen.iter().map(|&i| grid[i]).collect(),
+                volts: [pick(&curves[0]), pick(&curves[1]), pick(&curves[2])],
+            });
+        }
     }
     Ok(found)
 }
@@ -378,13 +407,7 @@ fn waveforms(runs: &[ColumnRun], report: &mut String) -> Result<Vec<Waveform>> {
 /// Where a waveform starts and ends against the DC levels of the I-V tables into its fixture,
 /// as a share of the swing, worst over the ends.
 pub fn waveform_level_error_pct(model: &Model, wave: &Waveform, column: usize) -> f64 {
-    let (start, end) = if wave.rising { ((0.0, 1.0), (1.0, 0.0)) } else { ((1.0, 0.0), (0.0, 1.0)) };
-    let first = model.dc_level(column, start.0, start.1, wave.r_fixture, wave.v_fixture[column]);
-    let last = model.dc_level(column, end.0, end.1, wave.r_fixture, wave.v_fixture[column]);
-    let swing = (last - first).abs().max(1e-3);
-    let volts = &wave.volts[column];
-    let miss = (volts[0] - first).abs().max((volts[volts.len() - 1] - last).abs());
-    100.0 * miss / swing
+    model.level_error_pct(wave, column)
 }
 
 fn notes(pad: &Pad, waveforms: bool) -> Vec<String> {
@@ -399,9 +422,16 @@ fn notes(pad: &Pad, waveforms: bool) -> Vec<String> {
         ));
     }
     lines.push("C_comp is the mean AC capacitance over the swing, driver off.".into());
+    lines.push("With the driver on, the pad's capacitance is higher (see the".into());
+    lines.push("extraction report); C_comp keeps the receiving pad's value.".into());
     if waveforms {
         lines.push("Waveform time zero is the start of a 50 ps edge at the core data".into());
         lines.push("input, so the waveforms hold the input-to-pad delay.".into());
+        lines.push(format!("Each edge has {} waveforms, one for each fixture. The first two", pad.fixtures.len()));
+        lines.push("of each edge are the usual pair into the fixture resistor to 0 V and".into());
+        lines.push("to the pad supply. A simulator that reads only those two gets the".into());
+        lines.push("accuracy of a two-waveform model, which is lower on resistive loads".into());
+        lines.push("to a mid-rail voltage.".into());
     } else {
         lines.push("The waveform tables are left out until they meet their limits.".into());
     }
@@ -415,27 +445,24 @@ fn notes(pad: &Pad, waveforms: bool) -> Vec<String> {
 pub fn check_model(file: &IbisFile, runs: &[ColumnRun]) -> Result<String> {
     ibis::rules::check(file)?;
     let model = &file.models[0];
-    let report = waveform_levels(model)?;
+    let report = waveform_levels(model);
     for (column, run) in runs.iter().enumerate() {
         clamp_sum(model, column, &run.off, &run.corner.column)?;
     }
     Ok(report)
 }
 
-/// Each waveform's first and last values against the DC levels of the I-V tables into its
-/// fixture, held to WAVE_LEVEL_LIMIT_PCT; returns the report table.
-pub fn waveform_levels(model: &Model) -> Result<String> {
-    let mut report = String::from("\n| Waveform | Column | V_fixture (V) | Ends from the DC levels (% of swing) |\n| --- | --- | --- | --- |\n");
+/// Report table of each waveform's first and last values against the DC levels of the I-V
+/// tables into its fixture; the rules hold them to WAVE_LEVEL_LIMIT_PCT.
+pub fn waveform_levels(model: &Model) -> String {
+    let mut report = String::from("\n| Waveform | Column | R_fixture (ohm) | V_fixture (V) | Ends from the DC levels (% of swing) |\n| --- | --- | --- | --- | --- |\n");
     for wave in &model.waveforms {
         for (column, name) in crate::pad::COLUMNS.iter().enumerate() {
             let error = waveform_level_error_pct(model, wave, column);
-            let _ = writeln!(report, "| [{}] | {name} | {} | {error:.3} |", wave.keyword(), wave.v_fixture[column]);
-            if !(error <= WAVE_LEVEL_LIMIT_PCT) {
-                bail!("column {name}: [{}] into {} V starts or ends {error:.2} % of its swing away from the DC level of the I-V tables", wave.keyword(), wave.v_fixture[column]);
-            }
+            let _ = writeln!(report, "| [{}] | {name} | {} | {} | {error:.3} |", wave.keyword(), wave.r_fixture, wave.v_fixture[column]);
         }
     }
-    Ok(report)
+    report
 }
 
 /// The two clamp tables together against a column's driver-off sweep, at every swept voltage

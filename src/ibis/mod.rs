@@ -32,6 +32,8 @@ pub struct Waveform {
     pub rising: bool,
     pub r_fixture: f64,
     pub v_fixture: [f64; 3],
+    /// C_fixture, zero where the fixture has none.
+    pub c_fixture: f64,
     pub times: Vec<f64>,
     pub volts: [Vec<f64>; 3],
 }
@@ -108,6 +110,18 @@ impl Model {
     pub fn pin_current(&self, column: usize, volts: f64, ku: f64, kd: f64) -> f64 {
         let vtable = self.voltage_range[column] - volts;
         ku * self.pullup.at(column, vtable) + kd * self.pulldown.at(column, volts) + self.gnd_clamp.at(column, volts) + self.power_clamp.at(column, vtable)
+    }
+
+    /// Where a waveform starts and ends against the DC levels of the I-V tables into its fixture,
+    /// as a share of the swing, worst over the two ends.
+    pub fn level_error_pct(&self, wave: &Waveform, column: usize) -> f64 {
+        let (start, end) = if wave.rising { ((0.0, 1.0), (1.0, 0.0)) } else { ((1.0, 0.0), (0.0, 1.0)) };
+        let first = self.dc_level(column, start.0, start.1, wave.r_fixture, wave.v_fixture[column]);
+        let last = self.dc_level(column, end.0, end.1, wave.r_fixture, wave.v_fixture[column]);
+        let swing = (last - first).abs().max(1e-3);
+        let volts = &wave.volts[column];
+        let miss = (volts[0] - first).abs().max((volts[volts.len() - 1] - last).abs());
+        100.0 * miss / swing
     }
 
     /// The DC pad voltage into a resistor to `v_fixture`, from the I-V tables, by bisection.

@@ -65,6 +65,7 @@ struct WaveDraft {
     line: usize,
     r_fixture: Option<f64>,
     v_fixture: [Option<f64>; 3],
+    c_fixture: Option<f64>,
     times: Vec<f64>,
     volts: [Vec<f64>; 3],
 }
@@ -81,6 +82,7 @@ impl WaveDraft {
             rising: self.rising,
             r_fixture,
             v_fixture: [typ, self.v_fixture[1].unwrap_or(typ), self.v_fixture[2].unwrap_or(typ)],
+            c_fixture: self.c_fixture.unwrap_or(0.0),
             times: self.times,
             volts: self.volts,
         })
@@ -224,6 +226,7 @@ pub fn parse(text: &str) -> Result<IbisFile> {
                         line,
                         r_fixture: None,
                         v_fixture: [None; 3],
+                        c_fixture: None,
                         times: Vec::new(),
                         volts: [Vec::new(), Vec::new(), Vec::new()],
                     });
@@ -314,6 +317,8 @@ pub fn parse(text: &str) -> Result<IbisFile> {
                 let number = |text: &str| parse_number(text).map_err(|e| anyhow!("line {line}: {e}"));
                 if let Some(value) = joined.strip_prefix("R_fixture=") {
                     wave.r_fixture = Some(number(value)?);
+                } else if let Some(value) = joined.strip_prefix("C_fixture=") {
+                    wave.c_fixture = Some(number(value)?);
                 } else if let Some(value) = joined.strip_prefix("V_fixture_min=") {
                     wave.v_fixture[1] = Some(number(value)?);
                 } else if let Some(value) = joined.strip_prefix("V_fixture_max=") {

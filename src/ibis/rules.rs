@@ -51,8 +51,32 @@ fn check_waveform(model: &str, wave: &super::Waveform) -> Result<()> {
             bail!("model {model} [{name}]: time does not increase at {} s", pair[1]);
         }
     }
-    if !(wave.r_fixture > 0.0) || wave.volts.iter().flatten().chain(&wave.times).chain(&wave.v_fixture).any(|value| !value.is_finite()) {
-        bail!("model {model} [{name}]: R_fixture must be positive and every value finite");
+    if !(wave.r_fixture > 0.0) || !(wave.c_fixture >= 0.0) || wave.volts.iter().flatten().chain(&wave.times).chain(&wave.v_fixture).chain([&wave.c_fixture]).any(|value| !value.is_finite()) {
+        bail!("model {model} [{name}]: R_fixture must be positive, C_fixture not negative and every value finite");
+    }
+    Ok(())
+}
+
+/// A waveform's first and last values may lie at most this share of its swing from the DC levels
+/// that the I-V tables give into its fixture. The playback removes each fixture's settled error,
+/// which would hide a waveform filed under the wrong edge; this rule refuses such a file.
+pub const WAVE_LEVEL_LIMIT_PCT: f64 = 2.0;
+
+fn check_waveform_levels(model: &super::Model) -> Result<()> {
+    for wave in &model.waveforms {
+        for column in 0..3 {
+            let error = model.level_error_pct(wave, column);
+            if !(error <= WAVE_LEVEL_LIMIT_PCT) {
+                bail!(
+                    "model {} [{}] into {} ohm to {} V, column {}: starts or ends {error:.2} % of its swing from the DC level of the I-V tables (limit {WAVE_LEVEL_LIMIT_PCT} %)",
+                    model.name,
+                    wave.keyword(),
+                    wave.r_fixture,
+                    wave.v_fixture[column],
+                    crate::pad::COLUMNS[column]
+                );
+            }
+        }
     }
     Ok(())
 }
@@ -72,6 +96,7 @@ pub fn check(file: &IbisFile) -> Result<()> {
         for wave in &model.waveforms {
             check_waveform(&model.name, wave)?;
         }
+        check_waveform_levels(model)?;
         check_zero_end(&model.name, "POWER Clamp", &model.power_clamp)?;
         if model.c_comp.iter().any(|value| !(*value > 0.0)) {
             bail!("model {}: C_comp must be positive", model.name);

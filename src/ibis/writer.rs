@@ -74,6 +74,9 @@ fn model(text: &mut String, model: &Model) {
         let _ = writeln!(text, "V_fixture = {}", number(waveform.v_fixture[0]));
         let _ = writeln!(text, "V_fixture_min = {}", number(waveform.v_fixture[1]));
         let _ = writeln!(text, "V_fixture_max = {}", number(waveform.v_fixture[2]));
+        if waveform.c_fixture > 0.0 {
+            let _ = writeln!(text, "C_fixture = {}", number(waveform.c_fixture));
+        }
         let _ = writeln!(text, "| {:<12} {:>13} {:>13} {:>13}", "time", "V(typ)", "V(min)", "V(max)");
         for (index, time) in waveform.times.iter().enumerate() {
             let _ = writeln!(

@@ -33,6 +33,22 @@ pub fn log_errors(text: &str) -> Vec<String> {
         .collect()
 }
 
+/// The first few distinct error lines of a log, and how many more there are.
+pub fn summary(errors: &[String]) -> String {
+    const SHOWN: usize = 4;
+    let mut distinct: Vec<&String> = Vec::new();
+    for line in errors {
+        if !distinct.contains(&line) {
+            distinct.push(line);
+        }
+    }
+    let mut text = distinct.iter().take(SHOWN).map(|line| line.as_str()).collect::<Vec<_>>().join(" | ");
+    if errors.len() > SHOWN.min(distinct.len()) {
+        text.push_str(&format!(" | and {} more error lines", errors.len() - SHOWN.min(distinct.len())));
+    }
+    text
+}
+
 /// A wrdata table with one scale column and named vectors, every line parsed.
 pub struct Data {
     pub names: Vec<String>,
@@ -160,5 +176,16 @@ mod tests {
         let failed = format!("{recovered}Error: Transient op failed, timestep too small\nError: The operating point could not be simulated successfully.\n");
         assert_eq!(log_errors(&failed).len(), 2);
         assert_eq!(log_errors("doAnalyses: TRAN:  Timestep too small; time = 2e-9\ntran simulation(s) aborted\n").len(), 2);
+    }
+
+    #[test]
+    fn error_summary_is_short() {
+        println!("log: a run with many error lines names its first distinct ones and counts the rest");
+        let errors: Vec<String> = (0..50).map(|index| format!("Warning: singular matrix: check node n{}", index % 2)).collect();
+        let text = summary(&errors);
+        println!("  {text}");
+        assert_eq!(text, "Warning: singular matrix: check node n0 | Warning: singular matrix: check node n1 | and 48 more error lines");
+        let few: Vec<String> = vec!["error: a".into(), "error: b".into()];
+        assert_eq!(summary(&few), "error: a | error: b");
     }
 }

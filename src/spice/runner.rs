@@ -45,7 +45,7 @@ pub fn run_one(job: &Job) -> Result<()> {
     let text = std::fs::read_to_string(job.folder.join("ngspice.log"))?;
     let errors = output::log_errors(&text);
     if !errors.is_empty() {
-        bail!("ngspice failed in {}: {}", job.folder.display(), errors.join(" | "));
+        bail!("ngspice failed in {}: {}", job.folder.display(), output::summary(&errors));
     }
     if !status.success() {
         bail!("ngspice exited with {status} in {}", job.folder.display());
