@@ -26,12 +26,12 @@ The first plan was reviewed before any design work. This table gives each findin
      - serious
      - A fault's build reran ``extract`` with the unpatched binary, so no fault was caught.
      - Each ``[[fault]]`` builds with ``cargo build --release --offline`` before ``extract``, and the bench calls ``target/release/wedge-ibis`` by its relative path.
-     - ``signoff run signoff/ihp_sg13g2.toml`` in ``.ci/run``: both planted clamp faults are caught by clamp_err_pct.
+     - ``signoff run signoff/ihp_sg13g2.toml`` in ``.ci/run``: all four planted faults are caught.
    * - 4
      - serious
      - A planted fault made a measure fail, verify exited non-zero, and the fault counted as a crash.
      - The playback runs in its own ngspice process. A model that cannot be read or breaks a rule of the reader, and a playback that cannot be simulated, print every figure as a miss of 1,000,000 % and verify exits 0, and only a transistor-side failure exits non-zero. A playback crossing missing from its window is taken at the window's end. Crossings are measured in the transistor's direction. The quick bench gives level_err_pct and ccomp_err_pct, and the C_comp fault scales C_comp by 1000.
-     - ``timing::tests::never_crossing_playback_is_a_miss`` and ``crossing_in_the_transistor_direction_only``; ``rule_breaking_model_is_a_miss`` and ``unreadable_playback_is_a_miss`` in ``tests/verify_benches.rs``; the ``ccomp_scaled`` fault caught by ccomp_err_pct in ``signoff run signoff/ihp_sg13g2.toml``. The swapped-waveform fault waits for written waveforms (``wedge-ibis:fault_swapped_waveforms``).
+     - ``timing::tests::never_crossing_playback_is_a_miss`` and ``crossing_in_the_transistor_direction_only``; ``rule_breaking_model_is_a_miss`` and ``unreadable_playback_is_a_miss`` in ``tests/verify_benches.rs``; the ``ccomp_scaled`` and ``swapped_waveforms`` faults caught by ccomp_err_pct and level_err_pct in ``signoff run signoff/ihp_sg13g2.toml``.
    * - 5
      - serious
      - Sweeping each column over its own −VDD to 2·VDD left the min column empty below −3.0 V, where [Pullup] min needs Vpad down to −4.2 V.
@@ -67,6 +67,61 @@ The first plan was reviewed before any design work. This table gives each findin
      - The IHP ESD diodes' forward current lies outside their kit model's scope.
      - The ``.ibs`` [Notes] and ``doc/user_guide.md`` say that clamp currents above a few milliamperes are an estimate of the kit model only.
      - ``tests/model_sample.rs`` reads the note in ``models/sg13g2_iopadinout4ma.ibs``.
+
+Findings of the second review
+-----------------------------
+
+The plan changed after measurements: fourteen fixtures for each edge with a least-squares playback and a leftover current, the DC-sweep pulse hazard, fixture settling on sky130, and a budget from measured costs. This table continues the numbering of the first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 12
+     - serious
+     - The settled-error removal would hide a waveform filed under the wrong edge, so the swapped-waveform fault would pass level_err_pct.
+     - The reader's rules refuse a waveform whose first or last value lies more than 2 % of its swing from the DC level of the I-V tables into its fixture, so such a file is never played back, and level_err_pct includes each waveform's end error.
+     - ``tests/limits.rs`` (1.95 % passes and 2.05 % fails at either end, the swapped committed model is refused); the ``swapped_waveforms`` fault caught by level_err_pct in ``signoff run signoff/ihp_sg13g2.toml``.
+   * - 13
+     - serious
+     - No single C_comp meets the driver-off capacitance gate and the driven edges.
+     - The driver-off mean is written and ccomp_err_pct stays against the driver-off pad. The driven capacitance is reported beside it, and the fourteen fixtures carry the edges.
+     - The extraction report of ``wedge-ibis build``; delay_err_pct and edge_err_pct of the tran bench in ``signoff run signoff/ihp_sg13g2.toml``.
+   * - 14
+     - serious
+     - The 60-minute budget did not close for both pads.
+     - ``.ci/run`` prints every step's time, measured on two cores with ``JOBS=2``. The sky130 steps are not built yet.
+     - ``.ci/run`` step times; the sky130 part waits for ``wedge-ibis:sky130_fd_io__top_gpiov2``.
+   * - 15
+     - serious
+     - A 20 mV sweep misses a diode's exponential between its points at −40 °C.
+     - Sweeps keep steps of 10 mV, and the quick bench compares at the points halfway between them.
+     - iv_err_pct and clamp_err_pct at max (−40 °C) in ``signoff run signoff/ihp_sg13g2.toml``.
+   * - 16
+     - serious
+     - A load whose crossing lies on a slow tail could fail CI for good.
+     - No load is swapped for one that passes. Line loads are measured at both ends, and the largest voltage error over each edge is reported beside it.
+     - The tran bench report in ``build/signoff/ihp_sg13g2/spec/tran/``; ``tests/verify_benches.rs``.
+   * - 17
+     - minor
+     - The leftover current seemed placed at the fixture supply, and a least-squares model does not reproduce its own fixtures.
+     - Each fixture's leftover current is placed at its own pad voltage at each time, then interpolated onto fixed nodes. The tran bench plays the model into each of its own fixtures and holds the delay and edge errors to the loads' limits.
+     - ``tests/playback_solve.rs``; the fixture rows of the tran bench report.
+   * - 18
+     - minor
+     - The two-waveform figure in [Notes] had no run.
+     - The tran bench plays the model back with only the first two waveforms of each edge and reports that figure. The [Notes] state the fact, and ``doc/user_guide.md`` gives the figure with its run.
+     - The two-waveform table of the tran bench report; ``tests/verify_benches.rs``.
+   * - 19
+     - minor
+     - A cache key of transistor-side results would miss inputs outside the deck.
+     - Not built: the fault runs do not reuse transistor-side results, so there is no cache.
+     - Nothing to cover while there is no cache.
 
 Cases from the second review
 ----------------------------

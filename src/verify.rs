@@ -266,10 +266,11 @@ pub fn linear_resistance(model: &Model, column: usize) -> f64 {
 /// Settling time of the pad on a load: the driver's own time, the charge of the load at the drive
 /// current, two line delays, and SETTLE_TAUS time constants of the load's capacitance (the
 /// line's own included) against the driver's linear resistance, the series resistor and the
-/// load's resistor.
-pub fn settle(load: &Load, supply: f64, drive: f64, r_linear: f64, c_comp: f64) -> f64 {
+/// load's resistor. The model's C_comp is left out: it is small beside a load, and a model whose
+/// C_comp is wrong by far would stretch the transistor's windows with it.
+pub fn settle(load: &Load, supply: f64, drive: f64, r_linear: f64) -> f64 {
     let line_c = load.line.map_or(0.0, |(z0, delay)| delay / z0);
-    let c = load.c + line_c + c_comp;
+    let c = load.c + line_c;
     let delays = load.line.map_or(0.0, |(_, delay)| 2.0 * delay);
     let conductance = 1.0 / (r_linear + load.r_series) + load.r.map_or(0.0, |r| 1.0 / r);
     DRIVER_TIME + (load.c + line_c) * supply / drive + delays + SETTLE_TAUS * c / conductance
@@ -282,8 +283,7 @@ pub fn schedule(model: Option<&Model>, column: usize, supply: f64, loads: &[&Loa
     let fastest = model.map_or(100e-12, |model| model.ramp_rise[column].dt.min(model.ramp_fall[column].dt));
     let drive = model.map_or(1e-3, |model| model.pulldown.at(column, supply).abs().max(1e-4));
     let r_linear = model.map_or(1e3, |model| linear_resistance(model, column));
-    let c_comp = model.map_or(0.0, |model| model.c_comp[column]);
-    let slowest = loads.iter().map(|load| settle(load, supply, drive, r_linear, c_comp)).fold(0.0, f64::max);
+    let slowest = loads.iter().map(|load| settle(load, supply, drive, r_linear)).fold(0.0, f64::max);
     let half = slowest.max(10e-9);
     let (first_edge, edge) = (simulate::EDGE_AT, simulate::EDGE);
     let stop = first_edge + 2.0 * half;
@@ -968,10 +968,10 @@ pub fn report(pad: &Pad, bench: Bench, outcomes: &[Outcome], command: &str) -> S
             let _ = writeln!(text, "| {} | {:.3} | {:.3} |", outcome.column, worst(|e| e.delay_pct), worst(|e| e.transition_pct));
         }
     }
-    let _ = writeln!(text, "\n| Column | Load | Duty cycle transistor (%) | Duty cycle playback (%) |\n| --- | --- | --- | --- |");
+    let _ = writeln!(text, "\n| Column | Load | Duty cycle transistor (%) | Duty cycle playback (%) | Level error before and after each edge (% of swing) |\n| --- | --- | --- | --- | --- |");
     for outcome in outcomes {
         for load in &outcome.loads {
-            let _ = writeln!(text, "| {} | {} | {:.3} | {:.3} |", outcome.column, load.load, 100.0 * load.duty_transistor, 100.0 * load.duty_playback);
+            let _ = writeln!(text, "| {} | {} | {:.3} | {:.3} | {:.3} |", outcome.column, load.load, 100.0 * load.duty_transistor, 100.0 * load.duty_playback, load.level_pct);
         }
     }
     text
@@ -1195,14 +1195,14 @@ mod tests {
             assert!((found - 200.0).abs() < 1e-9);
         }
 
-        // 3 ns, charge at 4 mA, nine time constants of the load and C_comp against the driver
+        // 3 ns, charge at 4 mA, nine time constants of the load against the driver
         let cases = [
-            ("10 pF", verify_load(0.0, None, 10e-12, None), 3e-9 + 10e-12 * 3.3 / 4e-3 + 9.0 * 10.1e-12 * 200.0),
-            ("33 ohm, 50 ohm 1 ns line, 2 pF", verify_load(33.0, Some((50.0, 1e-9)), 2e-12, None), 3e-9 + 22e-12 * 3.3 / 4e-3 + 2e-9 + 9.0 * 22.1e-12 * 233.0),
-            ("75 ohm", verify_load(0.0, None, 0.0, Some(75.0)), 3e-9 + 9.0 * 0.1e-12 / (1.0 / 200.0 + 1.0 / 75.0)),
+            ("10 pF", verify_load(0.0, None, 10e-12, None), 3e-9 + 10e-12 * 3.3 / 4e-3 + 9.0 * 10e-12 * 200.0),
+            ("33 ohm, 50 ohm 1 ns line, 2 pF", verify_load(33.0, Some((50.0, 1e-9)), 2e-12, None), 3e-9 + 22e-12 * 3.3 / 4e-3 + 2e-9 + 9.0 * 22e-12 * 233.0),
+            ("75 ohm and 1 pF", verify_load(0.0, None, 1e-12, Some(75.0)), 3e-9 + 1e-12 * 3.3 / 4e-3 + 9.0 * 1e-12 / (1.0 / 200.0 + 1.0 / 75.0)),
         ];
         for (what, load, hand) in cases {
-            let found = settle(&load, 3.3, 4e-3, 200.0, 0.1e-12);
+            let found = settle(&load, 3.3, 4e-3, 200.0);
             println!("  {what}: {:.4} ns, hand {:.4} ns", found * 1e9, hand * 1e9);
             assert!((found - hand).abs() < 1e-15);
         }
@@ -1211,7 +1211,7 @@ mod tests {
         let model = driver(825.0, 200.0);
         let (slow, fast) = (verify_load(0.0, None, 10e-12, None), verify_load(0.0, None, 0.0, Some(75.0)));
         let drive = 3.3 / 825.0;
-        let hand = 3e-9 + 10e-12 * 3.3 / drive + 9.0 * 10.1e-12 * 825.0;
+        let hand = 3e-9 + 10e-12 * 3.3 / drive + 9.0 * 10e-12 * 825.0;
         for loads in [[&slow, &fast], [&fast, &slow]] {
             assert!((schedule(Some(&model), 0, 3.3, &loads).half - hand).abs() < 1e-15);
         }

@@ -2,7 +2,7 @@
 
 mod common;
 
-use common::rc::{HandEdge, Load, C_PAD, R_ON, R_PULLDOWN};
+use common::rc::{HandEdge, Load, R_ON, R_PULLDOWN};
 use common::text;
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
@@ -112,12 +112,12 @@ fn number(cell: &str) -> f64 {
 
 /// The tran bench's window for each edge, worked out from the schedule's rule and rdpad's element
 /// values: 3 ns for the driver, the load charged at the pulldown's current at the pad supply, and
-/// nine time constants of the load and pad capacitance against the pulldown's resistance (the
-/// weaker branch) in parallel with the load's resistor; at least 10 ns.
+/// nine time constants of the load against the pulldown's resistance (the weaker branch) in
+/// parallel with the load's resistor; at least 10 ns.
 fn hand_half(load: &Load) -> f64 {
     let r_linear = R_PULLDOWN + 2.0 * R_ON;
     let charge = load.c * r_linear;
-    let tau = (load.c + C_PAD) / (1.0 / r_linear + load.conductance);
+    let tau = load.c / (1.0 / r_linear + load.conductance);
     (3e-9 + charge + 9.0 * tau).max(10e-9)
 }
 

@@ -15,6 +15,7 @@ wedge-ibis characterises one I/O pad at three kit corners, one for each IBIS col
 | `[[verify_load]]` | a load used only for verification: `r_series`, a line (`z0`, `delay`), and at its far end `c` to ground and `r` to `v_share` of the pad supply; one load has `quick = true` |
 | `left_out` (in `[[model]]`) | parts kept out of the written `.ibs` until they meet their limits (`waveforms`) |
 | `[transient]` | `step` and `stop` of the characterisation transients (default 5 ps and 20 ns) |
+| `[[fixture]]` | a waveform fixture: `r`, `v_share` of the pad supply, an optional `c` at the pad; the first two are one resistor to 0 V and to the pad supply; without the table, the fourteen below |
 | `[structures]` | instance paths of the pullup, pulldown, power clamp and gnd clamp, for the C_comp split (`xa` or `xa.xb`) |
 
 | Role | Port |
@@ -45,7 +46,20 @@ Each column runs in one ngspice process with `set num_threads=1` and count limit
 | --- | --- | --- |
 | DC sweep of the pad, −4.2 V to 7.2 V in 10 mV steps, run as two halves from 0 V outwards | driver off, low, high | `off_down.txt` and `off_up.txt`, and so on for `low` and `high` |
 | AC at 10 MHz at Vpad 0, VDD/2 and VDD | driver off | C_comp at three biases |
-| transient, data edge at 1 ns, 5 ps step to 20 ns | rising and falling, each into 50 Ω to ground and to the pad supply | `rise_low.txt`, `rise_high.txt`, `fall_low.txt`, `fall_high.txt` |
+| AC at 10 MHz at Vpad 0, VDD/2 and VDD | driver low, driver high | the driven capacitance, for the report |
+| transient, data edge at 1 ns, 5 ps step to 20 ns | rising and falling, into each fixture | `wave_rise_N.txt`, `wave_fall_N.txt` for fixture N |
+
+Without a `[[fixture]]` table, each edge goes into fourteen fixtures:
+
+| Fixtures | R_fixture | V_fixture, share of the pad supply |
+| --- | --- | --- |
+| 1, 2 | 50 Ω | 0 and 1 |
+| 3 to 11 | 50 Ω | 1/16, 1/8, 1/4, 3/8, 1/2, 5/8, 3/4, 7/8, 15/16 |
+| 12 to 14 | 220 Ω | 1/4, 1/2, 3/4 |
+
+The pair to 0 V and to the pad supply comes first, so that a simulator that reads two waveforms of each edge gets the usual pair, and [Ramp] is taken from it. A verification load that equals a fixture is an error.
+
+When ngspice cannot find an operating point by Newton's method, gmin stepping or source stepping, it falls back to a short transient, and that transient takes every pulse source at the pulse's initial value, whatever its DC value says. A driver-high sweep whose data pulse starts at 0 V would then return driver-low points wherever the fallback runs. Every deck therefore sets the data pulse to start at its DC level before each DC and AC analysis. `tests/fallback.rs` forces the fallback at every point of rdpad's sweeps and checks that the driver-high sweep holds the pullup current; with the pulse left at 0 V the same test fails. No sweep of the IHP build in `.ci/run` went through the fallback.
 
 The sweep runs from VDDmin − 2·VDDmax to 2·VDDmax, so that every column covers the shared voltage axis of the tables after it is resampled with its own supply. It starts near 0 V and steps outwards in both directions, because ngspice could not find the operating point at −4.2 V from scratch on the IHP max column, where it reaches the same point step by step. The reader joins the halves and checks them as one sweep.
 
@@ -80,9 +94,11 @@ The parts come from the extraction report of `wedge-ibis build pads/sg13g2_iopad
 
 [Ramp] gives 0.6 of the swing over the 20 % to 80 % time of the rising edge into 50 Ω to ground and the falling edge into 50 Ω to the pad supply.
 
-The four waveform tables share one time axis for the three columns. Time zero is the start of the 50 ps data edge at the core input, so the tables hold the input-to-pad delay. Points are placed where linear interpolation misses the 2 ps resampled waveform most, until every sample is within 0.1 % of the swing or the table holds 1,000 points. The build checks that each waveform starts and ends within 2 % of its swing of the DC level that the I-V tables give into the same fixture. That limit is twice the 1 % placement target of the I-V tables, and the IHP waveforms end 0.14 % to 0.83 % away, as the extraction report `build/reports/sg13g2_iopadinout4ma.extract.md` of `wedge-ibis build` lists.
+The waveform tables, a rising and a falling one for each fixture, share one time axis for the three columns. Time zero is the start of the 50 ps data edge at the core input, so the tables hold the input-to-pad delay. Points are placed where linear interpolation misses the 2 ps resampled waveform most, until every sample is within 0.1 % of the swing or the table holds 1,000 points. The reader's rules refuse a waveform that starts or ends more than 2 % of its swing from the DC level that the I-V tables give into the same fixture, so a file with its rising tables under [Falling Waveform] is never played back. That limit is twice the 1 % placement target of the I-V tables, and the IHP waveforms end at most 0.83 % away, as the extraction report `build/reports/sg13g2_iopadinout4ma.extract.md` of `wedge-ibis build` lists.
 
-A part of a model that misses its limits is left out of `build/ibis/PAD.ibs` when the pad description names it in `left_out`. `build/candidates/PAD.ibs` always holds every part, so that you can verify the part with `--ibs`. The IHP waveforms are left out this way, as `signoff/pending` records.
+With the driver low or high, the IHP pad's capacitance is 13 % to 15 % above its driver-off value (the extraction report lists both). IBIS 4.0 holds one C_comp for every state. The driver-off value is written, because it is the pad's capacitance whenever it receives, and the fourteen fixtures carry the edges without the driven value (see Accuracy of the waveforms).
+
+A part of a model that misses its limits is left out of `build/ibis/PAD.ibs` when the pad description names it in `left_out`. `build/candidates/PAD.ibs` always holds every part, so that you can verify the part with `--ibs`.
 
 ## Kit reference
 
@@ -104,16 +120,33 @@ The sky130 kit layer loads `libs.tech/combined` at each column's process and run
 
 ## Playback and verification
 
-`wedge-ibis play` writes one subcircuit for each model and column, with ports `pad vdd vss ku kd`. The pullup and pulldown are B sources scaled by the voltages on `ku` and `kd`, the clamps are B sources of their tables, and C_comp is a capacitor from the pad to `vss`. Where the model has the C_comp parts, each is a capacitor from the pad to its own rail: the pullup and power clamp parts to `vdd`, the pulldown and gnd clamp parts to `vss`. ngspice's `pwl()` extrapolates linearly past the ends of a table, and the clamp tables' zero rows keep that extrapolation at zero.
+`wedge-ibis play` writes one subcircuit for each model and column, with ports `pad vdd vss ku kd l0 l1 ...`. The pullup and pulldown are B sources scaled by the voltages on `ku` and `kd`, the clamps are B sources of their tables, a leftover current is a B source weighted by the voltages on the `l` ports, and C_comp is a capacitor from the pad to `vss`. Where the model has the C_comp parts, each is a capacitor from the pad to its own rail: the pullup and power clamp parts to `vdd`, the pulldown and gnd clamp parts to `vss`. ngspice's `pwl()` extrapolates linearly past the ends of a table, and the clamp tables' zero rows keep that extrapolation at zero.
 
-Ku(t) and Kd(t) are solved at every time point of the two waveforms of an edge, as a 2 × 2 system of the fixture currents less the C_comp current and the clamp currents. A bench drives `ku` and `kd` with pwl sources that start each edge's table at the start of its data edge and hold its last value until the next edge.
+Ku(t) and Kd(t) are solved from every waveform of an edge, on the union of their time points:
+
+1. Each fixture's driven current is its fixture current, (V_fixture − V)/R_fixture less C_fixture·dV/dt, less the C_comp current and the clamp currents at its pad voltage.
+2. Its settled error against the static tables, at the first and at the last point, is removed and spread over the edge by the fixture's own progress from its first to its last voltage, so that Ku and Kd start and end at exactly 0 and 1.
+3. Ku and Kd are the least-squares pair over all fixtures at each time. With two fixtures this is the 2 × 2 solve.
+4. What the pair leaves unexplained in each fixture is placed at that fixture's pad voltage and interpolated linearly onto fixed node voltages, held flat beyond the lowest and highest fixture voltage of that time. The playback's leftover current is the sum of tents in V(pad) on the nodes, each scaled by its node's pwl source.
+
+The nodes are every sixteenth of the column's pad supply and every fixture voltage, 17 for the IHP pad. On the fixture voltages alone (11 nodes), the playback missed its own mid-rail fixtures by up to 6.07 % in 20 % to 80 % time (50 Ω to 5/8 VDD at typ), because the 50 Ω and 220 Ω fixtures near one voltage leave different currents, and widely spaced nodes blend them. Denser grids follow the fixtures more closely but the 150 Ω load to 0.6 VDD less so:
+
+| Nodes | Worst fixture 20-80 % error | Worst load 20-80 % error |
+| --- | --- | --- |
+| 11 (fixture voltages) | 6.071 % | 3.634 % |
+| 17 (VDD/16 grid) | 4.343 % | 4.164 % |
+| 25 (VDD/24 grid) | 3.256 % | 4.685 % |
+| 33 (VDD/32 grid) | 2.517 % | 4.690 % |
+| 65 (VDD/64 grid) | 2.829 % | 4.689 % |
+
+These come from `wedge-ibis verify pads/sg13g2_iopadinout4ma.toml --bench tran` on the candidate of one build, run once for each grid with the node rule of `src/playback.rs` changed in a scratch copy, before the grid was fixed. The verification loads were part of that choice, so they are not independent of it. A bench drives `ku`, `kd` and each `l` port with pwl sources that start each edge's table at the start of its data edge and hold its last value until the next edge.
 
 `wedge-ibis verify` runs the transistor pad and the playback in ngspice processes of their own: one of each for every column in the quick bench, and one of each for every load and column in the tran bench, so that every operating point is one pad's and the runs spread over `--jobs` workers. A transistor-side failure is an error. A model that cannot be read or breaks a rule of the reader is not played back, though the transistor side still runs, so that its own failures show. A playback that fails to simulate gives nothing to compare either. Every figure is then printed as 1,000,000 %, so that a broken model fails its rows and never looks like a crash. A pad capacitance at or below zero in an AC run means that the run measured nothing: it is an error on the transistor side and a miss on the playback side. A playback crossing missing from its window is taken at the window's end, which fails its figure. Crossings are measured in the transistor's direction, at 50 % of the transistor's own swing on that load.
 
 | Bench | What it runs, each column |
 | --- | --- |
 | quick | DC sweeps at 1,140 voltages halfway between the sweep points, AC at 11 biases over the swing, and where the model has waveforms a rising and a falling edge into the `quick` load |
-| tran | a rising and a falling edge into each verification load, one run for each load and column, with a step of a fiftieth of the column's fastest [Ramp] time |
+| tran | a rising and a falling edge into each verification load, one run for each load and column, with a step of a fiftieth of the column's fastest [Ramp] time; the playback into each of the model's own fixtures, against its waveform tables; and the playback of only the first two waveforms of each edge on each load |
 
 | Figure | Bench | Compared | Limit |
 | --- | --- | --- | --- |
@@ -121,10 +154,11 @@ Ku(t) and Kd(t) are solved at every time point of the two waveforms of an edge, 
 | clamp_err_pct | quick | driver-off pad current where both clamp tables are defined | 5 %, or 10 µA |
 | ccomp_err_pct | quick | mean capacitance over 11 biases from 0 V to VDD | 5 % |
 | level_err_pct | quick | pad level before and after each edge, as a share of the swing | 5 % |
-| delay_err_pct | quick, tran | start of the data edge plus 25 ps (its 50 % point) to the pad's 50 % crossing, worst | 5 %, or 2 ps |
-| edge_err_pct | tran | 20 % to 80 % time at the pad, worst | 5 % |
+| level_err_pct | quick | and each waveform's first and last values against the DC levels of the I-V tables | 5 % |
+| delay_err_pct | quick, tran | start of the data edge plus 25 ps (its 50 % point) to the pad's 50 % crossing, worst over loads, both ends of a line, and the model's own fixtures | 5 %, or 2 ps |
+| edge_err_pct | tran | 20 % to 80 % time, worst over the same | 5 % |
 
-The tran bench also reports the duty cycle of each load, from the pad's 50 % crossings of a 50 % input clock.
+The tran bench measures a load with a line at the pad and at the line's far end, and reports beside every edge the largest voltage difference over its window as a share of the swing. It also reports the duty cycle and the level error of each load, from the pad's 50 % crossings of a 50 % input clock. Its playback of only the first two waveforms of each edge shows what a simulator that reads two waveforms gets; it is reported and not judged, and the `.ibs` [Notes] say so.
 
 ### Edge windows
 
@@ -135,7 +169,7 @@ Each edge owns a window that ends where the next edge starts, and the transistor
 | the driver | 3 ns |
 | charging the load | C·VDD / I, with C the load's and the line's capacitance and I the [Pulldown] current at VDD |
 | a line | twice its delay |
-| the tail | 9 time constants of C plus C_comp against the driver's linear resistance (the larger of [Pulldown] and [Pullup] at 0.1 V from the rail) plus the series resistor, in parallel with the load's resistor |
+| the tail | 9 time constants of C against the driver's linear resistance (the larger of [Pulldown] and [Pullup] at 0.1 V from the rail) plus the series resistor, in parallel with the load's resistor |
 
 The window is at least 10 ns. Nine time constants leave 0.012 % of the swing. After the transistor run, the bench checks that the pad moves no more than 0.05 % of its swing over the last tenth of each window, and a pad that still moves more is a transistor-side error that names the load and edge. A lossless line is written as an ngspice `ltra` element with r = g = 0. The `tline` element gave the same waveform at the bench's step, but at half that step it stopped with "timestep too small" on `line33` at typ and min.
 
