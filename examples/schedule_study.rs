@@ -82,37 +82,47 @@ fn main() -> Result<()> {
     );
     let mut worst: f64 = 0.0;
     for chunk in runs.chunks(VARIANTS.len()) {
-        let figures: Vec<Vec<(f64, f64)>> = chunk
+        let (column, load, _, plan, _) = &chunk[0];
+        let line = pad.verify_loads.iter().any(|known| &known.name == load && known.line.is_some());
+        let probes: &[&str] = if line { &["", " far end"] } else { &[""] };
+        // figures[variant][probe][edge]
+        let figures: Vec<Vec<Vec<(f64, f64)>>> = chunk
             .iter()
-            .map(|(_, _, _, plan, run)| -> Result<Vec<(f64, f64)>> {
-                let trace = &read_traces(&run.join("loads.txt"), 1, plan.stop)?[0];
-                plan.edges
+            .map(|(_, _, _, plan, run)| -> Result<Vec<Vec<(f64, f64)>>> {
+                let traces = read_traces(&run.join("loads.txt"), probes.len(), plan.stop)?;
+                traces
                     .iter()
-                    .map(|edge| compare_edge(trace, trace, edge, 0.1e-9).map(|found| (found.transistor_delay, found.transistor_transition)).context("the pad does not switch"))
+                    .map(|trace| {
+                        plan.edges
+                            .iter()
+                            .map(|edge| compare_edge(trace, trace, edge, 0.1e-9).map(|found| (found.transistor_delay, found.transistor_transition)).context("the pad does not switch"))
+                            .collect()
+                    })
                     .collect()
             })
             .collect::<Result<_>>()?;
-        let (column, load, _, plan, _) = &chunk[0];
-        for (edge, direction) in ["rising", "falling"].iter().enumerate() {
-            let (delay, transition) = figures[0][edge];
-            let moved = |variant: usize| {
-                let (other_delay, other_transition) = figures[variant][edge];
-                (100.0 * (other_delay - delay).abs() / delay, 100.0 * (other_transition - transition).abs() / transition)
-            };
-            let (step_move, window_move) = (moved(1), moved(2));
-            worst = worst.max(step_move.0).max(step_move.1).max(window_move.0).max(window_move.1);
-            let _ = writeln!(
-                text,
-                "| {column} | {load} | {direction} | {:.2} | {:.3} | {:.1} | {:.1} | {:.4}, {:.4} | {:.4}, {:.4} |",
-                plan.half * 1e9,
-                plan.step * 1e12,
-                delay * 1e12,
-                transition * 1e12,
-                step_move.0,
-                step_move.1,
-                window_move.0,
-                window_move.1
-            );
+        for (probe, suffix) in probes.iter().enumerate() {
+            for (edge, direction) in ["rising", "falling"].iter().enumerate() {
+                let (delay, transition) = figures[0][probe][edge];
+                let moved = |variant: usize| {
+                    let (other_delay, other_transition) = figures[variant][probe][edge];
+                    (100.0 * (other_delay - delay).abs() / delay, 100.0 * (other_transition - transition).abs() / transition)
+                };
+                let (step_move, window_move) = (moved(1), moved(2));
+                worst = worst.max(step_move.0).max(step_move.1).max(window_move.0).max(window_move.1);
+                let _ = writeln!(
+                    text,
+                    "| {column} | {load}{suffix} | {direction} | {:.2} | {:.3} | {:.1} | {:.1} | {:.4}, {:.4} | {:.4}, {:.4} |",
+                    plan.half * 1e9,
+                    plan.step * 1e12,
+                    delay * 1e12,
+                    transition * 1e12,
+                    step_move.0,
+                    step_move.1,
+                    window_move.0,
+                    window_move.1
+                );
+            }
         }
     }
     let _ = writeln!(text, "\nLargest move: {worst:.4} %.");

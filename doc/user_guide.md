@@ -173,7 +173,7 @@ Each edge owns a window that ends where the next edge starts, and the transistor
 
 The window is at least 10 ns. Nine time constants leave 0.012 % of the swing. After the transistor run, the bench checks that the pad moves no more than 0.05 % of its swing over the last tenth of each window, and a pad that still moves more is a transistor-side error that names the load and edge. A lossless line is written as an ngspice `ltra` element with r = g = 0. The `tline` element gave the same waveform at the bench's step, but at half that step it stopped with "timestep too small" on `line33` at typ and min.
 
-In the four-load deck of an earlier release, every load shared the window of the slowest one, so the c10p delay at typ came out at 5271 ps there and at 5219 ps with c10p alone. That 1 % was the c10p pad not yet settled at the end of its shorter window (it still moved 0.97 % of its swing over the window's last tenth), not an interaction of the loads. With the windows above, halving the step or doubling the window moves no transistor delay or 20 % to 80 % time of the IHP pad by more than 0.061 % (r75_half at min, 20 % to 80 % with half the step), on any load or column. That figure is from `cargo run --release --example schedule_study -- pads/sg13g2_iopadinout4ma.toml build/candidates/sg13g2_iopadinout4ma.ibs`, which writes the table for every load, column and edge to `build/reports/sg13g2_iopadinout4ma.schedule_study.md`. CI does not run the study, because it costs three tran benches of the transistor pad. The settling check runs on every bench.
+In the four-load deck of an earlier release, every load shared the window of the slowest one, so the c10p delay at typ came out at 5271 ps there and at 5219 ps with c10p alone. That 1 % was the c10p pad not yet settled at the end of its shorter window (it still moved 0.97 % of its swing over the window's last tenth), not an interaction of the loads. With the windows above, halving the step or doubling the window moves no transistor delay or 20 % to 80 % time of the IHP pad by more than 0.062 % (d2_r150_060 at min, 20 % to 80 % with half the step), on any load, line end or column. That figure is from `cargo run --release --example schedule_study -- pads/sg13g2_iopadinout4ma.toml build/ibis/sg13g2_iopadinout4ma.ibs`, which writes the table for every load, column and edge to `build/reports/sg13g2_iopadinout4ma.schedule_study.md`. CI does not run the study, because it costs three tran benches of the transistor pad. The settling check runs on every bench.
 
 A current error is reported as 100·|ΔI| / max(|I|, 200 µA), so that 5 % stands for 5 % of the current or 10 µA, whichever is larger. A delay error is reported the same way, as 100·|Δt| / max(t, 40 ps).
 
