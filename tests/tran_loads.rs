@@ -8,12 +8,9 @@ use common::text;
 const LOADS_PF: [f64; 6] = [1.0, 2.0, 3.0, 4.0, 7.0, 10.0];
 
 /// pads/sg13g2_iopadinout4ma.toml with its verification loads replaced by the six capacitors.
-/// Its model takes the two 50 ohm fixtures only, which the check of convergence does not need
-/// more than, and which build in a fraction of the time of fourteen.
 fn six_loads(text: &str) -> String {
     let kept = &text[..text.find("[[verify_load]]").expect("no verify_load in the pad description")];
     let mut out = kept.to_string();
-    out.push_str("[[fixture]]\nr = 50\nv_share = 0\n\n[[fixture]]\nr = 50\nv_share = 1\n\n");
     for (index, pf) in LOADS_PF.iter().enumerate() {
         out.push_str(&format!("[[verify_load]]\nname = \"c{pf}p\"\nc = {pf}e-12\n{}\n", if index == 0 { "quick = true\n" } else { "" }));
     }
@@ -22,19 +19,16 @@ fn six_loads(text: &str) -> String {
 
 #[test]
 fn six_capacitive_loads_at_every_column() {
-    println!("verify --bench tran on a copy of pads/sg13g2_iopadinout4ma.toml with 1, 2, 3, 4, 7 and 10 pF: each load's own run converges at typ, min and max");
+    println!("verify --bench tran with the committed model on a copy of pads/sg13g2_iopadinout4ma.toml with 1, 2, 3, 4, 7 and 10 pF: each load's own run converges at typ, min and max");
     let folder = common::fresh("tran_loads");
     let original = std::fs::read_to_string("pads/sg13g2_iopadinout4ma.toml").unwrap();
     let pad = folder.join("sg13g2_six_loads.toml");
     std::fs::write(&pad, six_loads(&original)).unwrap();
     let build = folder.join("build");
 
-    println!("  build of the pad (characterisation, three columns)");
-    let outcome = common::wedge(&["build", text(&pad), "--build", text(&build)]);
-    assert!(outcome.success, "build failed:\n{}", outcome.stderr);
-
-    let candidate = build.join("candidates/sg13g2_six_loads.ibs");
-    let outcome = common::wedge(&["verify", text(&pad), "--bench", "tran", "--ibs", text(&candidate), "--build", text(&build)]);
+    // the committed sample, written by `wedge-ibis build pads/sg13g2_iopadinout4ma.toml`
+    let model = "models/sg13g2_iopadinout4ma.ibs";
+    let outcome = common::wedge(&["verify", text(&pad), "--bench", "tran", "--ibs", model, "--build", text(&build)]);
     for line in outcome.stderr.lines().filter(|line| line.contains("transistor")) {
         println!("  {line}");
     }

@@ -2,7 +2,7 @@
 
 wedge-ibis turns a transistor-level I/O pad of an open PDK into an IBIS 4.0 model. It renders ngspice decks from the templates in `decks/`, runs ngspice in batch mode, extracts the IBIS tables from the results and writes the `.ibs` file. It then plays the model back in ngspice against the transistor pad at voltages that the tables never held, and reports the error of each figure.
 
-The first pad is `sg13g2_IOPadInOut4mA` of ihp-sg13g2. The sky130 GPIO and the parts of the model that are not built yet stand in `signoff/pending`.
+The first pad is `sg13g2_IOPadInOut4mA` of ihp-sg13g2, signed off with its I-V tables, C_comp and its parts, [Ramp] and the waveform tables. The sky130 GPIO and the parts of the model that are not built yet stand in `signoff/pending`.
 
 ## Requirements
 
@@ -29,11 +29,11 @@ The stages can also be run one at a time. Each stage reads only what the stage b
 | Command | Reads | Writes |
 | --- | --- | --- |
 | `wedge-ibis plan PAD.toml` | pad description | the list of jobs on stdout |
-| `wedge-ibis simulate PAD.toml [--jobs N]` | pad description, deck templates, kit | `build/runs/PAD/COLUMN/characterise/` |
+| `wedge-ibis simulate PAD.toml [--jobs N]` | pad description, deck templates, kit | `build/runs/PAD/COLUMN/characterise/` (sweeps and C_comp), `rising/` and `falling/` (waveforms) |
 | `wedge-ibis extract PAD.toml` | run folders | `build/ibis/PAD.ibs`, `build/candidates/PAD.ibs`, `build/reports/PAD.extract.md` |
 | `wedge-ibis build PAD.toml [--jobs N]` | as simulate, then extract | as both |
 | `wedge-ibis play PAD.ibs` | `.ibs` | `build/play/PAD/MODEL_COLUMN.sp` |
-| `wedge-ibis verify PAD.toml --bench quick\|tran [--ibs FILE] [--column C]` | `.ibs`, pad description, kit | figures on stdout, `build/reports/PAD.BENCH.*.md` |
+| `wedge-ibis verify PAD.toml --bench quick\|tran [--ibs FILE] [--column C] [--signoff]` | `.ibs`, pad description, kit | figures on stdout, `build/reports/PAD.BENCH.*.md` (with `--signoff`, in signoff's run folder) |
 | `cargo run --release --example schedule_study -- PAD.toml FILE.ibs` | `.ibs`, pad description, kit | `build/reports/PAD.schedule_study.md`, the tran bench's transistor figures with half its step and twice its windows |
 
 `--jobs` defaults to the number of cores, and each run prints a progress line on stderr. A failed ngspice run, an error line in its log, a short or gapped sweep or an unreadable line stops the build, names the run folder and leaves no `.ibs`. A failed build also removes the models that an earlier build of the same pad description wrote, even where the description itself no longer loads.
@@ -44,19 +44,20 @@ Sign the model off with:
 
 ## Figures
 
-The quick bench compares the playback with the transistor pad at 1,140 voltages halfway between the sweep points of the tables, and the pad capacitance at 11 biases over the swing. The limits are those of the architecture's figure table.
+The quick bench compares the playback with the transistor pad at 1,140 voltages halfway between the sweep points of the tables, the pad capacitance at 11 biases over the swing, and a rising and a falling edge into 75 Ω to VDD/2. The tran bench drives each of the seven verification loads of the pad description and each of the model's own fourteen fixtures. The limits are those of the architecture's figure table.
 
-| Figure | Limit | typ | min | max |
-| --- | --- | --- | --- | --- |
-| iv_err_pct | 5 % or 10 µA | 0.822 | 0.908 | 0.970 |
-| clamp_err_pct | 5 % or 10 µA | 0.941 | 0.960 | 0.985 |
-| ccomp_err_pct | 5 % | 0.405 | 0.776 | 0.031 |
+| Figure | Bench | Limit | typ | min | max |
+| --- | --- | --- | --- | --- | --- |
+| iv_err_pct | quick | 5 % or 10 µA | 0.822 | 0.908 | 0.970 |
+| clamp_err_pct | quick | 5 % or 10 µA | 0.941 | 0.960 | 0.985 |
+| ccomp_err_pct | quick | 5 % | 0.405 | 0.776 | 0.031 |
+| level_err_pct | quick | 5 % | 0.679 | 0.659 | 0.832 |
+| delay_err_pct | tran | 5 % or 2 ps | 0.502 | 0.319 | 0.673 |
+| edge_err_pct | tran | 5 % | 4.343 | 2.817 | 4.245 |
 
-These figures are from the quick bench in `.ci/run` (its run on `build/candidates/sg13g2_iopadinout4ma.ibs`, which shares the written model's tables and C_comp). `signoff run signoff/ihp_sg13g2.toml -v` in the same run judges the written model and prints the same worst values: 0.970 % iv_err_pct and 0.985 % clamp_err_pct at max, 0.776 % ccomp_err_pct at min. The three planted faults of the configuration (a ground-referenced [POWER Clamp], overlapping clamp tables and C_comp scaled by 1000) each fail their row.
+These figures are from `signoff run signoff/ihp_sg13g2.toml -v` in `.ci/run`, which judges the written model and ends in `SIGNOFF PASS`; `.ci/run` prints each bench's report of that run, every load, fixture and edge included. The four planted faults of the configuration (a ground-referenced [POWER Clamp], overlapping clamp tables, C_comp scaled by 1000 and swapped rising and falling waveforms) each fail their row.
 
-C_comp is written with its four parts (C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp), and the playback places each part on its own rail.
-
-The waveform tables are extracted and played back on the verification loads, but their 20 % to 80 % time misses the 5 % limit on the 75 Ω load to VDD/2, so they are left out of the written model. `.ci/run` runs the quick and tran benches on `build/candidates/sg13g2_iopadinout4ma.ibs`, and `doc/user_guide.md` gives the figures.
+C_comp is written with its four parts (C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp), and the playback places each part on its own rail. The waveform tables are written into fourteen fixtures for each edge. A simulator that reads only the first two of each edge gets the accuracy of a two-waveform model, up to 21.6 % off in 20 % to 80 % time on the resistive loads to a mid-rail voltage; `doc/user_guide.md` gives those figures.
 
 ## Peer parsers
 

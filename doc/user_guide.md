@@ -1,6 +1,6 @@
 # wedge-ibis user guide
 
-wedge-ibis characterises one I/O pad at three kit corners, one for each IBIS column, and writes one `.ibs` file. You describe the pad in a TOML file under `pads/`. The tool renders one ngspice deck for each column from `decks/characterise.sp`, runs the decks in parallel, and builds the tables from their results.
+wedge-ibis characterises one I/O pad at three kit corners, one for each IBIS column, and writes one `.ibs` file. You describe the pad in a TOML file under `pads/`. The tool renders three ngspice decks for each column, the sweeps and C_comp from `decks/characterise.sp` and the rising and the falling edges into the fixtures from `decks/waveforms.sp`, runs the decks in parallel, and builds the tables from their results.
 
 ## Pad description
 
@@ -40,7 +40,7 @@ The IHP columns are these kit corners.
 
 ## Characterisation
 
-Each column runs in one ngspice process with `set num_threads=1` and count limits only (itl1, itl2, itl4, gminsteps, srcsteps). The pad sits behind a fixture resistor, 0.1 mΩ for the sweeps and 50 Ω for the ramps.
+Each deck runs in one ngspice process with `set num_threads=1` and count limits only (itl1, itl2, itl4, gminsteps, srcsteps). The pad sits behind a fixture resistor, 0.1 mΩ for the sweeps and the fixture's own for the waveforms. The waveform decks take the same copy of the cell as the sweeps, with its sense sources. On the IHP max column, the kit's cell without them failed the first edge's operating point from scratch, the transient fallback included, at a dantenna diode of the pulldown's gate, where the copy converges directly.
 
 | Analysis | State | Result |
 | --- | --- | --- |
@@ -179,16 +179,26 @@ A current error is reported as 100·|ΔI| / max(|I|, 200 µA), so that 5 % stand
 
 ## Accuracy of the waveforms
 
-The two-waveform playback meets every limit on the capacitive and line loads. On `r75_half` (75 Ω to VDD/2) its 20 % to 80 % time is too slow. The 50 Ω fixtures hold this weak driver near a rail, where one device is in saturation and the other is not, and a mid-rail load sees another mix of the two. Scaling one static I-V curve by K(t) cannot follow both. The figures below are from the tran bench on `build/candidates/sg13g2_iopadinout4ma.ibs` in `.ci/run`, and the quick-bench level figures from the same run.
+With the fourteen fixtures and the least-squares playback, the IHP model meets every limit at every column, so its waveforms are written. The figures below are from the tran and quick benches of `signoff run signoff/ihp_sg13g2.toml` in `.ci/run`, whose reports `.ci/run` prints from `build/signoff/ihp_sg13g2/spec/BENCH/COLUMN/`.
 
-| Column | delay_err_pct | edge_err_pct | Worst edge (load r75_half) | level_err_pct |
-| --- | --- | --- | --- | --- |
-| typ | 3.234 | 16.412 | falling, 128.7 ps against 149.8 ps | 0.216 |
-| min | 2.774 | 13.335 | falling, 225.9 ps against 256.0 ps | 0.307 |
-| max | 3.302 | 19.571 | falling, 83.1 ps against 99.4 ps | 0.187 |
+| Column | Loads: delay, worst | Loads: 20-80 %, worst | Own fixtures: delay, worst | Own fixtures: 20-80 %, worst | level_err_pct |
+| --- | --- | --- | --- | --- | --- |
+| typ | 0.464 % (c10p) | 4.164 % (d2_r150_060) | 0.502 % | 4.343 % (220 Ω to 3/4 VDD) | 0.679 % |
+| min | 0.319 % (rc22_15p) | 2.732 % (d2_r150_060) | 0.311 % | 2.817 % (220 Ω to 3/4 VDD) | 0.659 % |
+| max | 0.673 % (d2_r150_060) | 3.259 % (d2_r150_060) | 0.661 % | 4.245 % (220 Ω to 3/4 VDD) | 0.832 % |
 
-The waveforms therefore stay out of the written model. On the capacitive and line loads the delays agree within 0.46 % and the 20 % to 80 % times within 0.77 %, as the tran bench report `build/reports/sg13g2_iopadinout4ma.tran.given.md` of the same run lists.
+The loads are the seven of the pad description, lines at both ends. The largest voltage difference over an edge is 2.66 % of the swing on a load (d1_r50_030 at max) and 2.36 % on a fixture (50 Ω to 5/8 VDD at max). level_err_pct is set by the waveforms' ends against the DC levels of the I-V tables; the levels on the quick load agree within 0.32 %.
+
+A simulator that reads only the first two waveforms of each edge gets the two-fixture model, reported by the same tran bench and not judged:
+
+| Column | Two waveforms: delay, worst | Two waveforms: 20-80 %, worst |
+| --- | --- | --- |
+| typ | 3.223 % (r75_half) | 18.314 % (d3_line60, far end) |
+| min | 2.760 % (r75_half) | 15.870 % (d2_r150_060) |
+| max | 3.294 % (r75_half) | 21.608 % (d3_line60, far end) |
+
+The written C_comp is the driver-off mean. With the driven mean instead (13 % to 15 % higher), the same tran bench gave a worst 20 % to 80 % error of 3.92 % (typ), 2.32 % (min) and 3.77 % (max), a little better on the edges, but ccomp_err_pct against the driver-off pad would then be 13 % to 15 %, over its 5 % limit. That comparison was run once on a copy of the written model with each C_comp and its parts scaled to the driven mean, and is not repeated in CI.
 
 ## Sign-off
 
-`signoff run signoff/ihp_sg13g2.toml` runs the quick bench at typ, min and max on the kit's own netlist and device models, through `target/release/wedge-ibis verify --signoff`, and plants the faults in `tests/faults/`. With `--signoff`, verify reads signoff's corner from its variables and stops unless every one is set and the process, res, core supply, temperature and pad supply parameter (`SIGNOFF_IOVDD` for the IHP pad, after its `pad_power` port) match the pad's column. Its last line decides, and only `SIGNOFF PASS` is signed off. Open items stand in `signoff/pending`, and no accuracy row may stand there.
+`signoff run signoff/ihp_sg13g2.toml` runs the quick and tran benches at typ, min and max on the kit's own netlist and device models, through `target/release/wedge-ibis verify --signoff`, and plants the four faults in `tests/faults/`: a ground-referenced [POWER Clamp], overlapping clamp tables, C_comp scaled by 1000, and the rising and falling waveforms filed under each other's keyword. Each fails its row (clamp_err_pct, ccomp_err_pct, level_err_pct). With `--signoff`, verify reads signoff's corner from its variables and stops unless every one is set and the process, res, core supply, temperature and pad supply parameter (`SIGNOFF_IOVDD` for the IHP pad, after its `pad_power` port) match the pad's column, and it writes each bench's report into signoff's run folder. Its last line decides, and only `SIGNOFF PASS` is signed off. Open items stand in `signoff/pending`, and no accuracy row may stand there.
