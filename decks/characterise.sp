@@ -1,4 +1,4 @@
-* wedge-ibis characterisation of {{ cell }}, column {{ column }}: sweeps and C_comp
+* wedge-ibis characterisation of {{ cell }}, column {{ column }}
 {{ preamble }}
 {{ limits }}
 
@@ -78,5 +78,18 @@ wrdata high_down.txt -i(vfixture)
 dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
 wrdata high_up.txt -i(vfixture)
 
+* waveforms into each fixture, rising and then falling
+alter venable dc={{ enable_on }}
+{% for wave in waves -%}
+alter @vdata[pulse] = [ {{ wave.from }} {{ wave.to }} {{ edge_at }} {{ edge }} {{ edge }} 1 2 ]
+alter vdata dc={{ wave.from }}
+alter rfixture = {{ wave.r }}
+alter vfixture dc={{ wave.volts }}
+{% if fixture_c -%}
+alter cfixture c={{ wave.c }}
+{% endif -%}
+tran {{ tran_step }} {{ tran_stop }}
+wrdata {{ wave.file }} v(pad)
+{% endfor -%}
 .endc
 .end

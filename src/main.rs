@@ -135,11 +135,6 @@ fn run(arguments: &[String]) -> Result<()> {
         "plan" => {
             let pad = load(&options.input)?;
             for corner in &pad.corners {
-                for rising in [true, false] {
-                    println!("{} {} {}", corner.column, if rising { "rising" } else { "falling" }, simulate::waves_folder(&options.build, &pad, &corner.column, rising).display());
-                }
-            }
-            for corner in &pad.corners {
                 println!("{} characterise {}", corner.column, simulate::run_folder(&options.build, &pad, &corner.column).display());
             }
             Ok(())

@@ -10,7 +10,6 @@ use minijinja::context;
 use std::path::{Path, PathBuf};
 
 pub const DECK: &str = include_str!("../decks/characterise.sp");
-pub const WAVES_DECK: &str = include_str!("../decks/waveforms.sp");
 pub const SWEEP_STEP: f64 = 0.01;
 pub const FREQUENCY: f64 = 10e6;
 /// Characterisation transient where the pad description gives none.
@@ -41,15 +40,8 @@ pub fn round_mv(volts: f64) -> f64 {
     (volts * 1000.0).round() / 1000.0
 }
 
-/// Run folder of a column's sweeps and C_comp.
 pub fn run_folder(build: &Path, pad: &Pad, column: &str) -> PathBuf {
     build.join("runs").join(&pad.name).join(column).join("characterise")
-}
-
-/// Run folder of a column's rising or falling waveforms into the fixtures, each a job of its own
-/// so that the columns' sweeps and waveforms spread evenly over the workers.
-pub fn waves_folder(build: &Path, pad: &Pad, column: &str, rising: bool) -> PathBuf {
-    build.join("runs").join(&pad.name).join(column).join(if rising { "rising" } else { "falling" })
 }
 
 pub fn bias_volts(corner: &Corner) -> [f64; 3] {
@@ -84,39 +76,24 @@ pub fn deck(pad: &Pad, corner: &Corner, source: &Source) -> Result<String> {
     deck_with(pad, corner, source, None)
 }
 
-/// The sweeps and C_comp deck of one column.
 pub fn deck_with(pad: &Pad, corner: &Corner, source: &Source, sensed: Option<(&Path, &netlist::SensedCopy)>) -> Result<String> {
-    render(DECK, pad, corner, source, sensed, true)
-}
-
-/// The deck of one column's waveforms into every fixture. It takes the same cell as the sweeps:
-/// on the IHP max column, the kit's cell without the sense sources failed the first edge's
-/// operating point from scratch (the transient fallback too, at a dantenna diode), where the
-/// sensed copy converges directly.
-pub fn waves_deck(pad: &Pad, corner: &Corner, source: &Source, sensed: Option<(&Path, &netlist::SensedCopy)>, rising: bool) -> Result<String> {
-    render(WAVES_DECK, pad, corner, source, sensed, rising)
-}
-
-fn render(template: &str, pad: &Pad, corner: &Corner, source: &Source, sensed: Option<(&Path, &netlist::SensedCopy)>, rising: bool) -> Result<String> {
     let model = &pad.models[0];
     let (enable_on, enable_off) = spice::enable_levels(model, corner);
     let (start, stop) = sweep_range(pad);
     let biases: Vec<_> = BIASES.iter().zip(bias_volts(corner)).map(|(name, volts)| context! { name => name, volts => volts }).collect();
     let driven: Vec<_> = DRIVEN.iter().zip([0.0, corner.core_supply]).map(|(name, data)| context! { name => name, data => data }).collect();
-    let (from, to) = if rising { (0.0, corner.core_supply) } else { (corner.core_supply, 0.0) };
-    let waves: Vec<_> = pad
-        .fixtures
-        .iter()
-        .enumerate()
-        .map(|(index, fixture)| {
-            context! {
+    let mut waves = Vec::new();
+    for rising in [true, false] {
+        let (from, to) = if rising { (0.0, corner.core_supply) } else { (corner.core_supply, 0.0) };
+        for (index, fixture) in pad.fixtures.iter().enumerate() {
+            waves.push(context! {
                 from => from, to => to, r => fixture.r, volts => fixture.v_share * corner.pad_supply,
                 c => fixture.c.max(IDLE_C), file => wave_file(rising, index),
-            }
-        })
-        .collect();
+            });
+        }
+    }
     spice::render(
-        template,
+        DECK,
         context! {
             cell => pad.cell,
             column => corner.column,
@@ -163,28 +140,20 @@ pub fn simulate(pad: &Pad, build: &Path, workers: usize) -> Result<()> {
         std::fs::write(&path, &copy.text)?;
     }
     let path = if copy.is_some() { path.canonicalize()? } else { path };
-    // the waveforms, the longer runs, go first
-    let mut waves = Vec::new();
-    let mut sweeps = Vec::new();
+    let mut jobs = Vec::new();
     for corner in &pad.corners {
-        let source = Source::Own { netlist: pad.kit.column_netlist(&pad.netlist, &pad.cell, corner, build)? };
-        for rising in [true, false] {
-            waves.push(Job {
-                label: format!("{} {} {} waveforms", pad.name, corner.column, if rising { "rising" } else { "falling" }),
-                folder: waves_folder(build, pad, &corner.column, rising),
-                deck: waves_deck(pad, corner, &source, copy.as_ref().map(|copy| (path.as_path(), copy)), rising)?,
-                environment: environment.clone(),
-                files: vec![],
-            });
-        }
-        sweeps.push(Job {
-            label: format!("{} {} sweeps and C_comp", pad.name, corner.column),
+        jobs.push(Job {
+            label: format!("{} {}", pad.name, corner.column),
             folder: run_folder(build, pad, &corner.column),
-            deck: deck_with(pad, corner, &source, copy.as_ref().map(|copy| (path.as_path(), copy)))?,
+            deck: deck_with(
+                pad,
+                corner,
+                &Source::Own { netlist: pad.kit.column_netlist(&pad.netlist, &pad.cell, corner, build)? },
+                copy.as_ref().map(|copy| (path.as_path(), copy)),
+            )?,
             environment: environment.clone(),
             files: copy.as_ref().map(|copy| vec![("senses.txt".to_string(), sense_list(copy))]).unwrap_or_default(),
         });
     }
-    waves.extend(sweeps);
-    spice::runner::run_all(waves, workers, "simulate")
+    spice::runner::run_all(jobs, workers, "simulate")
 }

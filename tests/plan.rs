@@ -7,20 +7,14 @@ fn plan(pad: &str) -> std::process::Output {
 }
 
 #[test]
-fn three_jobs_for_each_column() {
-    println!("plan lists the rising and falling waveform jobs of each of typ, min and max, then their sweeps and C_comp jobs, in that order");
+fn one_job_for_each_column() {
+    println!("plan lists one characterisation job for each of typ, min and max, in that order");
     let done = plan("pads/sg13g2_iopadinout4ma.toml");
     assert!(done.status.success());
     let text = String::from_utf8(done.stdout).unwrap();
-    let jobs: Vec<(&str, &str)> = text.lines().map(|line| { let words: Vec<&str> = line.split_whitespace().collect(); (words[0], words[1]) }).collect();
-    assert_eq!(
-        jobs,
-        [("typ", "rising"), ("typ", "falling"), ("min", "rising"), ("min", "falling"), ("max", "rising"), ("max", "falling"), ("typ", "characterise"), ("min", "characterise"), ("max", "characterise")]
-    );
-    for line in text.lines() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        assert_eq!(words[2], format!("build/runs/sg13g2_iopadinout4ma/{}/{}", words[0], words[1]));
-    }
+    let columns: Vec<&str> = text.lines().map(|line| line.split_whitespace().next().unwrap()).collect();
+    assert_eq!(columns, ["typ", "min", "max"]);
+    assert!(text.lines().all(|line| line.contains("characterise build/runs/sg13g2_iopadinout4ma/")));
 }
 
 #[test]

@@ -78,30 +78,27 @@ pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun
         bail!("{}: C_comp is not positive at every bias: {ccomp:?}", folder.display());
     }
 
+    let trace = |name: &str| -> Result<Trace> {
+        let path = folder.join(name);
+        let data = output::read_data(&path, 2)?;
+        let times = data.column(0);
+        if times.len() < 10 || (times[times.len() - 1] - pad.tran_stop).abs() > 1e-12 || times.windows(2).any(|pair| pair[1] < pair[0]) {
+            bail!("{}: the transient does not run from 0 to {} s", path.display(), pad.tran_stop);
+        }
+        Ok(Trace { times, volts: data.column(1) })
+    };
     let mut waves = Vec::new();
     for rising in [true, false] {
-        let waves_folder = simulate::waves_folder(build, pad, &corner.column, rising);
-        let waves_log = std::fs::read_to_string(waves_folder.join("ngspice.log")).with_context(|| format!("no ngspice.log in {}", waves_folder.display()))?;
-        let errors = output::log_errors(&waves_log);
-        if !errors.is_empty() {
-            bail!("ngspice failed in {}: {}", waves_folder.display(), output::summary(&errors));
-        }
         for fixture in 0..pad.fixtures.len() {
-            let path = waves_folder.join(simulate::wave_file(rising, fixture));
-            let data = output::read_data(&path, 2)?;
-            let times = data.column(0);
-            if times.len() < 10 || (times[times.len() - 1] - pad.tran_stop).abs() > 1e-12 || times.windows(2).any(|pair| pair[1] < pair[0]) {
-                bail!("{}: the transient does not run from 0 to {} s", path.display(), pad.tran_stop);
-            }
-            waves.push(Trace { times, volts: data.column(1) });
+            waves.push(trace(&simulate::wave_file(rising, fixture))?);
         }
     }
+    let shown = folder.display();
 
     // [Ramp] from the rising edge into the fixture to 0 V and the falling one into the fixture to VDD
     let count = pad.fixtures.len();
-    let shown = |rising: bool, fixture: usize| simulate::waves_folder(build, pad, &corner.column, rising).join(simulate::wave_file(rising, fixture)).display().to_string();
-    let rise = ramp::ramp(&waves[0].times, &waves[0].volts, simulate::EDGE_AT, &shown(true, 0))?;
-    let fall = ramp::ramp(&waves[count + 1].times, &waves[count + 1].volts, simulate::EDGE_AT, &shown(false, 1))?;
+    let rise = ramp::ramp(&waves[0].times, &waves[0].volts, simulate::EDGE_AT, &format!("{shown}/{}", simulate::wave_file(true, 0)))?;
+    let fall = ramp::ramp(&waves[count + 1].times, &waves[count + 1].volts, simulate::EDGE_AT, &format!("{shown}/{}", simulate::wave_file(false, 1)))?;
 
     let names: Vec<String> = simulate::DRIVEN.iter().flat_map(|state| BIASES.iter().map(move |bias| format!("ccomp_{state}_{bias}"))).collect();
     let wanted: Vec<&str> = names.iter().map(String::as_str).collect();

@@ -29,7 +29,7 @@ The stages can also be run one at a time. Each stage reads only what the stage b
 | Command | Reads | Writes |
 | --- | --- | --- |
 | `wedge-ibis plan PAD.toml` | pad description | the list of jobs on stdout |
-| `wedge-ibis simulate PAD.toml [--jobs N]` | pad description, deck templates, kit | `build/runs/PAD/COLUMN/characterise/` (sweeps and C_comp), `rising/` and `falling/` (waveforms) |
+| `wedge-ibis simulate PAD.toml [--jobs N]` | pad description, deck templates, kit | `build/runs/PAD/COLUMN/characterise/` |
 | `wedge-ibis extract PAD.toml` | run folders | `build/ibis/PAD.ibs`, `build/candidates/PAD.ibs`, `build/reports/PAD.extract.md` |
 | `wedge-ibis build PAD.toml [--jobs N]` | as simulate, then extract | as both |
 | `wedge-ibis play PAD.ibs` | `.ibs` | `build/play/PAD/MODEL_COLUMN.sp` |

@@ -1,6 +1,6 @@
 # wedge-ibis user guide
 
-wedge-ibis characterises one I/O pad at three kit corners, one for each IBIS column, and writes one `.ibs` file. You describe the pad in a TOML file under `pads/`. The tool renders three ngspice decks for each column, the sweeps and C_comp from `decks/characterise.sp` and the rising and the falling edges into the fixtures from `decks/waveforms.sp`, runs the decks in parallel, and builds the tables from their results.
+wedge-ibis characterises one I/O pad at three kit corners, one for each IBIS column, and writes one `.ibs` file. You describe the pad in a TOML file under `pads/`. The tool renders one ngspice deck for each column from `decks/characterise.sp`, runs the decks in parallel, and builds the tables from their results.
 
 ## Pad description
 
@@ -40,14 +40,14 @@ The IHP columns are these kit corners.
 
 ## Characterisation
 
-Each deck runs in one ngspice process with `set num_threads=1` and count limits only (itl1, itl2, itl4, gminsteps, srcsteps). The pad sits behind a fixture resistor, 0.1 mΩ for the sweeps and the fixture's own for the waveforms. The waveform decks take the same copy of the cell as the sweeps, with its sense sources. On the IHP max column, the kit's cell without them failed the first edge's operating point from scratch, the transient fallback included, at a dantenna diode of the pulldown's gate, where the copy converges directly.
+Each column runs in one ngspice process with `set num_threads=1` and count limits only (itl1, itl2, itl4, gminsteps, srcsteps). The pad sits behind a fixture resistor, 0.1 mΩ for the sweeps and the fixture's own for the waveforms.
 
 | Analysis | State | Result |
 | --- | --- | --- |
 | DC sweep of the pad, −4.2 V to 7.2 V in 10 mV steps, run as two halves from 0 V outwards | driver off, low, high | `off_down.txt` and `off_up.txt`, and so on for `low` and `high` |
 | AC at 10 MHz at Vpad 0, VDD/2 and VDD | driver off | C_comp at three biases |
 | AC at 10 MHz at Vpad 0, VDD/2 and VDD | driver low, driver high | the driven capacitance, for the report |
-| transient, data edge at 1 ns, 5 ps step to 20 ns | rising and falling, into each fixture | `wave_rise_N.txt`, `wave_fall_N.txt` for fixture N |
+| transient, data edge at 1 ns, 5 ps step to 20 ns, after the sweeps | rising and falling, into each fixture | `wave_rise_N.txt`, `wave_fall_N.txt` for fixture N |
 
 Without a `[[fixture]]` table, each edge goes into fourteen fixtures:
 
