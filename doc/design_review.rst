@@ -20,7 +20,7 @@ The first plan was reviewed before any design work. This table gives each findin
    * - 2
      - serious
      - sky130 accuracy rows were parked on the pending list, where an accuracy gate may never stand.
-     - No accuracy row stands in ``signoff/pending``, and ``tests/pending_list.rs`` fails CI when one does. The sky130 netlist route is not built yet.
+     - No accuracy row stands in ``signoff/pending``, and ``tests/pending_list.rs`` fails CI when one does. The sky130 netlist route is built, but sky130 does not run in CI yet.
      - ``tests/pending_list.rs``; the sky130 part waits for ``wedge-ibis:sky130_fd_io__top_gpiov2``.
    * - 3
      - serious
