@@ -10,7 +10,6 @@ pub mod pending;
 pub mod playback;
 pub mod reference;
 pub mod simulate;
-pub mod sky130;
 pub mod spice;
 pub mod timing;
 pub mod verify;

@@ -1,5 +1,6 @@
 // Pad description
 
+pub use crate::kit::Corner;
 use crate::kit::Kit;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
@@ -8,6 +9,9 @@ use std::path::{Path, PathBuf};
 use toml::Spanned;
 
 pub const COLUMNS: [&str; 3] = ["typ", "min", "max"];
+/// Characterisation transient where the pad description gives none.
+pub const TRAN_STEP: f64 = 5e-12;
+pub const TRAN_STOP: f64 = 20e-9;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Role {
@@ -70,15 +74,6 @@ pub struct Model {
     pub left_out: Vec<String>,
 }
 
-#[derive(Debug, Clone)]
-pub struct Corner {
-    pub column: String,
-    pub process: String,
-    pub res: String,
-    pub pad_supply: f64,
-    pub core_supply: f64,
-    pub temp: f64,
-}
 
 /// A verification load: an optional series resistor, an optional lossless line, and at its far
 /// end a capacitor to ground and a resistor to a share of the pad supply.
@@ -499,7 +494,7 @@ impl Pad {
 
         // characterisation transient
         let (tran_step, tran_stop) = match raw.transient {
-            None => (crate::simulate::TRAN_STEP, crate::simulate::TRAN_STOP),
+            None => (TRAN_STEP, TRAN_STOP),
             Some(spanned) => {
                 let where_ = at(spanned.span().start);
                 let times = spanned.into_inner();

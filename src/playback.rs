@@ -269,7 +269,7 @@ pub fn held(xs: &[f64], ys: &[f64], x: f64) -> f64 {
     if x >= xs[xs.len() - 1] {
         return ys[ys.len() - 1];
     }
-    crate::extract::tables::interpolate(xs, ys, x)
+    crate::ibis::interpolate(xs, ys, x)
 }
 
 /// A pwl() source text for one series over a pattern of input edges (time, rising), starting in

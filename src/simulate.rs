@@ -12,9 +12,7 @@ use std::path::{Path, PathBuf};
 pub const DECK: &str = include_str!("../decks/characterise.sp");
 pub const SWEEP_STEP: f64 = 0.01;
 pub const FREQUENCY: f64 = 10e6;
-/// Characterisation transient where the pad description gives none.
-pub const TRAN_STEP: f64 = 5e-12;
-pub const TRAN_STOP: f64 = 20e-9;
+pub use crate::pad::{TRAN_STEP, TRAN_STOP};
 /// Fixture resistor during the sweeps: 30 mA drops 3 uV.
 pub const R_SHORT: f64 = 1e-4;
 pub const EDGE_AT: f64 = 1e-9;

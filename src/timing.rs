@@ -13,7 +13,7 @@ pub struct Trace {
 
 impl Trace {
     pub fn at(&self, time: f64) -> f64 {
-        crate::extract::tables::interpolate(&self.times, &self.volts, time)
+        crate::ibis::interpolate(&self.times, &self.volts, time)
     }
 
     /// First time in [from, to] where the trace passes `level` going up (rising) or down.

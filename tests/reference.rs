@@ -3,7 +3,7 @@
 use wedge_ibis::reference::study_currents;
 
 fn snippet() -> String {
-    std::fs::read_to_string("tests/cases/drive_study_snippet.html").unwrap()
+    std::fs::read_to_string("tests/fixtures/drive_study_snippet.html").unwrap()
 }
 
 #[test]

@@ -1,6 +1,8 @@
 // I-V tables: resampling, clamp split and point placement
 
 use crate::figures::{iv_error_pct, IV_LIMIT_PCT};
+pub use crate::ibis::interpolate;
+pub use crate::ibis::rules::MOST_POINTS;
 use anyhow::{bail, Result};
 
 /// A swept curve on increasing voltages.
@@ -10,16 +12,6 @@ pub struct Sweep {
     pub amps: Vec<f64>,
 }
 
-/// Linear interpolation on increasing x, extrapolating past the ends as ngspice's pwl() does.
-pub fn interpolate(xs: &[f64], ys: &[f64], x: f64) -> f64 {
-    let n = xs.len();
-    if n == 1 {
-        return ys[0];
-    }
-    let upper = xs.partition_point(|&value| value < x).clamp(1, n - 1);
-    let (x0, x1, y0, y1) = (xs[upper - 1], xs[upper], ys[upper - 1], ys[upper]);
-    y0 + (y1 - y0) * (x - x0) / (x1 - x0)
-}
 
 impl Sweep {
     /// The current at a voltage inside the sweep; outside it is an error.
@@ -146,7 +138,6 @@ pub fn place_points_by(
 /// Target error of point placement, a fifth of the I-V limit, so that interpolation
 /// between sweep points keeps well inside the limit.
 pub const PLACE_TARGET_PCT: f64 = IV_LIMIT_PCT / 5.0;
-pub const MOST_POINTS: usize = 100;
 
 /// The shared voltage axis for every table: -VDDmax to 2 VDDmax on the sweep step,
 /// with the extra points given.

@@ -4,7 +4,16 @@ pub mod reader;
 pub mod rules;
 pub mod writer;
 
-use crate::extract::tables::interpolate;
+/// Linear interpolation on increasing x, extrapolating past the ends as ngspice's pwl() does.
+pub fn interpolate(xs: &[f64], ys: &[f64], x: f64) -> f64 {
+    let n = xs.len();
+    if n == 1 {
+        return ys[0];
+    }
+    let upper = xs.partition_point(|&value| value < x).clamp(1, n - 1);
+    let (x0, x1, y0, y1) = (xs[upper - 1], xs[upper], ys[upper - 1], ys[upper]);
+    y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+}
 
 /// An I-V table with typ, min and max columns on one voltage axis.
 #[derive(Debug, Clone, PartialEq)]

@@ -1,8 +1,10 @@
 // IBIS rule checks
 
 use super::{IbisFile, IvTable};
-use crate::extract::tables::MOST_POINTS;
 use anyhow::{bail, Result};
+
+/// An I-V table holds at most this many points.
+pub const MOST_POINTS: usize = 100;
 
 fn check_table(model: &str, name: &str, table: &IvTable) -> Result<()> {
     let count = table.volts.len();

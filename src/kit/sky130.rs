@@ -1,8 +1,47 @@
-// sky130 netlist for the combined models
+// sky130A kit and its netlist for the combined models
 
+use super::Corner;
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+
+pub const MANUFACTURER: &str = "SkyWater (sky130A open PDK)";
+
+pub const MODEL_NOTES: &[&str] = &[
+    "Device models: libs.tech/combined, with the one esd_nfet_g5v0d10v5",
+    "of w = 5.4 um, l = 0.6 um built from the kit's libs.ref bin, which",
+    "the combined models do not cover.",
+];
+
+pub const RES_CORNERS: &[&str] = &["typ"];
+
+/// The combined models at one column's process.
+pub fn model_lines(root: &str, corner: &Corner) -> Vec<String> {
+    vec![format!(".lib \"{root}/sky130A/libs.tech/combined/sky130.lib.spice\" {}", corner.process)]
+}
+
+/// The kit's hsa mode solves every DC sweep point from scratch, many times the time of spe,
+/// which reads the same models to the same values.
+pub fn environment(root: &Path) -> Result<Vec<(String, String)>> {
+    let init = std::env::temp_dir().join("wedge-ibis-sky130A");
+    std::fs::create_dir_all(&init)?;
+    std::fs::write(init.join(".spiceinit"), "set ngbehavior=spe\nset ng_nomodcheck\nset num_threads=1\n")?;
+    Ok(vec![
+        ("PDK_ROOT".into(), root.display().to_string()),
+        ("PDK".into(), "sky130A".into()),
+        ("SPICE_USERINIT_DIR".into(), init.display().to_string()),
+    ])
+}
+
+/// The netlist of one column for the combined models, written under build/netlists/COLUMN/.
+pub fn column_netlist(root: &Path, netlist: &Path, cell: &str, corner: &Corner, build: &Path) -> Result<PathBuf> {
+    let sources = Sources::new(root, netlist, &corner.process);
+    let text = generate(&sources, cell, &corner.process)?;
+    let path = build.join("netlists").join(&corner.column).join(format!("{cell}.spice"));
+    std::fs::create_dir_all(path.parent().unwrap())?;
+    std::fs::write(&path, text)?;
+    Ok(path.canonicalize()?)
+}
 
 pub const DEVICE: &str = "sky130_fd_pr__esd_nfet_g5v0d10v5";
 
