@@ -4,10 +4,9 @@ use anyhow::{bail, Context, Result};
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 use wedge_ibis::pad::{Pad, COLUMNS};
-use wedge_ibis::simulate::EDGE;
 use wedge_ibis::spice::runner::{run_each, Job};
 use wedge_ibis::spice::Source;
-use wedge_ibis::timing::{compare_edge, Edge};
+use wedge_ibis::timing::compare_edge;
 use wedge_ibis::verify::{pad_deck, read_model, read_traces, schedule, Bench, Schedule};
 
 const USAGE: &str = "usage: schedule_study PAD.toml MODEL.ibs [--jobs N] [--build DIR]";
@@ -16,19 +15,7 @@ const USAGE: &str = "usage: schedule_study PAD.toml MODEL.ibs [--jobs N] [--buil
 const VARIANTS: [(&str, f64, f64); 3] = [("bench", 1.0, 1.0), ("half step", 0.5, 1.0), ("twice the window", 1.0, 2.0)];
 
 fn variant(base: &Schedule, step: f64, stretch: f64) -> Schedule {
-    let half = base.half * stretch;
-    let stop = base.first_edge + 2.0 * half;
-    Schedule {
-        step: base.step * step,
-        stop,
-        first_edge: base.first_edge,
-        half,
-        edges_wanted: true,
-        edges: vec![
-            Edge { input_at: base.first_edge + EDGE / 2.0, window_end: base.first_edge + half, rising: true },
-            Edge { input_at: base.first_edge + half + EDGE / 2.0, window_end: stop, rising: false },
-        ],
-    }
+    Schedule::pattern(base.step * step, base.half * stretch, true)
 }
 
 fn main() -> Result<()> {

@@ -284,19 +284,26 @@ pub fn schedule(model: Option<&Model>, column: usize, supply: f64, loads: &[&Loa
     let drive = model.map_or(1e-3, |model| model.pulldown.at(column, supply).abs().max(1e-4));
     let r_linear = model.map_or(1e3, |model| linear_resistance(model, column));
     let slowest = loads.iter().map(|load| settle(load, supply, drive, r_linear)).fold(0.0, f64::max);
-    let half = slowest.max(10e-9);
-    let (first_edge, edge) = (simulate::EDGE_AT, simulate::EDGE);
-    let stop = first_edge + 2.0 * half;
-    Schedule {
-        step: fastest / 50.0,
-        stop,
-        first_edge,
-        half,
-        edges_wanted: model.is_none_or(|model| !model.waveforms.is_empty()),
-        edges: vec![
-            Edge { input_at: first_edge + edge / 2.0, window_end: first_edge + half, rising: true },
-            Edge { input_at: first_edge + half + edge / 2.0, window_end: stop, rising: false },
-        ],
+    Schedule::pattern(fastest / 50.0, slowest.max(10e-9), model.is_none_or(|model| !model.waveforms.is_empty()))
+}
+
+impl Schedule {
+    /// A rising data edge at EDGE_AT and a falling one `half` later, each owning the window until
+    /// the next, with the transient stepped at most `step`.
+    pub fn pattern(step: f64, half: f64, edges_wanted: bool) -> Schedule {
+        let (first_edge, edge) = (simulate::EDGE_AT, simulate::EDGE);
+        let stop = first_edge + 2.0 * half;
+        Schedule {
+            step,
+            stop,
+            first_edge,
+            half,
+            edges_wanted,
+            edges: vec![
+                Edge { input_at: first_edge + edge / 2.0, window_end: first_edge + half, rising: true },
+                Edge { input_at: first_edge + half + edge / 2.0, window_end: stop, rising: false },
+            ],
+        }
     }
 }
 
@@ -575,23 +582,6 @@ fn units<'a>(pad: &'a Pad, bench: Bench, entry: Option<&Model>, columns: &[Strin
     Ok(found)
 }
 
-/// The same pattern with another time between edges.
-fn with_half(plan: &Schedule, half: f64) -> Schedule {
-    let stop = plan.first_edge + 2.0 * half;
-    let edge = simulate::EDGE;
-    Schedule {
-        step: plan.step,
-        stop,
-        first_edge: plan.first_edge,
-        half,
-        edges_wanted: plan.edges_wanted,
-        edges: vec![
-            Edge { input_at: plan.first_edge + edge / 2.0, window_end: plan.first_edge + half, rising: true },
-            Edge { input_at: plan.first_edge + half + edge / 2.0, window_end: stop, rising: false },
-        ],
-    }
-}
-
 /// The model's own fixtures as loads of one column, each with its rising and falling waveform.
 fn fixture_loads<'a>(model: &'a Model, column: usize) -> Vec<(Load, &'a Waveform, &'a Waveform)> {
     let supply = model.voltage_range[column];
@@ -756,7 +746,7 @@ pub fn run(
                 let loads: Vec<&Load> = fixtures.iter().map(|(load, _, _)| load).collect();
                 let span = entry.waveforms.iter().map(|wave| wave.times[wave.times.len() - 1]).fold(0.0, f64::max);
                 let base = schedule(Some(entry), index, corner.pad_supply, &loads);
-                let plan = with_half(&base, base.half.max(span + 1e-9));
+                let plan = Schedule::pattern(base.step, base.half.max(span + 1e-9), base.edges_wanted);
                 jobs.push(Job {
                     label: format!("{} {column} tran fixtures playback", pad.name),
                     folder: folder.join("fixtures"),
