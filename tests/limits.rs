@@ -136,3 +136,28 @@ fn swapped_waveforms_are_refused() {
     println!("  {error}");
     assert!(error.contains("DC level"), "{error}");
 }
+
+#[test]
+fn fixture_table_and_loads_equal_to_a_fixture() {
+    println!("pad description: a load equal to any default fixture fails, one that differs in its capacitor passes; a fixture table must start with one resistor to 0 V and to the pad supply and hold no fixture twice");
+    let load = |body: &str| pad_with(|text| format!("{text}\n[[verify_load]]\nname = \"probe\"\n{body}\n"));
+    for (body, passes) in [("r = 220\nv_share = 0.5", false), ("r = 50\nv_share = 0.0625", false), ("r = 50\nv_share = 1", false), ("r = 220\nv_share = 0.5\nc = 1e-12", true), ("r = 221\nv_share = 0.5", true)] {
+        let outcome = load(body);
+        println!("  load {}: {}", body.replace('\n', ", "), outcome.as_ref().map(|_| "loads".to_string()).unwrap_or_else(|error| error.to_string()));
+        assert_eq!(outcome.is_ok(), passes, "{body}");
+    }
+    let fixtures = |table: &str| pad_with(|text| format!("{text}\n{table}\n"));
+    let pair = "[[fixture]]\nr = 50\nv_share = 0\n\n[[fixture]]\nr = 50\nv_share = 1\n";
+    let found = fixtures(pair).unwrap();
+    assert_eq!(found.fixtures.len(), 2);
+    for (table, what) in [
+        ("[[fixture]]\nr = 50\nv_share = 1\n\n[[fixture]]\nr = 50\nv_share = 0\n", "the pair in the wrong order"),
+        ("[[fixture]]\nr = 50\nv_share = 0\n\n[[fixture]]\nr = 75\nv_share = 1\n", "two resistors in the pair"),
+        (&format!("{pair}\n[[fixture]]\nr = 50\nv_share = 0\n"), "a fixture twice"),
+        ("[[fixture]]\nr = 50\nv_share = 0\n", "one fixture"),
+        (&format!("{pair}\n[[fixture]]\nr = 50\nv_share = 1.5\n"), "a share above 1"),
+    ] {
+        let error = fixtures(table).unwrap_err().to_string();
+        println!("  {what}: {error}");
+    }
+}
