@@ -1,4 +1,4 @@
-* wedge-ibis characterisation of {{ cell }}, column {{ column }}
+* wedge-ibis characterisation of {{ cell }}, column {{ column }}: {{ part }}
 {{ preamble }}
 {{ limits }}
 
@@ -14,6 +14,9 @@ cfixture pad 0 {{ fixture_c_idle }}
 vdata data 0 dc 0 pulse(0 {{ core }} {{ edge_at }} {{ edge }} {{ edge }} 1 2)
 venable enable 0 dc {{ enable_off }}
 {{ dut }}
+{% if nodesets %}* nodesets from the column's operating point with the driver off, so that no analysis falls
+* back to ngspice's transient operating point
+{{ nodesets }}{% endif %}
 
 .control
 set num_threads=1
@@ -21,6 +24,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 
+{% if part == "off" or part == "ccomp_parts" -%}
 * C_comp with the driver off
 {% for bias in biases -%}
 alter vfixture dc={{ bias.volts }}
@@ -32,53 +36,46 @@ let cs_{{ bias.name }}_{{ sense.index }} = imag(i({{ sense.vector }}))/(2*pi*{{ 
 print cs_{{ bias.name }}_{{ sense.index }}
 {% endfor -%}
 {% endfor %}
-* C_comp with the driver low and high, for the report; the data pulse starts at its DC level,
-* because ngspice's transient operating-point fallback takes a pulse at its initial value
+alter vfixture dc=0
+
+{% endif -%}
+{% if state -%}
+* driver {{ state.name }}; ngspice's transient operating-point fallback takes a pulse at its
+* initial value, so the data pulse starts at its DC level
 alter venable dc={{ enable_on }}
-{% for state in driven -%}
 alter vdata dc={{ state.data }}
 alter @vdata[pulse] = [ {{ state.data }} {{ state.data }} {{ edge_at }} {{ edge }} {{ edge }} 1 2 ]
+
+* C_comp with the driver {{ state.name }}, for the report
 {% for bias in biases -%}
 alter vfixture dc={{ bias.volts }}
 ac lin 1 {{ frequency }} {{ frequency }}
 let ccomp_{{ state.name }}_{{ bias.name }} = -imag(i(vfixture))/(2*pi*{{ frequency }})
 print ccomp_{{ state.name }}_{{ bias.name }}
 {% endfor -%}
-{% endfor %}
-alter venable dc={{ enable_off }}
-alter vdata dc=0
-alter @vdata[pulse] = [ 0 0 {{ edge_at }} {{ edge }} {{ edge }} 1 2 ]
 alter vfixture dc=0
 
+{% endif -%}
+{% if part != "ccomp_parts" -%}
 * The kit's dantenna diodes jump at -3 n Vt (see the kit layer). Zero transit time changes
 * no DC value, and lets ngspice's transient operating-point fallback through; AC runs first.
 {{ transient_setup }}
 * Gear integration: trapezoidal rings on the pad's stiff nodes
 option method=gear
 
-* driver off
+{% endif -%}
+{% if sweep -%}
+* DC sweep, driver {{ sweep }}
 dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
-wrdata off_down.txt -i(vfixture)
+wrdata {{ sweep }}_down.txt -i(vfixture)
 dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
-wrdata off_up.txt -i(vfixture)
-
-* driver low
-alter venable dc={{ enable_on }}
-alter vdata dc=0
-dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
-wrdata low_down.txt -i(vfixture)
-dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
-wrdata low_up.txt -i(vfixture)
-
-* driver high, the data pulse starting at its DC level
-alter vdata dc={{ core }}
-alter @vdata[pulse] = [ {{ core }} {{ core }} {{ edge_at }} {{ edge }} {{ edge }} 1 2 ]
-dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
-wrdata high_down.txt -i(vfixture)
-dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
-wrdata high_up.txt -i(vfixture)
-
-* waveforms into each fixture, rising and then falling
+wrdata {{ sweep }}_up.txt -i(vfixture)
+{% endif -%}
+{% if waves -%}
+* waveforms of one edge into each fixture
+{% if tran_trtol -%}
+option trtol={{ tran_trtol }}
+{% endif -%}
 alter venable dc={{ enable_on }}
 {% for wave in waves -%}
 alter @vdata[pulse] = [ {{ wave.from }} {{ wave.to }} {{ edge_at }} {{ edge }} {{ edge }} 1 2 ]
@@ -88,8 +85,9 @@ alter vfixture dc={{ wave.volts }}
 {% if fixture_c -%}
 alter cfixture c={{ wave.c }}
 {% endif -%}
-tran {{ tran_step }} {{ tran_stop }}
+tran {{ tran_step }} {{ tran_stop }}{% if tran_max_step %} 0 {{ tran_max_step }}{% endif %}
 wrdata {{ wave.file }} v(pad)
 {% endfor -%}
+{% endif -%}
 .endc
 .end

@@ -1,4 +1,4 @@
-* wedge-ibis quick bench, transistor pad {{ cell }}, column {{ column }}
+* wedge-ibis quick bench, transistor pad {{ cell }}, column {{ column }}, driver {{ state }}
 {{ preamble }}
 {{ limits }}
 
@@ -13,32 +13,43 @@ rswitch pad load_in {{ r_open }}
 vdata data 0 dc 0 pulse(0 {{ core }} {{ first_edge }} {{ edge }} {{ edge }} {{ width }} {{ period }})
 venable enable 0 dc {{ enable_off }}
 {{ dut }}
+{% if nodesets %}* nodesets from the column's operating point with the driver {{ state }}
+{{ nodesets }}{% endif %}
 
+{% if grid -%}
+{{ grid }}
+
+{% endif -%}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
 
+{% if state == "off" -%}
 * capacitance over the swing, driver off
 {% for bias in biases -%}
 alter vfixture dc={{ bias.volts }}
 ac lin 1 {{ frequency }} {{ frequency }}
 let cpad_{{ bias.index }} = -imag(i(vfixture))/(2*pi*{{ frequency }})
 print cpad_{{ bias.index }}
-{% endfor %}
+{% endfor -%}
+alter vfixture dc=0
+
+{% endif -%}
 * The kit's dantenna diodes jump at -3 n Vt (see the kit layer). Zero transit time changes
 * no DC value, and lets ngspice's transient operating-point fallback through; AC runs first.
 {{ transient_setup }}
 * Gear integration: trapezoidal rings on the pad's stiff nodes
 option method=gear
 
+{% if state == "off" -%}
 * driver off
 dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
 wrdata off_down.txt -i(vfixture)
 dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
 wrdata off_up.txt -i(vfixture)
-
+{% elif state == "low" -%}
 * driver low
 alter venable dc={{ enable_on }}
 alter vdata dc=0
@@ -46,25 +57,25 @@ dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
 wrdata low_down.txt -i(vfixture)
 dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
 wrdata low_up.txt -i(vfixture)
-
+{% if edges %}
+* a rising and a falling edge into the verification load
+alter vdata dc=0
+alter @vdata[pulse] = [ 0 {{ core }} {{ first_edge }} {{ edge }} {{ edge }} {{ width }} {{ period }} ]
+alter rfixture = {{ r_open }}
+alter rswitch = {{ r_short }}
+tran {{ step }} {{ stop }} 0 {{ max_step }}
+wrdata edges.txt v(pad)
+{% endif -%}
+{% else -%}
 * driver high; ngspice's transient operating-point fallback takes a pulse at its initial value,
 * so the data pulse starts at its DC level
+alter venable dc={{ enable_on }}
 alter vdata dc={{ core }}
 alter @vdata[pulse] = [ {{ core }} {{ core }} {{ first_edge }} {{ edge }} {{ edge }} {{ width }} {{ period }} ]
 dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
 wrdata high_down.txt -i(vfixture)
 dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
 wrdata high_up.txt -i(vfixture)
-
-{% if edges -%}
-* a rising and a falling edge into the verification load
-alter venable dc={{ enable_on }}
-alter vdata dc=0
-alter @vdata[pulse] = [ 0 {{ core }} {{ first_edge }} {{ edge }} {{ edge }} {{ width }} {{ period }} ]
-alter rfixture = {{ r_open }}
-alter rswitch = {{ r_short }}
-tran {{ step }} {{ stop }} 0 {{ step }}
-wrdata edges.txt v(pad)
 {% endif -%}
 .endc
 .end

@@ -11,6 +11,10 @@ rswitch pad load_in {{ r_open }}
 {{ load }}
 xplay pad vdd 0 {{ ports }} {{ subckt }}
 
+{% if grid -%}
+{{ grid }}
+
+{% endif -%}
 .control
 set num_threads=1
 set wr_singlescale
@@ -51,7 +55,7 @@ print cpad_{{ bias.index }}
 alter rfixture = {{ r_open }}
 alter rswitch = {{ r_short }}
 option method=gear
-tran {{ step }} {{ stop }} 0 {{ step }}
+tran {{ step }} {{ stop }} 0 {{ max_step }}
 wrdata edges.txt v(pad)
 {% endif -%}
 .endc

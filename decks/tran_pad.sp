@@ -11,8 +11,13 @@ venable enable 0 dc {{ enable_on }}
 * one pad on each verification load
 {% for load in loads -%}
 {{ load.dut }}
-{{ load.lines }}
+{% if load.nodesets %}* nodesets from the column's operating point with the driver off
+{{ load.nodesets }}{% endif %}{{ load.lines }}
 {% endfor %}
+{% if grid -%}
+{{ grid }}
+
+{% endif -%}
 .control
 set num_threads=1
 set wr_singlescale
@@ -21,7 +26,10 @@ set numdgt=10
 {{ transient_setup }}
 * Gear integration: trapezoidal rings on the pad's stiff nodes
 option method=gear
-tran {{ step }} {{ stop }} 0 {{ step }}
+tran {{ step }} {{ stop }} 0 {{ max_step }}
 wrdata loads.txt{% for load in loads %} {{ load.probes }}{% endfor %}
+{% if gates -%}
+wrdata gates.txt{% for load in loads %} {{ load.gates }}{% endfor %}
+{% endif -%}
 .endc
 .end

@@ -50,9 +50,10 @@ fn main() -> Result<()> {
                 jobs.push(Job {
                     label: format!("{} {column} {} {name}", pad.name, load.name),
                     folder: run.clone(),
-                    deck: pad_deck(&pad, Bench::Tran, corner, &Source::Own { netlist: netlist.clone() }, &plan, &[load])?,
+                    deck: pad_deck(&pad, Bench::Tran, corner, &Source::Own { netlist: netlist.clone() }, &plan, &[load], &Default::default(), None)?,
                     environment: pad.kit.environment()?,
                     files: vec![],
+                    cache: None,
                 });
                 runs.push((column, load.name.clone(), slot, plan, run));
             }

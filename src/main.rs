@@ -67,6 +67,7 @@ fn run_verify(pad: &Pad, options: &Options) -> Result<()> {
             &|_| Source::Signoff { header: header.clone(), netlist: netlist.clone() },
             vec![],
             options.jobs,
+            true,
         )?;
         let command = format!("wedge-ibis verify {} --bench {} --signoff, signoff corner {}", pad.file.display(), bench.name(), run.column);
         std::fs::write(run.folder.join(format!("{}.{}.md", pad.name, bench.name())), verify::report(pad, bench, &outcomes, &command))?;
@@ -98,6 +99,7 @@ fn run_verify(pad: &Pad, options: &Options) -> Result<()> {
         &|column| Source::Own { netlist: netlists[column].clone() },
         pad.kit.environment()?,
         options.jobs,
+        false,
     )?;
     let command = format!("wedge-ibis verify {} --bench {} --ibs {}", pad.file.display(), bench.name(), ibs.display());
     let text = verify::report(pad, bench, &outcomes, &command);
@@ -134,8 +136,13 @@ fn run(arguments: &[String]) -> Result<()> {
     match options.command.as_str() {
         "plan" => {
             let pad = load(&options.input)?;
-            for corner in &pad.corners {
-                println!("{} characterise {}", corner.column, simulate::run_folder(&options.build, &pad, &corner.column).display());
+            for corner in pad.corners.iter().filter(|corner| corner.nodeset) {
+                println!("{} operating_point {}", corner.column, simulate::operating_point_folder(&options.build, &pad, &corner.column).display());
+            }
+            for part in simulate::PARTS_IN_ORDER {
+                for corner in pad.corners.iter().filter(|_| part != simulate::Part::Parts || pad.structures.is_some()) {
+                    println!("{} {} {}", corner.column, part.name(), simulate::part_folder(&options.build, &pad, &corner.column, part).display());
+                }
             }
             Ok(())
         }

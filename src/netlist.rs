@@ -1,7 +1,7 @@
 // Netlist copy with sense sources on the pad
 
 use anyhow::{anyhow, bail, Result};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 /// A subcircuit: its name as written, ports and logical body lines (continuations joined).
 #[derive(Debug, Clone)]
@@ -11,7 +11,8 @@ pub struct Subckt {
     pub lines: Vec<String>,
 }
 
-pub fn parse(text: &str) -> Vec<Subckt> {
+/// Lines with their + continuations joined.
+fn logical_lines(text: &str) -> Vec<String> {
     // a + line continues the last line that is not a comment, as in ngspice
     let mut logical: Vec<String> = Vec::new();
     for raw in text.lines() {
@@ -24,6 +25,11 @@ pub fn parse(text: &str) -> Vec<Subckt> {
         }
         logical.push(raw.to_string());
     }
+    logical
+}
+
+pub fn parse(text: &str) -> Vec<Subckt> {
+    let logical = logical_lines(text);
     let mut found = Vec::new();
     let mut open: Option<Subckt> = None;
     for line in logical {
@@ -100,15 +106,102 @@ fn pad_positions(line: &str, net: &str) -> Vec<usize> {
     (0..node_count(line)).filter(|&i| words.get(i + 1).is_some_and(|word| word.eq_ignore_ascii_case(net))).collect()
 }
 
+/// Passes the ports of `line` on each of `nets` through a 0 V source, named vsense_NAME for the
+/// first net it touches and vsense_NAME_POSITION for any further one. Returns the new line, the
+/// source lines and the source names, none where the line touches none of the nets.
+fn sense_nets(line: &str, nets: &[String]) -> (String, Vec<String>, Vec<String>) {
+    let name = instance_name(line);
+    let base = sense_name(&name);
+    let mut rewritten = line.to_string();
+    let (mut sources, mut names) = (Vec::new(), Vec::new());
+    for net in nets {
+        let positions = pad_positions(&rewritten, net);
+        let Some(&first) = positions.first() else { continue };
+        let source = if names.is_empty() { base.clone() } else { format!("{base}_{first}") };
+        let new_net = format!("{net}_{name}");
+        rewritten = rewrite(&rewritten, &positions, net, &new_net);
+        sources.push(format!("{source} {net} {new_net} 0"));
+        names.push(source);
+    }
+    (rewritten, sources, names)
+}
+
+/// Name of an element's sense source. Characters such as < and [ in an element name would end the
+/// vector name in ngspice's expressions, so they become _.
+fn sense_name(element: &str) -> String {
+    let plain: String = element.chars().map(|c| if c.is_ascii_alphanumeric() || c == '_' { c } else { '_' }).collect();
+    format!("vsense_{plain}")
+}
+
+/// Nets of the .global lines, in lower case.
+fn global_nets(text: &str) -> BTreeSet<String> {
+    let mut found = BTreeSet::new();
+    for line in logical_lines(text) {
+        let mut words = line.split_whitespace();
+        if words.next().is_some_and(|first| first.eq_ignore_ascii_case(".global")) {
+            found.extend(words.map(str::to_ascii_lowercase));
+        }
+    }
+    found
+}
+
+/// The nets that the current of an element inside a copy can return through.
+struct Returns<'a> {
+    rails: &'a BTreeMap<String, String>,
+    globals: BTreeSet<String>,
+    tied: &'a BTreeMap<String, String>,
+}
+
+impl Returns<'_> {
+    fn is_global(&self, net: &str) -> bool {
+        net.ends_with('!') || self.globals.contains(&net.to_ascii_lowercase())
+    }
+
+    /// Rail role of a top-cell or global net, none for a net on no rail.
+    fn role(&self, element: &str, net: &str) -> Result<Option<String>> {
+        let key = net.to_ascii_lowercase();
+        if let Some(role) = self.tied.get(&key).or_else(|| self.rails.get(&key)) {
+            return Ok(Some(role.clone()));
+        }
+        if self.is_global(net) {
+            bail!("element {element} has a port on the global net {net}, which the pad description does not tie to a rail, so the rail its current returns to is ambiguous");
+        }
+        Ok(None)
+    }
+}
+
+/// A subcircuit copied for a structure path.
+struct Copied {
+    subckt: Subckt,
+    /// ngspice path of its instance below the top cell, in lower case.
+    path: String,
+    /// Its ports on the pad.
+    pad_nets: Vec<String>,
+    /// The top-cell or global net that each port reaches, where it reaches one.
+    reach: Vec<Option<String>>,
+    /// Its instances on a structure path.
+    on_path: Vec<String>,
+}
+
 /// Copies `cell` so that every element touching `pad` passes its pad current through a 0 V
 /// source. `structures` maps a part name to an instance path ("xa" or "xa.xb"); each subcircuit
 /// on a path is copied under a new name, so other users of it keep the original. Every other
-/// element touching the pad at the top level also gets a source on each port tied to a rail of
-/// `rails` (net name to rail role), so its share can be given to the rail its current returns to.
-pub fn sensed_copy(text: &str, cell: &str, pad: &str, structures: &[(String, String)], rails: &BTreeMap<String, String>) -> Result<SensedCopy> {
+/// element touching the pad, at the top level or inside a copy, also gets a source on each port
+/// tied to a rail of `rails` (net name to rail role), so its share can be given to the rail its
+/// current returns to. Inside a copy a port on a global net takes the role that `tied` (global
+/// net to rail role) gives it, and an untied global net is an error.
+pub fn sensed_copy(
+    text: &str,
+    cell: &str,
+    pad: &str,
+    structures: &[(String, String)],
+    rails: &BTreeMap<String, String>,
+    tied: &BTreeMap<String, String>,
+) -> Result<SensedCopy> {
     let subckts = parse(text);
     let top = find(&subckts, cell)?;
-    let mut copies: Vec<Subckt> = Vec::new();
+    let returns = Returns { rails, globals: global_nets(text), tied };
+    let mut copies: Vec<Copied> = Vec::new();
     let mut senses = Vec::new();
 
     // follow each structure path below the top cell
@@ -132,13 +225,16 @@ pub fn sensed_copy(text: &str, cell: &str, pad: &str, structures: &[(String, Str
         if steps.len() == 1 {
             let new_net = format!("{pad}_{name}");
             top_lines[index] = rewrite(&top_lines[index], &positions, pad, &new_net);
-            top_lines.push(format!("vsense_{name} {pad} {new_net} 0"));
-            senses.push(Sense { source: format!("vsense_{name}"), part: part.clone(), sign: 1.0 });
+            let source = sense_name(&name);
+            top_lines.push(format!("{source} {pad} {new_net} 0"));
+            senses.push(Sense { source, part: part.clone(), sign: 1.0 });
         } else {
             // copy the subcircuits down the path, each under a new name
-            let (sense, lines) = copy_path(&subckts, &mut copies, &top_lines[index], &steps[1..], pad, part)?;
-            top_lines[index] = lines;
-            senses.push(Sense { source: format!("{}.{}", name.to_ascii_lowercase(), sense), part: part.clone(), sign: 1.0 });
+            let (below, line) = copy_path(&subckts, &returns, &mut copies, None, &top_lines[index], &steps[1..], &[pad.to_string()], part)?;
+            top_lines[index] = line;
+            for sense in below {
+                senses.push(Sense { source: format!("{}.{sense}", name.to_ascii_lowercase()), part: part.clone(), sign: 1.0 });
+            }
         }
         on_path.push(name);
     }
@@ -156,22 +252,60 @@ pub fn sensed_copy(text: &str, cell: &str, pad: &str, structures: &[(String, Str
         }
         let new_net = format!("{pad}_{name}");
         let mut rewritten = rewrite(line, &positions, pad, &new_net);
-        extra.push(format!("vsense_{name} {pad} {new_net} 0"));
-        senses.push(Sense { source: format!("vsense_{name}"), part: "other".into(), sign: 1.0 });
+        let source = sense_name(&name);
+        extra.push(format!("{source} {pad} {new_net} 0"));
+        senses.push(Sense { source: source.clone(), part: "other".into(), sign: 1.0 });
         let mut words: Vec<String> = rewritten.split_whitespace().map(str::to_string).collect();
         for position in 0..node_count(&rewritten) {
             let node = words[position + 1].clone();
             if let Some(role) = rails.get(&node.to_ascii_lowercase()) {
                 let rail_net = format!("{node}_{name}_{position}");
                 words[position + 1] = rail_net.clone();
-                extra.push(format!("vsense_{name}_{position} {node} {rail_net} 0"));
-                senses.push(Sense { source: format!("vsense_{name}_{position}"), part: role.clone(), sign: -1.0 });
+                extra.push(format!("{source}_{position} {node} {rail_net} 0"));
+                senses.push(Sense { source: format!("{source}_{position}"), part: role.clone(), sign: -1.0 });
             }
         }
         rewritten = words.join(" ");
         *line = rewritten;
     }
     top_lines.extend(extra);
+
+    // every other element on a pad net inside the copies, and its ports that reach a rail
+    for Copied { subckt, path, pad_nets, reach, on_path } in copies.iter_mut() {
+        let mut extra = Vec::new();
+        for line in subckt.lines.iter_mut() {
+            let name = instance_name(line);
+            if name.is_empty() || name.to_ascii_lowercase().starts_with("vsense_") || on_path.iter().any(|known| known.eq_ignore_ascii_case(&name)) {
+                continue;
+            }
+            let (rewritten, sources, names) = sense_nets(line, pad_nets);
+            if names.is_empty() {
+                continue;
+            }
+            extra.extend(sources);
+            for source in names {
+                senses.push(Sense { source: format!("{path}.{source}"), part: "other".into(), sign: 1.0 });
+            }
+            let mut words: Vec<String> = rewritten.split_whitespace().map(str::to_string).collect();
+            for position in 0..node_count(&rewritten) {
+                let node = words[position + 1].clone();
+                let reached = if returns.is_global(&node) {
+                    Some(node.clone())
+                } else {
+                    subckt.ports.iter().position(|port| port.eq_ignore_ascii_case(&node)).and_then(|at| reach[at].clone())
+                };
+                let Some(reached) = reached else { continue };
+                let Some(role) = returns.role(&format!("{path}.{name}"), &reached)? else { continue };
+                let rail_net = format!("{node}_{name}_{position}");
+                words[position + 1] = rail_net.clone();
+                let source = sense_name(&name);
+                extra.push(format!("{source}_{position} {node} {rail_net} 0"));
+                senses.push(Sense { source: format!("{path}.{source}_{position}"), part: role, sign: -1.0 });
+            }
+            *line = words.join(" ");
+        }
+        subckt.lines.extend(extra);
+    }
 
     let copied_cell = format!("{}_sensed", top.name);
     let mut out = format!("* {cell} with sense sources on the pad, written by wedge-ibis\n");
@@ -181,7 +315,7 @@ pub fn sensed_copy(text: &str, cell: &str, pad: &str, structures: &[(String, Str
         out.push('\n');
     }
     out.push_str(&format!(".ends {copied_cell}\n"));
-    for copy in &copies {
+    for copy in copies.iter().map(|copy| &copy.subckt) {
         out.push_str(&format!(".subckt {} {}\n", copy.name, copy.ports.join(" ")));
         for line in &copy.lines {
             out.push_str(line);
@@ -192,56 +326,82 @@ pub fn sensed_copy(text: &str, cell: &str, pad: &str, structures: &[(String, Str
     Ok(SensedCopy { cell: copied_cell, text: out, senses })
 }
 
-/// Copies the subcircuit of `instance` and the ones below it along `steps`, with the sense source on
-/// the last instance's pad net. Returns the sense source's path below `instance` and the rewritten
-/// instance line.
-fn copy_path(subckts: &[Subckt], copies: &mut Vec<Subckt>, instance: &str, steps: &[&str], net: &str, part: &str) -> Result<(String, String)> {
+/// Copies the subcircuit of `instance` and the ones below it along `steps`, with the sense sources
+/// on the last instance's pad nets. `nets` are the pad nets around `instance`, and `outer` is the
+/// copy that holds it, none for the top cell. Returns the sense sources' paths below `instance`
+/// and the rewritten instance line.
+#[allow(clippy::too_many_arguments)]
+fn copy_path(
+    subckts: &[Subckt],
+    returns: &Returns,
+    copies: &mut Vec<Copied>,
+    outer: Option<usize>,
+    instance: &str,
+    steps: &[&str],
+    nets: &[String],
+    part: &str,
+) -> Result<(Vec<String>, String)> {
     let words: Vec<&str> = instance.split_whitespace().collect();
     let count = node_count(instance);
     let model = words[count + 1];
+    let instance_path = match outer {
+        None => words[0].to_ascii_lowercase(),
+        Some(at) => format!("{}.{}", copies[at].path, words[0].to_ascii_lowercase()),
+    };
+
     // a second path through the same instance works on the copy the first one made
-    let existing = copies.iter().position(|copy| copy.name.eq_ignore_ascii_case(model));
-    let mut copy = match existing {
-        Some(index) => copies[index].clone(),
+    let at = match copies.iter().position(|copy| copy.subckt.name.eq_ignore_ascii_case(model)) {
+        Some(at) => at,
         None => {
-            let original = find(subckts, model)?;
-            let mut copy = original.clone();
-            copy.name = format!("{}_sensed{}", original.name, copies.len());
-            copy
+            let mut subckt = find(subckts, model)?.clone();
+            subckt.name = format!("{}_sensed{}", subckt.name, copies.len());
+
+            // find its pad ports and the nets its ports reach
+            let mut pad_nets: Vec<String> = Vec::new();
+            let mut reach = Vec::new();
+            for (port, node) in subckt.ports.iter().zip(&words[1..=count]) {
+                if nets.iter().any(|net| net.eq_ignore_ascii_case(node)) && !pad_nets.iter().any(|known| known.eq_ignore_ascii_case(port)) {
+                    pad_nets.push(port.clone());
+                }
+                reach.push(match outer {
+                    None => Some(node.to_string()),
+                    Some(_) if returns.is_global(node) => Some(node.to_string()),
+                    Some(at) => copies[at].subckt.ports.iter().position(|known| known.eq_ignore_ascii_case(node)).and_then(|position| copies[at].reach[position].clone()),
+                });
+            }
+            copies.push(Copied { subckt, path: instance_path, pad_nets, reach, on_path: Vec::new() });
+            copies.len() - 1
         }
     };
-    let inner: Vec<String> = pad_positions(instance, net).iter().map(|&p| copy.ports[p].clone()).collect();
-    if inner.is_empty() {
+    if copies[at].pad_nets.is_empty() {
         bail!("structure {part}: {} does not touch the pad", words[0]);
     }
+
     let step = steps[0];
-    let index = copy
+    let index = copies[at]
+        .subckt
         .lines
         .iter()
         .position(|line| instance_name(line).eq_ignore_ascii_case(step))
         .ok_or_else(|| anyhow!("structure {part}: no instance {step} in {}", model))?;
-    let inner_net = inner
-        .iter()
-        .find(|net| !pad_positions(&copy.lines[index], net).is_empty())
-        .ok_or_else(|| anyhow!("structure {part}: instance {step} of {model} does not touch the pad"))?
-        .clone();
-    let inner_positions = pad_positions(&copy.lines[index], &inner_net);
-    let name = instance_name(&copy.lines[index]);
-    let sense = if steps.len() == 1 {
-        let new_net = format!("{inner_net}_{name}");
-        copy.lines[index] = rewrite(&copy.lines[index], &inner_positions, &inner_net, &new_net);
-        copy.lines.push(format!("vsense_{name} {inner_net} {new_net} 0"));
-        format!("vsense_{name}")
+    let line = copies[at].subckt.lines[index].clone();
+    let pad_nets = copies[at].pad_nets.clone();
+    if pad_nets.iter().all(|net| pad_positions(&line, net).is_empty()) {
+        bail!("structure {part}: instance {step} of {model} does not touch the pad");
+    }
+    let name = instance_name(&line);
+    copies[at].on_path.push(name.clone());
+    let senses = if steps.len() == 1 {
+        let (rewritten, sources, names) = sense_nets(&line, &pad_nets);
+        copies[at].subckt.lines[index] = rewritten;
+        copies[at].subckt.lines.extend(sources);
+        names
     } else {
-        let (below, line) = copy_path(subckts, copies, &copy.lines[index].clone(), &steps[1..], &inner_net, part)?;
-        copy.lines[index] = line;
-        format!("{}.{below}", name.to_ascii_lowercase())
+        let (below, rewritten) = copy_path(subckts, returns, copies, Some(at), &line, &steps[1..], &pad_nets, part)?;
+        copies[at].subckt.lines[index] = rewritten;
+        below.iter().map(|sense| format!("{}.{sense}", name.to_ascii_lowercase())).collect()
     };
     let mut new_words: Vec<String> = words.iter().map(|word| word.to_string()).collect();
-    new_words[count + 1] = copy.name.clone();
-    match copies.iter().position(|known| known.name == copy.name) {
-        Some(at) => copies[at] = copy,
-        None => copies.push(copy),
-    }
-    Ok((sense, new_words.join(" ")))
+    new_words[count + 1] = copies[at].subckt.name.clone();
+    Ok((senses, new_words.join(" ")))
 }

@@ -127,8 +127,9 @@ pub struct Pad {
     pub models: Vec<Model>,
     pub corners: Vec<Corner>,
     pub verify_loads: Vec<Load>,
-    /// Instance paths of the pullup, pulldown, power clamp and gnd clamp, in that order.
-    pub structures: Option<[String; 4]>,
+    /// Instance paths of the pullup, pulldown, power clamp and gnd clamp, in that order. A clamp
+    /// without a structure of its own takes the share of its rail.
+    pub structures: Option<[Option<String>; 4]>,
     /// The kit's setup lines ahead of DC sweeps and transients, for this netlist.
     pub transient_setup: String,
     /// The .ibs file's name without .ibs: lower case, at most 20 characters.
@@ -136,8 +137,24 @@ pub struct Pad {
     /// Time step and stop time of the characterisation transients.
     pub tran_step: f64,
     pub tran_stop: f64,
+    /// Largest time step of the characterisation transients, where the pad gives one.
+    pub tran_max_step: Option<f64>,
+    /// ngspice's trtol for the characterisation transients, where the pad gives one.
+    pub tran_trtol: Option<f64>,
     /// The waveform fixtures, the pair to 0 V and to the pad supply first.
     pub fixtures: Vec<Fixture>,
+    pub verify: VerifySettings,
+}
+
+/// How the verification benches space and step their edges, and the inner nodes they report.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct VerifySettings {
+    /// Least time from one edge to the next, so that each edge starts from a settled pad.
+    pub half_period: f64,
+    /// Largest step once an edge's window has passed; the step inside it stays the bench's own.
+    pub max_step: Option<f64>,
+    /// Inner nodes of the pad, as instance paths, whose timing the tran bench reports.
+    pub probes: Vec<String>,
 }
 
 pub const PARTS: [&str; 4] = ["pullup", "pulldown", "power_clamp", "gnd_clamp"];
@@ -159,6 +176,17 @@ struct RawPad {
     ibis_file: Option<Spanned<String>>,
     #[serde(default)]
     fixture: Vec<Spanned<RawFixture>>,
+    verify: Option<Spanned<RawVerify>>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawVerify {
+    #[serde(default)]
+    half_period: f64,
+    max_step: Option<f64>,
+    #[serde(default)]
+    probes: Vec<String>,
 }
 
 #[derive(Deserialize)]
@@ -175,6 +203,8 @@ struct RawFixture {
 struct RawTransient {
     step: f64,
     stop: f64,
+    max_step: Option<f64>,
+    trtol: Option<f64>,
 }
 
 #[derive(Deserialize)]
@@ -182,8 +212,8 @@ struct RawTransient {
 struct RawStructures {
     pullup: String,
     pulldown: String,
-    power_clamp: String,
-    gnd_clamp: String,
+    power_clamp: Option<String>,
+    gnd_clamp: Option<String>,
 }
 
 #[derive(Deserialize)]
@@ -230,6 +260,8 @@ struct RawCorner {
     pad_supply: f64,
     core_supply: f64,
     temp: f64,
+    #[serde(default)]
+    nodeset: bool,
 }
 
 fn line_of(text: &str, offset: usize) -> usize {
@@ -408,6 +440,7 @@ impl Pad {
                 pad_supply: raw.pad_supply,
                 core_supply: raw.core_supply,
                 temp: raw.temp,
+                nodeset: raw.nodeset,
             });
         }
 
@@ -468,8 +501,9 @@ impl Pad {
             Some(spanned) => {
                 let where_ = at(spanned.span().start);
                 let paths = spanned.into_inner();
-                let paths = [paths.pullup, paths.pulldown, paths.power_clamp, paths.gnd_clamp];
+                let paths = [Some(paths.pullup), Some(paths.pulldown), paths.power_clamp, paths.gnd_clamp];
                 for (part, path) in PARTS.iter().zip(&paths) {
+                    let Some(path) = path else { continue };
                     if path.is_empty() || path.split('.').any(|step| step.is_empty() || step.contains(char::is_whitespace)) {
                         bail!("{where_}: structure {part} has no instance path");
                     }
@@ -493,18 +527,44 @@ impl Pad {
         let transient_setup = kit.transient_setup(&std::fs::read_to_string(&netlist).unwrap_or_default());
 
         // characterisation transient
-        let (tran_step, tran_stop) = match raw.transient {
-            None => (TRAN_STEP, TRAN_STOP),
+        let (tran_step, tran_stop, tran_max_step, tran_trtol) = match raw.transient {
+            None => (TRAN_STEP, TRAN_STOP, None, None),
             Some(spanned) => {
                 let where_ = at(spanned.span().start);
                 let times = spanned.into_inner();
                 if !(times.step > 0.0 && times.stop > 100.0 * times.step && times.stop > 2e-9) {
                     bail!("{where_}: [transient] needs a positive step and a stop over 2 ns and 100 steps");
                 }
-                (times.step, times.stop)
+                if times.max_step.is_some_and(|most| !(most >= times.step && most < times.stop)) {
+                    bail!("{where_}: [transient] max_step must lie from step up to below stop");
+                }
+                if times.trtol.is_some_and(|trtol| !(trtol > 0.0)) {
+                    bail!("{where_}: [transient] trtol must be positive");
+                }
+                (times.step, times.stop, times.max_step, times.trtol)
             }
         };
-        Ok(Pad { file: file.to_path_buf(), name, kit, cell, netlist, globals, ports, models, corners, verify_loads, structures, transient_setup, ibis_stem, tran_step, tran_stop, fixtures })
+        // verification spacing, step and inner nodes
+        let verify = match raw.verify {
+            None => VerifySettings::default(),
+            Some(spanned) => {
+                let where_ = at(spanned.span().start);
+                let settings = spanned.into_inner();
+                if !(settings.half_period >= 0.0 && settings.half_period < 1e-3) {
+                    bail!("{where_}: [verify] half_period must lie from 0 up to below 1 ms");
+                }
+                if settings.max_step.is_some_and(|most| !(most > 0.0 && most <= settings.half_period)) {
+                    bail!("{where_}: [verify] max_step must be above zero and at most half_period");
+                }
+                for probe in &settings.probes {
+                    if probe.is_empty() || probe.contains(char::is_whitespace) || probe.contains('"') || probe.split('.').any(str::is_empty) {
+                        bail!("{where_}: [verify] probe {probe:?} is not an instance path such as xa.net");
+                    }
+                }
+                VerifySettings { half_period: settings.half_period, max_step: settings.max_step, probes: settings.probes }
+            }
+        };
+        Ok(Pad { file: file.to_path_buf(), name, kit, cell, netlist, globals, ports, models, corners, verify_loads, structures, transient_setup, ibis_stem, tran_step, tran_stop, tran_max_step, tran_trtol, fixtures, verify })
     }
 
     pub fn port(&self, role: Role) -> &Port {

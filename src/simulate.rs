@@ -18,8 +18,6 @@ pub const R_SHORT: f64 = 1e-4;
 pub const EDGE_AT: f64 = 1e-9;
 pub const EDGE: f64 = 50e-12;
 pub const BIASES: [&str; 3] = ["zero", "mid", "top"];
-/// Driver states of the driven C_comp, reported beside the driver-off value.
-pub const DRIVEN: [&str; 2] = ["low", "high"];
 /// A fixture capacitor in the sweeps and AC runs, where no waveform wants one.
 const IDLE_C: f64 = 1e-24;
 
@@ -38,8 +36,14 @@ pub fn round_mv(volts: f64) -> f64 {
     (volts * 1000.0).round() / 1000.0
 }
 
+/// The run folder of a column's driver-off part, where its C_comp and first sweep are.
 pub fn run_folder(build: &Path, pad: &Pad, column: &str) -> PathBuf {
-    build.join("runs").join(&pad.name).join(column).join("characterise")
+    part_folder(build, pad, column, Part::Off)
+}
+
+/// The operating point ahead of a column that starts from nodesets.
+pub fn operating_point_folder(build: &Path, pad: &Pad, column: &str) -> PathBuf {
+    column_folder(build, pad, column).join("operating_point")
 }
 
 pub fn bias_volts(corner: &Corner) -> [f64; 3] {
@@ -50,18 +54,28 @@ pub fn bias_volts(corner: &Corner) -> [f64; 3] {
 pub fn sensed_copy(pad: &Pad) -> Result<Option<netlist::SensedCopy>> {
     let Some(paths) = &pad.structures else { return Ok(None) };
     let text = std::fs::read_to_string(&pad.netlist).with_context(|| format!("cannot read {}", pad.netlist.display()))?;
-    let structures: Vec<(String, String)> = PARTS.iter().zip(paths).map(|(part, path)| (part.to_string(), path.clone())).collect();
+    let structures: Vec<(String, String)> = PARTS.iter().zip(paths).filter_map(|(part, path)| Some((part.to_string(), path.clone()?))).collect();
+    let rail_role = |role: Role| match role {
+        Role::PadPower | Role::CorePower => Some("power".to_string()),
+        Role::PadGround | Role::CoreGround => Some("ground".to_string()),
+        _ => None,
+    };
     let mut rails = BTreeMap::new();
     for port in &pad.ports {
-        let role = match port.role {
-            Role::PadPower | Role::CorePower => "power",
-            Role::PadGround | Role::CoreGround => "ground",
-            _ => continue,
-        };
-        rails.insert(port.name.to_ascii_lowercase(), role.to_string());
+        if let Some(role) = rail_role(port.role) {
+            rails.insert(port.name.to_ascii_lowercase(), role);
+        }
+    }
+
+    // globals take the role of the rail they are tied to
+    let mut tied = BTreeMap::new();
+    for global in &pad.globals {
+        if let Some(role) = pad.ports.iter().find(|port| port.name == global.tie).and_then(|port| rail_role(port.role)) {
+            tied.insert(global.net.to_ascii_lowercase(), role);
+        }
     }
     let pad_port = &pad.port(Role::Pad).name;
-    let copy = netlist::sensed_copy(&text, &pad.cell, pad_port, &structures, &rails).map_err(|error| anyhow!("{}: {error}", pad.file.display()))?;
+    let copy = netlist::sensed_copy(&text, &pad.cell, pad_port, &structures, &rails, &tied).map_err(|error| anyhow!("{}: {error}", pad.file.display()))?;
     Ok(Some(copy))
 }
 
@@ -70,18 +84,100 @@ pub fn sense_list(copy: &netlist::SensedCopy) -> String {
     copy.senses.iter().enumerate().map(|(index, sense)| format!("{index} {} {} {}\n", sense.part, sense.sign, sense.source)).collect()
 }
 
-pub fn deck(pad: &Pad, corner: &Corner, source: &Source) -> Result<String> {
-    deck_with(pad, corner, source, None)
+/// What one characterisation run of a column holds.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Part {
+    /// C_comp and the DC sweep with the driver off
+    Off,
+    /// the driven C_comp and the DC sweep with the driver low
+    Low,
+    /// the same with the driver high
+    High,
+    /// the rising waveform into each fixture
+    Rising,
+    /// the falling waveform into each fixture
+    Falling,
+    /// the driver-off AC of the sensed copy, for the C_comp parts
+    Parts,
 }
 
-pub fn deck_with(pad: &Pad, corner: &Corner, source: &Source, sensed: Option<(&Path, &netlist::SensedCopy)>) -> Result<String> {
+pub const PARTS_IN_ORDER: [Part; 6] = [Part::Off, Part::Low, Part::High, Part::Rising, Part::Falling, Part::Parts];
+
+impl Part {
+    pub fn name(&self) -> &'static str {
+        match self {
+            Part::Off => "off",
+            Part::Low => "low",
+            Part::High => "high",
+            Part::Rising => "rising",
+            Part::Falling => "falling",
+            Part::Parts => "ccomp_parts",
+        }
+    }
+
+    /// The driver state that the run starts from, for its nodesets.
+    pub fn state(&self) -> spice::nodeset::State {
+        match self {
+            Part::Off | Part::Parts => spice::nodeset::State::Off,
+            Part::Low | Part::Rising => spice::nodeset::State::Low,
+            Part::High | Part::Falling => spice::nodeset::State::High,
+        }
+    }
+}
+
+/// The deck of one part of a column, on the cell itself.
+pub fn deck(pad: &Pad, corner: &Corner, source: &Source, part: Part) -> Result<String> {
+    deck_with(pad, corner, source, part, None, "")
+}
+
+/// The run folder of one part of a column.
+pub fn part_folder(build: &Path, pad: &Pad, column: &str, part: Part) -> PathBuf {
+    column_folder(build, pad, column).join(part.name())
+}
+
+/// The folder of a column's runs.
+pub fn column_folder(build: &Path, pad: &Pad, column: &str) -> PathBuf {
+    build.join("runs").join(&pad.name).join(column)
+}
+
+/// The folder of a column's C_comp parts run, on the sensed copy of the cell.
+pub fn parts_folder(build: &Path, pad: &Pad, column: &str) -> PathBuf {
+    part_folder(build, pad, column, Part::Parts)
+}
+
+/// The folder of a column's waveforms of one edge.
+pub fn wave_folder(build: &Path, pad: &Pad, column: &str, rising: bool) -> PathBuf {
+    part_folder(build, pad, column, if rising { Part::Rising } else { Part::Falling })
+}
+
+/// The pad's instance line in the characterisation deck.
+fn dut_line(pad: &Pad, sensed: Option<&netlist::SensedCopy>) -> String {
+    spice::instance_of(pad, sensed.map_or(pad.cell.as_str(), |copy| copy.cell.as_str()), "dut", "pad", "data", "enable")
+}
+
+pub fn deck_with(pad: &Pad, corner: &Corner, source: &Source, part: Part, sensed: Option<(&Path, &netlist::SensedCopy)>, nodesets: &str) -> Result<String> {
     let model = &pad.models[0];
     let (enable_on, enable_off) = spice::enable_levels(model, corner);
     let (start, stop) = sweep_range(pad);
     let biases: Vec<_> = BIASES.iter().zip(bias_volts(corner)).map(|(name, volts)| context! { name => name, volts => volts }).collect();
-    let driven: Vec<_> = DRIVEN.iter().zip([0.0, corner.core_supply]).map(|(name, data)| context! { name => name, data => data }).collect();
+    let state = match part {
+        Part::Low => Some(context! { name => "low", data => 0.0 }),
+        Part::High => Some(context! { name => "high", data => corner.core_supply }),
+        _ => None,
+    };
+    let sweep = match part {
+        Part::Off => Some("off"),
+        Part::Low => Some("low"),
+        Part::High => Some("high"),
+        _ => None,
+    };
     let mut waves = Vec::new();
-    for rising in [true, false] {
+    let edges: &[bool] = match part {
+        Part::Rising => &[true],
+        Part::Falling => &[false],
+        _ => &[],
+    };
+    for &rising in edges {
         let (from, to) = if rising { (0.0, corner.core_supply) } else { (corner.core_supply, 0.0) };
         for (index, fixture) in pad.fixtures.iter().enumerate() {
             waves.push(context! {
@@ -102,11 +198,14 @@ pub fn deck_with(pad: &Pad, corner: &Corner, source: &Source, sensed: Option<(&P
             enable_off => enable_off,
             core => corner.core_supply,
             pad_supply => corner.pad_supply,
-            dut => spice::instance_of(pad, sensed.map_or(pad.cell.as_str(), |(_, copy)| copy.cell.as_str()), "dut", "pad", "data", "enable"),
+            dut => dut_line(pad, sensed.map(|(_, copy)| copy)),
+            nodesets => nodesets,
+            part => part.name(),
             senses => sensed.map(|(_, copy)| copy.senses.iter().enumerate().map(|(index, sense)| context! { index => index, vector => format!("v.xdut.{}", sense.source) }).collect::<Vec<_>>()).unwrap_or_default(),
             fixture_c => pad.fixtures.iter().any(|fixture| fixture.c > 0.0),
             fixture_c_idle => IDLE_C,
-            driven => driven,
+            state => state,
+            sweep => sweep,
             waves => waves,
             r_short => R_SHORT,
             edge_at => EDGE_AT,
@@ -120,6 +219,8 @@ pub fn deck_with(pad: &Pad, corner: &Corner, source: &Source, sensed: Option<(&P
             frequency => FREQUENCY,
             tran_step => pad.tran_step,
             tran_stop => pad.tran_stop,
+            tran_max_step => pad.tran_max_step,
+            tran_trtol => pad.tran_trtol,
             transient_setup => pad.transient_setup.clone(),
         },
     )
@@ -138,20 +239,42 @@ pub fn simulate(pad: &Pad, build: &Path, workers: usize) -> Result<()> {
         std::fs::write(&path, &copy.text)?;
     }
     let path = if copy.is_some() { path.canonicalize()? } else { path };
+    let source = |corner: &Corner| -> Result<Source> { Ok(Source::Own { netlist: pad.kit.column_netlist(&pad.netlist, &pad.cell, corner, build)? }) };
+    let columns: Vec<String> = pad.corners.iter().map(|corner| corner.column.clone()).collect();
+    let points = spice::nodeset::operating_points(
+        pad,
+        &columns,
+        &|corner| spice::preamble(pad, corner, &source(corner)?),
+        &dut_line(pad, None),
+        &|column| operating_point_folder(build, pad, column),
+        &environment,
+        None,
+        workers,
+        "simulate",
+    )?;
+    // Each column runs as three DC parts (driver off, low and high) and its rising and falling
+    // waveforms, so that the runs spread over the workers and each starts from the nodesets of
+    // its own driver state. The sense sources slow every analysis of the GPIO two to three times
+    // over, so the sensed copy runs the driver-off AC of the C_comp parts alone.
     let mut jobs = Vec::new();
-    for corner in &pad.corners {
-        jobs.push(Job {
-            label: format!("{} {}", pad.name, corner.column),
-            folder: run_folder(build, pad, &corner.column),
-            deck: deck_with(
-                pad,
-                corner,
-                &Source::Own { netlist: pad.kit.column_netlist(&pad.netlist, &pad.cell, corner, build)? },
-                copy.as_ref().map(|copy| (path.as_path(), copy)),
-            )?,
-            environment: environment.clone(),
-            files: copy.as_ref().map(|copy| vec![("senses.txt".to_string(), sense_list(copy))]).unwrap_or_default(),
-        });
+    for part in [Part::Rising, Part::Falling, Part::Off, Part::Low, Part::High, Part::Parts] {
+        // the slow corners of the last columns first
+        for corner in pad.corners.iter().rev() {
+            let sensed = match (part, &copy) {
+                (Part::Parts, None) => continue,
+                (Part::Parts, Some(copy)) => Some((path.as_path(), copy)),
+                _ => None,
+            };
+            let nodesets = spice::nodeset::for_state(&points, &corner.column, part.state(), spice::nodeset::INSTANCE);
+            jobs.push(Job {
+                label: format!("{} {} {}", pad.name, corner.column, part.name()),
+                folder: part_folder(build, pad, &corner.column, part),
+                deck: deck_with(pad, corner, &source(corner)?, part, sensed, &nodesets)?,
+                environment: environment.clone(),
+                files: sensed.map(|(_, copy)| vec![("senses.txt".to_string(), sense_list(copy))]).unwrap_or_default(),
+                cache: None,
+            });
+        }
     }
     spice::runner::run_all(jobs, workers, "simulate")
 }

@@ -108,6 +108,43 @@ pub fn compare_edge(reference: &Trace, playback: &Trace, edge: &Edge, settle_bef
     })
 }
 
+/// Band around an inner node's final value inside which it counts as settled, as a share of its swing.
+pub const GATE_BAND_PCT: f64 = 1.0;
+
+/// Timing of an inner node of the transistor pad over one edge's window.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct GateTiming {
+    /// Level before the edge and at the window's end.
+    pub start: f64,
+    pub end: f64,
+    /// From the input's 50 % time to the node's mid level, where it moved at all.
+    pub crossing: Option<f64>,
+    /// From the input's 50 % time to the last time the node lay outside GATE_BAND_PCT of its
+    /// swing around its final value.
+    pub settled: Option<f64>,
+    /// Move over the last tenth of the window, as a share of its swing.
+    pub moved_pct: f64,
+}
+
+/// Crossing, settling and last move of an inner node over an edge's window of length `half`.
+pub fn gate_timing(trace: &Trace, edge: &Edge, half: f64, settle_before: f64) -> GateTiming {
+    let (start, end) = levels(trace, edge, settle_before);
+    let swing = end - start;
+    if swing.abs() < 1e-3 {
+        return GateTiming { start, end, crossing: None, settled: None, moved_pct: 0.0 };
+    }
+    let crossing = trace.crossing((start + end) / 2.0, swing > 0.0, edge.input_at, edge.window_end).map(|time| time - edge.input_at);
+    let band = GATE_BAND_PCT / 100.0 * swing.abs();
+    let mut settled = Some(0.0);
+    for (time, volts) in trace.times.iter().zip(&trace.volts) {
+        if *time >= edge.input_at && *time <= edge.window_end && (volts - end).abs() > band {
+            settled = Some(time - edge.input_at);
+        }
+    }
+    let moved_pct = 100.0 * (end - trace.at(edge.window_end - 0.1 * half)).abs() / swing.abs();
+    GateTiming { start, end, crossing, settled, moved_pct }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -168,5 +205,42 @@ mod tests {
         assert!(delay_error_pct(10e-12, 12.01e-12) > DELAY_LIMIT_PCT);
         assert!(delay_error_pct(1e-9, 1.0499e-9) <= DELAY_LIMIT_PCT);
         assert!(delay_error_pct(1e-9, 1.0501e-9) > DELAY_LIMIT_PCT);
+    }
+
+    #[test]
+    fn gate_timing_by_hand() {
+        println!("timing: an inner node's mid crossing and settling on a ramp, falling and rising, against hand values");
+        // a ramp from 0.6 ns to 0.8 ns: mid level at 0.7 ns, inside the 1 % band from 0.798 ns
+        for (from, to) in [(0.0, 1.0), (3.3, 0.3)] {
+            let trace = ramp(from, 0.6e-9, 0.2e-9, to);
+            let found = gate_timing(&trace, &edge(to > from), 1.4e-9, 0.1e-9);
+            assert!((found.crossing.unwrap() - 0.2e-9).abs() < 1e-15, "{found:?}");
+            assert!((found.settled.unwrap() - 0.297e-9).abs() < 1.5e-12, "{found:?}");
+            assert!(found.moved_pct < 1e-9);
+        }
+    }
+
+    #[test]
+    fn gate_settling_just_past_the_band() {
+        println!("timing: a tail of 0.99 % of the swing counts as settled, one of 1.01 % does not");
+        for (tail, inside) in [(0.0099, true), (0.0101, false)] {
+            let mut trace = ramp(0.0, 0.6e-9, 0.2e-9, 1.0);
+            for (time, volts) in trace.times.iter().zip(trace.volts.iter_mut()) {
+                if (1.0e-9..1.2e-9).contains(time) {
+                    *volts = 1.0 + tail;
+                }
+            }
+            let found = gate_timing(&trace, &edge(true), 1.4e-9, 0.1e-9);
+            let late = found.settled.unwrap() > 0.6e-9;
+            assert_eq!(!late, inside, "{tail}: {found:?}");
+        }
+    }
+
+    #[test]
+    fn gate_without_swing_has_no_timing() {
+        println!("timing: an inner node that does not move has no crossing and no settling time");
+        let flat = ramp(0.5, 5e-9, 0.2e-9, 0.5);
+        let found = gate_timing(&flat, &edge(true), 1.4e-9, 0.1e-9);
+        assert!(found.crossing.is_none() && found.settled.is_none());
     }
 }

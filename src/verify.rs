@@ -8,6 +8,7 @@ use crate::pad::{Corner, Load, Pad, Role, COLUMNS};
 use crate::playback;
 use crate::timing::{compare_edge, Edge, EdgeFigures, Trace};
 use crate::simulate::{self, FREQUENCY, SWEEP_STEP};
+use crate::spice::nodeset::State;
 use crate::spice::{self, output, runner::Job, Source};
 use anyhow::{anyhow, bail, Context, Result};
 use minijinja::context;
@@ -57,13 +58,42 @@ pub struct QuickRun {
 }
 
 pub fn read_quick(folder: &Path, start: f64, stop: f64) -> Result<QuickRun> {
-    let log = std::fs::read_to_string(folder.join("ngspice.log")).with_context(|| format!("no ngspice.log in {}", folder.display()))?;
-    let sweep = |stem: &str| -> Result<Sweep> {
+    read_quick_parts([folder; 3], start, stop)
+}
+
+/// A quick-bench run whose driver-off (with the AC), low and high sweeps lie in three folders.
+pub fn read_quick_parts(folders: [&Path; 3], start: f64, stop: f64) -> Result<QuickRun> {
+    let log = std::fs::read_to_string(folders[0].join("ngspice.log")).with_context(|| format!("no ngspice.log in {}", folders[0].display()))?;
+    let sweep = |folder: &Path, stem: &str| -> Result<Sweep> {
         let (volts, amps) = output::read_split_sweep(folder, stem, start, stop, SWEEP_STEP)?;
         Ok(Sweep { volts, amps })
     };
-    let cpad = pad_capacitances(&log, &folder.join("ngspice.log").display().to_string())?;
-    Ok(QuickRun { off: sweep("off")?, low: sweep("low")?, high: sweep("high")?, cpad })
+    let cpad = pad_capacitances(&log, &folders[0].join("ngspice.log").display().to_string())?;
+    Ok(QuickRun { off: sweep(folders[0], "off")?, low: sweep(folders[1], "low")?, high: sweep(folders[2], "high")?, cpad })
+}
+
+/// The driver states that a bench's transistor side runs as jobs of their own; None for one job.
+fn transistor_states(bench: Bench) -> Vec<Option<State>> {
+    match bench {
+        Bench::Quick => vec![Some(State::Off), Some(State::Low), Some(State::High)],
+        Bench::Tran => vec![None],
+    }
+}
+
+fn state_name(state: State) -> &'static str {
+    match state {
+        State::Off => "off",
+        State::Low => "low",
+        State::High => "high",
+    }
+}
+
+/// The run folder of the transistor side, or of one driver state of it.
+fn transistor_folder(unit: &Path, state: Option<State>) -> PathBuf {
+    match state {
+        None => unit.join("pad"),
+        Some(state) => unit.join(format!("pad_{}", state_name(state))),
+    }
 }
 
 /// The AC pad capacitance at each bias. A value at or below zero means that the AC run measured
@@ -237,6 +267,9 @@ impl Bench {
 #[derive(Debug, Clone)]
 pub struct Schedule {
     pub step: f64,
+    /// Largest step once an edge's first `fine` seconds have passed.
+    pub max_step: f64,
+    pub fine: f64,
     pub stop: f64,
     pub first_edge: f64,
     pub half: f64,
@@ -269,11 +302,15 @@ pub fn linear_resistance(model: &Model, column: usize) -> f64 {
 /// load's resistor. The model's C_comp is left out: it is small beside a load, and a model whose
 /// C_comp is wrong by far would stretch the transistor's windows with it.
 pub fn settle(load: &Load, supply: f64, drive: f64, r_linear: f64) -> f64 {
+    span(load, supply, drive, r_linear, SETTLE_TAUS)
+}
+
+fn span(load: &Load, supply: f64, drive: f64, r_linear: f64, taus: f64) -> f64 {
     let line_c = load.line.map_or(0.0, |(z0, delay)| delay / z0);
     let c = load.c + line_c;
     let delays = load.line.map_or(0.0, |(_, delay)| 2.0 * delay);
     let conductance = 1.0 / (r_linear + load.r_series) + load.r.map_or(0.0, |r| 1.0 / r);
-    DRIVER_TIME + (load.c + line_c) * supply / drive + delays + SETTLE_TAUS * c / conductance
+    DRIVER_TIME + c * supply / drive + delays + taus * c / conductance
 }
 
 /// The step is a fiftieth of the column's fastest 20 % to 80 % time in the model's [Ramp]; each
@@ -284,7 +321,18 @@ pub fn schedule(model: Option<&Model>, column: usize, supply: f64, loads: &[&Loa
     let drive = model.map_or(1e-3, |model| model.pulldown.at(column, supply).abs().max(1e-4));
     let r_linear = model.map_or(1e3, |model| linear_resistance(model, column));
     let slowest = loads.iter().map(|load| settle(load, supply, drive, r_linear)).fold(0.0, f64::max);
-    Schedule::pattern(fastest / 50.0, slowest.max(10e-9), model.is_none_or(|model| !model.waveforms.is_empty()))
+    let mut plan = Schedule::pattern(fastest / 50.0, slowest.max(10e-9), model.is_none_or(|model| !model.waveforms.is_empty()));
+    plan.fine = loads.iter().map(|load| edge_span(load, supply, drive, r_linear)).fold(0.0, f64::max).min(plan.half);
+    plan
+}
+
+/// Time constants that the fine step covers after each edge: e^-3 leaves 5 % of the swing, past
+/// the 80 % crossing of every load.
+pub const FINE_TAUS: f64 = 3.0;
+
+/// How long an edge needs the fine step: as `settle`, with FINE_TAUS time constants.
+pub fn edge_span(load: &Load, supply: f64, drive: f64, r_linear: f64) -> f64 {
+    span(load, supply, drive, r_linear, FINE_TAUS)
 }
 
 impl Schedule {
@@ -295,6 +343,8 @@ impl Schedule {
         let stop = first_edge + 2.0 * half;
         Schedule {
             step,
+            max_step: step,
+            fine: half,
             stop,
             first_edge,
             half,
@@ -304,6 +354,44 @@ impl Schedule {
                 Edge { input_at: first_edge + half + edge / 2.0, window_end: stop, rising: false },
             ],
         }
+    }
+}
+
+/// Breakpoints of the fine part of each edge's window fall this many steps apart. ngspice takes
+/// about five steps between two breakpoints, each twice the one before, so the points over an
+/// edge's window are about as many as with the step as largest step.
+pub const GRID_STEPS: f64 = 5.0;
+
+impl Schedule {
+    /// The same pattern with each edge at least `half_period` after the one before it, and with
+    /// steps up to `max_step` once an edge's own window has passed.
+    pub fn spaced(self, half_period: f64, max_step: Option<f64>) -> Schedule {
+        if half_period <= self.half && max_step.is_none() {
+            return self;
+        }
+        let mut plan = Schedule::pattern(self.step, self.half.max(half_period), self.edges_wanted);
+        plan.fine = self.fine;
+        plan.max_step = max_step.unwrap_or(self.step).max(self.step);
+        plan
+    }
+
+    /// A source whose breakpoints hold the step near `step` over each edge's window where the
+    /// transient may step up to `max_step`: ngspice sets no breakpoints for the pwl() of a
+    /// B source, so the playback's switching tables would otherwise be stepped over.
+    pub fn grid(&self) -> String {
+        if self.max_step <= self.step {
+            return String::new();
+        }
+        let spacing = GRID_STEPS * self.step;
+        let mut corners = Vec::new();
+        for edge in &self.edges {
+            let start = edge.input_at - simulate::EDGE;
+            let count = (self.fine / spacing).ceil() as usize;
+            corners.extend((0..=count).map(|index| start + index as f64 * spacing));
+        }
+        let pairs: Vec<String> = corners.iter().map(|time| format!("{time:.6e} 0")).collect();
+        let lines: Vec<String> = pairs.chunks(8).map(|chunk| format!("+ {}", chunk.join(" "))).collect();
+        format!("* breakpoints over each edge's window\nvgrid grid 0 pwl(\n{}\n+ )\nrgrid grid 0 1", lines.join("\n"))
     }
 }
 
@@ -383,6 +471,11 @@ fn probes(load: &Load, node: &str) -> Vec<String> {
     found
 }
 
+/// The pad's inner nodes on a load's own pad instance, quoted for names such as pu_h_n<3>.
+fn gate_probes(pad: &Pad, load: &Load) -> Vec<String> {
+    pad.verify.probes.iter().map(|probe| format!("v(\"xdut_{}.{}\")", load.name, probe.to_ascii_lowercase())).collect()
+}
+
 /// Names of a load's probes in the report.
 fn probe_names(load: &Load) -> Vec<String> {
     let mut found = vec![load.name.clone()];
@@ -392,7 +485,10 @@ fn probe_names(load: &Load) -> Vec<String> {
     found
 }
 
-pub fn pad_deck(pad: &Pad, bench: Bench, corner: &Corner, source: &Source, plan: &Schedule, loads: &[&Load]) -> Result<String> {
+/// The transistor side's deck, with the nodesets of the driver state it starts from where the
+/// column has them: the quick bench starts with the driver off, the tran bench with it low.
+pub fn pad_deck(pad: &Pad, bench: Bench, corner: &Corner, source: &Source, plan: &Schedule, loads: &[&Load], points: &spice::nodeset::Points, state: Option<State>) -> Result<String> {
+    use spice::nodeset::for_state;
     let model = &pad.models[0];
     let (enable_on, enable_off) = spice::enable_levels(model, corner);
     let common = context! {
@@ -403,13 +499,14 @@ pub fn pad_deck(pad: &Pad, bench: Bench, corner: &Corner, source: &Source, plan:
         transient_setup => pad.transient_setup.clone(),
         first_edge => plan.first_edge, edge => simulate::EDGE, width => plan.half - simulate::EDGE, period => 2.0 * plan.half,
         step => plan.step, stop => plan.stop, edges => plan.edges_wanted,
+        max_step => plan.max_step, grid => plan.grid(),
     };
     match bench {
         Bench::Quick => spice::render(
             PAD_DECK,
             context! {
                 ..common,
-                ..context! { dut => spice::instance(pad, "dut", "pad", "data", "enable") },
+                ..context! { dut => spice::instance(pad, "dut", "pad", "data", "enable"), nodesets => for_state(points, &corner.column, state.unwrap_or(State::Off), "xdut"), state => state_name(state.unwrap_or(State::Off)) },
                 ..quick_context(pad, loads[0], corner)
             },
         ),
@@ -423,10 +520,12 @@ pub fn pad_deck(pad: &Pad, bench: Bench, corner: &Corner, source: &Source, plan:
                         dut => spice::instance(pad, &format!("dut_{}", load.name), &node, "data", "enable"),
                         lines => load_lines(load, &node, &load.name, corner.pad_supply),
                         probes => probes(load, &node).join(" "),
+                        gates => gate_probes(pad, load).join(" "),
+                        nodesets => for_state(points, &corner.column, State::Low, &format!("xdut_{}", load.name)),
                     }
                 })
                 .collect();
-            spice::render(TRAN_PAD_DECK, context! { ..common, ..context! { loads => rows } })
+            spice::render(TRAN_PAD_DECK, context! { ..common, ..context! { loads => rows, gates => !pad.verify.probes.is_empty() } })
         }
     }
 }
@@ -445,6 +544,7 @@ pub fn play_deck(pad: &Pad, bench: Bench, corner: &Corner, played: &Played, sour
     let common = context! {
         subckt => played.name, playback => played.path.display().to_string(), pad_supply => corner.pad_supply,
         sources => sources, ports => ports, step => plan.step, stop => plan.stop, edges => plan.edges_wanted,
+        max_step => plan.max_step, grid => plan.grid(),
     };
     match bench {
         Bench::Quick => spice::render(
@@ -523,6 +623,15 @@ pub struct Outcome {
     pub fixtures: Vec<LoadFigures>,
     /// The tran bench's playback of only the first two waveforms of each edge, on each load.
     pub two_waveform: Vec<LoadFigures>,
+    /// The transistor pad's inner nodes on each load, rising and falling edge.
+    pub gates: Vec<GateRow>,
+}
+
+#[derive(Debug, Clone)]
+pub struct GateRow {
+    pub load: String,
+    pub node: String,
+    pub timing: [crate::timing::GateTiming; 2],
 }
 
 fn edge_worst(name: &'static str, loads: &[LoadFigures], pick: fn(&EdgeFigures) -> f64, what: &str) -> Result<Figure> {
@@ -574,7 +683,7 @@ fn units<'a>(pad: &'a Pad, bench: Bench, entry: Option<&Model>, columns: &[Strin
             Bench::Tran => bench_loads(pad, bench)?.into_iter().map(|load| (vec![load], folder_of(column).join(&load.name))).collect(),
         };
         for (loads, folder) in groups {
-            let mut plan = schedule(entry, column_index(column), corner.pad_supply, &loads);
+            let mut plan = schedule(entry, column_index(column), corner.pad_supply, &loads).spaced(pad.verify.half_period, pad.verify.max_step);
             plan.edges_wanted = bench == Bench::Tran || entry.is_some_and(|model| !model.waveforms.is_empty());
             found.push(Unit { column: column.clone(), loads, plan, folder });
         }
@@ -636,6 +745,7 @@ pub fn run(
     source_of: &dyn Fn(&str) -> Source,
     environment: Vec<(String, String)>,
     workers: usize,
+    cached: bool,
 ) -> Result<Vec<Outcome>> {
     let (_, most) = pad.supply_span();
     let (start, stop) = quick_range(pad);
@@ -652,17 +762,34 @@ pub fn run(
         Bench::Tran => format!("{} {} tran {} {side}", pad.name, unit.column, unit.loads[0].name),
     };
 
-    // transistor side
+    // transistor side, from nodesets where the column asks for them
+    let points = spice::nodeset::operating_points(
+        pad,
+        columns,
+        &|corner| spice::preamble(pad, corner, &source_of(&corner.column)),
+        &spice::instance(pad, "dut", "pad", "data", "enable"),
+        &|column| folder_of(column).join("operating_point"),
+        &environment,
+        cached.then(|| PathBuf::from("build/cache")),
+        workers,
+        "verify",
+    )
+    .context("transistor side failed")?;
+    // the quick bench's transistor side runs as three jobs, one for each driver state, so that
+    // each starts from its own state's nodesets
     let mut jobs = Vec::new();
     for unit in &units {
         let corner = pad.corner(&unit.column)?;
-        jobs.push(Job {
-            label: label(unit, "transistor"),
-            folder: unit.folder.join("pad"),
-            deck: pad_deck(pad, bench, corner, &source_of(&unit.column), &unit.plan, &unit.loads)?,
-            environment: environment.clone(),
-            files: vec![],
-        });
+        for state in transistor_states(bench) {
+            jobs.push(Job {
+                label: label(unit, &format!("transistor{}", state.map(|state| format!(" driver {}", state_name(state))).unwrap_or_default())),
+                folder: transistor_folder(&unit.folder, state),
+                deck: pad_deck(pad, bench, corner, &source_of(&unit.column), &unit.plan, &unit.loads, &points, state)?,
+                environment: environment.clone(),
+                files: vec![],
+                cache: cached.then(|| PathBuf::from("build/cache")),
+            });
+        }
     }
 
     // playback side: each column's subcircuits, then a run for each unit, for the tran bench the
@@ -728,6 +855,7 @@ pub fn run(
                     deck: play_deck(pad, bench, corner, &whole, &sources(&unit.plan, false), &unit.plan, &unit.loads)?,
                     environment: vec![],
                     files: vec![],
+                    cache: None,
                 });
                 sides.push(Side::Whole(number));
                 if bench == Bench::Tran {
@@ -737,6 +865,7 @@ pub fn run(
                         deck: play_deck(pad, bench, corner, &two, &sources(&unit.plan, true), &unit.plan, &unit.loads)?,
                         environment: vec![],
                         files: vec![],
+                        cache: None,
                     });
                     sides.push(Side::TwoWaveform(number));
                 }
@@ -746,13 +875,16 @@ pub fn run(
                 let loads: Vec<&Load> = fixtures.iter().map(|(load, _, _)| load).collect();
                 let span = entry.waveforms.iter().map(|wave| wave.times[wave.times.len() - 1]).fold(0.0, f64::max);
                 let base = schedule(Some(entry), index, corner.pad_supply, &loads);
-                let plan = Schedule::pattern(base.step, base.half.max(span + 1e-9), base.edges_wanted);
+                let mut plan = Schedule::pattern(base.step, base.half.max(span + 1e-9), base.edges_wanted);
+                plan.fine = base.fine;
+                let plan = plan.spaced(pad.verify.half_period, pad.verify.max_step);
                 jobs.push(Job {
                     label: format!("{} {column} tran fixtures playback", pad.name),
                     folder: folder.join("fixtures"),
                     deck: play_deck(pad, bench, corner, &whole, &sources(&plan, false), &plan, &loads)?,
                     environment: vec![],
                     files: vec![],
+                    cache: None,
                 });
                 sides.push(Side::Fixtures(index));
                 fixture_plans.insert(index, plan);
@@ -764,7 +896,7 @@ pub fn run(
         }
     }
 
-    let transistor_count = units.len();
+    let transistor_count = units.len() * transistor_states(bench).len();
     let results = spice::runner::run_each(jobs, workers, "verify");
     for result in &results[..transistor_count] {
         if let Err(error) = result {
@@ -777,13 +909,28 @@ pub fn run(
     let probe_count = |unit: &Unit| if bench == Bench::Quick { 1 } else { unit.loads.iter().map(|load| probe_names(load).len()).sum() };
     let names_of = |unit: &Unit| -> Vec<String> { if bench == Bench::Quick { vec![unit.loads[0].name.clone()] } else { unit.loads.iter().flat_map(|load| probe_names(load)).collect() } };
     let mut transistor = Vec::new();
+    let mut gates: std::collections::BTreeMap<String, Vec<GateRow>> = std::collections::BTreeMap::new();
     for unit in &units {
-        let pad_folder = unit.folder.join("pad");
+        let pad_folder = if bench == Bench::Quick { transistor_folder(&unit.folder, Some(State::Low)) } else { transistor_folder(&unit.folder, None) };
         let traces = if unit.plan.edges_wanted { read_traces(&pad_folder.join(trace_file), probe_count(unit), unit.plan.stop)? } else { Vec::new() };
         for (name, trace) in names_of(unit).iter().zip(&traces) {
             check_settled(name, trace, &unit.plan).with_context(|| format!("transistor side, column {}, {}", unit.column, pad_folder.display()))?;
         }
-        let quick = if bench == Bench::Quick { Some(read_quick(&pad_folder, start, stop)?) } else { None };
+        let quick = if bench == Bench::Quick {
+            let [off, low, high] = [State::Off, State::Low, State::High].map(|state| transistor_folder(&unit.folder, Some(state)));
+            Some(read_quick_parts([&off, &low, &high], start, stop)?)
+        } else {
+            None
+        };
+        if bench == Bench::Tran && !pad.verify.probes.is_empty() {
+            let count = unit.loads.len() * pad.verify.probes.len();
+            let inner = read_traces(&pad_folder.join("gates.txt"), count, unit.plan.stop)?;
+            let names = unit.loads.iter().flat_map(|load| pad.verify.probes.iter().map(move |probe| (load.name.clone(), probe.clone())));
+            for ((load, node), trace) in names.zip(&inner) {
+                let timing = [0, 1].map(|index| crate::timing::gate_timing(trace, &unit.plan.edges[index], unit.plan.half, 0.1e-9));
+                gates.entry(unit.column.clone()).or_default().push(GateRow { load, node, timing });
+            }
+        }
         transistor.push((traces, quick));
     }
 
@@ -888,7 +1035,7 @@ pub fn run(
                     figures.push(edge_worst("edge_err_pct", &every, |e| e.transition_pct, "20 % to 80 % at the pad")?);
                 }
                 let two_waveform = mine.iter().flat_map(|&number| two[number].iter().cloned()).collect();
-                Outcome { column: column.clone(), figures, loads: per_load, fixtures: own, two_waveform }
+                Outcome { column: column.clone(), figures, loads: per_load, fixtures: own, two_waveform, gates: gates.remove(column).unwrap_or_default() }
             }
             Some(problem) => {
                 eprintln!("verify: column {column}: the playback gave nothing to compare ({problem}); every figure is a miss");
@@ -898,6 +1045,7 @@ pub fn run(
                     loads: Vec::new(),
                     fixtures: Vec::new(),
                     two_waveform: Vec::new(),
+                    gates: gates.remove(column).unwrap_or_default(),
                 }
             }
         };
@@ -958,6 +1106,33 @@ pub fn report(pad: &Pad, bench: Bench, outcomes: &[Outcome], command: &str) -> S
             let _ = writeln!(text, "| {} | {:.3} | {:.3} |", outcome.column, worst(|e| e.delay_pct), worst(|e| e.transition_pct));
         }
     }
+    if outcomes.iter().any(|outcome| !outcome.gates.is_empty()) {
+        let _ = writeln!(
+            text,
+            "\nInner nodes of the transistor pad, from the input's 50 % time (settled: last time outside {} % of the node's swing around its final value):\n\n| Column | Load | Node | Edge | From (V) | To (V) | Mid level at (ns) | Settled at (ns) | Move over the last tenth (% of swing) |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+            crate::timing::GATE_BAND_PCT
+        );
+        let shown = |value: Option<f64>| value.map_or("no swing".to_string(), |time| format!("{:.3}", time * 1e9));
+        for outcome in outcomes {
+            for row in &outcome.gates {
+                for (index, timing) in row.timing.iter().enumerate() {
+                    let _ = writeln!(
+                        text,
+                        "| {} | {} | {} | {} | {:.3} | {:.3} | {} | {} | {:.3} |",
+                        outcome.column,
+                        row.load,
+                        row.node,
+                        if index == 0 { "rising" } else { "falling" },
+                        timing.start,
+                        timing.end,
+                        shown(timing.crossing),
+                        shown(timing.settled),
+                        timing.moved_pct
+                    );
+                }
+            }
+        }
+    }
     let _ = writeln!(text, "\n| Column | Load | Duty cycle transistor (%) | Duty cycle playback (%) | Level error before and after each edge (% of swing) |\n| --- | --- | --- | --- | --- |");
     for outcome in outcomes {
         for load in &outcome.loads {
@@ -978,7 +1153,7 @@ mod tests {
     }
 
     fn corner() -> Corner {
-        Corner { column: "typ".into(), process: "tt".into(), res: "typ".into(), pad_supply: 1.0, core_supply: 1.0, temp: 25.0 }
+        Corner { column: "typ".into(), process: "tt".into(), res: "typ".into(), pad_supply: 1.0, core_supply: 1.0, temp: 25.0, nodeset: false }
     }
 
     #[test]
@@ -1074,6 +1249,8 @@ mod tests {
     fn two_edges() -> Schedule {
         Schedule {
             step: 1e-12,
+            max_step: 1e-12,
+            fine: 10e-9,
             stop: 21e-9,
             first_edge: 1e-9,
             half: 10e-9,
@@ -1197,6 +1374,11 @@ mod tests {
             assert!((found - hand).abs() < 1e-15);
         }
 
+        // the fine step's span: three time constants in place of nine
+        let ten = verify_load(0.0, None, 10e-12, None);
+        let hand = 3e-9 + 10e-12 * 3.3 / 4e-3 + 3.0 * 10e-12 * 200.0;
+        assert!((edge_span(&ten, 3.3, 4e-3, 200.0) - hand).abs() < 1e-15);
+
         // the window is the slowest load's, and at least 10 ns
         let model = driver(825.0, 200.0);
         let (slow, fast) = (verify_load(0.0, None, 10e-12, None), verify_load(0.0, None, 0.0, Some(75.0)));
@@ -1214,5 +1396,25 @@ mod tests {
         println!("mean over the swing by the trapezoid rule");
         assert!((swing_mean(&[1.0, 2.0, 3.0]) - 2.0).abs() < 1e-12);
         assert!((swing_mean(&[3.0, 1.0, 1.0, 3.0]) - 5.0 / 3.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn spaced_pattern_and_its_grid() {
+        println!("schedule: a 150 ns spacing keeps the step over each edge's own window by breakpoints, and none without it");
+        let base = Schedule::pattern(20e-12, 12e-9, true);
+        assert!(base.clone().spaced(0.0, None).grid().is_empty());
+        assert_eq!(base.clone().spaced(10e-9, None).half, 12e-9);
+        let plan = base.spaced(150e-9, Some(1e-9));
+        assert_eq!((plan.half, plan.fine, plan.max_step), (150e-9, 12e-9, 1e-9));
+        assert!((plan.stop - (1e-9 + 300e-9)).abs() < 1e-18);
+        let grid = plan.grid();
+        let times: Vec<f64> = grid.split_whitespace().filter_map(|word| word.parse::<f64>().ok()).filter(|value| *value > 0.0 && *value != 1.0).collect();
+        let spacing = GRID_STEPS * 20e-12;
+        let per_edge = (12e-9 / spacing).ceil() as usize + 1;
+        assert_eq!(times.len(), 2 * per_edge, "{grid}");
+        assert!((times[0] - (plan.edges[0].input_at - simulate::EDGE)).abs() < 1e-15);
+        assert!((times[per_edge] - (plan.edges[1].input_at - simulate::EDGE)).abs() < 1e-15);
+        assert!(times.windows(2).all(|pair| pair[1] > pair[0]));
+        assert!(times[per_edge - 1] >= plan.edges[0].input_at - simulate::EDGE + 12e-9 - 1e-15);
     }
 }

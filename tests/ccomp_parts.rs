@@ -117,11 +117,11 @@ fn fourcap_parts_add_up_to_c_comp() {
 
 #[test]
 fn fourcap_run_folders_list_their_senses() {
-    println!("fourcap: every run folder has senses.txt naming the four structures and the receiver's rails");
+    println!("fourcap: every C_comp parts run folder has senses.txt naming the four structures and the receiver's rails");
     let (pad, build) = fourcap();
     let pad = Pad::load(pad).unwrap();
     for corner in &pad.corners {
-        let list = std::fs::read_to_string(wedge_ibis::simulate::run_folder(build, &pad, &corner.column).join("senses.txt")).unwrap();
+        let list = std::fs::read_to_string(wedge_ibis::simulate::parts_folder(build, &pad, &corner.column).join("senses.txt")).unwrap();
         for wanted in ["pullup 1 vsense_xpullup", "pulldown 1 vsense_xpulldown", "power_clamp 1 vsense_xpower_clamp", "gnd_clamp 1 vsense_xgnd_clamp", "other 1 vsense_xreceiver", "power -1 vsense_xreceiver_1", "ground -1 vsense_xreceiver_2"] {
             assert!(list.lines().any(|line| line.ends_with(wanted)), "{} senses.txt has no {wanted:?}:\n{list}", corner.column);
         }

@@ -16,6 +16,11 @@ fn rails() -> BTreeMap<String, String> {
     [("vss", "ground"), ("vdd", "power"), ("iovss", "ground"), ("iovdd", "power")].iter().map(|(net, role)| (net.to_string(), role.to_string())).collect()
 }
 
+/// Rail roles of global nets, as the simulate stage takes them from the pad description's ties.
+fn ties(pairs: &[(&str, &str)]) -> BTreeMap<String, String> {
+    pairs.iter().map(|(net, role)| (net.to_string(), role.to_string())).collect()
+}
+
 fn structures(paths: [&str; 4]) -> Vec<(String, String)> {
     ["pullup", "pulldown", "power_clamp", "gnd_clamp"].iter().zip(paths).map(|(part, path)| (part.to_string(), path.to_string())).collect()
 }
@@ -46,7 +51,7 @@ fn netlist(top: &str) -> String {
 }
 
 fn copy(top: &str, paths: [&str; 4]) -> SensedCopy {
-    sensed_copy(&netlist(top), "top", "pad", &structures(paths), &rails()).unwrap_or_else(|error| panic!("{error:#}\n{top}"))
+    sensed_copy(&netlist(top), "top", "pad", &structures(paths), &rails(), &ties(&[])).unwrap_or_else(|error| panic!("{error:#}\n{top}"))
 }
 
 /// Element lines of subcircuit `name` in the copy, compared in lower case.
@@ -176,6 +181,19 @@ XN A B PDCELL
 }
 
 #[test]
+fn element_names_with_brackets() {
+    println!("sensed_copy: elements named rs0<2> and xesd[1] get sense sources of letters, digits and _ only, which ngspice's expressions can name");
+    let top = format!(".subckt top vss vdd iovss iovdd pad\n{FOUR}rs0<2> pad iovdd 1\nxesd[1] pad iovss gccell\n.ends top\n");
+    let copy = copy(&top, ["xpu", "xpd", "xpc", "xgc"]);
+    println!("  senses {:?}", copy.senses.iter().map(|sense| sense.source.as_str()).collect::<Vec<_>>());
+    assert!(has_sense(&copy, "vsense_rs0_2_", "other", 1.0) && has_sense(&copy, "vsense_rs0_2__1", "power", -1.0), "{:?}", copy.senses);
+    assert!(has_sense(&copy, "vsense_xesd_1_", "other", 1.0) && has_sense(&copy, "vsense_xesd_1__1", "ground", -1.0), "{:?}", copy.senses);
+    let lines = body(&copy, "top_sensed");
+    assert!(lines.contains(&"vsense_rs0_2_ pad pad_rs0<2> 0".to_string()), "{lines:?}");
+    assert!(unsensed_on(&lines, "pad").is_empty(), "{lines:?}");
+}
+
+#[test]
 fn element_on_the_pad_at_two_ports() {
     println!("sensed_copy: an instance and a structure with two ports on the pad each get one pad sense carrying both");
     let top = format!(".subckt top vss vdd iovss iovdd pad\nxpu pad iovdd pucell\nxpd pad iovss pdcell\nxpc pad pad iovdd twocell\nxgc pad iovss gccell\nxesd pad pad iovss twocell\n.ends top\n.subckt twocell a b rail\ncpart a rail 0.1p\ncpart2 b rail 0.1p\n.ends twocell\n");
@@ -195,7 +213,7 @@ fn element_on_the_pad_at_two_ports() {
 fn depth_two_path_through_the_second_pad_port() {
     println!("sensed_copy: pulldown = xdrv.xn, where xdrv has two ports on the pad and xn sits on the second");
     let top = format!(".subckt top vss vdd iovss iovdd pad\n{}xdrv pad pad iovss drvcell\n.ends top\n.subckt drvcell a b rail\nxn b rail pdcell\n.ends drvcell\n", FOUR.replace("xpd pad iovss pdcell\n", ""));
-    let result = sensed_copy(&netlist(&top), "top", "pad", &structures(["xpu", "xdrv.xn", "xpc", "xgc"]), &rails());
+    let result = sensed_copy(&netlist(&top), "top", "pad", &structures(["xpu", "xdrv.xn", "xpc", "xgc"]), &rails(), &ties(&[]));
     let copy = result.unwrap_or_else(|error| panic!("{error:#}"));
     assert!(has_sense(&copy, "xdrv.vsense_xn", "pulldown", 1.0), "{:?}", copy.senses);
 }
@@ -223,7 +241,6 @@ xn out ground pdcell
 }
 
 #[test]
-#[ignore = "listed miss: netlist::copy_path senses only the path instance in a copied subcircuit, so another element there on the pad passes no sense source"]
 fn other_element_inside_a_copied_subcircuit() {
     println!("sensed_copy: pulldown = xdrv.xn, where drvcell also holds a capacitor on the pad; that capacitor passes a sense source");
     let top = "\
@@ -246,6 +263,85 @@ cwire out ground 0.05p
 }
 
 #[test]
+fn elements_inside_copies_at_two_depths() {
+    println!("sensed_copy: pullup = xdrv.xp and pulldown = xdrv.xleg.xn, with a capacitor on the pad in each copy, each sensed once at the pad and once at its rail");
+    let top = "\
+.subckt top vss vdd iovss iovdd pad
+xdrv pad iovdd iovss drvcell
+xpc pad iovdd pccell
+xgc pad iovss gccell
+.ends top
+.subckt drvcell out supply ground
+xp out supply pucell
+xleg out ground legcell
+cpu out supply 0.05p
+.ends drvcell
+.subckt legcell a rail
+xn a rail pdcell
+cwire a rail 0.02p
+.ends legcell
+";
+    let copy = copy(top, ["xdrv.xp", "xdrv.xleg.xn", "xpc", "xgc"]);
+    println!("  senses {:?}", copy.senses.iter().map(|sense| (sense.source.as_str(), sense.part.as_str(), sense.sign)).collect::<Vec<_>>());
+
+    // check the structures and both capacitors
+    assert!(has_sense(&copy, "xdrv.vsense_xp", "pullup", 1.0) && has_sense(&copy, "xdrv.xleg.vsense_xn", "pulldown", 1.0), "{:?}", copy.senses);
+    assert!(has_sense(&copy, "xdrv.vsense_cpu", "other", 1.0) && has_sense(&copy, "xdrv.vsense_cpu_1", "power", -1.0), "{:?}", copy.senses);
+    assert!(has_sense(&copy, "xdrv.xleg.vsense_cwire", "other", 1.0) && has_sense(&copy, "xdrv.xleg.vsense_cwire_1", "ground", -1.0), "{:?}", copy.senses);
+    assert_eq!(copy.senses.len(), 8, "{:?}", copy.senses);
+
+    // check the lines of both copies
+    let lines = body(&copy, "top_sensed");
+    let driver = *words(lines.iter().find(|line| line.starts_with("xdrv ")).unwrap()).last().unwrap();
+    let inner = body(&copy, driver);
+    assert!(inner.contains(&"cpu out_cpu supply_cpu_1 0.05p".to_string()), "{inner:?}");
+    assert!(inner.contains(&"vsense_cpu out out_cpu 0".to_string()) && inner.contains(&"vsense_cpu_1 supply supply_cpu_1 0".to_string()), "{inner:?}");
+    assert_eq!(inner.iter().filter(|line| line.starts_with("vsense_")).count(), 3, "{inner:?}");
+    assert!(unsensed_on(&inner, "out").iter().all(|line| line.starts_with("xleg ")), "{inner:?}");
+    let leg = *words(inner.iter().find(|line| line.starts_with("xleg ")).unwrap()).last().unwrap();
+    let deepest = body(&copy, leg);
+    assert!(deepest.contains(&"cwire a_cwire rail_cwire_1 0.02p".to_string()), "{deepest:?}");
+    assert!(unsensed_on(&deepest, "a").is_empty(), "{deepest:?}");
+}
+
+/// A netlist with pulldown = xdrv.xn, where drvcell also holds `element`, and `head` ahead of it.
+fn with_inner(head: &str, driver: &str, element: &str) -> String {
+    format!(
+        "{head}.subckt top vss vdd iovss iovdd pad\nxpu pad iovdd pucell\n{driver}\nxpc pad iovdd pccell\nxgc pad iovss gccell\ncsub pad sub! 1f\n.ends top\n\
+         .subckt drvcell out ground well\nxn out ground pdcell\n{element}\n.ends drvcell\n"
+    )
+}
+
+#[test]
+fn untied_global_inside_a_copy_is_an_error() {
+    println!("sensed_copy: an element inside a copy on a global net that no tie gives a rail is an error naming the element and the net");
+    let cases = [
+        ("a .global net", with_inner(".global vwell\n", "xdrv pad iovss iovdd drvcell", "cwell out vwell 0.05p"), "vwell"),
+        ("a net ending in !", with_inner("", "xdrv pad iovss iovdd drvcell", "cwell out nwell! 0.05p"), "nwell!"),
+        ("a port tied to a global at the top", with_inner("", "xdrv pad iovss sub! drvcell", "cwell out well 0.05p"), "sub!"),
+    ];
+    for (label, text, net) in cases {
+        let result = sensed_copy(&netlist(&text), "top", "pad", &structures(["xpu", "xdrv.xn", "xpc", "xgc"]), &rails(), &ties(&[]));
+        let error = result.err().unwrap_or_else(|| panic!("{label} was accepted")).to_string();
+        println!("  {label}: {error}");
+        assert!(error.contains("xdrv.cwell") && error.contains(net) && error.contains("ambiguous"), "{error}");
+    }
+}
+
+#[test]
+fn tied_global_inside_a_copy_takes_the_role_of_its_tie() {
+    println!("sensed_copy: with vwell and sub! tied to power, elements inside a copy on them get power senses, and the top-level csub on sub! keeps only its pad sense");
+    let text = with_inner(".global vwell\n", "xdrv pad iovss sub! drvcell", "cwell out vwell 0.05p\ncport out well 0.03p");
+    let copy = sensed_copy(&netlist(&text), "top", "pad", &structures(["xpu", "xdrv.xn", "xpc", "xgc"]), &rails(), &ties(&[("vwell", "power"), ("sub!", "power")]))
+        .unwrap_or_else(|error| panic!("{error:#}"));
+    println!("  senses {:?}", copy.senses.iter().map(|sense| (sense.source.as_str(), sense.part.as_str(), sense.sign)).collect::<Vec<_>>());
+    assert!(has_sense(&copy, "xdrv.vsense_cwell", "other", 1.0) && has_sense(&copy, "xdrv.vsense_cwell_1", "power", -1.0), "{:?}", copy.senses);
+    assert!(has_sense(&copy, "xdrv.vsense_cport", "other", 1.0) && has_sense(&copy, "xdrv.vsense_cport_1", "power", -1.0), "{:?}", copy.senses);
+    assert!(has_sense(&copy, "vsense_csub", "other", 1.0), "{:?}", copy.senses);
+    assert!(!copy.senses.iter().any(|sense| sense.source.starts_with("vsense_csub_")), "{:?}", copy.senses);
+}
+
+#[test]
 fn inner_instance_off_the_pad_is_an_error() {
     println!("sensed_copy: pulldown = xdrv.xoff, where xoff does not touch drvcell's pad port, is an error naming xoff");
     let top = "\
@@ -260,9 +356,40 @@ rseries out inner 10
 xoff inner ground pdcell
 .ends drvcell
 ";
-    let error = sensed_copy(&netlist(top), "top", "pad", &structures(["xpu", "xdrv.xoff", "xpc", "xgc"]), &rails()).err().expect("xoff off the pad was accepted");
+    let error = sensed_copy(&netlist(top), "top", "pad", &structures(["xpu", "xdrv.xoff", "xpc", "xgc"]), &rails(), &ties(&[])).err().expect("xoff off the pad was accepted");
     println!("  {error}");
     assert!(error.to_string().contains("xoff") && error.to_string().contains("does not touch"), "{error}");
+}
+
+// pad description
+
+#[test]
+fn structures_without_clamps() {
+    println!("pad description: [structures] without power_clamp and gnd_clamp is read, and both clamps are sensed as other elements by their rails");
+    let text = std::fs::read_to_string("tests/cases/fourcap.toml").unwrap().replace("power_clamp = \"xpower_clamp\"\n", "").replace("gnd_clamp = \"xgnd_clamp\"\n", "");
+    let pad = Pad::parse(Path::new("tests/cases/fourcap.toml"), &text).unwrap();
+    assert_eq!(pad.structures, Some([Some("xpullup".to_string()), Some("xpulldown".to_string()), None, None]));
+    let copy = wedge_ibis::simulate::sensed_copy(&pad).unwrap().expect("no sensed copy");
+    println!("  {} senses", copy.senses.len());
+    assert!(has_sense(&copy, "vsense_xpullup", "pullup", 1.0) && has_sense(&copy, "vsense_xpulldown", "pulldown", 1.0), "{:?}", copy.senses);
+    assert!(has_sense(&copy, "vsense_xpower_clamp", "other", 1.0) && has_sense(&copy, "vsense_xpower_clamp_1", "power", -1.0), "{:?}", copy.senses);
+    assert!(has_sense(&copy, "vsense_xgnd_clamp", "other", 1.0) && has_sense(&copy, "vsense_xgnd_clamp_1", "ground", -1.0), "{:?}", copy.senses);
+    assert!(!copy.senses.iter().any(|sense| sense.part.ends_with("_clamp")), "{:?}", copy.senses);
+}
+
+#[test]
+fn structures_keep_their_checks() {
+    println!("pad description: [structures] without a pulldown fails, and a given clamp path is still checked");
+    let original = std::fs::read_to_string("tests/cases/fourcap.toml").unwrap();
+    let cases = [
+        ("no pulldown", original.replace("pulldown = \"xpulldown\"\n", ""), "pulldown"),
+        ("a bad gnd clamp path", original.replace("power_clamp = \"xpower_clamp\"\n", "").replace("gnd_clamp = \"xgnd_clamp\"", "gnd_clamp = \"xgnd_clamp.\""), "structure gnd_clamp has no instance path"),
+    ];
+    for (label, text, wanted) in cases {
+        let error = Pad::parse(Path::new("tests/cases/fourcap.toml"), &text).err().unwrap_or_else(|| panic!("{label} was accepted")).to_string();
+        println!("  {label}: {error}");
+        assert!(error.contains(wanted), "{error}");
+    }
 }
 
 // parts reader

@@ -5,7 +5,7 @@ mod common;
 use common::rc::{R_ON, R_PULLUP};
 use std::process::Command;
 use wedge_ibis::pad::Pad;
-use wedge_ibis::simulate::{deck, run_folder, sweep_range, SWEEP_STEP};
+use wedge_ibis::simulate::{deck, part_folder, sweep_range, Part, SWEEP_STEP};
 use wedge_ibis::spice::output::read_split_sweep;
 use wedge_ibis::spice::Source;
 
@@ -26,22 +26,24 @@ fn driver_high_sweep_through_the_transient_fallback() {
     let pad = Pad::load(&pad_file).unwrap();
     let build = folder.join("build");
     for corner in &pad.corners {
-        let run = run_folder(&build, &pad, &corner.column);
-        std::fs::create_dir_all(&run).unwrap();
-        let deck = deck(&pad, corner, &Source::Own { netlist: pad.netlist.clone() }).unwrap();
-        std::fs::write(run.join("deck.sp"), deck).unwrap();
-        let output = Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&run).envs(pad.kit.environment().unwrap()).output().expect("cannot start ngspice");
-        std::fs::write(run.join("ngspice.log"), [output.stdout, output.stderr].concat()).unwrap();
-        assert!(output.status.success(), "ngspice failed in {}", run.display());
+        for part in [Part::Low, Part::High] {
+            let run = part_folder(&build, &pad, &corner.column, part);
+            std::fs::create_dir_all(&run).unwrap();
+            let deck = deck(&pad, corner, &Source::Own { netlist: pad.netlist.clone() }, part).unwrap();
+            std::fs::write(run.join("deck.sp"), deck).unwrap();
+            let output = Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&run).envs(pad.kit.environment().unwrap()).output().expect("cannot start ngspice");
+            std::fs::write(run.join("ngspice.log"), [output.stdout, output.stderr].concat()).unwrap();
+            assert!(output.status.success(), "ngspice failed in {}", run.display());
+        }
     }
 
     let (start, stop) = sweep_range(&pad);
     for (column, corner) in pad.corners.iter().enumerate() {
-        let run = run_folder(&build, &pad, &corner.column);
+        let run = part_folder(&build, &pad, &corner.column, Part::High);
         let log = std::fs::read_to_string(run.join("ngspice.log")).unwrap();
         let fallbacks = log.matches("Transient op started").count();
         let (volts, high) = read_split_sweep(&run, "high", start, stop, SWEEP_STEP).unwrap();
-        let (_, low) = read_split_sweep(&run, "low", start, stop, SWEEP_STEP).unwrap();
+        let (_, low) = read_split_sweep(&part_folder(&build, &pad, &corner.column, Part::Low), "low", start, stop, SWEEP_STEP).unwrap();
         let at_zero = volts.iter().position(|v| v.abs() < 1e-9).unwrap();
         let hand = -corner.pad_supply / (R_PULLUP + 2.0 * R_ON);
         println!(

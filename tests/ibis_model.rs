@@ -413,6 +413,7 @@ fn synthetic_runs(miss_pct: f64) -> (Pad, Vec<ColumnRun>) {
             let off = move |v: f64| (v - 0.45 * supply) / R_OFF;
             ColumnRun {
                 corner: corner.clone(),
+                folder: std::path::PathBuf::from(format!("build/runs/hand/{}", corner.column)),
                 off: sweep(&off),
                 low: sweep(&|v| off(v) + v / R_PULLDOWN[column]),
                 high: sweep(&|v| off(v) + (v - supply) / R_PULLUP[column]),
@@ -453,7 +454,7 @@ fn waveforms_start_and_end_on_the_dc_levels() {
 
 #[test]
 fn waveform_off_its_level_fails_check() {
-    println!("check_model: waveforms that end 1.5 % of the swing off their DC level pass, 2.5 % off fail with {WAVE_LEVEL_LIMIT_PCT} %");
+    println!("check_model: waveforms that end 1.5 % of the swing off their DC level pass, 2.5 % off fail with {WAVE_LEVEL_LIMIT_PCT} %, naming the run folder's waveform file");
     let (pad, runs) = synthetic_runs(1.5);
     let (file, _) = build_model(&pad, &runs).unwrap();
     check_model(&file, &runs).unwrap();
@@ -461,5 +462,5 @@ fn waveform_off_its_level_fails_check() {
     let (file, _) = build_model(&pad, &runs).unwrap();
     let error = check_model(&file, &runs).unwrap_err().to_string();
     println!("  {error}");
-    assert!(error.contains("Waveform") && error.contains("DC level"), "{error}");
+    assert!(error.contains("not settled") && error.contains("DC level") && error.contains("rising/wave_"), "{error}");
 }

@@ -161,3 +161,62 @@ fn fixture_table_and_loads_equal_to_a_fixture() {
         println!("  {what}: {error}");
     }
 }
+
+#[test]
+fn unsettled_transient_names_its_run_folder() {
+    println!("extract: a waveform that ends 1.95 % of its swing from its DC level counts as settled, 2.05 % is an error naming the run folder and file");
+    let folders: Vec<std::path::PathBuf> = ["typ", "min", "max"].iter().map(|column| Path::new("build/runs/nokit").join(column)).collect();
+    for (miss, settled) in [(1.95, true), (2.05, false), (-2.05, false)] {
+        let mut file = sample();
+        file.models[0].waveforms = vec![waveform_off(&file, miss, false)];
+        let outcome = wedge_ibis::extract::settled_waveforms(&file.models[0], &folders);
+        println!("  last value {miss:+} %: {}", shown(&outcome));
+        assert_eq!(outcome.is_ok(), settled, "{miss} %");
+        if let Err(error) = outcome {
+            let text = error.to_string();
+            assert!(text.contains("build/runs/nokit/typ/rising/wave_rise_0.txt") && text.contains("not settled"), "{text}");
+        }
+    }
+}
+
+#[test]
+fn transient_and_verify_settings() {
+    println!("pad description: [transient] max_step from step to below stop and a positive trtol, [verify] half_period, max_step up to half_period and probes that are instance paths; each just past its limit fails");
+    let transient = |body: &str| pad_with(|text| format!("{text}\n[transient]\nstep = 20e-12\nstop = 150e-9\n{body}\n"));
+    for (body, passes) in [
+        ("max_step = 1e-9\ntrtol = 1", true),
+        ("max_step = 20e-12", true),
+        ("max_step = 19e-12", false),
+        ("max_step = 150e-9", false),
+        ("trtol = 0", false),
+    ] {
+        let outcome = transient(body);
+        println!("  [transient] {}: {}", body.replace('\n', ", "), outcome.as_ref().map(|_| "loads".to_string()).unwrap_or_else(|error| error.to_string()));
+        assert_eq!(outcome.is_ok(), passes, "{body}");
+    }
+    let found = transient("max_step = 1e-9\ntrtol = 1").unwrap();
+    assert_eq!((found.tran_max_step, found.tran_trtol), (Some(1e-9), Some(1.0)));
+
+    let verify = |body: &str| pad_with(|text| format!("{text}\n[verify]\n{body}\n"));
+    for (body, passes) in [
+        ("half_period = 200e-9\nmax_step = 1e-9\nprobes = [\"xa.pu_h_n<3>\"]", true),
+        ("half_period = 200e-9\nmax_step = 200e-9", true),
+        ("half_period = 200e-9\nmax_step = 201e-9", false),
+        ("half_period = -1e-9", false),
+        ("half_period = 200e-9\nprobes = [\"xa. net\"]", false),
+        ("half_period = 200e-9\nprobes = [\"xa..net\"]", false),
+        ("half_period = 200e-9\nspacing = 1", false),
+    ] {
+        let outcome = verify(body);
+        println!("  [verify] {}: {}", body.replace('\n', ", "), outcome.as_ref().map(|_| "loads".to_string()).unwrap_or_else(|error| error.to_string()));
+        assert_eq!(outcome.is_ok(), passes, "{body}");
+    }
+    let found = verify("half_period = 200e-9\nmax_step = 1e-9\nprobes = [\"xa.pu_h_n<3>\"]").unwrap();
+    assert_eq!(found.verify.probes, ["xa.pu_h_n<3>"]);
+
+    println!("pad description: nodeset = true marks a column; any other value fails");
+    let nodeset = |value: &str| pad_with(|text| text.replacen("[corner.max]", &format!("[corner.max]\nnodeset = {value}"), 1));
+    let found = nodeset("true").unwrap();
+    assert_eq!(found.corners.iter().map(|corner| corner.nodeset).collect::<Vec<_>>(), [false, false, true]);
+    assert!(nodeset("\"yes\"").is_err());
+}

@@ -20,7 +20,7 @@ fn index_of(volts: f64) -> usize {
 }
 
 fn corner() -> Corner {
-    Corner { column: "typ".into(), process: "tt".into(), res: "typ".into(), pad_supply: 1.0, core_supply: 1.2, temp: 25.0 }
+    Corner { column: "typ".into(), process: "tt".into(), res: "typ".into(), pad_supply: 1.0, core_supply: 1.2, temp: 25.0, nodeset: false }
 }
 
 /// A run with its driven and driver-off currents scaled at the given voltages.

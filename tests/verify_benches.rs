@@ -229,8 +229,10 @@ fn rule_breaking_model_is_a_miss() {
     assert!(found.iter().all(|(_, value)| *value == MISS), "{found:?}");
 
     // the transistor side still ran, so a bench under signoff still reads its netlist
-    let log = folder.join("runs/rdpad/typ/quick/pad/ngspice.log");
-    assert!(log.is_file(), "no transistor run at {}", log.display());
+    for state in ["off", "low", "high"] {
+        let log = folder.join(format!("runs/rdpad/typ/quick/pad_{state}/ngspice.log"));
+        assert!(log.is_file(), "no transistor run at {}", log.display());
+    }
     assert!(!folder.join("runs/rdpad/typ/quick/play").exists(), "a playback ran for a model that breaks a rule");
 }
 

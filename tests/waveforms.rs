@@ -240,7 +240,7 @@ fn build_netlist(case: &str, netlist: &str) -> (common::Outcome, String) {
     });
     let build = folder.join("build");
     let outcome = common::wedge(&["build", text(&pad), "--build", text(&build)]);
-    let deck = std::fs::read_to_string(build.join("runs/rdpad/typ/characterise/deck.sp")).unwrap_or_default();
+    let deck = std::fs::read_to_string(build.join("runs/rdpad/typ/off/deck.sp")).unwrap_or_default();
     (outcome, deck)
 }
 

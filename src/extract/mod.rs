@@ -6,7 +6,7 @@ pub mod tables;
 use crate::figures::{iv_error_pct, IV_LIMIT_PCT};
 use crate::ibis::{self, IbisFile, IvTable, Model, Pin, Ramp, Waveform};
 use crate::pad::{Corner, Pad, Role};
-use crate::simulate::{self, BIASES, SWEEP_STEP};
+use crate::simulate::{self, Part, BIASES, SWEEP_STEP};
 use crate::spice::output;
 use anyhow::{anyhow, bail, Context, Result};
 use std::fmt::Write;
@@ -16,6 +16,8 @@ use tables::{Split, Sweep};
 /// What one column's run gave.
 pub struct ColumnRun {
     pub corner: Corner,
+    /// The column's folder of runs (build/runs/PAD/COLUMN).
+    pub folder: PathBuf,
     pub off: Sweep,
     pub low: Sweep,
     pub high: Sweep,
@@ -55,8 +57,8 @@ fn read_sweep(folder: &Path, stem: &str, start: f64, stop: f64) -> Result<Sweep>
     Ok(Sweep { volts, amps })
 }
 
-pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun> {
-    let folder = simulate::run_folder(build, pad, &corner.column);
+/// The ngspice log of a run folder, failing on a missing folder or an error line.
+fn run_log(folder: &Path) -> Result<String> {
     if !folder.is_dir() {
         bail!("no run folder {}; run simulate first", folder.display());
     }
@@ -65,21 +67,33 @@ pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun
     if !errors.is_empty() {
         bail!("ngspice failed in {}: {}", folder.display(), output::summary(&errors));
     }
-    let (start, stop) = simulate::sweep_range(pad);
-    let off = read_sweep(&folder, "off", start, stop)?;
-    let low = read_sweep(&folder, "low", start, stop)?;
-    let high = read_sweep(&folder, "high", start, stop)?;
+    Ok(log)
+}
 
+pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun> {
+    let folder_of = |part: Part| simulate::part_folder(build, pad, &corner.column, part);
+    let mut logs = std::collections::BTreeMap::new();
+    for part in [Part::Off, Part::Low, Part::High, Part::Rising, Part::Falling] {
+        logs.insert(part.name(), run_log(&folder_of(part))?);
+    }
+    let (start, stop) = simulate::sweep_range(pad);
+    let off = read_sweep(&folder_of(Part::Off), "off", start, stop)?;
+    let low = read_sweep(&folder_of(Part::Low), "low", start, stop)?;
+    let high = read_sweep(&folder_of(Part::High), "high", start, stop)?;
+
+    let folder = folder_of(Part::Off);
+    let log = &logs["off"];
     let names: Vec<String> = BIASES.iter().map(|bias| format!("ccomp_{bias}")).collect();
     let wanted: Vec<&str> = names.iter().map(String::as_str).collect();
-    let found = output::measures(&log, &wanted, &folder.join("ngspice.log").display().to_string())?;
+    let (totals_names, wanted_totals) = (names.clone(), wanted.clone());
+    let found = output::measures(log, &wanted, &folder.join("ngspice.log").display().to_string())?;
     let ccomp = [found[&names[0]], found[&names[1]], found[&names[2]]];
     if ccomp.iter().any(|value| *value <= 0.0) {
         bail!("{}: C_comp is not positive at every bias: {ccomp:?}", folder.display());
     }
 
-    let trace = |name: &str| -> Result<Trace> {
-        let path = folder.join(name);
+    let trace = |rising: bool, name: &str| -> Result<Trace> {
+        let path = simulate::wave_folder(build, pad, &corner.column, rising).join(name);
         let data = output::read_data(&path, 2)?;
         let times = data.column(0);
         if times.len() < 10 || (times[times.len() - 1] - pad.tran_stop).abs() > 1e-12 || times.windows(2).any(|pair| pair[1] < pair[0]) {
@@ -90,25 +104,38 @@ pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun
     let mut waves = Vec::new();
     for rising in [true, false] {
         for fixture in 0..pad.fixtures.len() {
-            waves.push(trace(&simulate::wave_file(rising, fixture))?);
+            waves.push(trace(rising, &simulate::wave_file(rising, fixture))?);
         }
     }
-    let shown = folder.display();
 
     // [Ramp] from the rising edge into the fixture to 0 V and the falling one into the fixture to VDD
     let count = pad.fixtures.len();
-    let rise = ramp::ramp(&waves[0].times, &waves[0].volts, simulate::EDGE_AT, &format!("{shown}/{}", simulate::wave_file(true, 0)))?;
-    let fall = ramp::ramp(&waves[count + 1].times, &waves[count + 1].volts, simulate::EDGE_AT, &format!("{shown}/{}", simulate::wave_file(false, 1)))?;
+    let wave_path = |rising: bool, fixture: usize| simulate::wave_folder(build, pad, &corner.column, rising).join(simulate::wave_file(rising, fixture)).display().to_string();
+    let rise = ramp::ramp(&waves[0].times, &waves[0].volts, simulate::EDGE_AT, &wave_path(true, 0))?;
+    let fall = ramp::ramp(&waves[count + 1].times, &waves[count + 1].volts, simulate::EDGE_AT, &wave_path(false, 1))?;
 
-    let names: Vec<String> = simulate::DRIVEN.iter().flat_map(|state| BIASES.iter().map(move |bias| format!("ccomp_{state}_{bias}"))).collect();
-    let wanted: Vec<&str> = names.iter().map(String::as_str).collect();
-    let found = output::measures(&log, &wanted, &folder.join("ngspice.log").display().to_string())?;
-    let ccomp_driven = [0, 1].map(|state| [0, 1, 2].map(|bias| found[&names[3 * state + bias]]));
-    if ccomp_driven.iter().flatten().any(|value| *value <= 0.0) {
-        bail!("{}: the driven C_comp is not positive at every bias: {ccomp_driven:?}", folder.display());
+    let mut ccomp_driven = [[0.0; 3]; 2];
+    for (slot, part) in [Part::Low, Part::High].into_iter().enumerate() {
+        let names: Vec<String> = BIASES.iter().map(|bias| format!("ccomp_{}_{bias}", part.name())).collect();
+        let wanted: Vec<&str> = names.iter().map(String::as_str).collect();
+        let found = output::measures(&logs[part.name()], &wanted, &folder_of(part).join("ngspice.log").display().to_string())?;
+        ccomp_driven[slot] = [0, 1, 2].map(|bias| found[&names[bias]]);
     }
-    let parts = read_parts(pad, &folder, &log, &ccomp, &corner.column)?;
-    Ok(ColumnRun { corner: corner.clone(), off, low, high, ccomp, rise, fall, waves, parts, ccomp_driven })
+    if ccomp_driven.iter().flatten().any(|value| *value <= 0.0) {
+        bail!("{}: the driven C_comp is not positive at every bias: {ccomp_driven:?}", column_shown(build, pad, &corner.column));
+    }
+    let parts = if pad.structures.is_some() {
+        let parts_folder = simulate::parts_folder(build, pad, &corner.column);
+        let shown = parts_folder.join("ngspice.log").display().to_string();
+        let parts_log = run_log(&parts_folder)?;
+        // the parts add up to the sensed run's own total
+        let found = output::measures(&parts_log, &wanted_totals, &shown)?;
+        let totals = [found[&totals_names[0]], found[&totals_names[1]], found[&totals_names[2]]];
+        read_parts(pad, &parts_folder, &parts_log, &totals, &corner.column)?
+    } else {
+        None
+    };
+    Ok(ColumnRun { corner: corner.clone(), folder: simulate::column_folder(build, pad, &corner.column), off, low, high, ccomp, rise, fall, waves, parts, ccomp_driven })
 }
 
 /// The parts must add up to the whole pad's capacitance within this share.
@@ -440,9 +467,38 @@ fn notes(pad: &Pad, waveforms: bool) -> Vec<String> {
     lines
 }
 
+/// Fails on a waveform that has not settled by the end of its transient: its last value lies
+/// more than WAVE_LEVEL_LIMIT_PCT of its swing from the DC level of the I-V tables into its
+/// fixture. The error names the waveform's file in its run folder. `folders` holds each
+/// column's folder of runs; a model's waveforms are the rising edges in fixture order, then the
+/// falling ones.
+pub fn settled_waveforms(model: &Model, folders: &[PathBuf]) -> Result<()> {
+    let rising_count = model.waveforms.iter().filter(|wave| wave.rising).count();
+    for (index, wave) in model.waveforms.iter().enumerate() {
+        let fixture = if wave.rising { index } else { index - rising_count };
+        for (column, folder) in folders.iter().enumerate() {
+            let (ku, kd) = if wave.rising { (1.0, 0.0) } else { (0.0, 1.0) };
+            let level = model.dc_level(column, ku, kd, wave.r_fixture, wave.v_fixture[column]);
+            let volts = &wave.volts[column];
+            let swing = (volts[volts.len() - 1] - volts[0]).abs().max(1e-3);
+            let miss = 100.0 * (volts[volts.len() - 1] - level).abs() / swing;
+            if !(miss <= WAVE_LEVEL_LIMIT_PCT) {
+                bail!(
+                    "{}: the transient has not settled by its stop time: it ends {miss:.2} % of its swing from the DC level {level:.4} V into {} ohm to {} V (limit {WAVE_LEVEL_LIMIT_PCT} %); give the pad a longer [transient] stop",
+                    folder.join(if wave.rising { "rising" } else { "falling" }).join(simulate::wave_file(wave.rising, fixture)).display(),
+                    wave.r_fixture,
+                    wave.v_fixture[column]
+                );
+            }
+        }
+    }
+    Ok(())
+}
+
 /// In-memory rules and the clamp sum against each column's driver-off sweep.
 /// Returns a report table of the waveform ends against the DC levels.
 pub fn check_model(file: &IbisFile, runs: &[ColumnRun]) -> Result<String> {
+    settled_waveforms(&file.models[0], &runs.iter().map(|run| run.folder.clone()).collect::<Vec<_>>())?;
     ibis::rules::check(file)?;
     let model = &file.models[0];
     let report = waveform_levels(model);
@@ -678,4 +734,8 @@ mod tests {
         let short = StudyCurrents { corners: vec!["NOM".into()], sink: vec![4.0e-3], source: vec![4.0e-3] };
         assert!(study_table(&pad, &model, &short).is_err());
     }
+}
+
+fn column_shown(build: &Path, pad: &Pad, column: &str) -> String {
+    simulate::column_folder(build, pad, column).display().to_string()
 }

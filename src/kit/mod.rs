@@ -15,6 +15,9 @@ pub struct Corner {
     pub pad_supply: f64,
     pub core_supply: f64,
     pub temp: f64,
+    /// Whether the column's decks start from nodesets of one operating point, where ngspice
+    /// would otherwise fall back to its transient operating point at every analysis.
+    pub nodeset: bool,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]

@@ -1,5 +1,7 @@
 // Decks, runner and output reader
 
+pub mod cache;
+pub mod nodeset;
 pub mod output;
 pub mod runner;
 

@@ -1,6 +1,6 @@
 // ngspice runner
 
-use super::output;
+use super::{cache, output};
 use anyhow::{anyhow, bail, Context, Result};
 use std::path::PathBuf;
 use std::process::{Command, Stdio};
@@ -15,22 +15,59 @@ pub struct Job {
     pub environment: Vec<(String, String)>,
     /// Files written beside the deck: name and text.
     pub files: Vec<(String, String)>,
+    /// Result cache folder, where the run may be reused.
+    pub cache: Option<PathBuf>,
 }
 
 pub fn default_workers() -> usize {
     std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1)
 }
 
-/// Runs one deck in its folder and checks the log. The folder is emptied first.
-pub fn run_one(job: &Job) -> Result<()> {
-    if job.folder.exists() {
-        std::fs::remove_dir_all(&job.folder).with_context(|| format!("cannot empty {}", job.folder.display()))?;
+/// Runs one deck in its folder, or copies a cached run of the same inputs into it; true for a
+/// cache hit. The folder is emptied first.
+pub fn run_one(job: &Job) -> Result<bool> {
+    let Some(cache) = &job.cache else {
+        run_ngspice(job)?;
+        return Ok(false);
+    };
+
+    // look up
+    let root = std::env::current_dir().context("cannot read the current folder")?;
+    let key = cache::key(job, &cache::ngspice_version()?, &root).with_context(|| format!("cannot key the cache for {}", job.folder.display()))?;
+    match cache::lookup(cache, &key, &job.folder) {
+        Ok(true) => {
+            write_inputs(job)?;
+            return Ok(true);
+        }
+        Ok(false) => {}
+        // a cache that can't be read costs a run, never the result
+        Err(error) => eprintln!("warning: {error:#}; running {} again", job.folder.display()),
     }
-    std::fs::create_dir_all(&job.folder).with_context(|| format!("cannot make {}", job.folder.display()))?;
+
+    // run and store
+    run_ngspice(job)?;
+    if let Err(error) = cache::fill(cache, &key, &job.folder) {
+        eprintln!("warning: {error:#}");
+    }
+    Ok(false)
+}
+
+/// Writes the deck and the files beside it.
+fn write_inputs(job: &Job) -> Result<()> {
     std::fs::write(job.folder.join("deck.sp"), &job.deck)?;
     for (name, text) in &job.files {
         std::fs::write(job.folder.join(name), text)?;
     }
+    Ok(())
+}
+
+/// Runs one deck in its emptied folder and checks the log.
+fn run_ngspice(job: &Job) -> Result<()> {
+    if job.folder.exists() {
+        std::fs::remove_dir_all(&job.folder).with_context(|| format!("cannot empty {}", job.folder.display()))?;
+    }
+    std::fs::create_dir_all(&job.folder).with_context(|| format!("cannot make {}", job.folder.display()))?;
+    write_inputs(job)?;
     let log = std::fs::File::create(job.folder.join("ngspice.log"))?;
     let status = Command::new("ngspice")
         .arg("-b")
@@ -75,9 +112,13 @@ pub fn run_each(jobs: Vec<Job>, workers: usize, stage: &str) -> Vec<Result<()>> 
     drop(sender);
     let mut results: Vec<Option<Result<()>>> = (0..total).map(|_| None).collect();
     for (done, (index, label, seconds, result)) in receiver.iter().enumerate() {
-        let state = if result.is_ok() { "done" } else { "FAILED" };
+        let state = match result {
+            Ok(true) => "done from the cache",
+            Ok(false) => "done",
+            Err(_) => "FAILED",
+        };
         eprintln!("{stage}: [{}/{total}] {label} {state} in {seconds:.1} s ({:.1} s elapsed)", done + 1, started.elapsed().as_secs_f64());
-        results[index] = Some(result);
+        results[index] = Some(result.map(|_| ()));
     }
     for thread in threads {
         let _ = thread.join();
