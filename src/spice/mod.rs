@@ -10,8 +10,10 @@ use anyhow::Result;
 use std::fmt::Write;
 use std::path::PathBuf;
 
-/// Iteration and stepping limits, by count.
-pub const LIMITS: &str = ".option itl1=500 itl2=500 itl4=50 gminsteps=50 srcsteps=50";
+/// Iteration and stepping limits, by count. gminsteps and srcsteps of 1 select ngspice's dynamic
+/// gmin stepping and adaptive source stepping: from scratch, the IHP pad's falling waveforms at
+/// max found no operating point through 50 fixed gmin steps, and did with the dynamic ones.
+pub const LIMITS: &str = ".option itl1=500 itl2=500 itl4=50 gminsteps=1 srcsteps=1";
 
 /// Where the device models and the cell come from.
 pub enum Source {

@@ -2,23 +2,25 @@
 
 wedge-ibis turns a transistor-level I/O pad of an open PDK into an IBIS 4.0 model. It renders ngspice decks from the templates in `decks/`, runs ngspice in batch mode, extracts the IBIS tables from the results and writes the `.ibs` file. It then plays the model back in ngspice against the transistor pad at voltages that the tables never held, and reports the error of each figure.
 
-The first pad is `sg13g2_IOPadInOut4mA` of ihp-sg13g2, signed off with its I-V tables, C_comp and its parts, [Ramp] and the waveform tables. The sky130 GPIO and the parts of the model that are not built yet stand in `signoff/pending`.
+Two pads are built and signed off in CI. `sg13g2_IOPadInOut4mA` of ihp-sg13g2 is signed off with its I-V tables, C_comp and its parts, [Ramp] and the waveform tables. `sky130_fd_io__top_gpiov2` of sky130A, in its strong push-pull mode, is signed off with its I-V tables, C_comp and its parts and [Ramp]; its waveform tables miss the tran bench on falling edges into capacitive loads and are left out of the written model. Those misses and the parts of the model that are not built yet stand in `signoff/pending`.
 
 ## Requirements
 
 | Tool | Use |
 | --- | --- |
 | Rust (cargo) | builds the `wedge-ibis` command |
-| ngspice 45 | every simulation, one process for each column |
+| ngspice 45 | every simulation, several processes for each column |
 | ihp-sg13g2 kit under `$PDK_ROOT` | device models and the pad netlist `sg13g2_io.spi` |
+| sky130A kit under `$PDK_ROOT` | `libs.tech/combined` device models, the libs.ref bin of esd_nfet_g5v0d10v5 and the netlist `sky130_fd_io.spice` |
 | Python 3 with venv | the peer parsers of `tests/peer/run.sh`, installed from PyPI into `build/peer-venv` |
 | `signoff` | the project's sign-off; its last line decides, and only `SIGNOFF PASS` is signed off |
 
 ## Commands
 
-Build the model of the default pad (it is written to `build/ibis/sg13g2_iopadinout4ma.ibs`):
+Build the model of a pad (they are written to `build/ibis/sg13g2_iopadinout4ma.ibs` and `build/ibis/sky130_gpiov2.ibs`):
 
     cargo build --release && target/release/wedge-ibis build pads/sg13g2_iopadinout4ma.toml
+    target/release/wedge-ibis build pads/sky130_fd_io__top_gpiov2.toml
 
 Run the tests (`.ci/run` calls this command):
 
@@ -29,7 +31,7 @@ The stages can also be run one at a time. Each stage reads only what the stage b
 | Command | Reads | Writes |
 | --- | --- | --- |
 | `wedge-ibis plan PAD.toml` | pad description | the list of jobs on stdout |
-| `wedge-ibis simulate PAD.toml [--jobs N]` | pad description, deck templates, kit | `build/runs/PAD/COLUMN/characterise/` |
+| `wedge-ibis simulate PAD.toml [--jobs N]` | pad description, deck templates, kit | `build/runs/PAD/COLUMN/` (`off`, `low`, `high`, `rising`, `falling`, `ccomp_parts`, and `operating_point` where the column starts from nodesets), `build/netlists/` |
 | `wedge-ibis extract PAD.toml` | run folders | `build/ibis/PAD.ibs`, `build/candidates/PAD.ibs`, `build/reports/PAD.extract.md` |
 | `wedge-ibis build PAD.toml [--jobs N]` | as simulate, then extract | as both |
 | `wedge-ibis play PAD.ibs` | `.ibs` | `build/play/PAD/MODEL_COLUMN.sp` |
@@ -38,9 +40,12 @@ The stages can also be run one at a time. Each stage reads only what the stage b
 
 `--jobs` defaults to the number of cores, and each run prints a progress line on stderr. A failed ngspice run, an error line in its log, a short or gapped sweep or an unreadable line stops the build, names the run folder and leaves no `.ibs`. A failed build also removes the models that an earlier build of the same pad description wrote, even where the description itself no longer loads.
 
-Sign the model off with:
+Sign the models off with:
 
     signoff run signoff/ihp_sg13g2.toml
+    signoff run signoff/sky130.toml
+
+The sky130 configuration reads the netlists that `wedge-ibis build` writes to `build/netlists/COLUMN/`, so build the GPIO first.
 
 ## Figures
 

@@ -1,22 +1,23 @@
 # wedge-ibis user guide
 
-wedge-ibis characterises one I/O pad at three kit corners, one for each IBIS column, and writes one `.ibs` file. You describe the pad in a TOML file under `pads/`. The tool renders one ngspice deck for each column from `decks/characterise.sp`, runs the decks in parallel, and builds the tables from their results.
+wedge-ibis characterises one I/O pad at three kit corners, one for each IBIS column, and writes one `.ibs` file. You describe the pad in a TOML file under `pads/`. The tool renders the ngspice decks of each column from `decks/characterise.sp`, runs them in parallel, and builds the tables from their results. Two pads are described: `sg13g2_IOPadInOut4mA` of ihp-sg13g2 and `sky130_fd_io__top_gpiov2` of sky130A.
 
 ## Pad description
 
 | Key | Meaning |
 | --- | --- |
-| `kit` | kit name (`ihp-sg13g2`) |
+| `kit` | kit name (`ihp-sg13g2` or `sky130A`) |
 | `cell`, `netlist` | subcircuit name and the SPICE file that holds it; `$PDK_ROOT` is expanded |
 | `globals` | kit nets tied to a port ahead of the netlist in every deck (IHP: `sub!` to `iovss`) |
 | `[ports]` | the role of every subcircuit port |
 | `[[model]]` | IBIS model name, `model_type`, `enable` polarity, and the levels of static ports |
-| `[corner.typ]`, `[corner.min]`, `[corner.max]` | process, `res` corner, pad supply, core supply and temperature of each column |
+| `[corner.typ]`, `[corner.min]`, `[corner.max]` | process, `res` corner, pad supply, core supply and temperature of each column; `nodeset = true` starts the column's decks from nodesets (see Characterisation) |
 | `[[verify_load]]` | a load used only for verification: `r_series`, a line (`z0`, `delay`), and at its far end `c` to ground and `r` to `v_share` of the pad supply; one load has `quick = true` |
 | `left_out` (in `[[model]]`) | parts kept out of the written `.ibs` until they meet their limits (`waveforms`) |
-| `[transient]` | `step` and `stop` of the characterisation transients (default 5 ps and 20 ns) |
+| `[transient]` | `step` and `stop` of the characterisation transients (default 5 ps and 20 ns), and optionally the largest step `max_step` and ngspice's `trtol` |
+| `[verify]` | `half_period`, the least time from one bench edge to the next; `max_step`, the largest bench step once an edge's own window has passed; `probes`, inner nodes of the pad (instance paths) whose timing the tran bench reports |
 | `[[fixture]]` | a waveform fixture: `r`, `v_share` of the pad supply, an optional `c` at the pad; the first two are one resistor to 0 V and to the pad supply; without the table, the fourteen below |
-| `[structures]` | instance paths of the pullup, pulldown, power clamp and gnd clamp, for the C_comp split (`xa` or `xa.xb`) |
+| `[structures]` | instance paths of the pullup and pulldown, and where the pad has them of the power clamp and gnd clamp, for the C_comp split (`xa` or `xa.xb.xc`) |
 
 | Role | Port |
 | --- | --- |
@@ -38,16 +39,33 @@ The IHP columns are these kit corners.
 | min | ss | wcs | 3.0 V | 1.08 V | 125 °C |
 | max | ff | bcs | 3.6 V | 1.32 V | −40 °C |
 
+The sky130 columns are these.
+
+| Column | Process | Pad supply | Core supply | Temperature | Nodesets |
+| --- | --- | --- | --- | --- | --- |
+| typ | tt | 3.3 V | 1.8 V | 25 °C | no |
+| min | ss | 3.0 V | 1.60 V | 100 °C | yes |
+| max | ff | 3.6 V | 1.95 V | −40 °C | yes |
+
 ## Characterisation
 
-Each column runs in one ngspice process with `set num_threads=1` and count limits only (itl1, itl2, itl4, gminsteps, srcsteps). The pad sits behind a fixture resistor, 0.1 mΩ for the sweeps and the fixture's own for the waveforms.
+Each column runs as five ngspice processes, six where the pad names its structures, one for each part below, so that the runs spread over the `--jobs` workers and each starts from the operating point of its own driver state. Every process runs with `set num_threads=1` and count limits only (itl1, itl2, itl4, gminsteps, srcsteps). The pad sits behind a fixture resistor, 0.1 mΩ for the sweeps and the fixture's own for the waveforms. `wedge-ibis plan` lists every run and its folder under `build/runs/PAD/COLUMN/`.
+
+| Run folder | Driver | What it runs |
+| --- | --- | --- |
+| `off` | off | AC at three biases (C_comp), then the DC sweep |
+| `low` | low | AC at three biases (the driven capacitance, for the report), then the DC sweep |
+| `high` | high | the same with the driver high |
+| `rising` | low, then switching | the rising waveform into each fixture |
+| `falling` | high, then switching | the falling waveform into each fixture |
+| `ccomp_parts` | off | the AC of the sensed copy for the C_comp parts, where the pad names its structures |
 
 | Analysis | State | Result |
 | --- | --- | --- |
 | DC sweep of the pad, −4.2 V to 7.2 V in 10 mV steps, run as two halves from 0 V outwards | driver off, low, high | `off_down.txt` and `off_up.txt`, and so on for `low` and `high` |
 | AC at 10 MHz at Vpad 0, VDD/2 and VDD | driver off | C_comp at three biases |
 | AC at 10 MHz at Vpad 0, VDD/2 and VDD | driver low, driver high | the driven capacitance, for the report |
-| transient, data edge at 1 ns, 5 ps step to 20 ns, after the sweeps | rising and falling, into each fixture | `wave_rise_N.txt`, `wave_fall_N.txt` for fixture N |
+| transient, data edge at 1 ns, to the `[transient]` stop | rising and falling, into each fixture | `wave_rise_N.txt`, `wave_fall_N.txt` for fixture N |
 
 Without a `[[fixture]]` table, each edge goes into fourteen fixtures:
 
@@ -60,6 +78,12 @@ Without a `[[fixture]]` table, each edge goes into fourteen fixtures:
 The pair to 0 V and to the pad supply comes first, so that a simulator that reads two waveforms of each edge gets the usual pair, and [Ramp] is taken from it. A verification load that equals a fixture is an error.
 
 When ngspice cannot find an operating point by Newton's method, gmin stepping or source stepping, it falls back to a short transient, and that transient takes every pulse source at the pulse's initial value, whatever its DC value says. A driver-high sweep whose data pulse starts at 0 V would then return driver-low points wherever the fallback runs. Every deck therefore sets the data pulse to start at its DC level before each DC and AC analysis. `tests/fallback.rs` forces the fallback at every point of rdpad's sweeps and checks that the driver-high sweep holds the pullup current; with the pulse left at 0 V the same test fails. No sweep of the IHP build in `.ci/run` went through the fallback.
+
+On the sky130 GPIO, ngspice cannot find an operating point from scratch at max (ff, −40 °C) by Newton's method, gmin stepping or source stepping, and every analysis then falls back to the transient, about 30 s each. A column with `nodeset = true` therefore runs one more process first, in `operating_point/`: the pad held at 0 V with the driver off, low and high, each operating point written to a raw file. Every later deck of the column starts from `.nodeset` lines of its own driver state, and the operating points then converge in a few seconds. A nodeset from the wrong state is worse than none: in a trial on the min column's deck, run by hand, the driver-high operating point took 0.9 s from scratch and 7 s to 15 s from the driver-off nodeset. The sky130 min and max columns use nodesets, and no run of their characterisation goes through the fallback.
+
+The sensed copy of the cell (see Extraction) runs only its AC. Its 0 V sense sources slowed every analysis of the GPIO two to three times over (in trials on the max column's decks, run by hand, the driver-low sweep down to −4.2 V took 94 s on the sensed copy and 28 s to 39 s on the cell itself), so the sweeps and waveforms run on the cell itself.
+
+A waveform must settle before its transient ends. A sky130 fixture edge into 50 Ω has a tail with a time constant of 22 ns (typ) to 38 ns (min), so the GPIO's transients run to 150 ns with a step of at most 1 ns and ngspice's trtol at 1 (`[transient]`). In a trial of the min column's falling edge into 50 Ω to VDD, rerun by hand from its deck, a largest step of 2 ns moved the waveform by 0.006 % of its swing and 3 ns by 0.014 %, and ngspice's own trtol of 7 moved its 20 % to 80 % time by 4 %. The extract stage stops with an error that names the run folder and the waveform's file when a waveform ends more than 2 % of its swing from the DC level of the I-V tables into its fixture.
 
 The sweep runs from VDDmin − 2·VDDmax to 2·VDDmax, so that every column covers the shared voltage axis of the tables after it is resampled with its own supply. It starts near 0 V and steps outwards in both directions, because ngspice could not find the operating point at −4.2 V from scratch on the IHP max column, where it reaches the same point step by step. The reader joins the halves and checks them as one sweep.
 
@@ -82,7 +106,7 @@ Table points are placed one at a time where linear interpolation misses the swep
 
 C_comp is the mean AC capacitance over the swing, taken from the three biases by Simpson's rule.
 
-Where the pad description names its structures, C_comp is also split into C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp. The simulate stage writes `build/netlists/PAD_sensed.spice`, a copy of the cell with a 0 V sense source between the pad net and the pad terminal of every element on the pad. A subcircuit on a deeper instance path is copied under a new name, so other users of it keep the original. Every other element on the pad also gets sense sources on its ports tied to supply rails, and its share goes to the power clamp or gnd clamp part by the rail its current returns to. On the IHP pad that element is the receiver (`xleveldown`), with about 0.017 pF at typ. Most of it returns through the receiver's supplies, the core supply vdd above all, and about 0.45 fF returns through the substrate terminal of its rppd resistor, the global `sub!`, which goes to the gnd clamp part because `sub!` is tied to iovss. Each part is averaged over the three biases like C_comp, and the parts must add up to the directly measured total within 1 % at every bias, or the build stops and names the unassigned share.
+Where the pad description names its structures, C_comp is also split into C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp. The simulate stage writes `build/netlists/PAD_sensed.spice`, a copy of the cell with a 0 V sense source between the pad net and the pad terminal of every element on the pad. A subcircuit on a deeper instance path is copied under a new name, so other users of it keep the original. Every other element on the pad, at the top or inside a copied subcircuit, also gets sense sources on its ports that reach a supply rail, and its share goes to the power clamp or gnd clamp part by the rail its current returns to. A port on a global net takes the rail that the pad description ties the net to, and a global net without a tie is an error, because the rail its current returns to is unknown. A part without a structure of its own holds only the rails' shares. On the IHP pad that element is the receiver (`xleveldown`), with about 0.017 pF at typ. Most of it returns through the receiver's supplies, the core supply vdd above all, and about 0.45 fF returns through the substrate terminal of its rppd resistor, the global `sub!`, which goes to the gnd clamp part because `sub!` is tied to iovss. Each part is averaged over the three biases like C_comp, and the parts must add up to the directly measured total within 1 % at every bias, or the build stops and names the unassigned share.
 
 | Column | C_comp_pullup (pF) | C_comp_pulldown (pF) | C_comp_power_clamp (pF) | C_comp_gnd_clamp (pF) | C_comp (pF) | Kit Liberty pad capacitance (pF) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -90,7 +114,9 @@ Where the pad description names its structures, C_comp is also split into C_comp
 | min | 0.0122 | 0.0056 | 0.0555 | 0.0618 | 0.1351 | 0.1904 |
 | max | 0.0108 | 0.0051 | 0.0509 | 0.0562 | 0.1229 | 0.1872 |
 
-The parts come from the extraction report of `wedge-ibis build pads/sg13g2_iopadinout4ma.toml`. The Liberty values are the `capacitance` of pin `pad` in the kit's typ, slow and fast IO Liberty files, read and not compared, because the Liberty does not say how it was measured. In the extraction report of `wedge-ibis build pads/sg13g2_iopadinout4ma.toml`, the IHP pad's capacitance at VDD/2 is 12 % to 15 % under the mean of its values at 0 V and VDD, so a plain mean of the three biases would overstate it.
+The parts come from the extraction report of `wedge-ibis build pads/sg13g2_iopadinout4ma.toml`.
+
+The sky130 GPIO has no clamp structure on the pad: its clamp diodes are the drain junctions of the driver transistors, and its input ESD sits behind a 250 Ω resistor. Its description names the pullup (`xopath_q0.xodrvr_q0.xodrvr_q0.xpudrvr_strong_q0`) and the pulldown (`...xpddrvr_strong_q0`), and the sensed copy holds 22 sense sources, 3 of them inside copied subcircuits. The 250 Ω resistor into the weak and slow drivers (`xresd_q0` inside `sky130_fd_io__gpiov2_odrvr_sub`) has no port on a rail, so its share of about 50 fF goes to the gnd clamp part, though part of its current returns through the pad supply. The Liberty values are the `capacitance` of pin `pad` in the kit's typ, slow and fast IO Liberty files, read and not compared, because the Liberty does not say how it was measured. In the extraction report of `wedge-ibis build pads/sg13g2_iopadinout4ma.toml`, the IHP pad's capacitance at VDD/2 is 12 % to 15 % under the mean of its values at 0 V and VDD, so a plain mean of the three biases would overstate it.
 
 [Ramp] gives 0.6 of the swing over the 20 % to 80 % time of the rising edge into 50 Ω to ground and the falling edge into 50 Ω to the pad supply.
 
@@ -116,7 +142,11 @@ The IHP pad's ESD diodes (dantenna, dpantenna) use a kit model made for reverse 
 
 ## sky130
 
-The sky130 kit layer loads `libs.tech/combined` at each column's process and runs ngspice with `set ngbehavior=spe`. The kit's own hsa mode solves every point of a DC sweep from scratch, which makes a 10 mV sweep of the GPIO take many times as long for the same values. The combined models have no bin for the one esd_nfet_g5v0d10v5 of w = 5.4 µm and l = 0.6 µm in the GPIO's input path, so the simulate stage writes `build/netlists/COLUMN/sky130_fd_io__top_gpiov2.spice`: the kit netlist with that instance pointed at a subcircuit built from the kit's libs.ref bin and the column's corner parameters. The file names the kit files it came from and is never committed. `pads/sky130_fd_io__top_gpiov2.toml` describes the strong push-pull mode. The sky130 pad does not run in CI yet, as `signoff/pending` records.
+The sky130 kit layer loads `libs.tech/combined` at each column's process and runs ngspice with `set ngbehavior=spe`. The kit's own hsa mode solves every point of a DC sweep from scratch, which makes a 10 mV sweep of the GPIO take many times as long for the same values. The combined models have no bin for the one esd_nfet_g5v0d10v5 of w = 5.4 µm and l = 0.6 µm in the GPIO's input path, so the simulate stage writes `build/netlists/COLUMN/sky130_fd_io__top_gpiov2.spice`: the kit netlist with that instance pointed at a subcircuit built from the kit's libs.ref bin and the column's corner parameters. The file names the kit files it came from and is never committed. `signoff/sky130.toml` gives signoff the same file as the cell's netlist, so that characterisation and sign-off see the same device models.
+
+`pads/sky130_fd_io__top_gpiov2.toml` describes the strong push-pull mode (DM = 110, SLOW = 0). Its I-V tables, clamps, C_comp and C_comp parts and [Ramp] are written and signed off. Its waveforms are left out of `build/ibis/sky130_gpiov2.ibs` and kept in `build/candidates/sky130_gpiov2.ibs`, because the tran bench of the candidate misses the 20 % to 80 % limit on falling edges into capacitive and line loads at every column. `signoff/pending` lists each miss by load, column and edge.
+
+The misses follow the gates of the last driver stage, which the tran bench reports for each load (`[verify] probes`). The pull-up gate pu_h_n<3> takes 75 ns to 92 ns after a rising edge to come within 1 % of its final value at typ, and 102 ns to 138 ns at min. The pull-down gates reach their mid level later the larger the pad's swing: pd_h<3> at typ 6.9 ns after the input edge into 10 pF and 5.7 ns into 50 Ω to 0.3 VDD, pd_h<4> 5.6 ns and 5.2 ns. One K(t) for each device cannot follow a turn-on that depends on the load. The benches therefore space their edges 200 ns apart (`[verify] half_period`), so that each starts from a settled pad, and at 150 ns the pad on 75 Ω to VDD/2 still moved 0.054 % of its swing over the window's last tenth at min. These figures are from `wedge-ibis verify pads/sky130_fd_io__top_gpiov2.toml --bench tran --ibs build/candidates/sky130_gpiov2.ibs`, run once for each column on the candidate of an earlier build of this pad, whose characterisation ran the same analyses with each column in one process.
 
 ## Playback and verification
 
@@ -141,7 +171,7 @@ The nodes are every sixteenth of the column's pad supply and every fixture volta
 
 These come from `wedge-ibis verify pads/sg13g2_iopadinout4ma.toml --bench tran` on the candidate of one build, run once for each grid with the node rule of `src/playback.rs` changed in a scratch copy, before the grid was fixed. The verification loads were part of that choice, so they are not independent of it. A bench drives `ku`, `kd` and each `l` port with pwl sources that start each edge's table at the start of its data edge and hold its last value until the next edge.
 
-`wedge-ibis verify` runs the transistor pad and the playback in ngspice processes of their own: one of each for every column in the quick bench, and one of each for every load and column in the tran bench, so that every operating point is one pad's and the runs spread over `--jobs` workers. A transistor-side failure is an error. A model that cannot be read or breaks a rule of the reader is not played back, though the transistor side still runs, so that its own failures show. A playback that fails to simulate gives nothing to compare either. Every figure is then printed as 1,000,000 %, so that a broken model fails its rows and never looks like a crash. A pad capacitance at or below zero in an AC run means that the run measured nothing: it is an error on the transistor side and a miss on the playback side. A playback crossing missing from its window is taken at the window's end, which fails its figure. Crossings are measured in the transistor's direction, at 50 % of the transistor's own swing on that load.
+`wedge-ibis verify` runs the transistor pad and the playback in ngspice processes of their own: in the quick bench one playback for every column and three transistor runs, one for each driver state (`pad_off`, `pad_low`, `pad_high`), and in the tran bench one of each for every load and column, so that every operating point is one pad's and the runs spread over `--jobs` workers. A column with `nodeset = true` runs its operating points first, as the characterisation does, and each transistor deck starts from the nodesets of its first driver state. A transistor-side failure is an error. A model that cannot be read or breaks a rule of the reader is not played back, though the transistor side still runs, so that its own failures show. A playback that fails to simulate gives nothing to compare either. Every figure is then printed as 1,000,000 %, so that a broken model fails its rows and never looks like a crash. A pad capacitance at or below zero in an AC run means that the run measured nothing: it is an error on the transistor side and a miss on the playback side. A playback crossing missing from its window is taken at the window's end, which fails its figure. Crossings are measured in the transistor's direction, at 50 % of the transistor's own swing on that load.
 
 | Bench | What it runs, each column |
 | --- | --- |
@@ -158,6 +188,8 @@ These come from `wedge-ibis verify pads/sg13g2_iopadinout4ma.toml --bench tran` 
 | delay_err_pct | quick, tran | start of the data edge plus 25 ps (its 50 % point) to the pad's 50 % crossing, worst over loads, both ends of a line, and the model's own fixtures | 5 %, or 2 ps |
 | edge_err_pct | tran | 20 % to 80 % time, worst over the same | 5 % |
 
+With `--signoff`, the transistor runs go through a cache in `build/cache/`, so that signoff's runs of the planted faults, in copies of the project, reuse the clean run's transistor results. The clean run fills the cache, and signoff copies the project for its faults after it. An entry's key holds the contents, not the paths, of the deck and of every file that it includes (followed into the files they include), the files written beside the deck, ngspice's start-up files and the OSDI and code-model files that they load, the PDK and SPICE_USERINIT_DIR settings and the ngspice version, with the project's own path replaced, so that a copy of the project with the same contents finds the same entries. `tests/cache.rs` shows that a changed netlist, header, start-up file or version misses it, and that a failed run leaves no entry.
+
 The tran bench measures a load with a line at the pad and at the line's far end, and reports beside every edge the largest voltage difference over its window as a share of the swing. It also reports the duty cycle and the level error of each load, from the pad's 50 % crossings of a 50 % input clock. Its playback of only the first two waveforms of each edge shows what a simulator that reads two waveforms gets; it is reported and not judged, and the `.ibs` [Notes] say so.
 
 ### Edge windows
@@ -171,7 +203,7 @@ Each edge owns a window that ends where the next edge starts, and the transistor
 | a line | twice its delay |
 | the tail | 9 time constants of C against the driver's linear resistance (the larger of [Pulldown] and [Pullup] at 0.1 V from the rail) plus the series resistor, in parallel with the load's resistor |
 
-The window is at least 10 ns. Nine time constants leave 0.012 % of the swing. After the transistor run, the bench checks that the pad moves no more than 0.05 % of its swing over the last tenth of each window, and a pad that still moves more is a transistor-side error that names the load and edge. A lossless line is written as an ngspice `ltra` element with r = g = 0. The `tline` element gave the same waveform at the bench's step, but at half that step it stopped with "timestep too small" on `line33` at typ and min.
+The window is at least 10 ns, and at least the pad description's `[verify] half_period`. Nine time constants leave 0.012 % of the swing. Where the pad gives a `[verify] max_step`, the bench steps up to it once an edge is past its first three time constants (the window's rule with 3 in place of 9, which leaves 5 % of the swing), and a pwl source with a breakpoint every five steps over that part holds the step near the bench's own there, because ngspice sets no breakpoints for the pwl() of a B source and would otherwise step over the playback's switching tables. In a trial on the GPIO at typ, run by hand with a copy of its description, the falling 20 % to 80 % times on c10p, line33 and rc22_15p with 30 ns spacing and the bench's step throughout agreed with those of the stepped 150 ns spacing within 0.4 % on the transistor and 0.01 % on the playback. On d1_r50_030 the transistor's differed by 4.5 %, which is the spacing and not the step: 30 ns leaves the pad unsettled. After the transistor run, the bench checks that the pad moves no more than 0.05 % of its swing over the last tenth of each window, and a pad that still moves more is a transistor-side error that names the load and edge. A lossless line is written as an ngspice `ltra` element with r = g = 0. The `tline` element gave the same waveform at the bench's step, but at half that step it stopped with "timestep too small" on `line33` at typ and min.
 
 In the four-load deck of an earlier release, every load shared the window of the slowest one, so the c10p delay at typ came out at 5271 ps there and at 5219 ps with c10p alone. That 1 % was the c10p pad not yet settled at the end of its shorter window (it still moved 0.97 % of its swing over the window's last tenth), not an interaction of the loads. With the windows above, halving the step or doubling the window moves no transistor delay or 20 % to 80 % time of the IHP pad by more than 0.062 % (d2_r150_060 at min, 20 % to 80 % with half the step), on any load, line end or column. That figure is from `cargo run --release --example schedule_study -- pads/sg13g2_iopadinout4ma.toml build/ibis/sg13g2_iopadinout4ma.ibs`, which writes the table for every load, column and edge to `build/reports/sg13g2_iopadinout4ma.schedule_study.md`. CI does not run the study, because it costs three tran benches of the transistor pad. The settling check runs on every bench.
 
@@ -200,5 +232,7 @@ A simulator that reads only the first two waveforms of each edge gets the two-fi
 The written C_comp is the driver-off mean. With the driven mean instead (13 % to 15 % higher), the same tran bench gave a worst 20 % to 80 % error of 3.92 % (typ), 2.32 % (min) and 3.77 % (max), a little better on the edges, but ccomp_err_pct against the driver-off pad would then be 13 % to 15 %, over its 5 % limit. That comparison was run once on a copy of the written model with each C_comp and its parts scaled to the driven mean, and is not repeated in CI.
 
 ## Sign-off
+
+`signoff run signoff/sky130.toml` runs the quick bench at typ, min and max on the generated GPIO netlist of each corner, with `[spice] init = ["set ngbehavior=spe"]`, because signoff selects hsa for sky130 otherwise. It plants the three faults that a model without waveforms can show (the ground-referenced [POWER Clamp], the overlapping clamps and C_comp scaled by 1000); the swapped-waveform fault waits in `signoff/pending` with the GPIO waveforms. Verify then checks `SIGNOFF_VDDA`, after the pad's first `pad_power` port.
 
 `signoff run signoff/ihp_sg13g2.toml` runs the quick and tran benches at typ, min and max on the kit's own netlist and device models, through `target/release/wedge-ibis verify --signoff`, and plants the four faults in `tests/faults/`: a ground-referenced [POWER Clamp], overlapping clamp tables, C_comp scaled by 1000, and the rising and falling waveforms filed under each other's keyword. Each fails its row (clamp_err_pct, ccomp_err_pct, level_err_pct). With `--signoff`, verify reads signoff's corner from its variables and stops unless every one is set and the process, res, core supply, temperature and pad supply parameter (`SIGNOFF_IOVDD` for the IHP pad, after its `pad_power` port) match the pad's column, and it writes each bench's report into signoff's run folder. Its last line decides, and only `SIGNOFF PASS` is signed off. Open items stand in `signoff/pending`, and no accuracy row may stand there.
