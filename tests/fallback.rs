@@ -29,7 +29,12 @@ fn driver_high_sweep_through_the_transient_fallback() {
         for part in [Part::Low, Part::High] {
             let run = part_folder(&build, &pad, &corner.column, part);
             std::fs::create_dir_all(&run).unwrap();
-            let deck = deck(&pad, corner, &Source::Own { netlist: pad.netlist.clone() }, part).unwrap();
+            // With ngspice's dynamic gmin stepping the floating node settles at a huge voltage after
+            // the first point, so gmin and source stepping are switched off here to send every
+            // point through the transient fallback.
+            let rendered = deck(&pad, corner, &Source::Own { netlist: pad.netlist.clone() }, part).unwrap();
+            let deck = rendered.replace("gminsteps=1 srcsteps=1", "gminsteps=0 srcsteps=0");
+            assert_ne!(deck, rendered, "the deck holds no stepping limits to switch off");
             std::fs::write(run.join("deck.sp"), deck).unwrap();
             let output = Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&run).envs(pad.kit.environment().unwrap()).output().expect("cannot start ngspice");
             std::fs::write(run.join("ngspice.log"), [output.stdout, output.stderr].concat()).unwrap();
