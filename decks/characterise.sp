@@ -47,7 +47,7 @@ alter vdata dc={{ state.data }}
 alter @vdata[pulse] = [ {{ state.data }} {{ state.data }} {{ edge_at }} {{ edge }} {{ edge }} 1 2 ]
 
 * C_comp with the driver {{ state.name }}, for the report
-{% for bias in biases -%}
+{% for bias in driven_biases -%}
 alter vfixture dc={{ bias.volts }}
 ac lin 1 {{ frequency }} {{ frequency }}
 let ccomp_{{ state.name }}_{{ bias.name }} = -imag(i(vfixture))/(2*pi*{{ frequency }})

@@ -20,8 +20,8 @@ The first plan was reviewed before any design work. This table gives each findin
    * - 2
      - serious
      - sky130 accuracy rows were parked on the pending list, where an accuracy gate may never stand.
-     - No accuracy row stands in ``signoff/pending``, and ``tests/pending_list.rs`` fails CI when one does. The sky130 netlist route is built, but sky130 does not run in CI yet.
-     - ``tests/pending_list.rs``; the sky130 part waits for ``wedge-ibis:sky130_fd_io__top_gpiov2``.
+     - No accuracy row stands in ``signoff/pending``, and ``tests/pending_list.rs`` fails CI when one does. ``signoff/sky130.toml`` gives signoff the generated GPIO netlist of each corner as the cell's netlist, the one that every own run uses, and holds the quick bench's rows at typ, min and max. The GPIO's waveforms miss the tran bench, so they are left out of the written model, and ``signoff/pending`` lists each miss by load, column and edge under ``wedge-ibis:gpiov2_strong_waveforms``, which is not an accuracy row.
+     - ``tests/pending_list.rs``; ``signoff run signoff/sky130.toml`` in ``.ci/run``: iv_err_pct, clamp_err_pct and ccomp_err_pct at every corner, and the three planted faults that a model without waveforms can show, each caught.
    * - 3
      - serious
      - A fault's build reran ``extract`` with the unpatched binary, so no fault was caught.
@@ -40,8 +40,8 @@ The first plan was reviewed before any design work. This table gives each findin
    * - 6
      - serious
      - The CI budget was stated for 8 cores and passed 60 minutes on 2.
-     - Verification is split into the quick and tran benches, and the faults aim at quick-bench rows. The quick bench runs one deck for each column, the tran bench one for each load and column, each with its own step and stop time, so that the runs spread over the workers. ``.ci/run`` prints the time of every step. The sky130 steps are not built yet.
-     - ``.ci/run`` step times with ``JOBS=2`` on two cores; ``tests/tran_loads.rs`` runs six capacitive loads at every column; the sky130 budget waits for ``wedge-ibis:sky130_fd_io__top_gpiov2``.
+     - Verification is split into the quick and tran benches, and the faults aim at quick-bench rows. The quick bench runs three transistor decks for each column, one for each driver state, the tran bench one for each load and column, each with its own step and stop time, so that the runs spread over the workers. The characterisation runs each column as five decks (driver off, low and high, rising and falling waveforms) and the C_comp parts alone. A column whose operating points fall back to ngspice's transient method starts every deck from nodesets of its own driver state. ``.ci/run`` prints the time of every step.
+     - ``.ci/run`` step times with ``JOBS=2`` on two cores; ``tests/tran_loads.rs`` runs six capacitive loads at every column.
    * - 7
      - serious
      - Receiver thresholds taken over all columns counted the core supply's effect twice.
@@ -60,8 +60,8 @@ The first plan was reviewed before any design work. This table gives each findin
    * - 10
      - minor
      - The sky130 analog mux and ESD taps touch the pad without a role, so the C_comp split could not add up to 1 %.
-     - Every element on the pad gets a sense source in a copied netlist, one that is not a named structure also on its rail ports, and its share goes to the part of the rail its current returns to. Ports may be declared ``open``. The parts must add up to the total within 1 % at every bias, or the build stops. The sky130 part is not built yet.
-     - The IHP build in ``.ci/run`` (the receiver ``xleveldown`` shared by rail, parts within 1 %) and the C_comp split tests under ``tests/``; the sky130 part waits for ``wedge-ibis:sky130_fd_io__top_gpiov2``.
+     - Every element on the pad gets a sense source in a copied netlist, at the top and inside every copied subcircuit, one that is not a named structure also on its ports that reach a rail, and its share goes to the part of the rail its current returns to. A global net without a tie to a rail is an error. The power clamp and gnd clamp structures are optional, because the GPIO's clamp diodes are its drivers' drain junctions. Ports may be declared ``open``. The parts must add up to the total within 1 % at every bias, or the build stops.
+     - The IHP and sky130 builds in ``.ci/run`` (the GPIO's 22 sense sources, 3 inside copied subcircuits, add up to the total at every bias and column); ``other_element_inside_a_copied_subcircuit``, ``elements_inside_copies_at_two_depths`` and ``untied_global_inside_a_copy_is_an_error`` in ``tests/ccomp_units.rs``.
    * - 11
      - minor
      - The IHP ESD diodes' forward current lies outside their kit model's scope.

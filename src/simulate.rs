@@ -17,7 +17,17 @@ pub use crate::pad::{TRAN_STEP, TRAN_STOP};
 pub const R_SHORT: f64 = 1e-4;
 pub const EDGE_AT: f64 = 1e-9;
 pub const EDGE: f64 = 50e-12;
+/// Biases of the driven capacitance, reported beside C_comp.
 pub const BIASES: [&str; 3] = ["zero", "mid", "top"];
+/// Biases of C_comp from 0 V to VDD. The GPIO's driver-off capacitance has a peak and a dip
+/// near VDD/2 from its input stage, and at max the mean of 0 V, VDD/2 and VDD by Simpson's
+/// rule lay 10.7 % under its mean over 73 biases in a trial run by hand; with 13 it lay 0.4 % under.
+pub const CCOMP_POINTS: usize = 13;
+
+/// Names of the C_comp biases in the deck's measures.
+pub fn ccomp_bias_names() -> Vec<String> {
+    (0..CCOMP_POINTS).map(|index| format!("b{index}")).collect()
+}
 /// A fixture capacitor in the sweeps and AC runs, where no waveform wants one.
 const IDLE_C: f64 = 1e-24;
 
@@ -159,7 +169,12 @@ pub fn deck_with(pad: &Pad, corner: &Corner, source: &Source, part: Part, sensed
     let model = &pad.models[0];
     let (enable_on, enable_off) = spice::enable_levels(model, corner);
     let (start, stop) = sweep_range(pad);
-    let biases: Vec<_> = BIASES.iter().zip(bias_volts(corner)).map(|(name, volts)| context! { name => name, volts => volts }).collect();
+    let driven_biases: Vec<_> = BIASES.iter().zip(bias_volts(corner)).map(|(name, volts)| context! { name => name, volts => volts }).collect();
+    let biases: Vec<_> = ccomp_bias_names()
+        .into_iter()
+        .enumerate()
+        .map(|(index, name)| context! { name => name, volts => corner.pad_supply * index as f64 / (CCOMP_POINTS - 1) as f64 })
+        .collect();
     let state = match part {
         Part::Low => Some(context! { name => "low", data => 0.0 }),
         Part::High => Some(context! { name => "high", data => corner.core_supply }),
@@ -216,6 +231,7 @@ pub fn deck_with(pad: &Pad, corner: &Corner, source: &Source, part: Part, sensed
             sweep_turn => crate::spice::output::split_points(start, SWEEP_STEP).0,
             sweep_next => crate::spice::output::split_points(start, SWEEP_STEP).1,
             biases => biases,
+            driven_biases => driven_biases,
             frequency => FREQUENCY,
             tran_step => pad.tran_step,
             tran_stop => pad.tran_stop,

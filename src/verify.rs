@@ -489,6 +489,10 @@ fn probe_names(load: &Load) -> Vec<String> {
 /// column has them: the quick bench starts with the driver off, the tran bench with it low.
 pub fn pad_deck(pad: &Pad, bench: Bench, corner: &Corner, source: &Source, plan: &Schedule, loads: &[&Load], points: &spice::nodeset::Points, state: Option<State>) -> Result<String> {
     use spice::nodeset::for_state;
+    // A quick deck that runs no edge takes no timing from the model, so that signoff's fault
+    // runs, whose models differ, find the clean run's transistor results in the cache.
+    let quiet = Schedule::pattern(simulate::EDGE, 10e-9, false);
+    let plan = if bench == Bench::Quick && !(plan.edges_wanted && state == Some(State::Low)) { &quiet } else { plan };
     let model = &pad.models[0];
     let (enable_on, enable_off) = spice::enable_levels(model, corner);
     let common = context! {

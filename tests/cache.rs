@@ -86,6 +86,7 @@ fn first_run_fills_then_hits() {
 
 #[test]
 fn same_contents_under_another_root_hit() {
+    println!("cache: the same contents under another root, and the same start-up file in another folder, hit");
     let (clean, first) = case("roots/clean");
     let (copy, second) = case("roots/copy");
     let version = version();
@@ -95,6 +96,16 @@ fn same_contents_under_another_root_hit() {
     let key = cache::key(&first, &version, &clean).unwrap();
     assert_eq!(key, cache::key(&second, &version, &copy).unwrap(), "another root missed");
     assert_ne!(cache::key(&first, &version, &here()).unwrap(), cache::key(&second, &version, &here()).unwrap(), "the root paths went unseen");
+
+    // signoff runs each fault with its start-up folder under the fault's own run folder
+    println!("the same start-up file in another folder");
+    let moved = clean.join("faults/one/spice");
+    std::fs::create_dir_all(&moved).unwrap();
+    std::fs::copy(clean.join("init/.spiceinit"), moved.join(".spiceinit")).unwrap();
+    let elsewhere = Job { environment: vec![("SPICE_USERINIT_DIR".into(), moved.display().to_string())], ..copy_of(&first) };
+    assert_eq!(key, cache::key(&elsewhere, &version, &clean).unwrap(), "the same start-up file in another folder missed");
+    let unset = Job { environment: vec![], ..copy_of(&first) };
+    assert_ne!(key, cache::key(&unset, &version, &clean).unwrap(), "an unset SPICE_USERINIT_DIR hit");
 
     // fill under the clean root, copy the cache, look up under the other
     println!("fill the clean root's cache");

@@ -409,6 +409,10 @@ const SENSES: &str = "\
 const SENSE_VALUES: [f64; 7] = [0.1e-12, 0.2e-12, 0.3e-12, 0.4e-12, 1.0e-12, -0.45e-12, -0.5e-12];
 const BIASES: [&str; 3] = ["zero", "mid", "top"];
 
+fn biases() -> Vec<String> {
+    BIASES.iter().map(|bias| bias.to_string()).collect()
+}
+
 fn run_folder(label: &str, senses: &str) -> PathBuf {
     let folder = common::fresh(&format!("ccomp_units/{label}"));
     std::fs::write(folder.join("senses.txt"), senses).unwrap();
@@ -441,7 +445,7 @@ const PART_SUM: f64 = 2.0e-12;
 fn read_parts_assigns_the_receiver_by_rail() {
     println!("read_parts: structures by their senses, the receiver by its rails, the share on no rail to the gnd clamp part");
     let folder = run_folder("by_rail", SENSES);
-    let parts = read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM; 3], "typ").unwrap().unwrap();
+    let parts = read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM; 3], &biases(), "typ").unwrap().unwrap();
     let hand = [0.1e-12, 0.2e-12, 0.3e-12 + 0.45e-12, 0.4e-12 + 0.5e-12 + 0.05e-12];
     for (part, expected) in hand.iter().enumerate() {
         for bias in 0..3 {
@@ -456,7 +460,7 @@ fn read_parts_gives_the_global_share_to_its_rail() {
     let text = std::fs::read_to_string("tests/cases/fourcap.toml").unwrap().replace("globals = []", "globals = [{ net = \"sub!\", tie = \"iovdd\" }]");
     let pad = Pad::parse(Path::new("tests/cases/fourcap.toml"), &text).unwrap();
     let folder = run_folder("global_power", SENSES);
-    let parts = read_parts(&pad, &folder, &log(&[]), &[PART_SUM; 3], "typ").unwrap().unwrap();
+    let parts = read_parts(&pad, &folder, &log(&[]), &[PART_SUM; 3], &biases(), "typ").unwrap().unwrap();
     assert!((parts[2][0] - 0.8e-12).abs() < 1e-20 && (parts[3][0] - 0.9e-12).abs() < 1e-20, "{parts:?}");
 }
 
@@ -467,17 +471,17 @@ fn read_parts_refuses_globals_on_both_kinds_of_rail() {
     let text = std::fs::read_to_string("tests/cases/fourcap.toml").unwrap().replace("globals = []", globals);
     let pad = Pad::parse(Path::new("tests/cases/fourcap.toml"), &text).unwrap();
     let folder = run_folder("global_both", SENSES);
-    let error = read_parts(&pad, &folder, &log(&[]), &[PART_SUM; 3], "typ").unwrap_err().to_string();
+    let error = read_parts(&pad, &folder, &log(&[]), &[PART_SUM; 3], &biases(), "typ").unwrap_err().to_string();
     assert!(error.contains("power and to ground"), "{error}");
 }
 
 /// read_parts with the mid-bias total set so that the parts miss it by `miss_pct`
 /// (positive: the parts add up to more than the total).
-fn with_miss(label: &str, miss_pct: f64) -> anyhow::Result<Option<[[f64; 3]; 4]>> {
+fn with_miss(label: &str, miss_pct: f64) -> anyhow::Result<Option<[Vec<f64>; 4]>> {
     let folder = run_folder(label, SENSES);
     let total = PART_SUM / (1.0 + miss_pct / 100.0);
     println!("  parts {:.4} pF against a total of {:.6} pF at mid bias", PART_SUM * 1e12, total * 1e12);
-    read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM, total, PART_SUM], "min")
+    read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM, total, PART_SUM], &biases(), "min")
 }
 
 #[test]
@@ -504,7 +508,7 @@ fn sum_just_past_the_limit_fails() {
 fn garbled_sense_line_fails() {
     println!("read_parts: a senses.txt line with a word for its sign fails, naming the file and line");
     let folder = run_folder("garbled", &SENSES.replace("5 power -1 vsense_xreceiver_1", "5 power minus vsense_xreceiver_1"));
-    let error = read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM; 3], "typ").err().expect("a garbled line was read").to_string();
+    let error = read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM; 3], &biases(), "typ").err().expect("a garbled line was read").to_string();
     println!("  {error}");
     assert!(error.contains("senses.txt line 6"), "{error}");
 }
@@ -513,7 +517,7 @@ fn garbled_sense_line_fails() {
 fn short_sense_line_fails() {
     println!("read_parts: a senses.txt line without its source fails");
     let folder = run_folder("short", &SENSES.replace("3 gnd_clamp 1 vsense_xgnd_clamp", "3 gnd_clamp 1"));
-    let error = read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM; 3], "typ").err().expect("a short line was read").to_string();
+    let error = read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM; 3], &biases(), "typ").err().expect("a short line was read").to_string();
     println!("  {error}");
     assert!(error.contains("senses.txt line 4"), "{error}");
 }
@@ -522,7 +526,7 @@ fn short_sense_line_fails() {
 fn unknown_part_fails() {
     println!("read_parts: a senses.txt line with an unknown part fails, naming it");
     let folder = run_folder("unknown_part", &SENSES.replace("0 pullup 1", "0 pullupp 1"));
-    let error = read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM; 3], "typ").err().expect("an unknown part was read").to_string();
+    let error = read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM; 3], &biases(), "typ").err().expect("an unknown part was read").to_string();
     assert!(error.contains("pullupp"), "{error}");
 }
 
@@ -530,7 +534,7 @@ fn unknown_part_fails() {
 fn missing_sense_value_fails() {
     println!("read_parts: a log without cs_top_6 fails, naming it");
     let folder = run_folder("missing_value", SENSES);
-    let error = read_parts(&fourcap_pad(), &folder, &log(&["cs_top_6"]), &[PART_SUM; 3], "typ").err().expect("a missing value was read").to_string();
+    let error = read_parts(&fourcap_pad(), &folder, &log(&["cs_top_6"]), &[PART_SUM; 3], &biases(), "typ").err().expect("a missing value was read").to_string();
     println!("  {error}");
     assert!(error.contains("cs_top_6"), "{error}");
 }
@@ -539,7 +543,7 @@ fn missing_sense_value_fails() {
 fn missing_sense_list_fails() {
     println!("read_parts: a run folder without senses.txt fails, naming it");
     let folder = common::fresh("ccomp_units/no_list");
-    let error = read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM; 3], "typ").err().expect("no senses.txt was accepted");
+    let error = read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM; 3], &biases(), "typ").err().expect("no senses.txt was accepted");
     assert!(format!("{error:#}").contains("senses.txt"), "{error:#}");
 }
 

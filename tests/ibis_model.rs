@@ -417,7 +417,7 @@ fn synthetic_runs(miss_pct: f64) -> (Pad, Vec<ColumnRun>) {
                 off: sweep(&off),
                 low: sweep(&|v| off(v) + v / R_PULLDOWN[column]),
                 high: sweep(&|v| off(v) + (v - supply) / R_PULLUP[column]),
-                ccomp: [1e-12; 3],
+                ccomp: vec![1e-12; 3],
                 ccomp_driven: [[1.1e-12; 3]; 2],
                 parts: None,
                 rise: Ramp { dv: 0.3, dt: 60e-12 },

@@ -13,3 +13,17 @@ fn sample_reads_and_keeps_its_notes() {
     assert!(notes.contains("bare die pad"), "{notes}");
     assert!(file.source.iter().any(|line| line.contains("wedge-ibis build pads/sg13g2_iopadinout4ma.toml")));
 }
+
+#[test]
+fn gpio_sample_without_waveforms() {
+    println!("models/sky130_gpiov2.ibs: reads, meets the rules, holds the C_comp parts and no waveform, and names its device models");
+    let text = std::fs::read_to_string("models/sky130_gpiov2.ibs").expect("the committed sample is missing");
+    let file = reader::parse(&text).unwrap();
+    rules::check(&file).unwrap();
+    let model = &file.models[0];
+    assert!(model.waveforms.is_empty(), "{} waveforms in a model that leaves them out", model.waveforms.len());
+    assert!(model.c_comp_parts.is_some(), "no C_comp parts");
+    let notes = file.notes.join(" ");
+    assert!(notes.contains("waveform tables are left out") && notes.contains("libs.tech/combined"), "{notes}");
+    assert!(file.source.iter().any(|line| line.contains("wedge-ibis build pads/sky130_fd_io__top_gpiov2.toml")));
+}

@@ -249,3 +249,25 @@ fn transistor_failure_exits_non_zero() {
         assert!(outcome.stderr.contains("transistor side failed"), "{}", outcome.stderr);
     }
 }
+
+#[test]
+fn quick_decks_without_edges_take_no_timing_from_the_model() {
+    println!("quick bench: the driver-off and driver-high decks, and the driver-low deck without edges, are the same for two models' schedules; the driver-low deck with edges is not");
+    use wedge_ibis::spice::nodeset::State;
+    use wedge_ibis::verify::{pad_deck, Bench, Schedule};
+    let pad = wedge_ibis::pad::Pad::load(std::path::Path::new("tests/cases/rdpad.toml")).unwrap();
+    let corner = pad.corner("typ").unwrap();
+    let source = wedge_ibis::spice::Source::Own { netlist: pad.netlist.clone() };
+    let load = pad.verify_loads.iter().find(|load| load.quick).unwrap();
+    let first = Schedule::pattern(1e-12, 10e-9, true);
+    let second = Schedule::pattern(2e-12, 30e-9, true).spaced(200e-9, Some(1e-9));
+    let deck = |plan: &Schedule, state: State| pad_deck(&pad, Bench::Quick, corner, &source, plan, &[load], &Default::default(), Some(state)).unwrap();
+    for state in [State::Off, State::High] {
+        assert_eq!(deck(&first, state), deck(&second, state), "{state:?}");
+    }
+    assert_ne!(deck(&first, State::Low), deck(&second, State::Low));
+    let (mut quiet_first, mut quiet_second) = (first.clone(), second.clone());
+    quiet_first.edges_wanted = false;
+    quiet_second.edges_wanted = false;
+    assert_eq!(deck(&quiet_first, State::Low), deck(&quiet_second, State::Low));
+}

@@ -21,11 +21,12 @@ pub struct ColumnRun {
     pub off: Sweep,
     pub low: Sweep,
     pub high: Sweep,
-    pub ccomp: [f64; 3],
+    /// Driver-off capacitance at simulate::CCOMP_POINTS biases from 0 V to VDD.
+    pub ccomp: Vec<f64>,
     pub rise: Ramp,
     pub fall: Ramp,
     /// C_comp parts per bias (pullup, pulldown, power clamp, gnd clamp), where the pad names its structures.
-    pub parts: Option<[[f64; 3]; 4]>,
+    pub parts: Option<[Vec<f64>; 4]>,
     /// C_comp with the driver low and high at the three biases, for the report.
     pub ccomp_driven: [[f64; 3]; 2],
     /// Pad voltage into each fixture of the pad description: the rising edges in fixture order,
@@ -83,11 +84,12 @@ pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun
 
     let folder = folder_of(Part::Off);
     let log = &logs["off"];
-    let names: Vec<String> = BIASES.iter().map(|bias| format!("ccomp_{bias}")).collect();
+    let biases = simulate::ccomp_bias_names();
+    let names: Vec<String> = biases.iter().map(|bias| format!("ccomp_{bias}")).collect();
     let wanted: Vec<&str> = names.iter().map(String::as_str).collect();
     let (totals_names, wanted_totals) = (names.clone(), wanted.clone());
     let found = output::measures(log, &wanted, &folder.join("ngspice.log").display().to_string())?;
-    let ccomp = [found[&names[0]], found[&names[1]], found[&names[2]]];
+    let ccomp: Vec<f64> = names.iter().map(|name| found[name]).collect();
     if ccomp.iter().any(|value| *value <= 0.0) {
         bail!("{}: C_comp is not positive at every bias: {ccomp:?}", folder.display());
     }
@@ -130,8 +132,8 @@ pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun
         let parts_log = run_log(&parts_folder)?;
         // the parts add up to the sensed run's own total
         let found = output::measures(&parts_log, &wanted_totals, &shown)?;
-        let totals = [found[&totals_names[0]], found[&totals_names[1]], found[&totals_names[2]]];
-        read_parts(pad, &parts_folder, &parts_log, &totals, &corner.column)?
+        let totals: Vec<f64> = totals_names.iter().map(|name| found[name]).collect();
+        read_parts(pad, &parts_folder, &parts_log, &totals, &biases, &corner.column)?
     } else {
         None
     };
@@ -144,7 +146,7 @@ pub const PARTS_LIMIT_PCT: f64 = 1.0;
 /// The four C_comp parts at each bias from the sense sources of the run, by structure and, for
 /// other instances, by the rail their current returns to. The share that returns through a
 /// global net (the IHP substrate, tied to iovss) goes to the part of the rail it is tied to.
-pub fn read_parts(pad: &Pad, folder: &Path, log: &str, totals: &[f64; 3], column: &str) -> Result<Option<[[f64; 3]; 4]>> {
+pub fn read_parts(pad: &Pad, folder: &Path, log: &str, totals: &[f64], biases: &[String], column: &str) -> Result<Option<[Vec<f64>; 4]>> {
     if pad.structures.is_none() {
         return Ok(None);
     }
@@ -173,11 +175,14 @@ pub fn read_parts(pad: &Pad, folder: &Path, log: &str, totals: &[f64; 3], column
         }
         if roles.first() == Some(&"power") { "power" } else { "ground" }
     };
-    let names: Vec<String> = BIASES.iter().flat_map(|bias| senses.iter().map(move |(index, _, _)| format!("cs_{bias}_{index}"))).collect();
+    if totals.len() != biases.len() {
+        bail!("column {column}: {} totals for {} biases", totals.len(), biases.len());
+    }
+    let names: Vec<String> = biases.iter().flat_map(|bias| senses.iter().map(move |(index, _, _)| format!("cs_{bias}_{index}"))).collect();
     let wanted: Vec<&str> = names.iter().map(String::as_str).collect();
     let found = output::measures(log, &wanted, &folder.join("ngspice.log").display().to_string())?;
-    let mut parts = [[0.0; 3]; 4];
-    for (slot, bias) in BIASES.iter().enumerate() {
+    let mut parts: [Vec<f64>; 4] = std::array::from_fn(|_| vec![0.0; biases.len()]);
+    for (slot, bias) in biases.iter().enumerate() {
         let (mut other, mut power, mut ground) = (0.0, 0.0, 0.0);
         for (index, part, sign) in &senses {
             let value = sign * found[&format!("cs_{bias}_{index}")];
@@ -208,9 +213,14 @@ pub fn read_parts(pad: &Pad, folder: &Path, log: &str, totals: &[f64; 3], column
     Ok(Some(parts))
 }
 
-/// C_comp over the swing: the three biases weighted as Simpson's rule over 0 to VDD.
-pub fn ccomp_mean(values: &[f64; 3]) -> f64 {
-    (values[0] + 4.0 * values[1] + values[2]) / 6.0
+/// C_comp over the swing: the mean of equally spaced biases from 0 V to VDD by the trapezoid rule.
+pub fn ccomp_mean(values: &[f64]) -> f64 {
+    let count = values.len();
+    if count == 1 {
+        return values[0];
+    }
+    let inner: f64 = values[1..count - 1].iter().sum();
+    (inner + (values[0] + values[count - 1]) / 2.0) / (count - 1) as f64
 }
 
 /// Per-column curves on candidate voltages, with the table built from the placed points.
@@ -305,8 +315,8 @@ pub fn build_model(pad: &Pad, runs: &[ColumnRun]) -> Result<(IbisFile, String)> 
             run.corner.column,
             split.volts,
             run.ccomp[0] * 1e12,
-            run.ccomp[1] * 1e12,
-            run.ccomp[2] * 1e12,
+            run.ccomp[run.ccomp.len() / 2] * 1e12,
+            run.ccomp[run.ccomp.len() - 1] * 1e12,
             c_comp[column] * 1e12,
             100.0 * (greatest - least) / c_comp[column],
             low * 1e12,
@@ -702,13 +712,17 @@ mod tests {
     }
 
     #[test]
-    fn ccomp_mean_is_simpson() {
-        println!("C_comp over the swing: 1, 2 and 4 pF give 13/6 pF by Simpson's rule, in either order");
+    fn ccomp_mean_is_the_trapezoid() {
+        println!("C_comp over the swing: 1, 2 and 4 pF give 9/4 pF by the trapezoid rule in either order, and a peak at one of 13 biases adds its share");
         for values in [[1e-12, 2e-12, 4e-12], [4e-12, 2e-12, 1e-12]] {
             let found = ccomp_mean(&values);
             println!("  {values:?}: {:.6} pF", found * 1e12);
-            assert!((found - 13.0 / 6.0 * 1e-12).abs() < 1e-24);
+            assert!((found - 9.0 / 4.0 * 1e-12).abs() < 1e-24);
         }
+        let mut thirteen = vec![0.5e-12; simulate::CCOMP_POINTS];
+        thirteen[5] = 0.8e-12;
+        let found = ccomp_mean(&thirteen);
+        assert!((found - (0.5e-12 + 0.3e-12 / 12.0)).abs() < 1e-24, "{found:e}");
     }
 
     #[test]

@@ -39,11 +39,13 @@ pub fn key(job: &Job, version: &str, root: &Path) -> Result<String> {
     record(&mut hasher, "format", FORMAT.as_bytes());
     record(&mut hasher, "version", version.as_bytes());
 
-    // settings
-    for name in ["PDK", "SPICE_USERINIT_DIR"] {
-        let value = keying.variable(name).map(|value| keying.replace_root(value.as_bytes()));
-        record(&mut hasher, name, value.as_deref().unwrap_or(b"\0unset"));
-    }
+    // settings: PDK by value; SPICE_USERINIT_DIR by whether it is set, because it only selects the
+    // start-up file, whose contents are keyed below, and signoff places it under each fault's own
+    // run folder
+    let pdk = keying.variable("PDK").map(|value| keying.replace_root(value.as_bytes()));
+    record(&mut hasher, "PDK", pdk.as_deref().unwrap_or(b"\0unset"));
+    let userinit: &[u8] = if keying.variable("SPICE_USERINIT_DIR").is_some() { b"set" } else { b"\0unset" };
+    record(&mut hasher, "SPICE_USERINIT_DIR", userinit);
 
     // start-up files, first because they set the search path
     let system = keying.system_spinit();

@@ -23,7 +23,12 @@ pub fn log_errors(text: &str) -> Vec<String> {
     // ngspice falls back from gmin stepping to source stepping and then to a transient
     // operating point on its own; only the last one's failure, which prints an error line,
     // stops a run.
-    const FALLBACKS: [&str; 2] = ["warning: spice3 gmin stepping failed", "warning: source stepping failed"];
+    const FALLBACKS: [&str; 4] = [
+        "warning: spice3 gmin stepping failed",
+        "warning: dynamic gmin stepping failed",
+        "warning: true gmin stepping failed",
+        "warning: source stepping failed",
+    ];
     text.lines()
         .filter(|line| {
             let lower = line.to_ascii_lowercase();
@@ -170,11 +175,15 @@ mod tests {
 
     #[test]
     fn operating_point_fallbacks() {
-        println!("log: gmin and source stepping fallbacks pass, their final failure does not");
+        println!("log: spice3 and dynamic gmin stepping and source stepping fallbacks pass, their final failure does not");
         let recovered = "Note: Starting spice3 gmin stepping\nWarning: spice3 gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n";
         assert!(log_errors(recovered).is_empty());
         let failed = format!("{recovered}Error: Transient op failed, timestep too small\nError: The operating point could not be simulated successfully.\n");
         assert_eq!(log_errors(&failed).len(), 2);
+        let dynamic = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: True gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n";
+        assert!(log_errors(dynamic).is_empty());
+        assert_eq!(log_errors(&format!("{dynamic}Error: Transient op failed, timestep too small\n")).len(), 1);
+        assert_eq!(log_errors("Warning: Dynamic gmin stepping failed, and more\nWarning: gmin stepping failed\n").len(), 1);
         assert_eq!(log_errors("doAnalyses: TRAN:  Timestep too small; time = 2e-9\ntran simulation(s) aborted\n").len(), 2);
     }
 

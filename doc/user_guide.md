@@ -49,11 +49,11 @@ The sky130 columns are these.
 
 ## Characterisation
 
-Each column runs as five ngspice processes, six where the pad names its structures, one for each part below, so that the runs spread over the `--jobs` workers and each starts from the operating point of its own driver state. Every process runs with `set num_threads=1` and count limits only (itl1, itl2, itl4, gminsteps, srcsteps). The pad sits behind a fixture resistor, 0.1 mΩ for the sweeps and the fixture's own for the waveforms. `wedge-ibis plan` lists every run and its folder under `build/runs/PAD/COLUMN/`.
+Each column runs as five ngspice processes, six where the pad names its structures, one for each part below, so that the runs spread over the `--jobs` workers and each starts from the operating point of its own driver state. Every process runs with `set num_threads=1` and count limits only (itl1, itl2, itl4, gminsteps, srcsteps). gminsteps and srcsteps are 1, which selects ngspice's dynamic gmin stepping and adaptive source stepping: from scratch, the IHP pad's falling waveforms at max found no operating point through 50 fixed gmin steps, and did with the dynamic ones. The pad sits behind a fixture resistor, 0.1 mΩ for the sweeps and the fixture's own for the waveforms. `wedge-ibis plan` lists every run and its folder under `build/runs/PAD/COLUMN/`.
 
 | Run folder | Driver | What it runs |
 | --- | --- | --- |
-| `off` | off | AC at three biases (C_comp), then the DC sweep |
+| `off` | off | AC at 13 biases (C_comp), then the DC sweep |
 | `low` | low | AC at three biases (the driven capacitance, for the report), then the DC sweep |
 | `high` | high | the same with the driver high |
 | `rising` | low, then switching | the rising waveform into each fixture |
@@ -63,7 +63,7 @@ Each column runs as five ngspice processes, six where the pad names its structur
 | Analysis | State | Result |
 | --- | --- | --- |
 | DC sweep of the pad, −4.2 V to 7.2 V in 10 mV steps, run as two halves from 0 V outwards | driver off, low, high | `off_down.txt` and `off_up.txt`, and so on for `low` and `high` |
-| AC at 10 MHz at Vpad 0, VDD/2 and VDD | driver off | C_comp at three biases |
+| AC at 10 MHz at 13 biases from 0 V to VDD | driver off | C_comp, and in `ccomp_parts` its parts |
 | AC at 10 MHz at Vpad 0, VDD/2 and VDD | driver low, driver high | the driven capacitance, for the report |
 | transient, data edge at 1 ns, to the `[transient]` stop | rising and falling, into each fixture | `wave_rise_N.txt`, `wave_fall_N.txt` for fixture N |
 
@@ -77,7 +77,7 @@ Without a `[[fixture]]` table, each edge goes into fourteen fixtures:
 
 The pair to 0 V and to the pad supply comes first, so that a simulator that reads two waveforms of each edge gets the usual pair, and [Ramp] is taken from it. A verification load that equals a fixture is an error.
 
-When ngspice cannot find an operating point by Newton's method, gmin stepping or source stepping, it falls back to a short transient, and that transient takes every pulse source at the pulse's initial value, whatever its DC value says. A driver-high sweep whose data pulse starts at 0 V would then return driver-low points wherever the fallback runs. Every deck therefore sets the data pulse to start at its DC level before each DC and AC analysis. `tests/fallback.rs` forces the fallback at every point of rdpad's sweeps and checks that the driver-high sweep holds the pullup current; with the pulse left at 0 V the same test fails. No sweep of the IHP build in `.ci/run` went through the fallback.
+When ngspice cannot find an operating point by Newton's method, gmin stepping or source stepping, it falls back to a short transient, and that transient takes every pulse source at the pulse's initial value, whatever its DC value says. A driver-high sweep whose data pulse starts at 0 V would then return driver-low points wherever the fallback runs. Every deck therefore sets the data pulse to start at its DC level before each DC and AC analysis. `tests/fallback.rs` forces the fallback at every point of rdpad's sweeps (a floating node, with gmin and source stepping switched off in its decks) and checks that the driver-high sweep holds the pullup current; with the pulse left at 0 V the same test fails. No sweep of the IHP build in `.ci/run` went through the fallback.
 
 On the sky130 GPIO, ngspice cannot find an operating point from scratch at max (ff, −40 °C) by Newton's method, gmin stepping or source stepping, and every analysis then falls back to the transient, about 30 s each. A column with `nodeset = true` therefore runs one more process first, in `operating_point/`: the pad held at 0 V with the driver off, low and high, each operating point written to a raw file. Every later deck of the column starts from `.nodeset` lines of its own driver state, and the operating points then converge in a few seconds. A nodeset from the wrong state is worse than none: in a trial on the min column's deck, run by hand, the driver-high operating point took 0.9 s from scratch and 7 s to 15 s from the driver-off nodeset. The sky130 min and max columns use nodesets, and no run of their characterisation goes through the fallback.
 
@@ -104,9 +104,9 @@ The shared axis runs from −VDDmax to 2·VDDmax. The clamp split is the zero-cu
 
 Table points are placed one at a time where linear interpolation misses the swept curve most, until every swept voltage is within 1 % (or 2 µA) or the table holds 100 points. A table that still misses the 5 % (or 10 µA) limit stops the build. Table voltages are written to the microvolt, the grid on which the clamp split points are placed. The check of the clamp sum against the sweep counts the voltages it compares, and a column where no swept voltage lies inside both clamp tables stops the build.
 
-C_comp is the mean AC capacitance over the swing, taken from the three biases by Simpson's rule.
+C_comp is the mean AC capacitance over the swing, taken from 13 equally spaced biases from 0 V to VDD by the trapezoid rule. The GPIO's driver-off capacitance has a peak and a dip near VDD/2 from its input stage: at max it is 0.84 pF at 1.40 V and 0.42 pF at 2.00 V. In a trial at max run by hand over 73 biases, its mean was 0.580 pF, the mean of 0 V, VDD/2 and VDD by Simpson's rule 0.518 pF (10.7 % under), and the mean of 13 biases 0.578 pF (0.4 % under).
 
-Where the pad description names its structures, C_comp is also split into C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp. The simulate stage writes `build/netlists/PAD_sensed.spice`, a copy of the cell with a 0 V sense source between the pad net and the pad terminal of every element on the pad. A subcircuit on a deeper instance path is copied under a new name, so other users of it keep the original. Every other element on the pad, at the top or inside a copied subcircuit, also gets sense sources on its ports that reach a supply rail, and its share goes to the power clamp or gnd clamp part by the rail its current returns to. A port on a global net takes the rail that the pad description ties the net to, and a global net without a tie is an error, because the rail its current returns to is unknown. A part without a structure of its own holds only the rails' shares. On the IHP pad that element is the receiver (`xleveldown`), with about 0.017 pF at typ. Most of it returns through the receiver's supplies, the core supply vdd above all, and about 0.45 fF returns through the substrate terminal of its rppd resistor, the global `sub!`, which goes to the gnd clamp part because `sub!` is tied to iovss. Each part is averaged over the three biases like C_comp, and the parts must add up to the directly measured total within 1 % at every bias, or the build stops and names the unassigned share.
+Where the pad description names its structures, C_comp is also split into C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp. The simulate stage writes `build/netlists/PAD_sensed.spice`, a copy of the cell with a 0 V sense source between the pad net and the pad terminal of every element on the pad. A subcircuit on a deeper instance path is copied under a new name, so other users of it keep the original. Every other element on the pad, at the top or inside a copied subcircuit, also gets sense sources on its ports that reach a supply rail, and its share goes to the power clamp or gnd clamp part by the rail its current returns to. A port on a global net takes the rail that the pad description ties the net to, and a global net without a tie is an error, because the rail its current returns to is unknown. A part without a structure of its own holds only the rails' shares. On the IHP pad that element is the receiver (`xleveldown`), with about 0.017 pF at typ. Most of it returns through the receiver's supplies, the core supply vdd above all, and about 0.45 fF returns through the substrate terminal of its rppd resistor, the global `sub!`, which goes to the gnd clamp part because `sub!` is tied to iovss. Each part is averaged over the 13 biases like C_comp, and the parts must add up to the directly measured total within 1 % at every bias, or the build stops and names the unassigned share.
 
 | Column | C_comp_pullup (pF) | C_comp_pulldown (pF) | C_comp_power_clamp (pF) | C_comp_gnd_clamp (pF) | C_comp (pF) | Kit Liberty pad capacitance (pF) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -114,9 +114,9 @@ Where the pad description names its structures, C_comp is also split into C_comp
 | min | 0.0122 | 0.0056 | 0.0555 | 0.0618 | 0.1351 | 0.1904 |
 | max | 0.0108 | 0.0051 | 0.0509 | 0.0562 | 0.1229 | 0.1872 |
 
-The parts come from the extraction report of `wedge-ibis build pads/sg13g2_iopadinout4ma.toml`.
+The parts come from the extraction report of `wedge-ibis build pads/sg13g2_iopadinout4ma.toml`. The Liberty values are the `capacitance` of pin `pad` in the kit's typ, slow and fast IO Liberty files, read and not compared, because the Liberty does not say how it was measured. In the extraction report of `wedge-ibis build pads/sg13g2_iopadinout4ma.toml`, the IHP pad's capacitance at VDD/2 is 12 % to 15 % under the mean of its values at 0 V and VDD.
 
-The sky130 GPIO has no clamp structure on the pad: its clamp diodes are the drain junctions of the driver transistors, and its input ESD sits behind a 250 Ω resistor. Its description names the pullup (`xopath_q0.xodrvr_q0.xodrvr_q0.xpudrvr_strong_q0`) and the pulldown (`...xpddrvr_strong_q0`), and the sensed copy holds 22 sense sources, 3 of them inside copied subcircuits. The 250 Ω resistor into the weak and slow drivers (`xresd_q0` inside `sky130_fd_io__gpiov2_odrvr_sub`) has no port on a rail, so its share of about 50 fF goes to the gnd clamp part, though part of its current returns through the pad supply. The Liberty values are the `capacitance` of pin `pad` in the kit's typ, slow and fast IO Liberty files, read and not compared, because the Liberty does not say how it was measured. In the extraction report of `wedge-ibis build pads/sg13g2_iopadinout4ma.toml`, the IHP pad's capacitance at VDD/2 is 12 % to 15 % under the mean of its values at 0 V and VDD, so a plain mean of the three biases would overstate it.
+The sky130 GPIO has no clamp structure on the pad: its clamp diodes are the drain junctions of the driver transistors, and its input ESD sits behind a 250 Ω resistor. Its description names the pullup (`xopath_q0.xodrvr_q0.xodrvr_q0.xpudrvr_strong_q0`) and the pulldown (`...xpddrvr_strong_q0`), and the sensed copy holds 22 sense sources, 3 of them inside copied subcircuits. The 250 Ω resistor into the weak and slow drivers (`xresd_q0` inside `sky130_fd_io__gpiov2_odrvr_sub`) has no port on a rail, so its share of about 50 fF goes to the gnd clamp part, though part of its current returns through the pad supply.
 
 [Ramp] gives 0.6 of the swing over the 20 % to 80 % time of the rising edge into 50 Ω to ground and the falling edge into 50 Ω to the pad supply.
 
