@@ -95,8 +95,8 @@ The plan changed after measurements: fourteen fixtures for each edge with a leas
    * - 14
      - serious
      - The 60-minute budget did not close for both pads.
-     - ``.ci/run`` prints every step's time, measured on two cores with ``JOBS=2``. The sky130 steps are not built yet.
-     - ``.ci/run`` step times; the sky130 part waits for ``wedge-ibis:sky130_fd_io__top_gpiov2``.
+     - ``.ci/run`` prints every step's time, measured on two cores with ``JOBS=2``. The levers are built: nodesets of each driver state from one operating-point run, the characterisation split into runs by driver state and edge, the sensed copy running only its AC, and a cache of the quick bench's transistor results that signoff's fault runs reuse. The GPIO's waveforms are left out, so sky130 has no tran bench in CI.
+     - ``.ci/run`` on a clean clone with ``JOBS=2`` on two cores: 3646 s, 46 s over the budget (sky130 build 1834 s, signoff 751 s; IHP build 129 s, signoff 528 s; cargo test 288 s). The budget is not met yet.
    * - 15
      - serious
      - A 20 mV sweep misses a diode's exponential between its points at −40 °C.

@@ -43,11 +43,11 @@ Model_type       I/O
 Polarity         Non-Inverting
 Enable           Active-Low
 |                           typ           min           max
-C_comp              5.96989e-13   5.78418e-13   5.17554e-13
-C_comp_pullup       9.03859e-14   9.57030e-14   8.87866e-14
-C_comp_pulldown     9.02605e-14   9.22776e-14   9.11078e-14
-C_comp_power_clamp  7.10778e-14   2.16934e-13   4.86546e-14
-C_comp_gnd_clamp    3.45265e-13   1.73503e-13   2.89005e-13
+C_comp              5.84081e-13   5.58894e-13   5.77933e-13
+C_comp_pullup       8.91099e-14   9.07101e-14   8.85248e-14
+C_comp_pulldown     8.82720e-14   8.73065e-14   9.02045e-14
+C_comp_power_clamp  9.98821e-14   1.03567e-13   1.01928e-13
+C_comp_gnd_clamp    3.06817e-13   2.77310e-13   2.97276e-13
 [Temperature Range]          25         100         -40
 [Voltage Range]             3.3           3         3.6
 [Pulldown]

@@ -49,18 +49,42 @@ The sky130 configuration reads the netlists that `wedge-ibis build` writes to `b
 
 ## Figures
 
-The quick bench compares the playback with the transistor pad at 1,140 voltages halfway between the sweep points of the tables, the pad capacitance at 11 biases over the swing, and a rising and a falling edge into 75 Ω to VDD/2. The tran bench drives each of the seven verification loads of the pad description and each of the model's own fourteen fixtures. The limits are those of the architecture's figure table.
+The quick bench compares the playback with the transistor pad at 1,140 voltages halfway between the sweep points of the tables, the pad capacitance at 11 biases over the swing, and, where the model has waveforms, a rising and a falling edge into 75 Ω to VDD/2. The tran bench drives each of the seven verification loads of the pad description and each of the model's own fourteen fixtures. The limits are those of the architecture's figure table. sg13g2_IOPadInOut4mA:
 
 | Figure | Bench | Limit | typ | min | max |
 | --- | --- | --- | --- | --- | --- |
-| iv_err_pct | quick | 5 % or 10 µA | 0.822 | 0.908 | 0.970 |
+| iv_err_pct | quick | 5 % or 10 µA | 0.907 | 0.908 | 0.999 |
 | clamp_err_pct | quick | 5 % or 10 µA | 0.941 | 0.960 | 0.985 |
-| ccomp_err_pct | quick | 5 % | 0.405 | 0.776 | 0.031 |
-| level_err_pct | quick | 5 % | 0.679 | 0.659 | 0.832 |
-| delay_err_pct | tran | 5 % or 2 ps | 0.502 | 0.319 | 0.673 |
-| edge_err_pct | tran | 5 % | 4.343 | 2.817 | 4.245 |
+| ccomp_err_pct | quick | 5 % | 0.117 | 0.053 | 1.481 |
+| level_err_pct | quick | 5 % | 0.680 | 0.658 | 0.876 |
+| delay_err_pct | tran | 5 % or 2 ps | 0.509 | 0.315 | 0.700 |
+| edge_err_pct | tran | 5 % | 4.392 | 2.873 | 4.006 |
 
-These figures are from `signoff run signoff/ihp_sg13g2.toml -v` in `.ci/run`, which judges the written model and ends in `SIGNOFF PASS`; `.ci/run` prints each bench's report of that run, every load, fixture and edge included. The four planted faults of the configuration (a ground-referenced [POWER Clamp], overlapping clamp tables, C_comp scaled by 1000 and swapped rising and falling waveforms) each fail their row.
+sky130_fd_io__top_gpiov2, whose written model has no waveforms, so its quick bench runs no edge and it has no tran bench:
+
+| Figure | Bench | Limit | typ | min | max |
+| --- | --- | --- | --- | --- | --- |
+| iv_err_pct | quick | 5 % or 10 µA | 1.068 | 0.913 | 0.876 |
+| clamp_err_pct | quick | 5 % or 10 µA | 1.168 | 0.829 | 2.140 |
+| ccomp_err_pct | quick | 5 % | 4.526 | 2.095 | 0.595 |
+
+The GPIO's ccomp_err_pct at typ is close to its limit because its driver-off capacitance has a narrow peak from its input stage (0.91 pF at 1.32 V against about 0.56 pF around it), on which the quick bench's 11 biases land and the 13 of the characterisation do not. Its waveforms miss the tran bench's 20 % to 80 % limit by up to 16.5 % (line33 far end, falling, min) on the candidate model; `signoff/pending` lists each miss.
+
+These figures are from `signoff run signoff/ihp_sg13g2.toml -v` and `signoff run signoff/sky130.toml -v` in `.ci/run`, which judges the written model and ends in `SIGNOFF PASS`; `.ci/run` prints each bench's report of that run, every load, fixture and edge included. The four planted faults of the IHP configuration (a ground-referenced [POWER Clamp], overlapping clamp tables, C_comp scaled by 1000 and swapped rising and falling waveforms) each fail their row, and so do the first three in the sky130 configuration.
+
+`.ci/run` prints the time of each step. On two cores (`JOBS=2`, `taskset -c 2,3`) the whole run took 3646 s, 46 s over the 60-minute budget:
+
+| Step | Time (s) |
+| --- | --- |
+| cargo build --release | 83 |
+| cargo test --release | 288 |
+| build sg13g2_iopadinout4ma | 129 |
+| build sky130_fd_io__top_gpiov2 | 1834 |
+| peer parsers | 32 |
+| signoff ihp_sg13g2 | 528 |
+| signoff sky130 | 751 |
+
+An ngspice process loads the IHP models and pad netlist in 0.4 s and the sky130 combined models with the GPIO netlist in 11 s.
 
 C_comp is written with its four parts (C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp), and the playback places each part on its own rail. The waveform tables are written into fourteen fixtures for each edge. A simulator that reads only the first two of each edge gets the accuracy of a two-waveform model, up to 21.6 % off in 20 % to 80 % time on the resistive loads to a mid-rail voltage; `doc/user_guide.md` gives those figures.
 

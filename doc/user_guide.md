@@ -110,9 +110,9 @@ Where the pad description names its structures, C_comp is also split into C_comp
 
 | Column | C_comp_pullup (pF) | C_comp_pulldown (pF) | C_comp_power_clamp (pF) | C_comp_gnd_clamp (pF) | C_comp (pF) | Kit Liberty pad capacitance (pF) |
 | --- | --- | --- | --- | --- | --- | --- |
-| typ | 0.0114 | 0.0053 | 0.0532 | 0.0585 | 0.1284 | 0.1886 |
-| min | 0.0122 | 0.0056 | 0.0555 | 0.0618 | 0.1351 | 0.1904 |
-| max | 0.0108 | 0.0051 | 0.0509 | 0.0562 | 0.1229 | 0.1872 |
+| typ | 0.0113 | 0.0053 | 0.0539 | 0.0575 | 0.1280 | 0.1886 |
+| min | 0.0121 | 0.0056 | 0.0555 | 0.0608 | 0.1340 | 0.1904 |
+| max | 0.0107 | 0.0051 | 0.0578 | 0.0511 | 0.1247 | 0.1872 |
 
 The parts come from the extraction report of `wedge-ibis build pads/sg13g2_iopadinout4ma.toml`. The Liberty values are the `capacitance` of pin `pad` in the kit's typ, slow and fast IO Liberty files, read and not compared, because the Liberty does not say how it was measured. In the extraction report of `wedge-ibis build pads/sg13g2_iopadinout4ma.toml`, the IHP pad's capacitance at VDD/2 is 12 % to 15 % under the mean of its values at 0 V and VDD.
 
@@ -122,7 +122,7 @@ The sky130 GPIO has no clamp structure on the pad: its clamp diodes are the drai
 
 The waveform tables, a rising and a falling one for each fixture, share one time axis for the three columns. Time zero is the start of the 50 ps data edge at the core input, so the tables hold the input-to-pad delay. Points are placed where linear interpolation misses the 2 ps resampled waveform most, until every sample is within 0.1 % of the swing or the table holds 1,000 points. The reader's rules refuse a waveform that starts or ends more than 2 % of its swing from the DC level that the I-V tables give into the same fixture, so a file with its rising tables under [Falling Waveform] is never played back. That limit is twice the 1 % placement target of the I-V tables, and the IHP waveforms end at most 0.83 % away, as the extraction report `build/reports/sg13g2_iopadinout4ma.extract.md` of `wedge-ibis build` lists.
 
-With the driver low or high, the IHP pad's capacitance is 13 % to 15 % above its driver-off value (the extraction report lists both). IBIS 4.0 holds one C_comp for every state. The driver-off value is written, because it is the pad's capacitance whenever it receives, and the fourteen fixtures carry the edges without the driven value (see Accuracy of the waveforms).
+With the driver low or high, the IHP pad's capacitance is 15 % to 17 % above its driver-off value (the extraction report lists both, the driven values from three biases). IBIS 4.0 holds one C_comp for every state. The driver-off value is written, because it is the pad's capacitance whenever it receives, and the fourteen fixtures carry the edges without the driven value (see Accuracy of the waveforms).
 
 A part of a model that misses its limits is left out of `build/ibis/PAD.ibs` when the pad description names it in `left_out`. `build/candidates/PAD.ibs` always holds every part, so that you can verify the part with `--ibs`.
 
@@ -215,21 +215,21 @@ With the fourteen fixtures and the least-squares playback, the IHP model meets e
 
 | Column | Loads: delay, worst | Loads: 20-80 %, worst | Own fixtures: delay, worst | Own fixtures: 20-80 %, worst | level_err_pct |
 | --- | --- | --- | --- | --- | --- |
-| typ | 0.464 % (c10p) | 4.164 % (d2_r150_060) | 0.502 % | 4.343 % (220 Ω to 3/4 VDD) | 0.679 % |
-| min | 0.319 % (rc22_15p) | 2.732 % (d2_r150_060) | 0.311 % | 2.817 % (220 Ω to 3/4 VDD) | 0.659 % |
-| max | 0.673 % (d2_r150_060) | 3.259 % (d2_r150_060) | 0.661 % | 4.245 % (220 Ω to 3/4 VDD) | 0.832 % |
+| typ | 0.464 % (d1_r50_030) | 4.188 % (d2_r150_060) | 0.509 % | 4.392 % (220 Ω to 3/4 VDD) | 0.680 % |
+| min | 0.312 % (rc22_15p) | 2.676 % (d2_r150_060) | 0.315 % | 2.873 % (220 Ω to 3/4 VDD) | 0.658 % |
+| max | 0.700 % (d2_r150_060) | 3.254 % (d2_r150_060) | 0.690 % | 4.006 % (220 Ω to 3/4 VDD) | 0.876 % |
 
-The loads are the seven of the pad description, lines at both ends. The largest voltage difference over an edge is 2.66 % of the swing on a load (d1_r50_030 at max) and 2.36 % on a fixture (50 Ω to 5/8 VDD at max). level_err_pct is set by the waveforms' ends against the DC levels of the I-V tables; the levels on the quick load agree within 0.32 %.
+The loads are the seven of the pad description, lines at both ends. The largest voltage difference over an edge is 2.64 % of the swing on a load (d1_r50_030 at max) and 2.44 % on a fixture (50 Ω to 5/8 VDD at max). level_err_pct is set by the waveforms' ends against the DC levels of the I-V tables; the levels on the quick load agree within 0.32 %.
 
 A simulator that reads only the first two waveforms of each edge gets the two-fixture model, reported by the same tran bench and not judged:
 
 | Column | Two waveforms: delay, worst | Two waveforms: 20-80 %, worst |
 | --- | --- | --- |
-| typ | 3.223 % (r75_half) | 18.314 % (d3_line60, far end) |
-| min | 2.760 % (r75_half) | 15.870 % (d2_r150_060) |
-| max | 3.294 % (r75_half) | 21.608 % (d3_line60, far end) |
+| typ | 3.223 % (r75_half) | 18.288 % (d3_line60, far end) |
+| min | 2.756 % (r75_half) | 15.871 % (d2_r150_060) |
+| max | 3.304 % (r75_half) | 21.617 % (d3_line60, far end) |
 
-The written C_comp is the driver-off mean. With the driven mean instead (13 % to 15 % higher), the same tran bench gave a worst 20 % to 80 % error of 3.92 % (typ), 2.32 % (min) and 3.77 % (max), a little better on the edges, but ccomp_err_pct against the driver-off pad would then be 13 % to 15 %, over its 5 % limit. That comparison was run once on a copy of the written model with each C_comp and its parts scaled to the driven mean, and is not repeated in CI.
+The written C_comp is the driver-off mean. With the driven mean instead (13 % to 15 % higher by the three-bias mean of an earlier release), the same tran bench gave a worst 20 % to 80 % error of 3.92 % (typ), 2.32 % (min) and 3.77 % (max), a little better on the edges, but ccomp_err_pct against the driver-off pad would then be 13 % to 15 %, over its 5 % limit. That comparison was run once on a copy of the written model with each C_comp and its parts scaled to the driven mean, and is not repeated in CI.
 
 ## Sign-off
 
