@@ -12,6 +12,16 @@ pub fn iv_error_pct(reference: f64, value: f64) -> f64 {
     100.0 * (value - reference).abs() / scale
 }
 
+/// Mean over equally spaced biases, by the trapezoid rule.
+pub fn swing_mean(values: &[f64]) -> f64 {
+    let n = values.len();
+    if n == 1 {
+        return values[0];
+    }
+    let inner: f64 = values[1..n - 1].iter().sum();
+    (inner + (values[0] + values[n - 1]) / 2.0) / (n - 1) as f64
+}
+
 pub fn relative_error_pct(reference: f64, value: f64) -> f64 {
     if reference == 0.0 {
         return if value == 0.0 { 0.0 } else { f64::INFINITY };

@@ -1,6 +1,7 @@
 // Verify stage: playback against the transistor pad
 
 use crate::extract::tables::Sweep;
+pub use crate::figures::swing_mean;
 use crate::figures::{iv_error_pct, relative_error_pct, worst};
 use crate::ibis::{self, IbisFile};
 use crate::ibis::{Model, Waveform};
@@ -116,15 +117,6 @@ pub struct Figure {
     pub at: String,
 }
 
-/// Mean over equally spaced biases, by the trapezoid rule.
-pub fn swing_mean(values: &[f64]) -> f64 {
-    let n = values.len();
-    if n == 1 {
-        return values[0];
-    }
-    let inner: f64 = values[1..n - 1].iter().sum();
-    (inner + (values[0] + values[n - 1]) / 2.0) / (n - 1) as f64
-}
 
 fn worst_over(name: &'static str, volts: &[f64], errors: &[f64], what: &str) -> Figure {
     match worst(errors) {

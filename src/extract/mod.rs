@@ -214,14 +214,7 @@ pub fn read_parts(pad: &Pad, folder: &Path, log: &str, totals: &[f64], biases: &
 }
 
 /// C_comp over the swing: the mean of equally spaced biases from 0 V to VDD by the trapezoid rule.
-pub fn ccomp_mean(values: &[f64]) -> f64 {
-    let count = values.len();
-    if count == 1 {
-        return values[0];
-    }
-    let inner: f64 = values[1..count - 1].iter().sum();
-    (inner + (values[0] + values[count - 1]) / 2.0) / (count - 1) as f64
-}
+pub use crate::figures::swing_mean as ccomp_mean;
 
 /// Per-column curves on candidate voltages, with the table built from the placed points.
 fn fit(name: &str, candidates: &[f64], curves: [Vec<f64>; 3], required: &[usize], report: &mut String) -> Result<IvTable> {
