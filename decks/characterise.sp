@@ -24,7 +24,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 
-{% if part == "off" or part == "ccomp_parts" -%}
+{% if ccomp -%}
 * C_comp with the driver off
 {% for bias in biases -%}
 alter vfixture dc={{ bias.volts }}

@@ -60,6 +60,12 @@ pub fn bias_volts(corner: &Corner) -> [f64; 3] {
     [0.0, corner.pad_supply / 2.0, corner.pad_supply]
 }
 
+/// The part whose run gives C_comp: the sensed copy where the pad names its structures, whose
+/// total is the pad's own to 1e-8 and spares the driver-off run the AC at every bias.
+pub fn ccomp_part(pad: &Pad) -> Part {
+    if pad.structures.is_some() { Part::Parts } else { Part::Off }
+}
+
 /// The sensed copy of the pad cell for the C_comp split, where the pad names its structures.
 pub fn sensed_copy(pad: &Pad) -> Result<Option<netlist::SensedCopy>> {
     let Some(paths) = &pad.structures else { return Ok(None) };
@@ -216,6 +222,7 @@ pub fn deck_with(pad: &Pad, corner: &Corner, source: &Source, part: Part, sensed
             dut => dut_line(pad, sensed.map(|(_, copy)| copy)),
             nodesets => nodesets,
             part => part.name(),
+            ccomp => ccomp_part(pad) == part,
             senses => sensed.map(|(_, copy)| copy.senses.iter().enumerate().map(|(index, sense)| context! { index => index, vector => format!("v.xdut.{}", sense.source) }).collect::<Vec<_>>()).unwrap_or_default(),
             fixture_c => pad.fixtures.iter().any(|fixture| fixture.c > 0.0),
             fixture_c_idle => IDLE_C,

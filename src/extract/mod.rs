@@ -82,13 +82,16 @@ pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun
     let low = read_sweep(&folder_of(Part::Low), "low", start, stop)?;
     let high = read_sweep(&folder_of(Part::High), "high", start, stop)?;
 
-    let folder = folder_of(Part::Off);
-    let log = &logs["off"];
+    // C_comp from the sensed copy where the pad names its structures, else from the driver-off run
+    let ccomp_part = simulate::ccomp_part(pad);
+    let folder = folder_of(ccomp_part);
+    if ccomp_part != Part::Off {
+        logs.insert(ccomp_part.name(), run_log(&folder)?);
+    }
     let biases = simulate::ccomp_bias_names();
     let names: Vec<String> = biases.iter().map(|bias| format!("ccomp_{bias}")).collect();
     let wanted: Vec<&str> = names.iter().map(String::as_str).collect();
-    let (totals_names, wanted_totals) = (names.clone(), wanted.clone());
-    let found = output::measures(log, &wanted, &folder.join("ngspice.log").display().to_string())?;
+    let found = output::measures(&logs[ccomp_part.name()], &wanted, &folder.join("ngspice.log").display().to_string())?;
     let ccomp: Vec<f64> = names.iter().map(|name| found[name]).collect();
     if ccomp.iter().any(|value| *value <= 0.0) {
         bail!("{}: C_comp is not positive at every bias: {ccomp:?}", folder.display());
@@ -127,13 +130,8 @@ pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun
         bail!("{}: the driven C_comp is not positive at every bias: {ccomp_driven:?}", column_shown(build, pad, &corner.column));
     }
     let parts = if pad.structures.is_some() {
-        let parts_folder = simulate::parts_folder(build, pad, &corner.column);
-        let shown = parts_folder.join("ngspice.log").display().to_string();
-        let parts_log = run_log(&parts_folder)?;
-        // the parts add up to the sensed run's own total
-        let found = output::measures(&parts_log, &wanted_totals, &shown)?;
-        let totals: Vec<f64> = totals_names.iter().map(|name| found[name]).collect();
-        read_parts(pad, &parts_folder, &parts_log, &totals, &biases, &corner.column)?
+        // the parts add up to the sensed run's own total, which is C_comp
+        read_parts(pad, &folder, &logs[ccomp_part.name()], &ccomp, &biases, &corner.column)?
     } else {
         None
     };

@@ -109,11 +109,11 @@ impl Kit {
         std::env::var("PDK_ROOT").map(PathBuf::from).map_err(|_| anyhow!("PDK_ROOT is not set"))
     }
 
-    /// The .lib lines that load the device models of one column.
-    pub fn model_lines(&self, corner: &Corner) -> Vec<String> {
+    /// The lines that load the device models of one column.
+    pub fn model_lines(&self, corner: &Corner) -> Result<Vec<String>> {
         match self {
-            Kit::IhpSg13g2 => ihp::model_lines(corner),
-            Kit::Sky130A => sky130::model_lines(&Kit::root().map(|root| root.display().to_string()).unwrap_or_default(), corner),
+            Kit::IhpSg13g2 => Ok(ihp::model_lines(corner)),
+            Kit::Sky130A => sky130::model_lines(&Kit::root()?, corner),
         }
     }
 

@@ -15,9 +15,43 @@ pub const MODEL_NOTES: &[&str] = &[
 
 pub const RES_CORNERS: &[&str] = &["typ"];
 
-/// The combined models at one column's process.
-pub fn model_lines(root: &str, corner: &Corner) -> Vec<String> {
-    vec![format!(".lib \"{root}/sky130A/libs.tech/combined/sky130.lib.spice\" {}", corner.process)]
+/// The combined models at one column's process: the cards of the process's section of
+/// sky130.lib.spice, with each included file by its whole path. With ngspice-45, an operating
+/// point of the GPIO at ss took 8 s longer through one `.lib` line of this file than through
+/// these cards.
+pub fn model_lines(root: &Path, corner: &Corner) -> Result<Vec<String>> {
+    let path = root.join("sky130A/libs.tech/combined/sky130.lib.spice");
+    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    section_cards(&text, path.parent().unwrap(), &corner.process).map_err(|error| anyhow!("{}: {error}", path.display()))
+}
+
+/// The .param and .include cards of one section of a .lib file, includes by whole path.
+pub fn section_cards(text: &str, folder: &Path, section: &str) -> Result<Vec<String>> {
+    let mut cards = Vec::new();
+    let mut inside = false;
+    for (number, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let keyword = words.first().map(|word| word.to_ascii_lowercase()).unwrap_or_default();
+        if !inside {
+            inside = keyword == ".lib" && words.len() == 2 && words[1] == section;
+            continue;
+        }
+        match keyword.as_str() {
+            "" => {}
+            word if word.starts_with('*') => {}
+            ".endl" => return Ok(cards),
+            ".param" => cards.push(line.trim().to_string()),
+            ".include" | ".inc" if words.len() == 2 => {
+                let file = words[1].trim_matches(|c| c == '"' || c == '\'');
+                cards.push(format!(".include \"{}\"", folder.join(file).display()));
+            }
+            _ => bail!("line {}: section {section} holds {line:?}, which is not a .param or .include card", number + 1),
+        }
+    }
+    if inside {
+        bail!("section {section} has no .endl");
+    }
+    bail!("no section {section}")
 }
 
 /// The kit's hsa mode solves every DC sweep point from scratch, many times the time of spe,
@@ -407,5 +441,44 @@ mod tests {
         assert!((number("0.6u").unwrap() - 0.6e-6).abs() < 1e-18);
         assert!((number("2meg").unwrap() - 2e6).abs() < 1e-6);
         assert!(number("abc").is_err());
+    }
+
+    const LIB: &str = "* models\n.lib tt_mm\n.param a=2\n.endl tt_mm\n\n.lib tt\n.param MC_MM_SWITCH=0\n* comment\n\n.include continuous/models_fet.spice\n.inc \"corners/tt.spice\"\n.endl tt\n.lib ss\n.param b=1\n.endl ss\n";
+
+    #[test]
+    fn section_cards_by_whole_path() {
+        println!("sky130: one .lib section's cards with included files by whole path, and no card of another section");
+        let cards = section_cards(LIB, Path::new("/kit/combined"), "tt").unwrap();
+        assert_eq!(cards, [".param MC_MM_SWITCH=0", ".include \"/kit/combined/continuous/models_fet.spice\"", ".include \"/kit/combined/corners/tt.spice\""]);
+        assert_eq!(section_cards(LIB, Path::new("/kit"), "ss").unwrap(), [".param b=1"]);
+    }
+
+    #[test]
+    fn section_cards_bad_inputs() {
+        println!("sky130: a missing section, a section without .endl (alone or running into the next) and a card other than .param or .include are errors");
+        let error = section_cards(LIB, Path::new("/kit"), "nokit").unwrap_err().to_string();
+        assert!(error.contains("no section nokit"), "{error}");
+        let error = section_cards(&LIB.replace(".endl tt\n", ""), Path::new("/kit"), "tt").unwrap_err().to_string();
+        assert!(error.contains("line 12") && error.contains(".lib ss"), "{error}");
+        let error = section_cards(&LIB.replace(".endl ss\n", ""), Path::new("/kit"), "ss").unwrap_err().to_string();
+        assert!(error.contains("section ss has no .endl"), "{error}");
+        let error = section_cards(&LIB.replace(".param b=1", ".lib other.lib b"), Path::new("/kit"), "ss").unwrap_err().to_string();
+        assert!(error.contains("line 14") && error.contains(".lib other.lib b"), "{error}");
+    }
+
+    #[test]
+    fn kit_sections_load_the_same_files() {
+        println!("sky130: the kit's tt, ss and ff sections give their .param cards and every included file, each of which exists");
+        let root = PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()));
+        for (process, parameters) in [("tt", "parameters_fet_tt"), ("ss", "parameters_fet_ss"), ("ff", "parameters_fet_ff")] {
+            let corner = Corner { column: "typ".into(), process: process.into(), res: "typ".into(), pad_supply: 3.3, core_supply: 1.8, temp: 25.0, nodeset: false };
+            let cards = model_lines(&root, &corner).unwrap();
+            let includes: Vec<&String> = cards.iter().filter(|card| card.starts_with(".include")).collect();
+            assert!(includes.len() >= 10 && cards.iter().any(|card| card.contains(parameters)), "{process}: {cards:?}");
+            for card in includes {
+                let path = card.trim_start_matches(".include ").trim_matches('"');
+                assert!(Path::new(path).is_file(), "{process}: {path}");
+            }
+        }
     }
 }

@@ -28,7 +28,7 @@ pub fn preamble(pad: &Pad, corner: &Corner, source: &Source) -> Result<String> {
     let mut text = String::new();
     match source {
         Source::Own { .. } => {
-            for line in pad.kit.model_lines(corner) {
+            for line in pad.kit.model_lines(corner)? {
                 writeln!(text, "{line}")?;
             }
         }
