@@ -95,8 +95,8 @@ The plan changed after measurements: fourteen fixtures for each edge with a leas
    * - 14
      - serious
      - The 60-minute budget did not close for both pads.
-     - ``.ci/run`` prints every step's time, measured on two cores with ``JOBS=2``. The levers are built: nodesets of each driver state from one operating-point run, the characterisation split into runs by driver state and edge, the sensed copy running only its AC, and a cache of the quick bench's transistor results that signoff's fault runs reuse. The GPIO's waveforms are left out, so sky130 has no tran bench in CI.
-     - ``.ci/run`` on a clean clone with ``JOBS=2`` on two cores: 3646 s, 46 s over the budget (sky130 build 1834 s, signoff 751 s; IHP build 129 s, signoff 528 s; cargo test 288 s). The budget is not met yet.
+     - ``.ci/run`` prints every step's time, measured on two cores with ``JOBS=2``. The levers are built: nodesets of each driver state from one operating-point run, the characterisation split into runs by driver state and edge, the sensed copy running only its AC and giving C_comp, so that the driver-off run runs none, the sky130 models loaded as the cards of their section by whole path, and a cache of the quick bench's transistor results that signoff's fault runs reuse. The GPIO's waveforms are left out, so sky130 has no tran bench in CI.
+     - ``.ci/run`` on a clean clone of 49af702 with ``JOBS=2`` on two cores: 2432 s, within the budget (sky130 build 1084 s, signoff 501 s; IHP build 102 s, signoff 404 s; cargo test 244 s).
    * - 15
      - serious
      - A 20 mV sweep misses a diode's exponential between its points at −40 °C.
@@ -120,8 +120,8 @@ The plan changed after measurements: fourteen fixtures for each edge with a leas
    * - 19
      - minor
      - A cache key of transistor-side results would miss inputs outside the deck.
-     - Not built: the fault runs do not reuse transistor-side results, so there is no cache.
-     - Nothing to cover while there is no cache.
+     - With ``--signoff``, the quick bench's transistor runs go through ``build/cache/``, keyed by the contents of the deck and of every file that it includes (followed into their includes), the files written beside it, ngspice's start-up files and the OSDI and code-model files they load, PDK, whether SPICE_USERINIT_DIR is set, and the ngspice version, with the project's own path replaced. signoff's clean run fills it before the first fault copy is made.
+     - ``tests/cache.rs``: a changed netlist, header, included file, start-up file, version or PDK misses, the same contents under another root hit, and a failed run leaves no entry; the fault runs of ``signoff run signoff/sky130.toml`` in ``.ci/run``.
 
 Cases from the second review
 ----------------------------

@@ -61,7 +61,8 @@ pub fn bias_volts(corner: &Corner) -> [f64; 3] {
 }
 
 /// The part whose run gives C_comp: the sensed copy where the pad names its structures, whose
-/// total is the pad's own to 1e-8 and spares the driver-off run the AC at every bias.
+/// total lay within 2e-8 of the cell's own at every bias of the GPIO's CI build, so that the
+/// driver-off run needs no AC.
 pub fn ccomp_part(pad: &Pad) -> Part {
     if pad.structures.is_some() { Part::Parts } else { Part::Off }
 }

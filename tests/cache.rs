@@ -150,7 +150,7 @@ fn changed_inputs_miss() {
     assert_ne!(cache::key(&other, &version, &folder).unwrap(), base);
     println!("set PDK");
     let mut other = copy_of(&job);
-    other.environment.push(("PDK".into(), "another-kit".into()));
+    other.environment.push(("PDK".into(), "nokit".into()));
     assert_ne!(cache::key(&other, &version, &folder).unwrap(), base);
 }
 

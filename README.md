@@ -72,19 +72,19 @@ The GPIO's ccomp_err_pct at typ is close to its limit because its driver-off cap
 
 These figures are from `signoff run signoff/ihp_sg13g2.toml -v` and `signoff run signoff/sky130.toml -v` in `.ci/run`, which judges the written model and ends in `SIGNOFF PASS`; `.ci/run` prints each bench's report of that run, every load, fixture and edge included. The four planted faults of the IHP configuration (a ground-referenced [POWER Clamp], overlapping clamp tables, C_comp scaled by 1000 and swapped rising and falling waveforms) each fail their row, and so do the first three in the sky130 configuration.
 
-`.ci/run` prints the time of each step. On two cores (`JOBS=2`, `taskset -c 2,3`) the whole run took 3646 s, 46 s over the 60-minute budget:
+`.ci/run` prints the time of each step. On two cores (`JOBS=2`, `taskset -c 2,3`), a clean clone of 49af702 took 2432 s, within the 60-minute budget:
 
 | Step | Time (s) |
 | --- | --- |
-| cargo build --release | 83 |
-| cargo test --release | 288 |
-| build sg13g2_iopadinout4ma | 129 |
-| build sky130_fd_io__top_gpiov2 | 1834 |
-| peer parsers | 32 |
-| signoff ihp_sg13g2 | 528 |
-| signoff sky130 | 751 |
+| cargo build --release | 72 |
+| cargo test --release | 244 |
+| build sg13g2_iopadinout4ma | 102 |
+| build sky130_fd_io__top_gpiov2 | 1084 |
+| peer parsers | 24 |
+| signoff ihp_sg13g2 | 404 |
+| signoff sky130 | 501 |
 
-An ngspice process loads the IHP models and pad netlist in 0.4 s and the sky130 combined models with the GPIO netlist in 11 s.
+An ngspice process loads the IHP models and pad netlist in 0.4 s. The sky130 kit layer loads the cards of the column's section of `libs.tech/combined/sky130.lib.spice`, each included file by its whole path, and not that file's `.lib` section: through the `.lib` line, the GPIO build's runs other than `off` took 3052 s of ngspice time in the two-core run of 9507da4, against 1912 s through the cards in the run above.
 
 C_comp is written with its four parts (C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp), and the playback places each part on its own rail. The waveform tables are written into fourteen fixtures for each edge. A simulator that reads only the first two of each edge gets the accuracy of a two-waveform model, up to 21.6 % off in 20 % to 80 % time on the resistive loads to a mid-rail voltage; `doc/user_guide.md` gives those figures.
 

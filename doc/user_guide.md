@@ -53,17 +53,17 @@ Each column runs as five ngspice processes, six where the pad names its structur
 
 | Run folder | Driver | What it runs |
 | --- | --- | --- |
-| `off` | off | AC at 13 biases (C_comp), then the DC sweep |
+| `off` | off | AC at 13 biases (C_comp) where the pad names no structures, then the DC sweep |
 | `low` | low | AC at three biases (the driven capacitance, for the report), then the DC sweep |
 | `high` | high | the same with the driver high |
 | `rising` | low, then switching | the rising waveform into each fixture |
 | `falling` | high, then switching | the falling waveform into each fixture |
-| `ccomp_parts` | off | the AC of the sensed copy for the C_comp parts, where the pad names its structures |
+| `ccomp_parts` | off | where the pad names its structures, the AC of the sensed copy at 13 biases: C_comp and its parts |
 
 | Analysis | State | Result |
 | --- | --- | --- |
 | DC sweep of the pad, −4.2 V to 7.2 V in 10 mV steps, run as two halves from 0 V outwards | driver off, low, high | `off_down.txt` and `off_up.txt`, and so on for `low` and `high` |
-| AC at 10 MHz at 13 biases from 0 V to VDD | driver off | C_comp, and in `ccomp_parts` its parts |
+| AC at 10 MHz at 13 biases from 0 V to VDD | driver off | C_comp, in `ccomp_parts` with its parts |
 | AC at 10 MHz at Vpad 0, VDD/2 and VDD | driver low, driver high | the driven capacitance, for the report |
 | transient, data edge at 1 ns, to the `[transient]` stop | rising and falling, into each fixture | `wave_rise_N.txt`, `wave_fall_N.txt` for fixture N |
 
@@ -81,7 +81,7 @@ When ngspice cannot find an operating point by Newton's method, gmin stepping or
 
 On the sky130 GPIO, ngspice cannot find an operating point from scratch at max (ff, −40 °C) by Newton's method, gmin stepping or source stepping, and every analysis then falls back to the transient, about 30 s each. A column with `nodeset = true` therefore runs one more process first, in `operating_point/`: the pad held at 0 V with the driver off, low and high, each operating point written to a raw file. Every later deck of the column starts from `.nodeset` lines of its own driver state, and the operating points then converge in a few seconds. A nodeset from the wrong state is worse than none: in a trial on the min column's deck, run by hand, the driver-high operating point took 0.9 s from scratch and 7 s to 15 s from the driver-off nodeset. The sky130 min and max columns use nodesets, and no run of their characterisation goes through the fallback.
 
-The sensed copy of the cell (see Extraction) runs only its AC. Its 0 V sense sources slowed every analysis of the GPIO two to three times over (in trials on the max column's decks, run by hand, the driver-low sweep down to −4.2 V took 94 s on the sensed copy and 28 s to 39 s on the cell itself), so the sweeps and waveforms run on the cell itself.
+The sensed copy of the cell (see Extraction) runs only its AC. Its 0 V sense sources slowed every analysis of the GPIO two to three times over (in trials on the max column's decks, run by hand, the driver-low sweep down to −4.2 V took 94 s on the sensed copy and 28 s to 39 s on the cell itself), so the sweeps and waveforms run on the cell itself. The sense sources carry no AC voltage, and the sensed copy's total C_comp matched the cell's own within 2e-8 of its value at every bias and column of the GPIO (the CI build of 3dbd1ec, where both still ran it), so C_comp is taken from the sensed copy and the `off` run of such a pad runs no AC. The min `off` deck of 3dbd1ec, run once with and once without its AC on an idle core, took 179 s and 88 s.
 
 A waveform must settle before its transient ends. A sky130 fixture edge into 50 Ω has a tail with a time constant of 22 ns (typ) to 38 ns (min), so the GPIO's transients run to 150 ns with a step of at most 1 ns and ngspice's trtol at 1 (`[transient]`). In a trial of the min column's falling edge into 50 Ω to VDD, rerun by hand from its deck, a largest step of 2 ns moved the waveform by 0.006 % of its swing and 3 ns by 0.014 %, and ngspice's own trtol of 7 moved its 20 % to 80 % time by 4 %. The extract stage stops with an error that names the run folder and the waveform's file when a waveform ends more than 2 % of its swing from the DC level of the I-V tables into its fixture.
 
@@ -142,7 +142,7 @@ The IHP pad's ESD diodes (dantenna, dpantenna) use a kit model made for reverse 
 
 ## sky130
 
-The sky130 kit layer loads `libs.tech/combined` at each column's process and runs ngspice with `set ngbehavior=spe`. The kit's own hsa mode solves every point of a DC sweep from scratch, which makes a 10 mV sweep of the GPIO take many times as long for the same values. The combined models have no bin for the one esd_nfet_g5v0d10v5 of w = 5.4 µm and l = 0.6 µm in the GPIO's input path, so the simulate stage writes `build/netlists/COLUMN/sky130_fd_io__top_gpiov2.spice`: the kit netlist with that instance pointed at a subcircuit built from the kit's libs.ref bin and the column's corner parameters. The file names the kit files it came from and is never committed. `signoff/sky130.toml` gives signoff the same file as the cell's netlist, so that characterisation and sign-off see the same device models.
+The sky130 kit layer loads `libs.tech/combined` at each column's process and runs ngspice with `set ngbehavior=spe`. It writes the cards of the process's section of `sky130.lib.spice` into each deck, each included file by its whole path, as signoff's header does, and not a `.lib` line of that file: through the `.lib` line, an operating point of the GPIO at ss took 40.5 s against 32.1 s, and the build's runs other than `off` 3052 s against 1912 s on two cores (README). The kit's own hsa mode solves every point of a DC sweep from scratch, which makes a 10 mV sweep of the GPIO take many times as long for the same values. The combined models have no bin for the one esd_nfet_g5v0d10v5 of w = 5.4 µm and l = 0.6 µm in the GPIO's input path, so the simulate stage writes `build/netlists/COLUMN/sky130_fd_io__top_gpiov2.spice`: the kit netlist with that instance pointed at a subcircuit built from the kit's libs.ref bin and the column's corner parameters. The file names the kit files it came from and is never committed. `signoff/sky130.toml` gives signoff the same file as the cell's netlist, so that characterisation and sign-off see the same device models.
 
 `pads/sky130_fd_io__top_gpiov2.toml` describes the strong push-pull mode (DM = 110, SLOW = 0). Its I-V tables, clamps, C_comp and C_comp parts and [Ramp] are written and signed off. Its waveforms are left out of `build/ibis/sky130_gpiov2.ibs` and kept in `build/candidates/sky130_gpiov2.ibs`, because the tran bench of the candidate misses the 20 % to 80 % limit on falling edges into capacitive and line loads at every column. `signoff/pending` lists each miss by load, column and edge.
 
