@@ -21,7 +21,7 @@ pub const EDGE: f64 = 50e-12;
 pub const BIASES: [&str; 3] = ["zero", "mid", "top"];
 /// Biases of C_comp from 0 V to VDD. The GPIO's driver-off capacitance has a peak and a dip
 /// near VDD/2 from its input stage, and at max the mean of 0 V, VDD/2 and VDD by Simpson's
-/// rule lay 10.7 % under its mean over 73 biases in a trial run by hand; with 13 it lay 0.4 % under.
+/// rule lay 10.7 % under its mean over 73 biases in a trial run once outside CI; with 13 it lay 0.4 % under.
 pub const CCOMP_POINTS: usize = 13;
 
 /// Names of the C_comp biases in the deck's measures.

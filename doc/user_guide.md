@@ -79,11 +79,11 @@ The pair to 0 V and to the pad supply comes first, so that a simulator that read
 
 When ngspice cannot find an operating point by Newton's method, gmin stepping or source stepping, it falls back to a short transient, and that transient takes every pulse source at the pulse's initial value, whatever its DC value says. A driver-high sweep whose data pulse starts at 0 V would then return driver-low points wherever the fallback runs. Every deck therefore sets the data pulse to start at its DC level before each DC and AC analysis. `tests/fallback.rs` forces the fallback at every point of rdpad's sweeps (a floating node, with gmin and source stepping switched off in its decks) and checks that the driver-high sweep holds the pullup current; with the pulse left at 0 V the same test fails. No sweep of the IHP build in `.ci/run` went through the fallback.
 
-On the sky130 GPIO, ngspice cannot find an operating point from scratch at max (ff, −40 °C) by Newton's method, gmin stepping or source stepping, and every analysis then falls back to the transient, about 30 s each. A column with `nodeset = true` therefore runs one more process first, in `operating_point/`: the pad held at 0 V with the driver off, low and high, each operating point written to a raw file. Every later deck of the column starts from `.nodeset` lines of its own driver state, and the operating points then converge in a few seconds. A nodeset from the wrong state is worse than none: in a trial on the min column's deck, run by hand, the driver-high operating point took 0.9 s from scratch and 7 s to 15 s from the driver-off nodeset. The sky130 min and max columns use nodesets, and no run of their characterisation goes through the fallback.
+On the sky130 GPIO, ngspice cannot find an operating point from scratch at max (ff, −40 °C) by Newton's method, gmin stepping or source stepping, and every analysis then falls back to the transient, about 30 s each. A column with `nodeset = true` therefore runs one more process first, in `operating_point/`: the pad held at 0 V with the driver off, low and high, each operating point written to a raw file. Every later deck of the column starts from `.nodeset` lines of its own driver state, and the operating points then converge in a few seconds. A nodeset from the wrong state is worse than none: in a trial on the min column's deck, run once outside CI, the driver-high operating point took 0.9 s from scratch and 7 s to 15 s from the driver-off nodeset. The sky130 min and max columns use nodesets, and no run of their characterisation goes through the fallback.
 
-The sensed copy of the cell (see Extraction) runs only its AC. Its 0 V sense sources slowed every analysis of the GPIO two to three times over (in trials on the max column's decks, run by hand, the driver-low sweep down to −4.2 V took 94 s on the sensed copy and 28 s to 39 s on the cell itself), so the sweeps and waveforms run on the cell itself. The sense sources carry no AC voltage, and the sensed copy's total C_comp matched the cell's own within 2e-8 of its value at every bias and column of the GPIO (the CI build of 3dbd1ec, where both still ran it), so C_comp is taken from the sensed copy and the `off` run of such a pad runs no AC. The min `off` deck of 3dbd1ec, run once with and once without its AC on an idle core, took 179 s and 88 s.
+The sensed copy of the cell (see Extraction) runs only its AC. Its 0 V sense sources slowed every analysis of the GPIO two to three times over (in trials on the max column's decks, run once outside CI, the driver-low sweep down to −4.2 V took 94 s on the sensed copy and 28 s to 39 s on the cell itself), so the sweeps and waveforms run on the cell itself. The sense sources carry no AC voltage, and the sensed copy's total C_comp matched the cell's own within 2e-8 of its value at every bias and column of the GPIO (the CI build of 3dbd1ec, where both still ran it), so C_comp is taken from the sensed copy and the `off` run of such a pad runs no AC. The min `off` deck of 3dbd1ec, run once with and once without its AC on an idle core, took 179 s and 88 s.
 
-A waveform must settle before its transient ends. A sky130 fixture edge into 50 Ω has a tail with a time constant of 22 ns (typ) to 38 ns (min), so the GPIO's transients run to 150 ns with a step of at most 1 ns and ngspice's trtol at 1 (`[transient]`). In a trial of the min column's falling edge into 50 Ω to VDD, rerun by hand from its deck, a largest step of 2 ns moved the waveform by 0.006 % of its swing and 3 ns by 0.014 %, and ngspice's own trtol of 7 moved its 20 % to 80 % time by 4 %. The extract stage stops with an error that names the run folder and the waveform's file when a waveform ends more than 2 % of its swing from the DC level of the I-V tables into its fixture.
+A waveform must settle before its transient ends. A sky130 fixture edge into 50 Ω has a tail with a time constant of 22 ns (typ) to 38 ns (min), so the GPIO's transients run to 150 ns with a step of at most 1 ns and ngspice's trtol at 1 (`[transient]`). In a trial of the min column's falling edge into 50 Ω to VDD, rerun once from its deck outside CI, a largest step of 2 ns moved the waveform by 0.006 % of its swing and 3 ns by 0.014 %, and ngspice's own trtol of 7 moved its 20 % to 80 % time by 4 %. The extract stage stops with an error that names the run folder and the waveform's file when a waveform ends more than 2 % of its swing from the DC level of the I-V tables into its fixture.
 
 The sweep runs from VDDmin − 2·VDDmax to 2·VDDmax, so that every column covers the shared voltage axis of the tables after it is resampled with its own supply. It starts near 0 V and steps outwards in both directions, because ngspice could not find the operating point at −4.2 V from scratch on the IHP max column, where it reaches the same point step by step. The reader joins the halves and checks them as one sweep.
 
@@ -104,7 +104,7 @@ The shared axis runs from −VDDmax to 2·VDDmax. The clamp split is the zero-cu
 
 Table points are placed one at a time where linear interpolation misses the swept curve most, until every swept voltage is within 1 % (or 2 µA) or the table holds 100 points. A table that still misses the 5 % (or 10 µA) limit stops the build. Table voltages are written to the microvolt, the grid on which the clamp split points are placed. The check of the clamp sum against the sweep counts the voltages it compares, and a column where no swept voltage lies inside both clamp tables stops the build.
 
-C_comp is the mean AC capacitance over the swing, taken from 13 equally spaced biases from 0 V to VDD by the trapezoid rule. The GPIO's driver-off capacitance has a peak and a dip near VDD/2 from its input stage: at max it is 0.84 pF at 1.40 V and 0.42 pF at 2.00 V. In a trial at max run by hand over 73 biases, its mean was 0.580 pF, the mean of 0 V, VDD/2 and VDD by Simpson's rule 0.518 pF (10.7 % under), and the mean of 13 biases 0.578 pF (0.4 % under).
+C_comp is the mean AC capacitance over the swing, taken from 13 equally spaced biases from 0 V to VDD by the trapezoid rule. The GPIO's driver-off capacitance has a peak and a dip near VDD/2 from its input stage: at max it is 0.84 pF at 1.40 V and 0.42 pF at 2.00 V. In a trial at max run once outside CI over 73 biases, its mean was 0.580 pF, the mean of 0 V, VDD/2 and VDD by Simpson's rule 0.518 pF (10.7 % under), and the mean of 13 biases 0.578 pF (0.4 % under).
 
 Where the pad description names its structures, C_comp is also split into C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp. The simulate stage writes `build/netlists/PAD_sensed.spice`, a copy of the cell with a 0 V sense source between the pad net and the pad terminal of every element on the pad. A subcircuit on a deeper instance path is copied under a new name, so other users of it keep the original. Every other element on the pad, at the top or inside a copied subcircuit, also gets sense sources on its ports that reach a supply rail, and its share goes to the power clamp or gnd clamp part by the rail its current returns to. A port on a global net takes the rail that the pad description ties the net to, and a global net without a tie is an error, because the rail its current returns to is unknown. A part without a structure of its own holds only the rails' shares. On the IHP pad that element is the receiver (`xleveldown`), with about 0.017 pF at typ. Most of it returns through the receiver's supplies, the core supply vdd above all, and about 0.45 fF returns through the substrate terminal of its rppd resistor, the global `sub!`, which goes to the gnd clamp part because `sub!` is tied to iovss. Each part is averaged over the 13 biases like C_comp, and the parts must add up to the directly measured total within 1 % at every bias, or the build stops and names the unassigned share.
 
@@ -203,7 +203,7 @@ Each edge owns a window that ends where the next edge starts, and the transistor
 | a line | twice its delay |
 | the tail | 9 time constants of C against the driver's linear resistance (the larger of [Pulldown] and [Pullup] at 0.1 V from the rail) plus the series resistor, in parallel with the load's resistor |
 
-The window is at least 10 ns, and at least the pad description's `[verify] half_period`. Nine time constants leave 0.012 % of the swing. Where the pad gives a `[verify] max_step`, the bench steps up to it once an edge is past its first three time constants (the window's rule with 3 in place of 9, which leaves 5 % of the swing), and a pwl source with a breakpoint every five steps over that part holds the step near the bench's own there, because ngspice sets no breakpoints for the pwl() of a B source and would otherwise step over the playback's switching tables. In a trial on the GPIO at typ, run by hand with a copy of its description, the falling 20 % to 80 % times on c10p, line33 and rc22_15p with 30 ns spacing and the bench's step throughout agreed with those of the stepped 150 ns spacing within 0.4 % on the transistor and 0.01 % on the playback. On d1_r50_030 the transistor's differed by 4.5 %, which is the spacing and not the step: 30 ns leaves the pad unsettled. After the transistor run, the bench checks that the pad moves no more than 0.05 % of its swing over the last tenth of each window, and a pad that still moves more is a transistor-side error that names the load and edge. A lossless line is written as an ngspice `ltra` element with r = g = 0. The `tline` element gave the same waveform at the bench's step, but at half that step it stopped with "timestep too small" on `line33` at typ and min.
+The window is at least 10 ns, and at least the pad description's `[verify] half_period`. Nine time constants leave 0.012 % of the swing. Where the pad gives a `[verify] max_step`, the bench steps up to it once an edge is past its first three time constants (the window's rule with 3 in place of 9, which leaves 5 % of the swing), and a pwl source with a breakpoint every five steps over that part holds the step near the bench's own there, because ngspice sets no breakpoints for the pwl() of a B source and would otherwise step over the playback's switching tables. In a trial on the GPIO at typ, run once outside CI with a copy of its description, the falling 20 % to 80 % times on c10p, line33 and rc22_15p with 30 ns spacing and the bench's step throughout agreed with those of the stepped 150 ns spacing within 0.4 % on the transistor and 0.01 % on the playback. On d1_r50_030 the transistor's differed by 4.5 %, which is the spacing and not the step: 30 ns leaves the pad unsettled. After the transistor run, the bench checks that the pad moves no more than 0.05 % of its swing over the last tenth of each window, and a pad that still moves more is a transistor-side error that names the load and edge. A lossless line is written as an ngspice `ltra` element with r = g = 0. The `tline` element gave the same waveform at the bench's step, but at half that step it stopped with "timestep too small" on `line33` at typ and min.
 
 In the four-load deck of an earlier release, every load shared the window of the slowest one, so the c10p delay at typ came out at 5271 ps there and at 5219 ps with c10p alone. That 1 % was the c10p pad not yet settled at the end of its shorter window (it still moved 0.97 % of its swing over the window's last tenth), not an interaction of the loads. With the windows above, halving the step or doubling the window moves no transistor delay or 20 % to 80 % time of the IHP pad by more than 0.062 % (d2_r150_060 at min, 20 % to 80 % with half the step), on any load, line end or column. That figure is from `cargo run --release --example schedule_study -- pads/sg13g2_iopadinout4ma.toml build/ibis/sg13g2_iopadinout4ma.ibs`, which writes the table for every load, column and edge to `build/reports/sg13g2_iopadinout4ma.schedule_study.md`. CI does not run the study, because it costs three tran benches of the transistor pad. The settling check runs on every bench.
 
