@@ -1,21 +1,73 @@
 // wedge-ibis command line
 
-use anyhow::{bail, Context, Result};
+use anyhow::{Context, Result};
+use clap::{Args, Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use wedge_ibis::pad::{Pad, COLUMNS};
 use wedge_ibis::spice::{runner, Source};
 use wedge_ibis::{extract, playback, simulate, verify};
 
-const USAGE: &str = "usage:
-  wedge-ibis plan PAD.toml [--build DIR]
-  wedge-ibis build PAD.toml [--jobs N] [--build DIR]
-  wedge-ibis simulate PAD.toml [--jobs N] [--build DIR]
-  wedge-ibis extract PAD.toml [--build DIR]
-  wedge-ibis play PAD.ibs|PAD.toml [--build DIR]
-  wedge-ibis verify PAD.toml --bench quick|tran [--ibs FILE] [--column typ|min|max] [--signoff] [--jobs N] [--build DIR]";
+/// IBIS 4.0 models of transistor-level I/O pads from ngspice runs
+#[derive(Parser)]
+#[command(name = "wedge-ibis", version, about, arg_required_else_help = true)]
+struct Cli {
+    #[command(subcommand)]
+    command: Stage,
+}
+
+#[derive(Subcommand)]
+enum Stage {
+    /// List the jobs of a pad description: column, part and run folder
+    Plan(Common),
+    /// Simulate, then extract: the whole model of a pad
+    Build(Simulated),
+    /// Run the characterisation decks of every column
+    Simulate(Simulated),
+    /// Extract the IBIS tables from the run folders and write the .ibs
+    Extract(Common),
+    /// Translate an .ibs (or a pad description's written .ibs) into ngspice playback subcircuits
+    Play(Common),
+    /// Play the model back against the transistor pad on one bench
+    Verify(Verified),
+}
+
+#[derive(Args)]
+struct Common {
+    /// pad description (PAD.toml); play also takes an .ibs
+    input: PathBuf,
+    /// build folder
+    #[arg(long, default_value = "build")]
+    build: PathBuf,
+}
+
+#[derive(Args)]
+struct Simulated {
+    #[command(flatten)]
+    common: Common,
+    /// ngspice workers, one thread each (default: the number of cores)
+    #[arg(long, value_parser = clap::value_parser!(u16).range(1..))]
+    jobs: Option<u16>,
+}
+
+#[derive(Args)]
+struct Verified {
+    #[command(flatten)]
+    simulated: Simulated,
+    /// the bench: quick or tran
+    #[arg(long)]
+    bench: String,
+    /// the model to play back (default: the pad's written .ibs)
+    #[arg(long)]
+    ibs: Option<PathBuf>,
+    /// one column only: typ, min or max
+    #[arg(long)]
+    column: Option<String>,
+    /// run under signoff, at the corner that its variables give
+    #[arg(long)]
+    signoff: bool,
+}
 
 struct Options {
-    command: String,
     input: PathBuf,
     jobs: usize,
     build: PathBuf,
@@ -25,30 +77,18 @@ struct Options {
     ibs: Option<PathBuf>,
 }
 
-fn options(arguments: &[String]) -> Result<Options> {
-    let mut words = arguments.iter();
-    let command = words.next().cloned().unwrap_or_default();
-    let mut input = None;
-    let mut found = Options { command, input: PathBuf::new(), jobs: runner::default_workers(), build: PathBuf::from("build"), bench: None, column: None, signoff: false, ibs: None };
-    while let Some(word) = words.next() {
-        let mut value = |flag: &str| words.next().cloned().with_context(|| format!("{flag} needs a value"));
-        match word.as_str() {
-            "--jobs" => found.jobs = value("--jobs")?.parse().context("--jobs needs a count")?,
-            "--build" => found.build = PathBuf::from(value("--build")?),
-            "--bench" => found.bench = Some(value("--bench")?),
-            "--column" => found.column = Some(value("--column")?),
-            "--signoff" => found.signoff = true,
-            "--ibs" => found.ibs = Some(PathBuf::from(value("--ibs")?)),
-            flag if flag.starts_with("--") => bail!("unknown option {flag}\n{USAGE}"),
-            path if input.is_none() => input = Some(PathBuf::from(path)),
-            extra => bail!("unexpected argument {extra}\n{USAGE}"),
+impl Options {
+    fn of(common: Common, jobs: Option<u16>) -> Options {
+        Options {
+            input: common.input,
+            jobs: jobs.map_or_else(runner::default_workers, usize::from),
+            build: common.build,
+            bench: None,
+            column: None,
+            signoff: false,
+            ibs: None,
         }
     }
-    found.input = input.with_context(|| format!("no input file\n{USAGE}"))?;
-    if found.jobs == 0 {
-        bail!("--jobs must be at least 1");
-    }
-    Ok(found)
 }
 
 fn run_verify(pad: &Pad, options: &Options) -> Result<()> {
@@ -130,11 +170,11 @@ fn without_old_models(options: &Options, stage: impl FnOnce() -> Result<()>) -> 
     outcome
 }
 
-fn run(arguments: &[String]) -> Result<()> {
-    let options = options(arguments)?;
+fn run(stage: Stage) -> Result<()> {
     let load = |path: &Path| Pad::load(path);
-    match options.command.as_str() {
-        "plan" => {
+    match stage {
+        Stage::Plan(common) => {
+            let options = Options::of(common, None);
             let pad = load(&options.input)?;
             for corner in pad.corners.iter().filter(|corner| corner.nodeset) {
                 println!("{} operating_point {}", corner.column, simulate::operating_point_folder(&options.build, &pad, &corner.column).display());
@@ -146,17 +186,27 @@ fn run(arguments: &[String]) -> Result<()> {
             }
             Ok(())
         }
-        "simulate" => simulate::simulate(&load(&options.input)?, &options.build, options.jobs),
-        "extract" => without_old_models(&options, || extract::extract(&load(&options.input)?, &options.build).map(|path| eprintln!("extract: wrote {}", path.display()))),
-        "build" => without_old_models(&options, || {
-            let pad = load(&options.input)?;
-            extract::remove_models_of(&options.build, &options.input)?;
-            simulate::simulate(&pad, &options.build, options.jobs)?;
-            let path = extract::extract(&pad, &options.build)?;
-            eprintln!("build: wrote {}", path.display());
-            Ok(())
-        }),
-        "play" => {
+        Stage::Simulate(simulated) => {
+            let options = Options::of(simulated.common, simulated.jobs);
+            simulate::simulate(&load(&options.input)?, &options.build, options.jobs)
+        }
+        Stage::Extract(common) => {
+            let options = Options::of(common, None);
+            without_old_models(&options, || extract::extract(&load(&options.input)?, &options.build).map(|path| eprintln!("extract: wrote {}", path.display())))
+        }
+        Stage::Build(simulated) => {
+            let options = Options::of(simulated.common, simulated.jobs);
+            without_old_models(&options, || {
+                let pad = load(&options.input)?;
+                extract::remove_models_of(&options.build, &options.input)?;
+                simulate::simulate(&pad, &options.build, options.jobs)?;
+                let path = extract::extract(&pad, &options.build)?;
+                eprintln!("build: wrote {}", path.display());
+                Ok(())
+            })
+        }
+        Stage::Play(common) => {
+            let options = Options::of(common, None);
             let ibs = if options.input.extension().is_some_and(|extension| extension == "toml") {
                 extract::ibis_path(&options.build, &load(&options.input)?)
             } else {
@@ -167,14 +217,22 @@ fn run(arguments: &[String]) -> Result<()> {
             }
             Ok(())
         }
-        "verify" => run_verify(&load(&options.input)?, &options),
-        other => bail!("unknown command {other:?}\n{USAGE}"),
+        Stage::Verify(verified) => {
+            let options = Options {
+                bench: Some(verified.bench),
+                column: verified.column,
+                signoff: verified.signoff,
+                ibs: verified.ibs,
+                ..Options::of(verified.simulated.common, verified.simulated.jobs)
+            };
+            run_verify(&load(&options.input)?, &options)
+        }
     }
 }
 
 fn main() {
-    let arguments: Vec<String> = std::env::args().skip(1).collect();
-    if let Err(error) = run(&arguments) {
+    let cli = Cli::parse();
+    if let Err(error) = run(cli.command) {
         eprintln!("error: {error:#}");
         std::process::exit(1);
     }

@@ -4,7 +4,7 @@ use crate::netlist;
 use crate::pad::{Corner, Pad, Role, PARTS};
 use anyhow::{anyhow, Context};
 use std::collections::BTreeMap;
-use crate::spice::{self, runner::Job, Source};
+use crate::spice::{self, Job, Source};
 use anyhow::Result;
 use minijinja::context;
 use std::path::{Path, PathBuf};
@@ -13,8 +13,7 @@ pub const DECK: &str = include_str!("../decks/characterise.sp");
 pub const SWEEP_STEP: f64 = 0.01;
 pub const FREQUENCY: f64 = 10e6;
 pub use crate::pad::{TRAN_STEP, TRAN_STOP};
-/// Fixture resistor during the sweeps: 30 mA drops 3 uV.
-pub const R_SHORT: f64 = 1e-4;
+pub use crate::spice::R_SHORT;
 pub const EDGE_AT: f64 = 1e-9;
 pub const EDGE: f64 = 50e-12;
 /// Biases of the driven capacitance, reported beside C_comp.

@@ -10,7 +10,7 @@ use crate::playback;
 use crate::timing::{compare_edge, Edge, EdgeFigures, Trace};
 use crate::simulate::{self, FREQUENCY, SWEEP_STEP};
 use crate::spice::nodeset::State;
-use crate::spice::{self, output, runner::Job, Source};
+use crate::spice::{self, output, Job, Source};
 use anyhow::{anyhow, bail, Context, Result};
 use minijinja::context;
 use std::fmt::Write;

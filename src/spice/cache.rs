@@ -1,6 +1,6 @@
 // Result cache of ngspice runs
 
-use super::runner::Job;
+use super::Job;
 use anyhow::{anyhow, bail, Context, Result};
 use sha2::{Digest, Sha256};
 use std::collections::HashMap;

@@ -1,6 +1,7 @@
 // Decks, runner and output reader
 
 pub mod cache;
+mod job;
 pub mod nodeset;
 pub mod output;
 pub mod runner;
@@ -9,6 +10,11 @@ use crate::pad::{Corner, Level, Model, Pad, Role};
 use anyhow::Result;
 use std::fmt::Write;
 use std::path::PathBuf;
+
+pub use job::Job;
+
+/// Fixture resistor during the sweeps: 30 mA drops 3 uV.
+pub const R_SHORT: f64 = 1e-4;
 
 /// Iteration and stepping limits, by count. gminsteps and srcsteps of 1 select ngspice's dynamic
 /// gmin stepping and adaptive source stepping: from scratch, the IHP pad's falling waveforms at

@@ -1,6 +1,6 @@
 // Nodesets from one operating point
 
-use super::runner::Job;
+use super::Job;
 use crate::pad::{Corner, Pad};
 use anyhow::{anyhow, bail, Context, Result};
 use minijinja::context;
@@ -71,7 +71,7 @@ pub fn deck(pad: &Pad, corner: &Corner, preamble: &str, dut: &str) -> Result<Str
             cell => pad.cell, column => corner.column,
             preamble => preamble, limits => super::LIMITS,
             supplies => super::supplies(pad, model, corner),
-            r_short => crate::simulate::R_SHORT, enable_on => enable_on, enable_off => enable_off, core => corner.core_supply, dut => dut,
+            r_short => super::R_SHORT, enable_on => enable_on, enable_off => enable_off, core => corner.core_supply, dut => dut,
         },
     )
 }

@@ -1,23 +1,11 @@
 // ngspice runner
 
-use super::{cache, output};
+use super::{cache, output, Job};
 use anyhow::{anyhow, bail, Context, Result};
-use std::path::PathBuf;
 use std::process::{Command, Stdio};
 use std::sync::mpsc;
 use std::sync::{Arc, Mutex};
 use std::time::Instant;
-
-pub struct Job {
-    pub label: String,
-    pub folder: PathBuf,
-    pub deck: String,
-    pub environment: Vec<(String, String)>,
-    /// Files written beside the deck: name and text.
-    pub files: Vec<(String, String)>,
-    /// Result cache folder, where the run may be reused.
-    pub cache: Option<PathBuf>,
-}
 
 pub fn default_workers() -> usize {
     std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1)
