@@ -4,7 +4,8 @@ mod common;
 
 use std::path::{Path, PathBuf};
 use wedge_ibis::spice::cache;
-use wedge_ibis::spice::runner::{run_one, Job};
+use wedge_ibis::spice::runner::run_one;
+use wedge_ibis::spice::Job;
 
 const DECK: &str = include_str!("cases/cache_rc.sp");
 
