@@ -26,7 +26,7 @@ Run the tests (`.ci/run` calls this command):
 
     cargo test --release
 
-The stages can also be run one at a time. Each stage reads only what the stage before it wrote.
+The stages can also be run one at a time. Each stage reads only what the stage before it wrote. `wedge-ibis --help` lists them, and `wedge-ibis STAGE --help` gives the options of one.
 
 | Command | Reads | Writes |
 | --- | --- | --- |
@@ -46,6 +46,8 @@ Sign the models off with:
     signoff run signoff/sky130.toml
 
 The sky130 configuration reads the netlists that `wedge-ibis build` writes to `build/netlists/COLUMN/`, so build the GPIO first.
+
+The specification's part of each configuration (its kind, kit, the three corners and every locked `[[spec]]` row with its limit) is in `signoff/ihp_sg13g2.limits.toml` and `signoff/sky130.limits.toml`, which each configuration includes. These files are equal copies of the project's locked limits, and `signoff run` fails when a copy differs or is not included, so a limit or corner changes only with the lock. Rows that are not locked yet, such as the benches, cells and faults, stand in the configuration itself.
 
 ## Figures
 
