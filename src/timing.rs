@@ -1,5 +1,7 @@
 // Edge measurements on pad waveforms
 
+use anyhow::{bail, Result};
+
 /// Delay limit of the figure table: 5 %, or 2 ps where that is larger.
 pub const DELAY_LIMIT_PCT: f64 = 5.0;
 pub const DELAY_FLOOR_S: f64 = 2e-12;
@@ -18,6 +20,11 @@ impl Trace {
 
     /// First time in [from, to] where the trace passes `level` going up (rising) or down.
     pub fn crossing(&self, level: f64, rising: bool, from: f64, to: f64) -> Option<f64> {
+        self.crossing_slope(level, rising, from, to).map(|(time, _)| time)
+    }
+
+    /// The first crossing as `crossing` finds it, with the slope of the sample step it lies in.
+    pub fn crossing_slope(&self, level: f64, rising: bool, from: f64, to: f64) -> Option<(f64, f64)> {
         for index in 1..self.times.len() {
             let (t0, t1) = (self.times[index - 1], self.times[index]);
             if t1 < from || t0 > to {
@@ -28,7 +35,7 @@ impl Trace {
             if passes {
                 let t = t0 + (level - v0) * (t1 - t0) / (v1 - v0);
                 if t >= from && t <= to {
-                    return Some(t);
+                    return Some((t, (v1 - v0) / (t1 - t0)));
                 }
             }
         }
@@ -106,6 +113,96 @@ pub fn compare_edge(reference: &Trace, playback: &Trace, edge: &Edge, settle_bef
         voltage_pct,
         missed,
     })
+}
+
+/// A playback's time error counts as its voltage error on the transistor's slope while the two
+/// agree in sign and within this factor.
+pub const OFFSET_FACTOR: f64 = 2.0;
+
+/// One crossing of an edge on the transistor and the playback, with the transistor's slope and
+/// the playback's voltage error at the transistor's crossing. Slope and voltages are taken in the
+/// edge's direction, so a playback ahead of the transistor has a voltage error above zero.
+#[derive(Debug, Clone, Copy)]
+pub struct CrossingMiss {
+    /// Share of the transistor's swing at which both traces are crossed.
+    pub share: f64,
+    pub transistor_at: f64,
+    pub playback_at: f64,
+    /// Transistor's slope at its crossing, in V/s.
+    pub slope: f64,
+    /// Playback minus transistor at the transistor's crossing, in V.
+    pub voltage_error: f64,
+    /// How far the transistor still lies from the level when the playback crosses it, in V, below
+    /// zero where it has passed the level by then.
+    pub transistor_short: f64,
+}
+
+impl CrossingMiss {
+    pub fn time_error(&self) -> f64 {
+        self.playback_at - self.transistor_at
+    }
+
+    /// The time error that the voltage error alone gives on the transistor's slope.
+    pub fn offset_time(&self) -> f64 {
+        -self.voltage_error / self.slope
+    }
+
+    pub fn ratio(&self) -> f64 {
+        self.time_error() / self.offset_time()
+    }
+
+    /// True where the time error is the voltage error over the slope, as on a plateau or a slow
+    /// tail, and false where it is larger, smaller or of the other sign.
+    pub fn offset_explains(&self) -> bool {
+        let ratio = self.ratio();
+        (1.0 / OFFSET_FACTOR..=OFFSET_FACTOR).contains(&ratio)
+    }
+}
+
+/// The crossing at `share` of the transistor's swing on both traces, with the levels and window
+/// of `compare_edge`. A crossing missing from the window on either trace is an error.
+pub fn crossing_miss(reference: &Trace, playback: &Trace, edge: &Edge, settle_before: f64, share: f64) -> Result<CrossingMiss> {
+    let (start, end) = levels(reference, edge, settle_before);
+    let swing = end - start;
+    let rising = swing > 0.0;
+    if swing.abs() < 1e-6 || rising != edge.rising {
+        bail!("the transistor does not switch in the edge's direction ({start:.4} V to {end:.4} V)");
+    }
+    let level = start + share * swing;
+    let from = edge.input_at - settle_before;
+    let percent = 100.0 * share;
+    let Some((transistor_at, slope)) = reference.crossing_slope(level, rising, from, edge.window_end) else {
+        bail!("the transistor does not cross its {percent:.0} % level ({level:.4} V) in the window");
+    };
+    let Some(playback_at) = playback.crossing(level, rising, from, edge.window_end) else {
+        bail!("the playback does not cross the transistor's {percent:.0} % level ({level:.4} V) in the window");
+    };
+    let direction = swing.signum();
+    Ok(CrossingMiss {
+        share,
+        transistor_at,
+        playback_at,
+        slope: direction * slope,
+        voltage_error: direction * (playback.at(transistor_at) - reference.at(transistor_at)),
+        transistor_short: direction * (level - reference.at(playback_at)),
+    })
+}
+
+/// Of the 20 % and 80 % crossings, the one whose time error is larger, which sets most of a
+/// 20 % to 80 % miss.
+pub fn transition_miss(reference: &Trace, playback: &Trace, edge: &Edge, settle_before: f64) -> Result<CrossingMiss> {
+    let low = crossing_miss(reference, playback, edge, settle_before, 0.2)?;
+    let high = crossing_miss(reference, playback, edge, settle_before, 0.8)?;
+    Ok(larger_miss(low, high))
+}
+
+/// The crossing with the larger time error, the first where both are equal.
+pub fn larger_miss(first: CrossingMiss, second: CrossingMiss) -> CrossingMiss {
+    if second.time_error().abs() > first.time_error().abs() {
+        second
+    } else {
+        first
+    }
 }
 
 /// Band around an inner node's final value inside which it counts as settled, as a share of its swing.
@@ -205,6 +302,104 @@ mod tests {
         assert!(delay_error_pct(10e-12, 12.01e-12) > DELAY_LIMIT_PCT);
         assert!(delay_error_pct(1e-9, 1.0499e-9) <= DELAY_LIMIT_PCT);
         assert!(delay_error_pct(1e-9, 1.0501e-9) > DELAY_LIMIT_PCT);
+    }
+
+    #[test]
+    fn offset_on_a_ramp_by_hand() {
+        println!("timing: a playback 10 mV ahead on a ramp of 5 V/ns crosses 2 ps early, rising and falling, at 20, 50 and 80 %");
+        for (from, to) in [(0.0, 1.0), (1.0, 0.0)] {
+            let reference = ramp(from, 0.6e-9, 0.2e-9, to);
+            let ahead = if to > from { 0.01 } else { -0.01 };
+            let playback = Trace { times: reference.times.clone(), volts: reference.volts.iter().map(|volts| volts + ahead).collect() };
+            for share in [0.2, 0.5, 0.8] {
+                let found = crossing_miss(&reference, &playback, &edge(to > from), 0.1e-9, share).unwrap();
+                println!(
+                    "  {from} V to {to} V at {share}: slope {:.4} V/ns, voltage error {:.4} mV, time error {:.4} ps, ratio {:.4}",
+                    found.slope * 1e-9,
+                    found.voltage_error * 1e3,
+                    found.time_error() * 1e12,
+                    found.ratio()
+                );
+                assert!((found.transistor_at - (0.6e-9 + share * 0.2e-9)).abs() < 1e-15, "{found:?}");
+                assert!((found.slope - 5e9).abs() < 1e-3 * 5e9, "{found:?}");
+                assert!((found.voltage_error - 0.01).abs() < 1e-9, "{found:?}");
+                assert!((found.time_error() + 2e-12).abs() < 1e-16, "{found:?}");
+                assert!((found.offset_time() + 2e-12).abs() < 1e-16, "{found:?}");
+                assert!((found.transistor_short - 0.01).abs() < 1e-9, "{found:?}");
+                assert!((found.ratio() - 1.0).abs() < 1e-6 && found.offset_explains());
+            }
+        }
+    }
+
+    #[test]
+    fn step_past_a_plateau_is_larger() {
+        println!("timing: a transistor plateau 10 mV short of the 50 % level moves a playback 20 mV ahead 0.3 ns early, far more than voltage error over slope");
+        let shape = |offset: f64| {
+            let times: Vec<f64> = (0..=2000).map(|i| i as f64 * 1e-12).collect();
+            let volts = times
+                .iter()
+                .map(|&t| {
+                    let first = 0.49 * ((t - 0.6e-9) / 0.1e-9).clamp(0.0, 1.0);
+                    let second = 0.51 * ((t - 1.0e-9) / 0.1e-9).clamp(0.0, 1.0);
+                    first + second + offset * ((t - 0.55e-9) / 0.01e-9).clamp(0.0, 1.0)
+                })
+                .collect();
+            Trace { times, volts }
+        };
+        let (reference, playback) = (shape(0.0), shape(0.02));
+        let found = crossing_miss(&reference, &playback, &Edge { input_at: 0.5e-9, window_end: 1.9e-9, rising: true }, 0.1e-9, 0.5).unwrap();
+        println!("  time error {:.1} ps, voltage error over slope {:.2} ps, ratio {:.1}, transistor short {:.1} mV", found.time_error() * 1e12, found.offset_time() * 1e12, found.ratio(), found.transistor_short * 1e3);
+        assert!((found.transistor_at - (1.0e-9 + 0.01 / 5.1e9)).abs() < 1e-15, "{found:?}");
+        assert!((found.playback_at - (0.6e-9 + 0.48 / 4.9e9)).abs() < 1e-15, "{found:?}");
+        assert!((found.offset_time() + 0.02 / 5.1e9).abs() < 1e-16, "{found:?}");
+        assert!((found.transistor_short - 0.02).abs() < 1e-9, "{found:?}");
+        assert!(found.ratio() > 50.0 && !found.offset_explains());
+    }
+
+    #[test]
+    fn missing_crossing_fails() {
+        println!("timing: a playback or transistor without the crossing in the window, or a transistor that moves the wrong way, fails");
+        let reference = ramp(0.0, 0.6e-9, 0.2e-9, 1.0);
+        let stuck = Trace { times: reference.times.clone(), volts: reference.volts.iter().map(|volts| volts.min(0.45)).collect() };
+        for (name, playback, share, rising, fails) in [
+            ("playback stuck at 0.45 V, 20 % level", &stuck, 0.2, true, false),
+            ("playback stuck at 0.45 V, 50 % level", &stuck, 0.5, true, true),
+            ("playback stuck at 0.45 V, 80 % level", &stuck, 0.8, true, true),
+            ("transistor past its swing, 120 % level", &reference, 1.2, true, true),
+            ("transistor rising on a falling edge", &reference, 0.5, false, true),
+        ] {
+            let outcome = crossing_miss(&reference, playback, &edge(rising), 0.1e-9, share);
+            println!("  {name}: {}", outcome.as_ref().map(|found| format!("time error {:.1} ps", found.time_error() * 1e12)).unwrap_or_else(|error| error.to_string()));
+            assert_eq!(outcome.is_err(), fails, "{name}");
+        }
+        assert!(transition_miss(&reference, &stuck, &edge(true), 0.1e-9).is_err());
+    }
+
+    fn miss_with(time_error: f64, offset_time: f64) -> CrossingMiss {
+        CrossingMiss { share: 0.5, transistor_at: 1e-9, playback_at: 1e-9 + time_error, slope: 1e9, voltage_error: -offset_time * 1e9, transistor_short: 0.0 }
+    }
+
+    #[test]
+    fn offset_factor_both_sides() {
+        println!("timing: a time error 0.51 or 1.99 times voltage error over slope counts as the offset, 0.49, 2.01 and -1 times do not");
+        assert_eq!(OFFSET_FACTOR, 2.0);
+        for (factor, explains) in [(0.51, true), (1.99, true), (0.49, false), (2.01, false), (-1.0, false)] {
+            for offset in [10e-12, -10e-12] {
+                let found = miss_with(factor * offset, offset);
+                println!("  ratio {:.3} with offset {:+.0} ps: {}", found.ratio(), offset * 1e12, found.offset_explains());
+                assert_eq!(found.offset_explains(), explains, "{factor} {offset}");
+            }
+        }
+    }
+
+    #[test]
+    fn larger_miss_in_both_orders() {
+        println!("timing: of two crossings the one with the larger time error is taken, either order and either sign");
+        let (small, large) = (miss_with(5e-12, 5e-12), miss_with(-30e-12, 5e-12));
+        assert_eq!(larger_miss(small, large).time_error(), large.time_error());
+        assert_eq!(larger_miss(large, small).time_error(), large.time_error());
+        let (first, second) = (miss_with(7e-12, 1e-12), miss_with(-7e-12, 1e-12));
+        assert_eq!(larger_miss(first, second).time_error(), first.time_error());
     }
 
     #[test]
