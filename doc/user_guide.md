@@ -159,7 +159,7 @@ Ku(t) and Kd(t) are solved from every waveform of an edge, on the union of their
 3. Ku and Kd are the least-squares pair over all fixtures at each time. With two fixtures this is the 2 × 2 solve.
 4. What the pair leaves unexplained in each fixture is placed at that fixture's pad voltage and interpolated linearly onto fixed node voltages, held flat beyond the lowest and highest fixture voltage of that time. The playback's leftover current is the sum of tents in V(pad) on the nodes, each scaled by its node's pwl source.
 
-The nodes are every sixteenth of the column's pad supply and every fixture voltage, 17 for the IHP pad. On the fixture voltages alone (11 nodes), the playback missed its own mid-rail fixtures by up to 6.07 % in 20 % to 80 % time (50 Ω to 5/8 VDD at typ), because the 50 Ω and 220 Ω fixtures near one voltage leave different currents, and widely spaced nodes blend them. Denser grids follow the fixtures more closely but the 150 Ω load to 0.6 VDD less so:
+The nodes are every sixteenth of the column's pad supply, 17 for the IHP pad, and they contain every fixture voltage of the default set. On the fixture voltages alone (11 nodes), the playback missed its own mid-rail fixtures by up to 6.07 % in 20 % to 80 % time (50 Ω to 5/8 VDD at typ), because the 50 Ω and 220 Ω fixtures near one voltage leave different currents, and widely spaced nodes blend them. Denser grids follow the fixtures more closely but the 150 Ω load to 0.6 VDD less so:
 
 | Nodes | Worst fixture 20-80 % error | Worst load 20-80 % error |
 | --- | --- | --- |
@@ -169,7 +169,18 @@ The nodes are every sixteenth of the column's pad supply and every fixture volta
 | 33 (VDD/32 grid) | 2.517 % | 4.690 % |
 | 65 (VDD/64 grid) | 2.829 % | 4.689 % |
 
-These come from `wedge-ibis verify pads/sg13g2_iopadinout4ma.toml --bench tran` on the candidate of one build, run once for each grid with the node rule of `src/playback.rs` changed in a scratch copy, before the grid was fixed. The verification loads were part of that choice, so they are not independent of it. A bench drives `ku`, `kd` and each `l` port with pwl sources that start each edge's table at the start of its data edge and hold its last value until the next edge.
+These come from `wedge-ibis verify pads/sg13g2_iopadinout4ma.toml --bench tran` on the candidate of one build, run once for each grid with the node rule of `src/playback.rs` changed in a scratch copy, before the grid was fixed. The verification loads were part of that choice, so they are not independent of it.
+
+Loads drawn at random after the method was fixed are the check on loads that took no part in it. Of three loads drawn with seed 202612201, two miss at the near end of their line, at one column and edge each:
+
+| Load | Column and edge | Figure | Transistor | Playback | Error | Two waveforms | Largest voltage error |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 30.9 Ω, 83.9 Ω 0.28 ns line, 3.36 pF | typ, falling | 20 % to 80 % time | 4229.2 ps | 3837.0 ps | 9.275 % | 9.387 % | 2.510 % of the swing |
+| 46.1 Ω, 54.8 Ω 1.81 ns line, 4.40 pF | min, rising | delay | 25833.1 ps | 24416.2 ps | 5.485 % | 5.468 % | 0.481 % of the swing |
+
+At those columns their far ends are within 1.2 %. Neither miss is a plateau or a slow tail. The near end moves in steps as the line's reflections return, and the playback's crossing moves to another step: the 80 % crossing comes 393.6 ps early where the transistor's slope (0.477 V/ns) and the playback's voltage error (58.65 mV behind) give 122.9 ps late, and the 50 % crossing 1417.0 ps early against 15.3 ps late (0.233 V/ns, 3.55 mV behind). When the playback crosses, the transistor lies 9.29 mV and 1.66 mV short of the level. The two-waveform playback misses by about as much, so the extra fixtures do not cause it. The figures are from `cargo test --release --offline --test drawn_loads -- --nocapture`, which runs each load alone through `wedge-ibis verify --bench tran --column COLUMN --ibs models/sg13g2_iopadinout4ma.ibs` on a copy of the pad description. Drawn loads are a score and not a gate, so they stay out of the pad's verification loads, and each miss stands in `signoff/pending` with its figures.
+
+A bench drives `ku`, `kd` and each `l` port with pwl sources that start each edge's table at the start of its data edge and hold its last value until the next edge.
 
 `wedge-ibis verify` runs the transistor pad and the playback in ngspice processes of their own: in the quick bench one playback for every column and three transistor runs, one for each driver state (`pad_off`, `pad_low`, `pad_high`), and in the tran bench one of each for every load and column, so that every operating point is one pad's and the runs spread over `--jobs` workers. A column with `nodeset = true` runs its operating points first, as the characterisation does, and each transistor deck starts from the nodesets of its first driver state. A transistor-side failure is an error. A model that cannot be read or breaks a rule of the reader is not played back, though the transistor side still runs, so that its own failures show. A playback that fails to simulate gives nothing to compare either. Every figure is then printed as 1,000,000 %, so that a broken model fails its rows and never looks like a crash. A pad capacitance at or below zero in an AC run means that the run measured nothing: it is an error on the transistor side and a miss on the playback side. A playback crossing missing from its window is taken at the window's end, which fails its figure. Crossings are measured in the transistor's direction, at 50 % of the transistor's own swing on that load.
 
