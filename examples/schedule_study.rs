@@ -7,9 +7,9 @@ use wedge_ibis::pad::{Pad, COLUMNS};
 use wedge_ibis::spice::runner::{run_each, Job};
 use wedge_ibis::spice::Source;
 use wedge_ibis::timing::compare_edge;
-use wedge_ibis::verify::{pad_deck, read_model, read_traces, schedule, Bench, Schedule};
+use wedge_ibis::verify::{pad_deck, read_traces, schedule, Bench, Schedule};
 
-const USAGE: &str = "usage: schedule_study PAD.toml MODEL.ibs [--jobs N] [--build DIR]";
+const USAGE: &str = "usage: schedule_study PAD.toml [--jobs N] [--build DIR]";
 
 /// The bench's own schedule, half its step, and twice its time between edges.
 const VARIANTS: [(&str, f64, f64); 3] = [("bench", 1.0, 1.0), ("half step", 0.5, 1.0), ("twice the window", 1.0, 2.0)];
@@ -30,10 +30,8 @@ fn main() -> Result<()> {
             other => files.push(other.to_string()),
         }
     }
-    let [pad_file, ibs] = files.as_slice() else { bail!(USAGE) };
+    let [pad_file] = files.as_slice() else { bail!(USAGE) };
     let pad = Pad::load(Path::new(pad_file))?;
-    let file = read_model(Path::new(ibs))?;
-    let model = &file.models[0];
     let folder = build.join("runs").join(&pad.name).join("schedule_study");
 
     // transistor runs of every load and column under each schedule
@@ -43,7 +41,7 @@ fn main() -> Result<()> {
         let corner = pad.corner(column)?;
         let netlist = pad.kit.column_netlist(&pad.netlist, &pad.cell, corner, &build)?;
         for load in &pad.verify_loads {
-            let base = schedule(Some(model), index, corner.pad_supply, &[load]);
+            let base = schedule(&pad.tran_timing(index)?, corner.pad_supply, &[load]);
             for (slot, (name, step, stretch)) in VARIANTS.iter().enumerate() {
                 let plan = variant(&base, *step, *stretch);
                 let run = folder.join(column).join(&load.name).join(slot.to_string());
@@ -65,7 +63,7 @@ fn main() -> Result<()> {
 
     // delay and 20 % to 80 % time of each edge, and their largest move from the bench's own
     let mut text = format!(
-        "# {} tran bench schedule study\n\nMade by `cargo run --release --example schedule_study -- {pad_file} {ibs}`. Transistor pad only.\n\n| Column | Load | Edge | Window (ns) | Step (ps) | Delay (ps) | 20-80 % (ps) | Half step: delay, 20-80 % move (%) | Twice the window: delay, 20-80 % move (%) |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- |\n",
+        "# {} tran bench schedule study\n\nMade by `cargo run --release --example schedule_study -- {pad_file}`. Transistor pad only.\n\n| Column | Load | Edge | Window (ns) | Step (ps) | Delay (ps) | 20-80 % (ps) | Half step: delay, 20-80 % move (%) | Twice the window: delay, 20-80 % move (%) |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- |\n",
         pad.cell
     );
     let mut worst: f64 = 0.0;

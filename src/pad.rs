@@ -155,6 +155,21 @@ pub struct VerifySettings {
     pub max_step: Option<f64>,
     /// Inner nodes of the pad, as instance paths, whose timing the tran bench reports.
     pub probes: Vec<String>,
+    /// The tran bench's driver timing keys, each in COLUMNS order, where the pad gives them.
+    pub ramp_time: Option<[f64; 3]>,
+    pub drive: Option<[f64; 3]>,
+    pub r_linear: Option<[f64; 3]>,
+}
+
+/// What the tran bench's step and windows are worked out from at one column.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct DriverTiming {
+    /// Fastest 20 % to 80 % time of the driver, rising or falling (s).
+    pub ramp_time: f64,
+    /// Current that charges a load (A).
+    pub drive: f64,
+    /// Resistance of the driver near the rail (ohm).
+    pub r_linear: f64,
 }
 
 pub const PARTS: [&str; 4] = ["pullup", "pulldown", "power_clamp", "gnd_clamp"];
@@ -187,6 +202,9 @@ struct RawVerify {
     max_step: Option<f64>,
     #[serde(default)]
     probes: Vec<String>,
+    ramp_time: Option<Spanned<toml::Value>>,
+    drive: Option<Spanned<toml::Value>>,
+    r_linear: Option<Spanned<toml::Value>>,
 }
 
 #[derive(Deserialize)]
@@ -266,6 +284,30 @@ struct RawCorner {
 
 fn line_of(text: &str, offset: usize) -> usize {
     text[..offset.min(text.len())].matches('\n').count() + 1
+}
+
+/// A [verify] key that gives a number above zero for each column, as { typ, min, max }.
+fn per_column(text: &str, shown: &str, key: &str, value: Option<Spanned<toml::Value>>) -> Result<Option<[f64; 3]>> {
+    let Some(value) = value else { return Ok(None) };
+    let where_ = format!("{shown} line {}", line_of(text, value.span().start));
+    let table = value.get_ref().as_table().ok_or_else(|| anyhow!("{where_}: [verify] {key} must be a table of typ, min and max"))?;
+    if let Some(other) = table.keys().find(|name| !COLUMNS.contains(&name.as_str())) {
+        bail!("{where_}: [verify] {key}.{other} is not a column; the columns are typ, min and max");
+    }
+    let mut found = [0.0; 3];
+    for (index, column) in COLUMNS.iter().enumerate() {
+        let number = match table.get(*column) {
+            Some(toml::Value::Float(number)) => *number,
+            Some(toml::Value::Integer(number)) => *number as f64,
+            Some(other) => bail!("{where_}: [verify] {key}.{column} is {other}, not a number"),
+            None => bail!("{where_}: [verify] {key} has no {column}"),
+        };
+        if !(number > 0.0 && number.is_finite()) {
+            bail!("{where_}: [verify] {key}.{column} is {number}, and must be above zero");
+        }
+        found[index] = number;
+    }
+    Ok(Some(found))
 }
 
 /// Expands $NAME and ${NAME} from the environment.
@@ -561,7 +603,14 @@ impl Pad {
                         bail!("{where_}: [verify] probe {probe:?} is not an instance path such as xa.net");
                     }
                 }
-                VerifySettings { half_period: settings.half_period, max_step: settings.max_step, probes: settings.probes }
+                VerifySettings {
+                    half_period: settings.half_period,
+                    max_step: settings.max_step,
+                    probes: settings.probes,
+                    ramp_time: per_column(text, &shown.to_string(), "ramp_time", settings.ramp_time)?,
+                    drive: per_column(text, &shown.to_string(), "drive", settings.drive)?,
+                    r_linear: per_column(text, &shown.to_string(), "r_linear", settings.r_linear)?,
+                }
             }
         };
         Ok(Pad { file: file.to_path_buf(), name, kit, cell, netlist, globals, ports, models, corners, verify_loads, structures, transient_setup, ibis_stem, tran_step, tran_stop, tran_max_step, tran_trtol, fixtures, verify })
@@ -573,6 +622,14 @@ impl Pad {
 
     pub fn corner(&self, column: &str) -> Result<&Corner> {
         self.corners.iter().find(|corner| corner.column == column).ok_or_else(|| anyhow!("no corner {column} in {}", self.file.display()))
+    }
+
+    /// The tran bench's driver timing at a column (an index into COLUMNS).
+    pub fn tran_timing(&self, column: usize) -> Result<DriverTiming> {
+        let key = |name: &str, values: Option<[f64; 3]>| {
+            values.map(|values| values[column]).ok_or_else(|| anyhow!("{}: [verify] has no {name}, which the tran bench's step and windows are taken from", self.file.display()))
+        };
+        Ok(DriverTiming { ramp_time: key("ramp_time", self.verify.ramp_time)?, drive: key("drive", self.verify.drive)?, r_linear: key("r_linear", self.verify.r_linear)? })
     }
 
     /// Least and greatest pad supply over the columns.

@@ -197,7 +197,8 @@ fn transient_and_verify_settings() {
     let found = transient("max_step = 1e-9\ntrtol = 1").unwrap();
     assert_eq!((found.tran_max_step, found.tran_trtol), (Some(1e-9), Some(1.0)));
 
-    let verify = |body: &str| pad_with(|text| format!("{text}\n[verify]\n{body}\n"));
+    // rdpad.toml has a [verify] table of its own, with the tran bench's timing
+    let verify = |body: &str| pad_with(|text| text.replacen("[verify]\n", &format!("[verify]\n{body}\n"), 1));
     for (body, passes) in [
         ("half_period = 200e-9\nmax_step = 1e-9\nprobes = [\"xa.pu_h_n<3>\"]", true),
         ("half_period = 200e-9\nmax_step = 200e-9", true),

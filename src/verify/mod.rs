@@ -8,7 +8,7 @@ pub use crate::figures::swing_mean;
 pub use quick::{pad_capacitances, quick_figures, quick_range, read_quick, read_quick_parts, QuickRun, AC_POINTS, PAD_DECK, PLAY_DECK, R_OPEN};
 pub use report::report;
 pub use tran::{
-    check_settled, edge_span, linear_resistance, schedule, settle, unsettled_pct, Schedule, FINE_TAUS, GRID_STEPS, SETTLED_LIMIT_PCT, SETTLE_TAUS, TRAN_PAD_DECK, TRAN_PLAY_DECK,
+    check_settled, edge_span, linear_resistance, model_timing, schedule, settle, unsettled_pct, Schedule, FINE_TAUS, GRID_STEPS, SETTLED_LIMIT_PCT, SETTLE_TAUS, TRAN_PAD_DECK, TRAN_PLAY_DECK,
 };
 
 use crate::ibis::{self, IbisFile, Model};
@@ -341,18 +341,30 @@ struct Unit<'a> {
 fn units<'a>(pad: &'a Pad, bench: Bench, entry: Option<&Model>, columns: &[String], folder_of: &dyn Fn(&str) -> PathBuf) -> Result<Vec<Unit<'a>>> {
     let mut found = Vec::new();
     for column in columns {
-        let corner = pad.corner(column)?;
         let groups: Vec<(Vec<&Load>, PathBuf)> = match bench {
             Bench::Quick => vec![(vec![quick::quick_load(pad)?], folder_of(column))],
             Bench::Tran => bench_loads(pad, bench)?.into_iter().map(|load| (vec![load], folder_of(column).join(&load.name))).collect(),
         };
         for (loads, folder) in groups {
-            let mut plan = schedule(entry, column_index(column), corner.pad_supply, &loads).spaced(pad.verify.half_period, pad.verify.max_step);
-            plan.edges_wanted = bench == Bench::Tran || entry.is_some_and(|model| !model.waveforms.is_empty());
+            let plan = bench_schedule(pad, bench, entry, column, &loads)?;
             found.push(Unit { column: column.clone(), loads, plan, folder });
         }
     }
     Ok(found)
+}
+
+/// The schedule of a bench's run on some loads at a column. The tran bench takes its driver
+/// timing from the pad description, so that its transistor decks are the same for every model
+/// and a fault run finds them in the cache. The quick bench takes it from the model.
+pub fn bench_schedule(pad: &Pad, bench: Bench, entry: Option<&Model>, column: &str, loads: &[&Load]) -> Result<Schedule> {
+    let (corner, index) = (pad.corner(column)?, column_index(column));
+    let timing = match bench {
+        Bench::Quick => model_timing(entry, index, corner.pad_supply),
+        Bench::Tran => pad.tran_timing(index)?,
+    };
+    let mut plan = schedule(&timing, corner.pad_supply, loads).spaced(pad.verify.half_period, pad.verify.max_step);
+    plan.edges_wanted = bench == Bench::Tran || entry.is_some_and(|model| !model.waveforms.is_empty());
+    Ok(plan)
 }
 
 /// What a playback job stands for.
@@ -596,7 +608,7 @@ impl Playback {
         if bench == Bench::Tran {
             let fixtures = tran::fixture_loads(entry, index);
             let loads: Vec<&Load> = fixtures.iter().map(|(load, _, _)| load).collect();
-            let plan = tran::fixture_plan(pad, entry, index, corner.pad_supply, &loads);
+            let plan = tran::fixture_plan(pad, entry, index, corner.pad_supply, &loads)?;
             let deck = play_deck(pad, bench, corner, &whole, &sources(&solved, nodes.len(), &plan, false), &plan, &loads)?;
             self.push(format!("{} {column} tran fixtures playback", pad.name), folder.join("fixtures"), deck, Side::Fixtures(index));
             self.fixture_plans.insert(index, plan);

@@ -2,7 +2,7 @@
 
 use crate::figures::worst;
 use crate::ibis::{Model, Waveform};
-use crate::pad::{Corner, Load, Pad};
+use crate::pad::{Corner, DriverTiming, Load, Pad};
 use crate::simulate;
 use crate::spice::{self, nodeset::State};
 use crate::timing::{Edge, Trace};
@@ -63,15 +63,23 @@ fn span(load: &Load, supply: f64, drive: f64, r_linear: f64, taus: f64) -> f64 {
     DRIVER_TIME + c * supply / drive + delays + taus * c / conductance
 }
 
-/// The step is a fiftieth of the column's fastest 20 % to 80 % time in the model's [Ramp]; each
-/// edge's window is the slowest load's settling time, at least 10 ns. Without a model that can
-/// be read, the transistor side still runs, with a 100 ps edge of a 1 mA, 1 kohm driver.
-pub fn schedule(model: Option<&Model>, column: usize, supply: f64, loads: &[&Load]) -> Schedule {
-    let fastest = model.map_or(100e-12, |model| model.ramp_rise[column].dt.min(model.ramp_fall[column].dt));
-    let drive = model.map_or(1e-3, |model| model.pulldown.at(column, supply).abs().max(1e-4));
-    let r_linear = model.map_or(1e3, |model| linear_resistance(model, column));
+/// The driver timing of a model's column: the fastest 20 % to 80 % time of its [Ramp], its
+/// [Pulldown] current at the pad supply and its linear resistance. Without a model that can be
+/// read, a 100 ps edge of a 1 mA, 1 kohm driver.
+pub fn model_timing(model: Option<&Model>, column: usize, supply: f64) -> DriverTiming {
+    DriverTiming {
+        ramp_time: model.map_or(100e-12, |model| model.ramp_rise[column].dt.min(model.ramp_fall[column].dt)),
+        drive: model.map_or(1e-3, |model| model.pulldown.at(column, supply).abs().max(1e-4)),
+        r_linear: model.map_or(1e3, |model| linear_resistance(model, column)),
+    }
+}
+
+/// The step is a fiftieth of the driver's fastest 20 % to 80 % time; each edge's window is the
+/// slowest load's settling time, at least 10 ns.
+pub fn schedule(timing: &DriverTiming, supply: f64, loads: &[&Load]) -> Schedule {
+    let (drive, r_linear) = (timing.drive, timing.r_linear);
     let slowest = loads.iter().map(|load| settle(load, supply, drive, r_linear)).fold(0.0, f64::max);
-    let mut plan = Schedule::pattern(fastest / 50.0, slowest.max(10e-9), model.is_none_or(|model| !model.waveforms.is_empty()));
+    let mut plan = Schedule::pattern(timing.ramp_time / 50.0, slowest.max(10e-9), true);
     plan.fine = loads.iter().map(|load| edge_span(load, supply, drive, r_linear)).fold(0.0, f64::max).min(plan.half);
     plan
 }
@@ -262,14 +270,14 @@ fn table_trace(rise: &Waveform, fall: &Waveform, column: usize, plan: &Schedule)
     Trace { times: points.iter().map(|point| point.0).collect(), volts: points.iter().map(|point| point.1).collect() }
 }
 
-/// The schedule of the playback into the model's own fixtures: long enough for the longest
-/// waveform table.
-pub(super) fn fixture_plan(pad: &Pad, model: &Model, column: usize, supply: f64, loads: &[&Load]) -> Schedule {
+/// The schedule of the playback into the model's own fixtures: the tran bench's, long enough for
+/// the longest waveform table.
+pub(super) fn fixture_plan(pad: &Pad, model: &Model, column: usize, supply: f64, loads: &[&Load]) -> Result<Schedule> {
     let span = model.waveforms.iter().map(|wave| wave.times[wave.times.len() - 1]).fold(0.0, f64::max);
-    let base = schedule(Some(model), column, supply, loads);
+    let base = schedule(&pad.tran_timing(column)?, supply, loads);
     let mut plan = Schedule::pattern(base.step, base.half.max(span + 1e-9), base.edges_wanted);
     plan.fine = base.fine;
-    plan.spaced(pad.verify.half_period, pad.verify.max_step)
+    Ok(plan.spaced(pad.verify.half_period, pad.verify.max_step))
 }
 
 /// The playback into each fixture against the model's own waveform tables.
@@ -351,10 +359,10 @@ mod tests {
         let drive = 3.3 / 825.0;
         let hand = 3e-9 + 10e-12 * 3.3 / drive + 9.0 * 10e-12 * 825.0;
         for loads in [[&slow, &fast], [&fast, &slow]] {
-            assert!((schedule(Some(&model), 0, 3.3, &loads).half - hand).abs() < 1e-15);
+            assert!((schedule(&model_timing(Some(&model), 0, 3.3), 3.3, &loads).half - hand).abs() < 1e-15);
         }
-        assert_eq!(schedule(Some(&model), 0, 3.3, &[&fast]).half, 10e-9);
-        assert!((schedule(Some(&model), 0, 3.3, &[&fast]).step - 2e-12).abs() < 1e-18);
+        assert_eq!(schedule(&model_timing(Some(&model), 0, 3.3), 3.3, &[&fast]).half, 10e-9);
+        assert!((schedule(&model_timing(Some(&model), 0, 3.3), 3.3, &[&fast]).step - 2e-12).abs() < 1e-18);
     }
 
     #[test]

@@ -39,3 +39,9 @@ res = "bcs"
 pad_supply = 3.6
 core_supply = 1.32
 temp = -40
+
+# rdpad's tran bench timing: ngspice stops on this netlist before any transient runs
+[verify]
+ramp_time = { typ = 5.756e-11, min = 5.754e-11, max = 5.754e-11 }
+drive = { typ = 6.600e-3, min = 6.000e-3, max = 7.199e-3 }
+r_linear = { typ = 500.3, min = 500.0, max = 501.2 }

@@ -40,6 +40,16 @@ pad_supply = 3.6
 core_supply = 1.32
 temp = -40
 
+# The tran bench's step and windows, read from the model that `wedge-ibis build
+# tests/cases/rdpad.toml` writes.
+[verify]
+# faster of the rising and falling [Ramp] dt; the step is a fiftieth of it
+ramp_time = { typ = 5.756e-11, min = 5.754e-11, max = 5.754e-11 }
+# [Pulldown] current at the column's pad supply
+drive = { typ = 6.600e-3, min = 6.000e-3, max = 7.199e-3 }
+# the weaker of [Pulldown] and [Pullup] as a resistance, 0.1 V from its rail (the 500 ohm pulldown)
+r_linear = { typ = 500.3, min = 500.0, max = 501.2 }
+
 # quick-bench load, 100 ohm to half the pad supply
 [[verify_load]]
 name = "r100_half"
