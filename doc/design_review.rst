@@ -21,12 +21,12 @@ The first plan was reviewed before any design work. This table gives each findin
      - serious
      - sky130 accuracy rows were parked on the pending list, where an accuracy gate may never stand.
      - No accuracy row stands in ``signoff/pending``, and ``tests/pending_list.rs`` fails CI when one does. ``signoff/sky130.toml`` gives signoff the generated GPIO netlist of each corner as the cell's netlist, the one that every own run uses, and holds the quick bench's rows at typ, min and max. The GPIO's waveforms miss the tran bench, so they are left out of the written model, and ``signoff/pending`` lists each miss by load, column and edge under ``wedge-ibis:gpiov2_strong_waveforms``, which is not an accuracy row.
-     - ``tests/pending_list.rs``; ``signoff run signoff/sky130.toml`` in ``.ci/run``: iv_err_pct, clamp_err_pct and ccomp_err_pct at every corner, and the three planted faults that a model without waveforms can show, each caught.
+     - ``tests/pending_list.rs``; ``signoff run signoff/sky130.toml`` in ``.ci/run``: iv_err_pct, clamp_err_pct and ccomp_err_pct at every corner, and the four planted faults that a model without waveforms can show, each caught (``clamp_tables_doubled`` by the comparison itself, clamp_err_pct 104.3 %).
    * - 3
      - serious
      - A fault's build reran ``extract`` with the unpatched binary, so no fault was caught.
      - Each ``[[fault]]`` builds with ``cargo build --release --offline`` before ``extract``, and the bench calls ``target/release/wedge-ibis`` by its relative path.
-     - ``signoff run signoff/ihp_sg13g2.toml`` in ``.ci/run``: all four planted faults are caught.
+     - ``signoff run signoff/ihp_sg13g2.toml`` in ``.ci/run``: all six planted faults are caught, ``clamp_tables_doubled`` and ``waveform_time_stretched`` by the comparison itself (clamp_err_pct 101.9 %, edge_err_pct 54.3 %) on models that keep every rule of the reader.
    * - 4
      - serious
      - A planted fault made a measure fail, verify exited non-zero, and the fault counted as a crash.
@@ -95,7 +95,7 @@ The plan changed after measurements: fourteen fixtures for each edge with a leas
    * - 14
      - serious
      - The 60-minute budget did not close for both pads.
-     - ``.ci/run`` prints every step's time, measured on two cores with ``JOBS=2``. The levers are built: nodesets of each driver state from one operating-point run, the characterisation split into runs by driver state and edge, the sensed copy running only its AC and giving C_comp, so that the driver-off run runs none, the sky130 models loaded as the cards of their section by whole path, and a cache of the quick bench's transistor results that signoff's fault runs reuse. The GPIO's waveforms are left out, so sky130 has no tran bench in CI.
+     - ``.ci/run`` prints every step's time, measured on two cores with ``JOBS=2``. The levers are built: nodesets of each driver state from one operating-point run, the characterisation split into runs by driver state and edge, the sensed copy running only its AC and giving C_comp, so that the driver-off run runs none, the sky130 models loaded as the cards of their section by whole path, and a cache of the transistor results of the quick and tran benches that signoff's fault runs reuse. The GPIO's waveforms are left out, so sky130 has no tran bench in CI.
      - ``.ci/run`` on a clean clone of 49af702 with ``JOBS=2`` on two cores: 2432 s, within the budget (sky130 build 1084 s, signoff 501 s; IHP build 102 s, signoff 404 s; cargo test 244 s).
    * - 15
      - serious
@@ -120,8 +120,8 @@ The plan changed after measurements: fourteen fixtures for each edge with a leas
    * - 19
      - minor
      - A cache key of transistor-side results would miss inputs outside the deck.
-     - With ``--signoff``, the quick bench's transistor runs go through ``build/cache/``, keyed by the contents of the deck and of every file that it includes (followed into their includes), the files written beside it, ngspice's start-up files and the OSDI and code-model files they load, PDK, whether SPICE_USERINIT_DIR is set, and the ngspice version, with the project's own path replaced. signoff's clean run fills it before the first fault copy is made.
-     - ``tests/cache.rs``: a changed netlist, header, included file, start-up file, version or PDK misses, the same contents under another root hit, and a failed run leaves no entry; the fault runs of ``signoff run signoff/sky130.toml`` in ``.ci/run``.
+     - With ``--signoff``, the transistor runs of the quick and tran benches go through ``build/cache/``, keyed by the contents of the deck and of every file that it includes (followed into their includes), the files written beside it, ngspice's start-up files and the OSDI and code-model files they load, PDK, whether SPICE_USERINIT_DIR is set, and the ngspice version, with the project's own path replaced. signoff's clean run fills it before the first fault copy is made. The tran bench takes its step and windows from the pad description, never from the model under test, so its transistor decks are the same for every model.
+     - ``tests/cache.rs``: a changed netlist, header, included file, start-up file, version or PDK misses, the same contents under another root hit, and a failed run leaves no entry; ``tests/tran_schedule.rs``: two models give the same tran deck; the fault runs of ``signoff run signoff/sky130.toml`` in ``.ci/run``, and the ``waveform_time_stretched`` fault of ``signoff run signoff/ihp_sg13g2.toml``, whose 21 tran transistor jobs are done from the cache.
 
 Cases from the second review
 ----------------------------
