@@ -36,7 +36,7 @@ The stages can also be run one at a time. Each stage reads only what the stage b
 | `wedge-ibis build PAD.toml [--jobs N]` | as simulate, then extract | as both |
 | `wedge-ibis play PAD.ibs` | `.ibs` | `build/play/PAD/MODEL_COLUMN.sp` |
 | `wedge-ibis verify PAD.toml --bench quick\|tran [--ibs FILE] [--column C] [--signoff]` | `.ibs`, pad description, kit | figures on stdout, `build/reports/PAD.BENCH.*.md` (with `--signoff`, in signoff's run folder) |
-| `cargo run --release --example schedule_study -- PAD.toml FILE.ibs` | `.ibs`, pad description, kit | `build/reports/PAD.schedule_study.md`, the tran bench's transistor figures with half its step and twice its windows |
+| `cargo run --release --example schedule_study -- PAD.toml` | pad description, kit | `build/reports/PAD.schedule_study.md`, the tran bench's transistor figures with half its step and twice its windows |
 
 `--jobs` defaults to the number of cores, and each run prints a progress line on stderr. A failed ngspice run, an error line in its log, a short or gapped sweep or an unreadable line stops the build, names the run folder and leaves no `.ibs`. A failed build also removes the models that an earlier build of the same pad description wrote, even where the description itself no longer loads.
 

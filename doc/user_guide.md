@@ -15,7 +15,7 @@ wedge-ibis characterises one I/O pad at three kit corners, one for each IBIS col
 | `[[verify_load]]` | a load used only for verification: `r_series`, a line (`z0`, `delay`), and at its far end `c` to ground and `r` to `v_share` of the pad supply; one load has `quick = true` |
 | `left_out` (in `[[model]]`) | parts kept out of the written `.ibs` until they meet their limits (`waveforms`) |
 | `[transient]` | `step` and `stop` of the characterisation transients (default 5 ps and 20 ns), and optionally the largest step `max_step` and ngspice's `trtol` |
-| `[verify]` | `half_period`, the least time from one bench edge to the next; `max_step`, the largest bench step once an edge's own window has passed; `probes`, inner nodes of the pad (instance paths) whose timing the tran bench reports |
+| `[verify]` | `half_period`, the least time from one bench edge to the next; `max_step`, the largest bench step once an edge's own window has passed; `probes`, inner nodes of the pad (instance paths) whose timing the tran bench reports; `ramp_time`, `drive` and `r_linear`, each a value for typ, min and max, the driver timing from which the tran bench takes its step and windows (see Edge windows) |
 | `[[fixture]]` | a waveform fixture: `r`, `v_share` of the pad supply, an optional `c` at the pad; the first two are one resistor to 0 V and to the pad supply; without the table, the fourteen below |
 | `[structures]` | instance paths of the pullup and pulldown, and where the pad has them of the power clamp and gnd clamp, for the C_comp split (`xa` or `xa.xb.xc`) |
 
@@ -210,13 +210,15 @@ Each edge owns a window that ends where the next edge starts, and the transistor
 | Part | Time |
 | --- | --- |
 | the driver | 3 ns |
-| charging the load | C·VDD / I, with C the load's and the line's capacitance and I the [Pulldown] current at VDD |
+| charging the load | C·VDD / I, with C the load's and the line's capacitance and I the pad description's `drive` |
 | a line | twice its delay |
 | the tail | 9 time constants of C against the driver's linear resistance (the larger of [Pulldown] and [Pullup] at 0.1 V from the rail) plus the series resistor, in parallel with the load's resistor |
 
+The tran bench's step is a fiftieth of the pad description's `ramp_time`. Its `ramp_time`, `drive` and `r_linear` stand for the faster [Ramp] dt, the [Pulldown] current at VDD and the larger resistance of [Pulldown] and [Pullup] at 0.1 V from the rail, and are read once from a written model and kept in the description. The tran bench's transistor decks therefore never depend on the model under test, so a model with a planted fault runs the same transistor decks as the clean one and signoff's fault runs take them from the cache. With the values read from the committed IHP model, every tran figure of the IHP pad stayed as it was with the model's own timing, at the report's three decimals. The quick bench still takes its step from the model's [Ramp].
+
 The window is at least 10 ns, and at least the pad description's `[verify] half_period`. Nine time constants leave 0.012 % of the swing. Where the pad gives a `[verify] max_step`, the bench steps up to it once an edge is past its first three time constants (the window's rule with 3 in place of 9, which leaves 5 % of the swing), and a pwl source with a breakpoint every five steps over that part holds the step near the bench's own there, because ngspice sets no breakpoints for the pwl() of a B source and would otherwise step over the playback's switching tables. In a trial on the GPIO at typ, run once outside CI with a copy of its description, the falling 20 % to 80 % times on c10p, line33 and rc22_15p with 30 ns spacing and the bench's step throughout agreed with those of the stepped 150 ns spacing within 0.4 % on the transistor and 0.01 % on the playback. On d1_r50_030 the transistor's differed by 4.5 %, which is the spacing and not the step: 30 ns leaves the pad unsettled. After the transistor run, the bench checks that the pad moves no more than 0.05 % of its swing over the last tenth of each window, and a pad that still moves more is a transistor-side error that names the load and edge. A lossless line is written as an ngspice `ltra` element with r = g = 0. The `tline` element gave the same waveform at the bench's step, but at half that step it stopped with "timestep too small" on `line33` at typ and min.
 
-In the four-load deck of an earlier release, every load shared the window of the slowest one, so the c10p delay at typ came out at 5271 ps there and at 5219 ps with c10p alone. That 1 % was the c10p pad not yet settled at the end of its shorter window (it still moved 0.97 % of its swing over the window's last tenth), not an interaction of the loads. With the windows above, halving the step or doubling the window moves no transistor delay or 20 % to 80 % time of the IHP pad by more than 0.062 % (d2_r150_060 at min, 20 % to 80 % with half the step), on any load, line end or column. That figure is from `cargo run --release --example schedule_study -- pads/sg13g2_iopadinout4ma.toml build/ibis/sg13g2_iopadinout4ma.ibs`, which writes the table for every load, column and edge to `build/reports/sg13g2_iopadinout4ma.schedule_study.md`. CI does not run the study, because it costs three tran benches of the transistor pad. The settling check runs on every bench.
+In the four-load deck of an earlier release, every load shared the window of the slowest one, so the c10p delay at typ came out at 5271 ps there and at 5219 ps with c10p alone. That 1 % was the c10p pad not yet settled at the end of its shorter window (it still moved 0.97 % of its swing over the window's last tenth), not an interaction of the loads. With the windows above, halving the step or doubling the window moves no transistor delay or 20 % to 80 % time of the IHP pad by more than 0.062 % (d2_r150_060 at min, 20 % to 80 % with half the step), on any load, line end or column. That figure is from `cargo run --release --example schedule_study -- pads/sg13g2_iopadinout4ma.toml`, which writes the table for every load, column and edge to `build/reports/sg13g2_iopadinout4ma.schedule_study.md`. CI does not run the study, because it costs three tran benches of the transistor pad. The settling check runs on every bench.
 
 A current error is reported as 100·|ΔI| / max(|I|, 200 µA), so that 5 % stands for 5 % of the current or 10 µA, whichever is larger. A delay error is reported the same way, as 100·|Δt| / max(t, 40 ps).
 
