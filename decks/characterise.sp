@@ -24,9 +24,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 
-{% if ccomp -%}
-* C_comp with the driver off
-{% for bias in biases -%}
+{% if split_biases -%}
+* driver-off AC of the sensed copy, for the rail split of the instances that are no structure
+{% for bias in split_biases -%}
 alter vfixture dc={{ bias.volts }}
 ac lin 1 {{ frequency }} {{ frequency }}
 let ccomp_{{ bias.name }} = -imag(i(vfixture))/(2*pi*{{ frequency }})
@@ -35,7 +35,7 @@ print ccomp_{{ bias.name }}
 let cs_{{ bias.name }}_{{ sense.index }} = imag(i({{ sense.vector }}))/(2*pi*{{ frequency }})
 print cs_{{ bias.name }}_{{ sense.index }}
 {% endfor -%}
-{% endfor %}
+{% endfor -%}
 alter vfixture dc=0
 
 {% endif -%}
@@ -56,12 +56,21 @@ print ccomp_{{ state.name }}_{{ bias.name }}
 alter vfixture dc=0
 
 {% endif -%}
-{% if part != "ccomp_parts" -%}
 * The kit's dantenna diodes jump at -3 n Vt (see the kit layer). Zero transit time changes
 * no DC value, and lets ngspice's transient operating-point fallback through; AC runs first.
 {{ transient_setup }}
 * Gear integration: trapezoidal rings on the pad's stiff nodes
 option method=gear
+
+{% if ccomp -%}
+* C_comp with the driver off: a triangle from 0 V to VDD and back, whose rise less its fall is
+* twice the capacitive charge, with the DC current cancelled. Trapezoidal integration here, because
+* its currents summed by the trapezoid rule over its own time points give each charge exactly.
+option method=trap
+alter @vfixture[pwl] = [ 0 0 {{ ramp_turn }} {{ pad_supply }} {{ ramp_stop }} 0 ]
+tran {{ ramp_step }} {{ ramp_stop }} 0 {{ ramp_step }}
+let pad_current = -i(vfixture)
+wrdata {{ ramp_file }} v(pad) pad_current{% for sense in senses %} i({{ sense.vector }}){% endfor %}
 
 {% endif -%}
 {% if sweep -%}

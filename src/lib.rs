@@ -1,5 +1,6 @@
 // wedge-ibis library
 
+pub mod charge;
 pub mod extract;
 pub mod figures;
 pub mod ibis;

@@ -1,5 +1,6 @@
 // Simulate stage
 
+use crate::charge;
 use crate::netlist;
 use crate::pad::{Corner, Pad, Role, PARTS};
 use anyhow::{anyhow, Context};
@@ -19,15 +20,18 @@ pub const EDGE_AT: f64 = 1e-9;
 pub const EDGE: f64 = 50e-12;
 /// Biases of the driven capacitance, reported beside C_comp.
 pub const BIASES: [&str; 3] = ["zero", "mid", "top"];
-/// Biases of C_comp from 0 V to VDD. The GPIO's driver-off capacitance has a peak and a dip
-/// near VDD/2 from its input stage, and at max the mean of 0 V, VDD/2 and VDD by Simpson's
-/// rule lay 10.7 % under its mean over 73 biases in a trial run once outside CI; with 13 it lay 0.4 % under.
-pub const CCOMP_POINTS: usize = 13;
+/// AC biases from 0 V to VDD of the sensed copy. Their capacitances split the share of the
+/// instances that are none of the four structures between the power and gnd clamp parts, because
+/// on the ramp the GPIO receiver's rail currents carry a shoot-through of up to 2 mA that differs
+/// between the rise and the fall (its hysteresis), so they cannot tell which rail the charge
+/// returns to.
+pub const SPLIT_POINTS: usize = 13;
 
-/// Names of the C_comp biases in the deck's measures.
-pub fn ccomp_bias_names() -> Vec<String> {
-    (0..CCOMP_POINTS).map(|index| format!("b{index}")).collect()
+/// Names of the split biases in the deck's measures.
+pub fn split_bias_names() -> Vec<String> {
+    (0..SPLIT_POINTS).map(|index| format!("b{index}")).collect()
 }
+
 /// A fixture capacitor in the sweeps and AC runs, where no waveform wants one.
 const IDLE_C: f64 = 1e-24;
 
@@ -60,9 +64,8 @@ pub fn bias_volts(corner: &Corner) -> [f64; 3] {
     [0.0, corner.pad_supply / 2.0, corner.pad_supply]
 }
 
-/// The part whose run gives C_comp: the sensed copy where the pad names its structures, whose
-/// total lay within 2e-8 of the cell's own at every bias of the GPIO's CI build, so that the
-/// driver-off run needs no AC.
+/// The part whose run gives C_comp: the sensed copy where the pad names its structures, so that
+/// the total and the parts come from one ramp, else the driver-off run of the cell.
 pub fn ccomp_part(pad: &Pad) -> Part {
     if pad.structures.is_some() { Part::Parts } else { Part::Off }
 }
@@ -104,7 +107,7 @@ pub fn sense_list(copy: &netlist::SensedCopy) -> String {
 /// What one characterisation run of a column holds.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Part {
-    /// C_comp and the DC sweep with the driver off
+    /// the DC sweep with the driver off, and C_comp where the pad names no structures
     Off,
     /// the driven C_comp and the DC sweep with the driver low
     Low,
@@ -114,7 +117,7 @@ pub enum Part {
     Rising,
     /// the falling waveform into each fixture
     Falling,
-    /// the driver-off AC of the sensed copy, for the C_comp parts
+    /// the driver-off triangle ramp of the sensed copy, for C_comp and its parts
     Parts,
 }
 
@@ -177,10 +180,10 @@ pub fn deck_with(pad: &Pad, corner: &Corner, source: &Source, part: Part, sensed
     let (enable_on, enable_off) = spice::enable_levels(model, corner);
     let (start, stop) = sweep_range(pad);
     let driven_biases: Vec<_> = BIASES.iter().zip(bias_volts(corner)).map(|(name, volts)| context! { name => name, volts => volts }).collect();
-    let biases: Vec<_> = ccomp_bias_names()
+    let split_biases: Vec<_> = split_bias_names()
         .into_iter()
         .enumerate()
-        .map(|(index, name)| context! { name => name, volts => corner.pad_supply * index as f64 / (CCOMP_POINTS - 1) as f64 })
+        .map(|(index, name)| context! { name => name, volts => corner.pad_supply * index as f64 / (SPLIT_POINTS - 1) as f64 })
         .collect();
     let state = match part {
         Part::Low => Some(context! { name => "low", data => 0.0 }),
@@ -238,7 +241,11 @@ pub fn deck_with(pad: &Pad, corner: &Corner, source: &Source, part: Part, sensed
             sweep_step => SWEEP_STEP,
             sweep_turn => crate::spice::output::split_points(start, SWEEP_STEP).0,
             sweep_next => crate::spice::output::split_points(start, SWEEP_STEP).1,
-            biases => biases,
+            split_biases => if part == Part::Parts { split_biases } else { Vec::new() },
+            ramp_turn => charge::ramp_turn(corner.pad_supply),
+            ramp_stop => 2.0 * charge::ramp_turn(corner.pad_supply),
+            ramp_step => charge::ramp_step(),
+            ramp_file => charge::RAMP_FILE,
             driven_biases => driven_biases,
             frequency => FREQUENCY,
             tran_step => pad.tran_step,
@@ -279,7 +286,7 @@ pub fn simulate(pad: &Pad, build: &Path, workers: usize) -> Result<()> {
     // Each column runs as three DC parts (driver off, low and high) and its rising and falling
     // waveforms, so that the runs spread over the workers and each starts from the nodesets of
     // its own driver state. The sense sources slow every analysis of the GPIO two to three times
-    // over, so the sensed copy runs the driver-off AC of the C_comp parts alone.
+    // over, so the sensed copy runs the driver-off ramp of C_comp and its parts alone.
     let mut jobs = Vec::new();
     for part in [Part::Rising, Part::Falling, Part::Off, Part::Low, Part::High, Part::Parts] {
         // the slow corners of the last columns first

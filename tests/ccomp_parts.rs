@@ -3,12 +3,11 @@
 mod common;
 
 use common::{error_pct, text};
-use std::f64::consts::PI;
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
 use wedge_ibis::ibis::{IbisFile, C_COMP_PARTS};
 use wedge_ibis::pad::{Pad, COLUMNS};
-use wedge_ibis::simulate::FREQUENCY;
+use wedge_ibis::charge::RAMP_RATE;
 
 // element values of tests/cases/fourcap.spi
 const C_PULLUP: f64 = 0.1e-12;
@@ -19,17 +18,21 @@ const R_INPUT: f64 = 1e3;
 const C_SUPPLY: f64 = 0.5e-12;
 const C_GROUND: f64 = 0.6e-12;
 
-/// Capacitance that one receiver capacitor shows at the pad through the input resistor at the
-/// AC frequency: Im(Y)/w of R in series with both capacitors, in the capacitor's share.
-/// At 10 MHz w R C is 0.069, so the branch reads 0.48 % under its plain sum.
-fn receiver_share(capacitor: f64) -> f64 {
-    let omega_rc = 2.0 * PI * FREQUENCY * R_INPUT * (C_SUPPLY + C_GROUND);
-    capacitor / (1.0 + omega_rc * omega_rc)
+/// Pad supply of each column of fourcap.toml.
+const SUPPLY: [f64; 3] = [3.3, 3.0, 3.6];
+
+/// Charge that one receiver capacitor takes over the triangle ramp, as a capacitance over VDD.
+/// The input node lags the pad by tau = R (C_SUPPLY + C_GROUND) times the rate, so the rise ends
+/// rate tau short of VDD and the fall rate tau above 0 V, and half the rise less the fall is
+/// C (VDD - 1.5 rate tau): 0.17 % under the capacitor at 3.3 V in 1 us.
+fn receiver_share(capacitor: f64, column: usize) -> f64 {
+    let tau = R_INPUT * (C_SUPPLY + C_GROUND);
+    capacitor * (1.0 - 1.5 * RAMP_RATE * tau / SUPPLY[column])
 }
 
-/// Hand parts of fourcap: pullup, pulldown, power clamp, gnd clamp.
-fn fourcap_hand() -> [f64; 4] {
-    [C_PULLUP, C_PULLDOWN, C_POWER_CLAMP + receiver_share(C_SUPPLY), C_GND_CLAMP + receiver_share(C_GROUND)]
+/// Hand parts of fourcap in one column: pullup, pulldown, power clamp, gnd clamp.
+fn fourcap_hand(column: usize) -> [f64; 4] {
+    [C_PULLUP, C_PULLDOWN, C_POWER_CLAMP + receiver_share(C_SUPPLY, column), C_GND_CLAMP + receiver_share(C_GROUND, column)]
 }
 
 /// Builds a copy of a case with `edit` applied, and returns the pad copy and build folder.
@@ -70,12 +73,12 @@ fn ibs(build: &Path, stem: &str) -> IbisFile {
 }
 
 /// Prints every part of every column against its hand value and checks each within 1 %.
-fn compare_parts(file: &IbisFile, hand: [f64; 4]) {
+fn compare_parts(file: &IbisFile, hand: impl Fn(usize) -> [f64; 4]) {
     let model = &file.models[0];
     let parts = model.c_comp_parts.expect("the model has no C_comp parts");
     for column in 0..3 {
         for (part, name) in C_COMP_PARTS.iter().enumerate() {
-            let (value, expected) = (parts[part][column], hand[part]);
+            let (value, expected) = (parts[part][column], hand(column)[part]);
             let error = error_pct(expected, value);
             println!("  {:<3} {name:<18} hand {:.5} pF, model {:.5} pF, error {error:.4} %", COLUMNS[column], expected * 1e12, value * 1e12);
             assert!(error <= 1.0, "{} {name}: {value:e} F against {expected:e} F", COLUMNS[column]);
@@ -99,7 +102,7 @@ fn compare_sum(file: &IbisFile) {
 fn fourcap_parts_match_the_hand_values() {
     println!("fourcap: each C_comp part within 1 % of its capacitors, the receiver branch split by its rails");
     let (_, build) = fourcap();
-    compare_parts(&ibs(build, "fourcap"), fourcap_hand());
+    compare_parts(&ibs(build, "fourcap"), fourcap_hand);
 }
 
 #[test]
@@ -108,8 +111,8 @@ fn fourcap_parts_add_up_to_c_comp() {
     let (_, build) = fourcap();
     let file = ibs(build, "fourcap");
     compare_sum(&file);
-    let hand: f64 = fourcap_hand().iter().sum();
     for column in 0..3 {
+        let hand: f64 = fourcap_hand(column).iter().sum();
         let error = error_pct(hand, file.models[0].c_comp[column]);
         assert!(error <= 1.0, "{} C_comp {:e} F against {hand:e} F", COLUMNS[column], file.models[0].c_comp[column]);
     }
@@ -153,8 +156,10 @@ fn swapped_structures_move_their_parts() {
     println!("fourcap with pullup and gnd_clamp swapped: the pullup part takes 0.4 pF, the gnd clamp part takes 0.1 pF and the receiver's ground share");
     let (_, build) = swapped();
     let file = ibs(build, "fourcap");
-    let hand = fourcap_hand();
-    let moved = [C_GND_CLAMP, hand[1], hand[2], C_PULLUP + receiver_share(C_GROUND)];
+    let moved = |column: usize| {
+        let hand = fourcap_hand(column);
+        [C_GND_CLAMP, hand[1], hand[2], C_PULLUP + receiver_share(C_GROUND, column)]
+    };
     compare_parts(&file, moved);
     compare_sum(&file);
 
@@ -210,7 +215,7 @@ fn depth_two_path_parts_match_the_hand_values() {
     println!("fourdeep: the pulldown part is the 0.2 pF one level down, xtwin's 0.2 pF to iovdd goes to the power clamp part");
     let (_, build) = fourdeep();
     let file = ibs(build, "fourdeep");
-    compare_parts(&file, [C_PULLUP, C_PULLDOWN, C_POWER_CLAMP + C_PULLDOWN, C_GND_CLAMP]);
+    compare_parts(&file, |_| [C_PULLUP, C_PULLDOWN, C_POWER_CLAMP + C_PULLDOWN, C_GND_CLAMP]);
     compare_sum(&file);
 }
 

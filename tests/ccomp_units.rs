@@ -4,7 +4,7 @@ mod common;
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use wedge_ibis::extract::{read_parts, PARTS_LIMIT_PCT};
+use wedge_ibis::extract::{read_parts, swing_parts, NEGLIGIBLE_SHARE, PARTS_LIMIT_PCT, SWING};
 use wedge_ibis::ibis::{reader, rules, writer, IbisFile};
 use wedge_ibis::netlist::{sensed_copy, Sense, SensedCopy};
 use wedge_ibis::pad::Pad;
@@ -419,19 +419,21 @@ fn run_folder(label: &str, senses: &str) -> PathBuf {
     folder
 }
 
-/// ngspice log text with every cs_ value at every bias, less the names in `drop`.
-fn log(drop: &[&str]) -> String {
-    let mut text = String::from("Circuit: fourcap characterisation\n");
+/// Where the values below are said to come from in errors.
+const SHOWN: &str = "ramp.txt";
+
+/// Every cs_ value at every bias, less the names in `drop`.
+fn values(drop: &[&str]) -> BTreeMap<String, f64> {
+    let mut found = BTreeMap::new();
     for bias in BIASES {
-        text.push_str(&format!("ccomp_{bias} = 2.0000000000e-12\n"));
         for (index, value) in SENSE_VALUES.iter().enumerate() {
             let name = format!("cs_{bias}_{index}");
             if !drop.contains(&name.as_str()) {
-                text.push_str(&format!("{name} = {value:.10e}\n"));
+                found.insert(name, *value);
             }
         }
     }
-    text
+    found
 }
 
 fn fourcap_pad() -> Pad {
@@ -445,7 +447,7 @@ const PART_SUM: f64 = 2.0e-12;
 fn read_parts_assigns_the_receiver_by_rail() {
     println!("read_parts: structures by their senses, the receiver by its rails, the share on no rail to the gnd clamp part");
     let folder = run_folder("by_rail", SENSES);
-    let parts = read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM; 3], &biases(), "typ").unwrap().unwrap();
+    let parts = read_parts(&fourcap_pad(), &folder, &values(&[]), SHOWN, &[PART_SUM; 3], &biases(), "typ").unwrap().unwrap();
     let hand = [0.1e-12, 0.2e-12, 0.3e-12 + 0.45e-12, 0.4e-12 + 0.5e-12 + 0.05e-12];
     for (part, expected) in hand.iter().enumerate() {
         for bias in 0..3 {
@@ -460,7 +462,7 @@ fn read_parts_gives_the_global_share_to_its_rail() {
     let text = std::fs::read_to_string("tests/cases/fourcap.toml").unwrap().replace("globals = []", "globals = [{ net = \"sub!\", tie = \"iovdd\" }]");
     let pad = Pad::parse(Path::new("tests/cases/fourcap.toml"), &text).unwrap();
     let folder = run_folder("global_power", SENSES);
-    let parts = read_parts(&pad, &folder, &log(&[]), &[PART_SUM; 3], &biases(), "typ").unwrap().unwrap();
+    let parts = read_parts(&pad, &folder, &values(&[]), SHOWN, &[PART_SUM; 3], &biases(), "typ").unwrap().unwrap();
     assert!((parts[2][0] - 0.8e-12).abs() < 1e-20 && (parts[3][0] - 0.9e-12).abs() < 1e-20, "{parts:?}");
 }
 
@@ -471,7 +473,7 @@ fn read_parts_refuses_globals_on_both_kinds_of_rail() {
     let text = std::fs::read_to_string("tests/cases/fourcap.toml").unwrap().replace("globals = []", globals);
     let pad = Pad::parse(Path::new("tests/cases/fourcap.toml"), &text).unwrap();
     let folder = run_folder("global_both", SENSES);
-    let error = read_parts(&pad, &folder, &log(&[]), &[PART_SUM; 3], &biases(), "typ").unwrap_err().to_string();
+    let error = read_parts(&pad, &folder, &values(&[]), SHOWN, &[PART_SUM; 3], &biases(), "typ").unwrap_err().to_string();
     assert!(error.contains("power and to ground"), "{error}");
 }
 
@@ -481,7 +483,7 @@ fn with_miss(label: &str, miss_pct: f64) -> anyhow::Result<Option<[Vec<f64>; 4]>
     let folder = run_folder(label, SENSES);
     let total = PART_SUM / (1.0 + miss_pct / 100.0);
     println!("  parts {:.4} pF against a total of {:.6} pF at mid bias", PART_SUM * 1e12, total * 1e12);
-    read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM, total, PART_SUM], &biases(), "min")
+    read_parts(&fourcap_pad(), &folder, &values(&[]), SHOWN, &[PART_SUM, total, PART_SUM], &biases(), "min")
 }
 
 #[test]
@@ -508,7 +510,7 @@ fn sum_just_past_the_limit_fails() {
 fn garbled_sense_line_fails() {
     println!("read_parts: a senses.txt line with a word for its sign fails, naming the file and line");
     let folder = run_folder("garbled", &SENSES.replace("5 power -1 vsense_xreceiver_1", "5 power minus vsense_xreceiver_1"));
-    let error = read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM; 3], &biases(), "typ").err().expect("a garbled line was read").to_string();
+    let error = read_parts(&fourcap_pad(), &folder, &values(&[]), SHOWN, &[PART_SUM; 3], &biases(), "typ").err().expect("a garbled line was read").to_string();
     println!("  {error}");
     assert!(error.contains("senses.txt line 6"), "{error}");
 }
@@ -517,7 +519,7 @@ fn garbled_sense_line_fails() {
 fn short_sense_line_fails() {
     println!("read_parts: a senses.txt line without its source fails");
     let folder = run_folder("short", &SENSES.replace("3 gnd_clamp 1 vsense_xgnd_clamp", "3 gnd_clamp 1"));
-    let error = read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM; 3], &biases(), "typ").err().expect("a short line was read").to_string();
+    let error = read_parts(&fourcap_pad(), &folder, &values(&[]), SHOWN, &[PART_SUM; 3], &biases(), "typ").err().expect("a short line was read").to_string();
     println!("  {error}");
     assert!(error.contains("senses.txt line 4"), "{error}");
 }
@@ -526,15 +528,15 @@ fn short_sense_line_fails() {
 fn unknown_part_fails() {
     println!("read_parts: a senses.txt line with an unknown part fails, naming it");
     let folder = run_folder("unknown_part", &SENSES.replace("0 pullup 1", "0 pullupp 1"));
-    let error = read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM; 3], &biases(), "typ").err().expect("an unknown part was read").to_string();
+    let error = read_parts(&fourcap_pad(), &folder, &values(&[]), SHOWN, &[PART_SUM; 3], &biases(), "typ").err().expect("an unknown part was read").to_string();
     assert!(error.contains("pullupp"), "{error}");
 }
 
 #[test]
 fn missing_sense_value_fails() {
-    println!("read_parts: a log without cs_top_6 fails, naming it");
+    println!("read_parts: values without cs_top_6 fail, naming it");
     let folder = run_folder("missing_value", SENSES);
-    let error = read_parts(&fourcap_pad(), &folder, &log(&["cs_top_6"]), &[PART_SUM; 3], &biases(), "typ").err().expect("a missing value was read").to_string();
+    let error = read_parts(&fourcap_pad(), &folder, &values(&["cs_top_6"]), SHOWN, &[PART_SUM; 3], &biases(), "typ").err().expect("a missing value was read").to_string();
     println!("  {error}");
     assert!(error.contains("cs_top_6"), "{error}");
 }
@@ -543,8 +545,83 @@ fn missing_sense_value_fails() {
 fn missing_sense_list_fails() {
     println!("read_parts: a run folder without senses.txt fails, naming it");
     let folder = common::fresh("ccomp_units/no_list");
-    let error = read_parts(&fourcap_pad(), &folder, &log(&[]), &[PART_SUM; 3], &biases(), "typ").err().expect("no senses.txt was accepted");
+    let error = read_parts(&fourcap_pad(), &folder, &values(&[]), SHOWN, &[PART_SUM; 3], &biases(), "typ").err().expect("no senses.txt was accepted");
     assert!(format!("{error:#}").contains("senses.txt"), "{error:#}");
+}
+
+// parts of the ramp
+
+/// Ramp values of the hand-made run folder: the structures as at every bias, the receiver's pad
+/// share 1.2 pF where AC sees 1.0 pF, and its rail senses carrying a shoot-through of 30 pF that
+/// the ramp's rise and fall leave.
+const RAMP_VALUES: [f64; 7] = [0.1e-12, 0.2e-12, 0.3e-12, 0.4e-12, 1.2e-12, 30.0e-12, -31.2e-12];
+
+fn ramp_values(values: [f64; 7]) -> BTreeMap<String, f64> {
+    values.iter().enumerate().map(|(index, value)| (format!("cs_{SWING}_{index}"), *value)).collect()
+}
+
+fn swing_of(label: &str, ramp: [f64; 7], ac: &BTreeMap<String, f64>, total: f64) -> anyhow::Result<[f64; 4]> {
+    let folder = run_folder(label, SENSES);
+    swing_parts(&fourcap_pad(), &folder, &ramp_values(ramp), "ramp.txt", ac, "ngspice.log", &biases(), total, "typ")
+}
+
+#[test]
+fn swing_parts_split_the_other_share_as_ac() {
+    println!("swing_parts: structures from the ramp, the receiver's 1.2 pF split 0.45 to 0.55 between the power and gnd clamp parts as its AC shares, its ramp rail charges unused");
+    let parts = swing_of("swing_split", RAMP_VALUES, &values(&[]), 2.2e-12).unwrap();
+    let hand = [0.1e-12, 0.2e-12, 0.3e-12 + 0.45 * 1.2e-12, 0.4e-12 + 0.55 * 1.2e-12];
+    for (part, expected) in hand.iter().enumerate() {
+        println!("  part {part}: {:.5} pF, hand {:.5} pF", parts[part] * 1e12, expected * 1e12);
+        assert!((parts[part] - expected).abs() < 1e-20, "part {part}: {:e} against {expected:e}", parts[part]);
+    }
+}
+
+#[test]
+fn swing_parts_keep_the_sum_check() {
+    println!("swing_parts: a total 0.99 % off the parts passes, 1.02 % off fails, in either direction");
+    for miss in [0.99, -0.99] {
+        swing_of("swing_inside", RAMP_VALUES, &values(&[]), 2.2e-12 / (1.0 + miss / 100.0)).unwrap();
+    }
+    for miss in [1.02, -1.02] {
+        let error = swing_of("swing_past", RAMP_VALUES, &values(&[]), 2.2e-12 / (1.0 + miss / 100.0)).unwrap_err().to_string();
+        println!("  {error}");
+        assert!(error.contains(&format!("column typ, bias {SWING}")) && error.contains("not assigned"), "{error}");
+    }
+}
+
+#[test]
+fn negligible_other_share_goes_to_the_globals_rail() {
+    println!("swing_parts: an other share of 0.9e-4 of C_comp goes whole to the gnd clamp part, even where AC sees none, and one of 1.1e-4 without AC capacitance fails");
+    let mut ac = values(&[]);
+    for bias in BIASES {
+        for index in 4..7 {
+            ac.insert(format!("cs_{bias}_{index}"), 0.0);
+        }
+    }
+    let total = 1.0e-12;
+    let mut ramp = RAMP_VALUES;
+    ramp[4] = 0.9 * NEGLIGIBLE_SHARE * total;
+    let parts = swing_of("swing_negligible", ramp, &ac, total + ramp[4]).unwrap();
+    assert_eq!(parts[2], 0.3e-12);
+    assert!((parts[3] - (0.4e-12 + ramp[4])).abs() < 1e-24, "{parts:?}");
+    ramp[4] = 1.1 * NEGLIGIBLE_SHARE * total;
+    let error = swing_of("swing_no_ac", ramp, &ac, total + ramp[4]).unwrap_err().to_string();
+    println!("  {error}");
+    assert!(error.contains("no rail split"), "{error}");
+}
+
+#[test]
+fn swing_parts_need_every_value() {
+    println!("swing_parts: a ramp without the receiver's value and AC values without cs_mid_5 each fail, naming the value");
+    let folder = run_folder("swing_missing", SENSES);
+    let mut ramp = ramp_values(RAMP_VALUES);
+    ramp.remove(&format!("cs_{SWING}_4"));
+    let error = swing_parts(&fourcap_pad(), &folder, &ramp, "ramp.txt", &values(&[]), "ngspice.log", &biases(), 2.2e-12, "typ").unwrap_err().to_string();
+    println!("  {error}");
+    assert!(error.contains(&format!("cs_{SWING}_4")) && error.contains("ramp.txt"), "{error}");
+    let error = swing_parts(&fourcap_pad(), &folder, &ramp_values(RAMP_VALUES), "ramp.txt", &values(&["cs_mid_5"]), "ngspice.log", &biases(), 2.2e-12, "typ").unwrap_err().to_string();
+    println!("  {error}");
+    assert!(error.contains("cs_mid_5") && error.contains("ngspice.log"), "{error}");
 }
 
 // parts in the IBIS file

@@ -4,11 +4,13 @@ pub mod ramp;
 pub mod tables;
 
 use crate::figures::{iv_error_pct, IV_LIMIT_PCT};
+use crate::charge;
 use crate::ibis::{self, IbisFile, IvTable, Model, Pin, Ramp, Waveform};
 use crate::pad::{Corner, Pad, Role};
 use crate::simulate::{self, Part, BIASES, SWEEP_STEP};
 use crate::spice::output;
 use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 use tables::{Split, Sweep};
@@ -21,12 +23,18 @@ pub struct ColumnRun {
     pub off: Sweep,
     pub low: Sweep,
     pub high: Sweep,
-    /// Driver-off capacitance at simulate::CCOMP_POINTS biases from 0 V to VDD.
-    pub ccomp: Vec<f64>,
+    /// Driver-off C_comp: the charge of the triangle ramp from 0 V to VDD over VDD.
+    pub ccomp: f64,
+    /// The DC current's charge over one ramp as a share of the capacitive charge, for the report.
+    pub ccomp_direct_pct: f64,
+    /// Mean AC capacitance of the split biases by the trapezoid rule, for the report, where the
+    /// pad names its structures.
+    pub ccomp_ac: Option<f64>,
     pub rise: Ramp,
     pub fall: Ramp,
-    /// C_comp parts per bias (pullup, pulldown, power clamp, gnd clamp), where the pad names its structures.
-    pub parts: Option<[Vec<f64>; 4]>,
+    /// C_comp parts (pullup, pulldown, power clamp, gnd clamp) from the same ramp, where the pad
+    /// names its structures.
+    pub parts: Option<[f64; 4]>,
     /// C_comp with the driver low and high at the three biases, for the report.
     pub ccomp_driven: [[f64; 3]; 2],
     /// Pad voltage into each fixture of the pad description: the rising edges in fixture order,
@@ -82,20 +90,15 @@ pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun
     let low = read_sweep(&folder_of(Part::Low), "low", start, stop)?;
     let high = read_sweep(&folder_of(Part::High), "high", start, stop)?;
 
-    // C_comp from the sensed copy where the pad names its structures, else from the driver-off run
+    // C_comp from the sensed copy's ramp where the pad names its structures, else from the driver-off run
     let ccomp_part = simulate::ccomp_part(pad);
     let folder = folder_of(ccomp_part);
     if ccomp_part != Part::Off {
         logs.insert(ccomp_part.name(), run_log(&folder)?);
     }
-    let biases = simulate::ccomp_bias_names();
-    let names: Vec<String> = biases.iter().map(|bias| format!("ccomp_{bias}")).collect();
-    let wanted: Vec<&str> = names.iter().map(String::as_str).collect();
-    let found = output::measures(&logs[ccomp_part.name()], &wanted, &folder.join("ngspice.log").display().to_string())?;
-    let ccomp: Vec<f64> = names.iter().map(|name| found[name]).collect();
-    if ccomp.iter().any(|value| *value <= 0.0) {
-        bail!("{}: C_comp is not positive at every bias: {ccomp:?}", folder.display());
-    }
+    let senses = if pad.structures.is_some() { read_senses(&folder)? } else { Vec::new() };
+    let swing = charge::read_swing(&folder.join(charge::RAMP_FILE), 1 + senses.len(), corner.pad_supply)?;
+    let ccomp = swing.capacitance(0);
 
     let trace = |rising: bool, name: &str| -> Result<Trace> {
         let path = simulate::wave_folder(build, pad, &corner.column, rising).join(name);
@@ -131,23 +134,47 @@ pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun
     }
     let parts = if pad.structures.is_some() {
         // the parts add up to the sensed run's own total, which is C_comp
-        read_parts(pad, &folder, &logs[ccomp_part.name()], &ccomp, &biases, &corner.column)?
+        let ramp = senses.iter().map(|(index, _, _)| (format!("cs_{SWING}_{index}"), swing.capacitance(1 + index))).collect();
+        let biases = simulate::split_bias_names();
+        let mut names: Vec<String> = biases.iter().flat_map(|bias| senses.iter().map(move |(index, _, _)| format!("cs_{bias}_{index}"))).collect();
+        names.extend(biases.iter().map(|bias| format!("ccomp_{bias}")));
+        let wanted: Vec<&str> = names.iter().map(String::as_str).collect();
+        let log_shown = folder.join("ngspice.log").display().to_string();
+        let ac = output::measures(&logs[ccomp_part.name()], &wanted, &log_shown)?;
+        let ramp_shown = folder.join(charge::RAMP_FILE).display().to_string();
+        let parts = swing_parts(pad, &folder, &ramp, &ramp_shown, &ac, &log_shown, &biases, ccomp, &corner.column)?;
+        Some((parts, ccomp_mean(&biases.iter().map(|bias| ac[&format!("ccomp_{bias}")]).collect::<Vec<f64>>())))
     } else {
         None
     };
-    Ok(ColumnRun { corner: corner.clone(), folder: simulate::column_folder(build, pad, &corner.column), off, low, high, ccomp, rise, fall, waves, parts, ccomp_driven })
+    Ok(ColumnRun {
+        corner: corner.clone(),
+        folder: simulate::column_folder(build, pad, &corner.column),
+        off,
+        low,
+        high,
+        ccomp,
+        ccomp_direct_pct: swing.direct_pct(),
+        ccomp_ac: parts.map(|(_, ac)| ac),
+        rise,
+        fall,
+        waves,
+        parts: parts.map(|(parts, _)| parts),
+        ccomp_driven,
+    })
 }
 
 /// The parts must add up to the whole pad's capacitance within this share.
 pub const PARTS_LIMIT_PCT: f64 = 1.0;
+/// A share of the instances that are no structure at or under this part of C_comp, a hundredth
+/// of the sum check, is not split by rail and goes to the part of the globals' rail.
+pub const NEGLIGIBLE_SHARE: f64 = 1e-4;
 
-/// The four C_comp parts at each bias from the sense sources of the run, by structure and, for
-/// other instances, by the rail their current returns to. The share that returns through a
-/// global net (the IHP substrate, tied to iovss) goes to the part of the rail it is tied to.
-pub fn read_parts(pad: &Pad, folder: &Path, log: &str, totals: &[f64], biases: &[String], column: &str) -> Result<Option<[Vec<f64>; 4]>> {
-    if pad.structures.is_none() {
-        return Ok(None);
-    }
+/// Name of the triangle ramp among the labels of C_comp values.
+pub const SWING: &str = "swing";
+
+/// The sense list of a parts run: index, part and sign of each sense source.
+pub fn read_senses(folder: &Path) -> Result<Vec<(usize, String, f64)>> {
     let list_path = folder.join("senses.txt");
     let list = std::fs::read_to_string(&list_path).with_context(|| format!("missing {}", list_path.display()))?;
     let mut senses = Vec::new();
@@ -159,59 +186,163 @@ pub fn read_parts(pad: &Pad, folder: &Path, log: &str, totals: &[f64], biases: &
         };
         senses.push(parsed.ok_or_else(|| anyhow!("{} line {}: cannot read {line:?}", list_path.display(), number + 1))?);
     }
-    let global_role = {
-        let roles: Vec<&str> = pad
-            .globals
-            .iter()
-            .map(|global| match pad.ports.iter().find(|port| port.name == global.tie).map(|port| port.role) {
-                Some(Role::PadPower | Role::CorePower) => "power",
-                _ => "ground",
-            })
-            .collect();
-        if roles.contains(&"power") && roles.contains(&"ground") {
-            bail!("{}: globals are tied to power and to ground rails, so the share that returns through them has no one part", pad.file.display());
-        }
-        if roles.first() == Some(&"power") { "power" } else { "ground" }
-    };
-    if totals.len() != biases.len() {
-        bail!("column {column}: {} totals for {} biases", totals.len(), biases.len());
+    if let Some(position) = senses.iter().enumerate().position(|(position, (index, _, _))| *index != position) {
+        bail!("{} line {}: sense {} out of order", list_path.display(), position + 1, senses[position].0);
     }
-    let names: Vec<String> = biases.iter().flat_map(|bias| senses.iter().map(move |(index, _, _)| format!("cs_{bias}_{index}"))).collect();
-    let wanted: Vec<&str> = names.iter().map(String::as_str).collect();
-    let found = output::measures(log, &wanted, &folder.join("ngspice.log").display().to_string())?;
-    let mut parts: [Vec<f64>; 4] = std::array::from_fn(|_| vec![0.0; biases.len()]);
-    for (slot, bias) in biases.iter().enumerate() {
-        let (mut other, mut power, mut ground) = (0.0, 0.0, 0.0);
-        for (index, part, sign) in &senses {
-            let value = sign * found[&format!("cs_{bias}_{index}")];
-            match part.as_str() {
-                "other" => other += value,
-                "power" => power += value,
-                "ground" => ground += value,
-                name => {
-                    let at = crate::pad::PARTS.iter().position(|known| *known == name).ok_or_else(|| anyhow!("{}: unknown part {name}", list_path.display()))?;
-                    parts[at][slot] += value;
-                }
+    Ok(senses)
+}
+
+/// One label's sense values by where they go: each structure, the pad share of the instances
+/// that are none of the four, and what those return through the power and ground rails.
+#[derive(Debug, Clone, Copy, Default)]
+pub struct Shares {
+    pub structures: [f64; 4],
+    pub other: f64,
+    pub power: f64,
+    pub ground: f64,
+}
+
+impl Shares {
+    /// The other instances' share that goes to the power clamp part and to the gnd clamp part.
+    /// What returns through no rail goes to the part of the rail that the globals are tied to.
+    pub fn rail_shares(&self, global_role: &str) -> (f64, f64) {
+        let remainder = self.other - self.power - self.ground;
+        if global_role == "power" { (self.power + remainder, self.ground) } else { (self.power, self.ground + remainder) }
+    }
+
+    pub fn parts(&self, global_role: &str) -> [f64; 4] {
+        let (power, ground) = self.rail_shares(global_role);
+        let [pullup, pulldown, power_clamp, gnd_clamp] = self.structures;
+        [pullup, pulldown, power_clamp + power, gnd_clamp + ground]
+    }
+}
+
+/// The rail role of the pad's globals, which take the share that returns through no rail (the
+/// IHP substrate, tied to iovss); ground where the pad has none.
+fn global_role(pad: &Pad) -> Result<&'static str> {
+    let roles: Vec<&str> = pad
+        .globals
+        .iter()
+        .map(|global| match pad.ports.iter().find(|port| port.name == global.tie).map(|port| port.role) {
+            Some(Role::PadPower | Role::CorePower) => "power",
+            _ => "ground",
+        })
+        .collect();
+    if roles.contains(&"power") && roles.contains(&"ground") {
+        bail!("{}: globals are tied to power and to ground rails, so the share that returns through them has no one part", pad.file.display());
+    }
+    Ok(if roles.first() == Some(&"power") { "power" } else { "ground" })
+}
+
+/// Gathers the values of one label, named cs_LABEL_INDEX, by the part of each sense source.
+fn gather(senses: &[(usize, String, f64)], list_path: &Path, values: &BTreeMap<String, f64>, shown: &str, label: &str) -> Result<Shares> {
+    let mut shares = Shares::default();
+    for (index, part, sign) in senses {
+        let name = format!("cs_{label}_{index}");
+        let value = sign * values.get(&name).copied().ok_or_else(|| anyhow!("{shown}: no value for {name}"))?;
+        match part.as_str() {
+            "other" => shares.other += value,
+            "power" => shares.power += value,
+            "ground" => shares.ground += value,
+            name => {
+                let at = crate::pad::PARTS.iter().position(|known| *known == name).ok_or_else(|| anyhow!("{}: unknown part {name}", list_path.display()))?;
+                shares.structures[at] += value;
             }
         }
-        let remainder = other - power - ground;
-        parts[2][slot] += power + if global_role == "power" { remainder } else { 0.0 };
-        parts[3][slot] += ground + if global_role == "ground" { remainder } else { 0.0 };
-        let sum: f64 = parts.iter().map(|part| part[slot]).sum();
-        let unassigned = totals[slot] - sum;
-        if unassigned.abs() > PARTS_LIMIT_PCT / 100.0 * totals[slot].abs() {
-            bail!(
-                "column {column}, bias {bias}: the C_comp parts add up to {:.4} pF where the pad has {:.4} pF; {:.4} pF is not assigned to a structure",
-                sum * 1e12,
-                totals[slot] * 1e12,
-                unassigned * 1e12
-            );
+    }
+    Ok(shares)
+}
+
+/// Fails where the parts miss the pad's own total by more than PARTS_LIMIT_PCT.
+fn check_sum(parts: &[f64; 4], total: f64, column: &str, label: &str) -> Result<()> {
+    let sum: f64 = parts.iter().sum();
+    let unassigned = total - sum;
+    if unassigned.abs() > PARTS_LIMIT_PCT / 100.0 * total.abs() {
+        bail!(
+            "column {column}, bias {label}: the C_comp parts add up to {:.4} pF where the pad has {:.4} pF; {:.4} pF is not assigned to a structure",
+            sum * 1e12,
+            total * 1e12,
+            unassigned * 1e12
+        );
+    }
+    Ok(())
+}
+
+/// The four C_comp parts for each label (a bias, or the swing of the ramp) from the values of the
+/// sense sources, named cs_LABEL_INDEX, by structure and, for other instances, by the rail their
+/// current returns to. `shown` names where the values came from.
+pub fn read_parts(
+    pad: &Pad,
+    folder: &Path,
+    values: &BTreeMap<String, f64>,
+    shown: &str,
+    totals: &[f64],
+    labels: &[String],
+    column: &str,
+) -> Result<Option<[Vec<f64>; 4]>> {
+    if pad.structures.is_none() {
+        return Ok(None);
+    }
+    let list_path = folder.join("senses.txt");
+    let senses = read_senses(folder)?;
+    let role = global_role(pad)?;
+    if totals.len() != labels.len() {
+        bail!("column {column}: {} totals for {} labels", totals.len(), labels.len());
+    }
+    let mut parts: [Vec<f64>; 4] = std::array::from_fn(|_| vec![0.0; labels.len()]);
+    for (slot, label) in labels.iter().enumerate() {
+        let found = gather(&senses, &list_path, values, shown, label)?.parts(role);
+        check_sum(&found, totals[slot], column, label)?;
+        for (part, value) in found.into_iter().enumerate() {
+            parts[part][slot] = value;
         }
     }
     Ok(Some(parts))
 }
 
-/// C_comp over the swing: the mean of equally spaced biases from 0 V to VDD by the trapezoid rule.
+/// The four C_comp parts of the ramp. Each structure's part and the pad share of the other
+/// instances come from the ramp's charges. That share is split between the power and gnd clamp
+/// parts as the other instances' AC capacitances at the split biases are, by the rail their
+/// current returns to, because a receiver's shoot-through between its rails differs between the
+/// rise and the fall of the ramp where it has hysteresis.
+#[allow(clippy::too_many_arguments)]
+pub fn swing_parts(
+    pad: &Pad,
+    folder: &Path,
+    ramp: &BTreeMap<String, f64>,
+    ramp_shown: &str,
+    ac: &BTreeMap<String, f64>,
+    ac_shown: &str,
+    biases: &[String],
+    total: f64,
+    column: &str,
+) -> Result<[f64; 4]> {
+    let list_path = folder.join("senses.txt");
+    let senses = read_senses(folder)?;
+    let role = global_role(pad)?;
+    let swing = gather(&senses, &list_path, ramp, ramp_shown, SWING)?;
+    let mut powers = Vec::new();
+    let mut grounds = Vec::new();
+    for bias in biases {
+        let (power, ground) = gather(&senses, &list_path, ac, ac_shown, bias)?.rail_shares(role);
+        powers.push(power);
+        grounds.push(ground);
+    }
+    let (power, ground) = (ccomp_mean(&powers), ccomp_mean(&grounds));
+    let share = if swing.other.abs() <= NEGLIGIBLE_SHARE * total.abs() {
+        if role == "power" { 1.0 } else { 0.0 }
+    } else if power + ground > 0.0 {
+        power / (power + ground)
+    } else {
+        bail!("{ac_shown}: the instances that are no structure have {:.4} pF at the split biases, so their ramp share of {:.4} pF has no rail split", (power + ground) * 1e12, swing.other * 1e12);
+    };
+    let [pullup, pulldown, power_clamp, gnd_clamp] = swing.structures;
+    let parts = [pullup, pulldown, power_clamp + share * swing.other, gnd_clamp + (1.0 - share) * swing.other];
+    check_sum(&parts, total, column, SWING)?;
+    Ok(parts)
+}
+
+/// Mean of the driven capacitance over its three biases, by the trapezoid rule.
 pub use crate::figures::swing_mean as ccomp_mean;
 
 /// Per-column curves on candidate voltages, with the table built from the placed points.
@@ -292,46 +423,36 @@ pub fn build_model(pad: &Pad, runs: &[ColumnRun]) -> Result<(IbisFile, String)> 
     )?;
 
     let _ = writeln!(report);
-    let _ = writeln!(report, "| Column | Clamp split (V) | C_comp 0 V (pF) | C_comp VDD/2 (pF) | C_comp VDD (pF) | C_comp (pF) | Spread over bias (%) | Driver low (pF) | Driver high (pF) | Driven over C_comp (%) |");
-    let _ = writeln!(report, "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |");
-    let mut c_comp = [0.0; 3];
-    for (column, (run, split)) in runs.iter().zip(&splits).enumerate() {
-        c_comp[column] = ccomp_mean(&run.ccomp);
-        let least = run.ccomp.iter().cloned().fold(f64::INFINITY, f64::min);
-        let greatest = run.ccomp.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+    let _ = writeln!(report, "| Column | Clamp split (V) | C_comp (pF) | DC charge of one ramp (% of the capacitive) | AC mean of the split biases (pF) | Driver low (pF) | Driver high (pF) | Driven over C_comp (%) |");
+    let _ = writeln!(report, "| --- | --- | --- | --- | --- | --- | --- | --- |");
+    let c_comp = [0, 1, 2].map(|column| runs[column].ccomp);
+    for (run, split) in runs.iter().zip(&splits) {
         let (low, high) = (ccomp_mean(&run.ccomp_driven[0]), ccomp_mean(&run.ccomp_driven[1]));
         let _ = writeln!(
             report,
-            "| {} | {:.3} | {:.4} | {:.4} | {:.4} | {:.4} | {:.1} | {:.4} | {:.4} | {:+.1} |",
+            "| {} | {:.3} | {:.4} | {:+.2} | {} | {:.4} | {:.4} | {:+.1} |",
             run.corner.column,
             split.volts,
-            run.ccomp[0] * 1e12,
-            run.ccomp[run.ccomp.len() / 2] * 1e12,
-            run.ccomp[run.ccomp.len() - 1] * 1e12,
-            c_comp[column] * 1e12,
-            100.0 * (greatest - least) / c_comp[column],
+            run.ccomp * 1e12,
+            run.ccomp_direct_pct,
+            run.ccomp_ac.map_or("-".to_string(), |value| format!("{:.4}", value * 1e12)),
             low * 1e12,
             high * 1e12,
-            100.0 * (0.5 * (low + high) / c_comp[column] - 1.0)
+            100.0 * (0.5 * (low + high) / run.ccomp - 1.0)
         );
     }
 
     let c_comp_parts = if runs.iter().all(|run| run.parts.is_some()) {
-        let _ = writeln!(report, "\n| Column | C_comp_pullup (pF) | C_comp_pulldown (pF) | C_comp_power_clamp (pF) | C_comp_gnd_clamp (pF) | Sum (pF) | C_comp (pF) | Largest spread over bias (%) |\n| --- | --- | --- | --- | --- | --- | --- | --- |");
+        let _ = writeln!(report, "\n| Column | C_comp_pullup (pF) | C_comp_pulldown (pF) | C_comp_power_clamp (pF) | C_comp_gnd_clamp (pF) | Sum (pF) | C_comp (pF) |\n| --- | --- | --- | --- | --- | --- | --- |");
         let mut parts = [[0.0; 3]; 4];
         for (column, run) in runs.iter().enumerate() {
-            let biased = run.parts.as_ref().unwrap();
-            let mut spread: f64 = 0.0;
-            for (part, values) in biased.iter().enumerate() {
-                parts[part][column] = ccomp_mean(values);
-                let least = values.iter().cloned().fold(f64::INFINITY, f64::min);
-                let greatest = values.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
-                spread = spread.max(100.0 * (greatest - least) / parts[part][column].abs().max(1e-18));
+            for (part, value) in run.parts.unwrap().into_iter().enumerate() {
+                parts[part][column] = value;
             }
             let sum: f64 = (0..4).map(|part| parts[part][column]).sum();
             let _ = writeln!(
                 report,
-                "| {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {spread:.1} |",
+                "| {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} |",
                 run.corner.column,
                 parts[0][column] * 1e12,
                 parts[1][column] * 1e12,
@@ -449,7 +570,8 @@ fn notes(pad: &Pad, waveforms: bool) -> Vec<String> {
             corner.column, corner.process, corner.res, corner.pad_supply, corner.core_supply, corner.temp
         ));
     }
-    lines.push("C_comp is the mean AC capacitance over the swing, driver off.".into());
+    lines.push("C_comp is the driver-off charge from 0 V to VDD over VDD, from a".into());
+    lines.push("slow triangle ramp of the pad.".into());
     lines.push("With the driver on, the pad's capacitance is higher (see the".into());
     lines.push("extraction report); C_comp keeps the receiving pad's value.".into());
     if waveforms {
@@ -710,7 +832,7 @@ mod tests {
             println!("  {values:?}: {:.6} pF", found * 1e12);
             assert!((found - 9.0 / 4.0 * 1e-12).abs() < 1e-24);
         }
-        let mut thirteen = vec![0.5e-12; simulate::CCOMP_POINTS];
+        let mut thirteen = vec![0.5e-12; 13];
         thirteen[5] = 0.8e-12;
         let found = ccomp_mean(&thirteen);
         assert!((found - (0.5e-12 + 0.3e-12 / 12.0)).abs() < 1e-24, "{found:e}");
