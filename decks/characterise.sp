@@ -64,8 +64,10 @@ option method=gear
 
 {% if ccomp -%}
 * C_comp with the driver off: a triangle from 0 V to VDD and back, whose rise less its fall is
-* twice the capacitive charge, with the DC current cancelled. Trapezoidal integration here, because
-* its currents summed by the trapezoid rule over its own time points give each charge exactly.
+* twice the capacitive charge, with the DC current cancelled. The data input holds still, and
+* trapezoidal integration is used because its currents summed by the trapezoid rule over its own
+* time points give each charge exactly.
+alter @vdata[pulse] = [ 0 0 {{ edge_at }} {{ edge }} {{ edge }} 1 2 ]
 option method=trap
 alter @vfixture[pwl] = [ 0 0 {{ ramp_turn }} {{ pad_supply }} {{ ramp_stop }} 0 ]
 tran {{ ramp_step }} {{ ramp_stop }} 0 {{ ramp_step }}

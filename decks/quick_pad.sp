@@ -26,24 +26,23 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 
-{% if state == "off" -%}
-* capacitance over the swing, driver off
-{% for bias in biases -%}
-alter vfixture dc={{ bias.volts }}
-ac lin 1 {{ frequency }} {{ frequency }}
-let cpad_{{ bias.index }} = -imag(i(vfixture))/(2*pi*{{ frequency }})
-print cpad_{{ bias.index }}
-{% endfor -%}
-alter vfixture dc=0
-
-{% endif -%}
 * The kit's dantenna diodes jump at -3 n Vt (see the kit layer). Zero transit time changes
-* no DC value, and lets ngspice's transient operating-point fallback through; AC runs first.
+* no DC value, and lets ngspice's transient operating-point fallback through.
 {{ transient_setup }}
 * Gear integration: trapezoidal rings on the pad's stiff nodes
 option method=gear
 
 {% if state == "off" -%}
+* capacitance over the swing, driver off: a triangle from 0 V to VDD and back with the data input
+* still, whose rise less its fall is twice the capacitive charge; trapezoidal integration, whose
+* currents summed by the trapezoid rule over its own time points give the charge exactly
+alter @vdata[pulse] = [ 0 0 {{ first_edge }} {{ edge }} {{ edge }} {{ width }} {{ period }} ]
+option method=trap
+alter @vfixture[pwl] = [ 0 0 {{ ramp_turn }} {{ pad_supply }} {{ ramp_stop }} 0 ]
+tran {{ ramp_step }} {{ ramp_stop }} 0 {{ ramp_step }}
+let pad_current = -i(vfixture)
+wrdata {{ ramp_file }} v(pad) pad_current
+
 * driver off
 dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
 wrdata off_down.txt -i(vfixture)

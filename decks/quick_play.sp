@@ -41,15 +41,8 @@ dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
 wrdata high_down.txt -i(vfixture)
 dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
 wrdata high_up.txt -i(vfixture)
-
-* capacitance over the swing, driver off
 alter vku dc=0
-{% for bias in biases -%}
-alter vfixture dc={{ bias.volts }}
-ac lin 1 {{ frequency }} {{ frequency }}
-let cpad_{{ bias.index }} = -imag(i(vfixture))/(2*pi*{{ frequency }})
-print cpad_{{ bias.index }}
-{% endfor %}
+
 {% if edges -%}
 * the same edges into the verification load, Ku and Kd from the waveforms
 alter rfixture = {{ r_open }}
@@ -58,5 +51,19 @@ option method=gear
 tran {{ step }} {{ stop }} 0 {{ max_step }}
 wrdata edges.txt v(pad)
 {% endif -%}
+
+* capacitance over the swing, driver off: a triangle from 0 V to VDD and back with Ku, Kd and
+* the leftover currents held at zero, after the edges, whose patterns they replace; trapezoidal
+* integration, as on the transistor side
+alter rswitch = {{ r_open }}
+alter rfixture = {{ r_short }}
+{% for source in sources -%}
+alter @v{{ source.node }}[pwl] = [ 0 0 1 0 ]
+{% endfor -%}
+option method=trap
+alter @vfixture[pwl] = [ 0 0 {{ ramp_turn }} {{ pad_supply }} {{ ramp_stop }} 0 ]
+tran {{ ramp_step }} {{ ramp_stop }} 0 {{ ramp_step }}
+let pad_current = -i(vfixture)
+wrdata {{ ramp_file }} v(pad) pad_current
 .endc
 .end

@@ -179,3 +179,34 @@ fn chargeless_ramp_fails() {
         assert!(error.contains(&run.display().to_string()) && error.contains("not above zero"), "{case}: {error}");
     }
 }
+
+/// The transistor and playback capacitances of each column from the quick bench's report lines.
+fn quick_capacitances(report: &str) -> Vec<(String, f64, f64)> {
+    report
+        .lines()
+        .filter(|line| line.contains("| ccomp_err_pct |"))
+        .map(|line| {
+            let cells: Vec<&str> = line.split('|').map(str::trim).collect();
+            let words: Vec<&str> = cells[4].split_whitespace().collect();
+            (cells[1].to_string(), words[1].parse::<f64>().unwrap() * 1e-12, words[4].parse::<f64>().unwrap() * 1e-12)
+        })
+        .collect()
+}
+
+#[test]
+fn quick_bench_takes_the_charge() {
+    println!("quick bench on peakcap: the transistor's capacitance over the swing within {LIMIT_PCT} % of the charge over VDD at every column, and the playback's within {LIMIT_PCT} % of the written C_comp");
+    let (pad, build) = sensed();
+    let outcome = common::wedge(&["verify", text(pad), "--bench", "quick", "--build", text(build)]);
+    assert!(outcome.success, "verify failed:\n{}", outcome.stderr);
+    let found = quick_capacitances(&outcome.stdout);
+    assert_eq!(found.len(), 3, "{}", outcome.stdout);
+    let written = c_comp(build);
+    for (column, (name, transistor, playback)) in found.iter().enumerate() {
+        assert_eq!(name, COLUMNS[column]);
+        let hand = hand_c_comp(column);
+        let (error, played) = (error_pct(hand, *transistor), error_pct(written[column], *playback));
+        println!("  {name:<3} hand {:.5} pF, transistor {:.4} pF ({error:.3} %), playback {:.4} pF against C_comp {:.5} pF ({played:.3} %)", hand * 1e12, transistor * 1e12, playback * 1e12, written[column] * 1e12);
+        assert!(error <= LIMIT_PCT && played <= LIMIT_PCT);
+    }
+}

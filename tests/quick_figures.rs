@@ -34,7 +34,7 @@ fn run(pulldown: &[(f64, f64)], pullup: &[(f64, f64)], clamp: &[(f64, f64)]) -> 
         off: Sweep { volts: axis.clone(), amps: off },
         low: Sweep { volts: axis.clone(), amps: low },
         high: Sweep { volts: axis, amps: high },
-        cpad: vec![1e-12; 11],
+        cpad: 1e-12,
     }
 }
 

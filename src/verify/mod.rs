@@ -5,7 +5,7 @@ mod report;
 mod tran;
 
 pub use crate::figures::swing_mean;
-pub use quick::{pad_capacitances, quick_figures, quick_range, read_quick, read_quick_parts, QuickRun, AC_POINTS, PAD_DECK, PLAY_DECK, R_OPEN};
+pub use quick::{pad_capacitance, quick_figures, quick_range, read_quick, read_quick_parts, QuickRun, PAD_DECK, PLAY_DECK, R_OPEN};
 pub use report::report;
 pub use tran::{
     check_settled, edge_span, linear_resistance, schedule, settle, unsettled_pct, Schedule, FINE_TAUS, GRID_STEPS, SETTLED_LIMIT_PCT, SETTLE_TAUS, TRAN_PAD_DECK, TRAN_PLAY_DECK,
@@ -622,7 +622,7 @@ fn read_transistor(setup: &Setup, unit: &Unit) -> Result<(Vec<Trace>, Option<Qui
     let quick = if bench == Bench::Quick {
         let (start, stop) = quick_range(pad);
         let [off, low, high] = [State::Off, State::Low, State::High].map(|state| transistor_folder(&unit.folder, Some(state)));
-        Some(read_quick_parts([&off, &low, &high], start, stop)?)
+        Some(read_quick_parts([&off, &low, &high], start, stop, pad.corner(&unit.column)?.pad_supply)?)
     } else {
         None
     };
@@ -682,7 +682,7 @@ fn compare_unit(setup: &Setup, unit: &Unit, transistor: &[Trace], run: &str, who
         let figures: Vec<LoadFigures> = setup.names_of(unit).iter().zip(transistor.iter().zip(&traces)).map(|(name, (t, p))| load_figures(name, t, p, &unit.plan)).collect();
         let quick = if setup.bench == Bench::Quick && whole {
             let (start, stop) = quick_range(setup.pad);
-            Some(read_quick(&folder, start, stop)?)
+            Some(read_quick(&folder, start, stop, setup.pad.corner(&unit.column)?.pad_supply)?)
         } else {
             None
         };

@@ -1,12 +1,13 @@
-// Quick bench: DC sweeps, AC and one pair of edges
+// Quick bench: DC sweeps, a triangle ramp and one pair of edges
 
 use super::{Figure, MISS};
 use crate::extract::tables::Sweep;
-use crate::figures::{iv_error_pct, relative_error_pct, swing_mean, worst};
+use crate::charge;
+use crate::figures::{iv_error_pct, relative_error_pct, worst};
 use crate::pad::{Corner, Load, Pad};
-use crate::simulate::{self, FREQUENCY, SWEEP_STEP};
+use crate::simulate::{self, SWEEP_STEP};
 use crate::spice::{self, output};
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{anyhow, Result};
 use minijinja::context;
 use std::path::Path;
 
@@ -14,8 +15,6 @@ pub const PAD_DECK: &str = include_str!("../../decks/quick_pad.sp");
 pub const PLAY_DECK: &str = include_str!("../../decks/quick_play.sp");
 /// Resistance of an open switch in the benches: 7 V across it passes 7 pA.
 pub const R_OPEN: f64 = 1e12;
-/// AC biases from 0 V to VDD for the capacitance over the swing.
-pub const AC_POINTS: usize = 11;
 
 /// The quick bench's voltages lie halfway between the sweep points of the tables.
 pub fn quick_range(pad: &Pad) -> (f64, f64) {
@@ -23,12 +22,8 @@ pub fn quick_range(pad: &Pad) -> (f64, f64) {
     (start + SWEEP_STEP / 2.0, stop - SWEEP_STEP / 2.0)
 }
 
-fn biases(corner: &Corner) -> Vec<minijinja::Value> {
-    (0..AC_POINTS).map(|index| context! { index => index, volts => corner.pad_supply * index as f64 / (AC_POINTS - 1) as f64 }).collect()
-}
-
 /// What the transistor and playback quick decks share: the load behind its switch, the split
-/// sweeps and the AC biases.
+/// sweeps and the triangle ramp of C_comp.
 fn quick_context(pad: &Pad, load: &Load, corner: &Corner) -> minijinja::Value {
     let (start, stop) = quick_range(pad);
     let (turn, next) = output::split_points(start, SWEEP_STEP);
@@ -36,7 +31,8 @@ fn quick_context(pad: &Pad, load: &Load, corner: &Corner) -> minijinja::Value {
         load => super::load_lines(load, "load_in", "verify", corner.pad_supply),
         r_short => simulate::R_SHORT, r_open => R_OPEN,
         sweep_start => start, sweep_stop => stop, sweep_step => SWEEP_STEP, sweep_turn => turn, sweep_next => next,
-        biases => biases(corner), frequency => FREQUENCY,
+        pad_supply => corner.pad_supply, ramp_turn => charge::ramp_turn(corner.pad_supply),
+        ramp_stop => 2.0 * charge::ramp_turn(corner.pad_supply), ramp_step => charge::ramp_step(), ramp_file => charge::RAMP_FILE,
     }
 }
 
@@ -58,35 +54,28 @@ pub struct QuickRun {
     pub off: Sweep,
     pub low: Sweep,
     pub high: Sweep,
-    pub cpad: Vec<f64>,
+    /// The driver-off pad's mean capacitance over 0 V to VDD, from the charge of its ramp.
+    pub cpad: f64,
 }
 
-pub fn read_quick(folder: &Path, start: f64, stop: f64) -> Result<QuickRun> {
-    read_quick_parts([folder; 3], start, stop)
+pub fn read_quick(folder: &Path, start: f64, stop: f64, supply: f64) -> Result<QuickRun> {
+    read_quick_parts([folder; 3], start, stop, supply)
 }
 
-/// A quick-bench run whose driver-off (with the AC), low and high sweeps lie in three folders.
-pub fn read_quick_parts(folders: [&Path; 3], start: f64, stop: f64) -> Result<QuickRun> {
-    let log = std::fs::read_to_string(folders[0].join("ngspice.log")).with_context(|| format!("no ngspice.log in {}", folders[0].display()))?;
+/// A quick-bench run whose driver-off (with the ramp), low and high sweeps lie in three folders.
+pub fn read_quick_parts(folders: [&Path; 3], start: f64, stop: f64, supply: f64) -> Result<QuickRun> {
     let sweep = |folder: &Path, stem: &str| -> Result<Sweep> {
         let (volts, amps) = output::read_split_sweep(folder, stem, start, stop, SWEEP_STEP)?;
         Ok(Sweep { volts, amps })
     };
-    let cpad = pad_capacitances(&log, &folders[0].join("ngspice.log").display().to_string())?;
+    let cpad = pad_capacitance(folders[0], supply)?;
     Ok(QuickRun { off: sweep(folders[0], "off")?, low: sweep(folders[1], "low")?, high: sweep(folders[2], "high")?, cpad })
 }
 
-/// The AC pad capacitance at each bias. A value at or below zero means that the AC run measured
-/// nothing, and two such runs would agree, so it is an error.
-pub fn pad_capacitances(log: &str, shown: &str) -> Result<Vec<f64>> {
-    let names: Vec<String> = (0..AC_POINTS).map(|index| format!("cpad_{index}")).collect();
-    let wanted: Vec<&str> = names.iter().map(String::as_str).collect();
-    let found = output::measures(log, &wanted, shown)?;
-    let values: Vec<f64> = names.iter().map(|name| found[name]).collect();
-    if let Some(index) = values.iter().position(|value| *value <= 0.0) {
-        bail!("{shown}: pad capacitance cpad_{index} is {:e} F, not above zero", values[index]);
-    }
-    Ok(values)
+/// The pad's mean capacitance from the charge of the ramp in a run folder. A charge at or below
+/// zero means that the ramp measured nothing, and two such runs would agree, so it is an error.
+pub fn pad_capacitance(folder: &Path, supply: f64) -> Result<f64> {
+    Ok(charge::read_swing(&folder.join(charge::RAMP_FILE), 1, supply)?.capacitance(0))
 }
 
 fn worst_over(name: &'static str, volts: &[f64], errors: &[f64], what: &str) -> Figure {
@@ -130,8 +119,7 @@ pub fn quick_figures(corner: &Corner, most: f64, transistor: &QuickRun, playback
         }
     }
 
-    let reference = swing_mean(&transistor.cpad);
-    let value = swing_mean(&playback.cpad);
+    let (reference, value) = (transistor.cpad, playback.cpad);
     vec![
         worst_over("iv_err_pct", &iv_volts, &iv_errors, "pullup or pulldown"),
         worst_over("clamp_err_pct", &clamp_volts, &clamp_errors, "driver off"),
@@ -150,7 +138,7 @@ mod tests {
     fn run(off: f64, low: f64, high: f64, c: f64) -> QuickRun {
         let volts: Vec<f64> = (0..=20).map(|i| -1.0 + i as f64 * 0.2).collect();
         let sweep = |scale: f64| Sweep { volts: volts.clone(), amps: volts.iter().map(|v| scale * v).collect() };
-        QuickRun { off: sweep(off), low: sweep(low), high: sweep(high), cpad: vec![c; 3] }
+        QuickRun { off: sweep(off), low: sweep(low), high: sweep(high), cpad: c }
     }
 
     fn corner() -> Corner {
@@ -176,22 +164,43 @@ mod tests {
         assert!((figures[2].value - 100.0).abs() < 1e-9);
     }
 
-    fn log_of(values: &[f64]) -> String {
-        values.iter().enumerate().map(|(index, value)| format!("cpad_{index} = {value:e}\n")).collect()
+    /// A ramp table of `scale` pF, its currents as trapezoidal integration gives them.
+    fn ramp_table(supply: f64, scale: f64) -> String {
+        let turn = charge::ramp_turn(supply);
+        let volts = |time: f64| if time <= turn { supply * time / turn } else { supply * (2.0 - time / turn) };
+        let mut text = String::from("time v(pad) pad_current\n");
+        let mut current = 0.0;
+        for index in 0..=100 {
+            let time = 2.0 * turn * index as f64 / 100.0;
+            if index > 0 {
+                let before = 2.0 * turn * (index - 1) as f64 / 100.0;
+                current = 2.0 * scale * 1e-12 * (volts(time) - volts(before)) / (time - before) - current;
+            }
+            text.push_str(&format!("{time:.10e} {:.10e} {current:.10e}\n", volts(time)));
+        }
+        text
     }
 
     #[test]
     fn pad_capacitance_above_zero() {
-        println!("quick bench: a pad capacitance at or below zero, or a missing one, fails; positive ones pass");
-        let good = vec![0.2e-12; AC_POINTS];
-        assert_eq!(pad_capacitances(&log_of(&good), "log").unwrap(), good);
-        for bad in [0.0, -0.1e-12] {
-            let mut values = good.clone();
-            values[4] = bad;
-            let error = pad_capacitances(&log_of(&values), "log").unwrap_err().to_string();
-            println!("  {bad:e} F: {error}");
-            assert!(error.contains("cpad_4"), "{error}");
+        println!("quick bench: a ramp charge of 1 pF passes, one at or below zero or a missing ramp fails, naming the ramp table");
+        let folder = std::env::temp_dir().join(format!("wedge_quick_ramp_{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join(charge::RAMP_FILE);
+        std::fs::write(&path, ramp_table(3.3, 1.0)).unwrap();
+        let found = pad_capacitance(&folder, 3.3).unwrap();
+        println!("  1 pF: {:.6} pF", found * 1e12);
+        assert!((found - 1e-12).abs() < 1e-3 * 1e-12);
+        for bad in [0.0, -0.1] {
+            std::fs::write(&path, ramp_table(3.3, bad)).unwrap();
+            let error = format!("{:#}", pad_capacitance(&folder, 3.3).unwrap_err());
+            println!("  {bad} pF: {error}");
+            assert!(error.contains(&path.display().to_string()) && error.contains("not above zero"), "{error}");
         }
-        assert!(pad_capacitances(&log_of(&good[..AC_POINTS - 1]), "log").is_err());
+        std::fs::remove_file(&path).unwrap();
+        let error = format!("{:#}", pad_capacitance(&folder, 3.3).unwrap_err());
+        println!("  missing: {error}");
+        assert!(error.contains(&path.display().to_string()), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }
