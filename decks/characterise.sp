@@ -62,11 +62,19 @@ alter vfixture dc=0
 * Gear integration: trapezoidal rings on the pad's stiff nodes
 option method=gear
 
+{% if sweep -%}
+* DC sweep, driver {{ sweep }}
+dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
+wrdata {{ sweep }}_down.txt -i(vfixture)
+dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
+wrdata {{ sweep }}_up.txt -i(vfixture)
+{% endif -%}
 {% if ccomp -%}
 * C_comp with the driver off: a triangle from 0 V to VDD and back, whose rise less its fall is
 * twice the capacitive charge, with the DC current cancelled. The data input holds still, and
 * trapezoidal integration is used because its currents summed by the trapezoid rule over its own
-* time points give each charge exactly.
+* time points give each charge exactly. It follows the sweep, because on the IHP pad a DC sweep
+* after a transient was 150 uA off.
 alter @vdata[pulse] = [ 0 0 {{ edge_at }} {{ edge }} {{ edge }} 1 2 ]
 option method=trap
 alter @vfixture[pwl] = [ 0 0 {{ ramp_turn }} {{ pad_supply }} {{ ramp_stop }} 0 ]
@@ -74,13 +82,6 @@ tran {{ ramp_step }} {{ ramp_stop }} 0 {{ ramp_step }}
 let pad_current = -i(vfixture)
 wrdata {{ ramp_file }} v(pad) pad_current{% for sense in senses %} i({{ sense.vector }}){% endfor %}
 
-{% endif -%}
-{% if sweep -%}
-* DC sweep, driver {{ sweep }}
-dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
-wrdata {{ sweep }}_down.txt -i(vfixture)
-dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
-wrdata {{ sweep }}_up.txt -i(vfixture)
 {% endif -%}
 {% if waves -%}
 * waveforms of one edge into each fixture

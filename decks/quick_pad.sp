@@ -33,21 +33,22 @@ set numdgt=10
 option method=gear
 
 {% if state == "off" -%}
+* driver off
+dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
+wrdata off_down.txt -i(vfixture)
+dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
+wrdata off_up.txt -i(vfixture)
+
 * capacitance over the swing, driver off: a triangle from 0 V to VDD and back with the data input
-* still, whose rise less its fall is twice the capacitive charge; trapezoidal integration, whose
-* currents summed by the trapezoid rule over its own time points give the charge exactly
+* still, whose rise less its fall is twice the capacitive charge. Trapezoidal integration, whose
+* currents summed by the trapezoid rule over its own time points give the charge exactly. It runs
+* after the sweeps, because on the IHP pad a DC sweep after a transient was 150 uA off.
 alter @vdata[pulse] = [ 0 0 {{ first_edge }} {{ edge }} {{ edge }} {{ width }} {{ period }} ]
 option method=trap
 alter @vfixture[pwl] = [ 0 0 {{ ramp_turn }} {{ pad_supply }} {{ ramp_stop }} 0 ]
 tran {{ ramp_step }} {{ ramp_stop }} 0 {{ ramp_step }}
 let pad_current = -i(vfixture)
 wrdata {{ ramp_file }} v(pad) pad_current
-
-* driver off
-dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
-wrdata off_down.txt -i(vfixture)
-dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
-wrdata off_up.txt -i(vfixture)
 {% elif state == "low" -%}
 * driver low
 alter venable dc={{ enable_on }}
