@@ -210,3 +210,52 @@ fn quick_bench_takes_the_charge() {
         assert!(error <= LIMIT_PCT && played <= LIMIT_PCT);
     }
 }
+
+/// The analysis lines of a rendered deck's control block, in order.
+fn analyses(deck: &str) -> Vec<String> {
+    deck.lines().map(str::trim).filter(|line| *line == "op" || ["dc ", "tran ", "ac "].iter().any(|start| line.starts_with(start))).map(str::to_string).collect()
+}
+
+/// Fails where a DC sweep follows a transient in `deck`.
+fn sweeps_before_transients(label: &str, deck: &str) {
+    let found = analyses(deck);
+    let first_tran = found.iter().position(|line| line.starts_with("tran "));
+    let last_dc = found.iter().rposition(|line| line.starts_with("dc "));
+    println!("  {label}: {} analyses, last DC sweep {last_dc:?}, first transient {first_tran:?}", found.len());
+    if let (Some(tran), Some(dc)) = (first_tran, last_dc) {
+        assert!(dc < tran, "{label}: a DC sweep follows a transient:\n{}", found.join("\n"));
+    }
+}
+
+#[test]
+fn no_dc_sweep_follows_a_ramp() {
+    println!("decks: in every characterisation deck of peakcap with and without structures and every quick deck, each C_comp ramp comes after the DC sweeps, as on the IHP pad a DC sweep after a transient was off");
+    use wedge_ibis::simulate::{deck, Part, PARTS_IN_ORDER};
+    use wedge_ibis::spice::{nodeset::State, Source};
+    use wedge_ibis::verify::{self, Bench, Played, Schedule};
+    for (label, original) in [("sensed", sensed()), ("cell", cell())] {
+        let pad = Pad::load(&original.0).unwrap();
+        let corner = &pad.corners[0];
+        let source = Source::Own { netlist: pad.netlist.clone() };
+        for part in PARTS_IN_ORDER {
+            if part == Part::Parts && pad.structures.is_none() {
+                continue;
+            }
+            let text = deck(&pad, corner, &source, part).unwrap();
+            if part == ccomp_part(&pad) {
+                assert!(text.contains(RAMP_FILE), "{label} {}: no ramp", part.name());
+            }
+            sweeps_before_transients(&format!("{label} {}", part.name()), &text);
+        }
+        let plan = Schedule::pattern(2e-12, 10e-9, true);
+        let load = pad.verify_loads.iter().find(|load| load.quick).unwrap();
+        for state in [State::Off, State::Low, State::High] {
+            let text = verify::pad_deck(&pad, Bench::Quick, corner, &source, &plan, &[load], &Default::default(), Some(state)).unwrap();
+            sweeps_before_transients(&format!("{label} quick transistor {state:?}"), &text);
+        }
+        let played = Played { path: "play.sp".into(), name: "play".into(), nodes: 0 };
+        let text = verify::play_deck(&pad, Bench::Quick, corner, &played, &[("ku".into(), "pwl(0 0 1 0)".into()), ("kd".into(), "pwl(0 0 1 0)".into())], &plan, &[load]).unwrap();
+        assert!(text.contains(RAMP_FILE), "{label} quick playback: no ramp");
+        sweeps_before_transients(&format!("{label} quick playback"), &text);
+    }
+}
