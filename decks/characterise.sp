@@ -82,6 +82,12 @@ tran {{ ramp_step }} {{ ramp_stop }} 0 {{ ramp_step }}
 let pad_current = -i(vfixture)
 wrdata {{ ramp_file }} v(pad) pad_current{% for sense in senses %} i({{ sense.vector }}){% endfor %}
 
+* the same triangle at half the rate, which must move C_comp by under {{ rate_limit }} %
+alter @vfixture[pwl] = [ 0 0 {{ half_turn }} {{ pad_supply }} {{ half_stop }} 0 ]
+tran {{ half_step }} {{ half_stop }} 0 {{ half_step }}
+let pad_current = -i(vfixture)
+wrdata {{ half_file }} v(pad) pad_current
+
 {% endif -%}
 {% if waves -%}
 * waveforms of one edge into each fixture

@@ -12,6 +12,10 @@ pub const RAMP_STEP_VOLTS: f64 = 0.01;
 /// The table that a triangle run writes: time, V(pad), the pad current, then one current for
 /// each sense source.
 pub const RAMP_FILE: &str = "ramp.txt";
+/// The table of the same triangle at half the rate, in the characterisation runs.
+pub const HALF_FILE: &str = "ramp_half.txt";
+/// Halving the rate must move the pad capacitance by less than this share.
+pub const RATE_LIMIT_PCT: f64 = 0.2;
 /// Largest miss of V(pad) at the start, turn and end of the triangle.
 pub const RAMP_LEVEL_SLACK: f64 = 1e-3;
 
@@ -54,7 +58,12 @@ impl Swing {
 /// less the fall is twice the capacitive charge, and a DC current that depends on the pad voltage
 /// alone cancels.
 pub fn swing(data: &output::Data, currents: usize, supply: f64, shown: &str) -> Result<Swing> {
-    let turn = ramp_turn(supply);
+    swing_at(data, currents, supply, RAMP_RATE, shown)
+}
+
+/// As swing, for a triangle at `rate`.
+pub fn swing_at(data: &output::Data, currents: usize, supply: f64, rate: f64, shown: &str) -> Result<Swing> {
+    let turn = supply / rate;
     let times = data.column(0);
     let volts = data.column(1);
     let count = times.len();
@@ -89,14 +98,29 @@ pub fn swing(data: &output::Data, currents: usize, supply: f64, shown: &str) -> 
 /// Reads a triangle run's table and its charges; the pad capacitance, current 0, must be above
 /// zero.
 pub fn read_swing(path: &Path, currents: usize, supply: f64) -> Result<Swing> {
+    read_swing_at(path, currents, supply, RAMP_RATE)
+}
+
+/// As read_swing, for a triangle at `rate`.
+pub fn read_swing_at(path: &Path, currents: usize, supply: f64, rate: f64) -> Result<Swing> {
     let shown = path.display().to_string();
     let data = output::read_data(path, 2 + currents)?;
-    let found = swing(&data, currents, supply, &shown)?;
+    let found = swing_at(&data, currents, supply, rate, &shown)?;
     let capacitance = found.capacitance(0);
     if !(capacitance > 0.0) {
         bail!("{shown}: the pad's charge over the triangle gives {capacitance:e} F, not above zero");
     }
     Ok(found)
+}
+
+/// The change of the pad capacitance, in %, where the ramp runs at half the rate. It fails at
+/// RATE_LIMIT_PCT or more, because the ramp is then too fast for the pad to follow.
+pub fn check_rate(full: f64, half: f64, shown: &str) -> Result<f64> {
+    let change = 100.0 * (half - full) / full;
+    if !(change.abs() < RATE_LIMIT_PCT) {
+        bail!("{shown}: at half the rate the pad's capacitance is {:.5} pF against {:.5} pF, {change:+.3} %, not under the {RATE_LIMIT_PCT} % limit", half * 1e12, full * 1e12);
+    }
+    Ok(change)
 }
 
 #[cfg(test)]
@@ -142,6 +166,48 @@ mod tests {
             assert!((found.capacitance(1) - 0.25e-12).abs() < 1e-6 * 0.25e-12, "{found:?}");
             assert!((found.direct[0] - direct).abs() < 1e-6 * direct, "{found:?}");
         }
+    }
+
+    #[test]
+    fn rate_check_limits() {
+        println!("rate check: a change of 0.19 % either way passes, 0.21 % either way fails, and so does one that is not a number");
+        for change in [0.19, -0.19] {
+            let found = check_rate(1e-12, 1e-12 * (1.0 + change / 100.0), "ramp_half.txt").unwrap();
+            println!("  {change:+} %: passes as {found:+.4} %");
+            assert!((found - change).abs() < 1e-9);
+        }
+        for change in [0.21, -0.21] {
+            let error = check_rate(1e-12, 1e-12 * (1.0 + change / 100.0), "ramp_half.txt").unwrap_err().to_string();
+            println!("  {change:+} %: {error}");
+            assert!(error.contains("ramp_half.txt") && error.contains("0.2 % limit"), "{error}");
+        }
+        assert!(check_rate(1e-12, f64::NAN, "ramp_half.txt").is_err());
+    }
+
+    #[test]
+    fn half_rate_table_turns_later() {
+        println!("triangle at half the rate: read at that rate it gives 1 pF, read at the full rate it has no turn point");
+        let turn = ramp_turn(SUPPLY);
+        let text: String = table(60, 60)
+            .lines()
+            .enumerate()
+            .map(|(index, line)| {
+                if index == 0 {
+                    return format!("{line}\n");
+                }
+                let mut words: Vec<String> = line.split_whitespace().map(str::to_string).collect();
+                let time: f64 = words[0].parse().unwrap();
+                words[0] = format!("{:.10e}", 2.0 * time);
+                for word in words.iter_mut().skip(2) {
+                    *word = format!("{:.10e}", word.parse::<f64>().unwrap() / 2.0);
+                }
+                format!("{}\n", words.join(" "))
+            })
+            .collect();
+        let found = swing_at(&parsed(&text), 2, SUPPLY, RAMP_RATE / 2.0, "ramp_half.txt").unwrap();
+        println!("  {:.6} pF, turn {:e} s", found.capacitance(1) * 1e12, 2.0 * turn);
+        assert!((found.capacitance(1) - 0.25e-12).abs() < 1e-6 * 0.25e-12);
+        assert!(swing(&parsed(&text), 2, SUPPLY, "ramp_half.txt").is_err());
     }
 
     #[test]

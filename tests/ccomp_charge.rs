@@ -5,7 +5,7 @@ mod common;
 use common::{error_pct, text};
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
-use wedge_ibis::charge::RAMP_FILE;
+use wedge_ibis::charge::{HALF_FILE, RAMP_FILE};
 use wedge_ibis::figures::swing_mean;
 use wedge_ibis::pad::{Pad, COLUMNS};
 use wedge_ibis::simulate::{ccomp_part, part_folder};
@@ -119,6 +119,14 @@ fn c_comp_from_the_cell_is_the_charge() {
 /// Copies a build, changes the typ column's ramp table with `change`, reruns extract and returns
 /// its error text and the ramp's run folder, after checking that it failed and left no .ibs.
 fn extract_with(label: &str, original: &(PathBuf, PathBuf), change: impl Fn(&Path)) -> (String, PathBuf) {
+    let (outcome, run, folder) = extract_changed(label, original, RAMP_FILE, change);
+    assert!(!outcome.success, "extract passed");
+    assert!(common::ibs_files(&folder).is_empty(), "{label} left {:?}", common::ibs_files(&folder));
+    (outcome.stderr, run)
+}
+
+/// Copies a build, changes the typ column's table `file` with `change` and reruns extract.
+fn extract_changed(label: &str, original: &(PathBuf, PathBuf), file: &str, change: impl Fn(&Path)) -> (common::Outcome, PathBuf, PathBuf) {
     let folder = common::fresh(&format!("ccomp_charge/{label}"));
     let pad_path = folder.join("peakcap.toml");
     std::fs::copy(&original.0, &pad_path).unwrap();
@@ -126,12 +134,38 @@ fn extract_with(label: &str, original: &(PathBuf, PathBuf), change: impl Fn(&Pat
     common::copy_tree(&original.1, &build);
     let pad = Pad::load(&pad_path).unwrap();
     let run = part_folder(&build, &pad, "typ", ccomp_part(&pad));
-    change(&run.join(RAMP_FILE));
+    change(&run.join(file));
     let outcome = common::wedge(&["extract", text(&pad_path), "--build", text(&build)]);
-    println!("  {}", outcome.stderr.trim());
-    assert!(!outcome.success, "extract passed");
-    assert!(common::ibs_files(&folder).is_empty(), "{label} left {:?}", common::ibs_files(&folder));
-    (outcome.stderr, run)
+    println!("  {}", outcome.stderr.lines().last().unwrap_or_default());
+    (outcome, run, folder)
+}
+
+/// Scales the pad current of a ramp table by `factor`.
+fn scale_pad_current(path: &Path, factor: f64) {
+    let text = std::fs::read_to_string(path).unwrap();
+    let mut lines = text.lines();
+    let mut out = format!("{}\n", lines.next().unwrap());
+    for line in lines {
+        let mut values: Vec<f64> = line.split_whitespace().map(|word| word.parse().unwrap()).collect();
+        values[2] *= factor;
+        out.push_str(&values.iter().map(|value| format!("{value:.10e}")).collect::<Vec<_>>().join(" "));
+        out.push('\n');
+    }
+    std::fs::write(path, out).unwrap();
+}
+
+#[test]
+fn rate_check_holds_the_half_rate_ramp() {
+    println!("extract: the half-rate ramp's charge 0.15 % over or under passes, 0.25 % over or under fails naming its table and the limit, and a missing one fails");
+    for (label, factor, passes) in [("half_inside_over", 1.0015, true), ("half_inside_under", 0.9985, true), ("half_past_over", 1.0025, false), ("half_past_under", 0.9975, false)] {
+        let (outcome, run, _) = extract_changed(label, sensed(), HALF_FILE, |path| scale_pad_current(path, factor));
+        assert_eq!(outcome.success, passes, "{label}: {}", outcome.stderr);
+        if !passes {
+            assert!(outcome.stderr.contains(&run.join(HALF_FILE).display().to_string()) && outcome.stderr.contains("0.2 % limit"), "{label}: {}", outcome.stderr);
+        }
+    }
+    let (outcome, run, _) = extract_changed("half_missing", cell(), HALF_FILE, |path| std::fs::remove_file(path).unwrap());
+    assert!(!outcome.success && outcome.stderr.contains(&run.display().to_string()), "{}", outcome.stderr);
 }
 
 #[test]

@@ -419,6 +419,7 @@ fn synthetic_runs(miss_pct: f64) -> (Pad, Vec<ColumnRun>) {
                 high: sweep(&|v| off(v) + (v - supply) / R_PULLUP[column]),
                 ccomp: 1e-12,
                 ccomp_direct_pct: 0.0,
+                ccomp_half_pct: 0.0,
                 ccomp_ac: None,
                 ccomp_driven: [[1.1e-12; 3]; 2],
                 parts: None,

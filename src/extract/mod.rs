@@ -27,6 +27,8 @@ pub struct ColumnRun {
     pub ccomp: f64,
     /// The DC current's charge over one ramp as a share of the capacitive charge, for the report.
     pub ccomp_direct_pct: f64,
+    /// How far C_comp moves with the ramp at half the rate (%).
+    pub ccomp_half_pct: f64,
     /// Mean AC capacitance of the split biases by the trapezoid rule, for the report, where the
     /// pad names its structures.
     pub ccomp_ac: Option<f64>,
@@ -99,6 +101,9 @@ pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun
     let senses = if pad.structures.is_some() { read_senses(&folder)? } else { Vec::new() };
     let swing = charge::read_swing(&folder.join(charge::RAMP_FILE), 1 + senses.len(), corner.pad_supply)?;
     let ccomp = swing.capacitance(0);
+    let half_path = folder.join(charge::HALF_FILE);
+    let half = charge::read_swing_at(&half_path, 1, corner.pad_supply, charge::RAMP_RATE / 2.0)?;
+    let ccomp_half_pct = charge::check_rate(ccomp, half.capacitance(0), &half_path.display().to_string())?;
 
     let trace = |rising: bool, name: &str| -> Result<Trace> {
         let path = simulate::wave_folder(build, pad, &corner.column, rising).join(name);
@@ -155,6 +160,7 @@ pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun
         high,
         ccomp,
         ccomp_direct_pct: swing.direct_pct(),
+        ccomp_half_pct,
         ccomp_ac: parts.map(|(_, ac)| ac),
         rise,
         fall,
@@ -423,17 +429,18 @@ pub fn build_model(pad: &Pad, runs: &[ColumnRun]) -> Result<(IbisFile, String)> 
     )?;
 
     let _ = writeln!(report);
-    let _ = writeln!(report, "| Column | Clamp split (V) | C_comp (pF) | DC charge of one ramp (% of the capacitive) | AC mean of the split biases (pF) | Driver low (pF) | Driver high (pF) | Driven over C_comp (%) |");
-    let _ = writeln!(report, "| --- | --- | --- | --- | --- | --- | --- | --- |");
+    let _ = writeln!(report, "| Column | Clamp split (V) | C_comp (pF) | At half the rate (%) | DC charge of one ramp (% of the capacitive) | AC mean of the split biases (pF) | Driver low (pF) | Driver high (pF) | Driven over C_comp (%) |");
+    let _ = writeln!(report, "| --- | --- | --- | --- | --- | --- | --- | --- | --- |");
     let c_comp = [0, 1, 2].map(|column| runs[column].ccomp);
     for (run, split) in runs.iter().zip(&splits) {
         let (low, high) = (ccomp_mean(&run.ccomp_driven[0]), ccomp_mean(&run.ccomp_driven[1]));
         let _ = writeln!(
             report,
-            "| {} | {:.3} | {:.4} | {:+.2} | {} | {:.4} | {:.4} | {:+.1} |",
+            "| {} | {:.3} | {:.4} | {:+.3} | {:+.2} | {} | {:.4} | {:.4} | {:+.1} |",
             run.corner.column,
             split.volts,
             run.ccomp * 1e12,
+            run.ccomp_half_pct,
             run.ccomp_direct_pct,
             run.ccomp_ac.map_or("-".to_string(), |value| format!("{:.4}", value * 1e12)),
             low * 1e12,
