@@ -39,11 +39,12 @@ wrdata off_down.txt -i(vfixture)
 dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
 wrdata off_up.txt -i(vfixture)
 
-* capacitance over the swing, driver off: a triangle from 0 V to VDD and back with the data input
-* still, whose rise less its fall is twice the capacitive charge. Trapezoidal integration, whose
+* capacitance over the swing, driver off: a triangle from 0 V to VDD and back, whose rise less its
+* fall is twice the capacitive charge. The data pulse holds 0 V with no corner inside the ramp,
+* because its breakpoints gave the GPIO four times the time points. Trapezoidal integration, whose
 * currents summed by the trapezoid rule over its own time points give the charge exactly. It runs
 * after the sweeps, because on the IHP pad a DC sweep after a transient was 150 uA off.
-alter @vdata[pulse] = [ 0 0 {{ first_edge }} {{ edge }} {{ edge }} {{ width }} {{ period }} ]
+alter @vdata[pulse] = [ 0 0 {{ first_edge }} {{ edge }} {{ edge }} 1 2 ]
 option method=trap
 alter @vfixture[pwl] = [ 0 0 {{ ramp_turn }} {{ pad_supply }} {{ ramp_stop }} 0 ]
 tran {{ ramp_step }} {{ ramp_stop }} 0 {{ ramp_step }}

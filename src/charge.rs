@@ -4,8 +4,8 @@ use crate::spice::output;
 use anyhow::{bail, Result};
 use std::path::Path;
 
-/// Rate of the triangle, in V/s: 3.3 V in 1 us, slow against the GPIO's input path, whose pad
-/// current takes about 150 ns to settle after its receiver switches.
+/// Rate of the triangle, in V/s: 3.3 V in 1 us, at half of which the GPIO's C_comp moved by at
+/// most 0.04 % (typ).
 pub const RAMP_RATE: f64 = 3.3e6;
 /// Largest time step of the triangle as a change of the pad voltage, the DC sweeps' 10 mV.
 pub const RAMP_STEP_VOLTS: f64 = 0.01;

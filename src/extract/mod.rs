@@ -3,8 +3,8 @@
 pub mod ramp;
 pub mod tables;
 
-use crate::figures::{iv_error_pct, IV_LIMIT_PCT};
 use crate::charge;
+use crate::figures::{iv_error_pct, IV_LIMIT_PCT};
 use crate::ibis::{self, IbisFile, IvTable, Model, Pin, Ramp, Waveform};
 use crate::pad::{Corner, Pad, Role};
 use crate::simulate::{self, Part, BIASES, SWEEP_STEP};
@@ -348,7 +348,8 @@ pub fn swing_parts(
     Ok(parts)
 }
 
-/// Mean of the driven capacitance over its three biases, by the trapezoid rule.
+/// Mean over equally spaced AC biases by the trapezoid rule: the driven capacitance's three and
+/// the rail split's 13.
 pub use crate::figures::swing_mean as ccomp_mean;
 
 /// Per-column curves on candidate voltages, with the table built from the placed points.
