@@ -26,19 +26,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 
-{% if state == "off" -%}
-* capacitance over the swing, driver off
-{% for bias in biases -%}
-alter vfixture dc={{ bias.volts }}
-ac lin 1 {{ frequency }} {{ frequency }}
-let cpad_{{ bias.index }} = -imag(i(vfixture))/(2*pi*{{ frequency }})
-print cpad_{{ bias.index }}
-{% endfor -%}
-alter vfixture dc=0
-
-{% endif -%}
 * The kit's dantenna diodes jump at -3 n Vt (see the kit layer). Zero transit time changes
-* no DC value, and lets ngspice's transient operating-point fallback through; AC runs first.
+* no DC value, and lets ngspice's transient operating-point fallback through.
 {{ transient_setup }}
 * Gear integration: trapezoidal rings on the pad's stiff nodes
 option method=gear
@@ -49,6 +38,18 @@ dc vfixture {{ sweep_turn }} {{ sweep_start }} -{{ sweep_step }}
 wrdata off_down.txt -i(vfixture)
 dc vfixture {{ sweep_next }} {{ sweep_stop }} {{ sweep_step }}
 wrdata off_up.txt -i(vfixture)
+
+* capacitance over the swing, driver off: a triangle from 0 V to VDD and back, whose rise less its
+* fall is twice the capacitive charge. The data pulse holds 0 V with no corner inside the ramp,
+* because its breakpoints gave the GPIO four times the time points. Trapezoidal integration, whose
+* currents summed by the trapezoid rule over its own time points give the charge exactly. It runs
+* after the sweeps, because on the IHP pad a DC sweep after a transient was 150 uA off.
+alter @vdata[pulse] = [ 0 0 {{ first_edge }} {{ edge }} {{ edge }} 1 2 ]
+option method=trap
+alter @vfixture[pwl] = [ 0 0 {{ ramp_turn }} {{ pad_supply }} {{ ramp_stop }} 0 ]
+tran {{ ramp_step }} {{ ramp_stop }} 0 {{ ramp_step }}
+let pad_current = -i(vfixture)
+wrdata {{ ramp_file }} v(pad) pad_current
 {% elif state == "low" -%}
 * driver low
 alter venable dc={{ enable_on }}
