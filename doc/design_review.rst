@@ -60,8 +60,8 @@ The first plan was reviewed before any design work. This table gives each findin
    * - 10
      - minor
      - The sky130 analog mux and ESD taps touch the pad without a role, so the C_comp split could not add up to 1 %.
-     - Every element on the pad gets a sense source in a copied netlist, at the top and inside every copied subcircuit, one that is not a named structure also on its ports that reach a rail, and its share goes to the part of the rail its current returns to. A global net without a tie to a rail is an error. The power clamp and gnd clamp structures are optional, because the GPIO's clamp diodes are its drivers' drain junctions. Ports may be declared ``open``. The parts must add up to the total within 1 % at every bias, or the build stops.
-     - The IHP and sky130 builds in ``.ci/run`` (the GPIO's 22 sense sources, 3 inside copied subcircuits, add up to the total at every bias and column); ``other_element_inside_a_copied_subcircuit``, ``elements_inside_copies_at_two_depths`` and ``untied_global_inside_a_copy_is_an_error`` in ``tests/ccomp_units.rs``.
+     - Every element on the pad gets a sense source in a copied netlist, at the top and inside every copied subcircuit, one that is not a named structure also on its ports that reach a rail, and its share goes to the part of the rail its current returns to. A global net without a tie to a rail is an error. The power clamp and gnd clamp structures are optional, because the GPIO's clamp diodes are its drivers' drain junctions. Ports may be declared ``open``. The parts must add up to the total within 1 %, or the build stops.
+     - The IHP and sky130 builds in ``.ci/run`` (the GPIO's 22 sense sources, 3 inside copied subcircuits, add up to the total at every column); ``other_element_inside_a_copied_subcircuit``, ``elements_inside_copies_at_two_depths`` and ``untied_global_inside_a_copy_is_an_error`` in ``tests/ccomp_units.rs``.
    * - 11
      - minor
      - The IHP ESD diodes' forward current lies outside their kit model's scope.
@@ -122,6 +122,11 @@ The plan changed after measurements: fourteen fixtures for each edge with a leas
      - A cache key of transistor-side results would miss inputs outside the deck.
      - With ``--signoff``, the quick bench's transistor runs go through ``build/cache/``, keyed by the contents of the deck and of every file that it includes (followed into their includes), the files written beside it, ngspice's start-up files and the OSDI and code-model files they load, PDK, whether SPICE_USERINIT_DIR is set, and the ngspice version, with the project's own path replaced. signoff's clean run fills it before the first fault copy is made.
      - ``tests/cache.rs``: a changed netlist, header, included file, start-up file, version or PDK misses, the same contents under another root hit, and a failed run leaves no entry; the fault runs of ``signoff run signoff/sky130.toml`` in ``.ci/run``.
+   * - 22
+     - minor
+     - A refined bias grid can pass a narrow capacitance peak by, and the GPIO's quick bench and characterisation landed on either side of its peak.
+     - C_comp and its parts come from the charge of one slow triangle ramp of the pad (0 V to VDD and back at 3.3 V/µs), and the quick bench takes the same charge on the transistor pad and the playback. The build runs the ramp again at half the rate and stops where C_comp moves by 0.2 % or more. The split of the share of elements that are no structure between the rails stays with AC at 13 biases, because the GPIO receiver's shoot-through differs between the rise and the fall.
+     - ``tests/ccomp_charge.rs``: peakcap, whose charge-defined capacitance has a 3 pF peak at 1.32 V, gives the hand mean within 0.5 % in the written C_comp and the quick bench's transistor figure, and a missing, garbled, chargeless or rate-dependent ramp stops the build; the GPIO and IHP builds in ``.ci/run``.
 
 Cases from the second review
 ----------------------------

@@ -49,7 +49,7 @@ The sky130 configuration reads the netlists that `wedge-ibis build` writes to `b
 
 ## Figures
 
-The quick bench compares the playback with the transistor pad at 1,140 voltages halfway between the sweep points of the tables, the pad capacitance at 11 biases over the swing, and, where the model has waveforms, a rising and a falling edge into 75 Ω to VDD/2. The tran bench drives each of the seven verification loads of the pad description and each of the model's own fourteen fixtures. The limits are those of the architecture's figure table. sg13g2_IOPadInOut4mA:
+The quick bench compares the playback with the transistor pad at 1,140 voltages halfway between the sweep points of the tables, the driver-off pad capacitance over the swing from the charge of a triangle ramp, and, where the model has waveforms, a rising and a falling edge into 75 Ω to VDD/2. The tran bench drives each of the seven verification loads of the pad description and each of the model's own fourteen fixtures. The limits are those of the architecture's figure table. sg13g2_IOPadInOut4mA:
 
 | Figure | Bench | Limit | typ | min | max |
 | --- | --- | --- | --- | --- | --- |
@@ -68,7 +68,7 @@ sky130_fd_io__top_gpiov2, whose written model has no waveforms, so its quick ben
 | clamp_err_pct | quick | 5 % or 10 µA | 1.168 | 0.829 | 2.140 |
 | ccomp_err_pct | quick | 5 % | 4.526 | 2.095 | 0.595 |
 
-The GPIO's ccomp_err_pct at typ is close to its limit because its driver-off capacitance has a narrow peak from its input stage (0.91 pF at 1.32 V against about 0.56 pF around it), on which the quick bench's 11 biases land and the 13 of the characterisation do not. Its waveforms miss the tran bench's 20 % to 80 % limit by up to 16.5 % (line33 far end, falling, min) on the candidate model; `signoff/pending` lists each miss.
+The ccomp_err_pct rows come from the CI run below, when C_comp was the mean of 13 AC biases and the quick bench took 11. The GPIO's driver-off capacitance has a narrow peak from its input stage (0.91 pF at 1.32 V against about 0.56 pF around it), on which the 11 biases land and the 13 do not, so its figure at typ came close to the limit. C_comp and the quick bench now both take the charge of one triangle ramp from 0 V to VDD and back, and `wedge-ibis verify PAD.toml --bench quick` at 9fc4d11, on builds of 0625bbf run outside CI, gives ccomp_err_pct of 0.016, 0.017 and 0.014 % for the IHP pad and 0.025, 0.011 and 0.014 % for the GPIO (typ, min, max). The ramps add about 90 s on two cores to the GPIO build and take about 27 s off its quick bench; `doc/user_guide.md` gives the figures. The GPIO's waveforms miss the tran bench's 20 % to 80 % limit by up to 16.5 % (line33 far end, falling, min) on the candidate model; `signoff/pending` lists each miss.
 
 These figures are from `signoff run signoff/ihp_sg13g2.toml -v` and `signoff run signoff/sky130.toml -v` in `.ci/run`, which judges the written model and ends in `SIGNOFF PASS`; `.ci/run` prints each bench's report of that run, every load, fixture and edge included. The four planted faults of the IHP configuration (a ground-referenced [POWER Clamp], overlapping clamp tables, C_comp scaled by 1000 and swapped rising and falling waveforms) each fail their row, and so do the first three in the sky130 configuration.
 
@@ -86,7 +86,7 @@ These figures are from `signoff run signoff/ihp_sg13g2.toml -v` and `signoff run
 
 An ngspice process loads the IHP models and pad netlist in 0.4 s. The sky130 kit layer loads the cards of the column's section of `libs.tech/combined/sky130.lib.spice`, each included file by its whole path, and not that file's `.lib` section: through the `.lib` line, the GPIO build's runs other than `off` took 3052 s of ngspice time in the two-core run of 9507da4, against 1912 s through the cards in the run above.
 
-C_comp is written with its four parts (C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp), and the playback places each part on its own rail. The waveform tables are written into fourteen fixtures for each edge. A simulator that reads only the first two of each edge gets the accuracy of a two-waveform model, up to 21.6 % off in 20 % to 80 % time on the resistive loads to a mid-rail voltage; `doc/user_guide.md` gives those figures.
+C_comp is the driver-off charge from 0 V to VDD over VDD, from a slow triangle ramp of the pad that the build also runs at half the rate to check that C_comp holds within 0.2 %. It is written with its four parts (C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp) from the same ramp, and the playback places each part on its own rail. The waveform tables are written into fourteen fixtures for each edge. A simulator that reads only the first two of each edge gets the accuracy of a two-waveform model, up to 21.6 % off in 20 % to 80 % time on the resistive loads to a mid-rail voltage; `doc/user_guide.md` gives those figures.
 
 ## Peer parsers
 

@@ -53,17 +53,18 @@ Each column runs as five ngspice processes, six where the pad names its structur
 
 | Run folder | Driver | What it runs |
 | --- | --- | --- |
-| `off` | off | AC at 13 biases (C_comp) where the pad names no structures, then the DC sweep |
+| `off` | off | the DC sweep, then the C_comp ramp where the pad names no structures |
 | `low` | low | AC at three biases (the driven capacitance, for the report), then the DC sweep |
 | `high` | high | the same with the driver high |
 | `rising` | low, then switching | the rising waveform into each fixture |
 | `falling` | high, then switching | the falling waveform into each fixture |
-| `ccomp_parts` | off | where the pad names its structures, the AC of the sensed copy at 13 biases: C_comp and its parts |
+| `ccomp_parts` | off | where the pad names its structures, the sensed copy: AC at 13 biases for the rail split, then the C_comp ramp |
 
 | Analysis | State | Result |
 | --- | --- | --- |
 | DC sweep of the pad, −4.2 V to 7.2 V in 10 mV steps, run as two halves from 0 V outwards | driver off, low, high | `off_down.txt` and `off_up.txt`, and so on for `low` and `high` |
-| AC at 10 MHz at 13 biases from 0 V to VDD | driver off | C_comp, in `ccomp_parts` with its parts |
+| triangle ramp of the pad from 0 V to VDD and back at 3.3 V/µs, steps of at most 10 mV of the pad | driver off | `ramp.txt`: C_comp, and in `ccomp_parts` its parts |
+| AC at 10 MHz at 13 biases from 0 V to VDD, sensed copy | driver off | the rail split of the share of elements that are no structure |
 | AC at 10 MHz at Vpad 0, VDD/2 and VDD | driver low, driver high | the driven capacitance, for the report |
 | transient, data edge at 1 ns, to the `[transient]` stop | rising and falling, into each fixture | `wave_rise_N.txt`, `wave_fall_N.txt` for fixture N |
 
@@ -81,15 +82,15 @@ When ngspice cannot find an operating point by Newton's method, gmin stepping or
 
 On the sky130 GPIO, ngspice cannot find an operating point from scratch at max (ff, −40 °C) by Newton's method, gmin stepping or source stepping, and every analysis then falls back to the transient, about 30 s each. A column with `nodeset = true` therefore runs one more process first, in `operating_point/`: the pad held at 0 V with the driver off, low and high, each operating point written to a raw file. Every later deck of the column starts from `.nodeset` lines of its own driver state, and the operating points then converge in a few seconds. A nodeset from the wrong state is worse than none: in a trial on the min column's deck, run once outside CI, the driver-high operating point took 0.9 s from scratch and 7 s to 15 s from the driver-off nodeset. The sky130 min and max columns use nodesets, and no run of their characterisation goes through the fallback.
 
-The sensed copy of the cell (see Extraction) runs only its AC. Its 0 V sense sources slowed every analysis of the GPIO two to three times over (in trials on the max column's decks, run once outside CI, the driver-low sweep down to −4.2 V took 94 s on the sensed copy and 28 s to 39 s on the cell itself), so the sweeps and waveforms run on the cell itself. The sense sources carry no AC voltage, and the sensed copy's total C_comp matched the cell's own within 2e-8 of its value at every bias and column of the GPIO (the CI build of 3dbd1ec, where both still ran it), so C_comp is taken from the sensed copy and the `off` run of such a pad runs no AC. The min `off` deck of 3dbd1ec, run once with and once without its AC on an idle core, took 179 s and 88 s.
+The sensed copy of the cell (see Extraction) runs only the AC of the rail split and the C_comp ramp. Its 0 V sense sources slowed every analysis of the GPIO two to three times over (in trials on the max column's decks, run once outside CI, the driver-low sweep down to −4.2 V took 94 s on the sensed copy and 28 s to 39 s on the cell itself), so the sweeps and waveforms run on the cell itself. The sense sources carry no voltage, and the sensed copy's total AC capacitance matched the cell's own within 2e-8 of its value at every bias and column of the GPIO (the CI build of 3dbd1ec, where both still ran it), so C_comp is taken from the sensed copy and the `off` run of such a pad runs neither AC nor ramp. The min `off` deck of 3dbd1ec, run once with and once without its AC on an idle core, took 179 s and 88 s. The ramp and its half-rate check lengthen the GPIO's `ccomp_parts` run. In runs of its decks split by analysis, two at a time outside CI at 0625bbf, the 13 AC biases took 16 s, 70 s and 56 s (typ, min, max), the ramp 24 s, 19 s and 27 s, and the ramp at half the rate 32 s, 27 s and 33 s, beyond the 3 s to 7 s that loading the models and the first operating point take. That is about 175 s of ngspice time over the three columns, about 90 s on two cores, half of it for the check. On the IHP pad each ramp takes under a second. In the quick bench's transistor run with the driver off, where the ramp replaces 11 AC biases on the cell itself, the GPIO's run took 57 s, 61 s and 119 s against 43 s, 93 s and 154 s with the AC, 53 s less over the three columns.
 
 A waveform must settle before its transient ends. A sky130 fixture edge into 50 Ω has a tail with a time constant of 22 ns (typ) to 38 ns (min), so the GPIO's transients run to 150 ns with a step of at most 1 ns and ngspice's trtol at 1 (`[transient]`). In a trial of the min column's falling edge into 50 Ω to VDD, rerun once from its deck outside CI, a largest step of 2 ns moved the waveform by 0.006 % of its swing and 3 ns by 0.014 %, and ngspice's own trtol of 7 moved its 20 % to 80 % time by 4 %. The extract stage stops with an error that names the run folder and the waveform's file when a waveform ends more than 2 % of its swing from the DC level of the I-V tables into its fixture.
 
 The sweep runs from VDDmin − 2·VDDmax to 2·VDDmax, so that every column covers the shared voltage axis of the tables after it is resampled with its own supply. It starts near 0 V and steps outwards in both directions, because ngspice could not find the operating point at −4.2 V from scratch on the IHP max column, where it reaches the same point step by step. The reader joins the halves and checks them as one sweep.
 
-Every transient uses Gear integration, because trapezoidal integration rings on the pad's stiff nodes.
+Every transient but the C_comp ramp uses Gear integration, because trapezoidal integration rings on the pad's stiff nodes. The ramp uses trapezoidal integration for its charge (see Extraction). Every ramp runs after the DC sweeps of its deck, because on the IHP pad a DC sweep that followed a transient in the same ngspice process gave driver-off currents 152 µA off at 15 mV (typ, quick bench). `tests/ccomp_charge.rs` checks that order in every characterisation and quick deck.
 
-In this release of the kit's diode library, ngspice computes a negative breakdown voltage for the dantenna area and perimeter diodes (`darea`, `dperim`), because their breakdown emission coefficient is large. Their current and diffusion charge then jump at −3·n·Vt, and a transient stalls or stops once a dantenna reaches zero bias, as the gate diodes of the output stage do on every edge. The AC analyses therefore run first with the kit's models, and the DC sweeps and transients after them with the transit time of those two models set to zero (`altermod darea tt = 0`). Transit time only enters charges, so no DC value changes, but the transient fallback of an operating point then gets through as well. With `tests/cases/dantenna_tt_trial.sp` at min, the change leaves the driver-off DC sweep exactly as it was and moves the AC pad current at 1 V by 0.64 %. `tests/cases/transient_stall_trial.sp` shows the stall and the cure.
+In this release of the kit's diode library, ngspice computes a negative breakdown voltage for the dantenna area and perimeter diodes (`darea`, `dperim`), because their breakdown emission coefficient is large. Their current and diffusion charge then jump at −3·n·Vt, and a transient stalls or stops once a dantenna reaches zero bias, as the gate diodes of the output stage do on every edge. The AC analyses therefore run first with the kit's models, and the DC sweeps and transients after them with the transit time of those two models set to zero (`altermod darea tt = 0`). Transit time only enters charges, so no DC value changes, but the transient fallback of an operating point then gets through as well. With `tests/cases/dantenna_tt_trial.sp` at min, the change leaves the driver-off DC sweep exactly as it was and moves the AC pad current at 1 V by 0.64 %. `tests/cases/transient_stall_trial.sp` shows the stall and the cure. The C_comp ramp is a transient too and runs with zero transit time, so the IHP pad's C_comp holds no diffusion charge of those diodes. In the AC of the IHP pad's `ccomp_parts` decks, moved after the change and run once outside CI, zero transit time lowered the mean of the 13 biases by 0.21 % (typ), 0.92 % (min) and 0.05 % (max).
 
 ## Extraction
 
@@ -104,25 +105,43 @@ The shared axis runs from −VDDmax to 2·VDDmax. The clamp split is the zero-cu
 
 Table points are placed one at a time where linear interpolation misses the swept curve most, until every swept voltage is within 1 % (or 2 µA) or the table holds 100 points. A table that still misses the 5 % (or 10 µA) limit stops the build. Table voltages are written to the microvolt, the grid on which the clamp split points are placed. The check of the clamp sum against the sweep counts the voltages it compares, and a column where no swept voltage lies inside both clamp tables stops the build.
 
-C_comp is the mean AC capacitance over the swing, taken from 13 equally spaced biases from 0 V to VDD by the trapezoid rule. The GPIO's driver-off capacitance has a peak and a dip near VDD/2 from its input stage: at max it is 0.84 pF at 1.40 V and 0.42 pF at 2.00 V. In a trial at max run once outside CI over 73 biases, its mean was 0.580 pF, the mean of 0 V, VDD/2 and VDD by Simpson's rule 0.518 pF (10.7 % under), and the mean of 13 biases 0.578 pF (0.4 % under).
+C_comp is the pad's mean capacitance over the swing with the driver off, which is the charge from 0 V to VDD divided by VDD. It comes from one transient in which the pad voltage runs as a triangle from 0 V to VDD and back at 3.3 V/µs, with steps of at most 10 mV of the pad. The pad current is summed by the trapezoid rule over ngspice's own time points, never resampled. The rise less the fall is twice the capacitive charge, and a DC current that depends on the pad voltage alone cancels, so no DC sweep is subtracted. The ramp uses trapezoidal integration, because its currents summed that way give each charge exactly. In trials on the GPIO's typ deck, run once outside CI, Gear integration gave 0.5 % less, and halving the step to 5 mV moved the trapezoidal result by 0.003 %. A ramp table that is missing or garbled, or that does not turn at VDD, stops the build and names the run folder, and so does a charge that gives a capacitance at or below zero.
 
-Where the pad description names its structures, C_comp is also split into C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp. The simulate stage writes `build/netlists/PAD_sensed.spice`, a copy of the cell with a 0 V sense source between the pad net and the pad terminal of every element on the pad. A subcircuit on a deeper instance path is copied under a new name, so other users of it keep the original. Every other element on the pad, at the top or inside a copied subcircuit, also gets sense sources on its ports that reach a supply rail, and its share goes to the power clamp or gnd clamp part by the rail its current returns to. A port on a global net takes the rail that the pad description ties the net to, and a global net without a tie is an error, because the rail its current returns to is unknown. A part without a structure of its own holds only the rails' shares. On the IHP pad that element is the receiver (`xleveldown`), with about 0.017 pF at typ. Most of it returns through the receiver's supplies, the core supply vdd above all, and about 0.45 fF returns through the substrate terminal of its rppd resistor, the global `sub!`, which goes to the gnd clamp part because `sub!` is tied to iovss. Each part is averaged over the 13 biases like C_comp, and the parts must add up to the directly measured total within 1 % at every bias, or the build stops and names the unassigned share.
+The same deck runs the triangle again at half the rate, and the build stops where that moves C_comp by 0.2 % or more. The extraction report lists that change, the DC current's charge over one ramp as a share of the capacitive charge, and the AC mean of the 13 split biases beside C_comp.
+
+The GPIO's driver-off capacitance has a narrow peak from its input stage (0.91 pF at 1.32 V against about 0.56 pF around it at typ), and its receiver switches at about 1.9 V on the rise and 1.3 V on the fall (typ). A mean of AC biases depends on whether a bias lands on the peak, and AC sees no charge that the receiver moves as it switches. While C_comp was the mean of 13 AC biases, the quick bench's 11 biases landed on the peak and those of the characterisation did not, and ccomp_err_pct was 4.5 % at typ. The charge gives 4.7 % to 8.4 % more than the AC mean:
+
+| Column | C_comp (pF) | At half the rate (%) | AC mean of 13 biases (pF) |
+| --- | --- | --- | --- |
+| typ | 0.6115 | +0.042 | 0.5841 |
+| min | 0.6060 | +0.034 | 0.5589 |
+| max | 0.6208 | +0.005 | 0.5779 |
+
+These figures are from the extraction report of `wedge-ibis build pads/sky130_fd_io__top_gpiov2.toml` at 0625bbf, run outside CI. The IHP pad's C_comp moved by under 0.01 % at half the rate. Its charge lies 0.05 % above the AC mean at typ and 0.7 % and 1.1 % under it at min and max, of which the zero transit time of the dantenna diodes accounts for 0.9 % at min (see Characterisation).
+
+Where the pad description names its structures, C_comp is also split into C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp. The simulate stage writes `build/netlists/PAD_sensed.spice`, a copy of the cell with a 0 V sense source between the pad net and the pad terminal of every element on the pad. A subcircuit on a deeper instance path is copied under a new name, so other users of it keep the original. Every other element on the pad, at the top or inside a copied subcircuit, also gets sense sources on its ports that reach a supply rail, and its share goes to the power clamp or gnd clamp part by the rail its current returns to. A port on a global net takes the rail that the pad description ties the net to, and a global net without a tie is an error, because the rail its current returns to is unknown. A part without a structure of its own holds only the rails' shares. On the IHP pad that element is the receiver (`xleveldown`), with about 0.017 pF at typ. Most of it returns through the receiver's supplies, the core supply vdd above all, and about 0.45 fF returns through the substrate terminal of its rppd resistor, the global `sub!`, which goes to the gnd clamp part because `sub!` is tied to iovss. Each structure's part and the pad share of the other elements come from the same ramp as C_comp. The ramp cannot split that share between the rails on the GPIO. Its receiver (`xipath_q0`) draws a shoot-through of up to 2 mA between its rails near its trip points, larger on the rise than on the fall because of its hysteresis, and on the ramp its rail currents put −32 pF into the power clamp part and +32 pF into the gnd clamp part at typ while the total held. A DC sweep cannot remove it either, because the current drops by 1.4 mA where the receiver switches on the rise, and a switching point missed by 1 mV shifts 0.4 pC, about 0.13 pF. The share is therefore split between the power clamp and gnd clamp parts as the other elements' AC capacitances at 13 biases from 0 V to VDD are split by rail, which is what the AC of the sensed copy still runs for. A share under 0.01 % of C_comp is not split and goes to the part of the globals' rail. The parts must add up to the ramp's own total within 1 %, or the build stops and names the unassigned share.
 
 | Column | C_comp_pullup (pF) | C_comp_pulldown (pF) | C_comp_power_clamp (pF) | C_comp_gnd_clamp (pF) | C_comp (pF) | Kit Liberty pad capacitance (pF) |
 | --- | --- | --- | --- | --- | --- | --- |
-| typ | 0.0113 | 0.0053 | 0.0539 | 0.0575 | 0.1280 | 0.1886 |
-| min | 0.0121 | 0.0056 | 0.0555 | 0.0608 | 0.1340 | 0.1904 |
-| max | 0.0107 | 0.0051 | 0.0578 | 0.0511 | 0.1247 | 0.1872 |
+| typ | 0.0113 | 0.0053 | 0.0540 | 0.0574 | 0.1280 | 0.1886 |
+| min | 0.0121 | 0.0056 | 0.0555 | 0.0600 | 0.1331 | 0.1904 |
+| max | 0.0107 | 0.0051 | 0.0568 | 0.0508 | 0.1234 | 0.1872 |
 
-The parts come from the extraction report of `wedge-ibis build pads/sg13g2_iopadinout4ma.toml`. The Liberty values are the `capacitance` of pin `pad` in the kit's typ, slow and fast IO Liberty files, read and not compared, because the Liberty does not say how it was measured. In the extraction report of `wedge-ibis build pads/sg13g2_iopadinout4ma.toml`, the IHP pad's capacitance at VDD/2 is 12 % to 15 % under the mean of its values at 0 V and VDD.
+The parts come from the extraction report of `wedge-ibis build pads/sg13g2_iopadinout4ma.toml` at 0625bbf. The Liberty values are the `capacitance` of pin `pad` in the kit's typ, slow and fast IO Liberty files, read and not compared, because the Liberty does not say how it was measured.
 
-The sky130 GPIO has no clamp structure on the pad: its clamp diodes are the drain junctions of the driver transistors, and its input ESD sits behind a 250 Ω resistor. Its description names the pullup (`xopath_q0.xodrvr_q0.xodrvr_q0.xpudrvr_strong_q0`) and the pulldown (`...xpddrvr_strong_q0`), and the sensed copy holds 22 sense sources, 3 of them inside copied subcircuits. The 250 Ω resistor into the weak and slow drivers (`xresd_q0` inside `sky130_fd_io__gpiov2_odrvr_sub`) has no port on a rail, so its share of about 50 fF goes to the gnd clamp part, though part of its current returns through the pad supply.
+The sky130 GPIO has no clamp structure on the pad: its clamp diodes are the drain junctions of the driver transistors, and its input ESD sits behind a 250 Ω resistor. Its description names the pullup (`xopath_q0.xodrvr_q0.xodrvr_q0.xpudrvr_strong_q0`) and the pulldown (`...xpddrvr_strong_q0`), and the sensed copy holds 22 sense sources, 3 of them inside copied subcircuits. The 250 Ω resistor into the weak and slow drivers (`xresd_q0` inside `sky130_fd_io__gpiov2_odrvr_sub`) has no port on a rail, so at the split biases its share of about 50 fF counts to the gnd clamp part, though part of its current returns through the pad supply. The GPIO's parts at 0625bbf (pF):
+
+| Column | C_comp_pullup | C_comp_pulldown | C_comp_power_clamp | C_comp_gnd_clamp | C_comp |
+| --- | --- | --- | --- | --- | --- |
+| typ | 0.0887 | 0.0878 | 0.1068 | 0.3282 | 0.6115 |
+| min | 0.0892 | 0.0860 | 0.1171 | 0.3137 | 0.6060 |
+| max | 0.0884 | 0.0901 | 0.1129 | 0.3293 | 0.6208 |
 
 [Ramp] gives 0.6 of the swing over the 20 % to 80 % time of the rising edge into 50 Ω to ground and the falling edge into 50 Ω to the pad supply.
 
 The waveform tables, a rising and a falling one for each fixture, share one time axis for the three columns. Time zero is the start of the 50 ps data edge at the core input, so the tables hold the input-to-pad delay. Points are placed where linear interpolation misses the 2 ps resampled waveform most, until every sample is within 0.1 % of the swing or the table holds 1,000 points. The reader's rules refuse a waveform that starts or ends more than 2 % of its swing from the DC level that the I-V tables give into the same fixture, so a file with its rising tables under [Falling Waveform] is never played back. That limit is twice the 1 % placement target of the I-V tables, and the IHP waveforms end at most 0.83 % away, as the extraction report `build/reports/sg13g2_iopadinout4ma.extract.md` of `wedge-ibis build` lists.
 
-With the driver low or high, the IHP pad's capacitance is 15 % to 17 % above its driver-off value (the extraction report lists both, the driven values from three biases). IBIS 4.0 holds one C_comp for every state. The driver-off value is written, because it is the pad's capacitance whenever it receives, and the fourteen fixtures carry the edges without the driven value (see Accuracy of the waveforms).
+With the driver low or high, the IHP pad's capacitance is 16 % to 17 % above its driver-off value (the extraction report lists both, the driven values from three AC biases). IBIS 4.0 holds one C_comp for every state. The driver-off value is written, because it is the pad's capacitance whenever it receives, and the fourteen fixtures carry the edges without the driven value (see Accuracy of the waveforms).
 
 A part of a model that misses its limits is left out of `build/ibis/PAD.ibs` when the pad description names it in `left_out`. `build/candidates/PAD.ibs` always holds every part, so that you can verify the part with `--ibs`.
 
@@ -146,7 +165,7 @@ The sky130 kit layer loads `libs.tech/combined` at each column's process and run
 
 `pads/sky130_fd_io__top_gpiov2.toml` describes the strong push-pull mode (DM = 110, SLOW = 0). Its I-V tables, clamps, C_comp and C_comp parts and [Ramp] are written and signed off. Its waveforms are left out of `build/ibis/sky130_gpiov2.ibs` and kept in `build/candidates/sky130_gpiov2.ibs`, because the tran bench of the candidate misses the 20 % to 80 % limit on falling edges into capacitive and line loads at every column. `signoff/pending` lists each miss by load, column and edge.
 
-The misses follow the gates of the last driver stage, which the tran bench reports for each load (`[verify] probes`). The pull-up gate pu_h_n<3> takes 75 ns to 92 ns after a rising edge to come within 1 % of its final value at typ, and 102 ns to 138 ns at min. The pull-down gates reach their mid level later the larger the pad's swing: pd_h<3> at typ 6.9 ns after the input edge into 10 pF and 5.7 ns into 50 Ω to 0.3 VDD, pd_h<4> 5.6 ns and 5.2 ns. One K(t) for each device cannot follow a turn-on that depends on the load. The benches therefore space their edges 200 ns apart (`[verify] half_period`), so that each starts from a settled pad, and at 150 ns the pad on 75 Ω to VDD/2 still moved 0.054 % of its swing over the window's last tenth at min. These figures are from `wedge-ibis verify pads/sky130_fd_io__top_gpiov2.toml --bench tran --ibs build/candidates/sky130_gpiov2.ibs`, run once for each column on the candidate of an earlier build of this pad, whose characterisation ran the same analyses with each column in one process and took C_comp as the mean of three biases (0.518 pF at max against 0.578 pF now); they have not been repeated on the current build.
+The misses follow the gates of the last driver stage, which the tran bench reports for each load (`[verify] probes`). The pull-up gate pu_h_n<3> takes 75 ns to 92 ns after a rising edge to come within 1 % of its final value at typ, and 102 ns to 138 ns at min. The pull-down gates reach their mid level later the larger the pad's swing: pd_h<3> at typ 6.9 ns after the input edge into 10 pF and 5.7 ns into 50 Ω to 0.3 VDD, pd_h<4> 5.6 ns and 5.2 ns. One K(t) for each device cannot follow a turn-on that depends on the load. The benches therefore space their edges 200 ns apart (`[verify] half_period`), so that each starts from a settled pad, and at 150 ns the pad on 75 Ω to VDD/2 still moved 0.054 % of its swing over the window's last tenth at min. These figures are from `wedge-ibis verify pads/sky130_fd_io__top_gpiov2.toml --bench tran --ibs build/candidates/sky130_gpiov2.ibs`, run once for each column on the candidate of an earlier build of this pad, whose characterisation ran the same analyses with each column in one process and took C_comp as the mean of three biases (0.518 pF at max against 0.621 pF from the charge now); they have not been repeated on the current build.
 
 ## Playback and verification
 
@@ -171,18 +190,18 @@ The nodes are every sixteenth of the column's pad supply and every fixture volta
 
 These come from `wedge-ibis verify pads/sg13g2_iopadinout4ma.toml --bench tran` on the candidate of one build, run once for each grid with the node rule of `src/playback.rs` changed in a scratch copy, before the grid was fixed. The verification loads were part of that choice, so they are not independent of it. A bench drives `ku`, `kd` and each `l` port with pwl sources that start each edge's table at the start of its data edge and hold its last value until the next edge.
 
-`wedge-ibis verify` runs the transistor pad and the playback in ngspice processes of their own: in the quick bench one playback for every column and three transistor runs, one for each driver state (`pad_off`, `pad_low`, `pad_high`), and in the tran bench one of each for every load and column, so that every operating point is one pad's and the runs spread over `--jobs` workers. A column with `nodeset = true` runs its operating points first, as the characterisation does, and each transistor deck starts from the nodesets of its first driver state. A transistor-side failure is an error. A model that cannot be read or breaks a rule of the reader is not played back, though the transistor side still runs, so that its own failures show. A playback that fails to simulate gives nothing to compare either. Every figure is then printed as 1,000,000 %, so that a broken model fails its rows and never looks like a crash. A pad capacitance at or below zero in an AC run means that the run measured nothing: it is an error on the transistor side and a miss on the playback side. A playback crossing missing from its window is taken at the window's end, which fails its figure. Crossings are measured in the transistor's direction, at 50 % of the transistor's own swing on that load.
+`wedge-ibis verify` runs the transistor pad and the playback in ngspice processes of their own: in the quick bench one playback for every column and three transistor runs, one for each driver state (`pad_off`, `pad_low`, `pad_high`), and in the tran bench one of each for every load and column, so that every operating point is one pad's and the runs spread over `--jobs` workers. A column with `nodeset = true` runs its operating points first, as the characterisation does, and each transistor deck starts from the nodesets of its first driver state. A transistor-side failure is an error. A model that cannot be read or breaks a rule of the reader is not played back, though the transistor side still runs, so that its own failures show. A playback that fails to simulate gives nothing to compare either. Every figure is then printed as 1,000,000 %, so that a broken model fails its rows and never looks like a crash. A ramp whose charge gives a pad capacitance at or below zero measured nothing: it is an error on the transistor side and a miss on the playback side. A playback crossing missing from its window is taken at the window's end, which fails its figure. Crossings are measured in the transistor's direction, at 50 % of the transistor's own swing on that load.
 
 | Bench | What it runs, each column |
 | --- | --- |
-| quick | DC sweeps at 1,140 voltages halfway between the sweep points, AC at 11 biases over the swing, and where the model has waveforms a rising and a falling edge into the `quick` load |
+| quick | DC sweeps at 1,140 voltages halfway between the sweep points, the triangle ramp of C_comp with the driver off (after the sweeps, and on the playback with Ku, Kd and the leftover currents at zero), and where the model has waveforms a rising and a falling edge into the `quick` load |
 | tran | a rising and a falling edge into each verification load, one run for each load and column, with a step of a fiftieth of the column's fastest [Ramp] time; the playback into each of the model's own fixtures, against its waveform tables; and the playback of only the first two waveforms of each edge on each load |
 
 | Figure | Bench | Compared | Limit |
 | --- | --- | --- | --- |
 | iv_err_pct | quick | pulldown and pullup currents (driven minus off), worst over the axis | 5 %, or 10 µA where the current is smaller |
 | clamp_err_pct | quick | driver-off pad current where both clamp tables are defined | 5 %, or 10 µA |
-| ccomp_err_pct | quick | mean capacitance over 11 biases from 0 V to VDD | 5 % |
+| ccomp_err_pct | quick | driver-off capacitance over 0 V to VDD, from the charge of the same triangle ramp as C_comp | 5 % |
 | level_err_pct | quick | pad level before and after each edge, as a share of the swing | 5 % |
 | level_err_pct | quick | and each waveform's first and last values against the DC levels of the I-V tables | 5 % |
 | delay_err_pct | quick, tran | start of the data edge plus 25 ps (its 50 % point) to the pad's 50 % crossing, worst over loads, both ends of a line, and the model's own fixtures | 5 %, or 2 ps |
