@@ -60,8 +60,8 @@ The first plan was reviewed before any design work. This table gives each findin
    * - 10
      - minor
      - The sky130 analog mux and ESD taps touch the pad without a role, so the C_comp split could not add up to 1 %.
-     - Every element on the pad gets a sense source in a copied netlist, at the top and inside every copied subcircuit, one that is not a named structure also on its ports that reach a rail, and its share goes to the part of the rail its current returns to. A global net without a tie to a rail is an error. The power clamp and gnd clamp structures are optional, because the GPIO's clamp diodes are its drivers' drain junctions. Ports may be declared ``open``. The parts must add up to the total within 1 % at every bias, or the build stops.
-     - The IHP and sky130 builds in ``.ci/run`` (the GPIO's 22 sense sources, 3 inside copied subcircuits, add up to the total at every bias and column); ``other_element_inside_a_copied_subcircuit``, ``elements_inside_copies_at_two_depths`` and ``untied_global_inside_a_copy_is_an_error`` in ``tests/ccomp_units.rs``.
+     - Every element on the pad gets a sense source in a copied netlist, at the top and inside every copied subcircuit, one that is not a named structure also on its ports that reach a rail, and its share goes to the part of the rail its current returns to. A global net without a tie to a rail is an error. The power clamp and gnd clamp structures are optional, because the GPIO's clamp diodes are its drivers' drain junctions. Ports may be declared ``open``. The parts must add up to the total within 1 %, or the build stops.
+     - The IHP and sky130 builds in ``.ci/run`` (the GPIO's 22 sense sources, 3 inside copied subcircuits, add up to the total at every column); ``other_element_inside_a_copied_subcircuit``, ``elements_inside_copies_at_two_depths`` and ``untied_global_inside_a_copy_is_an_error`` in ``tests/ccomp_units.rs``.
    * - 11
      - minor
      - The IHP ESD diodes' forward current lies outside their kit model's scope.
@@ -122,6 +122,56 @@ The plan changed after measurements: fourteen fixtures for each edge with a leas
      - A cache key of transistor-side results would miss inputs outside the deck.
      - With ``--signoff``, the transistor runs of the quick and tran benches go through ``build/cache/``, keyed by the contents of the deck and of every file that it includes (followed into their includes), the files written beside it, ngspice's start-up files and the OSDI and code-model files they load, PDK, whether SPICE_USERINIT_DIR is set, and the ngspice version, with the project's own path replaced. signoff's clean run fills it before the first fault copy is made. The tran bench takes its step and windows from the pad description, never from the model under test, so its transistor decks are the same for every model.
      - ``tests/cache.rs``: a changed netlist, header, included file, start-up file, version or PDK misses, the same contents under another root hit, and a failed run leaves no entry; ``tests/tran_schedule.rs``: two models give the same tran deck; the fault runs of ``signoff run signoff/sky130.toml`` in ``.ci/run``, and the ``waveform_time_stretched`` fault of ``signoff run signoff/ihp_sg13g2.toml``, whose 21 tran transistor jobs are done from the cache.
+
+Findings of the third review
+----------------------------
+
+The plan changed after the third review's measurements: loads drawn with a new seed on the 4 mA pad, C_comp from the charge, the limits locked, and two faults that keep every rule of the reader. This table continues the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 20
+     - serious
+     - Two loads drawn with seed 202612201 miss at the near end of their line, and as fixed verification loads they would take the 4 mA waveforms, and with them the swap fault, out of the written model.
+     - Drawn loads are a score and not a gate. Each miss is a listed case in ``tests/cases/drawn_loads.toml`` with a row in ``signoff/pending`` (``wedge-ibis:drawn_line84_typ_falling``, ``wedge-ibis:drawn_line55_min_rising``) that gives its error, the transistor's slope at the crossing and the playback's voltage error there. The pad description's fixed loads are unchanged. In both misses the time error is larger than the voltage error over the slope and of the other sign, so neither is a plateau or a slow tail.
+     - ``tests/drawn_loads.rs``: each load at the column where it missed, failing when a listed miss passes or has no row; the unit tests of ``timing::crossing_miss`` on hand-made ramps.
+   * - 21
+     - serious
+     - The new faults and a C_comp grid fine enough for the GPIO's peak did not fit the two-core budget.
+     - The tran bench takes its step and windows from the pad description (``[verify] ramp_time``, ``drive``, ``r_linear``), never from the model under test, so signoff's fault runs take its transistor results from the cache and pay only the playback. C_comp and its parts come from one triangle ramp (finding 22) in place of an AC grid.
+     - ``tests/tran_schedule.rs``: two models give the same transistor deck; the ``waveform_time_stretched`` fault of ``signoff run signoff/ihp_sg13g2.toml`` in ``.ci/run``, whose tran transistor jobs are done from the cache; the two-core CI time in the README.
+   * - 22
+     - minor
+     - A refined bias grid can pass a narrow capacitance peak by, and the GPIO's quick bench and characterisation landed on either side of its peak.
+     - C_comp and its parts come from the charge of one slow triangle ramp of the pad (0 V to VDD and back at 3.3 V/µs), and the quick bench takes the same charge on the transistor pad and the playback. The build runs the ramp again at half the rate and stops where C_comp moves by 0.2 % or more. The split of the share of elements that are no structure between the rails stays with AC at 13 biases, because the GPIO receiver's shoot-through differs between the rise and the fall.
+     - ``tests/ccomp_charge.rs``: peakcap, whose charge-defined capacitance has a 3 pF peak at 1.32 V, gives the hand mean within 0.5 % in the written C_comp and the quick bench's transistor figure, and a missing, garbled, chargeless or rate-dependent ramp stops the build; the GPIO and IHP builds in ``.ci/run``.
+   * - 23
+     - minor
+     - The fixture surface does not reproduce its fixtures by construction.
+     - Not built yet. The study of the strong-driver playback candidates, the fixture surface judged by measurement only and capacitive fixtures among them, stands in ``wedge-ibis:strong_driver_playback``.
+     - ``signoff/pending``.
+   * - 24
+     - minor
+     - No lock to copy, and a row both locked and in a configuration is an error.
+     - ``signoff/ihp_sg13g2.limits.toml`` and ``signoff/sky130.limits.toml`` are equal copies of the locked limits, each included from its configuration, which no longer holds the locked kind, kit, corners or rows.
+     - ``signoff run`` on both configurations in ``.ci/run``, which compares the copies with the lock and fails where one differs or is not included.
+   * - 25
+     - minor
+     - Stale text: figures of a trial harness beside the landed candidate's, and a fault table that said the reader refuses every specification fault.
+     - Each figure in the README and user guide names the run that made it. The GPIO's waveform misses in ``wedge-ibis:gpiov2_strong_waveforms`` come from the tran bench on this build's candidate. The README says which faults the reader refuses and which the comparison catches.
+     - ``signoff/pending``; the README's figure and fault tables.
+   * - 26
+     - minor
+     - The kit comparison subtracted a pin capacitance that the Liberty index does not hold.
+     - Not built yet. The comparison drives the playback and the transistor pad with the index value itself, as ``wedge-ibis:kit_comparison`` says.
+     - ``signoff/pending``.
 
 Cases from the second review
 ----------------------------
