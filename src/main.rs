@@ -18,21 +18,21 @@ struct Cli {
 #[derive(Subcommand)]
 enum Stage {
     /// List the jobs of a pad description: column, part and run folder
-    Plan(Common),
+    Plan(PadArgs),
     /// Simulate, then extract: the whole model of a pad
-    Build(Simulated),
+    Build(RunArgs),
     /// Run the characterisation decks of every column
-    Simulate(Simulated),
+    Simulate(RunArgs),
     /// Extract the IBIS tables from the run folders and write the .ibs
-    Extract(Common),
+    Extract(PadArgs),
     /// Translate an .ibs (or a pad description's written .ibs) into ngspice playback subcircuits
-    Play(Common),
+    Play(PadArgs),
     /// Play the model back against the transistor pad on one bench
-    Verify(Verified),
+    Verify(VerifyArgs),
 }
 
 #[derive(Args)]
-struct Common {
+struct PadArgs {
     /// pad description (PAD.toml); play also takes an .ibs
     input: PathBuf,
     /// build folder
@@ -41,18 +41,18 @@ struct Common {
 }
 
 #[derive(Args)]
-struct Simulated {
+struct RunArgs {
     #[command(flatten)]
-    common: Common,
+    common: PadArgs,
     /// ngspice workers, one thread each (default: the number of cores)
     #[arg(long, value_parser = clap::value_parser!(u16).range(1..))]
     jobs: Option<u16>,
 }
 
 #[derive(Args)]
-struct Verified {
+struct VerifyArgs {
     #[command(flatten)]
-    simulated: Simulated,
+    run: RunArgs,
     /// the bench: quick or tran
     #[arg(long)]
     bench: String,
@@ -78,7 +78,7 @@ struct Options {
 }
 
 impl Options {
-    fn of(common: Common, jobs: Option<u16>) -> Options {
+    fn of(common: PadArgs, jobs: Option<u16>) -> Options {
         Options {
             input: common.input,
             jobs: jobs.map_or_else(runner::default_workers, usize::from),
@@ -186,16 +186,16 @@ fn run(stage: Stage) -> Result<()> {
             }
             Ok(())
         }
-        Stage::Simulate(simulated) => {
-            let options = Options::of(simulated.common, simulated.jobs);
+        Stage::Simulate(arguments) => {
+            let options = Options::of(arguments.common, arguments.jobs);
             simulate::simulate(&load(&options.input)?, &options.build, options.jobs)
         }
         Stage::Extract(common) => {
             let options = Options::of(common, None);
             without_old_models(&options, || extract::extract(&load(&options.input)?, &options.build).map(|path| eprintln!("extract: wrote {}", path.display())))
         }
-        Stage::Build(simulated) => {
-            let options = Options::of(simulated.common, simulated.jobs);
+        Stage::Build(arguments) => {
+            let options = Options::of(arguments.common, arguments.jobs);
             without_old_models(&options, || {
                 let pad = load(&options.input)?;
                 extract::remove_models_of(&options.build, &options.input)?;
@@ -217,13 +217,13 @@ fn run(stage: Stage) -> Result<()> {
             }
             Ok(())
         }
-        Stage::Verify(verified) => {
+        Stage::Verify(arguments) => {
             let options = Options {
-                bench: Some(verified.bench),
-                column: verified.column,
-                signoff: verified.signoff,
-                ibs: verified.ibs,
-                ..Options::of(verified.simulated.common, verified.simulated.jobs)
+                bench: Some(arguments.bench),
+                column: arguments.column,
+                signoff: arguments.signoff,
+                ibs: arguments.ibs,
+                ..Options::of(arguments.run.common, arguments.run.jobs)
             };
             run_verify(&load(&options.input)?, &options)
         }
