@@ -11,7 +11,8 @@ Columns: typ, min and max are the kit corners below.
   typ  process tt res typ, pad supply 3.3 V, core supply 1.8 V, 25 C
   min  process ss res typ, pad supply 3 V, core supply 1.6 V, 100 C
   max  process ff res typ, pad supply 3.6 V, core supply 1.95 V, -40 C
-C_comp is the mean AC capacitance over the swing, driver off.
+C_comp is the driver-off charge from 0 V to VDD over VDD, from a
+slow triangle ramp of the pad.
 With the driver on, the pad's capacitance is higher (see the
 extraction report); C_comp keeps the receiving pad's value.
 The waveform tables are left out until they meet their limits.
@@ -43,11 +44,11 @@ Model_type       I/O
 Polarity         Non-Inverting
 Enable           Active-Low
 |                           typ           min           max
-C_comp              5.84081e-13   5.58894e-13   5.77933e-13
-C_comp_pullup       8.91099e-14   9.07101e-14   8.85248e-14
-C_comp_pulldown     8.82720e-14   8.73065e-14   9.02045e-14
-C_comp_power_clamp  9.98821e-14   1.03567e-13   1.01928e-13
-C_comp_gnd_clamp    3.06817e-13   2.77310e-13   2.97276e-13
+C_comp              6.11512e-13   6.06022e-13   6.20753e-13
+C_comp_pullup       8.87180e-14   8.92421e-14   8.84420e-14
+C_comp_pulldown     8.77870e-14   8.59551e-14   9.00505e-14
+C_comp_power_clamp  1.06834e-13   1.17149e-13   1.12922e-13
+C_comp_gnd_clamp    3.28172e-13   3.13676e-13   3.29338e-13
 [Temperature Range]          25         100         -40
 [Voltage Range]             3.3           3         3.6
 [Pulldown]
