@@ -165,7 +165,7 @@ The sky130 kit layer loads `libs.tech/combined` at each column's process and run
 
 `pads/sky130_fd_io__top_gpiov2.toml` describes the strong push-pull mode (DM = 110, SLOW = 0). Its I-V tables, clamps, C_comp and C_comp parts and [Ramp] are written and signed off. Its waveforms are left out of `build/ibis/sky130_gpiov2.ibs` and kept in `build/candidates/sky130_gpiov2.ibs`, because the tran bench of the candidate misses the 20 % to 80 % limit on falling edges into capacitive and line loads at every column. `signoff/pending` lists each miss by load, column and edge.
 
-The misses follow the gates of the last driver stage, which the tran bench reports for each load (`[verify] probes`). The pull-up gate pu_h_n<3> takes 75 ns to 92 ns after a rising edge to come within 1 % of its final value at typ, and 102 ns to 138 ns at min. The pull-down gates reach their mid level later the larger the pad's swing: pd_h<3> at typ 6.9 ns after the input edge into 10 pF and 5.7 ns into 50 Ω to 0.3 VDD, pd_h<4> 5.6 ns and 5.2 ns. One K(t) for each device cannot follow a turn-on that depends on the load. The benches therefore space their edges 200 ns apart (`[verify] half_period`), so that each starts from a settled pad, and at 150 ns the pad on 75 Ω to VDD/2 still moved 0.054 % of its swing over the window's last tenth at min. These figures are from `wedge-ibis verify pads/sky130_fd_io__top_gpiov2.toml --bench tran --ibs build/candidates/sky130_gpiov2.ibs`, run once for each column on the candidate of an earlier build of this pad, whose characterisation ran the same analyses with each column in one process and took C_comp as the mean of three biases (0.518 pF at max against 0.621 pF from the charge now); they have not been repeated on the current build.
+The misses follow the gates of the last driver stage, which the tran bench reports for each load (`[verify] probes`). The pull-up gate pu_h_n<3> takes 75 ns to 92 ns after a rising edge to come within 1 % of its final value at typ, and 102 ns to 138 ns at min. The pull-down gates reach their mid level later the larger the pad's swing: pd_h<3> at typ 6.9 ns after the input edge into 10 pF and 5.7 ns into 50 Ω to 0.3 VDD, pd_h<4> 5.6 ns and 5.2 ns. One K(t) for each device cannot follow a turn-on that depends on the load. The benches therefore space their edges 200 ns apart (`[verify] half_period`), so that each starts from a settled pad, and at 150 ns the pad on 75 Ω to VDD/2 still moved 0.054 % of its swing over the window's last tenth at min. These figures are from `wedge-ibis verify pads/sky130_fd_io__top_gpiov2.toml --bench tran --ibs build/candidates/sky130_gpiov2.ibs --jobs 4`, run once outside CI on the candidate of a build at main 4ca891d, whose C_comp comes from the charge (313 s on four workers). Its worst 20 % to 80 % errors on the verification loads are 14.9 % (typ, line33), 16.4 % (min, line33 far end) and 10.7 % (max, line33 far end), all falling, and into its own fixtures 22.3 % (max, 220 Ω to 0.25 VDD, falling), with a largest voltage error of 7.3 % of the swing.
 
 ## Playback and verification
 
