@@ -51,16 +51,16 @@ The specification's part of each configuration (its kind, kit, the three corners
 
 ## Figures
 
-The quick bench compares the playback with the transistor pad at 1,140 voltages halfway between the sweep points of the tables, the driver-off pad capacitance over the swing from the charge of a triangle ramp, and, where the model has waveforms, a rising and a falling edge into 75 Ω to VDD/2. The tran bench drives each of the seven verification loads of the pad description and each of the model's own fourteen fixtures. The limits are those of the architecture's figure table. sg13g2_IOPadInOut4mA:
+The quick bench compares the playback with the transistor pad at 1,140 voltages halfway between the sweep points of the tables, the pad's charge over a triangle ramp from 0 V to VDD and back, and, where the model has waveforms, a rising and a falling edge into 75 Ω to VDD/2. The tran bench drives each of the seven verification loads of the pad description and each of the model's own fourteen fixtures. The limits are those of the locked limits files. sg13g2_IOPadInOut4mA:
 
 | Figure | Bench | Limit | typ | min | max |
 | --- | --- | --- | --- | --- | --- |
 | iv_err_pct | quick | 5 % or 10 µA | 0.907 | 0.908 | 0.999 |
 | clamp_err_pct | quick | 5 % or 10 µA | 0.941 | 0.960 | 0.985 |
-| ccomp_err_pct | quick | 5 % | 0.117 | 0.053 | 1.481 |
+| ccomp_err_pct | quick | 5 % | 0.016 | 0.017 | 0.014 |
 | level_err_pct | quick | 5 % | 0.680 | 0.658 | 0.876 |
-| delay_err_pct | tran | 5 % or 2 ps | 0.509 | 0.315 | 0.700 |
-| edge_err_pct | tran | 5 % | 4.392 | 2.873 | 4.006 |
+| delay_err_pct | tran | 5 % or 2 ps | 0.509 | 0.315 | 0.675 |
+| edge_err_pct | tran | 5 % | 4.386 | 2.896 | 4.183 |
 
 sky130_fd_io__top_gpiov2, whose written model has no waveforms, so its quick bench runs no edge and it has no tran bench:
 
@@ -68,11 +68,22 @@ sky130_fd_io__top_gpiov2, whose written model has no waveforms, so its quick ben
 | --- | --- | --- | --- | --- | --- |
 | iv_err_pct | quick | 5 % or 10 µA | 1.068 | 0.913 | 0.876 |
 | clamp_err_pct | quick | 5 % or 10 µA | 1.168 | 0.829 | 2.140 |
-| ccomp_err_pct | quick | 5 % | 4.526 | 2.095 | 0.595 |
+| ccomp_err_pct | quick | 5 % | 0.025 | 0.011 | 0.014 |
 
-The ccomp_err_pct rows come from the CI run below, when C_comp was the mean of 13 AC biases and the quick bench took 11. The GPIO's driver-off capacitance has a narrow peak from its input stage (0.91 pF at 1.32 V against about 0.56 pF around it), on which the 11 biases land and the 13 do not, so its figure at typ came close to the limit. C_comp and the quick bench now both take the charge of one triangle ramp from 0 V to VDD and back, and `wedge-ibis verify PAD.toml --bench quick` at 9fc4d11, on builds of 0625bbf run outside CI, gives ccomp_err_pct of 0.016, 0.017 and 0.014 % for the IHP pad and 0.025, 0.011 and 0.014 % for the GPIO (typ, min, max). The ramps add about 90 s on two cores to the GPIO build and take about 27 s off its quick bench; `doc/user_guide.md` gives the figures. The GPIO's waveforms miss the tran bench's 20 % to 80 % limit by up to 16.5 % (line33 far end, falling, min) on the candidate model; `signoff/pending` lists each miss.
+These figures are from `signoff run signoff/ihp_sg13g2.toml -v -j 2` and `signoff run signoff/sky130.toml -v -j 4` on main at 2ae716d, run outside CI on builds of both pads at that commit's code; `.ci/run` runs the same commands and prints each bench's report, every load, fixture and edge included, and both ended in `SIGNOFF PASS`. While C_comp was the mean of 13 AC biases and the quick bench took 11, the GPIO's ccomp_err_pct was 4.526 % at typ, because its driver-off capacitance has a narrow peak from its input stage (0.91 pF at 1.32 V against about 0.56 pF around it), on which the 11 biases landed and the 13 did not. The GPIO's waveforms miss the tran bench's 20 % to 80 % limit by up to 16.4 % on the verification loads (line33 far end, falling, min) and 22.3 % into its own fixtures (220 Ω to 0.25 VDD, falling, max) on this build's candidate; `signoff/pending` lists each miss.
 
-These figures are from `signoff run signoff/ihp_sg13g2.toml -v` and `signoff run signoff/sky130.toml -v` in `.ci/run`, which judges the written model and ends in `SIGNOFF PASS`; `.ci/run` prints each bench's report of that run, every load, fixture and edge included. The four planted faults of the IHP configuration (a ground-referenced [POWER Clamp], overlapping clamp tables, C_comp scaled by 1000 and swapped rising and falling waveforms) each fail their row, and so do the first three in the sky130 configuration.
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project before it rebuilds and reruns one row. The reader's rules refuse three of them, so every figure of their bench is printed as a miss (1,000,000 %), and the comparison itself catches the other three. The values are from the same runs.
+
+| Fault | Row | IHP | GPIO |
+| --- | --- | --- | --- |
+| ground-referenced [POWER Clamp] | clamp_err_pct | refused | refused |
+| overlapping clamp tables | clamp_err_pct | refused | refused |
+| C_comp and its parts scaled by 1000 | ccomp_err_pct | 99,899 % | 99,905 % |
+| rising and falling waveforms swapped | level_err_pct | refused | pending, no waveforms |
+| both clamp tables doubled, zero end points kept | clamp_err_pct | 102.0 % | 104.3 % |
+| every waveform's time axis stretched by 1.5 | edge_err_pct | 54.3 % | pending, no waveforms |
+
+The tran bench takes its step and windows from the pad description, never from the model under test, so the fault runs take the transistor side of their bench from the cache of the clean run and run only the playback (the runner prints "done from the cache"). The exception is the quick bench's driver-low deck of a model that the reader refuses: that deck then runs no edge, so it differs from the clean run's and runs again.
 
 `.ci/run` prints the time of each step. On two cores (`JOBS=2`, `taskset -c 2,3`), a clean clone of 49af702 took 2432 s, within the 60-minute budget:
 
