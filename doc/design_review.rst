@@ -146,7 +146,7 @@ The plan changed after the third review's measurements: loads drawn with a new s
      - serious
      - The new faults and a C_comp grid fine enough for the GPIO's peak did not fit the two-core budget.
      - The tran bench takes its step and windows from the pad description (``[verify] ramp_time``, ``drive``, ``r_linear``), never from the model under test, so signoff's fault runs take its transistor results from the cache and pay only the playback. C_comp and its parts come from one triangle ramp (finding 22) in place of an AC grid.
-     - ``tests/tran_schedule.rs``: two models give the same transistor deck; the ``waveform_time_stretched`` fault of ``signoff run signoff/ihp_sg13g2.toml`` in ``.ci/run``, whose tran transistor jobs are done from the cache; the two-core CI time in the README.
+     - ``tests/tran_schedule.rs``: two models give the same transistor deck; the ``waveform_time_stretched`` fault of ``signoff run signoff/ihp_sg13g2.toml`` in ``.ci/run``, whose tran transistor jobs are done from the cache; ``.ci/run`` on a clean clone of 87d0a3d with ``JOBS=2`` on two cores: 3196 s.
    * - 22
      - minor
      - A refined bias grid can pass a narrow capacitance peak by, and the GPIO's quick bench and characterisation landed on either side of its peak.

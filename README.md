@@ -85,17 +85,19 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 
 The tran bench takes its step and windows from the pad description, never from the model under test, so the fault runs take the transistor side of their bench from the cache of the clean run and run only the playback (the runner prints "done from the cache"). The exception is the quick bench's driver-low deck of a model that the reader refuses: that deck then runs no edge, so it differs from the clean run's and runs again.
 
-`.ci/run` prints the time of each step. On two cores (`JOBS=2`, `taskset -c 2,3`), a clean clone of 49af702 took 2432 s, within the 60-minute budget:
+`.ci/run` prints the time of each step. On two cores (`JOBS=2`, `taskset -c 0,1`, nothing else running), a clean clone of 87d0a3d took 3196 s, within the 60-minute budget:
 
 | Step | Time (s) |
 | --- | --- |
-| cargo build --release | 72 |
-| cargo test --release | 244 |
-| build sg13g2_iopadinout4ma | 102 |
-| build sky130_fd_io__top_gpiov2 | 1084 |
-| peer parsers | 24 |
-| signoff ihp_sg13g2 | 404 |
-| signoff sky130 | 501 |
+| cargo build --release | 124 |
+| cargo test --release | 467 |
+| build sg13g2_iopadinout4ma | 164 |
+| build sky130_fd_io__top_gpiov2 | 1330 |
+| peer parsers | 40 |
+| signoff ihp_sg13g2 | 551 |
+| signoff sky130 | 518 |
+
+Against the two-core run of 49af702 (2432 s), the GPIO build holds the C_comp ramps and their half-rate check, the tests hold the drawn loads, the charge and the command line, and the sign-off holds the two faults that the comparison catches.
 
 An ngspice process loads the IHP models and pad netlist in 0.4 s. The sky130 kit layer loads the cards of the column's section of `libs.tech/combined/sky130.lib.spice`, each included file by its whole path, and not that file's `.lib` section: through the `.lib` line, the GPIO build's runs other than `off` took 3052 s of ngspice time in the two-core run of 9507da4, against 1912 s through the cards in the run above.
 
