@@ -65,6 +65,13 @@ struct VerifyArgs {
     /// run under signoff, at the corner that its variables give
     #[arg(long)]
     signoff: bool,
+    /// the playback: nodes (leftover current on fixed node voltages) or surface (through each
+    /// fixture's own pad voltage)
+    #[arg(long, default_value = "nodes")]
+    playback: String,
+    /// keep the transistor results in build/cache and reuse them on a later run of the same decks
+    #[arg(long)]
+    reuse: bool,
 }
 
 struct Options {
@@ -75,6 +82,8 @@ struct Options {
     column: Option<String>,
     signoff: bool,
     ibs: Option<PathBuf>,
+    method: playback::Method,
+    reuse: bool,
 }
 
 impl Options {
@@ -87,6 +96,8 @@ impl Options {
             column: None,
             signoff: false,
             ibs: None,
+            method: playback::Method::NODES,
+            reuse: false,
         }
     }
 }
@@ -107,7 +118,7 @@ fn run_verify(pad: &Pad, options: &Options) -> Result<()> {
             &|_| Source::Signoff { header: header.clone(), netlist: netlist.clone() },
             vec![],
             options.jobs,
-            true,
+            verify::Settings { cache: true, method: options.method },
         )?;
         let command = format!("wedge-ibis verify {} --bench {} --signoff, signoff corner {}", pad.file.display(), bench.name(), run.column);
         std::fs::write(run.folder.join(format!("{}.{}.md", pad.name, bench.name())), verify::report(pad, bench, &outcomes, &command))?;
@@ -139,7 +150,7 @@ fn run_verify(pad: &Pad, options: &Options) -> Result<()> {
         &|column| Source::Own { netlist: netlists[column].clone() },
         pad.kit.environment()?,
         options.jobs,
-        false,
+        verify::Settings { cache: options.reuse, method: options.method },
     )?;
     let command = format!("wedge-ibis verify {} --bench {} --ibs {}", pad.file.display(), bench.name(), ibs.display());
     let text = verify::report(pad, bench, &outcomes, &command);
@@ -212,7 +223,7 @@ fn run(stage: Stage) -> Result<()> {
             } else {
                 options.input.clone()
             };
-            for path in playback::play(&ibs, &options.build)? {
+            for path in playback::play(&ibs, &options.build, options.method)? {
                 eprintln!("play: wrote {}", path.display());
             }
             Ok(())
@@ -223,6 +234,8 @@ fn run(stage: Stage) -> Result<()> {
                 column: arguments.column,
                 signoff: arguments.signoff,
                 ibs: arguments.ibs,
+                method: playback::Method::parse(&arguments.playback)?,
+                reuse: arguments.reuse,
                 ..Options::of(arguments.run.common, arguments.run.jobs)
             };
             run_verify(&load(&options.input)?, &options)

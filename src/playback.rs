@@ -49,12 +49,12 @@ fn tent(nodes: &[f64], index: usize) -> String {
     format!("pwl(v(pad, vss), {})", pairs.join(", "))
 }
 
-/// The playback subcircuit `name` of one column, with a leftover current on `nodes` (none for the
-/// two-waveform playback).
-pub fn subckt(file: &IbisFile, model: &Model, column: usize, nodes: &[f64], name: &str) -> String {
+/// The playback subcircuit `name` of one column, with the leftover current of `shape` (none for
+/// the two-waveform playback).
+pub fn subckt(file: &IbisFile, model: &Model, column: usize, shape: &Shape, name: &str) -> String {
     let mut text = String::new();
-    let _ = writeln!(text, "* playback of {} column {} from {}", model.name, COLUMNS[column], file.file_name);
-    let _ = writeln!(text, ".subckt {name} {}", ports(nodes.len()));
+    let _ = writeln!(text, "* playback of {} column {} from {}, {}", model.name, COLUMNS[column], file.file_name, shape.describe());
+    let _ = writeln!(text, ".subckt {name} {}", ports(shape.count()));
     let _ = writeln!(text, "bpulldown pad vss i = v(kd) * {}", pwl(&model.pulldown, column, "v(pad, vss)"));
     let _ = writeln!(text, "bpullup pad vdd i = v(ku) * {}", pwl(&model.pullup, column, "v(vdd, pad)"));
     let _ = writeln!(text, "bgnd_clamp pad vss i = {}", pwl(&model.gnd_clamp, column, "v(pad, vss)"));
@@ -70,16 +70,36 @@ pub fn subckt(file: &IbisFile, model: &Model, column: usize, nodes: &[f64], name
             let _ = writeln!(text, "ccomp pad vss {:.6e}", model.c_comp[column]);
         }
     }
-    if !nodes.is_empty() {
-        let terms: Vec<String> = (0..nodes.len()).map(|index| format!("v(l{index}) * {}", tent(nodes, index))).collect();
-        let _ = writeln!(text, "bleftover pad vss i = {}", terms.join("\n+ + "));
+    match &shape.leftover {
+        Leftover::Nodes(nodes) if !nodes.is_empty() => {
+            let terms: Vec<String> = (0..nodes.len()).map(|index| format!("v(l{index}) * {}", tent(nodes, index))).collect();
+            let _ = writeln!(text, "bleftover pad vss i = {}", terms.join("\n+ + "));
+        }
+        Leftover::Nodes(_) => {}
+        Leftover::Surface(slots) => {
+            // leftover at the lowest slot, then each segment's slope times the part of it below V(pad)
+            let mut terms = vec!["v(l0)".to_string()];
+            for segment in 0..*slots - 1 {
+                let (low, high, slope) = (1 + segment, 2 + segment, 1 + slots + segment);
+                terms.push(format!("v(l{slope}) * (min(max(v(pad, vss), v(l{low})), v(l{high})) - v(l{low}))"));
+            }
+            let _ = writeln!(text, "bleftover pad vss i = {}", terms.join("\n+ + "));
+        }
+    }
+    if shape.slope {
+        // the pad's slope as the current of 1 pF on a copy of the pad voltage (ddt() in a B
+        // source stalled ngspice's time step), times the fitted capacitance in pF
+        let _ = writeln!(text, "eslope_copy slope_copy vss pad vss 1");
+        let _ = writeln!(text, "cslope slope_copy slope_sense 1e-12");
+        let _ = writeln!(text, "vslope slope_sense vss 0");
+        let _ = writeln!(text, "bslope pad vss i = v(l{}) * i(vslope)", shape.count() - 1);
     }
     let _ = writeln!(text, ".ends {name}");
     text
 }
 
 /// Writes build/play/PAD/MODEL_COLUMN.sp for every model and column of the file.
-pub fn play(ibs: &Path, build: &Path) -> Result<Vec<PathBuf>> {
+pub fn play(ibs: &Path, build: &Path, method: Method) -> Result<Vec<PathBuf>> {
     let text = std::fs::read_to_string(ibs).with_context(|| format!("cannot read {}", ibs.display()))?;
     let file = crate::ibis::reader::parse(&text).with_context(|| format!("{}", ibs.display()))?;
     crate::ibis::rules::check(&file).with_context(|| format!("{}", ibs.display()))?;
@@ -93,7 +113,7 @@ pub fn play(ibs: &Path, build: &Path) -> Result<Vec<PathBuf>> {
         }
         for column in 0..3 {
             let path = folder.join(format!("{}.sp", subckt_name(model, column)));
-            std::fs::write(&path, subckt(&file, model, column, &leftover_nodes(model, column), &subckt_name(model, column)))?;
+            std::fs::write(&path, subckt(&file, model, column, &shape(model, column, method), &subckt_name(model, column)))?;
             written.push(path);
         }
     }
@@ -110,6 +130,107 @@ pub struct Switching {
     /// Leftover current at each node voltage, one row for each node.
     pub leftover: Vec<Vec<f64>>,
 }
+
+/// How the playback places the current that Ku and Kd leave unexplained, and whether it adds a
+/// slope term.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Method {
+    pub surface: bool,
+    pub slope: bool,
+}
+
+impl Method {
+    /// Leftover current on fixed node voltages, no slope term: the method of the written models.
+    pub const NODES: Method = Method { surface: false, slope: false };
+    pub const ALL: [Method; 4] = [
+        Method::NODES,
+        Method { surface: true, slope: false },
+        Method { surface: false, slope: true },
+        Method { surface: true, slope: true },
+    ];
+
+    pub fn parse(name: &str) -> Result<Method> {
+        match Method::ALL.iter().find(|method| method.name() == name) {
+            Some(method) => Ok(*method),
+            None => bail!("unknown playback {name:?}: nodes, surface, nodes+slope or surface+slope"),
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match (self.surface, self.slope) {
+            (false, false) => "nodes",
+            (true, false) => "surface",
+            (false, true) => "nodes+slope",
+            (true, true) => "surface+slope",
+        }
+    }
+}
+
+/// Where the leftover current sits, and so what the subcircuit's leftover ports carry.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Leftover {
+    /// One port for each node voltage (none: the two-waveform playback).
+    Nodes(Vec<f64>),
+    /// `slots` fixture points at each time, lowest pad voltage first: the leftover at the lowest
+    /// point, each point's pad voltage, and each segment's slope, 2 * slots ports in all.
+    Surface(usize),
+}
+
+/// The leftover current of a playback, and with `slope` one more port after the leftover ones:
+/// a capacitance in pF, fitted at each time beside Ku and Kd, that takes a current of that
+/// capacitance times the pad's slope.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Shape {
+    pub leftover: Leftover,
+    pub slope: bool,
+}
+
+impl Shape {
+    /// The two-waveform playback: Ku and Kd alone.
+    pub fn none() -> Shape {
+        Shape { leftover: Leftover::Nodes(Vec::new()), slope: false }
+    }
+
+    pub fn count(&self) -> usize {
+        let leftover = match &self.leftover {
+            Leftover::Nodes(nodes) => nodes.len(),
+            Leftover::Surface(slots) => 2 * slots,
+        };
+        leftover + usize::from(self.slope)
+    }
+
+    pub fn describe(&self) -> String {
+        let leftover = match &self.leftover {
+            Leftover::Nodes(nodes) if nodes.is_empty() => "Ku and Kd alone".to_string(),
+            Leftover::Nodes(nodes) => format!("leftover current on {} node voltages", nodes.len()),
+            Leftover::Surface(slots) => format!("fixture surface through {slots} fixture points"),
+        };
+        if self.slope {
+            format!("{leftover}, slope term")
+        } else {
+            leftover
+        }
+    }
+}
+
+/// The leftover shape of a method on one column of a model.
+pub fn shape(model: &Model, column: usize, method: Method) -> Shape {
+    let leftover = if method.surface {
+        let count = |rising: bool| model.waveforms.iter().filter(|wave| wave.rising == rising).count();
+        let slots = count(true).max(count(false));
+        if slots < 2 {
+            Leftover::Nodes(Vec::new())
+        } else {
+            Leftover::Surface(slots)
+        }
+    } else {
+        Leftover::Nodes(leftover_nodes(model, column))
+    };
+    Shape { leftover, slope: method.slope && !model.waveforms.is_empty() }
+}
+
+/// Fixture points closer than this in pad voltage are merged on the fixture surface.
+pub const MERGE_VOLTS: f64 = 1e-3;
 
 /// Steps of the leftover current's node grid from 0 V to the pad supply.
 pub const LEFTOVER_STEPS: usize = 16;
@@ -146,10 +267,10 @@ fn slope(wave: &Waveform, column: usize, times: &[f64], index: usize) -> f64 {
 }
 
 /// Ku(t), Kd(t) and the leftover current of one edge and column from every waveform of the edge,
-/// leftover on the column's node voltages.
-pub fn switching(model: &Model, column: usize, rising: bool) -> Result<Switching> {
+/// in the given shape.
+pub fn switching(model: &Model, column: usize, rising: bool, shape: &Shape) -> Result<Switching> {
     let waves: Vec<&Waveform> = model.waveforms.iter().filter(|wave| wave.rising == rising).collect();
-    switching_of(model, &waves, column, &leftover_nodes(model, column))
+    switching_of(model, &waves, column, shape)
 }
 
 /// The solve on the given waveforms of one edge. Each fixture's driven current is its fixture
@@ -157,9 +278,11 @@ pub fn switching(model: &Model, column: usize, rising: bool) -> Result<Switching
 /// tables at the first and last point is removed, spread over the edge by the fixture's own
 /// progress, so that Ku and Kd settle at exactly 0 and 1. Ku and Kd are then the least-squares
 /// pair over the fixtures at each time; with two fixtures that is the 2 x 2 solve. What each
-/// fixture keeps unexplained sits at its own pad voltage and is interpolated onto `nodes`, held
-/// flat beyond the lowest and highest fixture voltage of that time.
-pub fn switching_of(model: &Model, waves: &[&Waveform], column: usize, nodes: &[f64]) -> Result<Switching> {
+/// fixture keeps unexplained sits at its own pad voltage. On node voltages it is interpolated onto
+/// the nodes, held flat beyond the lowest and highest fixture voltage of that time. On the
+/// fixture surface the points are first made monotone in pad voltage (see `monotone`), and the
+/// rows carry the lowest point's leftover, every point's voltage and each segment's slope.
+pub fn switching_of(model: &Model, waves: &[&Waveform], column: usize, shape: &Shape) -> Result<Switching> {
     let rising = waves.first().is_none_or(|wave| wave.rising);
     let kind = if rising { "rising" } else { "falling" };
     if waves.len() < 2 {
@@ -194,6 +317,7 @@ pub fn switching_of(model: &Model, waves: &[&Waveform], column: usize, nodes: &[
     // each fixture's driven current, less its settled error
     let mut volts = vec![Vec::with_capacity(times.len()); waves.len()];
     let mut driven = vec![Vec::with_capacity(times.len()); waves.len()];
+    let mut slopes = vec![Vec::with_capacity(times.len()); waves.len()];
     for (slot, wave) in waves.iter().enumerate() {
         let raw: Vec<f64> = (0..times.len())
             .map(|index| {
@@ -209,41 +333,176 @@ pub fn switching_of(model: &Model, waves: &[&Waveform], column: usize, nodes: &[
             let v = wave.at(column, times[index]);
             let progress = if (v1 - v0).abs() > 1e-12 { ((v - v0) / (v1 - v0)).clamp(0.0, 1.0) } else { 0.0 };
             volts[slot].push(v);
+            slopes[slot].push(slope(wave, column, &times, index));
             driven[slot].push(current - start_error * (1.0 - progress) - end_error * progress);
         }
     }
 
     // least-squares pair and leftover at each time
-    let mut found = Switching { times: times.clone(), ku: Vec::new(), kd: Vec::new(), leftover: vec![Vec::with_capacity(times.len()); nodes.len()] };
+    if let Leftover::Surface(slots) = shape.leftover {
+        if slots < waves.len() {
+            bail!("model {}: the fixture surface has {slots} slots for {} {kind} waveforms", model.name, waves.len());
+        }
+    }
+    let fastest = slopes.iter().flatten().fold(0.0_f64, |most, value| most.max(value.abs()));
+    let mut found = Switching { times: times.clone(), ku: Vec::new(), kd: Vec::new(), leftover: vec![Vec::with_capacity(times.len()); shape.count()] };
     for index in 0..times.len() {
-        let (mut aa, mut ab, mut bb, mut ay, mut by) = (0.0, 0.0, 0.0, 0.0, 0.0);
-        for slot in 0..waves.len() {
-            let v = volts[slot][index];
-            let (a, b, y) = (model.pullup.at(column, supply - v), model.pulldown.at(column, v), driven[slot][index]);
-            aa += a * a;
-            ab += a * b;
-            bb += b * b;
-            ay += a * y;
-            by += b * y;
-        }
-        let det = aa * bb - ab * ab;
-        if !(det.abs() > 1e-12 * aa * bb) {
+        let rows: Vec<[f64; 3]> = (0..waves.len())
+            .map(|slot| {
+                let v = volts[slot][index];
+                [model.pullup.at(column, supply - v), model.pulldown.at(column, v), slopes[slot][index] * 1e-12]
+            })
+            .collect();
+        let targets: Vec<f64> = (0..waves.len()).map(|slot| driven[slot][index]).collect();
+        let Some((ku, kd)) = pair_fit(&rows, &targets) else {
             bail!("model {} column {}: the {kind} waveforms give no solution at {:e} s", model.name, COLUMNS[column], times[index]);
-        }
-        let (ku, kd) = ((ay * bb - ab * by) / det, (aa * by - ab * ay) / det);
+        };
+        // the slope term only while the pad moves, and never a negative capacitance
+        let moving = (0..waves.len()).any(|slot| slopes[slot][index].abs() >= SLOPE_SHARE * fastest);
+        let (ku, kd, picofarads) = match slope_fit(&rows, &targets) {
+            Some(fit) if shape.slope && moving && fit.2 > 0.0 => fit,
+            _ => (ku, kd, 0.0),
+        };
         found.ku.push(ku);
         found.kd.push(kd);
-        if nodes.is_empty() {
-            continue;
+        if shape.slope {
+            found.leftover[shape.count() - 1].push(picofarads);
         }
-        let mut points: Vec<(f64, f64)> = (0..waves.len()).map(|slot| (volts[slot][index], driven[slot][index] - table(ku, kd, volts[slot][index]))).collect();
-        points.sort_by(|a, b| a.0.total_cmp(&b.0));
-        let (xs, ys): (Vec<f64>, Vec<f64>) = merged(&points).into_iter().unzip();
-        for (node, row) in nodes.iter().zip(found.leftover.iter_mut()) {
-            row.push(held(&xs, &ys, *node));
+        // what the slope term takes is not the leftover's
+        let driven: Vec<f64> = (0..waves.len()).map(|slot| targets[slot] - picofarads * rows[slot][2]).collect();
+        match &shape.leftover {
+            Leftover::Nodes(nodes) if nodes.is_empty() => {}
+            Leftover::Nodes(nodes) => {
+                let mut points: Vec<(f64, f64)> = (0..waves.len()).map(|slot| (volts[slot][index], driven[slot] - table(ku, kd, volts[slot][index]))).collect();
+                points.sort_by(|a, b| a.0.total_cmp(&b.0));
+                let (xs, ys): (Vec<f64>, Vec<f64>) = merged(&points).into_iter().unzip();
+                for (node, row) in nodes.iter().zip(found.leftover.iter_mut()) {
+                    row.push(held(&xs, &ys, *node));
+                }
+            }
+            Leftover::Surface(slots) => {
+                let points: Vec<(f64, f64)> = (0..waves.len()).map(|slot| (volts[slot][index], driven[slot])).collect();
+                let mut surface = monotone(&points, MERGE_VOLTS);
+                while surface.len() < *slots {
+                    surface.push(*surface.last().unwrap());
+                }
+                let left: Vec<f64> = surface.iter().map(|&(v, y)| y - table(ku, kd, v)).collect();
+                found.leftover[0].push(left[0]);
+                for (slot, &(v, _)) in surface.iter().enumerate() {
+                    found.leftover[1 + slot].push(v);
+                }
+                for segment in 0..slots - 1 {
+                    let gap = surface[segment + 1].0 - surface[segment].0;
+                    let slope = if gap > 0.5 * MERGE_VOLTS { (left[segment + 1] - left[segment]) / gap } else { 0.0 };
+                    found.leftover[1 + slots + segment].push(slope);
+                }
+            }
         }
     }
     Ok(found)
+}
+
+/// Ku and Kd by least squares over the fixtures at one time: rows of (pullup current, pulldown
+/// current, ...) against each fixture's driven current. None where the fixtures can't tell the
+/// pullup from the pulldown.
+fn pair_fit(rows: &[[f64; 3]], targets: &[f64]) -> Option<(f64, f64)> {
+    let (mut aa, mut ab, mut bb, mut ay, mut by) = (0.0, 0.0, 0.0, 0.0, 0.0);
+    for (row, y) in rows.iter().zip(targets) {
+        let (a, b) = (row[0], row[1]);
+        aa += a * a;
+        ab += a * b;
+        bb += b * b;
+        ay += a * y;
+        by += b * y;
+    }
+    let det = aa * bb - ab * ab;
+    if !(det.abs() > 1e-12 * aa * bb) {
+        return None;
+    }
+    Some(((ay * bb - ab * by) / det, (aa * by - ab * ay) / det))
+}
+
+/// Ku, Kd and the slope term's capacitance (pF) by least squares over the fixtures at one time,
+/// rows of (pullup current, pulldown current, slope in V/ps). None where the slopes add nothing
+/// that Ku and Kd don't already span (before and after the edge, where every slope is near zero).
+pub fn slope_fit(rows: &[[f64; 3]], targets: &[f64]) -> Option<(f64, f64, f64)> {
+    let mut normal = [[0.0; 4]; 3];
+    for (row, y) in rows.iter().zip(targets) {
+        for i in 0..3 {
+            for j in 0..3 {
+                normal[i][j] += row[i] * row[j];
+            }
+            normal[i][3] += row[i] * y;
+        }
+    }
+    let scale = [normal[0][0].sqrt(), normal[1][1].sqrt(), normal[2][2].sqrt()];
+    if scale.iter().any(|value| !(*value > 0.0)) {
+        return None;
+    }
+    // the slope column's part outside the pullup and pulldown columns, relative to its length
+    let (aa, ab, bb) = (normal[0][0], normal[0][1], normal[1][1]);
+    let det = aa * bb - ab * ab;
+    if !(det.abs() > 1e-12 * aa * bb) {
+        return None;
+    }
+    let (sa, sb, ss) = (normal[0][2], normal[1][2], normal[2][2]);
+    let inside = (sa * (bb * sa - ab * sb) + sb * (aa * sb - ab * sa)) / det;
+    if ss - inside < SLOPE_SPAN * ss {
+        return None;
+    }
+    // Gaussian elimination on the 3 x 3 normal equations
+    let mut m = normal;
+    for pivot in 0..3 {
+        let best = (pivot..3).max_by(|&a, &b| m[a][pivot].abs().total_cmp(&m[b][pivot].abs()))?;
+        m.swap(pivot, best);
+        if m[pivot][pivot] == 0.0 {
+            return None;
+        }
+        for row in 0..3 {
+            if row != pivot {
+                let factor = m[row][pivot] / m[pivot][pivot];
+                for col in pivot..4 {
+                    m[row][col] -= factor * m[pivot][col];
+                }
+            }
+        }
+    }
+    Some((m[0][3] / m[0][0], m[1][3] / m[1][1], m[2][3] / m[2][2]))
+}
+
+/// The slope term is fitted only at times where some fixture's slope is at least this share of the
+/// fastest slope of the edge.
+pub const SLOPE_SHARE: f64 = 0.1;
+
+/// Share of the slope column's length that must lie outside the Ku, Kd span for the slope term
+/// to be fitted at a time point.
+pub const SLOPE_SPAN: f64 = 1e-2;
+
+/// Fixture points (pad voltage, driven current) sorted by voltage and made monotone: the driven
+/// current of a driver never falls as its pad voltage rises, so neighbours that break that, or
+/// lie within `merge` volts of each other, are pooled into their mean voltage and mean current
+/// (pool-adjacent-violators). Every input point gives one output point, pooled ones repeated, so
+/// the fixtures keep their slots where their pad voltages meet or cross.
+pub fn monotone(points: &[(f64, f64)], merge: f64) -> Vec<(f64, f64)> {
+    let mut sorted = points.to_vec();
+    sorted.sort_by(|a, b| a.0.total_cmp(&b.0));
+    // blocks of (sum of voltages, sum of currents, count)
+    let mut blocks: Vec<(f64, f64, usize)> = Vec::new();
+    for (v, y) in sorted {
+        blocks.push((v, y, 1));
+        while blocks.len() > 1 {
+            let (last, before) = (blocks[blocks.len() - 1], blocks[blocks.len() - 2]);
+            let mean = |block: (f64, f64, usize)| (block.0 / block.2 as f64, block.1 / block.2 as f64);
+            let ((v1, y1), (v0, y0)) = (mean(last), mean(before));
+            if y1 >= y0 && v1 - v0 >= merge {
+                break;
+            }
+            blocks.pop();
+            let joined = blocks.last_mut().unwrap();
+            *joined = (joined.0 + last.0, joined.1 + last.1, joined.2 + last.2);
+        }
+    }
+    blocks.into_iter().flat_map(|(v, y, count)| std::iter::repeat_n((v / count as f64, y / count as f64), count)).collect()
 }
 
 /// Points of equal voltage (within a microvolt) merged into their mean.

@@ -139,7 +139,7 @@ fn fourcap_playback_puts_each_part_on_its_rail() {
     let model = &file.models[0];
     let parts = model.c_comp_parts.unwrap();
     for column in 0..3 {
-        let deck = wedge_ibis::playback::subckt(&file, model, column, &[], &wedge_ibis::playback::subckt_name(model, column));
+        let deck = wedge_ibis::playback::subckt(&file, model, column, &wedge_ibis::playback::Shape::none(), &wedge_ibis::playback::subckt_name(model, column));
         assert!(!deck.lines().any(|line| line.starts_with("ccomp ")), "{deck}");
         for (part, (name, rail)) in ["pullup", "pulldown", "power_clamp", "gnd_clamp"].iter().zip(["vdd", "vss", "vdd", "vss"]).enumerate() {
             let line = deck.lines().find(|line| line.starts_with(&format!("ccomp_{name} "))).unwrap_or_else(|| panic!("no ccomp_{name} in:\n{deck}"));

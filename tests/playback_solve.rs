@@ -2,7 +2,7 @@
 
 use wedge_ibis::extract::tables::interpolate;
 use wedge_ibis::ibis::{IvTable, Model, Ramp, Waveform};
-use wedge_ibis::playback::{held, switching_of, tent_points};
+use wedge_ibis::playback::{held, switching_of, tent_points, Leftover, Shape};
 
 const SUPPLY: f64 = 3.3;
 const R_PULLDOWN: f64 = 500.0;
@@ -81,7 +81,7 @@ fn eleven_consistent_fixtures_give_the_known_k() {
     let waves = eleven(&model);
     let refs: Vec<&Waveform> = waves.iter().collect();
     let nodes: Vec<f64> = (0..=16).map(|i| SUPPLY * i as f64 / 16.0).collect();
-    let solved = switching_of(&model, &refs, 0, &nodes).unwrap();
+    let solved = switching_of(&model, &refs, 0, &Shape { leftover: Leftover::Nodes(nodes.clone()), slope: false }).unwrap();
     let (mut worst_k, mut worst_left) = (0.0f64, 0.0f64);
     for (index, &time) in solved.times.iter().enumerate() {
         let (ku, kd) = known(time);
@@ -103,7 +103,7 @@ fn two_fixtures_are_the_two_by_two_solve() {
     let model = driver();
     let waves = eleven(&model);
     let pair = [&waves[0], &waves[1]];
-    let solved = switching_of(&model, &pair, 0, &[0.0, SUPPLY]).unwrap();
+    let solved = switching_of(&model, &pair, 0, &Shape { leftover: Leftover::Nodes(vec![0.0, SUPPLY]), slope: false }).unwrap();
     let mut worst: f64 = 0.0;
     for (index, &time) in solved.times.iter().enumerate() {
         // the 2 x 2 solve of the rows (pullup, pulldown | driven current) of the two fixtures
@@ -145,7 +145,7 @@ fn bad_fixture_sets_fail() {
         ("V_fixture above VDD", vec![&low, &outside], "outside"),
         ("a falling waveform among rising ones", vec![&low, &falling], "other edge"),
     ] {
-        let error = switching_of(&model, &waves, 0, &[]).unwrap_err().to_string();
+        let error = switching_of(&model, &waves, 0, &Shape::none()).unwrap_err().to_string();
         println!("  {what}: {error}");
         assert!(error.contains(words), "{what}: {error}");
     }

@@ -111,7 +111,7 @@ fn switching_gives_the_switch_resistance() {
     let model = model();
     let vtest = 1.0;
     for rising in [true, false] {
-        let solved = playback::switching(&model, 0, rising).unwrap();
+        let solved = playback::switching(&model, 0, rising, &playback::shape(&model, 0, playback::Method::NODES)).unwrap();
         let (resistor, hand, table) = if rising {
             (R_PULLUP, -vtest / (R_PULLUP + 2.0 * R_ON), model.pullup.at(0, vtest))
         } else {

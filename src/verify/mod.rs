@@ -13,7 +13,7 @@ pub use tran::{
 
 use crate::ibis::{self, IbisFile, Model};
 use crate::pad::{Corner, Load, Pad, Role, COLUMNS};
-use crate::playback::{self, Switching};
+use crate::playback::{self, Shape, Switching};
 use crate::simulate;
 use crate::spice::nodeset::{Points, State};
 use crate::spice::{self, output, Job, Source};
@@ -382,6 +382,7 @@ struct Setup<'a> {
     source_of: &'a dyn Fn(&str) -> Source,
     environment: Vec<(String, String)>,
     cache: Option<PathBuf>,
+    method: playback::Method,
 }
 
 impl Setup<'_> {
@@ -417,6 +418,14 @@ impl Setup<'_> {
     }
 }
 
+/// How a bench run plays back and whether it keeps the transistor results.
+#[derive(Debug, Clone, Copy)]
+pub struct Settings {
+    /// transistor results kept in build/cache and found there by later runs of the same decks
+    pub cache: bool,
+    pub method: playback::Method,
+}
+
 /// Runs a bench on the given columns. Only a transistor-side failure is an error.
 #[allow(clippy::too_many_arguments)]
 pub fn run(
@@ -428,9 +437,9 @@ pub fn run(
     source_of: &dyn Fn(&str) -> Source,
     environment: Vec<(String, String)>,
     workers: usize,
-    cached: bool,
+    settings: Settings,
 ) -> Result<Vec<Outcome>> {
-    let setup = Setup { bench, pad, folder_of, source_of, environment, cache: cached.then(|| PathBuf::from("build/cache")) };
+    let setup = Setup { bench, pad, folder_of, source_of, environment, cache: settings.cache.then(|| PathBuf::from("build/cache")), method: settings.method };
 
     // a model that can't be read or breaks a rule gives no playback; the transistor side still
     // runs, and every figure is a miss
@@ -526,14 +535,15 @@ fn transistor_jobs(setup: &Setup, units: &[Unit], points: &Points) -> Result<Vec
 /// Each edge's switching coefficients of a column, of every waveform and of the first two.
 type Solved = Option<((Switching, Switching), (Switching, Switching))>;
 
-fn solve(entry: &Model, index: usize) -> Result<Solved> {
+fn solve(entry: &Model, index: usize, shape: &Shape) -> Result<Solved> {
     if entry.waveforms.is_empty() {
         return Ok(None);
     }
-    let whole = (playback::switching(entry, index, true)?, playback::switching(entry, index, false)?);
+    let whole = (playback::switching(entry, index, true, shape)?, playback::switching(entry, index, false, shape)?);
+    let none = Shape::none();
     let pair = (
-        playback::switching_of(entry, &playback::first_two(entry, true), index, &[])?,
-        playback::switching_of(entry, &playback::first_two(entry, false), index, &[])?,
+        playback::switching_of(entry, &playback::first_two(entry, true), index, &none)?,
+        playback::switching_of(entry, &playback::first_two(entry, false), index, &none)?,
     );
     Ok(Some((whole, pair)))
 }
@@ -578,15 +588,15 @@ impl Playback {
 
         // write the column's subcircuits, then solve its edges once
         let name = playback::subckt_name(entry, index);
-        let write = |stem: &str, nodes: &[f64]| -> Result<Played> {
+        let write = |stem: &str, shape: &Shape| -> Result<Played> {
             let path = folder.join(format!("{stem}.sp"));
-            std::fs::write(&path, playback::subckt(file, entry, index, nodes, stem))?;
-            Ok(Played { path: path.canonicalize()?, name: stem.to_string(), nodes: nodes.len() })
+            std::fs::write(&path, playback::subckt(file, entry, index, shape, stem))?;
+            Ok(Played { path: path.canonicalize()?, name: stem.to_string(), nodes: shape.count() })
         };
-        let nodes = playback::leftover_nodes(entry, index);
-        let whole = write(&name, &nodes)?;
-        let two = write(&format!("{name}_two"), &[])?;
-        let solved = match solve(entry, index) {
+        let shape = playback::shape(entry, index, setup.method);
+        let whole = write(&name, &shape)?;
+        let two = write(&format!("{name}_two"), &Shape::none())?;
+        let solved = match solve(entry, index, &shape) {
             Ok(solved) => solved,
             Err(error) => {
                 self.problems.insert(column.clone(), format!("{error:#}"));
@@ -596,10 +606,10 @@ impl Playback {
 
         // run each unit, whole and with two waveforms
         for (number, unit) in units.iter().enumerate().filter(|(_, unit)| &unit.column == column) {
-            let deck = play_deck(pad, bench, corner, &whole, &sources(&solved, nodes.len(), &unit.plan, false), &unit.plan, &unit.loads)?;
+            let deck = play_deck(pad, bench, corner, &whole, &sources(&solved, shape.count(), &unit.plan, false), &unit.plan, &unit.loads)?;
             self.push(setup.label(unit, "playback"), unit.folder.join("play"), deck, Side::Whole(number));
             if bench == Bench::Tran {
-                let deck = play_deck(pad, bench, corner, &two, &sources(&solved, nodes.len(), &unit.plan, true), &unit.plan, &unit.loads)?;
+                let deck = play_deck(pad, bench, corner, &two, &sources(&solved, shape.count(), &unit.plan, true), &unit.plan, &unit.loads)?;
                 self.push(setup.label(unit, "two-waveform playback"), unit.folder.join("play_two"), deck, Side::TwoWaveform(number));
             }
         }
@@ -609,7 +619,7 @@ impl Playback {
             let fixtures = tran::fixture_loads(entry, index);
             let loads: Vec<&Load> = fixtures.iter().map(|(load, _, _)| load).collect();
             let plan = tran::fixture_plan(pad, entry, index, corner.pad_supply, &loads)?;
-            let deck = play_deck(pad, bench, corner, &whole, &sources(&solved, nodes.len(), &plan, false), &plan, &loads)?;
+            let deck = play_deck(pad, bench, corner, &whole, &sources(&solved, shape.count(), &plan, false), &plan, &loads)?;
             self.push(format!("{} {column} tran fixtures playback", pad.name), folder.join("fixtures"), deck, Side::Fixtures(index));
             self.fixture_plans.insert(index, plan);
         }
