@@ -65,9 +65,10 @@ struct VerifyArgs {
     /// run under signoff, at the corner that its variables give
     #[arg(long)]
     signoff: bool,
-    /// the playback: nodes (leftover current on fixed node voltages) or surface (through each
-    /// fixture's own pad voltage)
-    #[arg(long, default_value = "nodes")]
+    /// the playback: nodes+slope (the written models' playback: leftover current on fixed node
+    /// voltages and a slope term), nodes, surface (through each fixture's own pad voltage) or
+    /// surface+slope
+    #[arg(long, default_value = "nodes+slope")]
     playback: String,
     /// keep the transistor results in build/cache and reuse them on a later run of the same decks
     #[arg(long)]
@@ -96,7 +97,7 @@ impl Options {
             column: None,
             signoff: false,
             ibs: None,
-            method: playback::Method::NODES,
+            method: playback::Method::DEFAULT,
             reuse: false,
         }
     }
@@ -120,7 +121,7 @@ fn run_verify(pad: &Pad, options: &Options) -> Result<()> {
             options.jobs,
             verify::Settings { cache: true, method: options.method },
         )?;
-        let command = format!("wedge-ibis verify {} --bench {} --signoff, signoff corner {}", pad.file.display(), bench.name(), run.column);
+        let command = format!("wedge-ibis verify {} --bench {} --playback {} --signoff, signoff corner {}", pad.file.display(), bench.name(), options.method.name(), run.column);
         std::fs::write(run.folder.join(format!("{}.{}.md", pad.name, bench.name())), verify::report(pad, bench, &outcomes, &command))?;
         for figure in &outcomes[0].figures {
             eprintln!("verify: {} worst {}", figure.name, figure.at);
@@ -152,7 +153,7 @@ fn run_verify(pad: &Pad, options: &Options) -> Result<()> {
         options.jobs,
         verify::Settings { cache: options.reuse, method: options.method },
     )?;
-    let command = format!("wedge-ibis verify {} --bench {} --ibs {}", pad.file.display(), bench.name(), ibs.display());
+    let command = format!("wedge-ibis verify {} --bench {} --ibs {} --playback {}", pad.file.display(), bench.name(), ibs.display(), options.method.name());
     let text = verify::report(pad, bench, &outcomes, &command);
     let reports = options.build.join("reports");
     std::fs::create_dir_all(&reports)?;

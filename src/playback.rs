@@ -140,7 +140,13 @@ pub struct Method {
 }
 
 impl Method {
-    /// Leftover current on fixed node voltages, no slope term: the method of the written models.
+    /// The playback of the written models and of sign-off: leftover current on fixed node
+    /// voltages and the slope term. Of the four, it alone kept the 4 mA pad within every limit
+    /// and cut the 16 mA and 30 mA pads' misses into their own fixtures from 19 % to 34 % down to
+    /// about 6 % (user guide, Strong drivers).
+    pub const DEFAULT: Method = Method { surface: false, slope: true };
+    /// Leftover current on fixed node voltages, no slope term: the written models' playback
+    /// before the slope term.
     pub const NODES: Method = Method { surface: false, slope: false };
     pub const ALL: [Method; 4] = [
         Method::NODES,
@@ -229,6 +235,10 @@ pub fn shape(model: &Model, column: usize, method: Method) -> Shape {
     Shape { leftover, slope: method.slope && !model.waveforms.is_empty() }
 }
 
+/// Share of the pad supply within which the lowest and highest fixture must lie of 0 V and of
+/// the supply.
+pub const SPAN_SHARE: f64 = 1e-3;
+
 /// Fixture points closer than this in pad voltage are merged on the fixture surface.
 pub const MERGE_VOLTS: f64 = 1e-3;
 
@@ -294,6 +304,12 @@ pub fn switching_of(model: &Model, waves: &[&Waveform], column: usize, shape: &S
     let supply = model.voltage_range[column];
     for (index, wave) in waves.iter().enumerate() {
         let volts = wave.v_fixture[column];
+        if !(wave.r_fixture.is_finite() && wave.r_fixture > 0.0) {
+            bail!("model {} column {}: a {kind} waveform's fixture has R_fixture {} ohm; the playback takes each fixture's current through its resistor, so a capacitive fixture needs a resistor path", model.name, COLUMNS[column], wave.r_fixture);
+        }
+        if shape.slope && wave.times.len() < 3 {
+            bail!("model {} column {}: a {kind} waveform into {} ohm to {volts} V has {} points, and the slope term needs three or more", model.name, COLUMNS[column], wave.r_fixture, wave.times.len());
+        }
         if !(-1e-9..=supply + 1e-9).contains(&volts) {
             bail!("model {} column {}: a {kind} waveform's V_fixture {volts} V lies outside 0 V to the pad supply {supply} V", model.name, COLUMNS[column]);
         }
@@ -305,6 +321,12 @@ pub fn switching_of(model: &Model, waves: &[&Waveform], column: usize, shape: &S
     }
     if waves.iter().all(|wave| (wave.v_fixture[column] - waves[0].v_fixture[column]).abs() < 1e-9) {
         bail!("model {} column {}: every {kind} fixture is at {} V, and one voltage cannot tell the pullup from the pulldown", model.name, COLUMNS[column], waves[0].v_fixture[column]);
+    }
+
+    // the leftover is held flat beyond the lowest and highest fixture, so they must reach both rails
+    let (lowest, highest) = waves.iter().fold((f64::MAX, f64::MIN), |(low, high), wave| (low.min(wave.v_fixture[column]), high.max(wave.v_fixture[column])));
+    if lowest > SPAN_SHARE * supply || highest < (1.0 - SPAN_SHARE) * supply {
+        bail!("model {} column {}: the {kind} fixtures span {lowest} V to {highest} V, and the playback needs one at 0 V and one at the pad supply {supply} V", model.name, COLUMNS[column]);
     }
 
     let mut times: Vec<f64> = waves.iter().flat_map(|wave| wave.times.iter().copied()).collect();

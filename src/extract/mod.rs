@@ -590,6 +590,11 @@ fn notes(pad: &Pad, waveforms: bool) -> Vec<String> {
         lines.push("to the pad supply. A simulator that reads only those two gets the".into());
         lines.push("accuracy of a two-waveform model, which is lower on resistive loads".into());
         lines.push("to a mid-rail voltage.".into());
+        lines.push("The figures of wedge-ibis's tran bench are for its playback of".into());
+        lines.push("every waveform of an edge: Ku and Kd by least squares at each time,".into());
+        lines.push("a slope term (a capacitance, fitted beside them, times the pad's".into());
+        lines.push("slope) and the current they leave on node voltages every VDD/16,".into());
+        lines.push("all fitted from these tables alone.".into());
     } else {
         lines.push("The waveform tables are left out until they meet their limits.".into());
     }
