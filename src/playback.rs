@@ -280,6 +280,9 @@ fn slope(wave: &Waveform, column: usize, times: &[f64], index: usize) -> f64 {
 /// in the given shape.
 pub fn switching(model: &Model, column: usize, rising: bool, shape: &Shape) -> Result<Switching> {
     let waves: Vec<&Waveform> = model.waveforms.iter().filter(|wave| wave.rising == rising).collect();
+    if waves.is_empty() {
+        bail!("model {} has 0 {} waveforms, and the playback needs two or more", model.name, if rising { "rising" } else { "falling" });
+    }
     switching_of(model, &waves, column, shape)
 }
 
@@ -306,6 +309,12 @@ pub fn switching_of(model: &Model, waves: &[&Waveform], column: usize, shape: &S
         let volts = wave.v_fixture[column];
         if !(wave.r_fixture.is_finite() && wave.r_fixture > 0.0) {
             bail!("model {} column {}: a {kind} waveform's fixture has R_fixture {} ohm; the playback takes each fixture's current through its resistor, so a capacitive fixture needs a resistor path", model.name, COLUMNS[column], wave.r_fixture);
+        }
+        if !(wave.c_fixture.is_finite() && wave.c_fixture >= 0.0) {
+            bail!("model {} column {}: a {kind} waveform's fixture has C_fixture {} F", model.name, COLUMNS[column], wave.c_fixture);
+        }
+        if let Some(at) = (0..wave.times.len()).find(|&at| !(wave.times[at].is_finite() && wave.volts[column][at].is_finite())) {
+            bail!("model {} column {}: the {kind} waveform into {} ohm to {volts} V holds a sample that is not a number at point {}", model.name, COLUMNS[column], wave.r_fixture, at + 1);
         }
         if shape.slope && wave.times.len() < 3 {
             bail!("model {} column {}: a {kind} waveform into {} ohm to {volts} V has {} points, and the slope term needs three or more", model.name, COLUMNS[column], wave.r_fixture, wave.times.len());
@@ -496,8 +505,8 @@ pub fn slope_fit(rows: &[[f64; 3]], targets: &[f64]) -> Option<(f64, f64, f64)> 
 /// fastest slope of the edge.
 pub const SLOPE_SHARE: f64 = 0.1;
 
-/// Share of the slope column's length that must lie outside the Ku, Kd span for the slope term
-/// to be fitted at a time point.
+/// Share of the slope column's squared length (about a tenth of its length) that must lie outside
+/// the Ku, Kd span for the slope term to be fitted at a time point.
 pub const SLOPE_SPAN: f64 = 1e-2;
 
 /// Fixture points (pad voltage, driven current) sorted by voltage and made monotone: the driven

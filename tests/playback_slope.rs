@@ -417,18 +417,19 @@ fn monotone_pools_violators() {
 
 #[test]
 fn surface_playback_is_defined_where_fixtures_cross() {
-    println!("fixture surface: 50 ohm to 1.0 V and 220 ohm to 0.6 V cross mid-edge; every row finite, leftover, ascending voltages and slopes in the documented places, pooled points with zero slope");
-    let fixtures = [Load::fixture(50.0, 1.0), Load::fixture(220.0, 0.6)];
+    println!("fixture surface: with fixtures at both rails, 50 ohm to 1.0 V and 220 ohm to 0.6 V cross mid-edge; every row finite, voltages ascending in the documented places, pooled points with zero slope");
+    let fixtures = [Load::fixture(50.0, 0.0), Load::fixture(50.0, SUPPLY), Load::fixture(50.0, 1.0), Load::fixture(220.0, 0.6)];
     let model = driver_into(&fixtures, true);
+    let slots = fixtures.len();
     for method in [Method { surface: true, slope: false }, Method { surface: true, slope: true }] {
         let shape = playback::shape(&model, 0, method);
-        assert_eq!(shape.leftover, Leftover::Surface(2));
-        assert_eq!(shape.count(), 4 + usize::from(method.slope));
+        assert_eq!(shape.leftover, Leftover::Surface(slots));
+        assert_eq!(shape.count(), 2 * slots + usize::from(method.slope));
         for rising in [true, false] {
             let waves: Vec<&Waveform> = model.waveforms.iter().filter(|wave| wave.rising == rising).collect();
             let solved = switching_of(&model, &waves, 0, &shape).unwrap();
             assert_eq!(solved.leftover.len(), shape.count());
-            let gap = |index: usize| waves[0].at(0, solved.times[index]) - waves[1].at(0, solved.times[index]);
+            let gap = |index: usize| waves[2].at(0, solved.times[index]) - waves[3].at(0, solved.times[index]);
             let crossing = (1..solved.times.len()).find(|&index| gap(index - 1).signum() != gap(index).signum()).expect("the fixtures do not cross");
 
             // check the layout at every time
@@ -436,15 +437,19 @@ fn surface_playback_is_defined_where_fixtures_cross() {
             for index in 0..solved.times.len() {
                 assert!(solved.ku[index].is_finite() && solved.kd[index].is_finite());
                 assert!(solved.leftover.iter().all(|row| row.len() == solved.times.len() && row[index].is_finite()), "a value is not finite at {:e} s", solved.times[index]);
-                let mut fixture = [waves[0].at(0, solved.times[index]), waves[1].at(0, solved.times[index])];
-                fixture.sort_by(f64::total_cmp);
-                let (low, high) = (solved.leftover[1][index], solved.leftover[2][index]);
-                if (high - low).abs() < 1e-12 {
-                    pooled += 1;
-                    assert!((low - 0.5 * (fixture[0] + fixture[1])).abs() < 1e-12 && solved.leftover[3][index] == 0.0);
-                } else {
-                    assert!(low < high && (low - fixture[0]).abs() < 1e-12 && (high - fixture[1]).abs() < 1e-12);
+                let volts: Vec<f64> = waves.iter().map(|wave| wave.at(0, solved.times[index])).collect();
+                let (least, most) = volts.iter().fold((f64::MAX, f64::MIN), |(a, b), v| (a.min(*v), b.max(*v)));
+                let slot = |at: usize| solved.leftover[1 + at][index];
+                assert!(slot(0) >= least - 1e-12 && slot(slots - 1) <= most + 1e-12);
+                let mut any = false;
+                for segment in 0..slots - 1 {
+                    assert!(slot(segment + 1) >= slot(segment) - 1e-12, "slots out of order at {:e} s", solved.times[index]);
+                    if (slot(segment + 1) - slot(segment)).abs() < 1e-12 {
+                        any = true;
+                        assert_eq!(solved.leftover[1 + slots + segment][index], 0.0);
+                    }
                 }
+                pooled += usize::from(any);
             }
             println!("  {}, {}: cross at {:.3} ns, {pooled} of {} times pooled", method.name(), if rising { "rising" } else { "falling" }, solved.times[crossing] * 1e9, solved.times.len());
             assert!(pooled >= 1);
@@ -488,12 +493,11 @@ fn bad_inputs_fail_clearly() {
         broken.volts[0][sample] = f64::NAN;
         let error = switching_of(&model, &[low, &broken], 0, &shape).unwrap_err().to_string();
         println!("  NaN in the {what} sample: {error}");
-        assert!(error.contains("column typ") && error.contains("no solution"), "{error}");
+        assert!(error.contains("column typ") && error.contains("not a number"), "{error}");
     }
 }
 
 #[test]
-#[ignore = "listed miss: with no waveform of the edge asked, the error names the rising edge"]
 fn missing_edge_is_named() {
     println!("solve: a model with rising waveforms only fails the falling solve with an error naming the falling edge");
     let mut model = driver_into(&[Load::fixture(50.0, 0.0), Load::fixture(220.0, SUPPLY)], true);
@@ -504,7 +508,6 @@ fn missing_edge_is_named() {
 }
 
 #[test]
-#[ignore = "listed miss: a NaN R_fixture or C_fixture given to switching_of gives NaN Ku, Kd and no error"]
 fn nan_fixture_values_fail() {
     println!("solve: a NaN R_fixture or C_fixture fails with an error naming it");
     let model = driver_into(&[Load::fixture(50.0, 0.0), Load::fixture(220.0, SUPPLY)], true);
@@ -530,4 +533,54 @@ fn nan_fixture_values_fail() {
         }
     }
     assert!(silent.is_empty(), "no error for a NaN {silent:?}");
+}
+
+#[test]
+fn fixture_sets_the_playback_cannot_use_fail() {
+    println!("solve: fixtures short of a rail, a fixture without a resistor path and a waveform of two points each fail with a clear error; the same sets just inside the limits solve");
+    let share = playback::SPAN_SHARE;
+    // lowest fixture just past and just inside SPAN_SHARE of the supply, and the highest likewise
+    for (low, high, passes) in [
+        (1.1 * share * SUPPLY, SUPPLY, false),
+        (0.9 * share * SUPPLY, SUPPLY, true),
+        (0.0, (1.0 - 1.1 * share) * SUPPLY, false),
+        (0.0, (1.0 - 0.9 * share) * SUPPLY, true),
+    ] {
+        let model = driver_into(&[Load::fixture(50.0, low), Load::fixture(220.0, high)], false);
+        let result = playback::switching(&model, 0, true, &playback::shape(&model, 0, NODES_SLOPE));
+        match result {
+            Ok(_) => {
+                println!("  fixtures at {low:.5} V and {high:.5} V: solved");
+                assert!(passes, "{low} V to {high} V solved");
+            }
+            Err(error) => {
+                println!("  fixtures at {low:.5} V and {high:.5} V: {error}");
+                assert!(!passes && error.to_string().contains("span"), "{error}");
+            }
+        }
+    }
+
+    let model = driver_into(&[Load::fixture(50.0, 0.0), Load::fixture(220.0, SUPPLY)], false);
+    let shape = playback::shape(&model, 0, NODES_SLOPE);
+    // a capacitive fixture with no resistor (R_fixture infinite or zero)
+    for ohms in [f64::INFINITY, 0.0] {
+        let mut capacitive = model.waveforms[1].clone();
+        capacitive.r_fixture = ohms;
+        capacitive.c_fixture = 5e-12;
+        let error = switching_of(&model, &[&model.waveforms[0], &capacitive], 0, &shape).unwrap_err().to_string();
+        println!("  R_fixture {ohms}: {error}");
+        assert!(error.contains("resistor path"), "{error}");
+    }
+    // two points: too short for the slope term, and still solved without it
+    let mut short = model.waveforms[1].clone();
+    short.times.truncate(2);
+    for volts in short.volts.iter_mut() {
+        volts.truncate(2);
+    }
+    let error = switching_of(&model, &[&model.waveforms[0], &short], 0, &shape).unwrap_err().to_string();
+    println!("  two points with the slope term: {error}");
+    assert!(error.contains("three or more"), "{error}");
+    let nodes = playback::shape(&model, 0, Method::NODES);
+    assert!(switching_of(&model, &[&model.waveforms[0], &short], 0, &nodes).is_ok());
+    println!("  two points without the slope term: solved");
 }
