@@ -169,14 +169,15 @@ The misses follow the gates of the last driver stage, which the tran bench repor
 
 ## Playback and verification
 
-`wedge-ibis play` writes one subcircuit for each model and column, with ports `pad vdd vss ku kd l0 l1 ...`. The pullup and pulldown are B sources scaled by the voltages on `ku` and `kd`, the clamps are B sources of their tables, a leftover current is a B source weighted by the voltages on the `l` ports, and C_comp is a capacitor from the pad to `vss`. Where the model has the C_comp parts, each is a capacitor from the pad to its own rail: the pullup and power clamp parts to `vdd`, the pulldown and gnd clamp parts to `vss`. ngspice's `pwl()` extrapolates linearly past the ends of a table, and the clamp tables' zero rows keep that extrapolation at zero.
+`wedge-ibis play` writes one subcircuit for each model and column, with ports `pad vdd vss ku kd l0 l1 ...`; the last `l` port carries the slope term's capacitance in pF. The pullup and pulldown are B sources scaled by the voltages on `ku` and `kd`, the clamps are B sources of their tables, a leftover current is a B source weighted by the voltages on the `l` ports, and C_comp is a capacitor from the pad to `vss`. Where the model has the C_comp parts, each is a capacitor from the pad to its own rail: the pullup and power clamp parts to `vdd`, the pulldown and gnd clamp parts to `vss`. ngspice's `pwl()` extrapolates linearly past the ends of a table, and the clamp tables' zero rows keep that extrapolation at zero.
 
 Ku(t) and Kd(t) are solved from every waveform of an edge, on the union of their time points:
 
 1. Each fixture's driven current is its fixture current, (V_fixture − V)/R_fixture less C_fixture·dV/dt, less the C_comp current and the clamp currents at its pad voltage.
 2. Its settled error against the static tables, at the first and at the last point, is removed and spread over the edge by the fixture's own progress from its first to its last voltage, so that Ku and Kd start and end at exactly 0 and 1.
 3. Ku and Kd are the least-squares pair over all fixtures at each time. With two fixtures this is the 2 × 2 solve.
-4. What the pair leaves unexplained in each fixture is placed at that fixture's pad voltage and interpolated linearly onto fixed node voltages, held flat beyond the lowest and highest fixture voltage of that time. The playback's leftover current is the sum of tents in V(pad) on the nodes, each scaled by its node's pwl source.
+4. With the slope term, a capacitance c(t) is fitted beside them, as the least-squares triple of Ku, Kd and c against the fixtures' currents, with each fixture's row holding its pullup current, its pulldown current and its pad's slope. It is fitted only while some fixture moves at a tenth or more of the edge's fastest slope, only where the slopes are not already spanned by the pullup and pulldown currents, and never below zero; elsewhere c is 0 and Ku and Kd are the pair of step 3. The subcircuit takes c(t)·dV(pad)/dt from the pad, through a 1 pF capacitor on a copy of the pad voltage (a `ddt()` in a B source stalled ngspice's time step).
+5. What the fit leaves unexplained in each fixture is placed at that fixture's pad voltage and interpolated linearly onto fixed node voltages, held flat beyond the lowest and highest fixture voltage of that time. The playback's leftover current is the sum of tents in V(pad) on the nodes, each scaled by its node's pwl source.
 
 The nodes are every sixteenth of the column's pad supply, 17 for the IHP pad, and they contain every fixture voltage of the default set. On the fixture voltages alone (11 nodes), the playback missed its own mid-rail fixtures by up to 6.07 % in 20 % to 80 % time (50 Ω to 5/8 VDD at typ), because the 50 Ω and 220 Ω fixtures near one voltage leave different currents, and widely spaced nodes blend them. Denser grids follow the fixtures more closely but the 150 Ω load to 0.6 VDD less so:
 
