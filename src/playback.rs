@@ -567,6 +567,11 @@ pub fn held(xs: &[f64], ys: &[f64], x: f64) -> f64 {
 /// holds. `rise` and `fall` are each edge's times and values.
 pub fn pattern_pwl(rise: (&[f64], &[f64]), fall: (&[f64], &[f64]), edges: &[(f64, bool)], stop: f64) -> String {
     let mut points: Vec<(f64, f64)> = vec![(0.0, *fall.1.last().unwrap())];
+    if let Some(&(first, _)) = edges.first() {
+        if first > 1e-15 {
+            points.push((first - 1e-15, *fall.1.last().unwrap()));
+        }
+    }
     for (index, &(at, rising)) in edges.iter().enumerate() {
         let until = edges.get(index + 1).map_or(stop, |next| next.0);
         let (times, values) = if rising { rise } else { fall };
@@ -603,7 +608,29 @@ pub fn pattern_pwl(rise: (&[f64], &[f64]), fall: (&[f64], &[f64]), edges: &[(f64
 
 /// The bench sources of a playback over a pattern of edges: Ku, Kd and each leftover node, as
 /// (node, pwl text).
-pub fn pattern_sources(rise: &Switching, fall: &Switching, edges: &[(f64, bool)], stop: f64) -> Vec<(String, String)> {
+pub fn pattern_sources(rise: &Switching, fall: &Switching, edges: &[(f64, bool)], stop: f64) -> Result<Vec<(String, String)>> {
+    if rise.leftover.len() != fall.leftover.len() {
+        bail!("the rising table has {} leftover rows and the falling table {}", rise.leftover.len(), fall.leftover.len());
+    }
+    for (kind, table) in [("rising", rise), ("falling", fall)] {
+        let rows = [&table.ku, &table.kd].into_iter().chain(table.leftover.iter());
+        for (index, row) in rows.enumerate() {
+            let label = match index {
+                0 => "Ku".to_string(),
+                1 => "Kd".to_string(),
+                _ => format!("leftover row {}", index - 2),
+            };
+            if row.len() != table.times.len() {
+                bail!("the {kind} table's {label} has {} values for {} times", row.len(), table.times.len());
+            }
+            if let Some(at) = row.iter().position(|value| !value.is_finite()) {
+                bail!("the {kind} table's {label} holds a value that is not a number at point {}", at + 1);
+            }
+        }
+        if table.times.is_empty() || table.times.iter().any(|time| !time.is_finite()) {
+            bail!("the {kind} table has no times or a time that is not a number");
+        }
+    }
     let mut sources = vec![
         ("ku".to_string(), pattern_pwl((&rise.times, &rise.ku), (&fall.times, &fall.ku), edges, stop)),
         ("kd".to_string(), pattern_pwl((&rise.times, &rise.kd), (&fall.times, &fall.kd), edges, stop)),
@@ -611,5 +638,5 @@ pub fn pattern_sources(rise: &Switching, fall: &Switching, edges: &[(f64, bool)]
     for (index, (up, down)) in rise.leftover.iter().zip(&fall.leftover).enumerate() {
         sources.push((format!("l{index}"), pattern_pwl((&rise.times, up), (&fall.times, down), edges, stop)));
     }
-    sources
+    Ok(sources)
 }

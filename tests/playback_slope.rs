@@ -223,7 +223,7 @@ fn play(model: &Model, method: Method, loads: &[Load], folder: &Path) -> Played 
     let name = format!("known_{}", method.name().replace('+', "_"));
     let rise = playback::switching(model, 0, true, &shape).unwrap();
     let fall = playback::switching(model, 0, false, &shape).unwrap();
-    let sources = playback::pattern_sources(&rise, &fall, &[(FIRST, true), (FIRST + HALF, false)], STOP);
+    let sources = playback::pattern_sources(&rise, &fall, &[(FIRST, true), (FIRST + HALF, false)], STOP).unwrap();
 
     // write the deck
     let mut deck = format!("* known coupled driver, {} playback into {} loads\n", method.name(), loads.len());

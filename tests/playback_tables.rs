@@ -170,7 +170,7 @@ fn play_corners(folder: &Path, volts: &[f64]) -> (Vec<f64>, Vec<Vec<f64>>) {
     let shape = Shape { leftover: Leftover::Nodes(NODES.to_vec()), slope: false };
     let (rise, fall) = corner_tables();
     let stop = 6e-9;
-    let sources = playback::pattern_sources(&rise, &fall, &[(FIRST, true), (SECOND, false)], stop);
+    let sources = playback::pattern_sources(&rise, &fall, &[(FIRST, true), (SECOND, false)], stop).unwrap();
     let subckt = playback::subckt(&file_of(&model), &model, 0, &shape, "tables_nodes");
     let pads: Vec<String> = volts.iter().map(|v| format!("dc {v}")).collect();
     let data = run(folder, &bench("leftover on nodes, pads held", &subckt, "tables_nodes", shape.count(), &sources, &pads, stop), pads.len());
@@ -244,7 +244,6 @@ fn leftover_is_bilinear_in_time_and_voltage() {
 }
 
 #[test]
-#[ignore = "listed miss: pattern_pwl ramps from the falling state's last value at 0 s to the rising table's first value at the first edge, where its doc says it starts in the falling state"]
 fn pattern_holds_the_falling_state_before_the_first_edge() {
     println!("before the first edge at 0.5 ns the played leftover holds the falling table's last value (hand) within 1e-6 or 2 nA");
     let volts = [1.55, 2.7];
@@ -279,7 +278,7 @@ fn slope_term_is_c_times_dv_dt() {
     let stop = 3e-9;
     let ramp = [(0.0, 0.3), (0.6e-9, 0.3), (1.4e-9, 2.7), (2.2e-9, 0.9), (stop, 0.9)];
     let pad: Vec<String> = ramp.iter().map(|(t, v)| format!("{t:e} {v}")).collect();
-    let sources = playback::pattern_sources(&rise, &fall, &[(FIRST, true)], stop);
+    let sources = playback::pattern_sources(&rise, &fall, &[(FIRST, true)], stop).unwrap();
     let subckt = playback::subckt(&file_of(&model), &model, 0, &shape, "tables_slope");
     let deck = bench("slope term, pad ramped", &subckt, "tables_slope", shape.count(), &sources, &[format!("pwl({})", pad.join(" "))], stop);
     let data = run(&common::fresh("playback_tables/slope"), &deck, 1);
@@ -537,9 +536,8 @@ fn crossing_fixtures_give_no_jump() {
 }
 
 #[test]
-#[ignore = "listed miss: pattern_sources takes a short leftover row, a NaN value and a missing falling row without an error; the short row plays silently, the other two fail later in ngspice"]
 fn garbled_tables_fail_clearly() {
-    println!("pattern_sources on garbled tables: a leftover row shorter than its times, a NaN leftover value and a falling table missing a row must fail naming the table");
+    println!("pattern_sources on garbled tables: a leftover row shorter than its times, a NaN leftover value and a falling table missing a row each fail naming the table");
     let (rise, fall) = corner_tables();
     let mut short = rise.clone();
     short.leftover[2].pop();
@@ -547,32 +545,14 @@ fn garbled_tables_fail_clearly() {
     nan.leftover[1][2] = f64::NAN;
     let mut missing = fall.clone();
     missing.leftover.pop();
-    let mut silent = Vec::new();
-    for (index, (what, up, down)) in [("row 2 one value short", &short, &fall), ("NaN in row 1", &nan, &fall), ("falling table without row 3", &rise, &missing)].into_iter().enumerate() {
-        let result = std::panic::catch_unwind(|| playback::pattern_sources(up, down, &[(FIRST, true), (SECOND, false)], 6e-9));
-        match result {
-            Ok(sources) => {
-                let ports: Vec<&str> = sources.iter().map(|(node, _)| node.as_str()).collect();
-                let nan_text = sources.iter().any(|(_, text)| text.to_ascii_lowercase().contains("nan"));
-                let model = zero_model(0.0);
-                let shape = Shape { leftover: Leftover::Nodes(NODES.to_vec()), slope: false };
-                let subckt = playback::subckt(&file_of(&model), &model, 0, &shape, "tables_nodes");
-                let deck = bench("garbled tables", &subckt, "tables_nodes", shape.count(), &sources, &["dc 1.55".to_string()], 6e-9);
-                let ran = match try_run(&common::fresh(&format!("playback_tables/garbled_{index}")), &deck, 1) {
-                    Ok(_) => "ngspice runs".to_string(),
-                    Err(error) => error,
-                };
-                println!("  {what}: no error, sources {ports:?}{}; {ran}", if nan_text { ", NaN written into a pwl" } else { "" });
-                silent.push(what);
-            }
-            Err(panic) => {
-                let message = panic.downcast_ref::<String>().cloned().or_else(|| panic.downcast_ref::<&str>().map(|text| text.to_string())).unwrap_or_default();
-                println!("  {what}: panic {message:?}");
-                if !(message.contains("leftover") || message.contains("row")) {
-                    silent.push(what);
-                }
-            }
-        }
+    for (what, up, down, expected) in [
+        ("row 2 one value short", &short, &fall, "leftover row 2 has"),
+        ("NaN in row 1", &nan, &fall, "leftover row 1 holds a value that is not a number"),
+        ("falling table without row 3", &rise, &missing, "leftover rows"),
+    ] {
+        let error = playback::pattern_sources(up, down, &[(FIRST, true), (SECOND, false)], 6e-9).unwrap_err().to_string();
+        println!("  {what}: {error}");
+        assert!(error.contains(expected), "{what}: {error}");
     }
-    assert!(silent.is_empty(), "no clear error for {silent:?}");
 }
+

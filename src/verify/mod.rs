@@ -550,7 +550,7 @@ fn solve(entry: &Model, index: usize, shape: &Shape) -> Result<Solved> {
 
 /// The playback's sources on a schedule: the switching coefficients on its edges, or held at
 /// zero where it runs no edge.
-fn sources(solved: &Solved, nodes: usize, plan: &Schedule, two_only: bool) -> Vec<(String, String)> {
+fn sources(solved: &Solved, nodes: usize, plan: &Schedule, two_only: bool) -> Result<Vec<(String, String)>> {
     let pattern: Vec<(f64, bool)> = vec![(plan.first_edge, true), (plan.first_edge + plan.half, false)];
     match (solved, plan.edges_wanted) {
         (Some((whole, pair)), true) => {
@@ -560,7 +560,7 @@ fn sources(solved: &Solved, nodes: usize, plan: &Schedule, two_only: bool) -> Ve
         _ => {
             let mut quiet = vec![("ku".to_string(), "pwl(0 0 1 0)".to_string()), ("kd".to_string(), "pwl(0 0 1 0)".to_string())];
             quiet.extend((0..if two_only { 0 } else { nodes }).map(|node| (format!("l{node}"), "pwl(0 0 1 0)".to_string())));
-            quiet
+            Ok(quiet)
         }
     }
 }
@@ -606,10 +606,10 @@ impl Playback {
 
         // run each unit, whole and with two waveforms
         for (number, unit) in units.iter().enumerate().filter(|(_, unit)| &unit.column == column) {
-            let deck = play_deck(pad, bench, corner, &whole, &sources(&solved, shape.count(), &unit.plan, false), &unit.plan, &unit.loads)?;
+            let deck = play_deck(pad, bench, corner, &whole, &sources(&solved, shape.count(), &unit.plan, false)?, &unit.plan, &unit.loads)?;
             self.push(setup.label(unit, "playback"), unit.folder.join("play"), deck, Side::Whole(number));
             if bench == Bench::Tran {
-                let deck = play_deck(pad, bench, corner, &two, &sources(&solved, shape.count(), &unit.plan, true), &unit.plan, &unit.loads)?;
+                let deck = play_deck(pad, bench, corner, &two, &sources(&solved, shape.count(), &unit.plan, true)?, &unit.plan, &unit.loads)?;
                 self.push(setup.label(unit, "two-waveform playback"), unit.folder.join("play_two"), deck, Side::TwoWaveform(number));
             }
         }
@@ -619,7 +619,7 @@ impl Playback {
             let fixtures = tran::fixture_loads(entry, index);
             let loads: Vec<&Load> = fixtures.iter().map(|(load, _, _)| load).collect();
             let plan = tran::fixture_plan(pad, entry, index, corner.pad_supply, &loads)?;
-            let deck = play_deck(pad, bench, corner, &whole, &sources(&solved, shape.count(), &plan, false), &plan, &loads)?;
+            let deck = play_deck(pad, bench, corner, &whole, &sources(&solved, shape.count(), &plan, false)?, &plan, &loads)?;
             self.push(format!("{} {column} tran fixtures playback", pad.name), folder.join("fixtures"), deck, Side::Fixtures(index));
             self.fixture_plans.insert(index, plan);
         }
