@@ -1,7 +1,8 @@
 # Strong-driver study: worst figures of tran bench reports
 """Reads reports of `wedge-ibis verify --bench tran` and prints, for each report and column, the
 worst delay, 20 % to 80 % and voltage error on the verification loads and on the model's own
-fixtures, with the load and edge of each worst. Usage: summarise.py LABEL=REPORT.md ..."""
+fixtures, with the load and edge of each worst. With --compact, one row a report, typ / min / max.
+Usage: summarise.py [--compact] LABEL=REPORT.md ..."""
 import sys
 
 HEAD = "| Column | Load | Edge | Delay transistor"
@@ -41,9 +42,29 @@ def worst(rows, column, index):
     return float(row[index]), f"{row[1]} {row[2]}"
 
 
+def compact(arguments):
+    """One row a report: worst delay and 20 % to 80 % error on the loads and the fixtures, typ / min / max."""
+    print("| Run | Loads: delay (%) | Loads: 20-80 % (%) | Fixtures: delay (%) | Fixtures: 20-80 % (%) | Largest voltage error (% of swing) |")
+    print("| --- | --- | --- | --- | --- | --- |")
+    for argument in arguments:
+        label, path = argument.split("=", 1)
+        found = tables(path)
+        cells = []
+        for key, index in (("loads", 7), ("loads", 8), ("fixtures", 7), ("fixtures", 8)):
+            values = [worst(found[key], column, index) for column in ("typ", "min", "max")]
+            if any(value is None for value in values):
+                raise SystemExit(f"{path}: a column is missing from the {key} table")
+            cells.append(" / ".join(f"{value[0]:.1f}" for value in values))
+        voltage = max(float(row[9]) for key in ("loads", "fixtures") for row in found[key])
+        print(f"| {label} | {' | '.join(cells)} | {voltage:.1f} |")
+
+
 def main():
     if len(sys.argv) < 2:
         raise SystemExit(__doc__)
+    if sys.argv[1] == "--compact":
+        compact(sys.argv[2:])
+        return
     print("| Run | Column | Set | Delay error (%) | 20-80 % error (%) | Voltage error (% of swing) | Worst 20-80 % at |")
     print("| --- | --- | --- | --- | --- | --- | --- |")
     for argument in sys.argv[1:]:
