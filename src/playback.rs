@@ -55,8 +55,19 @@ pub fn subckt(file: &IbisFile, model: &Model, column: usize, shape: &Shape, name
     let mut text = String::new();
     let _ = writeln!(text, "* playback of {} column {} from {}, {}", model.name, COLUMNS[column], file.file_name, shape.describe());
     let _ = writeln!(text, ".subckt {name} {}", ports(shape.count()));
-    let _ = writeln!(text, "bpulldown pad vss i = v(kd) * {}", pwl(&model.pulldown, column, "v(pad, vss)"));
-    let _ = writeln!(text, "bpullup pad vdd i = v(ku) * {}", pwl(&model.pullup, column, "v(vdd, pad)"));
+    let (pullup_scale, pulldown_scale) = if shape.gate {
+        // each device's scale plus its coupling times the gate state: the pad voltage less its
+        // first-order lag of GATE_TAU (an RC on a copy of the pad voltage)
+        let first = shape.count() - 2;
+        let _ = writeln!(text, "egate_copy gate_copy vss pad vss 1");
+        let _ = writeln!(text, "rgate gate_copy gate_lag 1");
+        let _ = writeln!(text, "cgate gate_lag vss {GATE_TAU:e}");
+        (format!("(v(ku) + v(l{first}) * v(pad, gate_lag))"), format!("(v(kd) + v(l{}) * v(pad, gate_lag))", first + 1))
+    } else {
+        ("v(ku)".to_string(), "v(kd)".to_string())
+    };
+    let _ = writeln!(text, "bpulldown pad vss i = {pulldown_scale} * {}", pwl(&model.pulldown, column, "v(pad, vss)"));
+    let _ = writeln!(text, "bpullup pad vdd i = {pullup_scale} * {}", pwl(&model.pullup, column, "v(vdd, pad)"));
     let _ = writeln!(text, "bgnd_clamp pad vss i = {}", pwl(&model.gnd_clamp, column, "v(pad, vss)"));
     let _ = writeln!(text, "bpower_clamp pad vdd i = {}", pwl(&model.power_clamp, column, "v(vdd, pad)"));
     match &model.c_comp_parts {
@@ -92,7 +103,7 @@ pub fn subckt(file: &IbisFile, model: &Model, column: usize, shape: &Shape, name
         let _ = writeln!(text, "eslope_copy slope_copy vss pad vss 1");
         let _ = writeln!(text, "cslope slope_copy slope_sense 1e-12");
         let _ = writeln!(text, "vslope slope_sense vss 0");
-        let _ = writeln!(text, "bslope pad vss i = v(l{}) * i(vslope)", shape.count() - 1);
+        let _ = writeln!(text, "bslope pad vss i = v(l{}) * i(vslope)", shape.slope_port());
     }
     let _ = writeln!(text, ".ends {name}");
     text
@@ -137,6 +148,7 @@ pub struct Switching {
 pub struct Method {
     pub surface: bool,
     pub slope: bool,
+    pub gate: bool,
 }
 
 impl Method {
@@ -144,30 +156,34 @@ impl Method {
     /// voltages and the slope term. Of the four, it alone kept the 4 mA pad within every limit
     /// and cut the 16 mA and 30 mA pads' misses into their own fixtures from 19 % to 34 % down to
     /// about 6 % (user guide, Strong drivers).
-    pub const DEFAULT: Method = Method { surface: false, slope: true };
+    pub const DEFAULT: Method = Method { surface: false, slope: true, gate: false };
     /// Leftover current on fixed node voltages, no slope term: the written models' playback
     /// before the slope term.
-    pub const NODES: Method = Method { surface: false, slope: false };
-    pub const ALL: [Method; 4] = [
+    pub const NODES: Method = Method { surface: false, slope: false, gate: false };
+    pub const ALL: [Method; 5] = [
         Method::NODES,
-        Method { surface: true, slope: false },
-        Method { surface: false, slope: true },
-        Method { surface: true, slope: true },
+        Method { surface: true, slope: false, gate: false },
+        Method { surface: false, slope: true, gate: false },
+        Method { surface: true, slope: true, gate: false },
+        Method { surface: false, slope: false, gate: true },
     ];
 
     pub fn parse(name: &str) -> Result<Method> {
         match Method::ALL.iter().find(|method| method.name() == name) {
             Some(method) => Ok(*method),
-            None => bail!("unknown playback {name:?}: nodes, surface, nodes+slope or surface+slope"),
+            None => bail!("unknown playback {name:?}: nodes, surface, nodes+slope, surface+slope or nodes+gate"),
         }
     }
 
     pub fn name(self) -> &'static str {
-        match (self.surface, self.slope) {
-            (false, false) => "nodes",
-            (true, false) => "surface",
-            (false, true) => "nodes+slope",
-            (true, true) => "surface+slope",
+        match (self.surface, self.slope, self.gate) {
+            (false, false, false) => "nodes",
+            (true, false, false) => "surface",
+            (false, true, false) => "nodes+slope",
+            (true, true, false) => "surface+slope",
+            (false, false, true) => "nodes+gate",
+            (true, false, true) => "surface+gate",
+            (_, true, true) => "slope+gate",
         }
     }
 }
@@ -189,20 +205,31 @@ pub enum Leftover {
 pub struct Shape {
     pub leftover: Leftover,
     pub slope: bool,
+    /// Two more ports after the slope term's: the pullup's and the pulldown's coupling to the
+    /// gate state, each a scale per volt of it.
+    pub gate: bool,
 }
 
 impl Shape {
     /// The two-waveform playback: Ku and Kd alone.
     pub fn none() -> Shape {
-        Shape { leftover: Leftover::Nodes(Vec::new()), slope: false }
+        Shape { leftover: Leftover::Nodes(Vec::new()), slope: false, gate: false }
+    }
+
+    fn leftover_count(&self) -> usize {
+        match &self.leftover {
+            Leftover::Nodes(nodes) => nodes.len(),
+            Leftover::Surface(slots) => 2 * slots,
+        }
+    }
+
+    /// The slope term's port, after the leftover ones.
+    pub fn slope_port(&self) -> usize {
+        self.leftover_count()
     }
 
     pub fn count(&self) -> usize {
-        let leftover = match &self.leftover {
-            Leftover::Nodes(nodes) => nodes.len(),
-            Leftover::Surface(slots) => 2 * slots,
-        };
-        leftover + usize::from(self.slope)
+        self.leftover_count() + usize::from(self.slope) + 2 * usize::from(self.gate)
     }
 
     pub fn describe(&self) -> String {
@@ -211,11 +238,9 @@ impl Shape {
             Leftover::Nodes(nodes) => format!("leftover current on {} node voltages", nodes.len()),
             Leftover::Surface(slots) => format!("fixture surface through {slots} fixture points"),
         };
-        if self.slope {
-            format!("{leftover}, slope term")
-        } else {
-            leftover
-        }
+        let slope = if self.slope { ", slope term" } else { "" };
+        let gate = if self.gate { ", gate state" } else { "" };
+        format!("{leftover}{slope}{gate}")
     }
 }
 
@@ -232,7 +257,7 @@ pub fn shape(model: &Model, column: usize, method: Method) -> Shape {
     } else {
         Leftover::Nodes(leftover_nodes(model, column))
     };
-    Shape { leftover, slope: method.slope && !model.waveforms.is_empty() }
+    Shape { leftover, slope: method.slope && !model.waveforms.is_empty(), gate: method.gate && !model.waveforms.is_empty() }
 }
 
 /// Share of the pad supply within which the lowest and highest fixture must lie of 0 V and of
@@ -369,6 +394,24 @@ pub fn switching_of(model: &Model, waves: &[&Waveform], column: usize, shape: &S
         }
     }
 
+    // each fixture's gate state: its pad voltage less the first-order lag of it, exact for a
+    // voltage linear between the time points, settled before the first
+    let gates: Vec<Vec<f64>> = volts
+        .iter()
+        .map(|trace| {
+            let mut lag = trace[0];
+            let mut states = vec![0.0];
+            for index in 1..times.len() {
+                let step = times[index] - times[index - 1];
+                let rate = (trace[index] - trace[index - 1]) / step;
+                let decay = (-step / GATE_TAU).exp();
+                lag = trace[index] - rate * GATE_TAU + (lag - trace[index - 1] + rate * GATE_TAU) * decay;
+                states.push(trace[index] - lag);
+            }
+            states
+        })
+        .collect();
+
     // least-squares pair and leftover at each time
     if let Leftover::Surface(slots) = shape.leftover {
         if slots < waves.len() {
@@ -394,13 +437,20 @@ pub fn switching_of(model: &Model, waves: &[&Waveform], column: usize, shape: &S
             Some(fit) if shape.slope && moving && fit.2 > 0.0 => fit,
             _ => (ku, kd, 0.0),
         };
+        // the gate state's couplings, likewise only while the pad moves
+        let coupled: Vec<[f64; 4]> = rows.iter().enumerate().map(|(slot, row)| [row[0], row[1], gates[slot][index] * row[0], gates[slot][index] * row[1]]).collect();
+        let (ku, kd, couplings) = if shape.gate && !shape.slope && moving { gate_fit(&coupled, &targets).unwrap_or((ku, kd, [0.0, 0.0])) } else { (ku, kd, [0.0, 0.0]) };
         found.ku.push(ku);
         found.kd.push(kd);
         if shape.slope {
-            found.leftover[shape.count() - 1].push(picofarads);
+            found.leftover[shape.slope_port()].push(picofarads);
         }
-        // what the slope term takes is not the leftover's
-        let driven: Vec<f64> = (0..waves.len()).map(|slot| targets[slot] - picofarads * rows[slot][2]).collect();
+        if shape.gate {
+            found.leftover[shape.count() - 2].push(couplings[0]);
+            found.leftover[shape.count() - 1].push(couplings[1]);
+        }
+        // what the slope term and the gate state take is not the leftover's
+        let driven: Vec<f64> = (0..waves.len()).map(|slot| targets[slot] - picofarads * rows[slot][2] - couplings[0] * coupled[slot][2] - couplings[1] * coupled[slot][3]).collect();
         match &shape.leftover {
             Leftover::Nodes(nodes) if nodes.is_empty() => {}
             Leftover::Nodes(nodes) => {
@@ -499,6 +549,72 @@ pub fn slope_fit(rows: &[[f64; 3]], targets: &[f64]) -> Option<(f64, f64, f64)> 
         }
     }
     Some((m[0][3] / m[0][0], m[1][3] / m[1][1], m[2][3] / m[2][2]))
+}
+
+/// Time constant of the gate state's lag. Of 25, 50, 100, 200 and 400 ps, 25 ps left the least
+/// fit residual on most edges of the four study pads (study/residual.py).
+pub const GATE_TAU: f64 = 25e-12;
+
+/// Ku, Kd and the two gate couplings at one time. A coupling counts only with the sign that slows
+/// its device while the pad moves against it (the pullup's at most 0, the pulldown's at least 0),
+/// which makes it a positive capacitance on the pad; a coupling of the other sign is dropped and
+/// the rest refitted.
+fn gate_fit(rows: &[[f64; 4]], targets: &[f64]) -> Option<(f64, f64, [f64; 2])> {
+    if let Some(fit) = columns_fit(rows, targets, SLOPE_SPAN) {
+        if fit[2] <= 0.0 && fit[3] >= 0.0 {
+            return Some((fit[0], fit[1], [fit[2], fit[3]]));
+        }
+    }
+    // one coupling alone, the better of the two that keeps its sign
+    let mut best: Option<(f64, (f64, f64, [f64; 2]))> = None;
+    for keep in [2, 3] {
+        let three: Vec<[f64; 3]> = rows.iter().map(|row| [row[0], row[1], row[keep]]).collect();
+        let Some(fit) = columns_fit(&three, targets, SLOPE_SPAN) else { continue };
+        if (keep == 2 && fit[2] > 0.0) || (keep == 3 && fit[2] < 0.0) {
+            continue;
+        }
+        let residual: f64 = three.iter().zip(targets).map(|(row, y)| (y - fit[0] * row[0] - fit[1] * row[1] - fit[2] * row[2]).powi(2)).sum();
+        let couplings = if keep == 2 { [fit[2], 0.0] } else { [0.0, fit[2]] };
+        if best.as_ref().is_none_or(|(least, _)| residual < *least) {
+            best = Some((residual, (fit[0], fit[1], couplings)));
+        }
+    }
+    best.map(|(_, fit)| fit)
+}
+
+/// Least squares of the targets on N columns, Ku's and Kd's first, by elimination in column
+/// order on the normal equations. None where Ku and Kd can't be told apart, or where a later
+/// column keeps less than `span` of its squared length outside the columns before it.
+pub fn columns_fit<const N: usize>(rows: &[[f64; N]], targets: &[f64], span: f64) -> Option<[f64; N]> {
+    let mut m = vec![vec![0.0; N + 1]; N];
+    for (row, y) in rows.iter().zip(targets) {
+        for i in 0..N {
+            for j in 0..N {
+                m[i][j] += row[i] * row[j];
+            }
+            m[i][N] += row[i] * y;
+        }
+    }
+    let diagonal: Vec<f64> = (0..N).map(|i| m[i][i]).collect();
+    for pivot in 0..N {
+        let least = if pivot < 2 { 1e-12 } else { span };
+        if !(diagonal[pivot] > 0.0 && m[pivot][pivot] >= least * diagonal[pivot]) {
+            return None;
+        }
+        for row in pivot + 1..N {
+            let factor = m[row][pivot] / m[pivot][pivot];
+            let above = m[pivot].clone();
+            for col in pivot..=N {
+                m[row][col] -= factor * above[col];
+            }
+        }
+    }
+    let mut found = [0.0; N];
+    for row in (0..N).rev() {
+        let rest: f64 = (row + 1..N).map(|col| m[row][col] * found[col]).sum();
+        found[row] = (m[row][N] - rest) / m[row][row];
+    }
+    Some(found)
 }
 
 /// The slope term is fitted only at times where some fixture's slope is at least this share of the

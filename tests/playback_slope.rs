@@ -22,7 +22,7 @@ const SPAN: f64 = 4e-9;
 const FIRST: f64 = 0.5e-9;
 const HALF: f64 = 4.5e-9;
 const STOP: f64 = 9.5e-9;
-const NODES_SLOPE: Method = Method { surface: false, slope: true };
+const NODES_SLOPE: Method = Method { surface: false, slope: true, gate: false };
 
 /// Ku, Kd and the coupling capacitance in F after an edge: a 1 ns cosine from 0.5 ns, and a
 /// sine-squared bump of 2 pF peak from 0.3 ns to 1.9 ns. The bump outlasts the cosine because
@@ -421,7 +421,7 @@ fn surface_playback_is_defined_where_fixtures_cross() {
     let fixtures = [Load::fixture(50.0, 0.0), Load::fixture(50.0, SUPPLY), Load::fixture(50.0, 1.0), Load::fixture(220.0, 0.6)];
     let model = driver_into(&fixtures, true);
     let slots = fixtures.len();
-    for method in [Method { surface: true, slope: false }, Method { surface: true, slope: true }] {
+    for method in [Method { surface: true, slope: false, gate: false }, Method { surface: true, slope: true, gate: false }] {
         let shape = playback::shape(&model, 0, method);
         assert_eq!(shape.leftover, Leftover::Surface(slots));
         assert_eq!(shape.count(), 2 * slots + usize::from(method.slope));

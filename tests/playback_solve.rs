@@ -81,7 +81,7 @@ fn eleven_consistent_fixtures_give_the_known_k() {
     let waves = eleven(&model);
     let refs: Vec<&Waveform> = waves.iter().collect();
     let nodes: Vec<f64> = (0..=16).map(|i| SUPPLY * i as f64 / 16.0).collect();
-    let solved = switching_of(&model, &refs, 0, &Shape { leftover: Leftover::Nodes(nodes.clone()), slope: false }).unwrap();
+    let solved = switching_of(&model, &refs, 0, &Shape { leftover: Leftover::Nodes(nodes.clone()), slope: false, gate: false }).unwrap();
     let (mut worst_k, mut worst_left) = (0.0f64, 0.0f64);
     for (index, &time) in solved.times.iter().enumerate() {
         let (ku, kd) = known(time);
@@ -103,7 +103,7 @@ fn two_fixtures_are_the_two_by_two_solve() {
     let model = driver();
     let waves = eleven(&model);
     let pair = [&waves[0], &waves[1]];
-    let solved = switching_of(&model, &pair, 0, &Shape { leftover: Leftover::Nodes(vec![0.0, SUPPLY]), slope: false }).unwrap();
+    let solved = switching_of(&model, &pair, 0, &Shape { leftover: Leftover::Nodes(vec![0.0, SUPPLY]), slope: false, gate: false }).unwrap();
     let mut worst: f64 = 0.0;
     for (index, &time) in solved.times.iter().enumerate() {
         // the 2 x 2 solve of the rows (pullup, pulldown | driven current) of the two fixtures

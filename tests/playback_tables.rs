@@ -167,7 +167,7 @@ fn tolerance(amps: f64) -> f64 {
 /// current drawn from each pad.
 fn play_corners(folder: &Path, volts: &[f64]) -> (Vec<f64>, Vec<Vec<f64>>) {
     let model = zero_model(0.0);
-    let shape = Shape { leftover: Leftover::Nodes(NODES.to_vec()), slope: false };
+    let shape = Shape { leftover: Leftover::Nodes(NODES.to_vec()), slope: false, gate: false };
     let (rise, fall) = corner_tables();
     let stop = 6e-9;
     let sources = playback::pattern_sources(&rise, &fall, &[(FIRST, true), (SECOND, false)], stop).unwrap();
@@ -181,7 +181,7 @@ fn play_corners(folder: &Path, volts: &[f64]) -> (Vec<f64>, Vec<Vec<f64>>) {
 fn leftover_is_bilinear_in_time_and_voltage() {
     println!("leftover on nodes 0, 1.1, 2.0 and 3.3 V, rising then falling table: ngspice against the hand bilinear value within 1e-6 or 2 nA, off the grid, in the last interval of both axes, on a node, held 1 mV and 0.3 V past the end nodes and 5 ps and 1 ns past the last time, and across the falling edge");
     let model = zero_model(0.0);
-    let subckt = playback::subckt(&file_of(&model), &model, 0, &Shape { leftover: Leftover::Nodes(NODES.to_vec()), slope: false }, "tables_nodes");
+    let subckt = playback::subckt(&file_of(&model), &model, 0, &Shape { leftover: Leftover::Nodes(NODES.to_vec()), slope: false, gate: false }, "tables_nodes");
     assert!(subckt.contains("ccomp pad vss 0.000000e0"), "C_comp line: {subckt}");
     println!("  C_comp 0 F written as {:?} and accepted by ngspice", subckt.lines().find(|line| line.starts_with("ccomp")).unwrap());
 
@@ -265,7 +265,7 @@ fn pattern_holds_the_falling_state_before_the_first_edge() {
 fn slope_term_is_c_times_dv_dt() {
     println!("slope term: pad ramps of +3 V/ns and -2.25 V/ns, c(t) from 0.8, 2.6, 1.3 and 0.5 pF; the drawn current within 0.5 % of c * 1e-12 * dV/dt off the time grid, under 2 nA where the pad is still");
     let model = zero_model(0.0);
-    let shape = Shape { leftover: Leftover::Nodes(NODES.to_vec()), slope: true };
+    let shape = Shape { leftover: Leftover::Nodes(NODES.to_vec()), slope: true, gate: false };
     let zero = |times: &[f64]| vec![0.0; times.len()];
     let (rise_times, fall_times) = ([0.0, 0.4e-9, 1.1e-9, 1.5e-9], [0.0, 0.5e-9]);
     let mut rise = switching(&rise_times, vec![zero(&rise_times); NODES.len()]);
@@ -313,7 +313,7 @@ const C_PEAK: f64 = 2e-12;
 const STEP: f64 = 1e-12;
 const KEEP: usize = 5;
 const SPAN: f64 = 4e-9;
-const SURFACE: Method = Method { surface: true, slope: false };
+const SURFACE: Method = Method { surface: true, slope: false, gate: false };
 
 /// Ku, Kd and the coupling capacitance in F after an edge: a 1 ns cosine from 0.5 ns, and a
 /// sine-squared bump of 2 pF peak from 0.3 ns to 1.9 ns.
