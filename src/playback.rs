@@ -559,7 +559,7 @@ pub const GATE_TAU: f64 = 25e-12;
 /// its device while the pad moves against it (the pullup's at most 0, the pulldown's at least 0),
 /// which makes it a positive capacitance on the pad; a coupling of the other sign is dropped and
 /// the rest refitted.
-fn gate_fit(rows: &[[f64; 4]], targets: &[f64]) -> Option<(f64, f64, [f64; 2])> {
+pub fn gate_fit(rows: &[[f64; 4]], targets: &[f64]) -> Option<(f64, f64, [f64; 2])> {
     if let Some(fit) = columns_fit(rows, targets, SLOPE_SPAN) {
         if fit[2] <= 0.0 && fit[3] >= 0.0 {
             return Some((fit[0], fit[1], [fit[2], fit[3]]));
