@@ -65,10 +65,10 @@ struct VerifyArgs {
     /// run under signoff, at the corner that its variables give
     #[arg(long)]
     signoff: bool,
-    /// the playback: nodes+slope (the written models' playback: leftover current on fixed node
-    /// voltages and a slope term), nodes, surface (through each fixture's own pad voltage) or
-    /// surface+slope
-    #[arg(long, default_value = "nodes+slope")]
+    /// the playback: nodes+gate (the written models' playback: leftover current on fixed node
+    /// voltages and a gate state for each device), nodes, nodes+slope (a slope term), surface
+    /// (through each fixture's own pad voltage) or surface+slope
+    #[arg(long, default_value = "nodes+gate")]
     playback: String,
     /// keep the transistor results in build/cache and reuse them on a later run of the same decks
     #[arg(long)]

@@ -153,10 +153,10 @@ pub struct Method {
 
 impl Method {
     /// The playback of the written models and of sign-off: leftover current on fixed node
-    /// voltages and the slope term. Of the four, it alone kept the 4 mA pad within every limit
-    /// and cut the 16 mA and 30 mA pads' misses into their own fixtures from 19 % to 34 % down to
-    /// about 6 % (user guide, Strong drivers).
-    pub const DEFAULT: Method = Method { surface: false, slope: true, gate: false };
+    /// voltages and the gate state. Of the five candidates of the strong-driver study, three kept
+    /// the 4 mA pad within every limit and none the 16 mA, 30 mA or GPIO pad; of those three it
+    /// left the least worst error on each of the other three pads (user guide, Strong drivers).
+    pub const DEFAULT: Method = Method { surface: false, slope: false, gate: true };
     /// Leftover current on fixed node voltages, no slope term: the written models' playback
     /// before the slope term.
     pub const NODES: Method = Method { surface: false, slope: false, gate: false };

@@ -592,9 +592,10 @@ fn notes(pad: &Pad, waveforms: bool) -> Vec<String> {
         lines.push("to a mid-rail voltage.".into());
         lines.push("The figures of wedge-ibis's tran bench are for its playback of".into());
         lines.push("every waveform of an edge: Ku and Kd by least squares at each time,".into());
-        lines.push("a slope term (a capacitance, fitted beside them, times the pad's".into());
-        lines.push("slope) and the current they leave on node voltages every VDD/16,".into());
-        lines.push("all fitted from these tables alone.".into());
+        lines.push("a gate state for each device (its scale moves with the pad voltage".into());
+        lines.push("less a 25 ps lag of it, by a coupling fitted beside Ku and Kd) and".into());
+        lines.push("the current they leave on node voltages every VDD/16, all fitted".into());
+        lines.push("from these tables alone.".into());
     } else {
         lines.push("The waveform tables are left out until they meet their limits.".into());
     }
