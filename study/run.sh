@@ -10,7 +10,7 @@ jobs=${1:-2}
 shift || true
 pads=("$@")
 [ ${#pads[@]} -gt 0 ] || pads=(sg13g2_iopadinout4ma sg13g2_iopadinout16ma sg13g2_iopadinout30ma sky130_fd_io__top_gpiov2)
-methods=(nodes surface nodes+slope surface+slope)
+methods=(nodes surface nodes+slope surface+slope nodes+gate)
 mkdir -p build/study
 cargo build --release --offline
 labels=()
@@ -40,7 +40,7 @@ for pad in "${pads[@]}"; do
     case $pad in
         sg13g2_iopadinout16ma | sg13g2_iopadinout30ma)
             python3 study/capacitive.py build/study/capacitive "pads/$pad.toml"
-            study "${pad}_capacitive" "build/study/capacitive/$pad.toml" build/study/capacitive nodes nodes+slope surface+slope
+            study "${pad}_capacitive" "build/study/capacitive/$pad.toml" build/study/capacitive nodes nodes+slope surface+slope nodes+gate
             ;;
     esac
 done
