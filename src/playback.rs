@@ -560,6 +560,9 @@ pub const GATE_TAU: f64 = 25e-12;
 /// which makes it a positive capacitance on the pad; a coupling of the other sign is dropped and
 /// the rest refitted.
 pub fn gate_fit(rows: &[[f64; 4]], targets: &[f64]) -> Option<(f64, f64, [f64; 2])> {
+    if rows.iter().flatten().chain(targets).any(|value| !value.is_finite()) {
+        return None;
+    }
     if let Some(fit) = columns_fit(rows, targets, SLOPE_SPAN) {
         if fit[2] <= 0.0 && fit[3] >= 0.0 {
             return Some((fit[0], fit[1], [fit[2], fit[3]]));
@@ -584,8 +587,12 @@ pub fn gate_fit(rows: &[[f64; 4]], targets: &[f64]) -> Option<(f64, f64, [f64; 2
 
 /// Least squares of the targets on N columns, Ku's and Kd's first, by elimination in column
 /// order on the normal equations. None where Ku and Kd can't be told apart, or where a later
-/// column keeps less than `span` of its squared length outside the columns before it.
+/// column keeps less than `span` of its squared length outside the columns before it, or where an
+/// input is not a number.
 pub fn columns_fit<const N: usize>(rows: &[[f64; N]], targets: &[f64], span: f64) -> Option<[f64; N]> {
+    if rows.iter().flatten().chain(targets).any(|value| !value.is_finite()) {
+        return None;
+    }
     let mut m = vec![vec![0.0; N + 1]; N];
     for (row, y) in rows.iter().zip(targets) {
         for i in 0..N {

@@ -711,7 +711,6 @@ fn garbled_gate_inputs_fail_clearly() {
 }
 
 #[test]
-#[ignore = "listed miss: gate_fit gives Some for a NaN target (NaN Ku, Kd, bu) and for a NaN in one coupling column (a fit on the other coupling); switching_of refuses NaN samples before either can reach it"]
 fn gate_fit_refuses_nan_input() {
     println!("gate_fit on four good rows but for a NaN target, then a NaN gate current in the bd column: None in both, as for a NaN pullup current");
     let rows = orthogonal_rows();

@@ -169,14 +169,14 @@ The misses follow the gates of the last driver stage, which the tran bench repor
 
 ## Playback and verification
 
-`wedge-ibis play` writes one subcircuit for each model and column, with ports `pad vdd vss ku kd l0 l1 ...`; the last `l` port carries the slope term's capacitance in pF. The pullup and pulldown are B sources scaled by the voltages on `ku` and `kd`, the clamps are B sources of their tables, a leftover current is a B source weighted by the voltages on the `l` ports, and C_comp is a capacitor from the pad to `vss`. Where the model has the C_comp parts, each is a capacitor from the pad to its own rail: the pullup and power clamp parts to `vdd`, the pulldown and gnd clamp parts to `vss`. ngspice's `pwl()` extrapolates linearly past the ends of a table, and the clamp tables' zero rows keep that extrapolation at zero.
+`wedge-ibis play` writes one subcircuit for each model and column, with ports `pad vdd vss ku kd l0 l1 ...`; after the leftover ports come the slope term's capacitance in pF or the gate state's two couplings, pullup first, where the playback has them. The pullup and pulldown are B sources scaled by the voltages on `ku` and `kd`, the clamps are B sources of their tables, a leftover current is a B source weighted by the voltages on the `l` ports, and C_comp is a capacitor from the pad to `vss`. Where the model has the C_comp parts, each is a capacitor from the pad to its own rail: the pullup and power clamp parts to `vdd`, the pulldown and gnd clamp parts to `vss`. ngspice's `pwl()` extrapolates linearly past the ends of a table, and the clamp tables' zero rows keep that extrapolation at zero.
 
 Ku(t) and Kd(t) are solved from every waveform of an edge, on the union of their time points:
 
 1. Each fixture's driven current is its fixture current, (V_fixture − V)/R_fixture less C_fixture·dV/dt, less the C_comp current and the clamp currents at its pad voltage.
 2. Its settled error against the static tables, at the first and at the last point, is removed and spread over the edge by the fixture's own progress from its first to its last voltage, so that Ku and Kd start and end at exactly 0 and 1.
 3. Ku and Kd are the least-squares pair over all fixtures at each time. With two fixtures this is the 2 × 2 solve.
-4. With the slope term, a capacitance c(t) is fitted beside them, as the least-squares triple of Ku, Kd and c against the fixtures' currents, with each fixture's row holding its pullup current, its pulldown current and its pad's slope. It is fitted only while some fixture moves at a tenth or more of the edge's fastest slope, only where the slopes are not already spanned by the pullup and pulldown currents, and never below zero; elsewhere c is 0 and Ku and Kd are the pair of step 3. The subcircuit takes c(t)·dV(pad)/dt from the pad, through a 1 pF capacitor on a copy of the pad voltage (a `ddt()` in a B source stalled ngspice's time step).
+4. With the gate state (`--playback nodes+gate`, the written models' playback), each device's scale also moves with a gate state g, the pad voltage less its first-order lag of 25 ps: the pullup carries Ku + bu·g and the pulldown Kd + bd·g, and the couplings bu(t) and bd(t) are fitted beside Ku and Kd as the least-squares set over the fixtures. They are fitted only while some fixture moves at a tenth or more of the edge's fastest slope, only where their columns are not already spanned by the pullup and pulldown currents, and only with the sign that slows the device while the pad moves against it (bu ≤ 0, bd ≥ 0); a coupling of the other sign is dropped and the rest refitted. The subcircuit takes g from an RC lag on a copy of the pad voltage. With the slope term instead (`--playback nodes+slope`), a capacitance c(t), never below zero, is fitted the same way and the subcircuit takes c(t)·dV(pad)/dt from the pad through a 1 pF capacitor on a copy of the pad voltage (a `ddt()` in a B source stalled ngspice's time step).
 5. What the fit leaves unexplained in each fixture is placed at that fixture's pad voltage and interpolated linearly onto fixed node voltages, held flat beyond the lowest and highest fixture voltage of that time. The playback's leftover current is the sum of tents in V(pad) on the nodes, each scaled by its node's pwl source.
 
 The nodes are every sixteenth of the column's pad supply, 17 for the IHP pad, and they contain every fixture voltage of the default set. On the fixture voltages alone (11 nodes), the playback missed its own mid-rail fixtures by up to 6.07 % in 20 % to 80 % time (50 Ω to 5/8 VDD at typ), because the 50 Ω and 220 Ω fixtures near one voltage leave different currents, and widely spaced nodes blend them. Denser grids follow the fixtures more closely but the 150 Ω load to 0.6 VDD less so:
@@ -263,6 +263,57 @@ A simulator that reads only the first two waveforms of each edge gets the two-fi
 | max | 3.297 % (r75_half) | 21.593 % (d3_line60, far end) |
 
 The written C_comp is the driver-off mean. With the driven mean instead (13 % to 15 % higher by the three-bias mean of an earlier release), the same tran bench gave a worst 20 % to 80 % error of 3.92 % (typ), 2.32 % (min) and 3.77 % (max), a little better on the edges, but ccomp_err_pct against the driver-off pad would then be 13 % to 15 %, over its 5 % limit. That comparison was run once on a copy of the written model with each C_comp and its parts scaled to the driven mean, and is not repeated in CI.
+
+## Strong drivers
+
+A strong pad's waveforms are harder to play back than the 4 mA pad's: its output devices' gates turn on and off later the larger and faster the pad swings, through the gate-drain capacitance against the predriver, so one Ku(t) and Kd(t) cannot follow every load. With the playback on nodes alone, the 16 mA and 30 mA pads missed even their own fixtures, by up to 28.8 % and 33.8 % in 20 % to 80 % time. `pads/sg13g2_iopadinout16ma.toml` and `pads/sg13g2_iopadinout30ma.toml` describe those pads with the 4 mA pad's loads, so that you can repeat the study of the playbacks that `--playback` selects:
+
+    study/run.sh 2
+
+It builds the four pads on two workers each, runs `wedge-ibis verify PAD.toml --bench tran --ibs build/candidates/STEM.ibs --playback P --reuse` for every playback (the first fills `build/cache`, the others reuse its transistor runs), repeats the 16 mA and 30 mA pads with two capacitive fixtures added (1 kΩ to VDD/2 with 2 pF and 8 pF, `study/capacitive.py`), and prints the tables below with `study/summarise.py`. `python3 study/residual.py build/candidates/*.ibs` gives the fit residual of each representation from the waveform tables alone. `study/strong_drivers.md` holds the full report, every column and the fit residual included.
+
+| `--playback` | Adds to Ku(t) and Kd(t) |
+| --- | --- |
+| nodes | leftover current on node voltages every VDD/16 (the playback before this study) |
+| surface | the leftover through each fixture's own pad voltage, made monotone and pooled where fixtures meet or cross |
+| nodes+slope | as nodes, and a slope term |
+| surface+slope | as surface, and a slope term |
+| nodes+gate | as nodes, and a gate state for each device (the written models' playback) |
+
+Worst error on the verification loads and on the model's own fixtures, typ / min / max:
+
+| Run | Loads: delay (%) | Loads: 20-80 % (%) | Fixtures: delay (%) | Fixtures: 20-80 % (%) | Largest voltage error (% of swing) |
+| --- | --- | --- | --- | --- | --- |
+| sg13g2_IOPadInOut4mA, nodes | 0.5 / 0.3 / 0.7 | 4.2 / 2.7 / 3.3 | 0.5 / 0.3 / 0.7 | 4.4 / 2.9 / 4.2 | 2.7 |
+| sg13g2_IOPadInOut4mA, surface | 0.4 / 0.3 / 0.6 | 2.6 / 1.4 / 3.5 | 0.6 / 0.3 / 1.2 | 4.4 / 4.0 / 6.9 | 4.3 |
+| sg13g2_IOPadInOut4mA, nodes+slope | 0.5 / 0.3 / 0.7 | 3.5 / 1.9 / 3.3 | 0.5 / 0.3 / 0.7 | 3.9 / 2.0 / 3.6 | 2.4 |
+| sg13g2_IOPadInOut4mA, surface+slope | 0.4 / 0.3 / 0.6 | 2.1 / 1.3 / 2.9 | 0.6 / 0.3 / 1.2 | 4.2 / 3.2 / 6.6 | 4.3 |
+| sg13g2_IOPadInOut4mA, nodes+gate | 0.5 / 0.3 / 0.7 | 3.8 / 1.9 / 3.3 | 0.5 / 0.3 / 0.7 | 4.2 / 2.1 / 3.7 | 2.4 |
+| sg13g2_IOPadInOut16mA, nodes | 1.9 / 1.7 / 3.2 | 15.2 / 12.2 / 15.9 | 2.4 / 1.4 / 2.6 | 25.4 / 19.1 / 28.8 | 12.8 |
+| sg13g2_IOPadInOut16mA, surface | 1.6 / 1.2 / 3.2 | 10.2 / 9.1 / 18.8 | 2.7 / 2.2 / 2.7 | 19.3 / 23.4 / 21.4 | 16.9 |
+| sg13g2_IOPadInOut16mA, nodes+slope | 1.9 / 1.0 / 3.2 | 8.1 / 3.4 / 8.7 | 0.6 / 0.4 / 0.7 | 5.4 / 4.6 / 6.1 | 2.9 |
+| sg13g2_IOPadInOut16mA, surface+slope | 1.8 / 0.9 / 3.2 | 6.8 / 3.3 / 7.3 | 0.6 / 0.6 / 0.8 | 6.6 / 3.2 / 5.7 | 3.1 |
+| sg13g2_IOPadInOut16mA, nodes+gate | 1.5 / 0.9 / 3.2 | 6.8 / 3.5 / 6.5 | 0.5 / 0.4 / 0.7 | 8.3 / 6.5 / 7.5 | 3.1 |
+| sg13g2_IOPadInOut30mA, nodes | 3.8 / 2.4 / 3.6 | 10.1 / 15.5 / 11.7 | 4.4 / 3.5 / 4.2 | 33.8 / 29.0 / 31.6 | 16.6 |
+| sg13g2_IOPadInOut30mA, surface | 3.8 / 1.8 / 3.6 | 19.3 / 12.6 / 17.2 | 3.8 / 3.2 / 3.6 | 23.3 / 21.2 / 31.1 | 15.4 |
+| sg13g2_IOPadInOut30mA, nodes+slope | 8.3 / 5.6 / 7.2 | 7.1 / 8.1 / 8.6 | 0.6 / 0.5 / 0.5 | 6.1 / 5.7 / 4.8 | 11.2 |
+| sg13g2_IOPadInOut30mA, surface+slope | 8.1 / 5.6 / 6.9 | 6.6 / 6.7 / 8.7 | 0.8 / 0.7 / 0.6 | 5.3 / 5.8 / 5.1 | 11.0 |
+| sg13g2_IOPadInOut30mA, nodes+gate | 6.3 / 5.3 / 5.7 | 6.3 / 7.8 / 7.9 | 0.5 / 0.5 / 0.4 | 8.5 / 8.1 / 6.2 | 9.6 |
+| sky130_fd_io__top_gpiov2, nodes | 5.7 / 3.2 / 1.8 | 14.9 / 16.4 / 10.7 | 1.0 / 3.3 / 4.1 | 4.2 / 12.0 / 22.3 | 7.3 |
+| sky130_fd_io__top_gpiov2, surface | 5.7 / 3.5 / 1.9 | 14.8 / 15.9 / 10.6 | 2.0 / 3.2 / 2.7 | 4.3 / 8.3 / 5.7 | 7.2 |
+| sky130_fd_io__top_gpiov2, nodes+slope | 5.7 / 3.9 / 1.8 | 15.2 / 16.6 / 10.9 | 1.0 / 3.5 / 2.6 | 2.9 / 12.4 / 21.2 | 7.3 |
+| sky130_fd_io__top_gpiov2, surface+slope | 5.7 / 3.7 / 2.0 | 15.0 / 16.1 / 10.8 | 2.0 / 4.4 / 2.7 | 4.0 / 8.4 / 4.2 | 7.2 |
+| sky130_fd_io__top_gpiov2, nodes+gate | 5.7 / 4.1 / 2.4 | 15.1 / 16.5 / 10.8 | 1.1 / 3.6 / 2.5 | 2.9 / 12.4 / 7.1 | 7.3 |
+| sg13g2_IOPadInOut16mA with capacitive fixtures, nodes | 1.9 / 1.7 / 3.2 | 15.6 / 12.4 / 15.9 | 2.4 / 1.3 / 2.6 | 25.7 / 19.2 / 29.0 | 12.9 |
+| sg13g2_IOPadInOut16mA with capacitive fixtures, nodes+slope | 1.4 / 1.0 / 2.6 | 7.9 / 4.4 / 8.0 | 0.8 / 0.7 / 0.9 | 5.4 / 4.6 / 5.8 | 3.7 |
+| sg13g2_IOPadInOut16mA with capacitive fixtures, surface+slope | 0.9 / 1.0 / 2.6 | 6.6 / 4.1 / 6.8 | 0.9 / 0.6 / 1.1 | 6.2 / 4.1 / 6.4 | 4.0 |
+| sg13g2_IOPadInOut16mA with capacitive fixtures, nodes+gate | 1.0 / 0.7 / 2.6 | 6.9 / 3.9 / 6.3 | 0.7 / 0.6 / 0.8 | 8.4 / 6.3 / 6.9 | 3.2 |
+| sg13g2_IOPadInOut30mA with capacitive fixtures, nodes | 2.4 / 2.4 / 3.6 | 10.1 / 15.0 / 13.3 | 4.4 / 3.5 / 4.2 | 33.8 / 29.0 / 31.6 | 16.8 |
+| sg13g2_IOPadInOut30mA with capacitive fixtures, nodes+slope | 3.1 / 1.8 / 2.1 | 7.7 / 8.8 / 5.1 | 1.2 / 1.0 / 1.3 | 6.1 / 8.3 / 6.3 | 4.8 |
+| sg13g2_IOPadInOut30mA with capacitive fixtures, surface+slope | 1.8 / 1.3 / 1.3 | 7.9 / 8.7 / 6.1 | 1.5 / 0.9 / 0.8 | 6.7 / 8.7 / 5.1 | 4.6 |
+| sg13g2_IOPadInOut30mA with capacitive fixtures, nodes+gate | 3.1 / 1.0 / 1.8 | 6.6 / 8.4 / 5.0 | 0.8 / 0.6 / 0.9 | 8.1 / 8.7 / 8.7 | 4.6 |
+
+These figures are from builds of the four pads at f352018 (the capacitive copies at 47b4037, whose changes touch only the playback and the [Notes]) and tran benches run outside CI at 6e9c273, and at 4dc932e for nodes+gate. The limits are 5 % for both figures. On the 4 mA pad, nodes, nodes+slope and nodes+gate meet every limit, and no playback meets them on the 16 mA, 30 mA or GPIO pad. Of the three that keep the 4 mA pad, nodes+gate leaves the least worst figure over loads and fixtures on each of the other three (16 mA 8.29 %, 30 mA 8.49 %, GPIO 16.46 %, against 8.66 %, 8.60 % and 21.18 % with nodes+slope), so it is the playback of `verify`, `play` and sign-off, and the [Notes] of every written model say so. The verification loads took part in this choice, so they are not independent of it. The fixture surface misses the 4 mA pad's own fixtures at max (6.9 %): at one instant the strong pads' fixture currents are not a function of time and pad voltage alone. Capacitive fixtures bring the 30 mA pad's delays into c10p and rc22_15p within 3.1 %, but leave its 20 % to 80 % misses, so the descriptions keep the fourteen resistive fixtures. The GPIO's misses are on falling edges, where its pull-down gate reaches its mid level nanoseconds later the larger the swing, which a 25 ps gate state does not follow. The 16 mA and 30 mA pads are not in CI, and each stands in `signoff/pending` with its misses.
 
 ## Sign-off
 
