@@ -155,8 +155,8 @@ The plan changed after the third review's measurements: loads drawn with a new s
    * - 23
      - minor
      - The fixture surface does not reproduce its fixtures by construction.
-     - Not built yet. The study of the strong-driver playback candidates, the fixture surface judged by measurement only and capacitive fixtures among them, stands in ``wedge-ibis:strong_driver_playback``.
-     - ``signoff/pending``.
+     - The fixture surface is a playback of ``verify --playback surface`` and ``surface+slope``, judged by measurement only: its points are made monotone in pad voltage and pooled where fixtures meet or cross. It missed the 4 mA pad's own fixtures (6.9 % in 20 % to 80 % time at max) and left the 16 mA and 30 mA pads' fixtures 19 % to 31 % off, so the written models use the gate-state playback. Capacitive fixtures were measured as a candidate and are not in the pad descriptions.
+     - ``tests/playback_slope.rs`` and ``tests/playback_tables.rs``: crossing fixtures give finite rows and no step larger than the fixtures' own change and difference; the study table of the user guide (Strong drivers), from the runs that ``study/strong_drivers.md`` names.
    * - 24
      - minor
      - No lock to copy, and a row both locked and in a configuration is an error.

@@ -2,7 +2,7 @@
 
 wedge-ibis turns a transistor-level I/O pad of an open PDK into an IBIS 4.0 model. It renders ngspice decks from the templates in `decks/`, runs ngspice in batch mode, extracts the IBIS tables from the results and writes the `.ibs` file. It then plays the model back in ngspice against the transistor pad at voltages that the tables never held, and reports the error of each figure.
 
-Two pads are built and signed off in CI. `sg13g2_IOPadInOut4mA` of ihp-sg13g2 is signed off with its I-V tables, C_comp and its parts, [Ramp] and the waveform tables. `sky130_fd_io__top_gpiov2` of sky130A, in its strong push-pull mode, is signed off with its I-V tables, C_comp and its parts and [Ramp]; its waveform tables miss the tran bench on falling edges into capacitive loads and are left out of the written model. Those misses and the parts of the model that are not built yet stand in `signoff/pending`.
+Two pads are built and signed off in CI. `sg13g2_IOPadInOut4mA` of ihp-sg13g2 is signed off with its I-V tables, C_comp and its parts, [Ramp] and the waveform tables. `sky130_fd_io__top_gpiov2` of sky130A, in its strong push-pull mode, is signed off with its I-V tables, C_comp and its parts and [Ramp]; its waveform tables miss the tran bench on falling edges into capacitive loads and are left out of the written model. Those misses and the parts of the model that are not built yet stand in `signoff/pending`. Two stronger IHP pads, `sg13g2_IOPadInOut16mA` and `sg13g2_IOPadInOut30mA`, have pad descriptions in `pads/` for the strong-driver study of the user guide; they are not in CI yet, and their misses stand in `signoff/pending` too.
 
 ## Requirements
 
@@ -35,7 +35,8 @@ The stages can also be run one at a time. Each stage reads only what the stage b
 | `wedge-ibis extract PAD.toml` | run folders | `build/ibis/PAD.ibs`, `build/candidates/PAD.ibs`, `build/reports/PAD.extract.md` |
 | `wedge-ibis build PAD.toml [--jobs N]` | as simulate, then extract | as both |
 | `wedge-ibis play PAD.ibs` | `.ibs` | `build/play/PAD/MODEL_COLUMN.sp` |
-| `wedge-ibis verify PAD.toml --bench quick\|tran [--ibs FILE] [--column C] [--signoff]` | `.ibs`, pad description, kit | figures on stdout, `build/reports/PAD.BENCH.*.md` (with `--signoff`, in signoff's run folder) |
+| `wedge-ibis verify PAD.toml --bench quick\|tran [--ibs FILE] [--column C] [--signoff] [--playback P] [--reuse]` | `.ibs`, pad description, kit | figures on stdout, `build/reports/PAD.BENCH.*.md` (with `--signoff`, in signoff's run folder); `--playback` picks the playback (default `nodes+gate`, the written models'), `--reuse` keeps the transistor runs in `build/cache` for a later run |
+| `study/run.sh [JOBS]` | pad descriptions, kit | `build/study/`, the strong-driver study's tables on stdout |
 | `cargo run --release --example schedule_study -- PAD.toml` | pad description, kit | `build/reports/PAD.schedule_study.md`, the tran bench's transistor figures with half its step and twice its windows |
 
 `--jobs` defaults to the number of cores, and each run prints a progress line on stderr. A failed ngspice run, an error line in its log, a short or gapped sweep or an unreadable line stops the build, names the run folder and leaves no `.ibs`. A failed build also removes the models that an earlier build of the same pad description wrote, even where the description itself no longer loads.
@@ -57,10 +58,10 @@ The quick bench compares the playback with the transistor pad at 1,140 voltages 
 | --- | --- | --- | --- | --- | --- |
 | iv_err_pct | quick | 5 % or 10 µA | 0.907 | 0.908 | 0.999 |
 | clamp_err_pct | quick | 5 % or 10 µA | 0.941 | 0.960 | 0.985 |
-| ccomp_err_pct | quick | 5 % | 0.016 | 0.017 | 0.014 |
+| ccomp_err_pct | quick | 5 % | 0.016 | 0.017 | 0.015 |
 | level_err_pct | quick | 5 % | 0.680 | 0.658 | 0.876 |
 | delay_err_pct | tran | 5 % or 2 ps | 0.509 | 0.315 | 0.675 |
-| edge_err_pct | tran | 5 % | 4.386 | 2.896 | 4.183 |
+| edge_err_pct | tran | 5 % | 4.163 | 2.072 | 3.674 |
 
 sky130_fd_io__top_gpiov2, whose written model has no waveforms, so its quick bench runs no edge and it has no tran bench:
 
@@ -70,7 +71,7 @@ sky130_fd_io__top_gpiov2, whose written model has no waveforms, so its quick ben
 | clamp_err_pct | quick | 5 % or 10 µA | 1.168 | 0.829 | 2.140 |
 | ccomp_err_pct | quick | 5 % | 0.025 | 0.011 | 0.014 |
 
-These figures are from `signoff run signoff/ihp_sg13g2.toml -v -j 2` and `signoff run signoff/sky130.toml -v -j 4` on main at 2ae716d, run outside CI on builds of both pads at that commit's code; `.ci/run` runs the same commands and prints each bench's report, every load, fixture and edge included, and both ended in `SIGNOFF PASS`. While C_comp was the mean of 13 AC biases and the quick bench took 11, the GPIO's ccomp_err_pct was 4.526 % at typ, because its driver-off capacitance has a narrow peak from its input stage (0.91 pF at 1.32 V against about 0.56 pF around it), on which the 11 biases landed and the 13 did not. The GPIO's waveforms miss the tran bench's 20 % to 80 % limit by up to 16.4 % on the verification loads (line33 far end, falling, min) and 22.3 % into its own fixtures (220 Ω to 0.25 VDD, falling, max) on this build's candidate; `signoff/pending` lists each miss.
+The IHP figures are from `signoff run signoff/ihp_sg13g2.toml -v -j 3` at edb8d81, with the gate-state playback, and the GPIO's from `signoff run signoff/sky130.toml -v -j 4` on main at 2ae716d (this build of the GPIO model is byte-identical to that one), run outside CI on builds at those commits' code; `.ci/run` runs the same commands and prints each bench's report, every load, fixture and edge included, and both ended in `SIGNOFF PASS`. While C_comp was the mean of 13 AC biases and the quick bench took 11, the GPIO's ccomp_err_pct was 4.526 % at typ, because its driver-off capacitance has a narrow peak from its input stage (0.91 pF at 1.32 V against about 0.56 pF around it), on which the 11 biases landed and the 13 did not. The GPIO's waveforms miss the tran bench's 20 % to 80 % limit by up to 16.5 % on the verification loads (line33 far end, falling, min) and 12.4 % into its own fixtures (220 Ω to 0.75 VDD, falling, min) on this build's candidate with the gate-state playback; `signoff/pending` lists each miss.
 
 Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project before it rebuilds and reruns one row. The reader's rules refuse three of them, so every figure of their bench is printed as a miss (1,000,000 %), and the comparison itself catches the other three. The values are from the same runs.
 
@@ -81,7 +82,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 | C_comp and its parts scaled by 1000 | ccomp_err_pct | 99,899 % | 99,905 % |
 | rising and falling waveforms swapped | level_err_pct | refused | pending, no waveforms |
 | both clamp tables doubled, zero end points kept | clamp_err_pct | 102.0 % | 104.3 % |
-| every waveform's time axis stretched by 1.5 | edge_err_pct | 54.3 % | pending, no waveforms |
+| every waveform's time axis stretched by 1.5 | edge_err_pct | 52.9 % | pending, no waveforms |
 
 The tran bench takes its step and windows from the pad description, never from the model under test, so the fault runs take the transistor side of their bench from the cache of the clean run and run only the playback (the runner prints "done from the cache"). The exception is the quick bench's driver-low deck of a model that the reader refuses: that deck then runs no edge, so it differs from the clean run's and runs again.
 

@@ -195,10 +195,10 @@ Loads drawn at random after the method was fixed are the check on loads that too
 
 | Load | Column and edge | Figure | Transistor | Playback | Error | Two waveforms | Largest voltage error |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 30.9 Ω, 83.9 Ω 0.28 ns line, 3.36 pF | typ, falling | 20 % to 80 % time | 4229.2 ps | 3837.0 ps | 9.274 % | 9.386 % | 2.511 % of the swing |
-| 46.1 Ω, 54.8 Ω 1.81 ns line, 4.40 pF | min, rising | delay | 25833.1 ps | 24415.4 ps | 5.488 % | 5.470 % | 0.478 % of the swing |
+| 30.9 Ω, 83.9 Ω 0.28 ns line, 3.36 pF | typ, falling | 20 % to 80 % time | 4229.2 ps | 3834.5 ps | 9.334 % | 9.386 % | 2.438 % of the swing |
+| 46.1 Ω, 54.8 Ω 1.81 ns line, 4.40 pF | min, rising | delay | 25833.1 ps | 24420.3 ps | 5.469 % | 5.470 % | 0.466 % of the swing |
 
-At those columns their far ends are within 1.2 %. Neither miss is a plateau or a slow tail. The near end moves in steps as the line's reflections return, and the playback's crossing moves to another step: the 80 % crossing comes 393.6 ps early where the transistor's slope (0.476 V/ns) and the playback's voltage error (58.68 mV behind) give 123.2 ps late, and the 50 % crossing 1417.7 ps early against 14.6 ps late (0.233 V/ns, 3.40 mV behind). When the playback crosses, the transistor lies 9.28 mV and 1.71 mV short of the level. The two-waveform playback misses by about as much, so the extra fixtures do not cause it. The figures are from `cargo test --release --offline --test drawn_loads -- --nocapture` on main at 2ae716d, with the sample whose C_comp comes from the charge, which runs each load alone through `wedge-ibis verify --bench tran --column COLUMN --ibs models/sg13g2_iopadinout4ma.ibs` on a copy of the pad description. Drawn loads are a score and not a gate, so they stay out of the pad's verification loads, and each miss stands in `signoff/pending` with its figures.
+At those columns their far ends are within 1.2 %. Neither miss is a plateau or a slow tail. The near end moves in steps as the line's reflections return, and the playback's crossing moves to another step: the 80 % crossing comes 394.5 ps early where the transistor's slope (0.476 V/ns) and the playback's voltage error (58.32 mV behind) give 122.4 ps late, and the 50 % crossing 1412.9 ps early against 16.2 ps late (0.233 V/ns, 3.76 mV behind). When the playback crosses, the transistor lies 9.43 mV and 1.42 mV short of the level. The two-waveform playback misses by about as much, so the extra fixtures do not cause it. The figures are from `cargo test --release --offline --test drawn_loads -- --nocapture` at edb8d81, with the gate-state playback and the sample whose C_comp comes from the charge, which runs each load alone through `wedge-ibis verify --bench tran --column COLUMN --ibs models/sg13g2_iopadinout4ma.ibs` on a copy of the pad description. Drawn loads are a score and not a gate, so they stay out of the pad's verification loads, and each miss stands in `signoff/pending` with its figures.
 
 A bench drives `ku`, `kd` and each `l` port with pwl sources that start each edge's table at the start of its data edge and hold its last value until the next edge.
 
@@ -244,15 +244,15 @@ A current error is reported as 100·|ΔI| / max(|I|, 200 µA), so that 5 % stand
 
 ## Accuracy of the waveforms
 
-With the fourteen fixtures and the least-squares playback, the IHP model meets every limit at every column, so its waveforms are written. The figures below are from the tran and quick benches of `signoff run signoff/ihp_sg13g2.toml -v -j 2` on main at 2ae716d, run outside CI with the model of that commit, whose C_comp comes from the charge. `.ci/run` prints the same reports from `build/signoff/ihp_sg13g2/spec/BENCH/COLUMN/`.
+With the fourteen fixtures and the gate-state playback, the IHP model meets every limit at every column, so its waveforms are written. The figures below are from the tran and quick benches of `signoff run signoff/ihp_sg13g2.toml -v -j 3` at edb8d81, run outside CI with the model of that commit, whose C_comp comes from the charge. `.ci/run` prints the same reports from `build/signoff/ihp_sg13g2/spec/BENCH/COLUMN/`.
 
 | Column | Loads: delay, worst | Loads: 20-80 %, worst | Own fixtures: delay, worst | Own fixtures: 20-80 %, worst | level_err_pct |
 | --- | --- | --- | --- | --- | --- |
-| typ | 0.464 % (d1_r50_030) | 4.186 % (d2_r150_060) | 0.509 % | 4.386 % (220 Ω to 3/4 VDD) | 0.680 % |
-| min | 0.307 % (rc22_15p) | 2.700 % (d2_r150_060) | 0.315 % | 2.896 % (220 Ω to 3/4 VDD) | 0.658 % |
-| max | 0.675 % (d2_r150_060) | 3.269 % (d2_r150_060) | 0.663 % | 4.183 % (220 Ω to 3/4 VDD) | 0.876 % |
+| typ | 0.464 % (d1_r50_030) | 3.790 % (d2_r150_060) | 0.509 % | 4.163 % (50 Ω to 5/8 VDD) | 0.680 % |
+| min | 0.310 % (rc22_15p) | 1.874 % (d2_r150_060) | 0.315 % | 2.072 % (50 Ω to 5/8 VDD) | 0.658 % |
+| max | 0.675 % (d2_r150_060) | 3.269 % (d2_r150_060) | 0.663 % | 3.674 % (50 Ω to 3/4 VDD) | 0.876 % |
 
-The loads are the seven of the pad description, lines at both ends. The largest voltage difference over an edge is 2.65 % of the swing on a load (d1_r50_030 at max) and 2.38 % on a fixture (50 Ω to 5/8 VDD at max). level_err_pct is set by the waveforms' ends against the DC levels of the I-V tables; the levels on the quick load agree within 0.32 %.
+The loads are the seven of the pad description, lines at both ends. The largest voltage difference over an edge is 2.16 % of the swing on a load (d1_r50_030 at max) and 2.38 % on a fixture (50 Ω to 5/8 VDD at max). With the playback on nodes alone, in the sign-off run at 2ae716d, the worst 20 % to 80 % errors were 4.386 %, 2.896 % and 4.183 %, all into 220 Ω to 3/4 VDD. level_err_pct is set by the waveforms' ends against the DC levels of the I-V tables; the levels on the quick load agree within 0.32 %.
 
 A simulator that reads only the first two waveforms of each edge gets the two-fixture model, reported by the same tran bench and not judged:
 
@@ -262,7 +262,7 @@ A simulator that reads only the first two waveforms of each edge gets the two-fi
 | min | 2.755 % (r75_half) | 15.855 % (d2_r150_060) |
 | max | 3.297 % (r75_half) | 21.593 % (d3_line60, far end) |
 
-The written C_comp is the driver-off mean. With the driven mean instead (13 % to 15 % higher by the three-bias mean of an earlier release), the same tran bench gave a worst 20 % to 80 % error of 3.92 % (typ), 2.32 % (min) and 3.77 % (max), a little better on the edges, but ccomp_err_pct against the driver-off pad would then be 13 % to 15 %, over its 5 % limit. That comparison was run once on a copy of the written model with each C_comp and its parts scaled to the driven mean, and is not repeated in CI.
+The written C_comp is the driver-off mean. With the driven mean instead (13 % to 15 % higher by the three-bias mean of an earlier release), the same tran bench with the playback on nodes alone gave a worst 20 % to 80 % error of 3.92 % (typ), 2.32 % (min) and 3.77 % (max), a little better on the edges, but ccomp_err_pct against the driver-off pad would then be 13 % to 15 %, over its 5 % limit. That comparison was run once on a copy of the written model with each C_comp and its parts scaled to the driven mean, and is not repeated in CI.
 
 ## Strong drivers
 
