@@ -2,22 +2,12 @@
 
 mod common;
 
-use std::f64::consts::PI;
+use common::synthetic::{bump, central, cosine, driver, file_of, kept, play_loads, rk4, run, six_fixtures, swing, waveform, Load, C_COMP, KEEP, SPAN, STEP, SUPPLY};
 use std::fmt::Write;
 use std::path::Path;
-use std::process::Command;
-use std::sync::Mutex;
-use wedge_ibis::ibis::{IbisFile, IvTable, Model, Ramp, Waveform};
+use wedge_ibis::ibis::{Model, Waveform};
 use wedge_ibis::playback::{self, columns_fit, gate_fit, held, switching_of, Leftover, Method, Shape, Switching, GATE_TAU, SLOPE_SHARE, SLOPE_SPAN};
-use wedge_ibis::spice::output::{self, Data};
 
-const SUPPLY: f64 = 3.3;
-const R_PULLDOWN: f64 = 500.0;
-const R_PULLUP: f64 = 250.0;
-const C_COMP: f64 = 1e-12;
-const STEP: f64 = 1e-12;
-const KEEP: usize = 5;
-const SPAN: f64 = 4e-9;
 const FIRST: f64 = 0.5e-9;
 const HALF: f64 = 4.5e-9;
 const STOP: f64 = 9.5e-9;
@@ -30,17 +20,11 @@ const PULLDOWN_PEAK: f64 = 2.5;
 const SLOWING: [f64; 2] = [PULLUP_PEAK, PULLDOWN_PEAK];
 const UNCOUPLED: [f64; 2] = [0.0, 0.0];
 
-/// A sine-squared bump of unit peak between two times.
-fn bump(time: f64, start: f64, stop: f64) -> f64 {
-    (PI * ((time - start) / (stop - start)).clamp(0.0, 1.0)).sin().powi(2)
-}
-
 /// Ku, Kd and the two couplings after an edge: a 1 ns cosine from 0.5 ns, the pullup's coupling
 /// a bump from 0.3 ns to 1.9 ns and the pulldown's from 0.2 ns to 2.0 ns. The bumps outlast the
 /// cosine because the pad lags Ku and Kd.
 fn known(time: f64, rising: bool, peaks: [f64; 2]) -> [f64; 4] {
-    let progress = ((time - 0.5e-9) / 1e-9).clamp(0.0, 1.0);
-    let up = 0.5 - 0.5 * (PI * progress).cos();
+    let up = cosine(time);
     let (pullup, pulldown) = (peaks[0] * bump(time, 0.3e-9, 1.9e-9), peaks[1] * bump(time, 0.2e-9, 2.0e-9));
     if rising {
         [up, 1.0 - up, pullup, pulldown]
@@ -60,55 +44,10 @@ fn pattern(time: f64) -> [f64; 4] {
     }
 }
 
-#[derive(Clone, Copy)]
-struct Fixture {
-    ohms: f64,
-    volts: f64,
-}
-
-impl Fixture {
-    fn describe(&self) -> String {
-        format!("{} ohm to {:.3} V", self.ohms, self.volts)
-    }
-}
-
-fn six_fixtures() -> Vec<Fixture> {
-    [50.0, 220.0].iter().flat_map(|&ohms| [0.0, SUPPLY / 2.0, SUPPLY].map(|volts| Fixture { ohms, volts })).collect()
-}
-
-fn linear(volts: &[f64], ohms: f64, sign: f64) -> IvTable {
-    IvTable { volts: volts.to_vec(), amps: [0, 1, 2].map(|_| volts.iter().map(|v| sign * v / ohms).collect()) }
-}
-
-/// A resistor driver with no clamps, the same in every column.
-fn driver() -> Model {
-    let volts: Vec<f64> = (0..=60).map(|i| -4.0 + 0.2 * i as f64).collect();
-    let zero = IvTable { volts: volts.clone(), amps: [0, 1, 2].map(|_| vec![0.0; volts.len()]) };
-    let ramp = Ramp { dv: 1.0, dt: 1e-10 };
-    Model {
-        name: "gated".into(),
-        model_type: "I/O".into(),
-        polarity: "Non-Inverting".into(),
-        enable: "Active-High".into(),
-        c_comp: [C_COMP; 3],
-        c_comp_parts: None,
-        temperature_range: [25.0; 3],
-        voltage_range: [SUPPLY; 3],
-        pulldown: linear(&volts, R_PULLDOWN, 1.0),
-        pullup: linear(&volts, R_PULLUP, -1.0),
-        gnd_clamp: zero.clone(),
-        power_clamp: zero,
-        ramp_rise: [ramp; 3],
-        ramp_fall: [ramp; 3],
-        r_load: 50.0,
-        waveforms: Vec::new(),
-    }
-}
-
 /// Pad voltage and gate state into a fixture by RK4 on a 1 ps step from the settled start. The
 /// lag of the pad voltage is the second state, and the pin takes (Ku + bu g) Ipu + (Kd + bd g) Ipd
 /// with g the pad voltage less its lag.
-fn integrate(model: &Model, fixture: &Fixture, drive: impl Fn(f64) -> [f64; 4], steps: usize) -> (Vec<f64>, Vec<f64>) {
+fn integrate(model: &Model, fixture: &Load, drive: impl Fn(f64) -> [f64; 4], steps: usize) -> (Vec<f64>, Vec<f64>) {
     let [ku, kd, _, _] = drive(0.0);
     let start = model.dc_level(0, ku, kd, fixture.ohms, fixture.volts);
     let rate = |time: f64, state: [f64; 2]| {
@@ -117,36 +56,19 @@ fn integrate(model: &Model, fixture: &Fixture, drive: impl Fn(f64) -> [f64; 4], 
         let pin = model.pin_current(0, state[0], ku + pullup * gate, kd + pulldown * gate);
         [((fixture.volts - state[0]) / fixture.ohms - pin) / C_COMP, gate / GATE_TAU]
     };
-    let along = |state: [f64; 2], slope: [f64; 2], by: f64| [state[0] + by * slope[0], state[1] + by * slope[1]];
-    let mut state = [start, start];
-    let (mut volts, mut gates) = (Vec::with_capacity(steps + 1), Vec::with_capacity(steps + 1));
-    for index in 0..=steps {
-        let t = index as f64 * STEP;
-        volts.push(state[0]);
-        gates.push(state[0] - state[1]);
-        let k1 = rate(t, state);
-        let k2 = rate(t + STEP / 2.0, along(state, k1, STEP / 2.0));
-        let k3 = rate(t + STEP / 2.0, along(state, k2, STEP / 2.0));
-        let k4 = rate(t + STEP, along(state, k3, STEP));
-        for part in 0..2 {
-            state[part] += STEP / 6.0 * (k1[part] + 2.0 * k2[part] + 2.0 * k3[part] + k4[part]);
-        }
-    }
-    (volts, gates)
+    rk4(rate, [start, start], steps).into_iter().map(|[pad, lag]| (pad, pad - lag)).unzip()
 }
 
 /// One edge into a fixture, every KEEP-th step kept, and the RK4 gate state at the kept steps.
-fn edge_into(model: &Model, fixture: &Fixture, rising: bool, peaks: [f64; 2]) -> (Waveform, Vec<f64>) {
+fn edge_into(model: &Model, fixture: &Load, rising: bool, peaks: [f64; 2]) -> (Waveform, Vec<f64>) {
     let (volts, gates) = integrate(model, fixture, |time| known(time, rising, peaks), (SPAN / STEP).round() as usize);
-    let kept = |trace: &[f64]| -> Vec<f64> { trace.iter().step_by(KEEP).copied().collect() };
-    let times: Vec<f64> = (0..volts.len()).step_by(KEEP).map(|index| index as f64 * STEP).collect();
-    let volts = kept(&volts);
-    (Waveform { rising, r_fixture: fixture.ohms, v_fixture: [fixture.volts; 3], c_fixture: 0.0, times, volts: [volts.clone(), volts.clone(), volts] }, kept(&gates))
+    let (times, volts) = kept(&volts);
+    (waveform(rising, fixture, times, volts), kept(&gates).1)
 }
 
 /// The driver with a waveform of each edge into each fixture, and the RK4 gate state of each.
-fn driver_into(fixtures: &[Fixture], peaks: [f64; 2]) -> (Model, Vec<Vec<f64>>) {
-    let mut model = driver();
+fn driver_into(fixtures: &[Load], peaks: [f64; 2]) -> (Model, Vec<Vec<f64>>) {
+    let mut model = driver("gated");
     let mut gates = Vec::new();
     for rising in [true, false] {
         for fixture in fixtures {
@@ -171,11 +93,6 @@ fn sampled_gate(times: &[f64], trace: &[f64]) -> Vec<f64> {
         states.push(trace[index] - lag);
     }
     states
-}
-
-fn central(wave: &Waveform, times: &[f64], index: usize) -> f64 {
-    let (before, after) = (index.saturating_sub(1), (index + 1).min(times.len() - 1));
-    (wave.at(0, times[after]) - wave.at(0, times[before])) / (times[after] - times[before])
 }
 
 fn dot(a: &[f64], b: &[f64]) -> f64 {
@@ -464,65 +381,11 @@ fn gate_coupling_is_recovered() {
     assert!(failed.is_empty(), "{failed:?}");
 }
 
-fn file_of(model: &Model) -> IbisFile {
-    IbisFile {
-        file_name: "gated.ibs".into(),
-        file_rev: "1.0".into(),
-        source: Vec::new(),
-        notes: Vec::new(),
-        component: "gated".into(),
-        manufacturer: "none".into(),
-        package: [0.0; 3],
-        pins: Vec::new(),
-        models: vec![model.clone()],
-    }
-}
-
-/// Runs deck.sp in `folder` and reads out.txt, a scale column and `vectors` more.
-fn run(folder: &Path, deck: &str, vectors: usize) -> Data {
-    // Hold one lock over every run, so that the tests' threads keep ngspice to one core.
-    static NGSPICE: Mutex<()> = Mutex::new(());
-    let _turn = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
-    std::fs::create_dir_all(folder).unwrap();
-    std::fs::write(folder.join("deck.sp"), deck).unwrap();
-    let run = Command::new("ngspice").args(["-b", "-o", "run.log", "deck.sp"]).current_dir(folder).output().expect("cannot start ngspice");
-    let log = std::fs::read_to_string(folder.join("run.log")).unwrap_or_default();
-    let errors = output::log_errors(&log);
-    assert!(run.status.success() && errors.is_empty(), "ngspice in {}: {}", folder.display(), output::summary(&errors));
-    output::read_data(&folder.join("out.txt"), vectors + 1).unwrap()
-}
-
 /// The playback over the pattern into each fixture: ngspice's times and a pad trace for each.
-fn play(model: &Model, method: Method, fixtures: &[Fixture], folder: &Path) -> (Vec<f64>, Vec<Vec<f64>>) {
-    let shape = playback::shape(model, 0, method);
-    let name = format!("gated_{}", method.name().replace('+', "_"));
-    let rise = playback::switching(model, 0, true, &shape).unwrap();
-    let fall = playback::switching(model, 0, false, &shape).unwrap();
-    let sources = playback::pattern_sources(&rise, &fall, &[(FIRST, true), (FIRST + HALF, false)], STOP).unwrap();
-
-    // write the deck
-    let mut deck = format!("* gate-coupled driver, {} playback into {} fixtures\n", method.name(), fixtures.len());
-    deck.push_str(&playback::subckt(&file_of(model), model, 0, &shape, &name));
-    let _ = writeln!(deck, "vsupply vdd 0 dc {SUPPLY}");
-    for (node, pwl) in &sources {
-        let _ = writeln!(deck, "v{node} {node} 0 {pwl}");
-    }
-    let ports = playback::ports(shape.count());
-    let ports = ports.strip_prefix("pad vdd vss ").unwrap();
-    for (index, fixture) in fixtures.iter().enumerate() {
-        let _ = writeln!(deck, "xplay{index} pad{index} vdd 0 {ports} {name}");
-        let _ = writeln!(deck, "rload{index} pad{index} far{index} {}\nvfar{index} far{index} 0 dc {}", fixture.ohms, fixture.volts);
-    }
-    let probes: Vec<String> = (0..fixtures.len()).map(|index| format!("v(pad{index})")).collect();
-    let _ = write!(deck, ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt=10\noption method=gear\ntran 1p {STOP:e} 0 1p\nwrdata out.txt {}\n.endc\n.end\n", probes.join(" "));
-    let data = run(folder, &deck, fixtures.len());
-    let times = data.column(0);
-    assert!((times[times.len() - 1] - STOP).abs() < 1e-15, "the run stops at {}", times[times.len() - 1]);
-    (times, (1..=fixtures.len()).map(|column| data.column(column)).collect())
-}
-
-fn swing(trace: &[f64]) -> f64 {
-    trace.iter().copied().fold(f64::MIN, f64::max) - trace.iter().copied().fold(f64::MAX, f64::min)
+fn play(model: &Model, method: Method, fixtures: &[Load], folder: &Path) -> (Vec<f64>, Vec<Vec<f64>>) {
+    let title = format!("gate-coupled driver, {} playback into {} fixtures", method.name(), fixtures.len());
+    let played = play_loads(&title, model, method, fixtures, &[(FIRST, true), (FIRST + HALF, false)], STOP, folder);
+    (played.times, played.traces)
 }
 
 #[test]
@@ -572,7 +435,7 @@ fn hand_gate(corners: &[(f64, f64)], time: f64) -> f64 {
 #[test]
 fn gate_lag_matches_the_hand_exponential() {
     println!("gate lag in ngspice: pad ramped at +2 V/ns and -2.5 V/ns, v(pad, gate_lag) within 0.5 % of the largest s tau of the hand exponential; Ku, Kd at 0 and couplings from a rising table whose values all differ, one coupling to each of two copies: the drawn current within 0.5 % of its largest hand value C_comp dV/dt + b(t) g I(V), off the table's time grid, in its last interval and held past it");
-    let model = driver();
+    let model = driver("gated");
     let shape = Shape { leftover: Leftover::Nodes(Vec::new()), slope: false, gate: true };
     assert_eq!(playback::ports(shape.count()), "pad vdd vss ku kd l0 l1");
     let stop = 3.2e-9;
@@ -588,7 +451,7 @@ fn gate_lag_matches_the_hand_exponential() {
 
     // write the deck: the pullup coupling alone on one copy, the pulldown's on the other
     let mut deck = String::from("* gate lag of the nodes+gate playback, pad ramped\n");
-    deck.push_str(&playback::subckt(&file_of(&model), &model, 0, &shape, "gated_lag"));
+    deck.push_str(&playback::subckt(&file_of("gated", &model), &model, 0, &shape, "gated_lag"));
     let _ = writeln!(deck, "vsupply vdd 0 dc {SUPPLY}\nvzero zero 0 dc 0");
     for (node, pwl) in &sources {
         let _ = writeln!(deck, "v{node} {node} 0 {pwl}");
@@ -661,7 +524,7 @@ fn gate_lag_matches_the_hand_exponential() {
 #[test]
 fn garbled_gate_inputs_fail_clearly() {
     println!("nodes+gate on garbled input: a NaN sample fails the solve naming the column, a coupling row one value short or holding a NaN and a falling table without the gate rows fail pattern_sources naming the row, columns_fit and gate_fit give None on no rows and on a NaN pullup current");
-    let (model, _) = driver_into(&[Fixture { ohms: 50.0, volts: 0.0 }, Fixture { ohms: 220.0, volts: SUPPLY }], SLOWING);
+    let (model, _) = driver_into(&[Load::fixture(50.0, 0.0), Load::fixture(220.0, SUPPLY)], SLOWING);
     let shape = playback::shape(&model, 0, NODES_GATE);
     let waves: Vec<&Waveform> = model.waveforms.iter().filter(|wave| wave.rising).collect();
     let mut failed = Vec::new();

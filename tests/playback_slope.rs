@@ -2,42 +2,16 @@
 
 mod common;
 
-use std::f64::consts::PI;
-use std::fmt::Write;
+use common::synthetic::{self, central, integrate, known, play_loads, six_fixtures, swing, Load, C_COMP, STEP, SUPPLY};
 use std::path::Path;
-use std::process::Command;
-use wedge_ibis::ibis::{IbisFile, IvTable, Model, Ramp, Waveform};
+use wedge_ibis::ibis::{Model, Waveform};
 use wedge_ibis::pad::COLUMNS;
 use wedge_ibis::playback::{self, held, monotone, slope_fit, switching_of, Leftover, Method, MERGE_VOLTS, SLOPE_SHARE, SLOPE_SPAN};
-use wedge_ibis::spice::output;
 
-const SUPPLY: f64 = 3.3;
-const R_PULLDOWN: f64 = 500.0;
-const R_PULLUP: f64 = 250.0;
-const C_COMP: f64 = 1e-12;
-const C_PEAK: f64 = 2e-12;
-const STEP: f64 = 1e-12;
-const KEEP: usize = 5;
-const SPAN: f64 = 4e-9;
 const FIRST: f64 = 0.5e-9;
 const HALF: f64 = 4.5e-9;
 const STOP: f64 = 9.5e-9;
 const NODES_SLOPE: Method = Method { surface: false, slope: true, gate: false };
-
-/// Ku, Kd and the coupling capacitance in F after an edge: a 1 ns cosine from 0.5 ns, and a
-/// sine-squared bump of 2 pF peak from 0.3 ns to 1.9 ns. The bump outlasts the cosine because
-/// the pad lags Ku and Kd, and c must stay well above zero wherever the pad moves fast.
-fn known(time: f64, rising: bool, coupled: bool) -> (f64, f64, f64) {
-    let progress = ((time - 0.5e-9) / 1e-9).clamp(0.0, 1.0);
-    let up = 0.5 - 0.5 * (PI * progress).cos();
-    let bump = ((time - 0.3e-9) / 1.6e-9).clamp(0.0, 1.0);
-    let c = if coupled { C_PEAK * (PI * bump).sin().powi(2) } else { 0.0 };
-    if rising {
-        (up, 1.0 - up, c)
-    } else {
-        (1.0 - up, up, c)
-    }
-}
 
 /// The known scales over the bench pattern: a rising edge at FIRST, a falling one HALF later.
 fn pattern(time: f64) -> (f64, f64, f64) {
@@ -50,100 +24,8 @@ fn pattern(time: f64) -> (f64, f64, f64) {
     }
 }
 
-/// A resistor to a voltage (infinite for none) with a capacitor to ground.
-#[derive(Clone, Copy)]
-struct Load {
-    ohms: f64,
-    volts: f64,
-    farads: f64,
-}
-
-impl Load {
-    fn fixture(ohms: f64, volts: f64) -> Load {
-        Load { ohms, volts, farads: 0.0 }
-    }
-
-    fn describe(&self) -> String {
-        match (self.ohms.is_finite(), self.farads > 0.0) {
-            (true, false) => format!("{} ohm to {:.3} V", self.ohms, self.volts),
-            (false, true) => format!("{} pF to 0 V", self.farads * 1e12),
-            _ => format!("{} ohm to {:.3} V and {} pF", self.ohms, self.volts, self.farads * 1e12),
-        }
-    }
-}
-
-fn six_fixtures() -> Vec<Load> {
-    [50.0, 220.0].iter().flat_map(|&ohms| [0.0, SUPPLY / 2.0, SUPPLY].map(|volts| Load::fixture(ohms, volts))).collect()
-}
-
-fn linear(volts: &[f64], ohms: f64, sign: f64) -> IvTable {
-    IvTable { volts: volts.to_vec(), amps: [0, 1, 2].map(|_| volts.iter().map(|v| sign * v / ohms).collect()) }
-}
-
-/// A resistor driver with no clamps, the same in every column.
-fn driver() -> Model {
-    let volts: Vec<f64> = (0..=60).map(|i| -4.0 + 0.2 * i as f64).collect();
-    let zero = IvTable { volts: volts.clone(), amps: [0, 1, 2].map(|_| vec![0.0; volts.len()]) };
-    let ramp = Ramp { dv: 1.0, dt: 1e-10 };
-    Model {
-        name: "known".into(),
-        model_type: "I/O".into(),
-        polarity: "Non-Inverting".into(),
-        enable: "Active-High".into(),
-        c_comp: [C_COMP; 3],
-        c_comp_parts: None,
-        temperature_range: [25.0; 3],
-        voltage_range: [SUPPLY; 3],
-        pulldown: linear(&volts, R_PULLDOWN, 1.0),
-        pullup: linear(&volts, R_PULLUP, -1.0),
-        gnd_clamp: zero.clone(),
-        power_clamp: zero,
-        ramp_rise: [ramp; 3],
-        ramp_fall: [ramp; 3],
-        r_load: 50.0,
-        waveforms: Vec::new(),
-    }
-}
-
-/// Pad voltage into a load by RK4 on a 1 ps step from the settled start, where the pin takes
-/// Ku * Ipu + Kd * Ipd + c * dV/dt, so the pad sees C_comp + c(t) + the load's capacitor.
-fn integrate(model: &Model, load: &Load, drive: impl Fn(f64) -> (f64, f64, f64), steps: usize) -> Vec<f64> {
-    let (ku, kd, _) = drive(0.0);
-    let mut v = model.dc_level(0, ku, kd, load.ohms, load.volts);
-    let slope = |time: f64, v: f64| {
-        let (ku, kd, c) = drive(time);
-        ((load.volts - v) / load.ohms - model.pin_current(0, v, ku, kd)) / (C_COMP + load.farads + c)
-    };
-    let mut volts = Vec::with_capacity(steps + 1);
-    for index in 0..=steps {
-        let t = index as f64 * STEP;
-        volts.push(v);
-        let k1 = slope(t, v);
-        let k2 = slope(t + STEP / 2.0, v + STEP / 2.0 * k1);
-        let k3 = slope(t + STEP / 2.0, v + STEP / 2.0 * k2);
-        let k4 = slope(t + STEP, v + STEP * k3);
-        v += STEP / 6.0 * (k1 + 2.0 * k2 + 2.0 * k3 + k4);
-    }
-    volts
-}
-
-/// One edge into a fixture, every fifth step kept.
-fn edge_into(model: &Model, load: &Load, rising: bool, coupled: bool) -> Waveform {
-    let volts = integrate(model, load, |time| known(time, rising, coupled), (SPAN / STEP).round() as usize);
-    let (times, volts): (Vec<f64>, Vec<f64>) = volts.iter().enumerate().step_by(KEEP).map(|(index, v)| (index as f64 * STEP, *v)).unzip();
-    Waveform { rising, r_fixture: load.ohms, v_fixture: [load.volts; 3], c_fixture: 0.0, times, volts: [volts.clone(), volts.clone(), volts] }
-}
-
 fn driver_into(loads: &[Load], coupled: bool) -> Model {
-    let mut model = driver();
-    let waves = [true, false].iter().flat_map(|&rising| loads.iter().map(move |load| (rising, *load))).map(|(rising, load)| edge_into(&model, &load, rising, coupled)).collect();
-    model.waveforms = waves;
-    model
-}
-
-fn central(wave: &Waveform, times: &[f64], index: usize) -> f64 {
-    let (before, after) = (index.saturating_sub(1), (index + 1).min(times.len() - 1));
-    (wave.at(0, times[after]) - wave.at(0, times[before])) / (times[after] - times[before])
+    synthetic::driver_into("known", loads, coupled)
 }
 
 #[test]
@@ -208,60 +90,9 @@ struct Played {
 }
 
 fn play(model: &Model, method: Method, loads: &[Load], folder: &Path) -> Played {
-    let file = IbisFile {
-        file_name: "known.ibs".into(),
-        file_rev: "1.0".into(),
-        source: Vec::new(),
-        notes: Vec::new(),
-        component: "known".into(),
-        manufacturer: "none".into(),
-        package: [0.0; 3],
-        pins: Vec::new(),
-        models: vec![model.clone()],
-    };
-    let shape = playback::shape(model, 0, method);
-    let name = format!("known_{}", method.name().replace('+', "_"));
-    let rise = playback::switching(model, 0, true, &shape).unwrap();
-    let fall = playback::switching(model, 0, false, &shape).unwrap();
-    let sources = playback::pattern_sources(&rise, &fall, &[(FIRST, true), (FIRST + HALF, false)], STOP).unwrap();
-
-    // write the deck
-    let mut deck = format!("* known coupled driver, {} playback into {} loads\n", method.name(), loads.len());
-    deck.push_str(&playback::subckt(&file, model, 0, &shape, &name));
-    let _ = writeln!(deck, "vsupply vdd 0 dc {SUPPLY}");
-    for (node, pwl) in &sources {
-        let _ = writeln!(deck, "v{node} {node} 0 {pwl}");
-    }
-    let ports = playback::ports(shape.count());
-    let ports = ports.strip_prefix("pad vdd vss ").unwrap();
-    for (index, load) in loads.iter().enumerate() {
-        let _ = writeln!(deck, "xplay{index} pad{index} vdd 0 {ports} {name}");
-        if load.ohms.is_finite() {
-            let _ = writeln!(deck, "rload{index} pad{index} far{index} {}\nvfar{index} far{index} 0 dc {}", load.ohms, load.volts);
-        }
-        if load.farads > 0.0 {
-            let _ = writeln!(deck, "cload{index} pad{index} 0 {:e}", load.farads);
-        }
-        if !load.ohms.is_finite() {
-            // Set the capacitor-only pad's start, because Newton's first step has Kd at 0 V and
-            // leaves that pad floating.
-            let _ = writeln!(deck, ".nodeset v(pad{index})=0");
-        }
-    }
-    let probes: Vec<String> = (0..loads.len()).map(|index| format!("v(pad{index})")).collect();
-    let _ = write!(deck, ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt=10\noption method=gear\ntran 1p {STOP:e} 0 1p\nwrdata traces.txt {}\n.endc\n.end\n", probes.join(" "));
-    std::fs::create_dir_all(folder).unwrap();
-    std::fs::write(folder.join("deck.sp"), &deck).unwrap();
-
-    // run and read the traces
-    let run = Command::new("ngspice").args(["-b", "-o", "run.log", "deck.sp"]).current_dir(folder).output().expect("cannot start ngspice");
-    let log = std::fs::read_to_string(folder.join("run.log")).unwrap_or_default();
-    let errors = output::log_errors(&log);
-    assert!(run.status.success() && errors.is_empty(), "ngspice in {}: {}", folder.display(), output::summary(&errors));
-    let data = output::read_data(&folder.join("traces.txt"), loads.len() + 1).unwrap();
-    let times = data.column(0);
-    assert!((times[times.len() - 1] - STOP).abs() < 1e-15, "the run stops at {}", times[times.len() - 1]);
-    Played { times, traces: (1..=loads.len()).map(|column| data.column(column)).collect(), sources: sources.iter().map(|(_, pwl)| pwl_points(pwl)).collect() }
+    let title = format!("known coupled driver, {} playback into {} loads", method.name(), loads.len());
+    let played = play_loads(&title, model, method, loads, &[(FIRST, true), (FIRST + HALF, false)], STOP, folder);
+    Played { times: played.times, traces: played.traces, sources: played.sources.iter().map(|(_, pwl)| pwl_points(pwl)).collect() }
 }
 
 /// First-order bound of the played pad voltage's error on a load: the current that the played
@@ -295,10 +126,6 @@ fn misses(played: &Played, truths: &[Vec<f64>]) -> Vec<f64> {
         .zip(&played.traces)
         .map(|(truth, trace)| played.times.iter().zip(trace).map(|(&time, &v)| (v - held(&grid, truth, time)).abs()).fold(0.0, f64::max))
         .collect()
-}
-
-fn swing(truth: &[f64]) -> f64 {
-    truth.iter().copied().fold(f64::MIN, f64::max) - truth.iter().copied().fold(f64::MAX, f64::min)
 }
 
 #[test]
@@ -461,7 +288,7 @@ fn surface_playback_is_defined_where_fixtures_cross() {
 fn bad_inputs_fail_clearly() {
     println!("bad inputs: no slope port without waveforms, V_fixture just past 0 V or VDD fails naming the column, NaN samples fail");
     for method in Method::ALL {
-        let shape = playback::shape(&driver(), 0, method);
+        let shape = playback::shape(&synthetic::driver("known"), 0, method);
         assert!(!shape.slope && shape.count() == 0, "{}: {shape:?}", method.name());
     }
 

@@ -1,73 +1,20 @@
 // Least-squares playback solve on a driver whose K(t) is known
 
+mod common;
+
+use common::synthetic::{driver, integrate, known, waveform, Load, C_COMP, STEP, SUPPLY};
 use wedge_ibis::extract::tables::interpolate;
-use wedge_ibis::ibis::{IvTable, Model, Ramp, Waveform};
+use wedge_ibis::ibis::{Model, Waveform};
 use wedge_ibis::playback::{held, switching_of, tent_points, Leftover, Shape};
 
-const SUPPLY: f64 = 3.3;
-const R_PULLDOWN: f64 = 500.0;
-const R_PULLUP: f64 = 250.0;
-const C_COMP: f64 = 1e-12;
-const STEP: f64 = 1e-12;
 const STOP: f64 = 6e-9;
 
-/// Pullup and pulldown scale of a rising edge: a 1 ns cosine from 0 to 1, and its reverse.
-fn known(time: f64) -> (f64, f64) {
-    let progress = ((time - 0.5e-9) / 1e-9).clamp(0.0, 1.0);
-    let ku = 0.5 - 0.5 * (std::f64::consts::PI * progress).cos();
-    (ku, 1.0 - ku)
-}
-
-fn linear(volts: &[f64], ohms: f64, sign: f64) -> IvTable {
-    IvTable { volts: volts.to_vec(), amps: [0, 1, 2].map(|_| volts.iter().map(|v| sign * v / ohms).collect()) }
-}
-
-/// A resistor driver with no clamps, the same in every column.
-fn driver() -> Model {
-    let volts: Vec<f64> = (0..=60).map(|i| -4.0 + 0.2 * i as f64).collect();
-    let zero = IvTable { volts: volts.clone(), amps: [0, 1, 2].map(|_| vec![0.0; volts.len()]) };
-    let ramp = Ramp { dv: 1.0, dt: 1e-10 };
-    Model {
-        name: "known".into(),
-        model_type: "I/O".into(),
-        polarity: "Non-Inverting".into(),
-        enable: "Active-High".into(),
-        c_comp: [C_COMP; 3],
-        c_comp_parts: None,
-        temperature_range: [25.0; 3],
-        voltage_range: [SUPPLY; 3],
-        pulldown: linear(&volts, R_PULLDOWN, 1.0),
-        pullup: linear(&volts, R_PULLUP, -1.0),
-        gnd_clamp: zero.clone(),
-        power_clamp: zero,
-        ramp_rise: [ramp; 3],
-        ramp_fall: [ramp; 3],
-        r_load: 50.0,
-        waveforms: Vec::new(),
-    }
-}
-
-/// The pad voltage into a fixture under the known K(t), integrated by RK4 on a 1 ps step.
+/// The pad voltage into a fixture under the known rising K(t), integrated by RK4 on a 1 ps step.
 fn rising_into(model: &Model, r_fixture: f64, v_fixture: f64) -> Waveform {
-    let pin = |time: f64, v: f64| {
-        let (ku, kd) = known(time);
-        model.pin_current(0, v, ku, kd)
-    };
-    let slope = |time: f64, v: f64| ((v_fixture - v) / r_fixture - pin(time, v)) / C_COMP;
-    let mut v = model.dc_level(0, 0.0, 1.0, r_fixture, v_fixture);
-    let (mut times, mut volts) = (Vec::new(), Vec::new());
-    let count = (STOP / STEP).round() as usize;
-    for index in 0..=count {
-        let t = index as f64 * STEP;
-        times.push(t);
-        volts.push(v);
-        let k1 = slope(t, v);
-        let k2 = slope(t + STEP / 2.0, v + STEP / 2.0 * k1);
-        let k3 = slope(t + STEP / 2.0, v + STEP / 2.0 * k2);
-        let k4 = slope(t + STEP, v + STEP * k3);
-        v += STEP / 6.0 * (k1 + 2.0 * k2 + 2.0 * k3 + k4);
-    }
-    Waveform { rising: true, r_fixture, v_fixture: [v_fixture; 3], c_fixture: 0.0, times, volts: [volts.clone(), volts.clone(), volts] }
+    let load = Load::fixture(r_fixture, v_fixture);
+    let volts = integrate(model, &load, |time| known(time, true, false), (STOP / STEP).round() as usize);
+    let times = (0..volts.len()).map(|index| index as f64 * STEP).collect();
+    waveform(true, &load, times, volts)
 }
 
 fn eleven(model: &Model) -> Vec<Waveform> {
@@ -77,14 +24,14 @@ fn eleven(model: &Model) -> Vec<Waveform> {
 #[test]
 fn eleven_consistent_fixtures_give_the_known_k() {
     println!("least squares over eleven 50 ohm fixtures of a resistor driver with a known K(t): Ku and Kd within 0.002 of it, leftover current under 0.5 uA");
-    let model = driver();
+    let model = driver("known");
     let waves = eleven(&model);
     let refs: Vec<&Waveform> = waves.iter().collect();
     let nodes: Vec<f64> = (0..=16).map(|i| SUPPLY * i as f64 / 16.0).collect();
     let solved = switching_of(&model, &refs, 0, &Shape { leftover: Leftover::Nodes(nodes.clone()), slope: false, gate: false }).unwrap();
     let (mut worst_k, mut worst_left) = (0.0f64, 0.0f64);
     for (index, &time) in solved.times.iter().enumerate() {
-        let (ku, kd) = known(time);
+        let (ku, kd, _) = known(time, true, false);
         worst_k = worst_k.max((solved.ku[index] - ku).abs()).max((solved.kd[index] - kd).abs());
         for row in &solved.leftover {
             worst_left = worst_left.max(row[index].abs());
@@ -100,7 +47,7 @@ fn eleven_consistent_fixtures_give_the_known_k() {
 #[test]
 fn two_fixtures_are_the_two_by_two_solve() {
     println!("two fixtures: the least-squares pair equals the 2 x 2 solve of the same currents at every time, and no leftover is left");
-    let model = driver();
+    let model = driver("known");
     let waves = eleven(&model);
     let pair = [&waves[0], &waves[1]];
     let solved = switching_of(&model, &pair, 0, &Shape { leftover: Leftover::Nodes(vec![0.0, SUPPLY]), slope: false, gate: false }).unwrap();
@@ -130,7 +77,7 @@ fn two_fixtures_are_the_two_by_two_solve() {
 #[test]
 fn bad_fixture_sets_fail() {
     println!("solve: one waveform, two of one fixture, every fixture at one voltage and a fixture voltage outside 0 V to VDD each fail with a clear error");
-    let model = driver();
+    let model = driver("known");
     let low = rising_into(&model, 50.0, 0.0);
     let high = rising_into(&model, 50.0, SUPPLY);
     let low_220 = rising_into(&model, 220.0, 0.0);

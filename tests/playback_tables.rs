@@ -2,17 +2,14 @@
 
 mod common;
 
+use common::synthetic::{driver_into, file_of, run, zero_model, Load, C_COMP, SUPPLY};
 use std::collections::BTreeSet;
-use std::f64::consts::PI;
 use std::fmt::Write;
 use std::path::Path;
-use std::process::Command;
-use std::sync::Mutex;
-use wedge_ibis::ibis::{IbisFile, IvTable, Model, Ramp, Waveform};
+use wedge_ibis::ibis::{Model, Waveform};
 use wedge_ibis::playback::{self, monotone, switching_of, Leftover, Method, Shape, Switching, MERGE_VOLTS};
-use wedge_ibis::spice::output::{self, Data};
+use wedge_ibis::spice::output::Data;
 
-const SUPPLY: f64 = 3.3;
 const NODES: [f64; 4] = [0.0, 1.1, 2.0, 3.3];
 const FIRST: f64 = 0.5e-9;
 const SECOND: f64 = 3.5e-9;
@@ -28,73 +25,6 @@ fn lerp(xs: &[f64], ys: &[f64], x: f64) -> f64 {
     let upper = xs.iter().position(|&value| value >= x).unwrap();
     let (x0, x1) = (xs[upper - 1], xs[upper]);
     ys[upper - 1] + (ys[upper] - ys[upper - 1]) * (x - x0) / (x1 - x0)
-}
-
-fn flat(volts: &[f64], amps: f64) -> IvTable {
-    IvTable { volts: volts.to_vec(), amps: [0, 1, 2].map(|_| vec![amps; volts.len()]) }
-}
-
-fn sloped(volts: &[f64], ohms: f64, sign: f64) -> IvTable {
-    IvTable { volts: volts.to_vec(), amps: [0, 1, 2].map(|_| volts.iter().map(|v| sign * v / ohms).collect()) }
-}
-
-/// A model with every I-V table zero.
-fn zero_model(c_comp: f64) -> Model {
-    let volts: Vec<f64> = (0..=60).map(|i| -4.0 + 0.2 * i as f64).collect();
-    let ramp = Ramp { dv: 1.0, dt: 1e-10 };
-    Model {
-        name: "tables".into(),
-        model_type: "I/O".into(),
-        polarity: "Non-Inverting".into(),
-        enable: "Active-High".into(),
-        c_comp: [c_comp; 3],
-        c_comp_parts: None,
-        temperature_range: [25.0; 3],
-        voltage_range: [SUPPLY; 3],
-        pulldown: flat(&volts, 0.0),
-        pullup: flat(&volts, 0.0),
-        gnd_clamp: flat(&volts, 0.0),
-        power_clamp: flat(&volts, 0.0),
-        ramp_rise: [ramp; 3],
-        ramp_fall: [ramp; 3],
-        r_load: 50.0,
-        waveforms: Vec::new(),
-    }
-}
-
-fn file_of(model: &Model) -> IbisFile {
-    IbisFile {
-        file_name: "tables.ibs".into(),
-        file_rev: "1.0".into(),
-        source: Vec::new(),
-        notes: Vec::new(),
-        component: "tables".into(),
-        manufacturer: "none".into(),
-        package: [0.0; 3],
-        pins: Vec::new(),
-        models: vec![model.clone()],
-    }
-}
-
-/// Runs deck.sp in `folder` and reads out.txt, a scale column and `vectors` more, or gives the
-/// log's error lines.
-fn try_run(folder: &Path, deck: &str, vectors: usize) -> Result<Data, String> {
-    // Hold one lock over every run, so that the tests' threads keep ngspice to one core.
-    static NGSPICE: Mutex<()> = Mutex::new(());
-    let _turn = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
-    std::fs::create_dir_all(folder).unwrap();
-    std::fs::write(folder.join("deck.sp"), deck).unwrap();
-    let run = Command::new("ngspice").args(["-b", "-o", "run.log", "deck.sp"]).current_dir(folder).output().expect("cannot start ngspice");
-    let log = std::fs::read_to_string(folder.join("run.log")).unwrap_or_default();
-    let errors = output::log_errors(&log);
-    if !run.status.success() || !errors.is_empty() {
-        return Err(format!("ngspice in {}: {}", folder.display(), output::summary(&errors)));
-    }
-    output::read_data(&folder.join("out.txt"), vectors + 1).map_err(|error| error.to_string())
-}
-
-fn run(folder: &Path, deck: &str, vectors: usize) -> Data {
-    try_run(folder, deck, vectors).unwrap_or_else(|error| panic!("{error}"))
 }
 
 /// A testbench of one playback subcircuit with each pad held by its own source, and the current
@@ -166,12 +96,12 @@ fn tolerance(amps: f64) -> f64 {
 /// The two-edge bench of the corner tables with pads held at `volts`: ngspice's times and the
 /// current drawn from each pad.
 fn play_corners(folder: &Path, volts: &[f64]) -> (Vec<f64>, Vec<Vec<f64>>) {
-    let model = zero_model(0.0);
+    let model = zero_model("tables", 0.0);
     let shape = Shape { leftover: Leftover::Nodes(NODES.to_vec()), slope: false, gate: false };
     let (rise, fall) = corner_tables();
     let stop = 6e-9;
     let sources = playback::pattern_sources(&rise, &fall, &[(FIRST, true), (SECOND, false)], stop).unwrap();
-    let subckt = playback::subckt(&file_of(&model), &model, 0, &shape, "tables_nodes");
+    let subckt = playback::subckt(&file_of("tables", &model), &model, 0, &shape, "tables_nodes");
     let pads: Vec<String> = volts.iter().map(|v| format!("dc {v}")).collect();
     let data = run(folder, &bench("leftover on nodes, pads held", &subckt, "tables_nodes", shape.count(), &sources, &pads, stop), pads.len());
     (data.column(0), drawn(&data, pads.len()))
@@ -180,8 +110,8 @@ fn play_corners(folder: &Path, volts: &[f64]) -> (Vec<f64>, Vec<Vec<f64>>) {
 #[test]
 fn leftover_is_bilinear_in_time_and_voltage() {
     println!("leftover on nodes 0, 1.1, 2.0 and 3.3 V, rising then falling table: ngspice against the hand bilinear value within 1e-6 or 2 nA, off the grid, in the last interval of both axes, on a node, held 1 mV and 0.3 V past the end nodes and 5 ps and 1 ns past the last time, and across the falling edge");
-    let model = zero_model(0.0);
-    let subckt = playback::subckt(&file_of(&model), &model, 0, &Shape { leftover: Leftover::Nodes(NODES.to_vec()), slope: false, gate: false }, "tables_nodes");
+    let model = zero_model("tables", 0.0);
+    let subckt = playback::subckt(&file_of("tables", &model), &model, 0, &Shape { leftover: Leftover::Nodes(NODES.to_vec()), slope: false, gate: false }, "tables_nodes");
     assert!(subckt.contains("ccomp pad vss 0.000000e0"), "C_comp line: {subckt}");
     println!("  C_comp 0 F written as {:?} and accepted by ngspice", subckt.lines().find(|line| line.starts_with("ccomp")).unwrap());
 
@@ -264,7 +194,7 @@ fn pattern_holds_the_falling_state_before_the_first_edge() {
 #[test]
 fn slope_term_is_c_times_dv_dt() {
     println!("slope term: pad ramps of +3 V/ns and -2.25 V/ns, c(t) from 0.8, 2.6, 1.3 and 0.5 pF; the drawn current within 0.5 % of c * 1e-12 * dV/dt off the time grid, under 2 nA where the pad is still");
-    let model = zero_model(0.0);
+    let model = zero_model("tables", 0.0);
     let shape = Shape { leftover: Leftover::Nodes(NODES.to_vec()), slope: true, gate: false };
     let zero = |times: &[f64]| vec![0.0; times.len()];
     let (rise_times, fall_times) = ([0.0, 0.4e-9, 1.1e-9, 1.5e-9], [0.0, 0.5e-9]);
@@ -279,7 +209,7 @@ fn slope_term_is_c_times_dv_dt() {
     let ramp = [(0.0, 0.3), (0.6e-9, 0.3), (1.4e-9, 2.7), (2.2e-9, 0.9), (stop, 0.9)];
     let pad: Vec<String> = ramp.iter().map(|(t, v)| format!("{t:e} {v}")).collect();
     let sources = playback::pattern_sources(&rise, &fall, &[(FIRST, true)], stop).unwrap();
-    let subckt = playback::subckt(&file_of(&model), &model, 0, &shape, "tables_slope");
+    let subckt = playback::subckt(&file_of("tables", &model), &model, 0, &shape, "tables_slope");
     let deck = bench("slope term, pad ramped", &subckt, "tables_slope", shape.count(), &sources, &[format!("pwl({})", pad.join(" "))], stop);
     let data = run(&common::fresh("playback_tables/slope"), &deck, 1);
     let (times, current) = (data.column(0), drawn(&data, 1).remove(0));
@@ -306,74 +236,13 @@ fn slope_term_is_c_times_dv_dt() {
     assert!(still.iter().all(|amps| amps.abs() <= 2e-9));
 }
 
-const R_PULLDOWN: f64 = 500.0;
-const R_PULLUP: f64 = 250.0;
-const C_COMP: f64 = 1e-12;
-const C_PEAK: f64 = 2e-12;
-const STEP: f64 = 1e-12;
-const KEEP: usize = 5;
-const SPAN: f64 = 4e-9;
 const SURFACE: Method = Method { surface: true, slope: false, gate: false };
-
-/// Ku, Kd and the coupling capacitance in F after an edge: a 1 ns cosine from 0.5 ns, and a
-/// sine-squared bump of 2 pF peak from 0.3 ns to 1.9 ns.
-fn known(time: f64, rising: bool) -> (f64, f64, f64) {
-    let progress = ((time - 0.5e-9) / 1e-9).clamp(0.0, 1.0);
-    let up = 0.5 - 0.5 * (PI * progress).cos();
-    let bump = ((time - 0.3e-9) / 1.6e-9).clamp(0.0, 1.0);
-    let c = C_PEAK * (PI * bump).sin().powi(2);
-    if rising {
-        (up, 1.0 - up, c)
-    } else {
-        (1.0 - up, up, c)
-    }
-}
-
-/// A resistor driver with no clamps, the same in every column.
-fn driver() -> Model {
-    let volts: Vec<f64> = (0..=60).map(|i| -4.0 + 0.2 * i as f64).collect();
-    let mut model = zero_model(C_COMP);
-    model.name = "crossing".into();
-    model.pulldown = sloped(&volts, R_PULLDOWN, 1.0);
-    model.pullup = sloped(&volts, R_PULLUP, -1.0);
-    model
-}
-
-/// One edge into a resistor fixture by RK4 on a 1 ps step from the settled start, every fifth
-/// step kept.
-fn edge_into(model: &Model, ohms: f64, fixture: f64, rising: bool) -> Waveform {
-    let slope = |time: f64, v: f64| {
-        let (ku, kd, c) = known(time, rising);
-        ((fixture - v) / ohms - model.pin_current(0, v, ku, kd)) / (C_COMP + c)
-    };
-    let (ku, kd, _) = known(0.0, rising);
-    let mut v = model.dc_level(0, ku, kd, ohms, fixture);
-    let (mut times, mut volts) = (Vec::new(), Vec::new());
-    for index in 0..=(SPAN / STEP).round() as usize {
-        let t = index as f64 * STEP;
-        if index % KEEP == 0 {
-            times.push(t);
-            volts.push(v);
-        }
-        let k1 = slope(t, v);
-        let k2 = slope(t + STEP / 2.0, v + STEP / 2.0 * k1);
-        let k3 = slope(t + STEP / 2.0, v + STEP / 2.0 * k2);
-        let k4 = slope(t + STEP, v + STEP * k3);
-        v += STEP / 6.0 * (k1 + 2.0 * k2 + 2.0 * k3 + k4);
-    }
-    Waveform { rising, r_fixture: ohms, v_fixture: [fixture; 3], c_fixture: 0.0, times, volts: [volts.clone(), volts.clone(), volts] }
-}
 
 /// The fixtures of the crossing: both rails at 50 ohm, then 50 ohm to 1.0 V and 220 ohm to
 /// 0.6 V, whose pad voltages cross mid-edge.
 fn crossing_model() -> Model {
-    let mut model = driver();
-    let fixtures = [(50.0, 0.0), (50.0, SUPPLY), (50.0, 1.0), (220.0, 0.6)];
-    for rising in [true, false] {
-        let waves: Vec<Waveform> = fixtures.iter().map(|&(ohms, volts)| edge_into(&model, ohms, volts, rising)).collect();
-        model.waveforms.extend(waves);
-    }
-    model
+    let fixtures = [Load::fixture(50.0, 0.0), Load::fixture(50.0, SUPPLY), Load::fixture(50.0, 1.0), Load::fixture(220.0, 0.6)];
+    driver_into("crossing", &fixtures, true)
 }
 
 /// The leftover of the fixture surface at a pad voltage, as the subcircuit's B source forms it.
@@ -520,7 +389,7 @@ fn crossing_fixtures_give_no_jump() {
 
         // run the written subcircuit at the crossing time
         let name = format!("crossing_{edge}");
-        let subckt = playback::subckt(&file_of(&model), &model, 0, &shape, &name);
+        let subckt = playback::subckt(&file_of("tables", &model), &model, 0, &shape, &name);
         let mut sources = vec![("ku".to_string(), format!("dc {:.12e}", solved.ku[crossing])), ("kd".to_string(), format!("dc {:.12e}", solved.kd[crossing]))];
         sources.extend(solved.leftover.iter().enumerate().map(|(port, row)| (format!("l{port}"), format!("dc {:.12e}", row[crossing]))));
         let pads = [probe, volts[crossing][2], volts[crossing][3], 2.0, -0.3];

@@ -3,6 +3,7 @@
 #![allow(dead_code)]
 
 pub mod rc;
+pub mod synthetic;
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
