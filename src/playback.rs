@@ -341,6 +341,10 @@ pub fn switching_of(model: &Model, waves: &[&Waveform], column: usize, shape: &S
         if let Some(at) = (0..wave.times.len()).find(|&at| !(wave.times[at].is_finite() && wave.volts[column][at].is_finite())) {
             bail!("model {} column {}: the {kind} waveform into {} ohm to {volts} V holds a sample that is not a number at point {}", model.name, COLUMNS[column], wave.r_fixture, at + 1);
         }
+        let span = wave.times.last().copied().unwrap_or(0.0) - wave.times.first().copied().unwrap_or(0.0);
+        if shape.gate && (wave.times.len() < 3 || span < GATE_SPAN * GATE_TAU) {
+            bail!("model {} column {}: a {kind} waveform into {} ohm to {volts} V spans {:.1} ps in {} points, and the gate state's {:.0} ps lag needs {:.0} ps and three points or more", model.name, COLUMNS[column], wave.r_fixture, span * 1e12, wave.times.len(), GATE_TAU * 1e12, GATE_SPAN * GATE_TAU * 1e12);
+        }
         if shape.slope && wave.times.len() < 3 {
             bail!("model {} column {}: a {kind} waveform into {} ohm to {volts} V has {} points, and the slope term needs three or more", model.name, COLUMNS[column], wave.r_fixture, wave.times.len());
         }
@@ -554,6 +558,9 @@ pub fn slope_fit(rows: &[[f64; 3]], targets: &[f64]) -> Option<(f64, f64, f64)> 
 /// Time constant of the gate state's lag. Of 25, 50, 100, 200 and 400 ps, 25 ps left the least
 /// fit residual on most edges of the four study pads (study/residual.py).
 pub const GATE_TAU: f64 = 25e-12;
+
+/// The shortest waveform of the gate-state playback, in time constants of its lag.
+pub const GATE_SPAN: f64 = 10.0;
 
 /// Ku, Kd and the two gate couplings at one time. A coupling counts only with the sign that slows
 /// its device while the pad moves against it (the pullup's at most 0, the pulldown's at least 0),

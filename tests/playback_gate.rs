@@ -587,3 +587,33 @@ fn gate_fit_refuses_nan_input() {
     println!("  NaN in the bd column: {}; columns_fit: {:?}", describe_fit(found[1]), columns_fit(&spoiled_row, &targets, SLOPE_SPAN));
     assert!(found.iter().all(Option::is_none));
 }
+
+#[test]
+fn waveform_too_short_for_the_gate_lag_fails() {
+    println!("nodes+gate: a waveform shorter than GATE_SPAN lag time constants (or under three points) fails naming its span; just longer, it solves; without the gate state the short one solves");
+    let (model, _) = driver_into(&[Load::fixture(50.0, 0.0), Load::fixture(220.0, SUPPLY)], SLOWING);
+    let shape = playback::shape(&model, 0, NODES_GATE);
+    let waves: Vec<&Waveform> = model.waveforms.iter().filter(|wave| wave.rising).collect();
+    let least = playback::GATE_SPAN * playback::GATE_TAU;
+    for (share, passes) in [(0.9, false), (1.1, true)] {
+        let mut cut = waves[1].clone();
+        let keep = cut.times.iter().take_while(|time| **time <= cut.times[0] + share * least).count();
+        cut.times.truncate(keep);
+        for volts in cut.volts.iter_mut() {
+            volts.truncate(keep);
+        }
+        let span = cut.times[keep - 1] - cut.times[0];
+        let result = switching_of(&model, &[waves[0], &cut], 0, &shape);
+        match result {
+            Ok(_) => {
+                println!("  {:.1} ps in {keep} points: solved", span * 1e12);
+                assert!(passes, "a waveform of {span:e} s solved");
+            }
+            Err(error) => {
+                println!("  {:.1} ps in {keep} points: {error}", span * 1e12);
+                assert!(!passes && error.to_string().contains("lag needs"), "{error}");
+                assert!(switching_of(&model, &[waves[0], &cut], 0, &playback::shape(&model, 0, Method::NODES)).is_ok());
+            }
+        }
+    }
+}

@@ -179,6 +179,8 @@ Ku(t) and Kd(t) are solved from every waveform of an edge, on the union of their
 4. With the gate state (`--playback nodes+gate`, the written models' playback), each device's scale also moves with a gate state g, the pad voltage less its first-order lag of 25 ps: the pullup carries Ku + bu·g and the pulldown Kd + bd·g, and the couplings bu(t) and bd(t) are fitted beside Ku and Kd as the least-squares set over the fixtures. They are fitted only while some fixture moves at a tenth or more of the edge's fastest slope, only where their columns are not already spanned by the pullup and pulldown currents, and only with the sign that slows the device while the pad moves against it (bu ≤ 0, bd ≥ 0); a coupling of the other sign is dropped and the rest refitted. The subcircuit takes g from an RC lag on a copy of the pad voltage. With the slope term instead (`--playback nodes+slope`), a capacitance c(t), never below zero, is fitted the same way and the subcircuit takes c(t)·dV(pad)/dt from the pad through a 1 pF capacitor on a copy of the pad voltage (a `ddt()` in a B source stalled ngspice's time step).
 5. What the fit leaves unexplained in each fixture is placed at that fixture's pad voltage and interpolated linearly onto fixed node voltages, held flat beyond the lowest and highest fixture voltage of that time. The playback's leftover current is the sum of tents in V(pad) on the nodes, each scaled by its node's pwl source.
 
+The solve stops with an error that names the model, column and edge where an edge's fixtures do not reach both 0 V and the pad supply (within 0.1 % of it), where a fixture has no resistor (a capacitive fixture needs one), where a waveform holds a value that is not a number, or where a waveform is too short: three points for the slope term, and ten time constants of the lag (250 ps) for the gate state.
+
 The nodes are every sixteenth of the column's pad supply, 17 for the IHP pad, and they contain every fixture voltage of the default set. On the fixture voltages alone (11 nodes), the playback missed its own mid-rail fixtures by up to 6.07 % in 20 % to 80 % time (50 Ω to 5/8 VDD at typ), because the 50 Ω and 220 Ω fixtures near one voltage leave different currents, and widely spaced nodes blend them. Denser grids follow the fixtures more closely but the 150 Ω load to 0.6 VDD less so:
 
 | Nodes | Worst fixture 20-80 % error | Worst load 20-80 % error |
