@@ -398,23 +398,7 @@ pub fn switching_of(model: &Model, waves: &[&Waveform], column: usize, shape: &S
         }
     }
 
-    // each fixture's gate state: its pad voltage less the first-order lag of it, exact for a
-    // voltage linear between the time points, settled before the first
-    let gates: Vec<Vec<f64>> = volts
-        .iter()
-        .map(|trace| {
-            let mut lag = trace[0];
-            let mut states = vec![0.0];
-            for index in 1..times.len() {
-                let step = times[index] - times[index - 1];
-                let rate = (trace[index] - trace[index - 1]) / step;
-                let decay = (-step / GATE_TAU).exp();
-                lag = trace[index] - rate * GATE_TAU + (lag - trace[index - 1] + rate * GATE_TAU) * decay;
-                states.push(trace[index] - lag);
-            }
-            states
-        })
-        .collect();
+    let gates: Vec<Vec<f64>> = volts.iter().map(|trace| gate_states(&times, trace)).collect();
 
     // least-squares pair and leftover at each time
     if let Leftover::Surface(slots) = shape.leftover {
@@ -590,6 +574,21 @@ pub fn gate_fit(rows: &[[f64; 4]], targets: &[f64]) -> Option<(f64, f64, [f64; 2
         }
     }
     best.map(|(_, fit)| fit)
+}
+
+/// The gate state of a pad voltage trace: the voltage less its first-order lag of GATE_TAU, exact
+/// for a voltage linear between the time points, settled before the first.
+pub fn gate_states(times: &[f64], trace: &[f64]) -> Vec<f64> {
+    let mut lag = trace[0];
+    let mut states = vec![0.0];
+    for index in 1..times.len() {
+        let step = times[index] - times[index - 1];
+        let rate = (trace[index] - trace[index - 1]) / step;
+        let decay = (-step / GATE_TAU).exp();
+        lag = trace[index] - rate * GATE_TAU + (lag - trace[index - 1] + rate * GATE_TAU) * decay;
+        states.push(trace[index] - lag);
+    }
+    states
 }
 
 /// Least squares of the targets on N columns, Ku's and Kd's first, by elimination in column

@@ -80,21 +80,6 @@ fn driver_into(fixtures: &[Load], peaks: [f64; 2]) -> (Model, Vec<Vec<f64>>) {
     (model, gates)
 }
 
-/// The gate state as the solve forms it from a sampled trace: exact for a voltage linear between
-/// samples, settled at the first.
-fn sampled_gate(times: &[f64], trace: &[f64]) -> Vec<f64> {
-    let mut lag = trace[0];
-    let mut states = vec![0.0];
-    for index in 1..times.len() {
-        let step = times[index] - times[index - 1];
-        let rate = (trace[index] - trace[index - 1]) / step;
-        let decay = (-step / GATE_TAU).exp();
-        lag = trace[index] - rate * GATE_TAU + (lag - trace[index - 1] + rate * GATE_TAU) * decay;
-        states.push(trace[index] - lag);
-    }
-    states
-}
-
 fn dot(a: &[f64], b: &[f64]) -> f64 {
     a.iter().zip(b).map(|(x, y)| x * y).sum()
 }
@@ -340,7 +325,7 @@ fn gate_coupling_is_recovered() {
                 let (mut gap, mut most) = (0.0f64, 0.0f64);
                 for (slot, wave) in waves.iter().enumerate() {
                     assert_eq!(wave.times, solved.times);
-                    let sampled = sampled_gate(&wave.times, &wave.volts[0]);
+                    let sampled = playback::gate_states(&wave.times, &wave.volts[0]);
                     gap = gap.max(sampled.iter().zip(&coupled_gates[offset + slot]).map(|(a, b)| (a - b).abs()).fold(0.0, f64::max));
                     most = most.max(largest(&coupled_gates[offset + slot]));
                 }
