@@ -398,7 +398,7 @@ pub fn switching_of(model: &Model, waves: &[&Waveform], column: usize, shape: &S
         }
     }
 
-    let gates: Vec<Vec<f64>> = volts.iter().map(|trace| gate_states(&times, trace)).collect();
+    let gates: Vec<Vec<f64>> = if shape.gate { volts.iter().map(|trace| gate_states(&times, trace)).collect() } else { vec![vec![0.0; times.len()]; waves.len()] };
 
     // least-squares pair and leftover at each time
     if let Leftover::Surface(slots) = shape.leftover {
@@ -495,48 +495,7 @@ fn pair_fit(rows: &[[f64; 3]], targets: &[f64]) -> Option<(f64, f64)> {
 /// rows of (pullup current, pulldown current, slope in V/ps). None where the slopes add nothing
 /// that Ku and Kd don't already span (before and after the edge, where every slope is near zero).
 pub fn slope_fit(rows: &[[f64; 3]], targets: &[f64]) -> Option<(f64, f64, f64)> {
-    let mut normal = [[0.0; 4]; 3];
-    for (row, y) in rows.iter().zip(targets) {
-        for i in 0..3 {
-            for j in 0..3 {
-                normal[i][j] += row[i] * row[j];
-            }
-            normal[i][3] += row[i] * y;
-        }
-    }
-    let scale = [normal[0][0].sqrt(), normal[1][1].sqrt(), normal[2][2].sqrt()];
-    if scale.iter().any(|value| !(*value > 0.0)) {
-        return None;
-    }
-    // the slope column's part outside the pullup and pulldown columns, relative to its length
-    let (aa, ab, bb) = (normal[0][0], normal[0][1], normal[1][1]);
-    let det = aa * bb - ab * ab;
-    if !(det.abs() > 1e-12 * aa * bb) {
-        return None;
-    }
-    let (sa, sb, ss) = (normal[0][2], normal[1][2], normal[2][2]);
-    let inside = (sa * (bb * sa - ab * sb) + sb * (aa * sb - ab * sa)) / det;
-    if ss - inside < SLOPE_SPAN * ss {
-        return None;
-    }
-    // Gaussian elimination on the 3 x 3 normal equations
-    let mut m = normal;
-    for pivot in 0..3 {
-        let best = (pivot..3).max_by(|&a, &b| m[a][pivot].abs().total_cmp(&m[b][pivot].abs()))?;
-        m.swap(pivot, best);
-        if m[pivot][pivot] == 0.0 {
-            return None;
-        }
-        for row in 0..3 {
-            if row != pivot {
-                let factor = m[row][pivot] / m[pivot][pivot];
-                for col in pivot..4 {
-                    m[row][col] -= factor * m[pivot][col];
-                }
-            }
-        }
-    }
-    Some((m[0][3] / m[0][0], m[1][3] / m[1][1], m[2][3] / m[2][2]))
+    columns_fit(rows, targets, SLOPE_SPAN).map(|fit| (fit[0], fit[1], fit[2]))
 }
 
 /// Time constant of the gate state's lag. Of 25, 50, 100, 200 and 400 ps, 25 ps left the least
