@@ -20,11 +20,11 @@ enum Stage {
     /// List the jobs of a pad description: column, part and run folder
     Plan(PadArgs),
     /// Simulate, then extract: the whole model of a pad
-    Build(RunArgs),
+    Build(BuildArgs),
     /// Run the characterisation decks of every column
-    Simulate(RunArgs),
+    Simulate(BuildArgs),
     /// Extract the IBIS tables from the run folders and write the .ibs
-    Extract(PadArgs),
+    Extract(ExtractArgs),
     /// Translate an .ibs (or a pad description's written .ibs) into ngspice playback subcircuits
     Play(PadArgs),
     /// Play the model back against the transistor pad on one bench
@@ -47,6 +47,35 @@ struct RunArgs {
     /// ngspice workers, one thread each (default: the number of cores)
     #[arg(long, value_parser = clap::value_parser!(u16).range(1..))]
     jobs: Option<u16>,
+}
+
+/// Where the pad description leaves its waveforms out, the build simulates only the first two
+/// fixtures, from which [Ramp] comes, and writes no candidate; --candidate runs every fixture and
+/// writes build/candidates/PAD.ibs with every part.
+#[derive(Args)]
+struct BuildArgs {
+    #[command(flatten)]
+    run: RunArgs,
+    /// simulate every fixture, also of waveforms that the pad leaves out, and write the candidate
+    #[arg(long)]
+    candidate: bool,
+}
+
+#[derive(Args)]
+struct ExtractArgs {
+    #[command(flatten)]
+    common: PadArgs,
+    /// read every fixture, also of waveforms that the pad leaves out, and write the candidate
+    #[arg(long)]
+    candidate: bool,
+}
+
+fn scope(candidate: bool) -> simulate::Scope {
+    if candidate {
+        simulate::Scope::Candidate
+    } else {
+        simulate::Scope::Written
+    }
 }
 
 #[derive(Args)]
@@ -199,20 +228,23 @@ fn run(stage: Stage) -> Result<()> {
             Ok(())
         }
         Stage::Simulate(arguments) => {
-            let options = Options::of(arguments.common, arguments.jobs);
-            simulate::simulate(&load(&options.input)?, &options.build, options.jobs)
+            let scope = scope(arguments.candidate);
+            let options = Options::of(arguments.run.common, arguments.run.jobs);
+            simulate::simulate(&load(&options.input)?, &options.build, options.jobs, scope)
         }
-        Stage::Extract(common) => {
-            let options = Options::of(common, None);
-            without_old_models(&options, || extract::extract(&load(&options.input)?, &options.build).map(|path| eprintln!("extract: wrote {}", path.display())))
+        Stage::Extract(arguments) => {
+            let scope = scope(arguments.candidate);
+            let options = Options::of(arguments.common, None);
+            without_old_models(&options, || extract::extract(&load(&options.input)?, &options.build, scope).map(|path| eprintln!("extract: wrote {}", path.display())))
         }
         Stage::Build(arguments) => {
-            let options = Options::of(arguments.common, arguments.jobs);
+            let scope = scope(arguments.candidate);
+            let options = Options::of(arguments.run.common, arguments.run.jobs);
             without_old_models(&options, || {
                 let pad = load(&options.input)?;
                 extract::remove_models_of(&options.build, &options.input)?;
-                simulate::simulate(&pad, &options.build, options.jobs)?;
-                let path = extract::extract(&pad, &options.build)?;
+                simulate::simulate(&pad, &options.build, options.jobs, scope)?;
+                let path = extract::extract(&pad, &options.build, scope)?;
                 eprintln!("build: wrote {}", path.display());
                 Ok(())
             })

@@ -34,6 +34,28 @@ pub fn split_bias_names() -> Vec<String> {
 /// A fixture capacitor in the sweeps and AC runs, where no waveform wants one.
 const IDLE_C: f64 = 1e-24;
 
+/// Which waveform fixtures a build simulates.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Scope {
+    /// every fixture of the pad description, for the candidate model with every part
+    Candidate,
+    /// the fixtures of the written model: every one, or only the first pair (the [Ramp] fixtures)
+    /// where the pad description leaves the waveforms out
+    Written,
+}
+
+/// How many of the pad's fixtures, from the first, a build of this scope simulates.
+pub fn wave_count(pad: &Pad, scope: Scope) -> usize {
+    if scope == Scope::Written && pad.models[0].left_out.iter().any(|part| part == "waveforms") {
+        RAMP_FIXTURES
+    } else {
+        pad.fixtures.len()
+    }
+}
+
+/// The first two fixtures, one resistor to 0 V and the same to the pad supply, give [Ramp].
+pub const RAMP_FIXTURES: usize = 2;
+
 /// Waveform file of one edge into one fixture.
 pub fn wave_file(rising: bool, fixture: usize) -> String {
     format!("wave_{}_{fixture}.txt", if rising { "rise" } else { "fall" })
@@ -146,7 +168,7 @@ impl Part {
 
 /// The deck of one part of a column, on the cell itself.
 pub fn deck(pad: &Pad, corner: &Corner, source: &Source, part: Part) -> Result<String> {
-    deck_with(pad, corner, source, part, None, "")
+    deck_with(pad, corner, source, part, None, "", Scope::Candidate)
 }
 
 /// The run folder of one part of a column.
@@ -174,7 +196,7 @@ fn dut_line(pad: &Pad, sensed: Option<&netlist::SensedCopy>) -> String {
     spice::instance_of(pad, sensed.map_or(pad.cell.as_str(), |copy| copy.cell.as_str()), "dut", "pad", "data", "enable")
 }
 
-pub fn deck_with(pad: &Pad, corner: &Corner, source: &Source, part: Part, sensed: Option<(&Path, &netlist::SensedCopy)>, nodesets: &str) -> Result<String> {
+pub fn deck_with(pad: &Pad, corner: &Corner, source: &Source, part: Part, sensed: Option<(&Path, &netlist::SensedCopy)>, nodesets: &str, scope: Scope) -> Result<String> {
     let model = &pad.models[0];
     let (enable_on, enable_off) = spice::enable_levels(model, corner);
     let (start, stop) = sweep_range(pad);
@@ -203,7 +225,7 @@ pub fn deck_with(pad: &Pad, corner: &Corner, source: &Source, part: Part, sensed
     };
     for &rising in edges {
         let (from, to) = if rising { (0.0, corner.core_supply) } else { (corner.core_supply, 0.0) };
-        for (index, fixture) in pad.fixtures.iter().enumerate() {
+        for (index, fixture) in pad.fixtures.iter().enumerate().take(wave_count(pad, scope)) {
             waves.push(context! {
                 from => from, to => to, r => fixture.r, volts => fixture.v_share * corner.pad_supply,
                 c => fixture.c.max(IDLE_C), file => wave_file(rising, index),
@@ -265,7 +287,7 @@ pub fn sensed_path(build: &Path, pad: &Pad) -> PathBuf {
     build.join("netlists").join(format!("{}_sensed.spice", pad.name))
 }
 
-pub fn simulate(pad: &Pad, build: &Path, workers: usize) -> Result<()> {
+pub fn simulate(pad: &Pad, build: &Path, workers: usize, scope: Scope) -> Result<()> {
     let environment = pad.kit.environment()?;
     let copy = sensed_copy(pad)?;
     let path = sensed_path(build, pad);
@@ -291,6 +313,10 @@ pub fn simulate(pad: &Pad, build: &Path, workers: usize) -> Result<()> {
     // waveforms, so that the runs spread over the workers and each starts from the nodesets of
     // its own driver state. The sense sources slow every analysis of the GPIO two to three times
     // over, so the sensed copy runs the driver-off ramp of C_comp and its parts alone.
+    let count = wave_count(pad, scope);
+    if count < pad.fixtures.len() {
+        eprintln!("simulate: {} leaves its waveforms out, so each edge runs into the first {count} of its {} fixtures, from which [Ramp] comes; --candidate runs every fixture", pad.name, pad.fixtures.len());
+    }
     let mut jobs = Vec::new();
     for part in [Part::Rising, Part::Falling, Part::Off, Part::Low, Part::High, Part::Parts] {
         // the slow corners of the last columns first
@@ -304,7 +330,7 @@ pub fn simulate(pad: &Pad, build: &Path, workers: usize) -> Result<()> {
             jobs.push(Job {
                 label: format!("{} {} {}", pad.name, corner.column, part.name()),
                 folder: part_folder(build, pad, &corner.column, part),
-                deck: deck_with(pad, corner, &source(corner)?, part, sensed, &nodesets)?,
+                deck: deck_with(pad, corner, &source(corner)?, part, sensed, &nodesets, scope)?,
                 environment: environment.clone(),
                 files: sensed.map(|(_, copy)| vec![("senses.txt".to_string(), sense_list(copy))]).unwrap_or_default(),
                 cache: None,

@@ -21,7 +21,7 @@ study() {
     shift 3
     local start stem method
     start=$(date +%s)
-    target/release/wedge-ibis build "$description" --build "$build" --jobs "$jobs"
+    target/release/wedge-ibis build "$description" --build "$build" --jobs "$jobs" --candidate
     echo "study: build $label $(( $(date +%s) - start )) s on $jobs workers" >&2
     stem=$(sed -n 's/^ibis_file = "\(.*\)\.ibs"$/\1/p' "$description")
     for method in "$@"; do

@@ -149,7 +149,7 @@ fn tables_meet_the_placement_target() {
     let model = model();
     let count = ((TRAN_STOP - EDGE_AT) / WAVE_GRID).round() as usize;
     for (column, corner) in pad.corners.iter().enumerate() {
-        let run = read_column(&pad, build, corner).unwrap();
+        let run = read_column(&pad, build, corner, wedge_ibis::simulate::Scope::Written).unwrap();
         for (wave, trace) in model.waveforms.iter().zip(&run.waves) {
             let reference = |time: f64| interpolate(&trace.times, &trace.volts, time + EDGE_AT);
             let swing = (reference(TRAN_STOP - EDGE_AT) - reference(0.0)).abs();
@@ -163,12 +163,23 @@ fn tables_meet_the_placement_target() {
 
 /// Copies the shared build's run folders under a fresh folder and extracts a pad copy edited by `edit`.
 fn extract_copy(case: &str, edit: impl Fn(&str) -> String) -> (common::Outcome, PathBuf) {
+    extract_copy_with(case, edit, &[])
+}
+
+/// As extract_copy, with further arguments of extract.
+fn extract_copy_with(case: &str, edit: impl Fn(&str) -> String, more: &[&str]) -> (common::Outcome, PathBuf) {
     let (_, source) = built();
     let folder = common::fresh(&format!("waveforms/{case}"));
     let build = folder.join("build");
     common::copy_tree(&source.join("runs"), &build.join("runs"));
     let pad = common::pad_copy("rdpad", &folder, "rdpad", edit);
-    (common::wedge(&["extract", text(&pad), "--build", text(&build)]), build)
+    let mut arguments = vec!["extract", text(&pad), "--build", text(&build)];
+    arguments.extend_from_slice(more);
+    (common::wedge(&arguments), build)
+}
+
+fn with_left_out(text: &str) -> String {
+    text.replace("enable = \"active_high\"\n", "enable = \"active_high\"\nleft_out = [\"waveforms\"]\n")
 }
 
 fn waveform_count(path: &Path) -> usize {
@@ -180,8 +191,8 @@ fn waveform_count(path: &Path) -> usize {
 
 #[test]
 fn left_out_waveforms_stay_in_the_candidate() {
-    println!("left_out = [\"waveforms\"]: build/ibis/rdpad.ibs has no waveform tables, build/candidates/rdpad.ibs has all 28 (two edges into fourteen fixtures)");
-    let (outcome, build) = extract_copy("left_out", |text| text.replace("enable = \"active_high\"\n", "enable = \"active_high\"\nleft_out = [\"waveforms\"]\n"));
+    println!("left_out = [\"waveforms\"], extract --candidate: build/ibis/rdpad.ibs has no waveform tables, build/candidates/rdpad.ibs has all 28 (two edges into fourteen fixtures)");
+    let (outcome, build) = extract_copy_with("left_out", with_left_out, &["--candidate"]);
     assert!(outcome.success, "extract failed:\n{}", outcome.stderr);
     let (written, candidate) = (build.join("ibis/rdpad.ibs"), build.join("candidates/rdpad.ibs"));
     let (written_count, candidate_count) = (waveform_count(&written), waveform_count(&candidate));
@@ -196,8 +207,8 @@ fn left_out_waveforms_stay_in_the_candidate() {
 
 #[test]
 fn benches_on_a_model_without_waveforms() {
-    println!("left_out = [\"waveforms\"]: the quick bench gives only the DC and AC figures, the tran bench stops and names --ibs, and runs on the candidate");
-    let (outcome, build) = extract_copy("left_out_benches", |text| text.replace("enable = \"active_high\"\n", "enable = \"active_high\"\nleft_out = [\"waveforms\"]\n"));
+    println!("left_out = [\"waveforms\"]: the quick bench gives only the DC and AC figures, the tran bench stops and names --ibs, and runs on the candidate of extract --candidate");
+    let (outcome, build) = extract_copy_with("left_out_benches", with_left_out, &["--candidate"]);
     assert!(outcome.success, "extract failed:\n{}", outcome.stderr);
     let pad = build.parent().unwrap().join("rdpad.toml");
     let names = |stdout: &str| stdout.lines().filter_map(|line| line.split_once(" = ")).map(|(name, _)| name.to_string()).collect::<Vec<_>>();
@@ -216,6 +227,40 @@ fn benches_on_a_model_without_waveforms() {
     assert!(tran.success, "tran on the candidate failed:\n{}", tran.stderr);
     println!("  tran on the candidate: {}", names(&tran.stdout).join(", "));
     assert_eq!(names(&tran.stdout), ["delay_err_pct", "edge_err_pct"]);
+}
+
+#[test]
+fn left_out_build_runs_the_ramp_pair_only() {
+    println!("left_out = [\"waveforms\"] without --candidate: each edge's deck runs the first two fixtures, no candidate is written, the written model is byte-identical to the one extracted with --candidate from every fixture, and extract --candidate on these runs fails naming the missing fixture");
+    let folder = common::fresh("waveforms/ramp_pair");
+    let pad = common::pad_copy("rdpad", &folder, "rdpad", with_left_out);
+    let build = folder.join("build");
+    let outcome = common::wedge(&["build", text(&pad), "--build", text(&build)]);
+    assert!(outcome.success, "build failed:\n{}", outcome.stderr);
+    assert!(outcome.stderr.contains("first 2 of its 14 fixtures"), "the build does not say which fixtures it ran:\n{}", outcome.stderr);
+    for edge in ["rising", "falling"] {
+        let deck = std::fs::read_to_string(build.join(format!("runs/rdpad/typ/{edge}/deck.sp"))).unwrap();
+        let trans = deck.lines().filter(|line| line.starts_with("tran ")).count();
+        println!("  {edge} deck: {trans} transients");
+        assert_eq!(trans, 2, "the {edge} deck runs {trans} transients");
+    }
+    assert!(!build.join("candidates/rdpad.ibs").exists(), "a candidate was written from two fixtures");
+    let written = std::fs::read(build.join("ibis/rdpad.ibs")).unwrap();
+
+    // the same pad description extracted with --candidate from the runs of every fixture
+    let whole = folder.join("whole");
+    common::copy_tree(&built().1.join("runs"), &whole.join("runs"));
+    let outcome = common::wedge(&["extract", text(&pad), "--build", text(&whole), "--candidate"]);
+    assert!(outcome.success, "extract --candidate failed:\n{}", outcome.stderr);
+    assert!(written == std::fs::read(whole.join("ibis/rdpad.ibs")).unwrap(), "the written model differs between the two builds");
+    assert_eq!(waveform_count(&whole.join("candidates/rdpad.ibs")), 28);
+    println!("  written models byte-identical ({} bytes), candidate of --candidate with 28 waveform tables", written.len());
+
+    let outcome = common::wedge(&["extract", text(&pad), "--build", text(&build), "--candidate"]);
+    let last = outcome.stderr.lines().last().unwrap_or("");
+    println!("  extract --candidate on the two-fixture runs: {last}");
+    assert!(!outcome.success && last.contains("wave_rise_2.txt") && last.contains("--candidate"), "{}", outcome.stderr);
+    assert!(!build.join("ibis/rdpad.ibs").exists(), "the failed extraction left a model behind");
 }
 
 #[test]

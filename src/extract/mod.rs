@@ -81,7 +81,7 @@ fn run_log(folder: &Path) -> Result<String> {
     Ok(log)
 }
 
-pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun> {
+pub fn read_column(pad: &Pad, build: &Path, corner: &Corner, scope: simulate::Scope) -> Result<ColumnRun> {
     let folder_of = |part: Part| simulate::part_folder(build, pad, &corner.column, part);
     let mut logs = std::collections::BTreeMap::new();
     for part in [Part::Off, Part::Low, Part::High, Part::Rising, Part::Falling] {
@@ -114,15 +114,20 @@ pub fn read_column(pad: &Pad, build: &Path, corner: &Corner) -> Result<ColumnRun
         }
         Ok(Trace { times, volts: data.column(1) })
     };
+    let count = simulate::wave_count(pad, scope);
     let mut waves = Vec::new();
     for rising in [true, false] {
-        for fixture in 0..pad.fixtures.len() {
-            waves.push(trace(rising, &simulate::wave_file(rising, fixture))?);
+        for fixture in 0..count {
+            let name = simulate::wave_file(rising, fixture);
+            let path = simulate::wave_folder(build, pad, &corner.column, rising).join(&name);
+            if !path.exists() && fixture >= simulate::RAMP_FIXTURES {
+                bail!("no {}: the run folders hold only the fixtures of the written model; build with --candidate for every fixture", path.display());
+            }
+            waves.push(trace(rising, &name)?);
         }
     }
 
     // [Ramp] from the rising edge into the fixture to 0 V and the falling one into the fixture to VDD
-    let count = pad.fixtures.len();
     let wave_path = |rising: bool, fixture: usize| simulate::wave_folder(build, pad, &corner.column, rising).join(simulate::wave_file(rising, fixture)).display().to_string();
     let rise = ramp::ramp(&waves[0].times, &waves[0].volts, simulate::EDGE_AT, &wave_path(true, 0))?;
     let fall = ramp::ramp(&waves[count + 1].times, &waves[count + 1].volts, simulate::EDGE_AT, &wave_path(false, 1))?;
@@ -533,8 +538,9 @@ fn waveforms(pad: &Pad, runs: &[ColumnRun], report: &mut String) -> Result<Vec<W
     let grid: Vec<f64> = (0..=count).map(|i| i as f64 * WAVE_GRID).collect();
     let _ = writeln!(report, "\n| Waveform | R_fixture (ohm) | V_fixture (share of VDD) | Points | Worst placement error (% of swing) |\n| --- | --- | --- | --- | --- |");
     let mut found = Vec::new();
+    let count = runs[0].waves.len() / 2;
     for rising in [true, false] {
-        for (index, fixture) in pad.fixtures.iter().enumerate() {
+        for (index, fixture) in pad.fixtures.iter().enumerate().take(count) {
             let curves: Vec<Vec<f64>> = runs
                 .iter()
                 .map(|run| {
@@ -769,8 +775,9 @@ fn write_whole(path: &Path, text: &str) -> Result<()> {
     Ok(())
 }
 
-/// Reads the run folders and writes the .ibs, or leaves none.
-pub fn extract(pad: &Pad, build: &Path) -> Result<PathBuf> {
+/// Reads the run folders and writes the .ibs, or leaves none. The candidate with every part is
+/// written only when every fixture was simulated (scope Candidate, or no part left out).
+pub fn extract(pad: &Pad, build: &Path, scope: simulate::Scope) -> Result<PathBuf> {
     let target = ibis_path(build, pad);
     let candidate = candidate_path(build, pad);
     for old in [&target, &candidate] {
@@ -778,11 +785,16 @@ pub fn extract(pad: &Pad, build: &Path) -> Result<PathBuf> {
             std::fs::remove_file(old).with_context(|| format!("cannot remove the old {}", old.display()))?;
         }
     }
-    let runs: Vec<ColumnRun> = pad.corners.iter().map(|corner| read_column(pad, build, corner)).collect::<Result<_>>()?;
+    let runs: Vec<ColumnRun> = pad.corners.iter().map(|corner| read_column(pad, build, corner, scope)).collect::<Result<_>>()?;
     let (mut file, mut report) = build_model(pad, &runs)?;
     report.push_str(&check_model(&file, &runs)?);
     report.push_str(&study_report(pad, &file.models[0])?);
-    write_whole(&candidate, &ibis::writer::write(&file))?;
+    let every = simulate::wave_count(pad, scope) == pad.fixtures.len();
+    if every {
+        write_whole(&candidate, &ibis::writer::write(&file))?;
+    } else {
+        let _ = writeln!(report, "\nThe waveforms are left out and only the first {} fixtures were simulated, so no candidate model is written; build with --candidate for one.", simulate::RAMP_FIXTURES);
+    }
     if pad.models[0].left_out.iter().any(|part| part == "waveforms") {
         file.models[0].waveforms.clear();
         file.notes = notes(pad, false);

@@ -31,13 +31,15 @@ The stages can also be run one at a time. Each stage reads only what the stage b
 | Command | Reads | Writes |
 | --- | --- | --- |
 | `wedge-ibis plan PAD.toml` | pad description | the list of jobs on stdout |
-| `wedge-ibis simulate PAD.toml [--jobs N]` | pad description, deck templates, kit | `build/runs/PAD/COLUMN/` (`off`, `low`, `high`, `rising`, `falling`, `ccomp_parts`, and `operating_point` where the column starts from nodesets), `build/netlists/` |
-| `wedge-ibis extract PAD.toml` | run folders | `build/ibis/PAD.ibs`, `build/candidates/PAD.ibs`, `build/reports/PAD.extract.md` |
-| `wedge-ibis build PAD.toml [--jobs N]` | as simulate, then extract | as both |
+| `wedge-ibis simulate PAD.toml [--jobs N] [--candidate]` | pad description, deck templates, kit | `build/runs/PAD/COLUMN/` (`off`, `low`, `high`, `rising`, `falling`, `ccomp_parts`, and `operating_point` where the column starts from nodesets), `build/netlists/` |
+| `wedge-ibis extract PAD.toml [--candidate]` | run folders | `build/ibis/PAD.ibs`, `build/candidates/PAD.ibs` (see below), `build/reports/PAD.extract.md` |
+| `wedge-ibis build PAD.toml [--jobs N] [--candidate]` | as simulate, then extract | as both |
 | `wedge-ibis play PAD.ibs` | `.ibs` | `build/play/PAD/MODEL_COLUMN.sp` |
 | `wedge-ibis verify PAD.toml --bench quick\|tran [--ibs FILE] [--column C] [--signoff] [--playback P] [--reuse]` | `.ibs`, pad description, kit | figures on stdout, `build/reports/PAD.BENCH.*.md` (with `--signoff`, in signoff's run folder); `--playback` picks the playback (default `nodes+gate`, the written models'), `--reuse` keeps the transistor runs in `build/cache` for a later run |
 | `study/run.sh [JOBS]` | pad descriptions, kit | `build/study/`, the strong-driver study's tables on stdout |
 | `cargo run --release --example schedule_study -- PAD.toml` | pad description, kit | `build/reports/PAD.schedule_study.md`, the tran bench's transistor figures with half its step and twice its windows |
+
+Where a pad description leaves the waveforms out (`left_out = ["waveforms"]`), simulate runs each edge into the first two fixtures only, from which [Ramp] comes, and extract writes no candidate. `--candidate` runs every fixture and writes `build/candidates/PAD.ibs` with every part, for the tran bench with `--ibs`. The written model is the same either way.
 
 `--jobs` defaults to the number of cores, and each run prints a progress line on stderr. A failed ngspice run, an error line in its log, a short or gapped sweep or an unreadable line stops the build, names the run folder and leaves no `.ibs`. A failed build also removes the models that an earlier build of the same pad description wrote, even where the description itself no longer loads.
 

@@ -143,7 +143,7 @@ The waveform tables, a rising and a falling one for each fixture, share one time
 
 With the driver low or high, the IHP pad's capacitance is 16 % to 17 % above its driver-off value (the extraction report lists both, the driven values from three AC biases). IBIS 4.0 holds one C_comp for every state. The driver-off value is written, because it is the pad's capacitance whenever it receives, and the fourteen fixtures carry the edges without the driven value (see Accuracy of the waveforms).
 
-A part of a model that misses its limits is left out of `build/ibis/PAD.ibs` when the pad description names it in `left_out`. `build/candidates/PAD.ibs` always holds every part, so that you can verify the part with `--ibs`.
+A part of a model that misses its limits is left out of `build/ibis/PAD.ibs` when the pad description names it in `left_out`. Build with `--candidate` to get `build/candidates/PAD.ibs` with every part, so that you can verify the part with `--ibs`. Without it, a pad whose waveforms are left out runs each edge into the first two fixtures only, which [Ramp] needs, and no candidate is written; on the GPIO this saves twelve of the fourteen fixture transients of each edge and column. The written model is the same either way (`tests/waveforms.rs` checks this on a small pad).
 
 ## Kit reference
 
