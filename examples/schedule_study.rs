@@ -8,15 +8,20 @@ use wedge_ibis::spice::runner::run_each;
 use wedge_ibis::spice::Job;
 use wedge_ibis::spice::Source;
 use wedge_ibis::timing::compare_edge;
-use wedge_ibis::verify::{pad_deck, read_traces, schedule, Bench, Schedule};
+use wedge_ibis::verify::{bench_schedule, pad_deck, read_traces, Bench, Schedule};
 
 const USAGE: &str = "usage: schedule_study PAD.toml [--jobs N] [--build DIR]";
 
 /// The bench's own schedule, half its step, and twice its time between edges.
-const VARIANTS: [(&str, f64, f64); 3] = [("bench", 1.0, 1.0), ("half step", 0.5, 1.0), ("twice the window", 1.0, 2.0)];
+const VARIANTS: [(&str, f64, f64); 3] = [("bench", 1.0, 1.0), ("half step", 0.5, 1.0), ("twice the time between edges", 1.0, 2.0)];
 
+/// The bench's schedule with its step and its time between edges scaled. Where the bench steps
+/// coarser once an edge's window has passed ([verify] max_step), the variant does too.
 fn variant(base: &Schedule, step: f64, stretch: f64) -> Schedule {
-    Schedule::pattern(base.step * step, base.half * stretch, true)
+    let mut plan = Schedule::pattern(base.step * step, base.half * stretch, true);
+    plan.fine = base.fine;
+    plan.max_step = if base.max_step > base.step { base.max_step } else { plan.step };
+    plan
 }
 
 fn main() -> Result<()> {
@@ -38,11 +43,11 @@ fn main() -> Result<()> {
     // transistor runs of every load and column under each schedule
     let mut jobs = Vec::new();
     let mut runs = Vec::new();
-    for (index, column) in COLUMNS.iter().enumerate() {
+    for column in COLUMNS {
         let corner = pad.corner(column)?;
         let netlist = pad.kit.column_netlist(&pad.netlist, &pad.cell, corner, &build)?;
         for load in &pad.verify_loads {
-            let base = schedule(&pad.tran_timing(index)?, corner.pad_supply, &[load]);
+            let base = bench_schedule(&pad, Bench::Tran, None, column, &[load])?;
             for (slot, (name, step, stretch)) in VARIANTS.iter().enumerate() {
                 let plan = variant(&base, *step, *stretch);
                 let run = folder.join(column).join(&load.name).join(slot.to_string());
@@ -64,7 +69,7 @@ fn main() -> Result<()> {
 
     // delay and 20 % to 80 % time of each edge, and their largest move from the bench's own
     let mut text = format!(
-        "# {} tran bench schedule study\n\nMade by `cargo run --release --example schedule_study -- {pad_file}`. Transistor pad only.\n\n| Column | Load | Edge | Window (ns) | Step (ps) | Delay (ps) | 20-80 % (ps) | Half step: delay, 20-80 % move (%) | Twice the window: delay, 20-80 % move (%) |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- |\n",
+        "# {} tran bench schedule study\n\nMade by `cargo run --release --example schedule_study -- {pad_file}`. Transistor pad only.\n\n| Column | Load | Edge | Time between edges (ns) | Step (ps) | Delay (ps) | 20-80 % (ps) | Half step: delay, 20-80 % move (%) | Twice the time between edges: delay, 20-80 % move (%) |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- |\n",
         pad.cell
     );
     let mut worst: f64 = 0.0;

@@ -37,7 +37,7 @@ The stages can also be run one at a time. Each stage reads only what the stage b
 | `wedge-ibis play PAD.ibs` | `.ibs` | `build/play/PAD/MODEL_COLUMN.sp` |
 | `wedge-ibis verify PAD.toml --bench quick\|tran [--ibs FILE] [--column C] [--signoff] [--playback P] [--reuse]` | `.ibs`, pad description, kit | figures on stdout, `build/reports/PAD.BENCH.*.md` (with `--signoff`, in signoff's run folder); `--playback` picks the playback (default `nodes+gate`, the written models'), `--reuse` keeps the transistor runs in `build/cache` for a later run |
 | `study/run.sh [JOBS]` | pad descriptions, kit | `build/study/`, the strong-driver study's tables on stdout |
-| `cargo run --release --example schedule_study -- PAD.toml` | pad description, kit | `build/reports/PAD.schedule_study.md`, the tran bench's transistor figures with half its step and twice its windows |
+| `cargo run --release --example schedule_study -- PAD.toml` | pad description, kit | `build/reports/PAD.schedule_study.md`, the tran bench's transistor figures with half its step and twice its time between edges |
 
 Where a pad description leaves the waveforms out (`left_out = ["waveforms"]`), simulate runs each edge into the first two fixtures only, from which [Ramp] comes, and extract writes no candidate. `--candidate` runs every fixture and writes `build/candidates/PAD.ibs` with every part, for the tran bench with `--ibs`. The written model is the same either way.
 
