@@ -73,7 +73,7 @@ sky130_fd_io__top_gpiov2, whose written model has no waveforms, so its quick ben
 | clamp_err_pct | quick | 5 % or 10 µA | 1.168 | 0.829 | 2.140 |
 | ccomp_err_pct | quick | 5 % | 0.025 | 0.011 | 0.014 |
 
-The IHP figures are from `signoff run signoff/ihp_sg13g2.toml -v -j 3` at edb8d81, with the gate-state playback, and the GPIO's from `signoff run signoff/sky130.toml -v -j 4` on main at 2ae716d (this build of the GPIO model is byte-identical to that one), run outside CI on builds at those commits' code; `.ci/run` runs the same commands and prints each bench's report, every load, fixture and edge included, and both ended in `SIGNOFF PASS`. While C_comp was the mean of 13 AC biases and the quick bench took 11, the GPIO's ccomp_err_pct was 4.526 % at typ, because its driver-off capacitance has a narrow peak from its input stage (0.91 pF at 1.32 V against about 0.56 pF around it), on which the 11 biases landed and the 13 did not. The GPIO's waveforms miss the tran bench's 20 % to 80 % limit by up to 16.5 % on the verification loads (line33 far end, falling, min) and 12.4 % into its own fixtures (220 Ω to 0.75 VDD, falling, min) on this build's candidate with the gate-state playback; `signoff/pending` lists each miss.
+The IHP figures are from `signoff run signoff/ihp_sg13g2.toml -v -j 3` at edb8d81, with the gate-state playback, and the GPIO's from `signoff run signoff/sky130.toml -v -j 4` on main at 2ae716d (this build of the GPIO model is byte-identical to that one), run outside CI on builds at those commits' code; `.ci/run` runs the same commands and prints each bench's report, every load, fixture and edge included, and both ended in `SIGNOFF PASS`. While C_comp was the mean of 13 AC biases and the quick bench took 11, the GPIO's ccomp_err_pct was 4.526 % at typ, because its driver-off capacitance has a narrow peak from its input stage (0.91 pF at 1.32 V against about 0.56 pF around it), on which the 11 biases landed and the 13 did not. The GPIO's waveforms miss the tran bench's 20 % to 80 % limit by up to 16.5 % on the verification loads (line33 far end, falling, min) and 12.4 % into its own fixtures (220 Ω to 0.75 VDD, falling, min) with the gate-state playback, on the candidate of a build at 31b3b94 (`wedge-ibis build pads/sky130_fd_io__top_gpiov2.toml --candidate` gives it from 31bea41 on; the build without `--candidate` in `.ci/run` runs only the two fixtures that [Ramp] needs), so they stay out of the written model; `signoff/pending` lists each miss, and the user guide (Strong drivers) the playbacks tried.
 
 Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project before it rebuilds and reruns one row. The reader's rules refuse three of them, so every figure of their bench is printed as a miss (1,000,000 %), and the comparison itself catches the other three. The values are from the same runs.
 

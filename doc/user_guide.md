@@ -163,9 +163,11 @@ The IHP pad's ESD diodes (dantenna, dpantenna) use a kit model made for reverse 
 
 The sky130 kit layer loads `libs.tech/combined` at each column's process and runs ngspice with `set ngbehavior=spe`. It writes the cards of the process's section of `sky130.lib.spice` into each deck, each included file by its whole path, as signoff's header does, and not a `.lib` line of that file: through the `.lib` line, an operating point of the GPIO at ss took 40.5 s against 32.1 s, and the build's runs other than `off` 3052 s against 1912 s on two cores (README). The kit's own hsa mode solves every point of a DC sweep from scratch, which makes a 10 mV sweep of the GPIO take many times as long for the same values. The combined models have no bin for the one esd_nfet_g5v0d10v5 of w = 5.4 µm and l = 0.6 µm in the GPIO's input path, so the simulate stage writes `build/netlists/COLUMN/sky130_fd_io__top_gpiov2.spice`: the kit netlist with that instance pointed at a subcircuit built from the kit's libs.ref bin and the column's corner parameters. The file names the kit files it came from and is never committed. `signoff/sky130.toml` gives signoff the same file as the cell's netlist, so that characterisation and sign-off see the same device models.
 
-`pads/sky130_fd_io__top_gpiov2.toml` describes the strong push-pull mode (DM = 110, SLOW = 0). Its I-V tables, clamps, C_comp and C_comp parts and [Ramp] are written and signed off. Its waveforms are left out of `build/ibis/sky130_gpiov2.ibs` and kept in `build/candidates/sky130_gpiov2.ibs`, because the tran bench of the candidate misses the 20 % to 80 % limit on falling edges into capacitive and line loads at every column. `signoff/pending` lists each miss by load, column and edge.
+`pads/sky130_fd_io__top_gpiov2.toml` describes the strong push-pull mode (DM = 110, SLOW = 0). Its I-V tables, clamps, C_comp and C_comp parts and [Ramp] are written and signed off. Its waveforms are left out of `build/ibis/sky130_gpiov2.ibs`, because the tran bench of the candidate misses the 20 % to 80 % limit on falling edges into capacitive, line and resistive loads at every column. `signoff/pending` lists each miss by load, column and edge. Without `--candidate`, the build runs each GPIO edge into the two fixtures that [Ramp] needs; `wedge-ibis build pads/sky130_fd_io__top_gpiov2.toml --candidate` runs all fourteen and writes `build/candidates/sky130_gpiov2.ibs`.
 
-The misses follow the gates of the last driver stage, which the tran bench reports for each load (`[verify] probes`). The pull-up gate pu_h_n<3> takes 75 ns to 92 ns after a rising edge to come within 1 % of its final value at typ, and 102 ns to 138 ns at min. The pull-down gates reach their mid level later the larger the pad's swing: pd_h<3> at typ 6.9 ns after the input edge into 10 pF and 5.7 ns into 50 Ω to 0.3 VDD, pd_h<4> 5.6 ns and 5.2 ns. One K(t) for each device cannot follow a turn-on that depends on the load. The benches therefore space their edges 200 ns apart (`[verify] half_period`), so that each starts from a settled pad, and at 150 ns the pad on 75 Ω to VDD/2 still moved 0.054 % of its swing over the window's last tenth at min. These figures are from `wedge-ibis verify pads/sky130_fd_io__top_gpiov2.toml --bench tran --ibs build/candidates/sky130_gpiov2.ibs --jobs 4`, run once outside CI on the candidate of a build at main 4ca891d, whose C_comp comes from the charge (313 s on four workers). Its worst 20 % to 80 % errors on the verification loads are 14.9 % (typ, line33), 16.4 % (min, line33 far end) and 10.7 % (max, line33 far end), all falling, and into its own fixtures 22.3 % (max, 220 Ω to 0.25 VDD, falling), with a largest voltage error of 7.3 % of the swing.
+The misses follow the gates of the last driver stage, which the tran bench reports for each load (`[verify] probes`). The pull-up gate pu_h_n<3> takes 75 ns to 92 ns after a rising edge to come within 1 % of its final value at typ, and 102 ns to 138 ns at min. The pull-down gates reach their mid level later the larger the pad's swing: pd_h<3> at typ 6.9 ns after the input edge into 10 pF and 5.7 ns into 50 Ω to 0.3 VDD, pd_h<4> 5.6 ns and 5.2 ns. One K(t) for each device cannot follow a turn-on that depends on the load, and neither can the gate state of the written models' playback (Strong drivers). The benches therefore space their edges 200 ns apart (`[verify] half_period`), so that each starts from a settled pad. With the edges 400 ns apart, no transistor delay or 20 % to 80 % time of the GPIO moves by more than 0.19 % (typ, 50 Ω to 0.3 VDD, falling, 20 % to 80 %; the largest delay move is 0.12 %), within the 0.2 % that the settling check asks. Halving the bench's step moves them by up to 2.04 % (the same edge, 20 % to 80 %) and 1.88 % (typ, d3_line60 far end, rising, delay), against 0.062 % on the IHP pad, so read the GPIO's figures to about 2 %; every miss in `signoff/pending` is larger than that.
+
+These figures are from runs outside CI at main 31b3b94 (the schedule study at 3a9a70a): `wedge-ibis build pads/sky130_fd_io__top_gpiov2.toml` (every fixture, 1097 s on five workers), `wedge-ibis verify pads/sky130_fd_io__top_gpiov2.toml --bench tran --ibs build/candidates/sky130_gpiov2.ibs --playback nodes+gate --reuse` (428 s on five workers) and `cargo run --release --example schedule_study -- pads/sky130_fd_io__top_gpiov2.toml --jobs 4` (1094 s). The tran bench's worst 20 % to 80 % errors on the verification loads are 15.1 % (typ, line33), 16.5 % (min, line33 far end) and 10.8 % (max, line33 far end), all falling, and into its own fixtures 12.4 % (min, 220 Ω to 0.75 VDD, falling), with a largest voltage error of 7.3 % of the swing; its worst delay error is 5.7 % (typ, line33, falling). The two-waveform playback, reported and not judged, misses by up to 29.3 % (max, r75_half, falling). The written model of this build is byte-identical to `models/sky130_gpiov2.ibs`, and so is that of a build without `--candidate` at 31bea41.
 
 ## Playback and verification
 
@@ -316,6 +318,22 @@ Worst error on the verification loads and on the model's own fixtures, typ / min
 | sg13g2_IOPadInOut30mA with capacitive fixtures, nodes+gate | 3.1 / 1.0 / 1.8 | 6.6 / 8.4 / 5.0 | 0.8 / 0.6 / 0.9 | 8.1 / 8.7 / 8.7 | 4.6 |
 
 These figures are from builds of the four pads at f352018 (the capacitive copies at 47b4037, whose changes touch only the playback and the [Notes]) and tran benches run outside CI at 6e9c273, and at 4dc932e for nodes+gate. The limits are 5 % for both figures. On the 4 mA pad, nodes, nodes+slope and nodes+gate meet every limit, and no playback meets them on the 16 mA, 30 mA or GPIO pad. Of the three that keep the 4 mA pad, nodes+gate leaves the least worst figure over loads and fixtures on each of the other three (16 mA 8.29 %, 30 mA 8.49 %, GPIO 16.46 %, against 8.66 %, 8.60 % and 21.18 % with nodes+slope), so it is the playback of `verify`, `play` and sign-off, and the [Notes] of every written model say so. The verification loads took part in this choice, so they are not independent of it. The fixture surface misses the 4 mA pad's own fixtures at max (6.9 %): at one instant the strong pads' fixture currents are not a function of time and pad voltage alone. Capacitive fixtures bring the 30 mA pad's delays into c10p and rc22_15p within 3.1 %, but leave its 20 % to 80 % misses, so the descriptions keep the fourteen resistive fixtures. The GPIO's misses are on falling edges, where its pull-down gate reaches its mid level nanoseconds later the larger the swing, which a 25 ps gate state does not follow. The 16 mA and 30 mA pads are not in CI, and each stands in `signoff/pending` with its misses.
+
+The GPIO was then tried with a longer lag of the gate state and with a wider window for its couplings. The solve fits the couplings only at times where some fixture's slope is at least a share (0.1) of the edge's fastest slope, and on the GPIO that window ends 2.81 ns (typ), 3.85 ns (min) and 2.08 ns (max) after the table start, while the pad on line33 reaches 20 % of its falling swing only about 5.6, 7.9 and 4.0 ns after the edge. Each row below plays the candidate of the build at 31b3b94 on the same transistor results (`--reuse`), with the lag and the window changed in a scratch copy of `src/playback.rs` that is not kept. Worst errors on the verification loads and fixtures together, typ / min / max:
+
+| Lag | Couplings fitted where | Delay (%) | 20-80 % (%) | Edges over a limit |
+| --- | --- | --- | --- | --- |
+| 25 ps (the written models') | a fixture's slope is at least 0.1 of the fastest | 5.7 / 4.1 / 2.5 | 15.1 / 16.5 / 10.8 | 18 |
+| 100 ps, 300 ps, 1 ns or 3 ns | as above | up to 5.7 / 4.2 / 5.0 | up to 15.2 / 16.7 / 10.9 | 17 or 18 |
+| 25 ps and 1 ns, or 25 ps and 3 ns (two gate states) | as above | up to 5.7 / 3.8 / 5.0 | up to 15.2 / 16.6 / 10.9 | 17 |
+| 25 ps | slope share 0.03 | 5.6 / 4.1 / 2.4 | 17.2 / 12.4 / 6.7 | 11 |
+| 25 ps | slope share 0.01 | 6.0 / 11.9 / 5.8 | 19.1 / 23.0 / 7.7 | 22 |
+| 25 ps | slope share 0 | 12.0 / 12.6 / 6.5 | 221.5 / 87.5 / 443.5 | 29 |
+| 1 ns | slope share 0.03 | 7.3 / 3.8 / 7.5 | 27.5 / 16.2 / 14.6 | 19 |
+| 3 ns | slope share 0.03 | 7.9 / 3.6 / 10.2 | 13.3 / 12.1 / 6.5 | 13 |
+| 1 ns or 3 ns | a fixture's gate state is at least 0.1 or 0.03 of its largest | up to 16.6 / 10.3 / 10.2 | up to 33.2 / 56.6 / 16.3 | 19 to 27 |
+
+No setting meets every limit, so the written models keep the 25 ps lag and the 0.1 window. Two misses move with none of them: the typ falling edge into 50 Ω to 0.3 VDD (13.1 % to 17.0 %) and the min falling edge into the fixture of 50 Ω to VDD (7.5 % to 9.1 %). Where the window is wider than 0.03, the couplings grow where the gate state is nearly zero (up to 1072 per volt at share 0, 69 ns to 97 ns after the edge), because the fit's span check compares the coupling columns with Ku and Kd and not with their own size. A lag over 1.9 ns cannot be used on the IHP pads, whose waveforms span 19 ns, less than the ten time constants that the gate state needs.
 
 ## Sign-off
 
