@@ -3,6 +3,7 @@
 use super::{cache, output, Job};
 use anyhow::{anyhow, bail, Context, Result};
 use std::process::{Command, Stdio};
+use std::sync::atomic::{AtomicBool, Ordering};
 use std::sync::mpsc;
 use std::sync::{Arc, Mutex};
 use std::time::Instant;
@@ -81,19 +82,33 @@ fn run_ngspice(job: &Job) -> Result<()> {
 /// Runs every job on `workers` threads, with a progress line on stderr for each;
 /// the results come back in the jobs' order.
 pub fn run_each(jobs: Vec<Job>, workers: usize, stage: &str) -> Vec<Result<()>> {
+    run_each_needing(jobs, 0, workers, stage)
+}
+
+/// As run_each, but once one of the first `needed` jobs has failed, no further job is started,
+/// because the caller throws every result away. Each job left out gets an error.
+pub fn run_each_needing(jobs: Vec<Job>, needed: usize, workers: usize, stage: &str) -> Vec<Result<()>> {
     let total = jobs.len();
     let queue = Arc::new(Mutex::new(jobs.into_iter().enumerate().collect::<std::collections::VecDeque<_>>()));
+    let failed = Arc::new(AtomicBool::new(false));
     let (sender, receiver) = mpsc::channel();
     let started = Instant::now();
     let mut threads = Vec::new();
     for _ in 0..workers.max(1).min(total.max(1)) {
         let queue = Arc::clone(&queue);
+        let failed = Arc::clone(&failed);
         let sender = sender.clone();
         threads.push(std::thread::spawn(move || loop {
+            if failed.load(Ordering::SeqCst) {
+                break;
+            }
             let next = queue.lock().unwrap().pop_front();
             let Some((index, job)) = next else { break };
             let begun = Instant::now();
             let result = run_one(&job);
+            if index < needed && result.is_err() {
+                failed.store(true, Ordering::SeqCst);
+            }
             let _ = sender.send((index, job.label.clone(), begun.elapsed().as_secs_f64(), result));
         }));
     }
@@ -111,7 +126,8 @@ pub fn run_each(jobs: Vec<Job>, workers: usize, stage: &str) -> Vec<Result<()>> 
     for thread in threads {
         let _ = thread.join();
     }
-    results.into_iter().map(|result| result.unwrap_or_else(|| Err(anyhow!("a worker stopped before its job ended")))).collect()
+    let lost = if failed.load(Ordering::SeqCst) { "not run, because a job it needs failed" } else { "a worker stopped before its job ended" };
+    results.into_iter().map(|result| result.unwrap_or_else(|| Err(anyhow!(lost)))).collect()
 }
 
 /// Runs every job; any failure fails the whole stage and names its run folder.
@@ -122,4 +138,60 @@ pub fn run_all(jobs: Vec<Job>, workers: usize, stage: &str) -> Result<()> {
         bail!("{} of {total} runs failed:\n  {}", failures.len(), failures.join("\n  "));
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::PathBuf;
+
+    const GOOD: &str = "* divider\nv1 a 0 dc 1\nr1 a b 1k\nr2 b 0 1k\n.op\n.end\n";
+    const BAD: &str = "* missing subcircuit\nv1 a 0 dc 1\nx1 a 0 nokit_cell\n.op\n.end\n";
+
+    fn jobs(case: &str, decks: &[&str]) -> Vec<Job> {
+        let root = PathBuf::from("target/test-builds/runner").join(case);
+        if root.exists() {
+            std::fs::remove_dir_all(&root).unwrap();
+        }
+        decks
+            .iter()
+            .enumerate()
+            .map(|(index, deck)| Job { label: format!("{case} {index}"), folder: root.join(index.to_string()), deck: deck.to_string(), environment: vec![], files: vec![], cache: None })
+            .collect()
+    }
+
+    /// Which jobs ran, from their folders, and the errors of the rest.
+    fn outcome(jobs: &[Job], results: &[Result<()>]) -> Vec<String> {
+        jobs.iter()
+            .zip(results)
+            .map(|(job, result)| match result {
+                Ok(()) => "ok".to_string(),
+                Err(error) if !job.folder.exists() => format!("left out: {error}"),
+                Err(_) => "failed".to_string(),
+            })
+            .collect()
+    }
+
+    #[test]
+    fn a_needed_failure_leaves_the_rest_out() {
+        println!("run_each_needing on one worker: a failure among the first `needed` jobs starts no further job; one just past them, or with none needed, stops nothing");
+        let cases: [(&str, &[&str], usize, [&str; 3]); 4] = [
+            ("first_needed", &[BAD, GOOD, GOOD], 1, ["failed", "left out", "left out"]),
+            ("second_needed", &[GOOD, BAD, GOOD], 2, ["ok", "failed", "left out"]),
+            ("just_past", &[GOOD, BAD, GOOD], 1, ["ok", "failed", "ok"]),
+            ("none_needed", &[BAD, GOOD, GOOD], 0, ["failed", "ok", "ok"]),
+        ];
+        for (case, decks, needed, wanted) in cases {
+            let queued = jobs(case, decks);
+            let results = run_each_needing(jobs(case, decks), needed, 1, "runner");
+            let found = outcome(&queued, &results);
+            println!("  {case}, {needed} needed: {found:?}");
+            for (found, wanted) in found.iter().zip(wanted) {
+                assert!(found.starts_with(wanted), "{case}: {found} where {wanted} was wanted");
+            }
+            for line in found.iter().filter(|line| line.starts_with("left out")) {
+                assert!(line.contains("a job it needs failed"), "{line}");
+            }
+        }
+    }
 }

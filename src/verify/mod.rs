@@ -469,7 +469,7 @@ pub fn run(
     }
     jobs.append(&mut playback.jobs);
 
-    let results = spice::runner::run_each(jobs, workers, "verify");
+    let results = spice::runner::run_each_needing(jobs, transistor_count, workers, "verify");
     for result in &results[..transistor_count] {
         if let Err(error) = result {
             bail!("transistor side failed: {error:#}");

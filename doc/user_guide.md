@@ -206,7 +206,7 @@ At those columns their far ends are within 1.2 %. Neither miss is a plateau or a
 
 A bench drives `ku`, `kd` and each `l` port with pwl sources that start each edge's table at the start of its data edge and hold its last value until the next edge.
 
-`wedge-ibis verify` runs the transistor pad and the playback in ngspice processes of their own: in the quick bench one playback for every column and three transistor runs, one for each driver state (`pad_off`, `pad_low`, `pad_high`), and in the tran bench one of each for every load and column, so that every operating point is one pad's and the runs spread over `--jobs` workers. A column with `nodeset = true` runs its operating points first, as the characterisation does, and each transistor deck starts from the nodesets of its first driver state. A transistor-side failure is an error. A model that cannot be read or breaks a rule of the reader is not played back, though the transistor side still runs, so that its own failures show. A playback that fails to simulate gives nothing to compare either. Every figure is then printed as 1,000,000 %, so that a broken model fails its rows and never looks like a crash. A ramp whose charge gives a pad capacitance at or below zero measured nothing: it is an error on the transistor side and a miss on the playback side. A playback crossing missing from its window is taken at the window's end, which fails its figure. Crossings are measured in the transistor's direction, at 50 % of the transistor's own swing on that load.
+`wedge-ibis verify` runs the transistor pad and the playback in ngspice processes of their own: in the quick bench one playback for every column and three transistor runs, one for each driver state (`pad_off`, `pad_low`, `pad_high`), and in the tran bench one of each for every load and column, so that every operating point is one pad's and the runs spread over `--jobs` workers. A column with `nodeset = true` runs its operating points first, as the characterisation does, and each transistor deck starts from the nodesets of its first driver state. A transistor-side failure is an error, and no run is started after it. A model that cannot be read or breaks a rule of the reader is not played back, though the transistor side still runs, so that its own failures show. A playback that fails to simulate gives nothing to compare either. Every figure is then printed as 1,000,000 %, so that a broken model fails its rows and never looks like a crash. A ramp whose charge gives a pad capacitance at or below zero measured nothing: it is an error on the transistor side and a miss on the playback side. A playback crossing missing from its window is taken at the window's end, which fails its figure. Crossings are measured in the transistor's direction, at 50 % of the transistor's own swing on that load.
 
 | Bench | What it runs, each column |
 | --- | --- |
