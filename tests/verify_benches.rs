@@ -80,12 +80,23 @@ fn quick_bench_on_rdpad() {
     expect(&found, &[(QUICK_FIGURES[0], IV_LIMIT_PCT), (QUICK_FIGURES[1], IV_LIMIT_PCT), (QUICK_FIGURES[2], CCOMP_LIMIT_PCT), (QUICK_FIGURES[3], 1.0), (QUICK_FIGURES[4], DELAY_LIMIT_PCT)]);
 }
 
+static TRAN_TYP: OnceLock<Vec<(String, f64)>> = OnceLock::new();
+
+/// One tran run of the written model at typ in the shared build, whose report the duty-cycle
+/// test reads as its typ column.
+fn tran_typ() -> &'static [(String, f64)] {
+    TRAN_TYP.get_or_init(|| {
+        let (pad, build) = built();
+        verify(&["verify", text(pad), "--bench", "tran", "--column", "typ", "--build", text(build)])
+    })
+}
+
 #[test]
 fn tran_bench_on_rdpad() {
     println!("verify --bench tran --column typ on 100 ohm to VDD/2 and 2 pF: delay_err_pct and edge_err_pct as name = value, each under 5 %");
     let (pad, build) = built();
-    let found = verify(&["verify", text(pad), "--bench", "tran", "--column", "typ", "--build", text(build)]);
-    expect(&found, &[(TRAN_FIGURES[0], DELAY_LIMIT_PCT), (TRAN_FIGURES[1], EDGE_LIMIT_PCT)]);
+    let found = tran_typ();
+    expect(found, &[(TRAN_FIGURES[0], DELAY_LIMIT_PCT), (TRAN_FIGURES[1], EDGE_LIMIT_PCT)]);
 
     // the playback into each of its own fixtures and the two-waveform playback are in the report
     let report = std::fs::read_to_string(build.join("reports/rdpad.tran.written.md")).unwrap();
@@ -125,14 +136,36 @@ fn hand_half(load: &Load) -> f64 {
 fn duty_cycle_of_every_load_and_column() {
     println!("tran bench report: each load and column against hand RC edges: delays, 20 % to 80 % times, and the duty cycle's deviation from 50 % within a tenth of its hand value");
     let folder = common::fresh("benches/duty");
-    let outcome = common::wedge(&["verify", text(&built().0), "--bench", "tran", "--ibs", text(&ibs()), "--build", text(&folder)]);
-    assert!(outcome.success, "verify failed:\n{}", outcome.stderr);
-    let report = std::fs::read_to_string(folder.join("reports/rdpad.tran.given.md")).unwrap();
     let pad = Pad::load(&built().0).unwrap();
     let loads: Vec<_> = pad.verify_loads.iter().collect();
-    let rows = table_rows(&report, "| Column | Load | Duty cycle");
-    let edges = table_rows(&report, "| Column | Load | Edge | Delay");
-    assert_eq!(rows.len(), COLUMNS.len() * loads.len(), "duty-cycle rows:\n{report}");
+
+    // run min and max side by side on one worker each, and take typ from the shared run of the
+    // same decks
+    let reports: Vec<String> = std::thread::scope(|scope| {
+        let others: Vec<_> = COLUMNS[1..]
+            .iter()
+            .map(|column| {
+                let build = folder.join(column);
+                scope.spawn(move || {
+                    let outcome = common::wedge(&["verify", text(&built().0), "--bench", "tran", "--column", column, "--ibs", text(&ibs()), "--jobs", "1", "--build", text(&build)]);
+                    assert!(outcome.success, "verify at {column} failed:\n{}", outcome.stderr);
+                    std::fs::read_to_string(build.join("reports/rdpad.tran.given.md")).unwrap()
+                })
+            })
+            .collect();
+        tran_typ();
+        let typ = std::fs::read_to_string(built().1.join("reports/rdpad.tran.written.md")).unwrap();
+        std::iter::once(typ).chain(others.into_iter().map(|other| other.join().unwrap())).collect()
+    });
+    println!("  typ from the shared --column typ run of the written model, min and max from --ibs runs of the same file");
+    let (mut rows, mut edges) = (Vec::new(), Vec::new());
+    for (column, report) in COLUMNS.iter().zip(&reports) {
+        let found = table_rows(report, "| Column | Load | Duty cycle");
+        assert!(found.len() == loads.len() && found.iter().all(|row| row[0] == *column), "duty-cycle rows at {column}:\n{report}");
+        rows.extend(found);
+        edges.extend(table_rows(report, "| Column | Load | Edge | Delay"));
+    }
+    assert_eq!(rows.len(), COLUMNS.len() * loads.len());
 
     for (column, name) in COLUMNS.iter().enumerate() {
         for load in &loads {
