@@ -205,10 +205,21 @@ fn left_out_waveforms_stay_in_the_candidate() {
     assert!(left == whole, "the written model differs from the candidate beyond its waveforms");
 }
 
+/// Steps of up to 100 ps once each edge's own window has passed, where a test checks which
+/// figures a bench prints and not their values.
+const COARSE_TAIL: &str = "[verify]\nhalf_period = 10e-9\nmax_step = 100e-12\n";
+
 #[test]
 fn benches_on_a_model_without_waveforms() {
     println!("left_out = [\"waveforms\"]: the quick bench gives only the DC and AC figures, the tran bench stops and names --ibs, and runs on the candidate of extract --candidate");
-    let (outcome, build) = extract_copy_with("left_out_benches", with_left_out, &["--candidate"]);
+    let (outcome, build) = extract_copy_with(
+        "left_out_benches",
+        |text| {
+            assert!(text.contains("[verify]\n"), "rdpad.toml has no [verify] table");
+            with_left_out(text).replace("[verify]\n", COARSE_TAIL)
+        },
+        &["--candidate"],
+    );
     assert!(outcome.success, "extract failed:\n{}", outcome.stderr);
     let pad = build.parent().unwrap().join("rdpad.toml");
     let names = |stdout: &str| stdout.lines().filter_map(|line| line.split_once(" = ")).map(|(name, _)| name.to_string()).collect::<Vec<_>>();
