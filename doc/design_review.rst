@@ -176,7 +176,7 @@ The plan changed after the third review's measurements: loads drawn with a new s
      - serious
      - The two-core CI passed 60 minutes (4121 s at 134cd05), and the GPIO's strong-driver playback still misses its waveform limits, so the GPIO build ran twelve fixture transients of each edge and column for a candidate that CI never verifies.
      - Where the pad description leaves the waveforms out, the build runs each edge into the first two fixtures, from which [Ramp] comes, and writes no candidate; ``--candidate`` runs every fixture. The written model is byte-identical either way. The GPIO's waveforms stay out, each miss of the tran bench at main 31b3b94 stands in ``wedge-ibis:gpiov2_strong_waveforms``, and its verification edges, 200 ns apart, move by at most 0.19 % with the edges 400 ns apart.
-     - ``left_out_build_runs_the_ramp_pair_only`` in ``tests/waveforms.rs`` (two transients in each edge's deck, no candidate, the written model byte-identical to the one extracted with ``--candidate`` from every fixture, and ``extract --candidate`` on the short runs failing with the missing fixture named); the GPIO build without ``--candidate`` at 31bea41, byte-identical to ``models/sky130_gpiov2.ibs``; ``.ci/run`` on a clean clone of 3a9a70a with ``JOBS=2`` on two cores: 3099 s; the schedule study of the user guide (sky130).
+     - ``left_out_build_runs_the_ramp_pair_only`` in ``tests/waveforms.rs`` (two transients in each edge's deck, no candidate, the written model byte-identical to the one extracted with ``--candidate`` from every fixture, and ``extract --candidate`` on the short runs failing with the missing fixture named); the GPIO build without ``--candidate`` at 31bea41, byte-identical to ``models/sky130_gpiov2.ibs``; ``.ci/run`` on clean clones with ``JOBS=2`` on two cores: 3099 s at 3a9a70a, 3335 s at f54c2f7; the schedule study of the user guide (sky130).
 
 Cases from the second review
 ----------------------------
