@@ -165,7 +165,7 @@ The sky130 kit layer loads `libs.tech/combined` at each column's process and run
 
 `pads/sky130_fd_io__top_gpiov2.toml` describes the strong push-pull mode (DM = 110, SLOW = 0). Its I-V tables, clamps, C_comp and C_comp parts and [Ramp] are written and signed off. Its waveforms are left out of `build/ibis/sky130_gpiov2.ibs`, because the tran bench of the candidate misses the 20 % to 80 % limit on falling edges into capacitive, line and resistive loads at every column. `signoff/pending` lists each miss by load, column and edge. Without `--candidate`, the build runs each GPIO edge into the two fixtures that [Ramp] needs; `wedge-ibis build pads/sky130_fd_io__top_gpiov2.toml --candidate` runs all fourteen and writes `build/candidates/sky130_gpiov2.ibs`.
 
-The misses follow the gates of the last driver stage, which the tran bench reports for each load (`[verify] probes`). The pull-up gate pu_h_n<3> takes 75 ns to 92 ns after a rising edge to come within 1 % of its final value at typ, and 102 ns to 138 ns at min. The pull-down gates reach their mid level later the larger the pad's swing: pd_h<3> at typ 6.9 ns after the input edge into 10 pF and 5.7 ns into 50 Ω to 0.3 VDD, pd_h<4> 5.6 ns and 5.2 ns. One K(t) for each device cannot follow a turn-on that depends on the load, and neither can the gate state of the written models' playback (Strong drivers). The benches therefore space their edges 200 ns apart (`[verify] half_period`), so that each starts from a settled pad. With the edges 400 ns apart, no transistor delay or 20 % to 80 % time of the GPIO moves by more than 0.19 % (typ, 50 Ω to 0.3 VDD, falling, 20 % to 80 %; the largest delay move is 0.12 %), within the 0.2 % that the settling check asks. Halving the bench's step moves them by up to 2.04 % (the same edge, 20 % to 80 %) and 1.88 % (typ, d3_line60 far end, rising, delay), against 0.062 % on the IHP pad, so read the GPIO's figures to about 2 %: the misses of 7.6 % and more stand either way, while four lie within that of their limit (typ line33 delay 5.7 %, max c10p 6.1 %, line33 6.2 % and rc22_15p rising 6.3 %) and were not rerun with the finer step.
+The misses follow the gates of the last driver stage, which the tran bench reports for each load (`[verify] probes`). The pull-up gate pu_h_n<3> takes 75 ns to 92 ns after a rising edge to come within 1 % of its final value at typ, and 102 ns to 138 ns at min. The pull-down gates reach their mid level later the larger the pad's swing: pd_h<3> at typ 6.9 ns after the input edge into 10 pF and 5.7 ns into 50 Ω to 0.3 VDD, pd_h<4> 5.6 ns and 5.2 ns. One K(t) for each device cannot follow a turn-on that depends on the load, and neither can the gate state of the written models' playback (Strong drivers). The benches therefore space their edges 200 ns apart (`[verify] half_period`), so that each starts from a settled pad. With the edges 400 ns apart, no transistor delay or 20 % to 80 % time of the GPIO moves by more than 0.19 % (typ, 50 Ω to 0.3 VDD, falling, 20 % to 80 %; the largest delay move is 0.12 %), within the 0.2 % that the settling check asks. Halving the bench's step moves them by up to 2.04 % (the same edge, 20 % to 80 %) and 1.88 % (typ, d3_line60 far end, rising, delay), against 0.062 % on the IHP pad, so read the GPIO's figures to about 2 %: the misses of 7.1 % and more lie further than that past their limit, while four lie within it (typ line33 delay 5.7 %, max c10p 6.1 %, line33 6.2 % and rc22_15p rising 6.3 %) and were not rerun with the finer step.
 
 These figures are from runs outside CI at main 31b3b94 (the schedule study at 3a9a70a): `wedge-ibis build pads/sky130_fd_io__top_gpiov2.toml` (every fixture, 1097 s on five workers), `wedge-ibis verify pads/sky130_fd_io__top_gpiov2.toml --bench tran --ibs build/candidates/sky130_gpiov2.ibs --playback nodes+gate --reuse` (428 s on five workers) and `cargo run --release --example schedule_study -- pads/sky130_fd_io__top_gpiov2.toml --jobs 4` (1094 s). The tran bench's worst 20 % to 80 % errors on the verification loads are 15.1 % (typ, line33), 16.5 % (min, line33 far end) and 10.8 % (max, line33 far end), all falling, and into its own fixtures 12.4 % (min, 220 Ω to 0.75 VDD, falling), with a largest voltage error of 7.3 % of the swing; its worst delay error is 5.7 % (typ, line33, falling). The two-waveform playback, reported and not judged, misses by up to 29.3 % (max, r75_half, falling). The written model of this build is byte-identical to `models/sky130_gpiov2.ibs`, and so is that of a build without `--candidate` at 31bea41.
 
