@@ -76,7 +76,7 @@ pub struct Model {
 
 
 /// A verification load: an optional series resistor, an optional lossless line, and at its far
-/// end a capacitor to ground and a resistor to a share of the pad supply.
+/// end a capacitor to ground, a resistor to a share of the pad supply and a receiving pad.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Load {
     pub name: String,
@@ -86,6 +86,9 @@ pub struct Load {
     pub r: Option<f64>,
     pub v_share: f64,
     pub quick: bool,
+    /// A second pad with its driver off at the line's far end: the kit pad on the transistor
+    /// side, the model's own receiver on the playback side.
+    pub receiver: bool,
 }
 
 /// A waveform fixture: a resistor to a share of the pad supply, and a capacitor at the pad.
@@ -249,6 +252,8 @@ struct RawLoad {
     v_share: f64,
     #[serde(default)]
     quick: bool,
+    #[serde(default)]
+    receiver: bool,
 }
 
 #[derive(Deserialize)]
@@ -527,11 +532,14 @@ impl Pad {
             if load.c == 0.0 && load.r.is_none() && line.is_none() {
                 bail!("{where_}: verify_load {} has no capacitor, resistor or line", load.name);
             }
+            if load.receiver && (line.is_none() || load.quick) {
+                bail!("{where_}: verify_load {} has receiver = true, which needs a line and is not the quick load", load.name);
+            }
             let fixture = fixtures.iter().any(|fixture| load.r_series == 0.0 && line.is_none() && load.c == fixture.c && load.r == Some(fixture.r) && load.v_share == fixture.v_share);
             if fixture {
                 bail!("{where_}: verify_load {} equals a waveform fixture, which the tables have seen", load.name);
             }
-            verify_loads.push(Load { name: load.name, r_series: load.r_series, line, c: load.c, r: load.r, v_share: load.v_share, quick: load.quick });
+            verify_loads.push(Load { name: load.name, r_series: load.r_series, line, c: load.c, r: load.r, v_share: load.v_share, quick: load.quick, receiver: load.receiver });
         }
         if verify_loads.iter().filter(|load| load.quick).count() > 1 {
             bail!("{shown}: at most one verify_load may have quick = true");

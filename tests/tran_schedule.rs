@@ -5,7 +5,7 @@ mod common;
 use std::path::Path;
 use wedge_ibis::pad::{Pad, COLUMNS};
 use wedge_ibis::spice::Source;
-use wedge_ibis::verify::{bench_schedule, model_timing, pad_deck, read_model, Bench};
+use wedge_ibis::verify::{bench_schedule, model_timing, pad_deck, play_deck, read_model, Bench, Played};
 
 const RDPAD: &str = "tests/cases/rdpad.toml";
 
@@ -102,4 +102,52 @@ fn garbled_tran_key_names_file_and_key() {
     let pad = Pad::parse(Path::new(RDPAD), &least).unwrap();
     println!("  drive.typ = 5e-324 passes: {:?}", pad.tran_timing(0).unwrap());
     assert_eq!(pad.tran_timing(0).unwrap().drive, 5e-324);
+}
+
+/// rdpad.toml with a 50 ohm, 0.25 ns line into a second rdpad, its enable as given.
+fn rdpad_with_receiver(enable: &str) -> Pad {
+    let load = "\n[[verify_load]]\nname = \"rx\"\nz0 = 50\ndelay = 0.25e-9\nreceiver = true\n";
+    let text = format!("{}{load}", rdpad_text()).replace("enable = \"active_high\"", &format!("enable = \"{enable}\""));
+    Pad::parse(Path::new(RDPAD), &text).unwrap()
+}
+
+#[test]
+fn receiving_pad_on_both_decks() {
+    println!("receiver = true: the transistor deck puts a second pad at the line's far end, data low and driver off; the playback deck the model's own subcircuit with every switching port at 0 V");
+    let source = Source::Own { netlist: Path::new("tests/cases/rdpad.spi").to_path_buf() };
+    for (enable, off) in [("active_high", "0"), ("active_low", "1.2")] {
+        let pad = rdpad_with_receiver(enable);
+        let load = pad.verify_loads.iter().find(|load| load.name == "rx").unwrap();
+        assert!(load.receiver);
+        let corner = pad.corner("typ").unwrap();
+        let plan = bench_schedule(&pad, Bench::Tran, None, "typ", &[load]).unwrap();
+        let deck = pad_deck(&pad, Bench::Tran, corner, &source, &plan, &[load], &Default::default(), None).unwrap();
+        let instances: Vec<&str> = deck.lines().filter(|line| line.starts_with('x') && line.ends_with(" rdpad")).collect();
+        println!("  {enable}: {instances:?}");
+        assert_eq!(instances.len(), 2, "{deck}");
+        assert_eq!(instances[1], "xrx_rx vss vdd iovss iovdd rx_rx_p2c 0 rx_rx_enable rx_far rdpad");
+        assert!(deck.contains(&format!("\nvrx_enable_rx rx_rx_enable 0 dc {off}\n")), "{deck}");
+        assert!(deck.contains("oline_rx pad_rx 0 rx_far 0 line_rx") && deck.contains("v(pad_rx) v(rx_far)"), "{deck}");
+    }
+
+    // the playback side: ku, kd and three more ports, all at 0 V
+    let pad = rdpad_with_receiver("active_high");
+    let load = pad.verify_loads.iter().find(|load| load.name == "rx").unwrap();
+    let corner = pad.corner("typ").unwrap();
+    let plan = bench_schedule(&pad, Bench::Tran, None, "typ", &[load]).unwrap();
+    let played = Played { path: "/tmp/played.sp".into(), name: "played_typ".into(), nodes: 3 };
+    let sources = vec![("ku".to_string(), "pwl(0 0 1 0)".to_string())];
+    let deck = play_deck(&pad, Bench::Tran, corner, &played, &sources, &plan, &[load]).unwrap();
+    let instances: Vec<&str> = deck.lines().filter(|line| line.starts_with('x')).collect();
+    println!("  playback: {instances:?}");
+    assert_eq!(instances, ["xplay_rx pad_rx vdd 0 ku kd l0 l1 l2 played_typ", "xrecv_rx rx_far vdd 0 0 0 0 0 0 played_typ"]);
+
+    // a load without a line, or the quick load, can't have one
+    let text = rdpad_text();
+    for (load, what) in [("name = \"rx\"\nc = 1e-12\nreceiver = true\n", "without a line"), ("name = \"rx\"\nz0 = 50\ndelay = 1e-9\nreceiver = true\nquick = true\n", "as the quick load")] {
+        let changed = format!("{}\n[[verify_load]]\n{load}", text.replace("quick = true\n", ""));
+        let error = Pad::parse(Path::new(RDPAD), &changed).err().unwrap_or_else(|| panic!("receiver {what} was accepted")).to_string();
+        println!("  receiver {what}: {error}");
+        assert!(error.contains(RDPAD) && error.contains("receiver = true"), "{error}");
+    }
 }

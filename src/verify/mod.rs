@@ -140,8 +140,9 @@ impl Bench {
     }
 }
 
-/// SPICE lines of a load hanging from `node`, its elements named after `tag`.
-pub fn load_lines(load: &Load, node: &str, tag: &str, supply: f64) -> String {
+/// SPICE lines of a load hanging from `node`, its elements named after `tag`. A receiving pad at
+/// the far end is the lines that `receiver` gives for the far node.
+pub fn load_lines(load: &Load, node: &str, tag: &str, supply: f64, receiver: &dyn Fn(&str) -> String) -> String {
     let mut lines = Vec::new();
     let mut at = node.to_string();
     if load.r_series > 0.0 {
@@ -159,6 +160,9 @@ pub fn load_lines(load: &Load, node: &str, tag: &str, supply: f64) -> String {
     if let Some(r) = load.r {
         lines.push(format!("rload_{tag} {at} {tag}_end {r}"));
         lines.push(format!("vload_{tag} {tag}_end 0 dc {}", load.v_share * supply));
+    }
+    if load.receiver {
+        lines.push(receiver(&at));
     }
     lines.join("\n")
 }
@@ -231,7 +235,7 @@ pub fn play_deck(pad: &Pad, bench: Bench, corner: &Corner, played: &Played, sour
     };
     match bench {
         Bench::Quick => quick::play_deck(pad, corner, common, loads[0]),
-        Bench::Tran => tran::play_deck(corner, common, loads),
+        Bench::Tran => tran::play_deck(corner, common, loads, played),
     }
 }
 

@@ -28,7 +28,7 @@ fn quick_context(pad: &Pad, load: &Load, corner: &Corner) -> minijinja::Value {
     let (start, stop) = quick_range(pad);
     let (turn, next) = output::split_points(start, SWEEP_STEP);
     context! {
-        load => super::load_lines(load, "load_in", "verify", corner.pad_supply),
+        load => super::load_lines(load, "load_in", "verify", corner.pad_supply, &|_| String::new()),
         r_short => simulate::R_SHORT, r_open => R_OPEN,
         sweep_start => start, sweep_stop => stop, sweep_step => SWEEP_STEP, sweep_turn => turn, sweep_next => next,
         pad_supply => corner.pad_supply, ramp_turn => charge::ramp_turn(corner.pad_supply),

@@ -186,7 +186,7 @@ pub(super) fn pad_deck(pad: &Pad, corner: &Corner, common: minijinja::Value, loa
             context! {
                 node => node.clone(),
                 dut => spice::instance(pad, &format!("dut_{}", load.name), &node, "data", "enable"),
-                lines => super::load_lines(load, &node, &load.name, corner.pad_supply),
+                lines => super::load_lines(load, &node, &load.name, corner.pad_supply, &|far| receiving_pad(pad, corner, points, &load.name, far)),
                 probes => probes(load, &node).join(" "),
                 gates => gate_probes(pad, load).join(" "),
                 nodesets => spice::nodeset::for_state(points, &corner.column, State::Low, &format!("xdut_{}", load.name)),
@@ -196,14 +196,38 @@ pub(super) fn pad_deck(pad: &Pad, corner: &Corner, common: minijinja::Value, loa
     spice::render(TRAN_PAD_DECK, context! { ..common, ..context! { loads => rows, gates => !pad.verify.probes.is_empty() } })
 }
 
-pub(super) fn play_deck(corner: &Corner, common: minijinja::Value, loads: &[&Load]) -> Result<String> {
+/// The kit pad at a load's far end with its data input low and its driver disabled, the receiver
+/// output open, on the same supplies.
+fn receiving_pad(pad: &Pad, corner: &Corner, points: &spice::nodeset::Points, tag: &str, far: &str) -> String {
+    let (_, enable_off) = spice::enable_levels(&pad.models[0], corner);
+    let name = format!("rx_{tag}");
+    let mut lines = vec![
+        "* receiving pad, driver off".to_string(),
+        format!("vrx_enable_{tag} {name}_enable 0 dc {enable_off}"),
+        spice::instance(pad, &name, far, "0", &format!("{name}_enable")),
+    ];
+    let nodesets = spice::nodeset::for_state(points, &corner.column, State::Off, &format!("x{name}"));
+    if !nodesets.is_empty() {
+        lines.push(nodesets.trim_end().to_string());
+    }
+    lines.join("\n")
+}
+
+/// The model's own receiver at a load's far end: the column's playback with the switching
+/// coefficients, leftover currents and couplings at 0 V, so its clamps and C_comp alone.
+fn receiving_model(played: &super::Played, tag: &str, far: &str) -> String {
+    let off = vec!["0"; 2 + played.nodes].join(" ");
+    format!("* receiving pad, the model's receiver\nxrecv_{tag} {far} vdd 0 {off} {}", played.name)
+}
+
+pub(super) fn play_deck(corner: &Corner, common: minijinja::Value, loads: &[&Load], played: &super::Played) -> Result<String> {
     let rows: Vec<_> = loads
         .iter()
         .map(|load| {
             let node = format!("pad_{}", load.name);
             context! {
                 name => load.name.clone(), node => node.clone(),
-                lines => super::load_lines(load, &node, &load.name, corner.pad_supply),
+                lines => super::load_lines(load, &node, &load.name, corner.pad_supply, &|far| receiving_model(played, &load.name, far)),
                 probes => probes(load, &node).join(" "),
             }
         })
@@ -249,6 +273,7 @@ pub(super) fn fixture_loads<'a>(model: &'a Model, column: usize) -> Vec<(Load, &
             r: Some(rise.r_fixture),
             v_share: rise.v_fixture[column] / supply,
             quick: false,
+            receiver: false,
         };
         found.push((load, rise, fall));
     }
@@ -324,7 +349,7 @@ mod tests {
     }
 
     fn verify_load(r_series: f64, line: Option<(f64, f64)>, c: f64, r: Option<f64>) -> Load {
-        Load { name: "load".into(), r_series, line, c, r, v_share: 0.5, quick: false }
+        Load { name: "load".into(), r_series, line, c, r, v_share: 0.5, quick: false, receiver: false }
     }
 
     #[test]
