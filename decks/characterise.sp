@@ -25,7 +25,9 @@ set wr_vecnames
 set numdgt=10
 
 {% if split_biases -%}
-* driver-off AC of the sensed copy, for the rail split of the instances that are no structure
+* driver-off AC of the sensed copy, for the rail split of the instances that are no structure,
+* and again at {{ rc_frequency }} Hz for the series resistance of each part; the admittances are
+* taken against v(pad), which the fixture's own resistor turns by a little
 {% for bias in split_biases -%}
 alter vfixture dc={{ bias.volts }}
 ac lin 1 {{ frequency }} {{ frequency }}
@@ -34,6 +36,15 @@ print ccomp_{{ bias.name }}
 {% for sense in senses -%}
 let cs_{{ bias.name }}_{{ sense.index }} = imag(i({{ sense.vector }}))/(2*pi*{{ frequency }})
 print cs_{{ bias.name }}_{{ sense.index }}
+let gl_{{ bias.name }}_{{ sense.index }} = real(i({{ sense.vector }})/v(pad))
+print gl_{{ bias.name }}_{{ sense.index }}
+{% endfor -%}
+ac lin 1 {{ rc_frequency }} {{ rc_frequency }}
+{% for sense in senses -%}
+let gs_{{ bias.name }}_{{ sense.index }} = real(i({{ sense.vector }})/v(pad))
+print gs_{{ bias.name }}_{{ sense.index }}
+let bs_{{ bias.name }}_{{ sense.index }} = imag(i({{ sense.vector }})/v(pad))
+print bs_{{ bias.name }}_{{ sense.index }}
 {% endfor -%}
 {% endfor -%}
 alter vfixture dc=0

@@ -13,6 +13,8 @@ use std::path::{Path, PathBuf};
 pub const DECK: &str = include_str!("../decks/characterise.sp");
 pub const SWEEP_STEP: f64 = 0.01;
 pub const FREQUENCY: f64 = 10e6;
+/// AC frequency of the C_comp parts' series resistance, where the edges of the waveforms lie.
+pub const RC_FREQUENCY: f64 = 1e9;
 pub use crate::pad::{TRAN_STEP, TRAN_STOP};
 pub use crate::spice::R_SHORT;
 pub const EDGE_AT: f64 = 1e-9;
@@ -274,6 +276,7 @@ pub fn deck_with(pad: &Pad, corner: &Corner, source: &Source, part: Part, sensed
             rate_limit => charge::RATE_LIMIT_PCT,
             driven_biases => driven_biases,
             frequency => FREQUENCY,
+            rc_frequency => RC_FREQUENCY,
             tran_step => pad.tran_step,
             tran_stop => pad.tran_stop,
             tran_max_step => pad.tran_max_step,

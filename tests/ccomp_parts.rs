@@ -5,7 +5,8 @@ mod common;
 use common::{error_pct, text};
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
-use wedge_ibis::ibis::{IbisFile, C_COMP_PARTS};
+use wedge_ibis::ibis::{IbisFile, C_COMP_PARTS, R_COMP_PARTS};
+use wedge_ibis::simulate::{FREQUENCY, RC_FREQUENCY};
 use wedge_ibis::pad::{Pad, COLUMNS};
 use wedge_ibis::charge::RAMP_RATE;
 
@@ -118,6 +119,45 @@ fn fourcap_parts_add_up_to_c_comp() {
     }
 }
 
+/// Admittance of a capacitor behind a resistor at `frequency`: conductance and susceptance.
+fn series_rc(ohms: f64, farads: f64, frequency: f64) -> (f64, f64) {
+    let omega = 2.0 * std::f64::consts::PI * frequency;
+    let lag = omega * ohms * farads;
+    (omega * lag * farads / (1.0 + lag * lag), omega * farads / (1.0 + lag * lag))
+}
+
+/// Hand series resistance of fourcap's power clamp or gnd clamp part: its bare capacitor and the
+/// receiver's share on its rail, whose conductance at 1 GHz less that at 10 MHz over w B is the
+/// part's time constant, taken over the model's own part.
+fn fourcap_series_hand(bare: f64, rail: f64, part: f64) -> f64 {
+    let share = rail / (C_SUPPLY + C_GROUND);
+    let (high, susceptance) = series_rc(R_INPUT, C_SUPPLY + C_GROUND, RC_FREQUENCY);
+    let (low, _) = series_rc(R_INPUT, C_SUPPLY + C_GROUND, FREQUENCY);
+    let omega = 2.0 * std::f64::consts::PI * RC_FREQUENCY;
+    let tau = share * (high - low) / (omega * (omega * bare + share * susceptance));
+    tau / part
+}
+
+#[test]
+fn fourcap_series_resistance_by_hand() {
+    println!("fourcap: the bare pullup and pulldown capacitors have no series resistance, the clamp parts that of the receiver's 1 kohm share, within 0.1 % of the hand value");
+    let (_, build) = fourcap();
+    let model = &ibs(build, "fourcap").models[0];
+    let (parts, series) = (model.c_comp_parts.unwrap(), model.c_comp_series.expect("the model has no R_comp"));
+    for column in 0..3 {
+        let hand = [0.0, 0.0, fourcap_series_hand(C_POWER_CLAMP, C_SUPPLY, parts[2][column]), fourcap_series_hand(C_GND_CLAMP, C_GROUND, parts[3][column])];
+        for (part, name) in R_COMP_PARTS.iter().enumerate() {
+            let value = series[part][column];
+            println!("  {:<3} {name:<18} hand {:.4} ohm, model {value:.4} ohm", COLUMNS[column], hand[part]);
+            if hand[part] == 0.0 {
+                assert_eq!(value, 0.0, "{} {name}", COLUMNS[column]);
+            } else {
+                assert!(error_pct(hand[part], value) <= 0.1, "{} {name}: {value} ohm against {} ohm", COLUMNS[column], hand[part]);
+            }
+        }
+    }
+}
+
 #[test]
 fn fourcap_run_folders_list_their_senses() {
     println!("fourcap: every C_comp parts run folder has senses.txt naming the four structures and the receiver's rails");
@@ -133,7 +173,7 @@ fn fourcap_run_folders_list_their_senses() {
 
 #[test]
 fn fourcap_playback_puts_each_part_on_its_rail() {
-    println!("fourcap playback: pullup and power clamp parts to vdd, pulldown and gnd clamp parts to vss, no lumped ccomp");
+    println!("fourcap playback: pullup and power clamp parts to vdd, pulldown and gnd clamp parts to vss, each behind its series resistance where it has one, no lumped ccomp");
     let (_, build) = fourcap();
     let file = ibs(build, "fourcap");
     let model = &file.models[0];
@@ -141,10 +181,22 @@ fn fourcap_playback_puts_each_part_on_its_rail() {
     for column in 0..3 {
         let deck = wedge_ibis::playback::subckt(&file, model, column, &wedge_ibis::playback::Shape::none(), &wedge_ibis::playback::subckt_name(model, column));
         assert!(!deck.lines().any(|line| line.starts_with("ccomp ")), "{deck}");
+        let series = model.c_comp_series.unwrap();
         for (part, (name, rail)) in ["pullup", "pulldown", "power_clamp", "gnd_clamp"].iter().zip(["vdd", "vss", "vdd", "vss"]).enumerate() {
             let line = deck.lines().find(|line| line.starts_with(&format!("ccomp_{name} "))).unwrap_or_else(|| panic!("no ccomp_{name} in:\n{deck}"));
             let words: Vec<&str> = line.split_whitespace().collect();
-            assert_eq!(&words[1..3], ["pad", rail], "{line}");
+            let resistor = deck.lines().find(|line| line.starts_with(&format!("rcomp_{name} ")));
+            if series[part][column] > 0.0 {
+                // behind its series resistance on a node of its own
+                let resistor = resistor.unwrap_or_else(|| panic!("no rcomp_{name} in:\n{deck}"));
+                let node = format!("comp_{name}");
+                assert_eq!(resistor.split_whitespace().collect::<Vec<_>>()[1..3], ["pad", node.as_str()], "{resistor}");
+                assert!(error_pct(series[part][column], resistor.split_whitespace().nth(3).unwrap().parse().unwrap()) < 1e-4, "{resistor}");
+                assert_eq!(&words[1..3], [node.as_str(), rail], "{line}");
+            } else {
+                assert!(resistor.is_none(), "{deck}");
+                assert_eq!(&words[1..3], ["pad", rail], "{line}");
+            }
             let value: f64 = words[3].parse().unwrap();
             assert!(error_pct(parts[part][column], value) < 1e-4, "{line}");
         }

@@ -4,8 +4,9 @@ mod common;
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use wedge_ibis::extract::{read_parts, swing_parts, NEGLIGIBLE_SHARE, PARTS_LIMIT_PCT, SWING};
-use wedge_ibis::ibis::{reader, rules, writer, IbisFile};
+use wedge_ibis::extract::{read_parts, series_parts, swing_parts, NEGLIGIBLE_SHARE, PARTS_LIMIT_PCT, SWING, TAU_FLOOR};
+use wedge_ibis::simulate::{FREQUENCY, RC_FREQUENCY};
+use wedge_ibis::ibis::{reader, rules, writer, IbisFile, R_COMP_PARTS};
 use wedge_ibis::netlist::{sensed_copy, Sense, SensedCopy};
 use wedge_ibis::pad::Pad;
 
@@ -697,4 +698,156 @@ fn rules_refuse_a_negative_part() {
     parts[1][0] = -parts[1][0];
     let sum = std::array::from_fn(|column| parts.iter().map(|part| part[column]).sum());
     assert!(rules::check(&sample(parts, sum)).is_err());
+}
+
+// series resistance of the parts
+
+/// Admittance of a capacitor behind a resistor at `frequency`: conductance and susceptance.
+fn series_rc(ohms: f64, farads: f64, frequency: f64) -> (f64, f64) {
+    let omega = 2.0 * std::f64::consts::PI * frequency;
+    let lag = omega * ohms * farads;
+    (omega * lag * farads / (1.0 + lag * lag), omega * farads / (1.0 + lag * lag))
+}
+
+/// Each sense's branch in the hand-made folder as (ohm, farad, share, DC siemens): the bare
+/// pullup 0.1 pF, the pulldown 0.2 pF behind 500 ohm, the power clamp 0.3 pF behind 1 kohm, the
+/// gnd clamp 0.4 pF behind 2 kohm with 1 uS of DC conductance, and the receiver 1.0 pF behind
+/// 1 kohm, 0.45 of it back through iovdd and 0.5 through iovss.
+const BRANCHES: [(f64, f64, f64, f64); 7] =
+    [(0.0, 0.1e-12, 1.0, 0.0), (500.0, 0.2e-12, 1.0, 0.0), (1e3, 0.3e-12, 1.0, 0.0), (2e3, 0.4e-12, 1.0, 1e-6), (1e3, 1.0e-12, 1.0, 0.0), (1e3, 1.0e-12, -0.45, 0.0), (1e3, 1.0e-12, -0.5, 0.0)];
+
+/// The parts' capacitances from the ramp, as read_parts gives them for the folder.
+const RAMP_PARTS: [f64; 4] = [0.1e-12, 0.2e-12, 0.3e-12 + 0.45e-12, 0.4e-12 + 0.5e-12 + 0.05e-12];
+
+/// The gl_, gs_ and bs_ values of every sense at every bias.
+fn ac_values(branches: &[(f64, f64, f64, f64)]) -> BTreeMap<String, f64> {
+    let mut found = BTreeMap::new();
+    for bias in BIASES {
+        for (index, &(ohms, farads, share, dc)) in branches.iter().enumerate() {
+            let (low, _) = series_rc(ohms, farads, FREQUENCY);
+            let (conductance, susceptance) = series_rc(ohms, farads, RC_FREQUENCY);
+            found.insert(format!("gl_{bias}_{index}"), share * low + dc);
+            found.insert(format!("gs_{bias}_{index}"), share * conductance + dc);
+            found.insert(format!("bs_{bias}_{index}"), share * susceptance);
+        }
+    }
+    found
+}
+
+/// The hand resistance of a part made of the given branches, each with its share.
+fn hand_series(branches: &[(f64, f64, f64)], farads: f64) -> f64 {
+    let omega = 2.0 * std::f64::consts::PI * RC_FREQUENCY;
+    let (mut conductance, mut susceptance) = (0.0, 0.0);
+    for &(ohms, capacitor, share) in branches {
+        conductance += share * (series_rc(ohms, capacitor, RC_FREQUENCY).0 - series_rc(ohms, capacitor, FREQUENCY).0);
+        susceptance += share * series_rc(ohms, capacitor, RC_FREQUENCY).1;
+    }
+    conductance / (omega * susceptance) / farads
+}
+
+fn series_of(label: &str, values: &BTreeMap<String, f64>) -> anyhow::Result<[f64; 4]> {
+    series_parts(&fourcap_pad(), &run_folder(label, SENSES), values, SHOWN, &biases(), &RAMP_PARTS, "typ")
+}
+
+#[test]
+fn series_parts_by_hand() {
+    println!("series_parts: each part's resistance from its branches and the receiver's rail shares, the DC conductance left out, against the hand value");
+    let found = series_of("series_hand", &ac_values(&BRANCHES)).unwrap();
+    let hand = [
+        0.0,
+        hand_series(&[(500.0, 0.2e-12, 1.0)], RAMP_PARTS[1]),
+        hand_series(&[(1e3, 0.3e-12, 1.0), (1e3, 1.0e-12, 0.45)], RAMP_PARTS[2]),
+        hand_series(&[(2e3, 0.4e-12, 1.0), (1e3, 1.0e-12, 0.55)], RAMP_PARTS[3]),
+    ];
+    for part in 0..4 {
+        println!("  {}: {:.4} ohm, hand {:.4} ohm", R_COMP_PARTS[part], found[part], hand[part]);
+        assert!((found[part] - hand[part]).abs() <= 1e-9 * hand[part].max(1.0), "{}", R_COMP_PARTS[part]);
+    }
+    // the pulldown alone is one branch, so its time constant is R C, less the (f_low / f)^2 (1 + (w R C)^2)
+    // that taking off its conductance at 10 MHz costs
+    assert!((found[1] * RAMP_PARTS[1] - 500.0 * 0.2e-12).abs() < 2e-4 * 500.0 * 0.2e-12);
+}
+
+/// The values with the pullup's conductance set for a time constant of `tau` seconds.
+fn pullup_tau(tau: f64) -> BTreeMap<String, f64> {
+    let mut values = ac_values(&BRANCHES);
+    let omega = 2.0 * std::f64::consts::PI * RC_FREQUENCY;
+    for bias in BIASES {
+        let susceptance = values[&format!("bs_{bias}_0")];
+        values.insert(format!("gs_{bias}_0"), tau * omega * susceptance);
+    }
+    values
+}
+
+#[test]
+fn series_parts_floor_both_sides() {
+    println!("series_parts: time constants of 0.9 fs either side of zero are none, 1.1 fs gives its resistance, -1.1 fs fails naming the part");
+    for tau in [0.9 * TAU_FLOOR, -0.9 * TAU_FLOOR] {
+        assert_eq!(series_of("series_floor", &pullup_tau(tau)).unwrap()[0], 0.0, "{tau:e} s");
+    }
+    let found = series_of("series_floor", &pullup_tau(1.1 * TAU_FLOOR)).unwrap()[0];
+    println!("  1.1 fs: {found:e} ohm");
+    assert!((found - 1.1 * TAU_FLOOR / RAMP_PARTS[0]).abs() < 1e-6 * found);
+    let error = series_of("series_floor", &pullup_tau(-1.1 * TAU_FLOOR)).unwrap_err().to_string();
+    println!("  -1.1 fs: {error}");
+    assert!(error.contains("C_comp_pullup") && error.contains("column typ"), "{error}");
+}
+
+#[test]
+fn series_parts_refuse_no_capacitance() {
+    println!("series_parts: a part whose susceptance sums to zero or below fails; one with no capacitance from the ramp has no resistance; a missing value fails naming it");
+    let mut values = ac_values(&BRANCHES);
+    for bias in BIASES {
+        let receiver = values[&format!("bs_{bias}_5")];
+        values.insert(format!("bs_{bias}_2"), receiver);
+    }
+    let error = series_of("series_none", &values).unwrap_err().to_string();
+    println!("  power clamp whose susceptance sums to zero: {error}");
+    assert!(error.contains("C_comp_power_clamp"), "{error}");
+    let mut ramp = RAMP_PARTS;
+    ramp[2] = 0.0;
+    let found = series_parts(&fourcap_pad(), &run_folder("series_none", SENSES), &values, SHOWN, &biases(), &ramp, "typ").unwrap();
+    assert_eq!(found[2], 0.0);
+
+    let mut values = ac_values(&BRANCHES);
+    values.remove("gl_mid_3");
+    let error = series_of("series_missing", &values).unwrap_err().to_string();
+    println!("  without gl_mid_3: {error}");
+    assert!(error.contains("gl_mid_3"), "{error}");
+}
+
+#[test]
+fn series_round_trip_and_garbled_lines() {
+    println!("writer and reader: R_comp lines in [Notes] come back on their model; a short line, an unknown model, a second line or a missing part fails; rules refuse a negative one");
+    let series = [[0.0, 1.5e2, 2.25e2], [3.3e2, 3.4e2, 3.5e2], [1.5e3, 1.6e3, 1.4e3], [2.1e3, 2.2e3, 2.0e3]];
+    let mut file = sample(PARTS, part_sum());
+    file.models[0].c_comp_series = Some(series);
+    let text = writer::write(&file);
+    let back = reader::parse(&text).unwrap();
+    assert_eq!(back.models[0].c_comp_series, Some(series));
+    assert!(!back.notes.iter().any(|line| line.starts_with("R_comp")), "R_comp lines left in the notes");
+    assert_eq!(writer::write(&back), text);
+    rules::check(&back).unwrap();
+
+    let line = text.lines().find(|line| line.starts_with("R_comp_power_clamp")).unwrap().to_string();
+    let name = &file.models[0].name;
+    let cases = [
+        (line.replace(name.as_str(), ""), "needs a model name"),
+        (line.replace(name.as_str(), "nokit_io"), "nokit_io"),
+        (format!("{line}\n{line}"), "second R_comp_power_clamp"),
+        (String::new(), "but not all"),
+    ];
+    for (replacement, wanted) in cases {
+        let garbled = text.replacen(&line, &replacement, 1);
+        let error = reader::parse(&garbled).err().unwrap_or_else(|| panic!("read with {replacement:?}")).to_string();
+        println!("  {replacement:?}: {error}");
+        assert!(error.contains(wanted), "{error}");
+    }
+
+    let mut negative = back.clone();
+    negative.models[0].c_comp_series.as_mut().unwrap()[3][1] = -1.0;
+    assert!(rules::check(&negative).unwrap_err().to_string().contains("R_comp"));
+    let mut bare = back;
+    bare.models[0].c_comp_parts = None;
+    assert!(rules::check(&bare).unwrap_err().to_string().contains("without the C_comp parts"));
 }

@@ -21,6 +21,7 @@ fn sample() -> IbisFile {
         enable: "Active-High".into(),
         c_comp: [1.2345678e-12, 0.98765432e-12, 1.5e-12],
         c_comp_parts: None,
+        c_comp_series: None,
         temperature_range: [25.0, 125.0, -40.0],
         voltage_range: [3.3, 3.0, 3.6],
         pulldown: table(
@@ -423,6 +424,7 @@ fn synthetic_runs(miss_pct: f64) -> (Pad, Vec<ColumnRun>) {
                 ccomp_ac: None,
                 ccomp_driven: [[1.1e-12; 3]; 2],
                 parts: None,
+                series: None,
                 rise: Ramp { dv: 0.3, dt: 60e-12 },
                 fall: Ramp { dv: 0.2, dt: 65e-12 },
                 waves: waves(&pad, column, supply, miss_pct),

@@ -37,6 +37,9 @@ pub struct ColumnRun {
     /// C_comp parts (pullup, pulldown, power clamp, gnd clamp) from the same ramp, where the pad
     /// names its structures.
     pub parts: Option<[f64; 4]>,
+    /// Series resistance of each part, from the AC at RC_FREQUENCY, where the pad names its
+    /// structures.
+    pub series: Option<[f64; 4]>,
     /// C_comp with the driver low and high at the three biases, for the report.
     pub ccomp_driven: [[f64; 3]; 2],
     /// Pad voltage into each fixture of the pad description: the rising edges in fixture order,
@@ -153,7 +156,16 @@ pub fn read_column(pad: &Pad, build: &Path, corner: &Corner, scope: simulate::Sc
         let ac = output::measures(&logs[ccomp_part.name()], &wanted, &log_shown)?;
         let ramp_shown = folder.join(charge::RAMP_FILE).display().to_string();
         let parts = swing_parts(pad, &folder, &ramp, &ramp_shown, &ac, &log_shown, &biases, ccomp, &corner.column)?;
-        Some((parts, ccomp_mean(&biases.iter().map(|bias| ac[&format!("ccomp_{bias}")]).collect::<Vec<f64>>())))
+        let mut names = Vec::new();
+        for kind in ["gl", "gs", "bs"] {
+            for bias in &biases {
+                names.extend(senses.iter().map(|(index, _, _)| format!("{kind}_{bias}_{index}")));
+            }
+        }
+        let wanted: Vec<&str> = names.iter().map(String::as_str).collect();
+        let rc = output::measures(&logs[ccomp_part.name()], &wanted, &log_shown)?;
+        let series = series_parts(pad, &folder, &rc, &log_shown, &biases, &parts, &corner.column)?;
+        Some((parts, ccomp_mean(&biases.iter().map(|bias| ac[&format!("ccomp_{bias}")]).collect::<Vec<f64>>()), series))
     } else {
         None
     };
@@ -166,11 +178,12 @@ pub fn read_column(pad: &Pad, build: &Path, corner: &Corner, scope: simulate::Sc
         ccomp,
         ccomp_direct_pct: swing.direct_pct(),
         ccomp_half_pct,
-        ccomp_ac: parts.map(|(_, ac)| ac),
+        ccomp_ac: parts.map(|(_, ac, _)| ac),
         rise,
         fall,
         waves,
-        parts: parts.map(|(parts, _)| parts),
+        parts: parts.map(|(parts, _, _)| parts),
+        series: parts.map(|(_, _, series)| series),
         ccomp_driven,
     })
 }
@@ -247,9 +260,14 @@ fn global_role(pad: &Pad) -> Result<&'static str> {
 
 /// Gathers the values of one label, named cs_LABEL_INDEX, by the part of each sense source.
 fn gather(senses: &[(usize, String, f64)], list_path: &Path, values: &BTreeMap<String, f64>, shown: &str, label: &str) -> Result<Shares> {
+    gather_named(senses, list_path, values, shown, "cs", label)
+}
+
+/// As gather, of the values named PREFIX_LABEL_INDEX.
+fn gather_named(senses: &[(usize, String, f64)], list_path: &Path, values: &BTreeMap<String, f64>, shown: &str, prefix: &str, label: &str) -> Result<Shares> {
     let mut shares = Shares::default();
     for (index, part, sign) in senses {
-        let name = format!("cs_{label}_{index}");
+        let name = format!("{prefix}_{label}_{index}");
         let value = sign * values.get(&name).copied().ok_or_else(|| anyhow!("{shown}: no value for {name}"))?;
         match part.as_str() {
             "other" => shares.other += value,
@@ -351,6 +369,54 @@ pub fn swing_parts(
     let parts = [pullup, pulldown, power_clamp + share * swing.other, gnd_clamp + (1.0 - share) * swing.other];
     check_sum(&parts, total, column, SWING)?;
     Ok(parts)
+}
+
+/// Time constants under this are none: on a bare capacitor the AC's printed digits leave about
+/// 1e-20 s.
+pub const TAU_FLOOR: f64 = 1e-15;
+
+/// The series resistance of each C_comp part. Each part's admittance at RC_FREQUENCY, gathered by
+/// structure and rail as its capacitance is, is summed over the split biases, less its
+/// conductance at FREQUENCY (the DC conductance of diodes and resistors on the pad). G / (w B) of
+/// the sums is the part's time constant, exactly that of a capacitance behind a resistor, and the
+/// resistance is that time constant over the part's capacitance from the ramp. A part without
+/// capacitance or with a time constant under TAU_FLOOR has none.
+#[allow(clippy::too_many_arguments)]
+pub fn series_parts(pad: &Pad, folder: &Path, values: &BTreeMap<String, f64>, shown: &str, biases: &[String], parts: &[f64; 4], column: &str) -> Result<[f64; 4]> {
+    let list_path = folder.join("senses.txt");
+    let senses = read_senses(folder)?;
+    let role = global_role(pad)?;
+    let (mut conductance, mut susceptance) = ([0.0; 4], [0.0; 4]);
+    for bias in biases {
+        let low = gather_named(&senses, &list_path, values, shown, "gl", bias)?.parts(role);
+        let real = gather_named(&senses, &list_path, values, shown, "gs", bias)?.parts(role);
+        let imaginary = gather_named(&senses, &list_path, values, shown, "bs", bias)?.parts(role);
+        for part in 0..4 {
+            conductance[part] += real[part] - low[part];
+            susceptance[part] += imaginary[part];
+        }
+    }
+    let omega = 2.0 * std::f64::consts::PI * simulate::RC_FREQUENCY;
+    let mut found = [0.0; 4];
+    for part in 0..4 {
+        if parts[part] <= 0.0 {
+            continue;
+        }
+        let tau = conductance[part] / (omega * susceptance[part]);
+        if !(susceptance[part] > 0.0 && tau >= -TAU_FLOOR && tau.is_finite()) {
+            bail!(
+                "{shown}: column {column}, {}: at {:e} Hz the part's admittance sums to G {:e} S and B {:e} S over the split biases, which is no capacitance behind a resistance",
+                ibis::C_COMP_PARTS[part],
+                simulate::RC_FREQUENCY,
+                conductance[part],
+                susceptance[part]
+            );
+        }
+        if tau >= TAU_FLOOR {
+            found[part] = tau / parts[part];
+        }
+    }
+    Ok(found)
 }
 
 /// Mean over equally spaced AC biases by the trapezoid rule: the driven capacitance's three and
@@ -479,6 +545,19 @@ pub fn build_model(pad: &Pad, runs: &[ColumnRun]) -> Result<(IbisFile, String)> 
     } else {
         None
     };
+    let c_comp_series = if runs.iter().all(|run| run.series.is_some()) {
+        let _ = writeln!(report, "\n| Column | R_comp_pullup (ohm) | R_comp_pulldown (ohm) | R_comp_power_clamp (ohm) | R_comp_gnd_clamp (ohm) |\n| --- | --- | --- | --- | --- |");
+        let mut series = [[0.0; 3]; 4];
+        for (column, run) in runs.iter().enumerate() {
+            for (part, value) in run.series.unwrap().into_iter().enumerate() {
+                series[part][column] = value;
+            }
+            let _ = writeln!(report, "| {} | {:.1} | {:.1} | {:.1} | {:.1} |", run.corner.column, series[0][column], series[1][column], series[2][column], series[3][column]);
+        }
+        Some(series)
+    } else {
+        None
+    };
 
     let model = &pad.models[0];
     let column = |f: &dyn Fn(&ColumnRun) -> f64| [f(&runs[0]), f(&runs[1]), f(&runs[2])];
@@ -489,6 +568,7 @@ pub fn build_model(pad: &Pad, runs: &[ColumnRun]) -> Result<(IbisFile, String)> 
         enable: if model.enable_high { "Active-High" } else { "Active-Low" }.into(),
         c_comp,
         c_comp_parts,
+        c_comp_series,
         temperature_range: column(&|run| run.corner.temp),
         voltage_range: column(&|run| run.corner.pad_supply),
         pulldown,
@@ -601,12 +681,20 @@ fn notes(pad: &Pad, waveforms: bool) -> Vec<String> {
         lines.push("a gate state for each device (its scale moves with the pad voltage".into());
         lines.push("less a 25 ps lag of it, by a coupling fitted beside Ku and Kd) and".into());
         lines.push("the current they leave on node voltages every VDD/16, all fitted".into());
-        lines.push("from these tables alone.".into());
+        lines.push("from these tables, with each C_comp part behind the series".into());
+        lines.push("resistance that ends these notes.".into());
     } else {
         lines.push("The waveform tables are left out until they meet their limits.".into());
     }
     lines.push("Receiver thresholds (Vinl, Vinh) are not characterised yet.".into());
     lines.extend(pad.kit.model_notes().iter().map(|line| line.to_string()));
+    if pad.structures.is_some() {
+        lines.push("Each C_comp part charges through a series resistance in the kit".into());
+        lines.push("netlist, which IBIS 4.0 has no keyword for. wedge-ibis's playback".into());
+        lines.push("places each part behind the resistance below: G/(wB) of the part's".into());
+        lines.push(format!("driver-off AC current at {} GHz, summed over the biases from 0 V", simulate::RC_FREQUENCY / 1e9));
+        lines.push("to VDD, over the part's C_comp (ohm; model, typ, min, max).".into());
+    }
     lines
 }
 
