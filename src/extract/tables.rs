@@ -135,9 +135,12 @@ pub fn place_points_by(
     }
 }
 
-/// Target error of point placement, a fifth of the I-V limit, so that interpolation
-/// between sweep points keeps well inside the limit.
-pub const PLACE_TARGET_PCT: f64 = IV_LIMIT_PCT / 5.0;
+/// Target error of point placement, a 25th of the I-V limit. The driver's current on a step of a
+/// line into a light load sets the step's level (through the driver's own resistance), so at a
+/// fifth of the limit the IHP pad's tables were up to 40 uA (0.66 %) off at mid-swing and a far
+/// end's plateau 9 mV off, enough to move a crossing on it by a whole step. The IHP tables need
+/// 59 to 81 points for it, within the 100 that a table holds.
+pub const PLACE_TARGET_PCT: f64 = IV_LIMIT_PCT / 25.0;
 
 /// The shared voltage axis for every table: -VDDmax to 2 VDDmax on the sweep step,
 /// with the extra points given.
