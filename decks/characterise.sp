@@ -26,24 +26,22 @@ set numdgt=10
 
 {% if split_biases -%}
 * driver-off AC of the sensed copy, for the rail split of the instances that are no structure,
-* and again at {{ rc_frequency }} Hz for the series resistance of each part; the admittances are
-* taken against v(pad), which the fixture's own resistor turns by a little
+* and at {{ rc_frequency }} Hz for the series resistance of each part, in one sweep of three
+* points so that each bias pays one operating point; the admittances are taken against v(pad),
+* which the fixture's own resistor turns by a little
 {% for bias in split_biases -%}
 alter vfixture dc={{ bias.volts }}
-ac lin 1 {{ frequency }} {{ frequency }}
-let ccomp_{{ bias.name }} = -imag(i(vfixture))/(2*pi*{{ frequency }})
+ac lin 3 {{ frequency }} {{ rc_frequency }}
+let ccomp_{{ bias.name }} = -imag(i(vfixture)[0])/(2*pi*{{ frequency }})
 print ccomp_{{ bias.name }}
 {% for sense in senses -%}
-let cs_{{ bias.name }}_{{ sense.index }} = imag(i({{ sense.vector }}))/(2*pi*{{ frequency }})
+let cs_{{ bias.name }}_{{ sense.index }} = imag(i({{ sense.vector }})[0])/(2*pi*{{ frequency }})
 print cs_{{ bias.name }}_{{ sense.index }}
-let gl_{{ bias.name }}_{{ sense.index }} = real(i({{ sense.vector }})/v(pad))
+let gl_{{ bias.name }}_{{ sense.index }} = real(i({{ sense.vector }})[0]/v(pad)[0])
 print gl_{{ bias.name }}_{{ sense.index }}
-{% endfor -%}
-ac lin 1 {{ rc_frequency }} {{ rc_frequency }}
-{% for sense in senses -%}
-let gs_{{ bias.name }}_{{ sense.index }} = real(i({{ sense.vector }})/v(pad))
+let gs_{{ bias.name }}_{{ sense.index }} = real(i({{ sense.vector }})[2]/v(pad)[2])
 print gs_{{ bias.name }}_{{ sense.index }}
-let bs_{{ bias.name }}_{{ sense.index }} = imag(i({{ sense.vector }})/v(pad))
+let bs_{{ bias.name }}_{{ sense.index }} = imag(i({{ sense.vector }})[2]/v(pad)[2])
 print bs_{{ bias.name }}_{{ sense.index }}
 {% endfor -%}
 {% endfor -%}
