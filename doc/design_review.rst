@@ -139,9 +139,9 @@ The plan changed after the third review's measurements: loads drawn with a new s
      - Covered by
    * - 20
      - serious
-     - Two loads drawn with seed 202612201 miss at the near end of their line, and as fixed verification loads they would take the 4 mA waveforms, and with them the swap fault, out of the written model.
-     - Drawn loads are a score and not a gate. Each miss is a listed case in ``tests/cases/drawn_loads.toml`` with a row in ``signoff/pending`` (``wedge-ibis:drawn_line84_typ_falling``, ``wedge-ibis:drawn_line55_min_rising``) that gives its error, the transistor's slope at the crossing and the playback's voltage error there. The pad description's fixed loads are unchanged. In both misses the time error is larger than the voltage error over the slope and of the other sign, so neither is a plateau or a slow tail.
-     - ``tests/drawn_loads.rs``: each load at the column where it missed, failing when a listed miss passes or has no row; the unit tests of ``timing::crossing_miss`` on hand-made ramps.
+     - Drawn loads missed at line near ends.
+     - Drawn loads are a score; a miss stands in ``signoff/pending``. Both met once C_comp's parts sat behind their series resistance and I-V points were placed to 0.2 %.
+     - ``tests/drawn_loads.rs``; line25_rx.
    * - 21
      - serious
      - The new faults and a C_comp grid fine enough for the GPIO's peak did not fit the two-core budget.

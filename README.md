@@ -2,7 +2,7 @@
 
 wedge-ibis turns a transistor-level I/O pad of an open PDK into an IBIS 4.0 model. It renders ngspice decks from the templates in `decks/`, runs ngspice in batch mode, extracts the IBIS tables from the results and writes the `.ibs` file. It then plays the model back in ngspice against the transistor pad at voltages that the tables never held, and reports the error of each figure.
 
-Two pads are built and signed off in CI. `sg13g2_IOPadInOut4mA` of ihp-sg13g2 is signed off with its I-V tables, C_comp and its parts, [Ramp] and the waveform tables. `sky130_fd_io__top_gpiov2` of sky130A, in its strong push-pull mode, is signed off with its I-V tables, C_comp and its parts and [Ramp]; its waveform tables miss the tran bench on falling edges into capacitive loads and are left out of the written model. Those misses and the parts of the model that are not built yet stand in `signoff/pending`. Two stronger IHP pads, `sg13g2_IOPadInOut16mA` and `sg13g2_IOPadInOut30mA`, have pad descriptions in `pads/` for the strong-driver study of the user guide; they are not in CI yet, and their misses stand in `signoff/pending` too.
+Two pads are built and signed off in CI. `sg13g2_IOPadInOut4mA` of ihp-sg13g2 is signed off with its I-V tables, C_comp and its parts, each behind its series resistance, [Ramp] and the waveform tables. `sky130_fd_io__top_gpiov2` of sky130A, in its strong push-pull mode, is signed off with its I-V tables, C_comp and its parts and [Ramp]; its waveform tables miss the tran bench on falling edges into capacitive loads and are left out of the written model. Those misses and the parts of the model that are not built yet stand in `signoff/pending`. Two stronger IHP pads, `sg13g2_IOPadInOut16mA` and `sg13g2_IOPadInOut30mA`, have pad descriptions in `pads/` for the strong-driver study of the user guide; they are not in CI yet, and their misses stand in `signoff/pending` too.
 
 ## Requirements
 
@@ -54,26 +54,26 @@ The specification's part of each configuration (its kind, kit, the three corners
 
 ## Figures
 
-The quick bench compares the playback with the transistor pad at 1,140 voltages halfway between the sweep points of the tables, the pad's charge over a triangle ramp from 0 V to VDD and back, and, where the model has waveforms, a rising and a falling edge into 75 Ω to VDD/2. The tran bench drives each of the seven verification loads of the pad description and each of the model's own fourteen fixtures. The limits are those of the locked limits files. sg13g2_IOPadInOut4mA:
+The quick bench compares the playback with the transistor pad at 1,140 voltages halfway between the sweep points of the tables, the pad's charge over a triangle ramp from 0 V to VDD and back, and, where the model has waveforms, a rising and a falling edge into 75 Ω to VDD/2. The tran bench drives each of the eight verification loads of the pad description (one of them a line into a second pad of the same cell, `receiver = true`) and each of the model's own fourteen fixtures. The limits are those of the locked limits files. sg13g2_IOPadInOut4mA:
 
 | Figure | Bench | Limit | typ | min | max |
 | --- | --- | --- | --- | --- | --- |
-| iv_err_pct | quick | 5 % or 10 µA | 0.907 | 0.908 | 0.999 |
-| clamp_err_pct | quick | 5 % or 10 µA | 0.941 | 0.960 | 0.985 |
-| ccomp_err_pct | quick | 5 % | 0.016 | 0.017 | 0.015 |
-| level_err_pct | quick | 5 % | 0.680 | 0.658 | 0.876 |
-| delay_err_pct | tran | 5 % or 2 ps | 0.509 | 0.315 | 0.675 |
-| edge_err_pct | tran | 5 % | 4.163 | 2.072 | 3.674 |
+| iv_err_pct | quick | 5 % or 10 µA | 0.243 | 0.218 | 0.248 |
+| clamp_err_pct | quick | 5 % or 10 µA | 0.172 | 0.198 | 0.208 |
+| ccomp_err_pct | quick | 5 % | 0.025 | 0.029 | 0.022 |
+| level_err_pct | quick | 5 % | 0.107 | 0.081 | 0.135 |
+| delay_err_pct | tran | 5 % or 2 ps | 0.447 | 0.303 | 0.442 |
+| edge_err_pct | tran | 5 % | 3.419 | 1.671 | 2.667 |
 
 sky130_fd_io__top_gpiov2, whose written model has no waveforms, so its quick bench runs no edge and it has no tran bench:
 
 | Figure | Bench | Limit | typ | min | max |
 | --- | --- | --- | --- | --- | --- |
-| iv_err_pct | quick | 5 % or 10 µA | 1.068 | 0.913 | 0.876 |
-| clamp_err_pct | quick | 5 % or 10 µA | 1.168 | 0.829 | 2.140 |
-| ccomp_err_pct | quick | 5 % | 0.025 | 0.011 | 0.014 |
+| iv_err_pct | quick | 5 % or 10 µA | 0.436 | 0.573 | 0.284 |
+| clamp_err_pct | quick | 5 % or 10 µA | 1.168 | 0.414 | 2.140 |
+| ccomp_err_pct | quick | 5 % | 0.029 | 0.015 | 0.017 |
 
-The IHP figures are from `signoff run signoff/ihp_sg13g2.toml -v -j 3` at edb8d81, with the gate-state playback, and the GPIO's from `signoff run signoff/sky130.toml -v -j 4` on main at 2ae716d (this build of the GPIO model is byte-identical to that one), run outside CI on builds at those commits' code; `.ci/run` runs the same commands and prints each bench's report, every load, fixture and edge included, and both ended in `SIGNOFF PASS`. While C_comp was the mean of 13 AC biases and the quick bench took 11, the GPIO's ccomp_err_pct was 4.526 % at typ, because its driver-off capacitance has a narrow peak from its input stage (0.91 pF at 1.32 V against about 0.56 pF around it), on which the 11 biases landed and the 13 did not. The GPIO's waveforms miss the tran bench's 20 % to 80 % limit by up to 16.5 % on the verification loads (line33 far end, falling, min) and 12.4 % into its own fixtures (220 Ω to 0.75 VDD, falling, min) with the gate-state playback, on the candidate of a build at 31b3b94 (`wedge-ibis build pads/sky130_fd_io__top_gpiov2.toml --candidate` gives it from 31bea41 on; the build without `--candidate` in `.ci/run` runs only the two fixtures that [Ramp] needs), so they stay out of the written model; `signoff/pending` lists each miss, and the user guide (Strong drivers) the playbacks tried.
+The figures are from `signoff run signoff/ihp_sg13g2.toml -v -j 4` and `signoff run signoff/sky130.toml -v -j 4` at 2d5b3a9, run side by side outside CI on builds at that commit; `.ci/run` runs the same commands and prints each bench's report, every load, fixture and edge included, and both ended in `SIGNOFF PASS`. While C_comp was the mean of 13 AC biases and the quick bench took 11, the GPIO's ccomp_err_pct was 4.526 % at typ, because its driver-off capacitance has a narrow peak from its input stage (0.91 pF at 1.32 V against about 0.56 pF around it), on which the 11 biases landed and the 13 did not. The GPIO's waveforms miss the tran bench's 20 % to 80 % limit by up to 16.5 % on the verification loads (line33 far end, falling, min) and 12.4 % into its own fixtures (220 Ω to 0.75 VDD, falling, min) with the gate-state playback, on the candidate of a build at 31b3b94 (`wedge-ibis build pads/sky130_fd_io__top_gpiov2.toml --candidate` gives it from 31bea41 on; the build without `--candidate` in `.ci/run` runs only the two fixtures that [Ramp] needs), so they stay out of the written model; `signoff/pending` lists each miss, and the user guide (Strong drivers) the playbacks tried.
 
 Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project before it rebuilds and reruns one row. The reader's rules refuse three of them, so every figure of their bench is printed as a miss (1,000,000 %), and the comparison itself catches the other three. The values are from the same runs.
 
@@ -81,10 +81,10 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 | --- | --- | --- | --- |
 | ground-referenced [POWER Clamp] | clamp_err_pct | refused | refused |
 | overlapping clamp tables | clamp_err_pct | refused | refused |
-| C_comp and its parts scaled by 1000 | ccomp_err_pct | 99,899 % | 99,905 % |
+| C_comp and its parts scaled by 1000 | ccomp_err_pct | 88,730 % | 95,381 % |
 | rising and falling waveforms swapped | level_err_pct | refused | pending, no waveforms |
-| both clamp tables doubled, zero end points kept | clamp_err_pct | 102.0 % | 104.3 % |
-| every waveform's time axis stretched by 1.5 | edge_err_pct | 52.9 % | pending, no waveforms |
+| both clamp tables doubled, zero end points kept | clamp_err_pct | 100.4 % | 104.3 % |
+| every waveform's time axis stretched by 1.5 | edge_err_pct | 51.4 % | pending, no waveforms |
 
 The tran bench takes its step and windows from the pad description, never from the model under test, so the fault runs take the transistor side of their bench from the cache of the clean run and run only the playback (the runner prints "done from the cache"). The exception is the quick bench's driver-low deck of a model that the reader refuses: that deck then runs no edge, so it differs from the clean run's and runs again.
 
@@ -105,7 +105,7 @@ The GPIO's waveforms are left out, so its build runs each edge into the two fixt
 
 An ngspice process loads the IHP models and pad netlist in 0.4 s. The sky130 kit layer loads the cards of the column's section of `libs.tech/combined/sky130.lib.spice`, each included file by its whole path, and not that file's `.lib` section: through the `.lib` line, the GPIO build's runs other than `off` took 3052 s of ngspice time in the two-core run of 9507da4, against 1912 s through the cards in the run above.
 
-C_comp is the driver-off charge from 0 V to VDD over VDD, from a slow triangle ramp of the pad that the build also runs at half the rate to check that C_comp holds within 0.2 %. It is written with its four parts (C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp) from the same ramp, and the playback places each part on its own rail. The waveform tables are written into fourteen fixtures for each edge. A simulator that reads only the first two of each edge gets the accuracy of a two-waveform model, up to 21.6 % off in 20 % to 80 % time on the resistive loads to a mid-rail voltage; `doc/user_guide.md` gives those figures.
+C_comp is the driver-off charge from 0 V to VDD over VDD, from a slow triangle ramp of the pad that the build also runs at half the rate to check that C_comp holds within 0.2 %. It is written with its four parts (C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp) from the same ramp, and the playback places each part on its own rail behind its series resistance in the kit netlist, from the parts' AC at 1 GHz. IBIS 4.0 has no keyword for that resistance, so [Notes] carries it as `R_comp_PART` lines that the own reader reads back; a simulator that reads the file as IBIS 4.0 places C_comp without it. On the IHP pad it is the ESD diodes' series resistance, 1.4 kΩ to 2.1 kΩ for the clamp parts, and without it a line into a second pad missed its 20 % to 80 % limit by 7.1 %. I-V table points are placed to 0.2 % of the swept current, within the 100 points of a table. The waveform tables are written into fourteen fixtures for each edge. A simulator that reads only the first two of each edge gets the accuracy of a two-waveform model, up to 24.4 % off in 20 % to 80 % time on the resistive loads to a mid-rail voltage; `doc/user_guide.md` gives those figures.
 
 ## Peer parsers
 

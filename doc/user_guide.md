@@ -12,7 +12,7 @@ wedge-ibis characterises one I/O pad at three kit corners, one for each IBIS col
 | `[ports]` | the role of every subcircuit port |
 | `[[model]]` | IBIS model name, `model_type`, `enable` polarity, and the levels of static ports |
 | `[corner.typ]`, `[corner.min]`, `[corner.max]` | process, `res` corner, pad supply, core supply and temperature of each column; `nodeset = true` starts the column's decks from nodesets (see Characterisation) |
-| `[[verify_load]]` | a load used only for verification: `r_series`, a line (`z0`, `delay`), and at its far end `c` to ground and `r` to `v_share` of the pad supply; one load has `quick = true` |
+| `[[verify_load]]` | a load used only for verification: `r_series`, a line (`z0`, `delay`), and at its far end `c` to ground, `r` to `v_share` of the pad supply and, with `receiver = true`, a second pad with its driver off; one load has `quick = true` |
 | `left_out` (in `[[model]]`) | parts kept out of the written `.ibs` until they meet their limits (`waveforms`) |
 | `[transient]` | `step` and `stop` of the characterisation transients (default 5 ps and 20 ns), and optionally the largest step `max_step` and ngspice's `trtol` |
 | `[verify]` | `half_period`, the least time from one bench edge to the next; `max_step`, the largest bench step once an edge's own window has passed; `probes`, inner nodes of the pad (instance paths) whose timing the tran bench reports; `ramp_time`, `drive` and `r_linear`, each a value for typ, min and max, the driver timing from which the tran bench takes its step and windows (see Edge windows) |
@@ -58,13 +58,13 @@ Each column runs as five ngspice processes, six where the pad names its structur
 | `high` | high | the same with the driver high |
 | `rising` | low, then switching | the rising waveform into each fixture |
 | `falling` | high, then switching | the falling waveform into each fixture |
-| `ccomp_parts` | off | where the pad names its structures, the sensed copy: AC at 13 biases for the rail split, then the C_comp ramp |
+| `ccomp_parts` | off | where the pad names its structures, the sensed copy: AC at 13 biases for the rail split and the parts' series resistance, then the C_comp ramp |
 
 | Analysis | State | Result |
 | --- | --- | --- |
 | DC sweep of the pad, −4.2 V to 7.2 V in 10 mV steps, run as two halves from 0 V outwards | driver off, low, high | `off_down.txt` and `off_up.txt`, and so on for `low` and `high` |
 | triangle ramp of the pad from 0 V to VDD and back at 3.3 V/µs, steps of at most 10 mV of the pad | driver off | `ramp.txt`: C_comp, and in `ccomp_parts` its parts |
-| AC at 10 MHz at 13 biases from 0 V to VDD, sensed copy | driver off | the rail split of the share of elements that are no structure |
+| AC at 10 MHz and 1 GHz at 13 biases from 0 V to VDD, sensed copy | driver off | the rail split of the share of elements that are no structure, and the series resistance of each C_comp part |
 | AC at 10 MHz at Vpad 0, VDD/2 and VDD | driver low, driver high | the driven capacitance, for the report |
 | transient, data edge at 1 ns, to the `[transient]` stop | rising and falling, into each fixture | `wave_rise_N.txt`, `wave_fall_N.txt` for fixture N |
 
@@ -103,7 +103,7 @@ In this release of the kit's diode library, ngspice computes a negative breakdow
 
 The shared axis runs from −VDDmax to 2·VDDmax. The clamp split is the zero-current point of the driver-off sweep between 0 V and VDD. Where the current does not change sign there, the split is the point of least current, and where it changes sign more than once the build stops and names the column. The sign is only read where the current exceeds 1 nA, because ngspice resolves branch currents to about 1 pA. Each clamp table ends in two rows of exactly zero current, and the two clamp tables add up to the single sweep at every swept voltage. The build checks that sum against every column's sweep.
 
-Table points are placed one at a time where linear interpolation misses the swept curve most, until every swept voltage is within 1 % (or 2 µA) or the table holds 100 points. A table that still misses the 5 % (or 10 µA) limit stops the build. Table voltages are written to the microvolt, the grid on which the clamp split points are placed. The check of the clamp sum against the sweep counts the voltages it compares, and a column where no swept voltage lies inside both clamp tables stops the build.
+Table points are placed one at a time where linear interpolation misses the swept curve most, until every swept voltage is within 0.2 % (or 0.4 µA) or the table holds 100 points. The IHP tables take 59 to 81 points for it and the GPIO's 82 to 100 (its [POWER Clamp] stops at 100 points within 0.18 %). The target is this tight because on a step of a line into a light load the driver's current sets the step's level through the driver's own resistance: at 1 % the IHP tables were up to 41 µA off between 0.5 V and 2.5 V at max, which put a far-end plateau of line33 9 mV low. A table that still misses the 5 % (or 10 µA) limit stops the build. Table voltages are written to the microvolt, the grid on which the clamp split points are placed. The check of the clamp sum against the sweep counts the voltages it compares, and a column where no swept voltage lies inside both clamp tables stops the build.
 
 C_comp is the pad's mean capacitance over the swing with the driver off, which is the charge from 0 V to VDD divided by VDD. It comes from one transient in which the pad voltage runs as a triangle from 0 V to VDD and back at 3.3 V/µs, with steps of at most 10 mV of the pad. The pad current is summed by the trapezoid rule over ngspice's own time points, never resampled. The rise less the fall is twice the capacitive charge, and a DC current that depends on the pad voltage alone cancels, so no DC sweep is subtracted. The ramp uses trapezoidal integration, because its currents summed that way give each charge exactly. In trials on the GPIO's typ deck, run once outside CI, Gear integration gave 0.5 % less, and halving the step to 5 mV moved the trapezoidal result by 0.003 %. A ramp table that is missing or garbled, or that does not turn at VDD, stops the build and names the run folder, and so does a charge that gives a capacitance at or below zero.
 
@@ -129,6 +129,18 @@ Where the pad description names its structures, C_comp is also split into C_comp
 
 The parts come from the extraction report of `wedge-ibis build pads/sg13g2_iopadinout4ma.toml` at 0625bbf. The Liberty values are the `capacitance` of pin `pad` in the kit's typ, slow and fast IO Liberty files, read and not compared, because the Liberty does not say how it was measured.
 
+Each part charges through a series resistance in the kit netlist, and the playback places it behind that resistance. The IHP pad's ESD diodes (dantenna, dpantenna) hold their junction capacitance behind the series resistance of their kit model (rs of 2.19e5 Ω·µm² and 1.73e5 Ω·µm², about 6.3 kΩ and 4.9 kΩ for each 35 µm² diode), so their charge lags the pad by about 100 ps to 200 ps. On a line into a second pad, each step of the near end is then followed by a creep, which an ideal C_comp does not show. IBIS 4.0 has no keyword for a resistance behind C_comp ([Rac] and [Cac] are for Terminator models), so the build writes one for each part into [Notes], as lines `R_comp_PART MODEL typ min max` that the own reader puts back on the model. A simulator that reads the file as IBIS 4.0 places C_comp without them.
+
+The resistance comes from the same AC of the sensed copy, at 1 GHz, where the waveforms' edges lie. Each part's admittance against V(pad), gathered by structure and rail as its capacitance is, is summed over the 13 biases, less its conductance at 10 MHz (the DC conductance of diodes and resistors on the pad). G/(ωB) of the sums is the part's time constant, exactly that of a capacitance behind a resistor, and that over the part's C_comp is its resistance. A time constant under 1 fs is none (a bare capacitor gives about 1e-20 s from the AC's printed digits). A part whose susceptance sums to zero or less, or whose time constant is under −1 fs, stops the build. `tests/ccomp_parts.rs` checks fourcap's clamp parts against the hand value of its receiver's 1 kΩ branch within 0.1 %.
+
+| Column | R_comp_pullup (Ω) | R_comp_pulldown (Ω) | R_comp_power_clamp (Ω) | R_comp_gnd_clamp (Ω) |
+| --- | --- | --- | --- | --- |
+| typ | 244.9 | 359.0 | 1549.3 | 2013.8 |
+| min | 275.9 | 466.6 | 1588.9 | 2097.8 |
+| max | 211.8 | 296.7 | 1426.0 | 2093.0 |
+
+These are from the extraction report of `wedge-ibis build pads/sg13g2_iopadinout4ma.toml` at 2d5b3a9. With the parts above, the time constants of the clamp parts are 81 ps to 126 ps, and those of the pullup and pulldown 1.5 ps to 3.3 ps.
+
 The sky130 GPIO has no clamp structure on the pad: its clamp diodes are the drain junctions of the driver transistors, and its input ESD sits behind a 250 Ω resistor. Its description names the pullup (`xopath_q0.xodrvr_q0.xodrvr_q0.xpudrvr_strong_q0`) and the pulldown (`...xpddrvr_strong_q0`), and the sensed copy holds 22 sense sources, 3 of them inside copied subcircuits. The 250 Ω resistor into the weak and slow drivers (`xresd_q0` inside `sky130_fd_io__gpiov2_odrvr_sub`) has no port on a rail, so at the split biases its share of about 50 fF counts to the gnd clamp part, though part of its current returns through the pad supply. The GPIO's parts at 0625bbf (pF):
 
 | Column | C_comp_pullup | C_comp_pulldown | C_comp_power_clamp | C_comp_gnd_clamp | C_comp |
@@ -137,9 +149,17 @@ The sky130 GPIO has no clamp structure on the pad: its clamp diodes are the drai
 | min | 0.0892 | 0.0860 | 0.1171 | 0.3137 | 0.6060 |
 | max | 0.0884 | 0.0901 | 0.1129 | 0.3293 | 0.6208 |
 
+Its series resistances, from the build at 2d5b3a9 (Ω):
+
+| Column | R_comp_pullup | R_comp_pulldown | R_comp_power_clamp | R_comp_gnd_clamp |
+| --- | --- | --- | --- | --- |
+| typ | 84.0 | 92.0 | 274.7 | 165.3 |
+| min | 98.2 | 122.7 | 569.9 | 131.6 |
+| max | 72.1 | 72.2 | 436.2 | 126.2 |
+
 [Ramp] gives 0.6 of the swing over the 20 % to 80 % time of the rising edge into 50 Ω to ground and the falling edge into 50 Ω to the pad supply.
 
-The waveform tables, a rising and a falling one for each fixture, share one time axis for the three columns. Time zero is the start of the 50 ps data edge at the core input, so the tables hold the input-to-pad delay. Points are placed where linear interpolation misses the 2 ps resampled waveform most, until every sample is within 0.1 % of the swing or the table holds 1,000 points. The reader's rules refuse a waveform that starts or ends more than 2 % of its swing from the DC level that the I-V tables give into the same fixture, so a file with its rising tables under [Falling Waveform] is never played back. That limit is twice the 1 % placement target of the I-V tables, and the IHP waveforms end at most 0.83 % away, as the extraction report `build/reports/sg13g2_iopadinout4ma.extract.md` of `wedge-ibis build` lists.
+The waveform tables, a rising and a falling one for each fixture, share one time axis for the three columns. Time zero is the start of the 50 ps data edge at the core input, so the tables hold the input-to-pad delay. Points are placed where linear interpolation misses the 2 ps resampled waveform most, until every sample is within 0.1 % of the swing or the table holds 1,000 points. The reader's rules refuse a waveform that starts or ends more than 2 % of its swing from the DC level that the I-V tables give into the same fixture, so a file with its rising tables under [Falling Waveform] is never played back. That limit is ten times the 0.2 % placement target of the I-V tables, and the IHP waveforms end at most 0.14 % away (at 2d5b3a9), as the extraction report `build/reports/sg13g2_iopadinout4ma.extract.md` of `wedge-ibis build` lists.
 
 With the driver low or high, the IHP pad's capacitance is 16 % to 17 % above its driver-off value (the extraction report lists both, the driven values from three AC biases). IBIS 4.0 holds one C_comp for every state. The driver-off value is written, because it is the pad's capacitance whenever it receives, and the fourteen fixtures carry the edges without the driven value (see Accuracy of the waveforms).
 
@@ -171,11 +191,11 @@ These figures are from runs outside CI at main 31b3b94 (the schedule study at 3a
 
 ## Playback and verification
 
-`wedge-ibis play` writes one subcircuit for each model and column, with ports `pad vdd vss ku kd l0 l1 ...`; after the leftover ports come the slope term's capacitance in pF or the gate state's two couplings, pullup first, where the playback has them. The pullup and pulldown are B sources scaled by the voltages on `ku` and `kd`, the clamps are B sources of their tables, a leftover current is a B source weighted by the voltages on the `l` ports, and C_comp is a capacitor from the pad to `vss`. Where the model has the C_comp parts, each is a capacitor from the pad to its own rail: the pullup and power clamp parts to `vdd`, the pulldown and gnd clamp parts to `vss`. ngspice's `pwl()` extrapolates linearly past the ends of a table, and the clamp tables' zero rows keep that extrapolation at zero.
+`wedge-ibis play` writes one subcircuit for each model and column, with ports `pad vdd vss ku kd l0 l1 ...`; after the leftover ports come the slope term's capacitance in pF or the gate state's two couplings, pullup first, where the playback has them. The pullup and pulldown are B sources scaled by the voltages on `ku` and `kd`, the clamps are B sources of their tables, a leftover current is a B source weighted by the voltages on the `l` ports, and C_comp is a capacitor from the pad to `vss`. Where the model has the C_comp parts, each is a capacitor from the pad to its own rail: the pullup and power clamp parts to `vdd`, the pulldown and gnd clamp parts to `vss`, each behind its series resistance (`rcomp_PART`) where the model gives one. ngspice's `pwl()` extrapolates linearly past the ends of a table, and the clamp tables' zero rows keep that extrapolation at zero.
 
 Ku(t) and Kd(t) are solved from every waveform of an edge, on the union of their time points:
 
-1. Each fixture's driven current is its fixture current, (V_fixture − V)/R_fixture less C_fixture·dV/dt, less the C_comp current and the clamp currents at its pad voltage.
+1. Each fixture's driven current is its fixture current, (V_fixture − V)/R_fixture less C_fixture·dV/dt, less the C_comp current (each part through its series resistance, as the playback places it) and the clamp currents at its pad voltage.
 2. Its settled error against the static tables, at the first and at the last point, is removed and spread over the edge by the fixture's own progress from its first to its last voltage, so that Ku and Kd start and end at exactly 0 and 1.
 3. Ku and Kd are the least-squares pair over all fixtures at each time. With two fixtures this is the 2 × 2 solve.
 4. With the gate state (`--playback nodes+gate`, the written models' playback), each device's scale also moves with a gate state g, the pad voltage less its first-order lag of 25 ps: the pullup carries Ku + bu·g and the pulldown Kd + bd·g, and the couplings bu(t) and bd(t) are fitted beside Ku and Kd as the least-squares set over the fixtures. They are fitted only while some fixture moves at a tenth or more of the edge's fastest slope, only where their columns are not already spanned by the pullup and pulldown currents, and only with the sign that slows the device while the pad moves against it (bu ≤ 0, bd ≥ 0); a coupling of the other sign is dropped and the rest refitted. The subcircuit takes g from an RC lag on a copy of the pad voltage. With the slope term instead (`--playback nodes+slope`), a capacitance c(t), never below zero, is fitted the same way and the subcircuit takes c(t)·dV(pad)/dt from the pad through a 1 pF capacitor on a copy of the pad voltage (a `ddt()` in a B source stalled ngspice's time step).
@@ -195,14 +215,14 @@ The nodes are every sixteenth of the column's pad supply, 17 for the IHP pad, an
 
 These come from `wedge-ibis verify pads/sg13g2_iopadinout4ma.toml --bench tran` on the candidate of one build, run once for each grid with the node rule of `src/playback.rs` changed in a scratch copy, before the grid was fixed. The verification loads were part of that choice, so they are not independent of it.
 
-Loads drawn at random after the method was fixed are the check on loads that took no part in it. Of three loads drawn with seed 202612201, two miss at the near end of their line, at one column and edge each:
+Loads drawn at random after the method was fixed are the check on loads that took no part in it. Of three loads drawn with seed 202612201, two missed at the near end of their line with the model of edb8d81 (typ falling 20 % to 80 % 9.334 %, min rising delay 5.469 %), on the steps of the same kind as line25_rx. With the C_comp parts behind their series resistances and the I-V tables placed to 0.2 %, both meet their limits:
 
 | Load | Column and edge | Figure | Transistor | Playback | Error | Two waveforms | Largest voltage error |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 30.9 Ω, 83.9 Ω 0.28 ns line, 3.36 pF | typ, falling | 20 % to 80 % time | 4229.2 ps | 3834.5 ps | 9.334 % | 9.386 % | 2.438 % of the swing |
-| 46.1 Ω, 54.8 Ω 1.81 ns line, 4.40 pF | min, rising | delay | 25833.1 ps | 24420.3 ps | 5.469 % | 5.470 % | 0.466 % of the swing |
+| 30.9 Ω, 83.9 Ω 0.28 ns line, 3.36 pF | typ, falling | 20 % to 80 % time | 4229.2 ps | 4224.1 ps | 0.121 % | 0.186 % | 0.454 % of the swing |
+| 46.1 Ω, 54.8 Ω 1.81 ns line, 4.40 pF | min, rising | delay | 25833.1 ps | 25832.4 ps | 0.003 % | 0.002 % | 0.110 % of the swing |
 
-At those columns their far ends are within 1.2 %. Neither miss is a plateau or a slow tail. The near end moves in steps as the line's reflections return, and the playback's crossing moves to another step: the 80 % crossing comes 394.5 ps early where the transistor's slope (0.476 V/ns) and the playback's voltage error (58.32 mV behind) give 122.4 ps late, and the 50 % crossing 1412.9 ps early against 16.2 ps late (0.233 V/ns, 3.76 mV behind). When the playback crosses, the transistor lies 9.43 mV and 1.42 mV short of the level. The two-waveform playback misses by about as much, so the extra fixtures do not cause it. The figures are from `cargo test --release --offline --test drawn_loads -- --nocapture` at edb8d81, with the gate-state playback and the sample whose C_comp comes from the charge, which runs each load alone through `wedge-ibis verify --bench tran --column COLUMN --ibs models/sg13g2_iopadinout4ma.ibs` on a copy of the pad description. Drawn loads are a score and not a gate, so they stay out of the pad's verification loads, and each miss stands in `signoff/pending` with its figures.
+The figures are from `cargo test --release --offline --test drawn_loads -- --nocapture` at 2d5b3a9, which runs each load alone through `wedge-ibis verify --bench tran --column COLUMN --ibs models/sg13g2_iopadinout4ma.ibs` on a copy of the pad description. Drawn loads are a score and not a gate, so they stay out of the pad's verification loads, and a miss stands in `signoff/pending` with its figures.
 
 A bench drives `ku`, `kd` and each `l` port with pwl sources that start each edge's table at the start of its data edge and hold its last value until the next edge.
 
@@ -248,23 +268,25 @@ A current error is reported as 100·|ΔI| / max(|I|, 200 µA), so that 5 % stand
 
 ## Accuracy of the waveforms
 
-With the fourteen fixtures and the gate-state playback, the IHP model meets every limit at every column, so its waveforms are written. The figures below are from the tran and quick benches of `signoff run signoff/ihp_sg13g2.toml -v -j 3` at edb8d81, run outside CI with the model of that commit, whose C_comp comes from the charge. `.ci/run` prints the same reports from `build/signoff/ihp_sg13g2/spec/BENCH/COLUMN/`.
+With the fourteen fixtures, the gate-state playback and the C_comp parts behind their series resistances, the IHP model meets every limit at every column, so its waveforms are written. The figures below are from the tran and quick benches of `signoff run signoff/ihp_sg13g2.toml -v -j 4` at 2d5b3a9, run outside CI with the model of that commit. `.ci/run` prints the same reports from `build/signoff/ihp_sg13g2/spec/BENCH/COLUMN/`.
 
 | Column | Loads: delay, worst | Loads: 20-80 %, worst | Own fixtures: delay, worst | Own fixtures: 20-80 %, worst | level_err_pct |
 | --- | --- | --- | --- | --- | --- |
-| typ | 0.464 % (d1_r50_030) | 3.790 % (d2_r150_060) | 0.509 % | 4.163 % (50 Ω to 5/8 VDD) | 0.680 % |
-| min | 0.310 % (rc22_15p) | 1.874 % (d2_r150_060) | 0.315 % | 2.072 % (50 Ω to 5/8 VDD) | 0.658 % |
-| max | 0.675 % (d2_r150_060) | 3.269 % (d2_r150_060) | 0.663 % | 3.674 % (50 Ω to 3/4 VDD) | 0.876 % |
+| typ | 0.219 % (d2_r150_060) | 1.409 % (d2_r150_060) | 0.447 % | 3.419 % (220 Ω to 3/4 VDD) | 0.107 % |
+| min | 0.117 % (line25_rx) | 0.596 % (d1_r50_030) | 0.303 % | 1.671 % (50 Ω to 3/4 VDD) | 0.081 % |
+| max | 0.333 % (d3_line60) | 2.079 % (d2_r150_060) | 0.442 % | 2.667 % (220 Ω to 3/4 VDD) | 0.135 % |
 
-The loads are the seven of the pad description, lines at both ends. The largest voltage difference over an edge is 2.16 % of the swing on a load (d1_r50_030 at max) and 2.38 % on a fixture (50 Ω to 5/8 VDD at max). With the playback on nodes alone, in the sign-off run at 2ae716d, the worst 20 % to 80 % errors were 4.386 %, 2.896 % and 4.183 %, all into 220 Ω to 3/4 VDD. level_err_pct is set by the waveforms' ends against the DC levels of the I-V tables; the levels on the quick load agree within 0.32 %.
+The loads are the eight of the pad description, lines at both ends. The largest voltage difference over an edge is 1.26 % of the swing on a load (d2_r150_060 at max) and 3.02 % on a fixture (220 Ω to 3/4 VDD at max). With the playback on nodes alone, in the sign-off run at 2ae716d, the worst 20 % to 80 % errors were 4.386 %, 2.896 % and 4.183 %, all into 220 Ω to 3/4 VDD. level_err_pct is set by the waveforms' ends against the DC levels of the I-V tables.
+
+line25_rx is a 50 Ω, 0.25 ns line into a second sg13g2_IOPadInOut4mA with its driver off (`receiver = true`); the playback side has the model's own receiver there, the same subcircuit with its switching ports at 0 V. The 4 mA driver (about 190 Ω at max) is weaker than the line, so the near end climbs one step for each round trip, and a crossing that falls near a flat step moves by a whole step for a few millivolts. With C_comp ideal and the I-V tables placed to 1 %, the near end missed its 20 % to 80 % limit by 7.11 % (max, rising) and 5.47 % (typ, falling): the receiving pad's ESD capacitance charges through its diodes' series resistance, so the transistor creeps through the 80 % level where the playback stood 20 mV high. With each C_comp part behind its series resistance (05a535f) the two came to 0.54 % and 0.39 %, but line33's far end at max then fell short of a reflection that peaks 7.8 mV above its 50 % level and crossed one step later (delay 5.62 %), because the I-V tables, placed to 1 %, held the plateau before it 9 mV low. With the tables placed to 0.2 % as well (df725a9), that delay is 0.007 % and line25_rx's two edges 0.57 % and 0.14 %. Placement alone leaves line25_rx at 7.43 %. These figures are from tran benches run outside CI on the models of those commits' code and of e6d73f7's code placed to 0.2 %.
 
 A simulator that reads only the first two waveforms of each edge gets the two-fixture model, reported by the same tran bench and not judged:
 
 | Column | Two waveforms: delay, worst | Two waveforms: 20-80 %, worst |
 | --- | --- | --- |
-| typ | 3.223 % (r75_half) | 18.291 % (d3_line60, far end) |
-| min | 2.755 % (r75_half) | 15.855 % (d2_r150_060) |
-| max | 3.297 % (r75_half) | 21.593 % (d3_line60, far end) |
+| typ | 3.249 % (r75_half) | 21.966 % (d2_r150_060) |
+| min | 2.788 % (r75_half) | 18.717 % (d2_r150_060) |
+| max | 3.212 % (r75_half) | 24.430 % (d3_line60, far end) |
 
 The written C_comp is the driver-off mean. With the driven mean instead (13 % to 15 % higher by the three-bias mean of an earlier release), the same tran bench with the playback on nodes alone gave a worst 20 % to 80 % error of 3.92 % (typ), 2.32 % (min) and 3.77 % (max), a little better on the edges, but ccomp_err_pct against the driver-off pad would then be 13 % to 15 %, over its 5 % limit. That comparison was run once on a copy of the written model with each C_comp and its parts scaled to the driven mean, and is not repeated in CI.
 
