@@ -124,13 +124,11 @@ fn part_series(model: &Model, column: usize) -> [f64; 4] {
 /// with the part's time constant, exactly for a pad voltage linear between samples), or the
 /// lumped C_comp where the model has no parts. `slopes` are the pad's slopes at the samples.
 pub fn comp_current(model: &Model, column: usize, c_fixture: f64, times: &[f64], volts: &[f64], slopes: &[f64]) -> Vec<f64> {
-    let Some(parts) = &model.c_comp_parts else {
-        return slopes.iter().map(|slope| (c_fixture + model.c_comp[column]) * slope).collect();
-    };
     let series = part_series(model, column);
-    if series.iter().all(|ohms| *ohms == 0.0) {
-        return slopes.iter().map(|slope| (c_fixture + model.c_comp[column]) * slope).collect();
-    }
+    let parts = match &model.c_comp_parts {
+        Some(parts) if series.iter().any(|ohms| *ohms > 0.0) => parts,
+        _ => return slopes.iter().map(|slope| (c_fixture + model.c_comp[column]) * slope).collect(),
+    };
     let mut found: Vec<f64> = slopes.iter().map(|slope| c_fixture * slope).collect();
     for (part, ohms) in parts.iter().zip(series) {
         let farads = part[column];
