@@ -135,11 +135,10 @@ pub fn place_points_by(
     }
 }
 
-/// Target error of point placement, a 25th of the I-V limit. The driver's current on a step of a
-/// line into a light load sets the step's level (through the driver's own resistance), so at a
-/// fifth of the limit the IHP pad's tables were up to 40 uA (0.66 %) off at mid-swing and a far
-/// end's plateau 9 mV off, enough to move a crossing on it by a whole step. The IHP tables need
-/// 59 to 81 points for it, within the 100 that a table holds.
+/// Target error of point placement, a 25th of the I-V limit. On a line into a light load the
+/// driver's static current sets the level of each flat step through the driver's own resistance,
+/// so an interpolation error of 0.7 % puts a far-end plateau of the IHP pad about 8 mV off,
+/// enough to move a crossing near it by a whole step.
 pub const PLACE_TARGET_PCT: f64 = IV_LIMIT_PCT / 25.0;
 
 /// The shared voltage axis for every table: -VDDmax to 2 VDDmax on the sweep step,
