@@ -105,7 +105,7 @@ The GPIO's waveforms are left out, so its build runs each edge into the two fixt
 
 An ngspice process loads the IHP models and pad netlist in 0.4 s. The sky130 kit layer loads the cards of the column's section of `libs.tech/combined/sky130.lib.spice`, each included file by its whole path, and not that file's `.lib` section: through the `.lib` line, the GPIO build's runs other than `off` took 3052 s of ngspice time in the two-core run of 9507da4, against 1912 s through the cards in the run above.
 
-C_comp is the driver-off charge from 0 V to VDD over VDD, from a slow triangle ramp of the pad that the build also runs at half the rate to check that C_comp holds within 0.2 %. It is written with its four parts (C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp) from the same ramp, and the playback places each part on its own rail behind its series resistance in the kit netlist, from the parts' AC at 1 GHz. IBIS 4.0 has no keyword for that resistance, so [Notes] carries it as `R_comp_PART` lines that the own reader reads back; a simulator that reads the file as IBIS 4.0 places C_comp without it. On the IHP pad it is the ESD diodes' series resistance, 1.4 kΩ to 2.1 kΩ for the clamp parts; played without it, the model misses the 20 % to 80 % limit on the line into a second pad by up to 7.4 % (user guide, Accuracy of the waveforms). I-V table points are placed to 0.2 % of the swept current, within the 100 points of a table. The waveform tables are written into fourteen fixtures for each edge. A simulator that reads only the first two of each edge gets the accuracy of a two-waveform model, up to 24.4 % off in 20 % to 80 % time on the resistive loads to a mid-rail voltage; `doc/user_guide.md` gives those figures.
+C_comp is the driver-off charge from 0 V to VDD over VDD, from a slow triangle ramp of the pad that the build also runs at half the rate to check that C_comp holds within 0.2 %. It is written with its four parts (C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp) from the same ramp, and the playback places each part on its own rail behind its series resistance in the kit netlist, from the parts' AC at 1 GHz. IBIS 4.0 has no keyword for that resistance, so [Notes] carries it as `R_comp_PART` lines that the own reader reads back; a simulator that reads the file as IBIS 4.0 places C_comp without it. On the IHP pad it is the ESD diodes' series resistance, 1.4 kΩ to 2.1 kΩ for the clamp parts; the bench's playback without it misses the 20 % to 80 % limit on the line into a second pad by up to 7.4 % (user guide, Accuracy of the waveforms). I-V table points are placed to 0.2 % of the swept current, within the 100 points of a table. The waveform tables are written into fourteen fixtures for each edge. A simulator that reads only the first two of each edge gets the accuracy of a two-waveform model, up to 24.4 % off in 20 % to 80 % time on the resistive loads to a mid-rail voltage; `doc/user_guide.md` gives those figures.
 
 ## Peer parsers
 

@@ -280,7 +280,7 @@ The loads are the eight of the pad description, lines at both ends. The largest 
 
 line25_rx is a 50 Ω, 0.25 ns line into a second sg13g2_IOPadInOut4mA with its driver off (`receiver = true`); on the playback side the model's own receiver stands there, the same subcircuit with its switching ports at 0 V. The 4 mA driver (about 190 Ω at max) is weaker than the line, so the near end climbs one step for each round trip, and a crossing that falls near a flat step moves by a whole step for a few millivolts of error. Two parts of the model set the steps' levels. After each step the receiving pad's ESD capacitance keeps charging through its diodes' series resistance, so the near end creeps, which the playback follows only with C_comp's parts behind their resistances. And the driver's static current sets the level of each flat step through the driver's own resistance, so the I-V tables' interpolation error shows as a step's level (see Extraction).
 
-A simulator that reads the file as IBIS 4.0 places C_comp without its series resistances. The tran bench with the sample's R_comp lines removed (run outside CI at 3b63c1d, `wedge-ibis verify --bench tran --ibs` on the cut copy) misses on line25_rx only: 7.433 % (max, rising) and 6.078 % (typ, falling) in 20 % to 80 % time at the pad, with a worst delay error of 4.751 % (max, line33 far end, falling).
+A simulator that reads the file as IBIS 4.0 places C_comp without its series resistances. The bench's own playback without them (the sample with its R_comp lines removed, `wedge-ibis verify --bench tran --ibs` on that copy, run outside CI at 3b63c1d) misses on line25_rx only: 7.433 % (max, rising) and 6.078 % (typ, falling) in 20 % to 80 % time at the pad, with a worst delay error of 4.751 % (max, line33 far end, falling).
 
 A simulator that reads only the first two waveforms of each edge gets the two-fixture model, reported by the same tran bench and not judged:
 
