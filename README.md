@@ -88,18 +88,18 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 
 The tran bench takes its step and windows from the pad description, never from the model under test, so the fault runs take the transistor side of their bench from the cache of the clean run and run only the playback (the runner prints "done from the cache"). The exception is the quick bench's driver-low deck of a model that the reader refuses: that deck then runs no edge, so it differs from the clean run's and runs again.
 
-`.ci/run` prints the time of each step. On two cores (`JOBS=2`, `taskset -c 0,1`), a clean clone of f54c2f7 took 3335 s with nothing else running, within the 60-minute budget, and one of 3a9a70a took 3099 s beside other runs pinned to the other cores. The same step list of 134cd05, the last commit before the GPIO build ran only its [Ramp] fixtures, took 4121 s on the same machine on the day before. Times on this machine vary by a tenth or more from run to run and day to day:
+`.ci/run` prints the time of each step. On two cores (`JOBS=2`, `taskset -c 0,1`), a clean clone of f54c2f7 took 3335 s with nothing else running, within the 60-minute budget, and one of 3a9a70a took 3099 s beside other runs pinned to the other cores. The same step list of 134cd05, the last commit before the GPIO build ran only its [Ramp] fixtures, took 4121 s on the same machine on the day before. One of 3b63c1d, which adds line25_rx to the IHP tran bench and the 1 GHz points to the C_comp parts runs, took 2859 s, with other runs on the other cores for part of it. Times on this machine vary by a tenth or more from run to run and day to day:
 
-| Step | 134cd05 (s) | 3a9a70a (s) | f54c2f7 (s) |
-| --- | --- | --- | --- |
-| cargo build --release | 127 | 137 | 129 |
-| cargo test --release | 598 | 564 | 598 |
-| build sg13g2_iopadinout4ma | 188 | 172 | 192 |
-| build sky130_fd_io__top_gpiov2 | 1826 | 804 | 946 |
-| peer parsers | 39 | 35 | 39 |
-| signoff ihp_sg13g2 | 650 | 674 | 714 |
-| signoff sky130 | 691 | 711 | 715 |
-| total | 4121 | 3099 | 3335 |
+| Step | 134cd05 (s) | 3a9a70a (s) | f54c2f7 (s) | 3b63c1d (s) |
+| --- | --- | --- | --- | --- |
+| cargo build --release | 127 | 137 | 129 | 138 |
+| cargo test --release | 598 | 564 | 598 | 497 |
+| build sg13g2_iopadinout4ma | 188 | 172 | 192 | 148 |
+| build sky130_fd_io__top_gpiov2 | 1826 | 804 | 946 | 756 |
+| peer parsers | 39 | 35 | 39 | 34 |
+| signoff ihp_sg13g2 | 650 | 674 | 714 | 634 |
+| signoff sky130 | 691 | 711 | 715 | 651 |
+| total | 4121 | 3099 | 3335 | 2859 |
 
 The GPIO's waveforms are left out, so its build runs each edge into the two fixtures that [Ramp] needs and not all fourteen (`--candidate` runs them all); its written model is the same. In the two-core runs its rising and falling runs took 45 s to 61 s each, against 249 s to 443 s with every fixture. After 3a9a70a, the duty-cycle test of `tests/verify_benches.rs` takes typ from the run that the tran bench test already makes, the left-out benches of `tests/waveforms.rs` step at most 100 ps once each edge's window has passed (that test checks which figures are printed, not their values), and verify starts no run once a transistor run has failed. Measured on two cores beside other runs, that took verify_benches from 62 s to 85 s down to 42 s to 53 s, and waveforms from 26 s to 32 s down to 18 s to 22 s. `tests/tran_loads.rs` (156 s to 192 s) and `tests/drawn_loads.rs` (89 s to 121 s) are unchanged: every run in them is one that the test checks, and running the drawn loads side by side was no faster on two cores.
 
