@@ -23,8 +23,9 @@ the combined models do not cover.
 Each C_comp part charges through a series resistance in the kit
 netlist, which IBIS 4.0 has no keyword for. wedge-ibis's playback
 places each part behind the resistance below: G/(wB) of the part's
-driver-off AC current at 1 GHz, summed over the biases from 0 V
-to VDD, over the part's C_comp (ohm; model, typ, min, max).
+driver-off admittance at 1 GHz less its conductance at 10 MHz,
+summed over the biases from 0 V to VDD, over the part's C_comp
+(ohm; model, typ, min, max).
 R_comp_pullup      gpiov2_strong            8.39782e1     9.81633e1     7.21218e1
 R_comp_pulldown    gpiov2_strong            9.19996e1     1.22701e2     7.22041e1
 R_comp_power_clamp gpiov2_strong            2.74736e2     5.69901e2     4.36198e2

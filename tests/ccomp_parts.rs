@@ -2,7 +2,7 @@
 
 mod common;
 
-use common::{error_pct, text};
+use common::{error_pct, series_rc, text};
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
 use wedge_ibis::ibis::{IbisFile, C_COMP_PARTS, R_COMP_PARTS};
@@ -117,13 +117,6 @@ fn fourcap_parts_add_up_to_c_comp() {
         let error = error_pct(hand, file.models[0].c_comp[column]);
         assert!(error <= 1.0, "{} C_comp {:e} F against {hand:e} F", COLUMNS[column], file.models[0].c_comp[column]);
     }
-}
-
-/// Admittance of a capacitor behind a resistor at `frequency`: conductance and susceptance.
-fn series_rc(ohms: f64, farads: f64, frequency: f64) -> (f64, f64) {
-    let omega = 2.0 * std::f64::consts::PI * frequency;
-    let lag = omega * ohms * farads;
-    (omega * lag * farads / (1.0 + lag * lag), omega * farads / (1.0 + lag * lag))
 }
 
 /// Hand series resistance of fourcap's power clamp or gnd clamp part: its bare capacitor and the

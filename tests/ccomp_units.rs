@@ -2,6 +2,7 @@
 
 mod common;
 
+use common::series_rc;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use wedge_ibis::extract::{read_parts, series_parts, swing_parts, NEGLIGIBLE_SHARE, PARTS_LIMIT_PCT, SWING, TAU_FLOOR};
@@ -701,13 +702,6 @@ fn rules_refuse_a_negative_part() {
 }
 
 // series resistance of the parts
-
-/// Admittance of a capacitor behind a resistor at `frequency`: conductance and susceptance.
-fn series_rc(ohms: f64, farads: f64, frequency: f64) -> (f64, f64) {
-    let omega = 2.0 * std::f64::consts::PI * frequency;
-    let lag = omega * ohms * farads;
-    (omega * lag * farads / (1.0 + lag * lag), omega * farads / (1.0 + lag * lag))
-}
 
 /// Each sense's branch in the hand-made folder as (ohm, farad, share, DC siemens): the bare
 /// pullup 0.1 pF, the pulldown 0.2 pF behind 500 ohm, the power clamp 0.3 pF behind 1 kohm, the

@@ -692,8 +692,9 @@ fn notes(pad: &Pad, waveforms: bool) -> Vec<String> {
         lines.push("Each C_comp part charges through a series resistance in the kit".into());
         lines.push("netlist, which IBIS 4.0 has no keyword for. wedge-ibis's playback".into());
         lines.push("places each part behind the resistance below: G/(wB) of the part's".into());
-        lines.push(format!("driver-off AC current at {} GHz, summed over the biases from 0 V", simulate::RC_FREQUENCY / 1e9));
-        lines.push("to VDD, over the part's C_comp (ohm; model, typ, min, max).".into());
+        lines.push(format!("driver-off admittance at {} GHz less its conductance at {} MHz,", simulate::RC_FREQUENCY / 1e9, simulate::FREQUENCY / 1e6));
+        lines.push("summed over the biases from 0 V to VDD, over the part's C_comp".into());
+        lines.push("(ohm; model, typ, min, max).".into());
     }
     lines
 }

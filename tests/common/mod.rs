@@ -91,3 +91,10 @@ pub fn read_ibs(path: &Path) -> IbisFile {
 pub fn error_pct(hand: f64, model: f64) -> f64 {
     100.0 * (model - hand).abs() / hand.abs()
 }
+
+/// Admittance of a capacitor behind a resistor at `frequency`: conductance and susceptance.
+pub fn series_rc(ohms: f64, farads: f64, frequency: f64) -> (f64, f64) {
+    let omega = 2.0 * std::f64::consts::PI * frequency;
+    let lag = omega * ohms * farads;
+    (omega * lag * farads / (1.0 + lag * lag), omega * farads / (1.0 + lag * lag))
+}
